@@ -1,0 +1,60 @@
+"""Parasitic extraction with Magic (R and C, coupling included) into build/<cell>/pex/.
+
+The result is a SPICE subcircuit named like the cell whose ports carry the same names as the
+hand CDL (their order may differ: benches connect by name)."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+TCL = """\
+gds flatten true
+gds read {gds}
+load {cell}
+extract do capacitance
+extract do coupling
+extract do resistance
+extract do local
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice subcircuit top on
+ext2spice extresist on
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def run(gds: Path, cell: str, out_dir: Path) -> Path:
+    """Extract gds/cell; returns the path of the extracted .spice netlist."""
+    out_dir = Path(out_dir)
+    if out_dir.exists():
+        shutil.rmtree(out_dir)
+    out_dir.mkdir(parents=True)
+    rc = kit.kit_path("libs.tech", "magic", "ihp-sg13g2.magicrc")
+    out = out_dir / f"{cell}.pex.spice"
+    script = out_dir / "extract.tcl"
+    script.write_text(TCL.format(gds=Path(gds).resolve(), cell=cell, wd=out_dir.resolve(), out=out.resolve()))
+    p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                       cwd=out_dir, capture_output=True, text=True, timeout=600)
+    (out_dir / "magic.log").write_text(p.stdout + p.stderr)
+    if not out.exists():
+        raise RuntimeError(f"Magic wrote no netlist for {cell}; see {out_dir}/magic.log")
+    return out
+
+
+def ports(netlist: Path, cell: str) -> list[str]:
+    """Port names of the cell's .subckt line (continuation lines included)."""
+    txt = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\b(.*?)(?=^[^+])", txt, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {cell} in {netlist}")
+    return m.group(1).replace("\n+", " ").split()

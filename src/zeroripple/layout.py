@@ -1,0 +1,476 @@
+"""Slice layout on PDKMaster: device strings, resistors, rails, taps and a two-layer router.
+
+A slice is declared topologically: strings of NMOS fingers (the net of every source/drain
+contact and of every gate), resistors, and the band (row) each sits in. Placement and routing
+follow from the kit's rule values:
+
+* every source/drain contact gets a Via1 and a Metal2 stub to a horizontal Metal3 lane of its
+  net on one side of the string, every gate finger a poly pad, Cont, Via1 and a stub to a lane on
+  the other side, so Metal2 stubs of different nets never share a column and a y-range;
+* lanes sit on the kit's Metal3 routing tracks; the tracks on the rail rows are kept free for the
+  power grid's via stacks; the bias lane is the frame's fixed bias track;
+* lanes reach the pins (full-height Metal2 tracks in the slice's east bay) or each other through
+  link columns in that bay.
+
+Every geometric conflict the router could make (two nets on one Metal2 column, two lanes on one
+track) raises LayoutError instead of drawing, so a slice that does not fit fails loudly.
+klayout.db is used only in gds.py, for the resistor marking layers PDKMaster cannot draw.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from typing import Optional
+
+from . import kit
+from .frame import frame, ROWS
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def _on_grid(v: float, up: bool = True) -> float:
+    g = kit.tech().tech.grid
+    n = v / g
+    n = math.ceil(n - 1e-6) if up else math.floor(n + 1e-6)
+    return round(n * g, 4)
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Rule values used by the generators, all read from PDKMaster's primitives."""
+    cont_w: float
+    cont_act_enc: float
+    cont_poly_enc: float
+    cont_gate_space: float
+    poly_ext: float
+    poly_space: float
+    poly_act_space: float
+    cont_act_space: float
+    m1_w: float
+    m1_space: float
+    m1_area: float
+    v1_w: float
+    v1_enc_lo: float
+    v1_enc_hi: float
+    v1_top_enc_lo: float
+    v1_top_enc_hi: float
+    v2_w: float
+    v2_enc_lo: float
+    v2_enc_hi: float
+    mx_w: float
+    mx_space: float
+    mx_area: float
+    act_space: float
+    act_impl_space: float
+    gate_impl_space: float
+    psd_enc_same: float
+
+    @property
+    def v1_pad(self):
+        """Metal1 pad (w, h) that encloses a Via1 by the rule in both directions."""
+        return (self.v1_w + 2 * self.v1_enc_hi, self.v1_w + 2 * self.v1_enc_hi)
+
+    @property
+    def m1_pad(self) -> float:
+        """Square Metal1 pad side meeting both the Via1 enclosure and the minimum area."""
+        return _on_grid(max(self.v1_w + 2 * self.v1_enc_hi, math.sqrt(self.m1_area)))
+
+    @property
+    def m2_pad_len(self) -> float:
+        """Length of the shortest Metal2 column piece meeting the minimum area."""
+        return _on_grid(max(self.v1_w + 2 * self.v1_top_enc_hi, self.mx_area / self.mx_w))
+
+
+def rules() -> Rules:
+    p = kit.tech().tech.primitives
+    nmos = p["sg13g2_lv_nmos"]
+    cont, via1, via2 = p["Cont"], p["Via1"], p["Via2"]
+    act, poly = p["Activ"], p["GatPoly"]
+    m1, m2 = p["Metal1"], p["Metal2"]
+    ia = cont.bottom.index(act)
+    ip = cont.bottom.index(poly)
+
+    def spacing(a, b):
+        for s in kit.tech().tech.primitives:
+            if type(s).__name__ == "Spacing":
+                names1 = {x.name for x in s.primitives1}
+                names2 = {x.name for x in (s.primitives2 or ())}
+                if (a in names1 and b in names2) or (b in names1 and a in names2):
+                    return s.min_space
+        raise KeyError((a, b))
+
+    def gate_impl():
+        for s in kit.tech().tech.primitives:
+            if type(s).__name__ == "Spacing" and "lv_nmos" in str(s.primitives1):
+                return s.min_space
+        raise KeyError("gate-pSD spacing")
+
+    return Rules(
+        cont_w=cont.width, cont_act_enc=cont.min_bottom_enclosure[ia].max(),
+        cont_poly_enc=cont.min_bottom_enclosure[ip].max(),
+        cont_gate_space=nmos.computed.min_contactgate_space,
+        poly_ext=nmos.computed.min_polyactive_extension,
+        poly_space=poly.min_space, poly_act_space=spacing("Activ", "GatPoly"),
+        cont_act_space=spacing("Cont", "Activ"),
+        m1_w=m1.min_width, m1_space=m1.min_space, m1_area=m1.min_area,
+        v1_w=via1.width, v1_enc_lo=via1.min_bottom_enclosure[0].min(),
+        v1_enc_hi=via1.min_bottom_enclosure[0].max(),
+        v1_top_enc_lo=via1.min_top_enclosure[0].min(), v1_top_enc_hi=via1.min_top_enclosure[0].max(),
+        v2_w=via2.width, v2_enc_lo=via2.min_bottom_enclosure[0].min(),
+        v2_enc_hi=via2.min_bottom_enclosure[0].max(),
+        mx_w=m2.min_width, mx_space=m2.min_space, mx_area=m2.min_area,
+        act_space=act.min_space, act_impl_space=spacing("Activ", "pSD"),
+        gate_impl_space=gate_impl(), psd_enc_same=act.min_implant_enclosure_same_type[0].max()
+        if act.min_implant_enclosure_same_type else 0.0,
+    )
+
+
+# ----------------------------------------------------------------------------- declarations
+@dataclass
+class MosString:
+    """A row of NMOS fingers sharing one diffusion.
+
+    contacts: net of each source/drain contact, left to right (len = fingers + 1)
+    gates:    net of each finger's gate (len = fingers)
+    band:     row of the slice (0 = bottom)
+    gate_mode: 'pads' (a poly pad and a stub per finger, south) or 'strap' (one poly strap
+               south joining all fingers, contacted at the east end: all gates one net)
+    rail_nets: contact nets that go straight down to the band's bottom rail in Metal1
+    """
+    name: str
+    contacts: list
+    gates: list
+    w_f: float
+    l: float
+    band: int
+    gate_mode: str = "pads"
+    rail_nets: tuple = ()
+    # filled by placement
+    x0: float = 0.0
+    y_act: tuple = (0.0, 0.0)
+    pitch: float = 0.0
+
+
+@dataclass
+class Res:
+    name: str
+    net_top: str
+    net_bottom: str
+    kind: str          # 'Rppd' or 'Rsil'
+    w: float
+    l: float
+    band: int
+    x: float = 0.0
+    y: float = 0.0
+
+
+@dataclass
+class Plan:
+    """Which Metal3 track holds each lane and which east-bay column each pin/link uses."""
+    lanes: dict = field(default_factory=dict)      # (net, key) -> track index
+    cols: dict = field(default_factory=dict)       # net -> list of bay column indices
+
+
+class SliceLayout:
+    """Builds one slice: subclasses declare strings/resistors and pins, then call build()."""
+
+    name = "slice"
+    pins: tuple = ()
+
+    def __init__(self):
+        self.r = rules()
+        self.f = frame()
+        self.strings: list[MosString] = []
+        self.resistors: list[Res] = []
+        self.m2: list[tuple] = []      # (x, y0, y1, net) drawn Metal2 column pieces
+        self.m3: dict = {}             # track -> (x0, x1, net)
+        self.taps: list = []
+        self.width = 0.0
+
+    # ------------------------------------------------------------------ netlist
+    def create_netlist(self):
+        ihp = kit.tech()
+        p = ihp.tech.primitives
+        self.ckt = ckt = ihp.cktfab.new_circuit(name=self.name)
+        ports: dict[str, list] = {}
+        self.insts = {}
+        nmos = p["sg13g2_lv_nmos"]
+        for s in self.strings:
+            fingers = []
+            for i, g in enumerate(s.gates):
+                inst = ckt.instantiate(nmos, name=f"{s.name}_{i}", l=s.l, w=s.w_f)
+                ports.setdefault(s.contacts[i], []).append(inst.ports["sourcedrain1"])
+                ports.setdefault(s.contacts[i + 1], []).append(inst.ports["sourcedrain2"])
+                ports.setdefault(g, []).append(inst.ports["gate"])
+                ports.setdefault("VSS", []).append(inst.ports["bulk"])
+                fingers.append(inst)
+            self.insts[s.name] = fingers
+        for rr in self.resistors:
+            inst = ckt.instantiate(p[rr.kind], name=rr.name, width=rr.w, length=rr.l)
+            ports.setdefault(rr.net_bottom, []).append(inst.ports["port1"])
+            ports.setdefault(rr.net_top, []).append(inst.ports["port2"])
+            self.insts[rr.name] = inst
+        for n in set(self.pins) | {"VDD", "VSS"}:
+            ports.setdefault(n, [])
+        self.nets = {n: ckt.new_net(name=n, external=(n in self.pins or n in ("VDD", "VSS")),
+                                    childports=pl) for n, pl in ports.items()}
+        self.ly = ihp.layoutfab.new_circuitlayouter(circuit=ckt, boundary=None)
+
+    # ------------------------------------------------------------------ primitives
+    def _prim(self, n):
+        return kit.tech().tech.primitives[n]
+
+    def rect(self, layer: str, net: Optional[str], x0, y0, x1, y1, pin=False):
+        from pdkmaster.technology import geometry as geo
+        shape = geo.Rect(left=round(x0, 4), bottom=round(y0, 4), right=round(x1, 4), top=round(y1, 4))
+        kw = {}
+        if pin:
+            kw["pin"] = self._prim(f"{layer}.pin")
+        if net is None:
+            self.ly.layout.add_shape(layer=self._prim(layer), net=None, shape=shape)
+        else:
+            self.ly.add_wire(net=self.nets[net], wire=self._prim(layer), shape=shape, **kw)
+
+    def via(self, level: int, net: str, x: float, y: float):
+        """Via1 (level 1) or Via2 (level 2), pads sized by the rules; the pad's long side is
+        vertical on Metal2 (columns) and horizontal on Metal3 (lanes)."""
+        from pdkmaster.technology import property_ as prp
+        r = self.r
+        if level == 1:
+            benc = prp.Enclosure((r.v1_enc_hi, r.v1_enc_hi))
+            tenc = prp.Enclosure((r.v1_top_enc_lo, r.v1_top_enc_hi))
+            prim = self._prim("Via1")
+        else:
+            benc = prp.Enclosure((r.v2_enc_lo, r.v2_enc_hi))
+            tenc = prp.Enclosure((r.v2_enc_hi, r.v2_enc_lo))
+            prim = self._prim("Via2")
+        self.ly.add_wire(net=self.nets[net], wire=prim, x=x, y=y, rows=1, columns=1,
+                         bottom_enclosure=benc, top_enclosure=tenc)
+
+    def column(self, net: str, x: float, ya: float, yb: float):
+        """A Metal2 column piece from ya to yb (at least the minimum-area length)."""
+        r = self.r
+        y0, y1 = min(ya, yb), max(ya, yb)
+        half = r.m2_pad_len / 2
+        y0, y1 = y0 - (r.v1_w / 2 + r.v1_top_enc_hi), y1 + (r.v1_w / 2 + r.v1_top_enc_hi)
+        if y1 - y0 < r.m2_pad_len:
+            c = (y0 + y1) / 2
+            y0, y1 = c - half, c + half
+        y0, y1 = _on_grid(y0, up=False), _on_grid(y1)
+        for (xo, a, b, n) in self.m2:
+            if n != net and abs(xo - x) < r.mx_w + r.mx_space - 1e-6 and a < y1 + r.mx_space - 1e-6 \
+                    and y0 < b + r.mx_space - 1e-6:
+                raise LayoutError(f"{self.name}: Metal2 column of {net} at x={x:.3f} "
+                                  f"[{y0:.2f},{y1:.2f}] hits {n} at x={xo:.3f} [{a:.2f},{b:.2f}]")
+        self.m2.append((x, y0, y1, net))
+        self.rect("Metal2", net, x - r.mx_w / 2, y0, x + r.mx_w / 2, y1)
+
+    def lane(self, net: str, track: int, xa: float, xb: float):
+        r = self.r
+        y = self.f.m3_track_y(track)
+        if any(abs(y - ry) < 1e-6 for ry, _ in self.f.rail_ys()):
+            raise LayoutError(f"{self.name}: lane {net} on rail track {track} (kept for power vias)")
+        x0 = min(xa, xb) - (r.v2_w / 2 + r.v2_enc_hi)
+        x1 = max(xa, xb) + (r.v2_w / 2 + r.v2_enc_hi)
+        if x1 - x0 < r.mx_area / r.mx_w:
+            c = (x0 + x1) / 2
+            x0, x1 = c - r.mx_area / r.mx_w / 2, c + r.mx_area / r.mx_w / 2
+        x0, x1 = _on_grid(x0, up=False), _on_grid(x1)
+        if track in self.m3:
+            a, b, n = self.m3[track]
+            if n != net:
+                raise LayoutError(f"{self.name}: Metal3 track {track} wanted by {net} and {n}")
+            x0, x1 = min(a, x0), max(b, x1)
+        self.m3[track] = (x0, x1, net)
+
+    def draw_lanes(self):
+        r = self.r
+        for track, (x0, x1, net) in sorted(self.m3.items()):
+            y = self.f.m3_track_y(track)
+            self.rect("Metal3", net, x0, y - r.mx_w / 2, x1, y + r.mx_w / 2,
+                      pin=(net == "VBIAS"))
+
+    # ------------------------------------------------------------------ placement
+    def string_geometry(self, s: MosString):
+        r = self.r
+        s.pitch = _on_grid(r.cont_w + 2 * r.cont_gate_space + s.l)
+        return s.pitch
+
+    def place_string(self, s: MosString, x0: float, y_bottom: float):
+        """Place the fingers with their left contact centre at x0 and the active bottom at y_bottom."""
+        from pdkmaster.design.layout import MOSFETInstSpec
+        cont = self._prim("Cont")
+        self.string_geometry(s)
+        specs = [MOSFETInstSpec(inst=i, contact_left=cont, contact_right=cont) for i in self.insts[s.name]]
+        lay = self.ly.transistors_layout(trans_specs=specs)
+        yc = y_bottom + s.w_f / 2
+        self.ly.place(lay, x=x0, y=yc)
+        s.x0, s.y_act = x0, (y_bottom, y_bottom + s.w_f)
+
+    def contact_x(self, s, i):
+        return round(s.x0 + i * s.pitch, 4)
+
+    def gate_x(self, s, i):
+        return round(s.x0 + (i + 0.5) * s.pitch, 4)
+
+    def string_right(self, s):
+        """Right edge of the string's active."""
+        r = self.r
+        return self.contact_x(s, len(s.contacts) - 1) + r.cont_w / 2 + r.cont_act_enc
+
+    def string_left(self, s):
+        r = self.r
+        return s.x0 - r.cont_w / 2 - r.cont_act_enc
+
+    def gate_pad_y(self, s):
+        """Centre of the per-finger poly pads (south of the active)."""
+        r = self.r
+        pad = r.cont_w + 2 * r.cont_poly_enc
+        return round(s.y_act[0] - max(r.poly_ext, r.cont_act_space + r.cont_w / 2 - pad / 2) - pad / 2, 4)
+
+    def contact_via_y(self, s):
+        """Via1 on the contact strips: at the top of the strip, inside the active."""
+        r = self.r
+        return round(s.y_act[1] - r.cont_act_enc - r.cont_w / 2 - 0.0, 4)
+
+    # ------------------------------------------------------------------ routing steps
+    def route_string(self, s: MosString, lane_of):
+        """Contacts north to their lanes, gates south (pads) or strap, rail nets to the rail."""
+        r = self.r
+        yv = self.contact_via_y(s)
+        for i, net in enumerate(s.contacts):
+            x = self.contact_x(s, i)
+            if net in s.rail_nets:
+                rail_y = self.band_rail_y(s.band)
+                self.rect("Metal1", net, x - r.cont_w / 2, rail_y, x + r.cont_w / 2, s.y_act[1] - r.cont_act_enc)
+                continue
+            tr = lane_of(net, s)
+            ylane = self.f.m3_track_y(tr)
+            if ylane < yv - 1e-6:
+                raise LayoutError(f"{self.name}: lane of {net} below string {s.name}")
+            self.rect("Metal1", net, x - r.m1_pad / 2, yv - r.m1_pad / 2, x + r.m1_pad / 2, yv + r.m1_pad / 2)
+            self.via(1, net, x, yv)
+            self.column(net, x, yv, ylane)
+            self.via(2, net, x, ylane)
+            self.lane(net, tr, x, x)
+        poly = self._prim("GatPoly")
+        pad = r.cont_w + 2 * r.cont_poly_enc
+        if s.gate_mode == "pads":
+            yp = self.gate_pad_y(s)
+            for i, net in enumerate(s.gates):
+                x = self.gate_x(s, i)
+                self.rect("GatPoly", net, x - s.l / 2, yp, x + s.l / 2, s.y_act[0])
+                self.ly.add_wire(net=self.nets[net], wire=self._prim("Cont"), bottom=poly, x=x, y=yp)
+                self.rect("Metal1", net, x - r.m1_pad / 2, yp - r.m1_pad / 2, x + r.m1_pad / 2, yp + r.m1_pad / 2)
+                self.via(1, net, x, yp)
+                tr = lane_of(net, s)
+                ylane = self.f.m3_track_y(tr)
+                if ylane > yp + 1e-6:
+                    raise LayoutError(f"{self.name}: gate lane of {net} above pads of {s.name}")
+                self.column(net, x, yp, ylane)
+                self.via(2, net, x, ylane)
+                self.lane(net, tr, x, x)
+        else:  # one strap, all gates one net
+            net = s.gates[0]
+            assert all(g == net for g in s.gates)
+            yp = self.gate_pad_y(s)
+            xa = self.gate_x(s, 0) - s.l / 2
+            xe = self.string_right(s) + r.poly_act_space + r.cont_poly_enc + r.cont_w / 2
+            xe = max(xe, self.string_right(s) + r.cont_act_space + r.cont_w / 2)
+            xe = _on_grid(xe + r.m1_space)
+            for i in range(len(s.gates)):
+                x = self.gate_x(s, i)
+                self.rect("GatPoly", net, x - s.l / 2, yp, x + s.l / 2, s.y_act[0])
+            self.rect("GatPoly", net, xa, yp - pad / 2, xe + pad / 2, yp + pad / 2)
+            self.ly.add_wire(net=self.nets[net], wire=self._prim("Cont"), bottom=poly, x=xe, y=yp)
+            self.rect("Metal1", net, xe - r.m1_pad / 2, yp - r.m1_pad / 2, xe + r.m1_pad / 2, yp + r.m1_pad / 2)
+            self.via(1, net, xe, yp)
+            tr = lane_of(net, s)
+            ylane = self.f.m3_track_y(tr)
+            self.column(net, xe, yp, ylane)
+            self.via(2, net, xe, ylane)
+            self.lane(net, tr, xe, xe)
+            s.strap_x = xe
+
+    def band_rail_y(self, band):
+        return round(band * self.f.row_h, 4)
+
+    def place_resistor(self, rr: Res, x: float, y_bottom: float):
+        from pdkmaster.technology import geometry as geo
+        inst = self.insts[rr.name]
+        lay = self.ly.inst_layout(inst=inst)
+        bb = lay.bounds()
+        self.ly.place(lay, x=x, y=y_bottom - bb.bottom)
+        rr.x, rr.y = x, y_bottom - bb.bottom
+        return lay.moved(dxy=geo.Point(x=x, y=y_bottom - bb.bottom))
+
+    def route_resistor(self, rr: Res, placed, lane_of):
+        """Top head straight up to the VDD rail in Metal1; bottom head by Via1 and a column."""
+        r = self.r
+        p = self._prim("Metal1")
+        top = placed.bounds(mask=p.mask, net=self.nets[rr.net_top])
+        bot = placed.bounds(mask=p.mask, net=self.nets[rr.net_bottom])
+        rail = self.band_rail_y(rr.band + 1)
+        self.rect("Metal1", rr.net_top, top.left, top.bottom, top.right, rail)
+        yb = (bot.bottom + bot.top) / 2
+        x = rr.x
+        self.rect("Metal1", rr.net_bottom, x - r.m1_pad / 2, bot.top - r.m1_pad, x + r.m1_pad / 2, bot.top)
+        yv = bot.top - r.m1_pad / 2
+        self.via(1, rr.net_bottom, x, yv)
+        tr = lane_of(rr.net_bottom, rr)
+        self.column(rr.net_bottom, x, yv, self.f.m3_track_y(tr))
+        self.via(2, rr.net_bottom, x, self.f.m3_track_y(tr))
+        self.lane(rr.net_bottom, tr, x, x)
+
+    def bay_column(self, net: str, k: int, tracks: list, rail: Optional[float] = None, pin=False):
+        """East-bay Metal2 column k (frame track) joining the given lanes (and a rail by Via1)."""
+        x = self.f.m2_track_x(k)
+        ys = [self.f.m3_track_y(t) for t in tracks]
+        if pin:
+            ys += [self.r.m2_pad_len, self.f.height - self.r.m2_pad_len]
+        if rail is not None:
+            ys.append(rail)
+            self.via(1, net, x, rail)
+        self.column(net, x, min(ys), max(ys))
+        if pin:
+            r = self.r
+            self.rect("Metal2", net, x - r.mx_w / 2, min(ys) - r.m2_pad_len / 2, x + r.mx_w / 2,
+                      max(ys) + r.m2_pad_len / 2, pin=True)
+        for t in tracks:
+            self.via(2, net, x, self.f.m3_track_y(t))
+            self.lane(net, t, x, x)
+        return x
+
+    def draw_rails(self):
+        r = self.r
+        hw = self.f.rail_w / 2
+        for y, net in self.f.rail_ys():
+            self.rect("Metal1", net, 0.0, y - hw, self.width, y + hw, pin=True)
+
+    def draw_tap(self, y_rail: float = 0.0):
+        """A substrate tie (p+ Activ in pSD) along the VSS rail, inside the slice."""
+        r = self.r
+        p = self._prim
+        h = r.cont_w + 2 * r.cont_act_enc
+        y0 = y_rail + r.psd_enc_same
+        yc = y0 + h / 2
+        x0 = r.psd_enc_same + r.act_space / 2
+        x1 = self.width - x0
+        self.ly.add_wire(net=self.nets["VSS"], wire=p("Cont"), bottom=p("Activ"),
+                         bottom_implant=p("pSD"), x=(x0 + x1) / 2, y=yc,
+                         bottom_width=_on_grid(x1 - x0, up=False), bottom_height=_on_grid(h))
+        self.rect("Metal1", "VSS", x0, y_rail, x1, yc + r.cont_w / 2 + r.v1_enc_hi)
+        return y0 + h + r.psd_enc_same   # top of the pSD of the tap
+
+    # ------------------------------------------------------------------ export
+    def build(self):
+        self.create_netlist()
+        self.create_layout()
+        self.draw_lanes()
+        self.draw_rails()
+        return self.ly.layout
+
+    def create_layout(self):  # pragma: no cover - subclasses
+        raise NotImplementedError
