@@ -1,11 +1,15 @@
-* cml_buf_x1: MOS current-mode buffer, one differential pair over a tail, rppd loads.
-* Hand-written from the topology (not derived from layout). Kit CDL conventions:
-* M d g s b sg13_lv_nmos w=<total> l= ng= m= ; R a b sub rppd w= l= m= b=
-* A_P high pulls Z_N low: Z = A (non-inverting). VBIAS sets the tail current.
+* cml_buf_x1: MOS current-mode buffer. One differential pair (MA, MB) over a tail (MT);
+* each load is two equal rppd segments in series (RA1+RA2, RB1+RB2), VDD at the top rail.
+* Hand-written from the topology, kit CDL conventions:
+*   M d g s b sg13_lv_nmos w=<total> l= ng=<fingers> m= ;  R a b sub rppd w= l= m= b=
+* Z = A: A_P high steers the tail current into RA and pulls Z_N low.
+* VBIAS sets the tail current (mirrored from a reference; see docs/slice.md).
 .SUBCKT cml_buf_x1 A_P A_N Z_P Z_N VBIAS VDD VSS
-MA Z_N A_P TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MB Z_P A_N TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-MT TAIL VBIAS VSS VSS sg13_lv_nmos w=20u l=0.2u ng=8 m=1
-RA VDD Z_N VSS rppd w=0.5u l=2.97u m=1 b=0
-RB VDD Z_P VSS rppd w=0.5u l=2.97u m=1 b=0
+MA Z_N A_P TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=8 m=1
+MB Z_P A_N TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=8 m=1
+MT TAIL VBIAS VSS VSS sg13_lv_nmos w=20u l=0.2u ng=10 m=1
+RA1 VDD RA_1 VSS rppd w=0.5u l=1.27u m=1 b=0
+RA2 RA_1 Z_N VSS rppd w=0.5u l=1.27u m=1 b=0
+RB1 VDD RB_1 VSS rppd w=0.5u l=1.27u m=1 b=0
+RB2 RB_1 Z_P VSS rppd w=0.5u l=1.27u m=1 b=0
 .ENDS

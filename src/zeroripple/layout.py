@@ -51,6 +51,7 @@ class Rules:
     m1_w: float
     m1_space: float
     m1_area: float
+    m1_wide_space: float
     v1_w: float
     v1_enc_lo: float
     v1_enc_hi: float
@@ -115,6 +116,7 @@ def rules() -> Rules:
         poly_space=poly.min_space, poly_act_space=spacing("Activ", "GatPoly"),
         cont_act_space=spacing("Cont", "Activ"),
         m1_w=m1.min_width, m1_space=m1.min_space, m1_area=m1.min_area,
+        m1_wide_space=min(sp for (_, sp) in m1.space_table),
         v1_w=via1.width, v1_enc_lo=via1.min_bottom_enclosure[0].min(),
         v1_enc_hi=via1.min_bottom_enclosure[0].max(),
         v1_top_enc_lo=via1.min_top_enclosure[0].min(), v1_top_enc_hi=via1.min_top_enclosure[0].max(),

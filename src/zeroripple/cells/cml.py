@@ -8,14 +8,10 @@ from __future__ import annotations
 
 import math
 
-from ..layout import SliceLayout, MosString, Res, LayoutError, _on_grid
+from .. import kit
+from ..frame import frame
+from ..layout import SliceLayout, MosString, Res, LayoutError, _on_grid, rules
 from ..spec import SliceSpec
-
-
-def fingers(total_w: float, max_w_f: float, nf_min: int = 1) -> tuple[int, float]:
-    """Fingers and finger width (um) for a device of total width total_w (um)."""
-    nf = max(nf_min, math.ceil(total_w / max_w_f - 1e-9))
-    return nf, round(total_w / nf, 4)
 
 
 def pair_pattern(nf: int, out_a: str, out_b: str, mid: str, g_a: str, g_b: str):
@@ -31,13 +27,11 @@ def pair_pattern(nf: int, out_a: str, out_b: str, mid: str, g_a: str, g_b: str):
 class CmlSlice(SliceLayout):
     """Shared placement for the current-mode slices."""
 
-    MAX_W_F = 1.0   # um; one finger must fit a band with its pads (docs/slice.md)
-
-    def __init__(self, spec: SliceSpec, resistor_l: float):
+    def __init__(self, spec: SliceSpec, sized: dict):
         super().__init__()
         self.spec = spec
-        self.res_l = resistor_l
-        self.tracks_used = {}
+        self.res_l = round(sized["res_l"] * 1e6, 4)
+        self.res_n = sized["res_segments"]
 
     # ---- helpers
     def pad_offset(self, s: MosString) -> float:
@@ -55,22 +49,36 @@ class CmlSlice(SliceLayout):
 
     def tail_string(self, band=0):
         sp = self.spec
-        nf, wf = fingers(sp.tail_w * 1e6, self.MAX_W_F, sp.tail_nf)
+        nf, wf = sp.tail_nf, sp.finger_w("tail")
         contacts = ["VSS" if i % 2 == 0 else "TAIL" for i in range(nf + 1)]
         return MosString("MT", contacts, ["VBIAS"] * nf, wf, sp.tail_l * 1e6, band,
                          gate_mode="strap", rail_nets=("VSS",))
 
     def pair_string(self, name, out_a, out_b, mid, g_a, g_b, band):
         sp = self.spec
-        nf, wf = fingers(sp.pair_w * 1e6, self.MAX_W_F, sp.pair_nf)
+        nf, wf = sp.pair_nf, sp.finger_w("pair")
         c, g = pair_pattern(nf, out_a, out_b, mid, g_a, g_b)
         return MosString(name, c, g, wf, sp.pair_l * 1e6, band)
 
     def loads(self, nets=("Z_N", "Z_P")):
+        """Each load as a chain of res_n equal series segments from VDD to its output."""
         sp = self.spec
         kind = "Rppd" if sp.load == "rppd" else "Rsil"
-        return [Res(f"R{n[-1]}", "VDD", n, kind, round(sp.res_w * 1e6, 4), self.res_l, band=2)
-                for n in nets]
+        chains = []
+        for out in nets:
+            nm = f"R{'A' if out == 'Z_N' else 'B'}"
+            nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, self.res_n)] + [out]
+            segs = []
+            for i in range(self.res_n):
+                top, bot = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
+                name = nm if self.res_n == 1 else f"{nm}{i + 1}"
+                segs.append(Res(name, top, bot, kind, round(sp.res_w * 1e6, 4), self.res_l, band=2))
+            chains.append((out, segs))
+        self.chains = chains
+        return [r for _, segs in chains for r in segs]
+
+    def output_xs(self, s: MosString) -> dict:
+        return {n: [self.contact_x(s, i) for i, c in enumerate(s.contacts) if c == n] for n in ("Z_N", "Z_P")}
 
     def lane_map(self, table):
         def lane_of(net, obj):
@@ -95,7 +103,8 @@ class CmlSlice(SliceLayout):
         lo, hi = self.f.free_bands()[s.band]
         if self.gate_pad_y(s) - r.m1_pad / 2 < lo + r.m1_space - 1e-6 or \
                 s.y_act[1] > hi - r.m1_space - 1e-6:
-            raise LayoutError(f"{self.name}: string {s.name} (w_f {s.w_f}) does not fit band {s.band}")
+            raise LayoutError(f"{self.name}: string {s.name} fingers of {s.w_f} um do not fit band {s.band}: "
+                              f"raise the finger count (pair_nf or tail_nf) in the spec")
 
     def pad_track_for_band(self, band: int, at_least: int = 0) -> int:
         return max(at_least, self.first_track_at_or_above(self.band_floor_pad_y(band)))
@@ -121,48 +130,77 @@ class CmlSlice(SliceLayout):
         self.width = self.f.snap_width(self.f.m2_track_x(last_col) + self.f.m2_pitch / 2)
 
     def res_y(self) -> float:
-        lo, _ = self.f.free_bands()[2]
-        return lo - self.f.rail_w / 2 + self.f.rail_w / 2  # resistor outline starts at the band floor
+        """Resistor outlines start where their heads' Metal1 clears the rail below by the kit's
+        wide-metal spacing (the rail is wider than the space table's width)."""
+        return round(self.f.free_bands()[2][0] + self.r.m1_wide_space - self.r.m1_space, 4)
 
-    def place_loads(self, res, ties):
-        """Resistors side by side in band 2, each bottom head tied in Metal1 to a column x."""
-        r = self.r
-        placed = []
-        x = self.res_x0
-        for rr, (xt, track) in zip(res, ties):
-            lay = self.place_resistor(rr, x, self.res_y())
-            placed.append((rr, lay, xt, track))
-            x += self.res_pitch
+    def place_loads(self, contact_xs: dict, lane: dict):
+        """Each chain ends on a contact column of its own net (so its Metal2 column can only
+        merge with its own net) and extends east from there, chains side by side."""
+        p = self.res_pitch
+        placed, x_free = [], p / 2
+        for out, segs in self.chains:
+            n = len(segs)
+            x_end = min((x for x in contact_xs[out] if x >= x_free - 1e-6), default=None)
+            if x_end is None:
+                raise LayoutError(f"{self.name}: no room for the {out} load")
+            for i, rr in enumerate(segs):
+                x = round(x_end + (n - 1 - i) * p, 4)
+                placed.append((out, i, rr, self.place_resistor(rr, x, self.res_y())))
+            x_free = x_end + n * p
+        self.res_right = x_free - p / 2
         return placed
 
-    def route_loads(self, placed):
+    def route_loads(self, placed, lane: dict):
         r = self.r
-        p = self._prim("Metal1")
-        for rr, lay, xt, track in placed:
-            top = lay.bounds(mask=p.mask, net=self.nets[rr.net_top])
-            bot = lay.bounds(mask=p.mask, net=self.nets[rr.net_bottom])
-            rail = self.band_rail_y(rr.band + 1)
-            self.rect("Metal1", rr.net_top, top.left, top.bottom, top.right, rail)
-            yh = bot.bottom + r.m1_pad / 2
-            self.rect("Metal1", rr.net_bottom, min(rr.x, xt) - r.m1_pad / 2, bot.bottom,
-                      max(rr.x, xt) + r.m1_pad / 2, bot.bottom + r.m1_pad)
-            self.via(1, rr.net_bottom, xt, yh)
-            self.column(rr.net_bottom, xt, yh, self.f.m3_track_y(track))
+        m1 = self._prim("Metal1")
+        heads = {}
+        for out, i, rr, lay in placed:
+            for net in (rr.net_top, rr.net_bottom):
+                b = lay.bounds(mask=m1.mask, net=self.nets[net])
+                yc = (b.bottom + b.top) / 2
+                self.rect("Metal1", net, rr.x - r.m1_pad / 2, yc - r.m1_pad / 2, rr.x + r.m1_pad / 2, yc + r.m1_pad / 2)
+                heads[(out, i, "top" if net == rr.net_top else "bot")] = (rr.x, yc, net)
+        for out, segs in self.chains:
+            n = len(segs)
+            x, y, _ = heads[(out, 0, "top")]
+            self.rect("Metal1", "VDD", x - r.m1_pad / 2, y, x + r.m1_pad / 2, self.band_rail_y(3))
+            for i in range(n - 1):
+                side = "bot" if i % 2 == 0 else "top"
+                xa, ya, net = heads[(out, i, side)]
+                xb, yb, _ = heads[(out, i + 1, side)]
+                self.rect("Metal1", net, min(xa, xb) - r.m1_pad / 2, ya - r.m1_pad / 2,
+                          max(xa, xb) + r.m1_pad / 2, ya + r.m1_pad / 2)
+            side = "bot" if (n - 1) % 2 == 0 else "top"
+            x, y, net = heads[(out, n - 1, side)]
+            assert net == out
+            self.via(1, out, x, y)
+            self.column(out, x, y, self.f.m3_track_y(lane[out]))
+            self.via(2, out, x, self.f.m3_track_y(lane[out]))
+            self.lane(out, lane[out], x, x)
 
     @property
     def res_pitch(self):
         """Centre pitch of the loads: their outlines (pSD around SalBlock) spaced by SalBlock's rule."""
         p = self._prim
         sal = p("SalBlock")
-        return _on_grid(self.spec.res_w * 1e6 + 2 * 0.2 + sal.min_space + 0.0)
+        return _on_grid(self.spec.res_w * 1e6 + 2 * self.sal_over() + sal.min_space)
+
+    def sal_over(self) -> float:
+        """How far SalBlock (the widest layer of a drawn resistor) extends beside its poly."""
+        lay = self.ly.fab.layout_primitive(self._prim("Rppd" if self.spec.load == "rppd" else "Rsil"),
+                                           width=self.spec.res_w * 1e6, length=1.0)
+        poly = lay.bounds(mask=self._prim("GatPoly").mask)
+        outer = lay.bounds()
+        return round(max(poly.left - outer.left, outer.right - poly.right), 4)
 
 
 class CmlBufX1(CmlSlice):
     name = "cml_buf_x1"
     pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
 
-    def __init__(self, spec, resistor_l):
-        super().__init__(spec, resistor_l)
+    def __init__(self, spec, sized):
+        super().__init__(spec, sized)
         self.mt = self.tail_string(0)
         self.mp = self.pair_string("MP", "Z_N", "Z_P", "TAIL", "A_P", "A_N", 1)
         self.strings = [self.mt, self.mp]
@@ -187,15 +225,12 @@ class CmlBufX1(CmlSlice):
         lane_of = self.lane_map(table)
         self.route_string(self.mt, lane_of)
         self.route_string(self.mp, lane_of)
-        # place_loads: above the pair, tied to the first Z_N and Z_P contacts
-        zx = {n: self.contact_x(self.mp, self.mp.contacts.index(n)) for n in ("Z_N", "Z_P")}
-        self.res_x0 = max(zx["Z_N"] - self.res_pitch / 2, self.res_pitch / 2)
-        placed = self.place_loads(self.resistors, [(zx["Z_N"], table[("Z_N", None)]),
-                                                   (zx["Z_P"], table[("Z_P", None)])])
-        self.route_loads(placed)
+        # place_loads: above the pair, each ending on a contact column of its output
+        lanes = {"Z_N": table[("Z_N", None)], "Z_P": table[("Z_P", None)]}
+        placed = self.place_loads(self.output_xs(self.mp), lanes)
+        self.route_loads(placed, lanes)
         # route_bay: pins and the tail link, east of everything
-        right = max(self.string_right(self.mp), self.mt.strap_x + self.r.m1_pad / 2,
-                    max(rr.x for rr in self.resistors) + self.res_pitch / 2)
+        right = max(self.string_right(self.mp), self.mt.strap_x + self.r.m1_pad / 2, self.res_right)
         k = self.bay_start(right)
         cols = [("TAIL", [t_tail, table[("TAIL", "MP")]], False),
                 ("A_P", [gl[0]], True), ("A_N", [gl[1]], True),
@@ -228,8 +263,8 @@ class CmlSel2(CmlSlice):
     name = "cml_sel2"
     pins = ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N", "VBIAS")
 
-    def __init__(self, spec, resistor_l):
-        super().__init__(spec, resistor_l)
+    def __init__(self, spec, sized):
+        super().__init__(spec, sized)
         self.mt = self.tail_string(0)
         self.ms = self.pair_string("MS", "T0", "T1", "TAIL", "S_N", "S_P", 0)
         self.m0 = self.pair_string("M0", "Z_N", "Z_P", "T0", "D0_P", "D0_N", 1)
@@ -266,15 +301,16 @@ class CmlSel2(CmlSlice):
         lane_of = self.lane_map(table)
         for s in self.strings:
             self.route_string(s, lane_of)
-        # place_loads (band 2), tied to D0's first Z_N and Z_P contacts
-        zx = {n: self.contact_x(self.m0, self.m0.contacts.index(n)) for n in ("Z_N", "Z_P")}
-        self.res_x0 = max(zx["Z_N"] - self.res_pitch / 2, self.res_pitch / 2)
-        placed = self.place_loads(self.resistors, [(zx["Z_N"], zn_t), (zx["Z_P"], zp_t)])
-        self.route_loads(placed)
+        # place_loads (band 2), each ending on a D-pair contact column of its output
+        lanes = {"Z_N": zn_t, "Z_P": zp_t}
+        xs = self.output_xs(self.m0)
+        for n, v in self.output_xs(self.m1).items():
+            xs[n] = sorted(xs[n] + v)
+        placed = self.place_loads(xs, lanes)
+        self.route_loads(placed, lanes)
         # route_bay: the T0/T1 links between the levels, then the pins
         right = max(self.string_right(self.m1), self.string_right(self.ms),
-                    self.mt.strap_x + self.r.m1_pad / 2,
-                    max(rr.x for rr in self.resistors) + self.res_pitch / 2)
+                    self.mt.strap_x + self.r.m1_pad / 2, self.res_right)
         k = self.bay_start(right)
         cols = [("T0", [t0_lo, t0_hi], False), ("T1", [t1_lo, t1_hi], False),
                 ("S_P", [s_lanes[1]], True), ("S_N", [s_lanes[0]], True),
@@ -286,3 +322,29 @@ class CmlSel2(CmlSlice):
         self.finish_width(k + len(cols) - 1)
         self.lane("VBIAS", bias, 0.0, self.width)
         self.draw_tap(0.0)
+
+
+def max_load_length(load: str, w_um: float) -> float:
+    """Longest resistor segment [um] the resistor band holds: the band between the inner VSS
+    rail and the top VDD rail, less the resistor's own heads and outline, less Metal1 spacing
+    of a head that is not tied to the top rail."""
+    ihp = kit.tech()
+    prim = ihp.tech.primitives["Rppd" if load == "rppd" else "Rsil"]
+    lay = ihp.layoutfab.layout_primitive(prim, width=w_um, length=1.0)
+    over = lay.bounds().top - lay.bounds().bottom - 1.0
+    lo, hi = frame().free_bands()[2]
+    r = rules()
+    return round(hi - lo - r.m1_wide_space - over, 4)
+
+
+CLASSES = {"cml_buf_x1": CmlBufX1, "cml_sel2": CmlSel2}
+
+
+def generate(cell: str, spec: SliceSpec, sized: dict) -> CmlSlice:
+    """Build the slice with the spec's finger counts; a finger too wide for its band raises
+    LayoutError naming the string (raise pair_nf or tail_nf in the spec)."""
+    if cell not in CLASSES:
+        raise LayoutError(f"unknown cell '{cell}': one of {sorted(CLASSES)}")
+    c = CLASSES[cell](spec, sized)
+    c.build()
+    return c

@@ -1,0 +1,287 @@
+"""Bench netlist writer: transient PRBS7 benches and DC operating-point benches.
+
+The device under test is connected BY PIN NAME: the .subckt line of whatever netlist is given
+(hand CDL, or a Magic-extracted .spice with another port order) is parsed and the instance
+line is built in that netlist's own port order. A CDL netlist (M-/R-lines, kit LVS
+conventions) is translated to ngspice X-lines (the kit models are subcircuits).
+
+Bench conventions (all benches):
+  * supply: an ideal source `vdd` at the corner's VDD, then a 0 V source `Vidd` into the DUT's
+    VDD pin (i(vidd) = IDD); the DUT's VSS pin goes to ground through a 0 V source `Viss`.
+  * VBIAS: bench-side diode-connected sg13_lv_nmos of the tail's W/L/ng fed by an ideal current
+    of spec.i_tail, so the tail mirrors it.
+  * data (upper-level) inputs: common mode VDD - swing/2, single-ended amplitude = swing
+    (high rail = VDD); select (lower-level) inputs of sel2 sit a further spec.lower_shift lower.
+  * loads: cload (default 10 fF) from each output rail to ground.
+  * PRBS stimuli: see prbs.py (20 ps linear 0-100 % edges, 3 ps after each bit boundary).
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from . import prbs
+from . import ngspice
+
+SETTLE_BITS = 8
+EDGE = 20e-12
+OFFSET = 3e-12
+CLOAD = 10e-15
+
+# per topology: differential inputs -> (stream name, level: 'upper' or 'lower')
+INPUTS = {
+    "buf": {"A": ("A", "upper")},
+    "sel2": {"D0": ("A", "upper"), "D1": ("B", "upper"), "S": ("S", "lower")},
+}
+OUTPUT = "Z"
+
+
+class BenchError(ValueError):
+    """A netlist the bench cannot connect; the message names the fix."""
+
+
+def topology_of(cell: str) -> str:
+    from . import library
+    if cell not in library.TOPOLOGY:
+        raise BenchError(f"cell '{cell}' has no topology: add it to library.TOPOLOGY")
+    return library.TOPOLOGY[cell]
+
+
+def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
+    """The logic function: buf Z = A; sel2 Z = S ? D1 : D0."""
+    if topology == "buf":
+        return list(bits["A"])
+    if topology == "sel2":
+        return [d1 if s else d0 for d0, d1, s in zip(bits["D0"], bits["D1"], bits["S"])]
+    raise BenchError(f"topology '{topology}' unknown: use 'buf' or 'sel2'")
+
+
+# ---------------------------------------------------------------- netlist handling
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        ln = raw.rstrip()
+        if not ln.strip():
+            continue
+        if ln.lstrip().startswith("+") and out:
+            out[-1] += " " + ln.lstrip()[1:]
+        else:
+            out.append(ln)
+    return out
+
+
+def parse_subckt(path, cell: str) -> tuple[list[str], list[tuple[str, list[str], str, dict]]]:
+    """(ports, devices) of `.subckt cell` in `path`; devices = (name, nodes, model, params)."""
+    text = Path(path).read_text()
+    ports, devs, inside = None, [], False
+    for ln in _logical_lines(text):
+        s = ln.strip()
+        if s.startswith("*") or s.startswith("$"):
+            continue
+        tok = s.split()
+        key = tok[0].lower()
+        if key == ".subckt" and len(tok) > 1 and tok[1].lower() == cell.lower():
+            ports = [t for t in tok[2:] if "=" not in t and t.upper() != "PARAMS:"]
+            inside = True
+            continue
+        if not inside:
+            continue
+        if key == ".ends":
+            break
+        words = [t for t in tok if "=" not in t]
+        params = dict(t.split("=", 1) for t in tok if "=" in t)
+        if key[0] in "mrx" and len(words) >= 2:
+            devs.append((words[0], words[1:-1], words[-1], params))
+    if ports is None:
+        raise BenchError(f"no '.subckt {cell}' in {path}: give the netlist that defines the cell")
+    return ports, devs
+
+
+def to_spice(path, cell: str, folder: Path) -> Path:
+    """An ngspice-ready copy of the netlist: CDL M-/R-lines become X-lines of the kit subckts."""
+    src = Path(path)
+    text = src.read_text()
+    if not re.search(r"^\s*[MR]\S*\s.*\b(sg13_lv_nmos|rppd|rsil)\b", text, re.M | re.I):
+        return src.resolve()              # already X-lines (e.g. Magic extraction)
+    out = []
+    for ln in _logical_lines(text):
+        s = ln.strip()
+        if s.startswith("*") or s.startswith("$"):
+            out.append("* " + s)
+            continue
+        s = s.split("$")[0].rstrip()
+        if s[:1].upper() in "MR" and re.search(r"\b(sg13_lv_nmos|rppd|rsil)\b", s, re.I):
+            s = "X" + s
+        out.append(s)
+    folder.mkdir(parents=True, exist_ok=True)
+    dst = folder / f"{cell}__{src.stem}_dut.spice"
+    dst.write_text("\n".join(out) + "\n")
+    return dst.resolve()
+
+
+def _connect(ports: list[str], cell: str, topology: str, path) -> tuple[str, dict]:
+    need = {"VDD", "VSS", "VBIAS", OUTPUT + "_P", OUTPUT + "_N"}
+    for p in INPUTS[topology]:
+        need |= {p + "_P", p + "_N"}
+    up = [p.upper() for p in ports]
+    missing = sorted(need - set(up))
+    extra = sorted(set(up) - need)
+    if missing or extra:
+        raise BenchError(f"{path}: .subckt {cell} ports {ports}: missing {missing}, unexpected {extra}; "
+                         f"the {topology} bench connects by name to {sorted(need)}")
+    node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut"}.get(p.upper(), p.lower()) for p in ports}
+    return f"Xdut {' '.join(node[p] for p in ports)} {cell}", node
+
+
+def _levels(spec, vdd: float) -> dict:
+    return {"upper": vdd - spec.swing / 2, "lower": vdd - spec.swing / 2 - spec.lower_shift}
+
+
+def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, str, list, dict]:
+    topology = topology_of(cell)
+    c = ngspice.corner(corner)
+    ports, devs = parse_subckt(netlist, cell)
+    inst, node = _connect(ports, cell, topology, netlist)
+    dut = to_spice(netlist, cell, run)
+    head = [f"* zeroripple bench: {cell} ({topology}) corner {corner} netlist {Path(netlist).resolve()}",
+            ngspice.lib_lines(corner).rstrip(),
+            f".include {dut}",
+            inst,
+            f"vdd vdd 0 DC {c['vdd']:.4f}",
+            "Vidd vdd vdd_dut DC 0",
+            "Viss vss_dut 0 DC 0",
+            f"Xref vbias vbias 0 0 sg13_lv_nmos w={spec.tail_w:.4e} l={spec.tail_l:.4e} "
+            f"ng={spec.tail_nf} m=1",
+            f"Iref 0 vbias DC {spec.i_tail:.6e}",
+            f"Cp z_p 0 {cload:.4e}",
+            f"Cn z_n 0 {cload:.4e}"]
+    return topology, "\n".join(head), devs, c
+
+
+def _spec_for(cell, spec):
+    if spec is not None:
+        return spec
+    from . import library
+    return library.SPECS[cell]
+
+
+def bench_name(cell: str, rate_gbps: float, kind: str = "prbs") -> str:
+    return f"{cell}_{rate_gbps:g}g_{kind}" if kind == "prbs" else f"{cell}_{kind}"
+
+
+def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload=CLOAD,
+                     nbits=None) -> Path:
+    spec = _spec_for(cell, spec)
+    run = Path(out_dir) / corner
+    run.mkdir(parents=True, exist_ok=True)
+    topology, head, _, c = _common(cell, netlist, corner, spec, run, cload)
+    T = 1e-9 / rate_gbps
+    n = nbits or SETTLE_BITS + prbs.PERIOD
+    lv = _levels(spec, c["vdd"])
+    lines = [head]
+    streams = {}
+    for pin, (sname, level) in INPUTS[topology].items():
+        bits = prbs.stream(sname, n)
+        streams[pin] = sname
+        cm, h = lv[level], spec.swing / 2
+        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm + h, cm - h, EDGE, OFFSET)))
+        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm - h, cm + h, EDGE, OFFSET)))
+    name = bench_name(cell, rate_gbps)
+    data = (run / f"{name}.dat").resolve()
+    tstop = n * T
+    tstep = 1e-12
+    tmax = min(2e-12, T / 50)
+    vecs = ["v(z_p)", "v(z_n)", "i(vidd)", "i(viss)", "v(vbias)"]
+    vecs += [f"v({p.lower()}_p)" for p in INPUTS[topology]] + [f"v({p.lower()}_n)" for p in INPUTS[topology]]
+    lines += [f".tran {tstep:.3e} {tstop:.6e} 0 {tmax:.3e}",
+              f"* output: {data}",
+              ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "run",
+              f"linearize {' '.join(vecs)}",
+              f"wrdata {data} {' '.join(vecs)}",
+              ".endc", ".end"]
+    path = run / f"{name}.cir"
+    path.write_text(f"* {name}\n" + "\n".join(lines) + "\n")
+    meta = dict(cell=cell, topology=topology, corner=corner, rate_gbps=rate_gbps, period=T,
+                nbits=n, settle_bits=SETTLE_BITS, edge=EDGE, offset=OFFSET, edge_kind="linear 0-100%",
+                streams=streams, swing=spec.swing, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
+                netlist=str(Path(netlist).resolve()), data=str(data))
+    (run / f"{name}.json").write_text(json.dumps(meta, indent=1))
+    return path
+
+
+def write_op_bench(cell, netlist, corner, out_dir, state: dict, tag: str, spec=None,
+                   cload=CLOAD, diff: float | None = None) -> Path:
+    """DC operating point with inputs held: state maps input name -> +1/-1 (fully switched)
+    or a small differential voltage via `diff` for the input(s) given as 0.
+
+    Prints node voltages and, for every sg13_lv_nmos / rppd / rsil instance of the DUT, the
+    PSP103 operating values vds, vdss (Vdsat), vgs, vth, ids, gm, gds to <tag>.op.txt.
+    """
+    spec = _spec_for(cell, spec)
+    run = Path(out_dir) / corner
+    run.mkdir(parents=True, exist_ok=True)
+    topology, head, devs, c = _common(cell, netlist, corner, spec, run, cload)
+    lv = _levels(spec, c["vdd"])
+    lines = [head]
+    for pin, (_, level) in INPUTS[topology].items():
+        s = state.get(pin, 1)
+        h = spec.swing / 2 * s if s else (diff or 0.0) / 2
+        cm = lv[level]
+        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 DC {cm + h:.6f}")
+        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 DC {cm - h:.6f}")
+    data = (run / f"{tag}.op.txt").resolve()
+    probes = ["v(z_p)", "v(z_n)", "v(vbias)", "i(vidd)", "i(viss)"]
+    for name, nodes, mod, _ in devs:
+        inst = name.lower() if name[0].lower() == "x" else "x" + name.lower()
+        if mod.lower() == "sg13_lv_nmos":
+            probes += [f"@n.xdut.{inst}.nsg13_lv_nmos[{p}]" for p in ("vds", "vdss", "vgs", "vth", "ids", "gm", "gds")]
+    lines += [".op", f"* output: {data}", ".control", "op",
+              f"print {' '.join(probes)} > {data}", ".endc", ".end"]
+    path = run / f"{tag}.cir"
+    path.write_text(f"* {tag}\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def read_op(path) -> dict:
+    """Parse `name = value` lines of an op print file."""
+    out = {}
+    for ln in Path(path).read_text().splitlines():
+        m = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)", ln)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str = "prbs",
+                  specs: dict | None = None, cload: float = CLOAD) -> list[Path]:
+    """Benches for [(cell_name, netlist_path), ...] at one corner, into out_dir/<corner>/.
+
+    kind='prbs': one PRBS7 transient per cell at rate_gbps; kind='op': the switched-state
+    operating points used by sizing.check_saturation.
+    """
+    prbs.write_cases()
+    paths = []
+    for cell, netlist in cells:
+        spec = (specs or {}).get(cell)
+        if kind == "prbs":
+            paths.append(write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec, cload))
+        elif kind == "op":
+            for tag, state, diff in op_states(topology_of(cell)):
+                paths.append(write_op_bench(cell, netlist, corner, out_dir, state, f"{cell}_op_{tag}",
+                                            spec, cload, diff))
+        else:
+            raise BenchError(f"bench kind '{kind}' unknown: use 'prbs' or 'op'")
+    return paths
+
+
+def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
+    """(tag, state, diff): switched states for the saturation check, +-10 mV for the gain."""
+    if topology == "buf":
+        return [("a1", {"A": 1}, None), ("a0", {"A": -1}, None),
+                ("gp", {"A": 0}, 0.01), ("gn", {"A": 0}, -0.01)]
+    return [("s1d1", {"S": 1, "D1": 1, "D0": -1}, None), ("s0d0", {"S": -1, "D0": 1, "D1": -1}, None),
+            ("s1d1n", {"S": 1, "D1": -1, "D0": 1}, None), ("s0d0n", {"S": -1, "D0": -1, "D1": 1}, None),
+            ("gp", {"S": 1, "D1": 0, "D0": -1}, 0.01), ("gn", {"S": 1, "D1": 0, "D0": -1}, -0.01)]

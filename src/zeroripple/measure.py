@@ -1,0 +1,125 @@
+"""Measurements from a PRBS bench's waveforms (wrdata ASCII under <out_dir>/<corner>/).
+
+* bits: the differential output Z_P - Z_N is sampled once per bit at phase `phi` after the
+  bit's input 50 % crossing (boundary + offset + edge/2), skipping the first settle bits, and
+  compared with the model (buf Z = A, sel2 Z = S ? D1 : D0) of the same bit. phi is scanned
+  over (0, 2T] in T/16 steps (a latency of up to one bit); the reported bit_errors is the
+  minimum over phi, and the output is sampled at the centre of the widest error-free phi run.
+* delay: mean time from each model output transition's input 50 % crossing to the next
+  differential output zero crossing of the same direction (within 2 bits).
+* swing_settled: the same, only at bits that end a run of three equal bits (the stated swing);
+* swing_se: mean high minus mean low of Z_P at the sampling instants; swing_diff_pp: the same
+  for Z_P - Z_N; eye_frac: (min of the ones - max of the zeros) of Z_P - Z_N at the sampling
+  instant, over swing_diff_pp.
+* i_tail: mean current out of the VSS pin; idd_mean / idd_pp: time-weighted mean and
+  peak-to-peak of the current into the VDD pin over the measured bits; ripple = pp / mean.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, prbs
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def load(path) -> dict[str, np.ndarray]:
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"waveform file {path} missing: run ngspice.run_corner first")
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
+    run = Path(out_dir) / corner
+    name = bench.bench_name(cell_name, rate_gbps)
+    meta_p = run / f"{name}.json"
+    if not meta_p.exists():
+        raise MeasureError(f"{meta_p} missing: write the bench with bench.write_benches first")
+    meta = json.loads(meta_p.read_text())
+    w = load(meta["data"])
+    t = w["time"]
+    zp, zn = w["v(z_p)"], w["v(z_n)"]
+    zd = zp - zn
+    T, n, skip = meta["period"], meta["nbits"], meta["settle_bits"]
+    t_in = np.arange(n) * T + meta["offset"] + meta["edge"] / 2     # input 50 % crossings
+    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items()}
+    want = np.array(bench.model(meta["topology"], bits))
+    ks = np.arange(skip, n - 2)
+
+    phis = np.arange(1, 33) * T / 16
+    errs = []
+    for phi in phis:
+        got = np.interp(t_in[ks] + phi, t, zd) > 0
+        errs.append(int(np.sum(got != want[ks].astype(bool))))
+    errs = np.array(errs)
+    best = errs.min()
+    # centre of the widest run of phases with the minimum error count
+    runs, cur = [], []
+    for i, e in enumerate(errs):
+        if e == best:
+            cur.append(i)
+        else:
+            if cur:
+                runs.append(cur)
+            cur = []
+    if cur:
+        runs.append(cur)
+    widest = max(runs, key=len)
+    phi = phis[widest[len(widest) // 2]]
+    ts = t_in[ks] + phi
+    one = want[ks].astype(bool)
+    sd, sp = np.interp(ts, t, zd), np.interp(ts, t, zp)
+    if one.all() or (~one).all():
+        raise MeasureError("model output never toggles: stimulus problem")
+    swing_se = float(sp[one].mean() - sp[~one].mean())
+    # settled swing: samples that end a run of three equal bits (the stated, DC-like swing)
+    wk = want[ks].astype(int)
+    prev1 = want[np.array(ks) - 1].astype(int)
+    prev2 = want[np.array(ks) - 2].astype(int)
+    st = (wk == prev1) & (wk == prev2)
+    if st[one].any() and st[~one].any():
+        swing_settled = float(sp[st & one].mean() - sp[st & ~one].mean())
+    else:
+        swing_settled = swing_se
+    swing_diff = float(sd[one].mean() - sd[~one].mean())
+    eye = float(sd[one].min() - sd[~one].max())
+
+    delays = []
+    for k in range(skip, n - 2):
+        if want[k] == want[k - 1]:
+            continue
+        t0 = t_in[k]
+        sel = (t >= t0 - T / 4) & (t <= t0 + 2 * T)
+        tt, dd = t[sel], zd[sel]
+        sgn = 1 if want[k] else -1
+        x = np.nonzero((sgn * dd[:-1] < 0) & (sgn * dd[1:] >= 0))[0]
+        x = x[tt[x] >= t0 - T / 4]
+        if len(x):
+            i = x[0]
+            tc = tt[i] + (0 - dd[i]) * (tt[i + 1] - tt[i]) / (dd[i + 1] - dd[i])
+            delays.append(tc - t0)
+    m = (t >= t_in[skip]) & (t <= t_in[n - 2])
+    tm = t[m]
+    span = tm[-1] - tm[0]
+    idd = w["i(vidd)"][m]
+    iss = w["i(viss)"][m]
+    idd_mean = float(np.trapezoid(idd, tm) / span)
+    i_tail = float(np.trapezoid(iss, tm) / span)
+    idd_pp = float(idd.max() - idd.min())
+    return {"cell": cell_name, "corner": corner, "rate_gbps": rate_gbps,
+            "swing_se": swing_se, "swing_diff_pp": swing_diff, "swing_settled": swing_settled,
+            "delay_ps": float(np.mean(delays) * 1e12) if delays else float("nan"),
+            "delay_n": len(delays), "i_tail": i_tail, "idd_mean": idd_mean, "idd_pp": idd_pp,
+            "ripple": idd_pp / idd_mean if idd_mean > 0 else float("inf"),
+            "bit_errors": int(best), "bits_checked": int(len(ks)),
+            "eye_frac": eye / swing_diff if swing_diff > 0 else float("-inf"),
+            "sample_phase_ps": float(phi * 1e12), "swing_spec": meta["swing"]}

@@ -1,0 +1,196 @@
+"""Sizing of a current-mode slice from its spec, and the saturation check in ngspice.
+
+size(): R_load = swing / I_tail; resistor drawn length from the kit's sheet resistance and end
+resistance (kit.resistor_model, res_typ):
+    R = rsh * L / (W + dw) + 2 * rz / W      ->  L = (R - 2 rz / W) * (W + dw) / rsh
+(the kit's rppd subckt: weff = w + dw, end resistance rz = rzspec / w at each of the two ends).
+
+check_saturation(): ngspice .op of the schematic (or a given netlist) with the inputs held in
+each switched state; every NMOS that carries at least CARRY_FRACTION of the tail current
+must have Vds - Vdsat >= MARGIN, with Vdsat the PSP103 operating value `vdss`
+(@n.xdut.<inst>.nsg13_lv_nmos[vdss]). Devices carrying (almost) no current are off and not
+in the current path, so their Vds - Vdsat does not matter.
+"""
+from __future__ import annotations
+
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import bench, kit, ngspice
+from .spec import SliceSpec, SpecError
+
+MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack device
+CARRY_FRACTION = 0.10   # of i_tail: below this a device counts as off
+GRID = 0.005e-6         # drawn-length grid
+CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2"}
+LEVELS = {"buf": 2, "sel2": 3}
+
+
+class SaturationError(SpecError):
+    """A spec whose stack devices leave saturation; the message names the device."""
+
+
+def _topo(topology: str) -> str:
+    if topology not in CELL:
+        raise SpecError(f"topology '{topology}' unknown: use 'buf' or 'sel2'")
+    return topology
+
+
+def res_length(r: float, w: float, load: str = "rppd", corner: str = "res_typ") -> float:
+    m = kit.resistor_model(load, corner)
+    body = r - 2 * m["rz"] / w
+    if body <= 0:
+        raise SpecError(f"load {r:.0f} ohm is below the two end resistances of a {w*1e6:.2f} um "
+                        f"{load} ({2*m['rz']/w:.0f} ohm): raise the swing or lower i_tail, or widen res_w")
+    return round(body * (w + m["dw"]) / m["rsh"] / GRID) * GRID
+
+
+def res_value(l: float, w: float, load: str = "rppd", corner: str = "res_typ") -> float:
+    m = kit.resistor_model(load, corner)
+    return m["rsh"] * l / (w + m["dw"]) + 2 * m["rz"] / w
+
+
+def segments(r: float, w: float, load: str, max_l: float) -> tuple[int, float]:
+    """Fewest series segments of one load that each fit max_l [m]: (n, drawn length of each)."""
+    for n in range(1, 9):
+        l = res_length(r / n, w, load)
+        if l <= max_l + 1e-12:
+            return n, l
+    raise SpecError(f"load {r:.0f} ohm needs more than 8 segments of {load} w={w*1e6:.2f} um in the "
+                    f"slice: lower the load (raise i_tail or lower the swing) or narrow res_w")
+
+
+def size(spec: SliceSpec, topology: str) -> dict:
+    """Load resistor and the per-level voltage budget (nominal VDD) of a slice.
+
+    A load longer than the slice's resistor band holds is drawn as n equal series segments
+    (each with its own two ends), so each segment is sized for R/n."""
+    from .cells.cml import max_load_length
+    _topo(topology)
+    r = spec.r_load
+    nseg, l = segments(r, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+    vdd = spec.vdd
+    budget = {"vdd": vdd,
+              "load_drop": spec.swing,
+              "out_low": vdd - spec.swing,
+              "data_in_cm": vdd - spec.swing / 2,
+              "data_in_high": vdd}
+    if topology == "sel2":
+        budget.update(select_in_cm=vdd - spec.swing / 2 - spec.lower_shift,
+                      select_in_high=vdd - spec.lower_shift)
+    # What is left for the switching device(s) and the tail below the lowest output: the
+    # stack must fit Vdsat + margin per level in it (checked in ngspice by check_saturation).
+    budget["below_outputs"] = vdd - spec.swing
+    budget["levels"] = LEVELS[topology]
+    return {"topology": topology, "cell": CELL[topology], "i_tail": spec.i_tail, "swing": spec.swing,
+            "r_load": r, "res_w": spec.res_w, "res_l": l, "res_segments": nseg,
+            "res_r_drawn": nseg * res_value(l, spec.res_w, spec.load),
+            "load": spec.load, "supply": vdd, "idd_nominal": spec.i_tail, "budget": budget}
+
+
+def _m(name, d, g, s, w, l, nf):
+    return f"{name} {d} {g} {s} VSS sg13_lv_nmos w={w*1e6:.4g}u l={l*1e6:.4g}u ng={nf} m=1"
+
+
+def schematic(spec: SliceSpec, topology: str) -> str:
+    """The hand-CDL of the slice from the spec (same devices, names and pins as cells/*.cdl)."""
+    sz = size(spec, topology)
+    pw, pl, pn = spec.pair_w, spec.pair_l, spec.pair_nf
+    tw, tl, tn = spec.tail_w, spec.tail_l, spec.tail_nf
+    rw, rl = spec.res_w * 1e6, sz["res_l"] * 1e6
+    res = []
+    for nm, out in (("RA", "Z_N"), ("RB", "Z_P")):
+        n = sz["res_segments"]
+        nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, n)] + [out]
+        for i in range(n):
+            name = nm if n == 1 else f"{nm}{i + 1}"
+            res.append(f"{name} {nodes[i]} {nodes[i + 1]} VSS {spec.load} w={rw:.4g}u l={rl:.4g}u m=1 b=0")
+    if topology == "buf":
+        lines = [".SUBCKT cml_buf_x1 A_P A_N Z_P Z_N VBIAS VDD VSS",
+                 _m("MA", "Z_N", "A_P", "TAIL", pw, pl, pn), _m("MB", "Z_P", "A_N", "TAIL", pw, pl, pn),
+                 _m("MT", "TAIL", "VBIAS", "VSS", tw, tl, tn)]
+    else:
+        lines = [".SUBCKT cml_sel2 D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VBIAS VDD VSS",
+                 _m("M0A", "Z_N", "D0_P", "T0", pw, pl, pn), _m("M0B", "Z_P", "D0_N", "T0", pw, pl, pn),
+                 _m("M1A", "Z_N", "D1_P", "T1", pw, pl, pn), _m("M1B", "Z_P", "D1_N", "T1", pw, pl, pn),
+                 _m("MS0", "T0", "S_N", "TAIL", pw, pl, pn), _m("MS1", "T1", "S_P", "TAIL", pw, pl, pn),
+                 _m("MT", "TAIL", "VBIAS", "VSS", tw, tl, tn)]
+    return "\n".join(lines + res + [".ENDS"]) + "\n"
+
+
+def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netlist=None,
+                     margin: float = MARGIN) -> dict:
+    """ngspice .op at `corner` in every switched input state; raise SaturationError naming
+    the worst device when a conducting stack device has Vds - Vdsat < margin.
+
+    Returns {'margins': {device: min Vds-Vdsat over states where it conducts [V]},
+             'worst': (device, state, margin), 'gain': small-signal differential gain,
+             'ops': {state: raw op values}}.
+    Runs in a temporary folder; nothing is written in the repository.
+    """
+    _topo(topology)
+    cell = CELL[topology]
+    tmp = Path(tempfile.mkdtemp(prefix="zr_sat_"))
+    try:
+        if netlist is None:
+            netlist = tmp / f"{cell}.cdl"
+            netlist.write_text(schematic(spec, topology))
+        paths = bench.write_benches([(cell, netlist)], corner, tmp, kind="op", specs={cell: spec})
+        ngspice.run_corner(paths, corner, tmp)
+        _, devs = bench.parse_subckt(netlist, cell)
+        ops = {tag: bench.read_op(tmp / corner / f"{cell}_op_{tag}.op.txt")
+               for tag, _, _ in bench.op_states(topology)}
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    margins, worst = {}, None
+    for name, _, mod, _ in devs:
+        if mod.lower() != "sg13_lv_nmos":
+            continue
+        inst = name.lower() if name[0].lower() == "x" else "x" + name.lower()
+        key = lambda p: f"@n.xdut.{inst}.nsg13_lv_nmos[{p}]"
+        for tag, _, diff in bench.op_states(topology):
+            if diff is not None:
+                continue
+            op = ops[tag]
+            if op[key("ids")] < CARRY_FRACTION * spec.i_tail:
+                continue
+            m = op[key("vds")] - op[key("vdss")]
+            margins[name] = min(margins.get(name, m), m)
+            if worst is None or m < worst[2]:
+                worst = (name, tag, m, op[key("vds")], op[key("vdss")])
+    gain = (ops["gp"]["v(z_p)"] - ops["gp"]["v(z_n)"] - ops["gn"]["v(z_p)"] + ops["gn"]["v(z_n)"]) / 0.02
+    if worst is None:
+        raise SaturationError(f"{cell} at {corner}: no device carries the tail current; check the netlist")
+    if worst[2] < margin:
+        name, tag, m, vds, vdss = worst
+        raise SaturationError(
+            f"{cell} at {corner}: device {name} (state {tag}) Vds - Vdsat = {m*1e3:.0f} mV "
+            f"(Vds {vds:.3f} V, Vdsat {vdss:.3f} V) < {margin*1e3:.0f} mV margin: lower the swing, "
+            f"widen the devices, or (sel2) change lower_shift")
+    return {"corner": corner, "margins": margins, "worst": worst[:3], "gain": gain,
+            "min_margin": worst[2], "ops": ops}
+
+
+def solve_load(spec: SliceSpec, topology: str, corner: str = "typ", iterations: int = 3) -> float:
+    """The load R [ohm] that gives spec.swing at the tail current the bias mirror delivers in
+    the real stack at `corner` (its Vds differs from the reference's): R = swing / I_tail(op),
+    iterated because the tail's Vds moves a little with R."""
+    from dataclasses import replace
+    _topo(topology)
+    cell = CELL[topology]
+    r = spec.swing / spec.i_tail
+    state = bench.op_states(topology)[0][0]
+    for _ in range(iterations):
+        sp = replace(spec, r_load_ohm=r)
+        tmp = Path(tempfile.mkdtemp(prefix="zr_solve_"))
+        try:
+            net = tmp / f"{cell}.cdl"
+            net.write_text(schematic(sp, topology))
+            paths = bench.write_benches([(cell, net)], corner, tmp, kind="op", specs={cell: sp})
+            ngspice.run_corner(paths, corner, tmp)
+            op = bench.read_op(tmp / corner / f"{cell}_op_{state}.op.txt")
+        finally:
+            shutil.rmtree(tmp, ignore_errors=True)
+        r = spec.swing / op["@n.xdut.xmt.nsg13_lv_nmos[ids]"]
+    return r

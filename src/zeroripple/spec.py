@@ -1,0 +1,89 @@
+"""The slice spec: what a user sets for a current-mode slice, validated on construction.
+
+Geometry limits (minimum channel length, minimum resistor width) are read from the kit's
+PDKMaster technology, never retyped here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field, replace
+
+from . import kit
+
+
+class SpecError(ValueError):
+    """A spec the library cannot build; the message names the fix."""
+
+
+LOADS = ("rppd", "rsil")
+
+
+@dataclass(frozen=True)
+class SliceSpec:
+    """One current-mode slice.
+
+    i_tail  : tail current per stage [A]
+    swing   : single-ended output swing I_tail*R_load [V] (differential p-p is 2x)
+    load    : load resistor device, 'rppd' or 'rsil'
+    pair_w, pair_l, pair_nf : switching-pair device total width [m], length [m], fingers
+    tail_w, tail_l, tail_nf : tail device
+    res_w   : drawn resistor width [m]
+    vdd     : nominal supply [V]
+    lower_shift : for series-gated cells, how far below the upper-level input common mode
+                  the lower-level (select) inputs sit [V] (a source-follower level shift)
+    r_load_ohm : the load that gives `swing` at the tail current the mirror actually delivers
+                 at typ (sizing.solve_load); None means swing / i_tail
+    """
+    i_tail: float = 150e-6
+    swing: float = 0.25
+    load: str = "rppd"
+    pair_w: float = 8e-6
+    pair_l: float = 0.13e-6
+    pair_nf: int = 8
+    tail_w: float = 20e-6
+    tail_l: float = 0.20e-6
+    tail_nf: int = 10
+    res_w: float = 0.5e-6
+    vdd: float = 1.20
+    lower_shift: float = 0.0
+    drive: int = 1
+    r_load_ohm: float | None = None
+
+
+    def __post_init__(self):
+        if self.load not in LOADS:
+            raise SpecError(f"load '{self.load}' unknown: use one of {LOADS}")
+        if not (1e-6 <= self.i_tail <= 5e-3):
+            raise SpecError(f"i_tail {self.i_tail:g} A outside 1 uA..5 mA: set a tail current in that range")
+        if not (0.05 <= self.swing < self.vdd / 2):
+            raise SpecError(f"swing {self.swing:g} V outside 0.05 V..VDD/2: lower the swing")
+        lmin = kit.prim("sg13g2_lv_nmos").computed.min_l * 1e-6
+        wmin = kit.prim("sg13g2_lv_nmos").computed.min_w * 1e-6
+        for nm in ("pair", "tail"):
+            w, l, nf = getattr(self, f"{nm}_w"), getattr(self, f"{nm}_l"), getattr(self, f"{nm}_nf")
+            if l < lmin - 1e-12:
+                raise SpecError(f"{nm}_l {l*1e6:.3f} um is below the kit minimum {lmin*1e6:.3f} um: raise it")
+            grid = kit.tech().tech.grid
+            if nf >= 1 and abs(round(w * 1e6 / nf / grid) * grid - w * 1e6 / nf) > 1e-9:
+                raise SpecError(f"{nm}_w/{nm}_nf = {w/nf*1e6:.4f} um is off the kit's {grid} um grid: "
+                                f"choose a finger count that divides {nm}_w on the grid")
+            if nf < 1 or w / nf < wmin - 1e-12:
+                raise SpecError(f"{nm}_w/{nm}_nf = {w/nf*1e6:.3f} um per finger is below the kit minimum "
+                                f"{wmin*1e6:.3f} um: use fewer fingers or a wider device")
+        rmin = kit.prim(self.load.capitalize()).min_width * 1e-6
+        if self.res_w < rmin - 1e-12:
+            raise SpecError(f"res_w {self.res_w*1e6:.2f} um below {self.load} minimum {rmin:.2f} um: widen it")
+
+    def finger_w(self, dev: str) -> float:
+        """Finger width [um] of 'pair' or 'tail', on the kit's drawing grid."""
+        return round(getattr(self, f"{dev}_w") * 1e6 / getattr(self, f"{dev}_nf"), 4)
+
+    @property
+    def r_load(self) -> float:
+        """The load: as solved by sizing.solve_load (recorded in the library), or swing/i_tail."""
+        return self.r_load_ohm if self.r_load_ohm else self.swing / self.i_tail
+
+    def scaled(self, drive: int) -> "SliceSpec":
+        """The same swing at `drive` times the current (x2: twice the drive into twice the load)."""
+        return replace(self, i_tail=self.i_tail * drive, pair_w=self.pair_w * drive,
+                       pair_nf=self.pair_nf * drive, tail_w=self.tail_w * drive,
+                       tail_nf=self.tail_nf * drive, res_w=self.res_w * drive, drive=drive)

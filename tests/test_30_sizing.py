@@ -1,0 +1,64 @@
+"""Sizing: load resistor from the spec, saturation check at the slow corner."""
+from dataclasses import replace
+
+import pytest
+
+from zeroripple import bench, kit, library, sizing
+from zeroripple.spec import SliceSpec
+
+
+@pytest.mark.parametrize("cell", sorted(library.SPECS))
+def test_size_resistor(cell):
+    spec = library.SPECS[cell]
+    s = sizing.size(spec, library.TOPOLOGY[cell])
+    assert s["r_load"] == pytest.approx(spec.r_load_ohm or spec.swing / spec.i_tail)
+    # drawn length reproduces R within the length grid
+    assert s["res_r_drawn"] == pytest.approx(s["r_load"], rel=0.01)
+    m = kit.resistor_model(spec.load)
+    n = s["res_segments"]
+    assert s["res_l"] == pytest.approx((s["r_load"] / n - 2 * m["rz"] / spec.res_w) * (spec.res_w + m["dw"]) / m["rsh"], abs=sizing.GRID)
+
+
+@pytest.mark.parametrize("cell", sorted(library.SPECS))
+def test_committed_cdl_follows_spec(cell):
+    """The hand CDL has the devices the spec sizes (sizing.schematic)."""
+    path = kit.REPO / "cells" / cell / f"{cell}.cdl"
+    ports, devs = bench.parse_subckt(path, cell)
+    gen = kit.BUILD / "test_tmp" / f"{cell}.cdl"
+    gen.parent.mkdir(parents=True, exist_ok=True)
+    gen.write_text(sizing.schematic(library.SPECS[cell], library.TOPOLOGY[cell]))
+    gports, gdevs = bench.parse_subckt(gen, cell)
+    assert ports == gports
+    assert sorted(devs) == sorted(gdevs)
+
+
+@pytest.mark.parametrize("cell", sorted(library.SPECS))
+def test_library_specs_saturated_at_slow(cell):
+    r = sizing.check_saturation(library.SPECS[cell], library.TOPOLOGY[cell], "slow")
+    assert r["min_margin"] >= sizing.MARGIN
+    assert "MT" in r["margins"]                       # the tail is among the checked devices
+    assert r["gain"] >= 1.0, f"small-signal gain {r['gain']:.2f} < 1: a chain loses swing"
+
+
+def test_sel2_without_level_shift_refused():
+    spec = replace(library.SPECS["cml_sel2"], lower_shift=0.0)
+    with pytest.raises(sizing.SaturationError, match=r"device (MS0|MS1|MT) .*Vds - Vdsat"):
+        sizing.check_saturation(spec, "sel2", "slow")
+
+
+def test_too_large_swing_refused():
+    spec = replace(library.SPECS["cml_buf_x1"], swing=0.5, r_load_ohm=None)
+    with pytest.raises(sizing.SaturationError, match=r"cml_buf_x1 at slow: device M\w+ "):
+        sizing.check_saturation(spec, "buf", "slow")
+
+
+def test_unknown_topology():
+    with pytest.raises(Exception, match="topology"):
+        sizing.size(SliceSpec(), "mux4")
+
+
+@pytest.mark.parametrize("cell", sorted(library.SPECS))
+def test_recorded_load_is_the_solved_one(cell):
+    """The library's r_load_ohm is what sizing.solve_load finds (swing at the mirrored current)."""
+    spec = library.SPECS[cell]
+    assert spec.r_load_ohm == pytest.approx(sizing.solve_load(spec, library.TOPOLOGY[cell]), rel=0.01)
