@@ -194,6 +194,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     tmax = min(2e-12, T / 50)
     vecs = ["v(z_p)", "v(z_n)", "i(vidd)", "i(viss)", "v(vbias)"]
     vecs += [f"v({p.lower()}_p)" for p in INPUTS[topology]] + [f"v({p.lower()}_n)" for p in INPUTS[topology]]
+    vecs += [f"i(v{p.lower()}p)" for p in INPUTS[topology]]
     lines += [f".tran {tstep:.3e} {tstop:.6e} 0 {tmax:.3e}",
               f"* output: {data}",
               ".control",

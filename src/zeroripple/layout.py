@@ -291,6 +291,8 @@ class SliceLayout:
         r = self.r
         for track, (x0, x1, net) in sorted(self.m3.items()):
             y = self.f.m3_track_y(track)
+            if net == "VBIAS":           # the bias track ends exactly on the slice edges
+                x0, x1 = 0.0, self.width
             self.rect("Metal3", net, x0, y - r.mx_w / 2, x1, y + r.mx_w / 2,
                       pin=(net == "VBIAS"))
 

@@ -66,3 +66,54 @@ def verdict(lvsdb: Path, top: str) -> dict:
         out["pins_ok"] = not bad
     out["clean"] = out["match"] and out["pins_ok"]
     return out
+
+
+def cdl_devices(cdl: Path) -> int:
+    """Device lines (M/R/C/X/Q/D) in the hand CDL."""
+    n = 0
+    for ln in Path(cdl).read_text().splitlines():
+        s = ln.strip()
+        if s and s[0].upper() in "MRCXQD" and not s.startswith("*"):
+            n += 1
+    return n
+
+
+def deviceless_check(gds: Path, cdl: Path, top: str, kit_result: dict) -> dict:
+    """For a slice without devices (tap, filler): the kit's LVS compares two empty circuits,
+    so its 'match' says nothing. Stated check instead: the kit's extraction found no device,
+    the hand CDL has none, and Activ-Cont-Metal1 connectivity gives every pin label its own
+    net (no two pins shorted) with one net per pin name."""
+    import klayout.db as kdb
+    from .gds import layer
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, ly.cell(top), []))
+    act = l2n.make_layer(layer(ly, "Activ"), "activ")
+    cont = l2n.make_layer(layer(ly, "Cont"), "cont")
+    m1 = l2n.make_layer(layer(ly, "Metal1"), "m1")
+    lbl = l2n.make_text_layer(layer(ly, "Metal1.pin", text=True), "m1_lbl")
+    l2n.connect(act)
+    l2n.connect(cont)
+    l2n.connect(m1)
+    l2n.connect(act, cont)
+    l2n.connect(cont, m1)
+    l2n.connect(m1, lbl)
+    l2n.extract_netlist()
+    nets: dict[str, set] = {}
+    for c in l2n.netlist().each_circuit():
+        for net in c.each_net():
+            for name in net.name.split(",") if net.name else []:
+                nets.setdefault(name.strip(), set()).add(net.cluster_id)
+    names = {n for n in nets}
+    shorted = any(len({x for n2, ids in nets.items() if n2 != n for x in ids} & ids) for n, ids in nets.items())
+    split = [n for n, ids in nets.items() if len(ids) > 1]
+    sch_pins = []
+    for ln in Path(cdl).read_text().splitlines():
+        if ln.upper().startswith(".SUBCKT"):
+            sch_pins = ln.split()[2:]
+    ok = (cdl_devices(cdl) == 0 and names == set(sch_pins) and not shorted
+          and kit_result.get("unmatched_devices", 0) == 0)
+    out = dict(kit_result)
+    out.update({"deviceless": True, "label_nets": sorted(names), "schematic_pins": sch_pins,
+                "shorted": shorted, "split_pins": split, "match": ok, "pins_ok": ok, "clean": ok})
+    return out

@@ -107,6 +107,21 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
             i = x[0]
             tc = tt[i] + (0 - dd[i]) * (tt[i + 1] - tt[i]) / (dd[i + 1] - dd[i])
             delays.append(tc - t0)
+    # output transition time: 20-80 % of the settled differential levels, on output edges
+    hi_l, lo_l = float(sd[st & one].mean()) if (st & one).any() else float(sd[one].mean()), \
+        float(sd[st & ~one].mean()) if (st & ~one).any() else float(sd[~one].mean())
+    slews = []
+    for k in range(skip, n - 2):
+        if want[k] == want[k - 1]:
+            continue
+        sel = (t >= t_in[k] - T / 4) & (t <= t_in[k] + 2 * T)
+        tt, dd = t[sel], zd[sel]
+        a, b = lo_l + 0.2 * (hi_l - lo_l), lo_l + 0.8 * (hi_l - lo_l)
+        if not want[k]:
+            a, b, dd = -b, -a, -dd
+        ia, ib = np.nonzero(dd >= a)[0], np.nonzero(dd >= b)[0]
+        if len(ia) and len(ib) and tt[ib[0]] > tt[ia[0]]:
+            slews.append(tt[ib[0]] - tt[ia[0]])
     m = (t >= t_in[skip]) & (t <= t_in[n - 2])
     tm = t[m]
     span = tm[-1] - tm[0]
@@ -115,6 +130,15 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
     idd_mean = float(np.trapezoid(idd, tm) / span)
     i_tail = float(np.trapezoid(iss, tm) / span)
     idd_pp = float(idd.max() - idd.min())
+    # input capacitance of each input rail: charge it draws per transition over the swing
+    cin = {}
+    for pin, sname in meta["streams"].items():
+        key = f"i(v{pin.lower()}p)"
+        if key in w:
+            b = np.array(bits[pin])
+            ntr = int(np.sum(b[skip + 1:n - 1] != b[skip:n - 2]))
+            q = float(np.trapezoid(np.abs(w[key][m]), tm))
+            cin[pin] = q / max(ntr, 1) / meta["swing"]
     return {"cell": cell_name, "corner": corner, "rate_gbps": rate_gbps,
             "swing_se": swing_se, "swing_diff_pp": swing_diff, "swing_settled": swing_settled,
             "delay_ps": float(np.mean(delays) * 1e12) if delays else float("nan"),
@@ -122,4 +146,7 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
             "ripple": idd_pp / idd_mean if idd_mean > 0 else float("inf"),
             "bit_errors": int(best), "bits_checked": int(len(ks)),
             "eye_frac": eye / swing_diff if swing_diff > 0 else float("-inf"),
-            "sample_phase_ps": float(phi * 1e12), "swing_spec": meta["swing"]}
+            "sample_phase_ps": float(phi * 1e12), "swing_spec": meta["swing"],
+            "bits_out": [int(b) for b in (sd > 0)], "bit_index0": int(ks[0]),
+            "slew_ps": float(np.mean(slews) * 1e12) if slews else float("nan"),
+            "cin_f": cin}

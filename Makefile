@@ -1,0 +1,83 @@
+# zeroripple-cml-slices: one flow, one target per stage; cells run in parallel under make -j.
+#   make lib    the main job: every cell from source -> DRC/LVS -> extraction -> tables and views
+#   make test   the tests (CI runs exactly this)
+SHELL := /bin/bash
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+MAKEFLAGS += --no-print-directory
+VENV := .venv
+PY := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)/src
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python
+
+CELLS := cml_buf_x1 cml_sel2 cml_tap
+LOGIC := cml_buf_x1 cml_sel2
+CORNERS := typ slow fast
+SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
+PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \
+        pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
+
+.PHONY: all venv lib gds drc lvs pex char sweep corners views array test clean tools
+all: lib
+
+# ---------------------------------------------------------------- set-up (pinned venv from PyPI)
+$(VENV)/stamp: Makefile
+	@command -v python3.11 >/dev/null || { echo "error: python3.11 not found: install Python 3.11"; exit 2; }
+	python3.11 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PINS)
+	@touch $@
+venv: $(VENV)/stamp
+
+tools:
+	@for t in klayout magic ngspice iverilog vvp; do command -v $$t >/dev/null || \
+	  { echo "error: '$$t' not on PATH: install it (README, Tools)"; exit 2; }; done
+	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE=$(PYTHON_EXE) is not the kit's DRC/LVS Python: export PYTHON_EXE"; exit 2; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: $(PDK_ROOT)/ihp-sg13g2 missing: set PDK_ROOT"; exit 2; }
+
+# ---------------------------------------------------------------- per-cell stages
+define CELL_RULES
+build/$(1)/$(1).gds: $(SRC) cells/$(1)/$(1).cdl | $(VENV)/stamp tools
+	@echo "[gds] $(1)"; $(PY) -m zeroripple gds $(1)
+build/$(1)/drc.ok: build/$(1)/$(1).gds
+	@echo "[drc] $(1) ..."; $(PY) -m zeroripple drc $(1) && touch $$@
+build/$(1)/lvs.ok: build/$(1)/$(1).gds cells/$(1)/$(1).cdl
+	@echo "[lvs] $(1) ..."; $(PY) -m zeroripple lvs $(1) && touch $$@
+build/$(1)/pex/$(1).pex.spice: build/$(1)/lvs.ok
+	@echo "[pex] $(1)"; $(PY) -m zeroripple pex $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+gds: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
+drc: $(foreach c,$(CELLS),build/$(c)/drc.ok) build/array/drc.ok
+lvs: $(foreach c,$(CELLS),build/$(c)/lvs.ok)
+pex: $(foreach c,$(LOGIC),build/$(c)/pex/$(c).pex.spice)
+
+build/array/drc.ok: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
+	@echo "[array] abutment array DRC ..."; $(PY) -m zeroripple array && touch $@
+array: build/array/drc.ok
+
+# ---------------------------------------------------------------- benches (one ngspice per corner)
+build/char/pex/%/done: pex
+	@echo "[char] $* ..."; $(PY) -m zeroripple char $* && touch $@
+build/sweep/pex/%/done: pex
+	@echo "[sweep] $* ..."; $(PY) -m zeroripple sweep $* && touch $@
+
+char: build/char/pex/typ/done build/char/pex/slow/done
+sweep: build/sweep/pex/typ/done build/sweep/pex/slow/done
+corners: $(foreach k,$(CORNERS),build/char/pex/$(k)/done)
+
+# ---------------------------------------------------------------- views and tables (committed)
+views: char sweep drc lvs
+	$(PY) -m zeroripple views
+
+lib:
+	$(MAKE) -j$(NPROC) drc lvs char sweep
+	$(MAKE) views
+
+# ---------------------------------------------------------------- tests (CI: .ci/run)
+test: | $(VENV)/stamp tools
+	$(MAKE) -j$(NPROC) drc lvs char sweep
+	$(PY) -m pytest -q -n $(NPROC) tests
+
+clean:
+	rm -rf build

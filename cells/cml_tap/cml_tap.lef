@@ -1,0 +1,38 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO cml_tap
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN cml_tap 0 0 ;
+  SIZE 1.440 BY 11.340 ;
+  SYMMETRY X Y ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 1.440 4.000 ;
+        RECT 0.000 11.120 1.440 11.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.220 1.305 0.310 ;
+      RECT 0.310 10.750 1.130 11.120 ;
+  END
+END cml_tap
+
+END LIBRARY

@@ -1,0 +1,329 @@
+"""The one flow, stage by stage: spec -> sizing -> layout + hand CDL -> DRC/LVS -> extraction ->
+benches -> tables/Liberty/LEF/Verilog. `python -m zeroripple <stage> [args]`; the Makefile calls
+one stage per target so that `make -j` runs cells in parallel.
+
+Every stage writes under build/ (git-ignored) except `views`, which writes the committed views
+(cells/<cell>/*.lef|.v|.md, lib/, reports/characterization.csv).
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit
+from .kit import BUILD, REPO
+
+# cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
+CELLS = {"cml_buf_x1": "buf", "cml_sel2": "sel2", "cml_tap": "tap"}
+LOGIC = ["cml_buf_x1", "cml_sel2"]
+CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
+SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0, 25.0)
+EYE_MIN = 0.25                       # eye opening / swing for a rate to count as passing
+CORNERS_TABLE = ("typ", "slow")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def _cell(cell: str) -> str:
+    if cell not in CELLS:
+        raise FlowError(f"unknown cell '{cell}': the library has {', '.join(CELLS)}")
+    return cell
+
+
+def cell_dir(cell: str) -> Path:
+    return BUILD / _cell(cell)
+
+
+def gds_path(cell: str) -> Path:
+    return cell_dir(cell) / f"{cell}.gds"
+
+
+def cdl_path(cell: str) -> Path:
+    return REPO / "cells" / _cell(cell) / f"{cell}.cdl"
+
+
+def pex_path(cell: str) -> Path:
+    return cell_dir(cell) / "pex" / f"{cell}.pex.spice"
+
+
+def _write_json(path: Path, data) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1, sort_keys=True, default=str))
+    tmp.replace(path)
+
+
+def read_json(path: Path):
+    if not path.exists():
+        raise FlowError(f"{path} missing: run the stage that writes it (see Makefile)")
+    return json.loads(path.read_text())
+
+
+# ------------------------------------------------------------------------------ layout
+def make_slice(cell: str):
+    """Build the slice object (PDKMaster layout) from the library spec and its sizing."""
+    from . import library, sizing
+    topo = CELLS[_cell(cell)]
+    if topo == "tap":
+        from .cells.tap import CmlTap
+        c = CmlTap()
+        c.build()
+        return c
+    from .cells.cml import generate
+    spec = library.SPECS[cell]
+    return generate(cell, spec, sizing.size(spec, topo))
+
+
+def stage_gds(cell: str) -> Path:
+    from . import gds
+    c = make_slice(cell)
+    p = gds.export(c, gds_path(cell))
+    _write_json(cell_dir(cell) / "layout.json",
+                {"cell": cell, "width": c.width, "height": c.f.height, "area": round(c.width * c.f.height, 4),
+                 "strings": {s.name: {"fingers": len(s.gates), "w_f": s.w_f, "l": s.l} for s in c.strings}})
+    return p
+
+
+def stage_drc(cell: str, gds: Path | None = None, top: str | None = None) -> dict:
+    from . import drc
+    gds = gds or gds_path(cell)
+    r = drc.run(gds, top or cell, cell_dir(cell) / "drc")
+    _write_json(cell_dir(cell) / "drc.json", r)
+    return r
+
+
+def stage_lvs(cell: str, gds: Path | None = None, cdl: Path | None = None, out: Path | None = None) -> dict:
+    from . import lvs
+    gds, cdl = gds or gds_path(cell), cdl or cdl_path(cell)
+    out = out or cell_dir(cell)
+    r = lvs.run(gds, cdl, cell, out / "lvs")
+    if CELLS[cell] == "tap" or not lvs.cdl_devices(cdl):
+        # A slice without devices: the kit's LVS compares two empty circuits, which proves
+        # nothing. The stated check: no device on either side, every pin label on its own net.
+        r = lvs.deviceless_check(gds, cdl, cell, r)
+    _write_json(out / "lvs.json", r)
+    return r
+
+
+def stage_pex(cell: str) -> Path:
+    from . import extract
+    return extract.run(gds_path(cell), cell, cell_dir(cell) / "pex")
+
+
+# ------------------------------------------------------------------------------ benches
+def netlist_for(cell: str, source: str) -> Path:
+    return pex_path(cell) if source == "pex" else cdl_path(cell)
+
+
+def stage_char(corner: str, rate: float = CHAR_RATE, source: str = "pex", cells=None) -> dict:
+    """One ngspice session runs every logic cell's PRBS7 bench at `corner`; results to JSON."""
+    from . import bench, measure, ngspice
+    cells = cells or LOGIC
+    out = BUILD / "char" / source / corner
+    if out.exists():
+        shutil.rmtree(out)
+    paths = bench.write_benches([(c, netlist_for(c, source)) for c in cells], corner, out.parent, rate)
+    ngspice.run_corner(paths, corner, out.parent)
+    res = {}
+    for c in cells:
+        m = measure.measure(c, corner, out.parent, rate)
+        res[c] = m
+        _write_json(out / f"{c}.result.json", m)
+    return res
+
+
+def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
+    """Maximum PRBS7 rate: every (cell, rate) bench of the corner in one ngspice session; a rate
+    passes with zero bit errors and an eye above EYE_MIN of the swing; the maximum is the
+    highest rate below which every swept rate passes."""
+    from . import bench, measure, ngspice
+    cells = cells or LOGIC
+    out = BUILD / "sweep" / source / corner
+    if out.exists():
+        shutil.rmtree(out)
+    paths = []
+    for r in SWEEP_RATES:
+        paths += bench.write_benches([(c, netlist_for(c, source)) for c in cells], corner, out.parent, r)
+    ngspice.run_corner(paths, corner, out.parent)
+    res = {}
+    for c in cells:
+        rows, best = [], 0.0
+        ok_so_far = True
+        for r in SWEEP_RATES:
+            m = measure.measure(c, corner, out.parent, r)
+            ok = m["bit_errors"] == 0 and m["eye_frac"] >= EYE_MIN
+            rows.append({"rate_gbps": r, "bit_errors": m["bit_errors"], "eye_frac": m["eye_frac"],
+                         "ripple": m["ripple"], "swing_se": m["swing_se"], "pass": ok})
+            if ok and ok_so_far:
+                best = r
+            else:
+                ok_so_far = False
+        res[c] = {"max_rate_gbps": best, "rows": rows, "eye_min": EYE_MIN}
+        _write_json(out / f"{c}.sweep.json", res[c])
+    return res
+
+
+# ------------------------------------------------------------------------------ Verilog model
+def verilog_model_bits(cell: str, n: int) -> list[int]:
+    """Run the cell's committed Verilog model in Icarus on the same PRBS7 streams; the output
+    bit (Z_P) at the end of each bit period."""
+    from . import bench, prbs
+    topo = CELLS[cell]
+    vfile = REPO / "cells" / cell / f"{cell}.v"
+    if not vfile.exists():
+        raise FlowError(f"{vfile} missing: run `make views`")
+    ins = bench.INPUTS[topo]
+    ports = bench.parse_subckt(cdl_path(cell), cell)[0]
+    work = BUILD / "vsim" / cell
+    work.mkdir(parents=True, exist_ok=True)
+    lines = ["`timescale 1ps/1fs", "module tb;"]
+    for p in ports:
+        lines.append(f"  {'wire' if p.startswith('Z_') or p in ('VDD', 'VSS') else 'reg'} {p};")
+    lines.append(f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ports)});")
+    streams = {pin: prbs.stream(s, n) for pin, (s, _) in ins.items()}
+    lines += ["  integer k;", "  initial begin", "    VBIAS = 1'b1;"]
+    for k in range(n):
+        for pin, bits in streams.items():
+            lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
+        lines.append("    #990; $display(\"%b\", Z_P); #10;")
+    lines += ["    $finish;", "  end", "endmodule"]
+    tb = work / "tb.v"
+    tb.write_text("\n".join(lines) + "\n")
+    exe = work / "tb.vvp"
+    p = subprocess.run([kit.tool("iverilog"), "-g2012", "-o", str(exe), str(tb), str(vfile)],
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise FlowError(f"iverilog failed on {vfile}: {p.stderr.strip()}")
+    p = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True)
+    bits = [int(x) for x in p.stdout.split() if x in ("0", "1")]
+    if len(bits) != n:
+        raise FlowError(f"Verilog model of {cell} gave {len(bits)} bits, expected {n}")
+    return bits
+
+
+def model_mismatches(cell: str, m: dict) -> int:
+    """Bits where the simulated (extracted) output differs from the committed Verilog model's."""
+    i0 = m["bit_index0"]
+    model = verilog_model_bits(cell, len(m["bits_out"]) + i0)
+    return sum(1 for i, b in enumerate(m["bits_out"]) if b != model[i0 + i])
+
+
+# ------------------------------------------------------------------------------ views
+def _char(corner: str, cell: str, source="pex") -> dict:
+    return read_json(BUILD / "char" / source / corner / f"{cell}.result.json")
+
+
+def _sweep(corner: str, cell: str, source="pex") -> dict | None:
+    p = BUILD / "sweep" / source / corner / f"{cell}.sweep.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def stage_views(check_only: bool = False) -> list[Path]:
+    """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results."""
+    from . import bench, library, tables, views
+    written: dict[Path, str] = {}
+    cells_lib = {c: [] for c in CORNERS_TABLE}
+    macros = []
+    for cell, topo in CELLS.items():
+        lay = read_json(cell_dir(cell) / "layout.json")
+        macros.append(views.lef_macro(gds_path(cell), cell, topo))
+        written[REPO / "cells" / cell / f"{cell}.lef"] = views.lef(gds_path(cell), cell, topo)
+        if topo == "tap":
+            continue
+        ports = bench.parse_subckt(cdl_path(cell), cell)[0]
+        typ = _char("typ", cell)
+        d = typ["delay_ps"]
+        delays = {arc: (d, d) for arc in views.PINS[topo]["arcs"]}
+        written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays)
+        for corner in CORNERS_TABLE:
+            m = _char(corner, cell)
+            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], delay_ps=m["delay_ps"],
+                                          slew_ps=m["slew_ps"], cin_f=m["cin_f"], idd_mean=m["idd_mean"]))
+    for corner in CORNERS_TABLE:
+        written[REPO / "lib" / f"zeroripple_{corner}.lib"] = views.liberty(corner, cells_lib[corner])
+    written[REPO / "lib" / "zeroripple.lef"] = views.LEF_HEAD + "\n".join(macros) + "\nEND LIBRARY\n"
+    rows = tables.rows(CELLS, LOGIC, CORNERS_TABLE, _char, _sweep, lambda c: read_json(cell_dir(c) / "layout.json"),
+                       library.SPECS)
+    written[REPO / "reports" / "characterization.csv"] = tables.csv_text(rows)
+    for cell in CELLS:
+        written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
+                                                                     read_json(cell_dir(cell) / "layout.json"),
+                                                                     library.SPECS.get(cell))
+    if check_only:
+        bad = [str(p.relative_to(REPO)) for p, t in written.items() if not p.exists() or p.read_text() != t]
+        if bad:
+            raise FlowError("committed views differ from the regenerated ones: " + ", ".join(bad))
+        return list(written)
+    for p, t in written.items():
+        p.parent.mkdir(parents=True, exist_ok=True)
+        if not p.exists() or p.read_text() != t:
+            p.write_text(t)
+    return list(written)
+
+
+# ------------------------------------------------------------------------------ abutment array
+def stage_array() -> dict:
+    """Every slice abutted in N and FS rows between tap slices, and DRC'd as one top cell."""
+    from . import array
+    gds = array.build(BUILD / "array" / "array.gds", {c: gds_path(c) for c in CELLS})
+    from . import drc
+    r = drc.run(gds, array.TOP, BUILD / "array" / "drc")
+    _write_json(BUILD / "array" / "drc.json", r)
+    return r
+
+
+# ------------------------------------------------------------------------------ CLI
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv:
+        print("usage: python -m zeroripple {gds|drc|lvs|pex} CELL | {char|sweep} CORNER | views [--check] | array")
+        return 2
+    st, args = argv[0], argv[1:]
+    try:
+        if st in ("gds", "drc", "lvs", "pex"):
+            cell = _cell(args[0]) if args else None
+            if cell is None:
+                raise FlowError(f"{st} needs a cell: one of {', '.join(CELLS)}")
+            if st == "gds":
+                print(f"[gds] {cell}: {stage_gds(cell)}")
+            elif st == "drc":
+                r = stage_drc(cell)
+                print(f"[drc] {cell}: {r['errors']} errors {r['by_rule'] or ''}")
+                return 1 if r["errors"] else 0
+            elif st == "lvs":
+                r = stage_lvs(cell)
+                print(f"[lvs] {cell}: {'match' if r['clean'] else 'MISMATCH ' + json.dumps(r)}")
+                return 0 if r["clean"] else 1
+            else:
+                print(f"[pex] {cell}: {stage_pex(cell)}")
+        elif st in ("char", "sweep"):
+            corner = args[0] if args else "typ"
+            if corner not in kit.CORNERS:
+                raise FlowError(f"unknown corner '{corner}': one of {', '.join(kit.CORNERS)}")
+            if st == "char":
+                res = stage_char(corner)
+                for c, m in res.items():
+                    print(f"[char] {c} {corner}: swing {m['swing_settled']*1e3:.0f} mV, delay {m['delay_ps']:.1f} ps, "
+                          f"errors {m['bit_errors']}/{m['bits_checked']}, eye {m['eye_frac']:.2f}, ripple {m['ripple']:.3f}")
+            else:
+                res = stage_sweep(corner)
+                for c, m in res.items():
+                    print(f"[sweep] {c} {corner}: max {m['max_rate_gbps']} Gbit/s")
+        elif st == "views":
+            ps = stage_views(check_only="--check" in args)
+            print(f"[views] {'checked' if '--check' in args else 'wrote'} {len(ps)} files")
+        elif st == "array":
+            r = stage_array()
+            print(f"[array] DRC {r['errors']} errors {r['by_rule'] or ''}")
+            return 1 if r["errors"] else 0
+        else:
+            raise FlowError(f"unknown stage '{st}'")
+    except (FlowError, kit.KitError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0

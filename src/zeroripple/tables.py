@@ -1,0 +1,99 @@
+"""Liberty-free table writer: one row per cell and corner (reports/characterization.csv) and a
+short markdown story per cell (cells/<cell>/<cell>.md), from the extracted-netlist results.
+
+The paper's figures (refs/000: 80-Gbit/s InP HEMT SCFL MUX) sit beside ours where the paper
+states one; they come from another process and are compared, never used as pass marks."""
+from __future__ import annotations
+
+import csv
+import io
+
+PAPER = {
+    "device": "20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)",
+    "selector_rate": "80 Gbit/s measured (selector core > 75 Gbit/s simulated)",
+    "output_swing": "1100 mVpp at 60 Gbit/s (MUX output)",
+    "rise_fall": "about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)",
+    "peaking": "about 15 % speed gain from capacitive peaking",
+}
+
+COLUMNS = ["cell", "corner", "vdd_v", "temp_c", "rate_gbps", "swing_mv", "swing_spec_mv", "swing_diff_pp_mv",
+           "i_tail_ua", "delay_ps", "slew_ps", "max_rate_gbps", "max_toggle_ghz", "idd_mean_ua",
+           "idd_pp_ua", "idd_ripple", "power_uw", "bit_errors", "bits_checked", "eye_frac", "area_um2",
+           "netlist"]
+
+
+def _r(v, n=1):
+    return f"{v:.{n}f}"
+
+
+def rows(cells: dict, logic: list, corners, char, sweep, layout, specs) -> list[dict]:
+    from . import kit
+    out = []
+    for cell in logic:
+        lay = layout(cell)
+        for corner in corners:
+            m = char(corner, cell)
+            sw = sweep(corner, cell)
+            c = kit.CORNERS[corner]
+            mr = sw["max_rate_gbps"] if sw else None
+            out.append({
+                "cell": cell, "corner": corner, "vdd_v": _r(c["vdd"], 2), "temp_c": _r(c["temp"], 0),
+                "rate_gbps": _r(m["rate_gbps"], 1), "swing_mv": _r(m["swing_settled"] * 1e3, 0),
+                "swing_spec_mv": _r(specs[cell].swing * 1e3, 0),
+                "swing_diff_pp_mv": _r(m["swing_diff_pp"] * 1e3, 0), "i_tail_ua": _r(m["i_tail"] * 1e6, 1),
+                "delay_ps": _r(m["delay_ps"], 1), "slew_ps": _r(m["slew_ps"], 1),
+                "max_rate_gbps": _r(mr, 1) if mr is not None else "",
+                "max_toggle_ghz": _r(mr / 2, 2) if mr is not None else "",
+                "idd_mean_ua": _r(m["idd_mean"] * 1e6, 1), "idd_pp_ua": _r(m["idd_pp"] * 1e6, 2),
+                "idd_ripple": _r(m["ripple"], 3), "power_uw": _r(m["idd_mean"] * c["vdd"] * 1e6, 1),
+                "bit_errors": str(m["bit_errors"]), "bits_checked": str(m["bits_checked"]),
+                "eye_frac": _r(m["eye_frac"], 2), "area_um2": _r(lay["area"], 2), "netlist": "magic-rc",
+            })
+    return out
+
+
+def csv_text(rs: list[dict]) -> str:
+    buf = io.StringIO()
+    w = csv.DictWriter(buf, fieldnames=COLUMNS, lineterminator="\n")
+    w.writeheader()
+    for r in rs:
+        w.writerow(r)
+    return buf.getvalue()
+
+
+def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec) -> str:
+    lines = [f"# {cell}", ""]
+    lines.append(f"Slice {lay['width']:.2f} x {lay['height']:.2f} um ({lay['area']:.2f} um2). "
+                 f"Views beside this file: {cell}.cdl (hand), {cell}.lef"
+                 + ("" if topo == "tap" else f", {cell}.v") + ".")
+    lines.append("")
+    if topo == "tap":
+        lines += ["Tap/end slice: substrate ties on the VSS rails, n-well ties on the VDD rails, no devices.",
+                  "Stated check instead of a function test: kit DRC zero, no device extracted, every pin",
+                  "label on its own net (zeroripple.lvs.deviceless_check).", ""]
+        return "\n".join(lines)
+    if spec is not None:
+        lines += ["## Spec and sizing", "",
+                  f"- tail current {spec.i_tail*1e6:.0f} uA (reference), target swing {spec.swing*1e3:.0f} mV "
+                  f"single-ended, load {spec.r_load:.0f} ohm {spec.load}",
+                  f"- pair W/L {spec.pair_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.pair_nf} fingers), "
+                  f"tail W/L {spec.tail_w*1e6:g}/{spec.tail_l*1e6:g} um ({spec.tail_nf} fingers)",
+                  f"- supply {spec.vdd:.2f} V nominal; " + ("select inputs "
+                  f"{spec.lower_shift*1e3:.0f} mV below the data inputs" if topo == "sel2" else
+                  "inputs at the CML level VDD - swing/2"), ""]
+    lines += ["## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)", "",
+              "| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | "
+              "IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in rs:
+        if r["cell"] != cell:
+            continue
+        lines.append(f"| {r['corner']} ({r['vdd_v']} V, {r['temp_c']} C) | {r['rate_gbps']} | {r['swing_mv']} | "
+                     f"{r['i_tail_ua']} | {r['delay_ps']} | {r['slew_ps']} | {r['max_rate_gbps'] or '-'} | "
+                     f"{r['idd_mean_ua']} | {r['idd_pp_ua']} | {r['idd_ripple']} | {r['eye_frac']} | "
+                     f"{r['bit_errors']}/{r['bits_checked']} |")
+    lines += ["", "## The paper beside us (another process; compared only)", ""]
+    lines += [f"- {k.replace('_', ' ')}: {v}" for k, v in PAPER.items()
+              if k != "peaking" and (k != "selector_rate" or topo == "sel2")]
+    lines.append("")
+    return "\n".join(lines)

@@ -1,0 +1,235 @@
+"""Views written from the built slice and its measured table: LEF (from the GDS), Verilog with
+specify blocks, Liberty at typ and slow. Deterministic text, so `make lib` regenerates the
+committed files byte for byte."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import kit
+
+PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
+
+# Logic function and pin roles per topology (the Verilog model is the reference for benches).
+PINS = {
+    "buf": {"inputs": ["A_P", "A_N"], "outputs": ["Z_P", "Z_N"],
+            "arcs": [("A_P", "Z_P"), ("A_N", "Z_N")],
+            "function": {"Z_P": "A_P", "Z_N": "A_N"}},
+    "sel2": {"inputs": ["D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N"], "outputs": ["Z_P", "Z_N"],
+             "arcs": [("D0_P", "Z_P"), ("D1_P", "Z_P"), ("D0_N", "Z_N"), ("D1_N", "Z_N"),
+                      ("S_P", "Z_P"), ("S_P", "Z_N")],
+             "function": {"Z_P": "(S_P & D1_P) | (!S_P & D0_P)", "Z_N": "(S_P & D1_N) | (!S_P & D0_N)"}},
+    "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
+}
+SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate"}
+
+
+def _f(v: float) -> str:
+    s = f"{v:.3f}"
+    return "0.000" if s == "-0.000" else s
+
+
+# ------------------------------------------------------------------------------ LEF
+def lef_macro(gds: Path, cell: str, topology: str) -> str:
+    """LEF MACRO of one slice read from its GDS: pins on their own shapes (.pin + label),
+    VDD/VSS rails as ABUTMENT shapes, everything else on Metal1..3 as OBS."""
+    import klayout.db as kdb
+    from .gds import layer
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    dbu = ly.dbu
+    bnd = kdb.Region(c.begin_shapes_rec(layer(ly, "prBoundary"))).bbox()
+    w, h = bnd.width() * dbu, bnd.height() * dbu
+    pins: dict[str, list] = {}
+    obs: dict[str, list] = {}
+    for lname in PIN_LAYERS:
+        pin_r = kdb.Region(c.begin_shapes_rec(layer(ly, f"{lname}.pin"))).merged()
+        labels = []
+        it = c.begin_shapes_rec(layer(ly, f"{lname}.pin", text=True))
+        while not it.at_end():
+            if it.shape().is_text():
+                labels.append((it.shape().text.string, it.shape().text.trans.disp.transformed(it.trans()) if False else
+                               it.trans() * kdb.Point(it.shape().text.x, it.shape().text.y)))
+            it.next()
+        for poly in pin_r.each():
+            names = {n for n, p in labels if poly.inside(p) or poly.bbox().contains(p)}
+            if len(names) != 1:
+                raise RuntimeError(f"{cell}: pin shape on {lname} at {poly.bbox()} has labels {names}")
+            name = names.pop()
+            for box in kdb.Region(poly).decompose_trapezoids_to_region().each():
+                pins.setdefault(name, []).append((lname, box.bbox()))
+        metal = kdb.Region(c.begin_shapes_rec(layer(ly, lname))).merged()
+        rest = (metal - pin_r).merged()
+        for box in rest.decompose_trapezoids_to_region().each():
+            obs.setdefault(lname, []).append(box.bbox())
+
+    def rect(b):
+        return f"RECT {_f(b.left*dbu)} {_f(b.bottom*dbu)} {_f(b.right*dbu)} {_f(b.top*dbu)} ;"
+
+    role = PINS[topology]
+    out = [f"MACRO {cell}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
+           f"  SIZE {_f(w)} BY {_f(h)} ;", "  SYMMETRY X Y ;"]
+    for name in sorted(pins):
+        if name in ("VDD", "VSS"):
+            direction, use = "INOUT", "POWER" if name == "VDD" else "GROUND"
+        elif name in role["outputs"]:
+            direction, use = "OUTPUT", "SIGNAL"
+        elif name == "VBIAS":
+            direction, use = "INPUT", "ANALOG"
+        else:
+            direction, use = "INPUT", "SIGNAL"
+        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in ("POWER", "GROUND"):
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for lname in PIN_LAYERS:
+            boxes = sorted((b for ln, b in pins[name] if ln == lname), key=lambda b: (b.left, b.bottom))
+            if boxes:
+                out.append(f"      LAYER {lname} ;")
+                out += [f"        {rect(b)}" for b in boxes]
+        out += ["    END", f"  END {name}"]
+    out.append("  OBS")
+    for lname in PIN_LAYERS:
+        boxes = sorted(obs.get(lname, []), key=lambda b: (b.left, b.bottom))
+        if boxes:
+            out.append(f"    LAYER {lname} ;")
+            out += [f"      {rect(b)}" for b in boxes]
+    out += ["  END", f"END {cell}"]
+    return "\n".join(out) + "\n"
+
+
+LEF_HEAD = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+
+def lef(gds: Path, cell: str, topology: str) -> str:
+    return LEF_HEAD + lef_macro(gds, cell, topology) + "\nEND LIBRARY\n"
+
+
+def lef_pins(lef_text: str) -> dict:
+    """{pin: [(layer, x0, y0, x1, y1), ...]} parsed from a LEF macro (for the LEF-vs-GDS check)."""
+    import re
+    pins, cur, lay = {}, None, None
+    for ln in lef_text.splitlines():
+        s = ln.strip()
+        m = re.match(r"PIN (\S+)", s)
+        if m:
+            cur = m.group(1)
+            pins[cur] = []
+            continue
+        if s.startswith("END ") and cur and s.split()[1] == cur:
+            cur = None
+            continue
+        if s == "OBS":
+            cur = None
+        m = re.match(r"LAYER (\S+) ;", s)
+        if m:
+            lay = m.group(1)
+        m = re.match(r"RECT (\S+) (\S+) (\S+) (\S+) ;", s)
+        if m and cur:
+            pins[cur].append((lay, *map(float, m.groups())))
+    return pins
+
+
+# ------------------------------------------------------------------------------ Verilog
+def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict) -> str:
+    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ."""
+    role = PINS[topology]
+    lines = [f"// {cell}: current-mode slice, behavioural model (each rail of a pair its own pin).",
+             "// Delays from the extracted typ characterization (reports/characterization.csv).",
+             "`timescale 1ps/1fs", f"module {cell} ({', '.join(ports)});"]
+    for p in ports:
+        if p in ("VDD", "VSS"):
+            lines.append(f"  inout {p};")
+        elif p in role["outputs"]:
+            lines.append(f"  output {p};")
+        else:
+            lines.append(f"  input {p};")
+    for o, fn in role["function"].items():
+        expr = fn.replace("!", "~")
+        lines.append(f"  assign {o} = {expr};")
+    if role["arcs"]:
+        lines.append("  specify")
+        for a, z in role["arcs"]:
+            r, f = delays_ps[(a, z)]
+            op = "*>" if SENSE.get((a, z)) == "non_unate" else "=>"
+            lines.append(f"    ({a} {op} {z}) = ({r:.1f}, {f:.1f});")
+        lines.append("  endspecify")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------ Liberty
+def liberty(corner: str, cells: list[dict]) -> str:
+    """One Liberty library per corner. cells: dicts with name, topology, area, ports,
+    delay_ps, slew_ps, cin_f {input pin: F}, idd_mean (A), vdd."""
+    c = kit.CORNERS[corner]
+    out = [f"library (zeroripple_{corner}) {{",
+           "  delay_model : table_lookup ;",
+           '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
+           '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1nW" ;',
+           "  capacitive_load_unit (1, pf) ;",
+           "  nom_process : 1 ;", f"  nom_temperature : {c['temp']:g} ;", f"  nom_voltage : {c['vdd']:g} ;",
+           f"  voltage_map (VDD, {c['vdd']:g}) ;", "  voltage_map (VSS, 0) ;",
+           f"  operating_conditions ({corner}) {{",
+           f"    process : 1 ;", f"    temperature : {c['temp']:g} ;", f"    voltage : {c['vdd']:g} ;",
+           "  }", f"  default_operating_conditions : {corner} ;",
+           "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
+           "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
+           "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
+           "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
+           "  slew_derate_from_library : 1 ;",
+           "  default_max_transition : 1 ;"]
+    for cl in sorted(cells, key=lambda d: d["name"]):
+        role = PINS[cl["topology"]]
+        out += [f"  cell ({cl['name']}) {{", f"    area : {cl['area']:.4f} ;",
+                f"    cell_leakage_power : {cl['idd_mean'] * c['vdd'] * 1e9:.1f} ;",
+                "    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
+                "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
+        for p in role["inputs"] + ["VBIAS"]:
+            base = p.split("_")[0]
+            cap = cl["cin_f"].get(base, 0.0) * 1e12
+            out += [f"    pin ({p}) {{", "      direction : input ;",
+                    "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
+                    f"      capacitance : {cap:.5f} ;", "    }"]
+        for o in role["outputs"]:
+            out += [f"    pin ({o}) {{", "      direction : output ;",
+                    "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
+                    f'      function : "{role["function"][o]}" ;']
+            for a, z in role["arcs"]:
+                if z != o:
+                    continue
+                d = cl["delay_ps"] * 1e-3
+                s = cl["slew_ps"] * 1e-3
+                out += ["      timing () {", f'        related_pin : "{a}" ;',
+                        f"        timing_sense : {SENSE.get((a, z), 'positive_unate')} ;",
+                        f'        cell_rise (scalar) {{ values ("{d:.5f}") ; }}',
+                        f'        cell_fall (scalar) {{ values ("{d:.5f}") ; }}',
+                        f'        rise_transition (scalar) {{ values ("{s:.5f}") ; }}',
+                        f'        fall_transition (scalar) {{ values ("{s:.5f}") ; }}',
+                        "      }"]
+            out.append("    }")
+        out.append("  }")
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def liberty_delays(text: str) -> dict:
+    """{(cell, related_pin, pin): cell_rise ns} parsed from our Liberty (for the re-simulation check)."""
+    import re
+    out, cell, pin, rel = {}, None, None, None
+    for ln in text.splitlines():
+        s = ln.strip()
+        m = re.match(r"cell \((\S+)\)", s)
+        if m:
+            cell = m.group(1)
+        m = re.match(r"pin \((\S+)\)", s)
+        if m:
+            pin = m.group(1)
+        m = re.match(r'related_pin : "(\S+)"', s)
+        if m:
+            rel = m.group(1)
+        m = re.match(r'cell_rise \(scalar\) \{ values \("([0-9.eE+-]+)"\)', s)
+        if m:
+            out[(cell, rel, pin)] = float(m.group(1))
+    return out

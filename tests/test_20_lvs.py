@@ -1,0 +1,41 @@
+"""Level 2: the kit's LVS (deep) against the hand CDL, judged from the lvsdb with top-pin name
+pairing; D0 and D1 swapped in a layout copy must fail against the true CDL."""
+import pytest
+
+from conftest import result
+from damage import swap_labels
+from zeroripple import flow, kit, lvs
+
+SWAP = {"D0_P": "D1_P", "D1_P": "D0_P", "D0_N": "D1_N", "D1_N": "D0_N"}
+
+
+@pytest.mark.parametrize("cell", flow.CELLS)
+def test_cell_lvs_clean(cell):
+    r = result(kit.BUILD / cell / "lvs.json")
+    assert r["clean"], r
+
+
+def test_cdl_is_hand_written_not_extracted():
+    for cell in flow.CELLS:
+        text = flow.cdl_path(cell).read_text()
+        assert "Extracted" not in text and text.lstrip().startswith("*")
+        assert not any(ln.startswith(("M$", "R$", "X$")) for ln in text.splitlines())
+
+
+def test_sel2_d0_d1_swapped_fails_lvs(tmp_path):
+    cell = "cml_sel2"
+    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", SWAP)
+    r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
+    assert not r["clean"]
+    assert not r["match"] or r["mismatched_pins"], r
+    assert result(kit.BUILD / cell / "lvs.json")["clean"]
+
+
+def test_lvs_verdict_reads_the_db_not_the_exit_code(tmp_path):
+    """A CDL with a wrong device width: the kit's run_lvs.py still exits 0, our verdict fails."""
+    cell = "cml_buf_x1"
+    bad = tmp_path / f"{cell}.cdl"
+    bad.write_text(flow.cdl_path(cell).read_text().replace("MT TAIL VBIAS VSS VSS sg13_lv_nmos w=20u",
+                                                           "MT TAIL VBIAS VSS VSS sg13_lv_nmos w=18u"))
+    r = lvs.run(flow.gds_path(cell), bad, cell, tmp_path / "lvs")
+    assert not r["match"]

@@ -1,0 +1,43 @@
+"""Level 5: Magic-extracted (RC) netlists simulated in ngspice under PRBS7 at typ and slow:
+the output bits equal the committed Verilog model's, the stated swing is reached; the maximum
+rate sweep finds a rate above the floor; the D0/D1-swapped layout copy fails the function test."""
+import pytest
+
+from conftest import result
+from damage import swap_labels
+from test_20_lvs import SWAP
+from zeroripple import bench, extract, flow, kit, library, measure, ngspice
+
+MIN_SWING = 0.85          # settled single-ended swing / spec swing
+RATE_FLOOR = 2.5          # Gbit/s every logic cell must pass at typ and slow
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+@pytest.mark.parametrize("cell", flow.LOGIC)
+def test_extracted_function_and_swing(cell, corner):
+    m = result(kit.BUILD / "char" / "pex" / corner / f"{cell}.result.json")
+    assert m["bits_checked"] >= 120
+    assert flow.model_mismatches(cell, m) == 0
+    assert m["bit_errors"] == 0
+    assert m["swing_settled"] >= MIN_SWING * library.SPECS[cell].swing, m["swing_settled"]
+    assert m["ripple"] > 0 and m["idd_pp"] > 0
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+@pytest.mark.parametrize("cell", flow.LOGIC)
+def test_sweep_finds_rate_above_floor(cell, corner):
+    s = result(kit.BUILD / "sweep" / "pex" / corner / f"{cell}.sweep.json")
+    assert s["max_rate_gbps"] >= RATE_FLOOR, s["rows"]
+    assert any(not r["pass"] for r in s["rows"]) or s["max_rate_gbps"] == max(flow.SWEEP_RATES)
+
+
+def test_sel2_d0_d1_swapped_fails_function(tmp_path):
+    cell = "cml_sel2"
+    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", SWAP)
+    net = extract.run(bad, cell, tmp_path / "pex")
+    paths = bench.write_benches([(cell, net)], "typ", tmp_path, flow.CHAR_RATE)
+    ngspice.run_corner(paths, "typ", tmp_path)
+    m = measure.measure(cell, "typ", tmp_path, flow.CHAR_RATE)
+    assert flow.model_mismatches(cell, m) > 20
+    good = result(kit.BUILD / "char" / "pex" / "typ" / f"{cell}.result.json")
+    assert flow.model_mismatches(cell, good) == 0

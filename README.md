@@ -1,0 +1,54 @@
+# zeroripple-cml-slices
+
+MOS current-mode logic (MCML) slices for IHP SG13G2, ported from the series-gated
+source-coupled logic of the 80-Gbit/s 2:1 selector MUX paper (refs in `../shared/refs/`):
+pitch-matched slices whose supply current barely moves, for clocked logic a few hundred
+microns from a sensitive analog front end.
+
+## Two commands on a fresh machine
+
+```sh
+make lib     # builds the library: pinned venv, every cell from source, DRC/LVS, extraction, tables and views
+make test    # rebuilds and runs every check (CI runs exactly this through .ci/run)
+```
+
+Both install what they need themselves (a Python 3.11 venv in `.venv` with pinned PyPI
+packages; see `PINS` in the Makefile). Tools expected on the machine (the `chip` image has
+them): klayout, magic, ngspice, iverilog/vvp, sta; the kit in `$PDK_ROOT/ihp-sg13g2`
+(default `/opt/pdk`); `$PYTHON_EXE` (default `/opt/eda/bin/python`) runs the kit's
+`run_drc.py` and `run_lvs.py`. A missing one stops `make` with one line naming the fix.
+
+Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `make pex`,
+`make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make corners`
+(typ, slow, fast), `make views`. All run cells in parallel under `make -j`.
+
+## Cells (first release: the foundation)
+
+| cell | what | views |
+|---|---|---|
+| cml_buf_x1 | differential pair over a tail, rppd loads | cdl, lef, v, md |
+| cml_sel2 | series-gated 2:1 selector core (D0/D1 pairs over the select pair over the tail) | cdl, lef, v, md |
+| cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
+
+Each cell's folder `cells/<cell>/` holds its whole story: the hand CDL, LEF, Verilog with a
+specify block, and the measured table. `lib/` holds the merged LEF and the Liberty files at
+typ and slow; `reports/characterization.csv` one row per cell and corner. The frame, supply and
+series-gating decisions are in `docs/slice.md`.
+
+## The flow (one module per stage, `src/zeroripple/`)
+
+spec (`spec.py`, `library.py`) -> sizing (`sizing.py`) -> layout (`frame.py`, `layout.py`,
+`cells/`, PDKMaster) + hand CDL (`cells/<cell>/<cell>.cdl`) -> GDS (`gds.py`, klayout.db only
+for the resistor marking layers PDKMaster cannot draw) -> kit DRC/LVS (`drc.py`, `lvs.py`) ->
+Magic RC extraction (`extract.py`) -> benches (`prbs.py`, `bench.py`), one ngspice process per
+corner (`ngspice.py`), measurements (`measure.py`) -> tables (`tables.py`) and views
+(`views.py`). `flow.py` is the command line the Makefile calls (`python -m zeroripple ...`).
+
+Tests are numbered by level: 00 frame/spec, 10 DRC, 20 LVS, 30 sizing, 40 schematic benches,
+50 extracted benches, 60 views. Test inputs the project writes (PRBS7 streams) are in
+`tests/cases/`; files taken from elsewhere would go in `tests/fixtures/`.
+
+## Packages
+
+All named packages are served by PyPI at the pinned versions (c4m-pdk-ihpsg13g2 0.1.3,
+c4m-flexcell 0.4.7, PDKMaster 0.12.1, pdkmaster-io-klayout 0.1.8, klayout 0.30.12).

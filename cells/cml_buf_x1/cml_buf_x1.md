@@ -1,0 +1,22 @@
+# cml_buf_x1
+
+Slice 11.52 x 11.34 um (130.64 um2). Views beside this file: cml_buf_x1.cdl (hand), cml_buf_x1.lef, cml_buf_x1.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1586 ohm rppd
+- pair W/L 8/0.13 um (8 fingers), tail W/L 20/0.2 um (10 fingers)
+- supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+
+## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.5 | 242 | 157.6 | 48.8 | 83.0 | 20.0 | 157.6 | 30.74 | 0.195 | 0.98 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 234 | 144.4 | 52.8 | 89.5 | 17.5 | 144.5 | 26.51 | 0.184 | 0.98 | 0/125 |
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)

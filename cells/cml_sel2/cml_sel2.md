@@ -1,0 +1,23 @@
+# cml_sel2
+
+Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand), cml_sel2.lef, cml_sel2.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1863 ohm rppd
+- pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
+- supply 1.20 V nominal; select inputs 255 mV below the data inputs
+
+## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.5 | 231 | 133.6 | 124.0 | 202.5 | 2.5 | 133.6 | 33.41 | 0.250 | 0.63 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 215 | 118.0 | 134.3 | 218.8 | 2.5 | 118.0 | 28.44 | 0.241 | 0.60 | 0/125 |
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- selector rate: 80 Gbit/s measured (selector core > 75 Gbit/s simulated)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)
