@@ -1,5 +1,6 @@
 """Level 6: the committed views equal the regenerated ones; LEF pins sit on GDS pin shapes;
 the Verilog models compile; OpenSTA reads the Liberty files."""
+import shutil
 import subprocess
 
 import pytest
@@ -15,18 +16,35 @@ def test_committed_views_equal_regenerated():
 
 @pytest.mark.parametrize("cell", flow.CELLS)
 def test_lef_pins_on_gds_pin_shapes(cell):
-    import klayout.db as kdb
-    from zeroripple.gds import layer
-    pins = views.lef_pins((REPO / "cells" / cell / f"{cell}.lef").read_text())
-    assert "VDD" in pins and "VSS" in pins
-    ly = kdb.Layout()
-    ly.read(str(flow.gds_path(cell)))
-    c = ly.cell(cell)
-    for name, rects in pins.items():
-        for lay, x0, y0, x1, y1 in rects:
-            pin = kdb.Region(c.begin_shapes_rec(layer(ly, f"{lay}.pin")))
-            box = kdb.Region(kdb.Box(round(x0 / ly.dbu), round(y0 / ly.dbu), round(x1 / ly.dbu), round(y1 / ly.dbu)))
-            assert (box - pin).is_empty(), f"{cell} LEF pin {name} {lay} rect off its GDS pin shape"
+    lef = (REPO / "cells" / cell / f"{cell}.lef").read_text()
+    assert {"VDD", "VSS"} <= set(views.lef_pins(lef))
+    assert views.lef_pins_off_gds(lef, flow.gds_path(cell), cell) == []
+
+
+def test_lef_pin_moved_off_its_shape_is_caught():
+    cell = "cml_buf_x1"
+    lef = (REPO / "cells" / cell / f"{cell}.lef").read_text()
+    pins = views.lef_pins(lef)
+    lay, x0, y0, x1, y1 = pins["A_P"][0]
+    moved = lef.replace(f"RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;",
+                        f"RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;", 1)
+    assert moved != lef
+    assert any(b.startswith("A_P") for b in views.lef_pins_off_gds(moved, flow.gds_path(cell), cell))
+
+
+def test_changed_committed_view_is_caught(tmp_path):
+    """A copy of the committed views with one Liberty delay halved no longer equals the
+    regenerated views."""
+    for rel in ["lib", "cells", "reports"]:
+        shutil.copytree(REPO / rel, tmp_path / rel)
+    flow.stage_views(check_only=True, root=tmp_path)          # the faithful copy passes
+    lib = tmp_path / "lib" / "zeroripple_typ.lib"
+    d = views.liberty_delays(lib.read_text())
+    (cell, rel, pin), v = next(iter(d.items()))
+    lib.write_text(lib.read_text().replace(f'cell_rise (scalar) {{ values ("{v:.5f}")',
+                                           f'cell_rise (scalar) {{ values ("{v / 2:.5f}")', 1))
+    with pytest.raises(flow.FlowError, match="zeroripple_typ.lib"):
+        flow.stage_views(check_only=True, root=tmp_path)
 
 
 @pytest.mark.parametrize("cell", flow.LOGIC)

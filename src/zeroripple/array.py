@@ -5,6 +5,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .frame import frame
+
 TOP = "zr_array"
 
 
@@ -30,11 +32,8 @@ def build(out: Path, gds: dict[str, Path]) -> Path:
         h = None
         for cell, mirror in row:
             c = ly.cell(cell)
-            bb = c.dbbox()
-            w = round(bb.width() * 1000) if cell else 0
-            from .frame import frame
-            W = round(_width(ly, cell) * 1000)
-            H = round(frame().height * 1000)
+            W = round(_width(ly, cell) / ly.dbu)
+            H = round(frame().height / ly.dbu)
             h = H
             # row 1 is flipped about x (FS): its VDD edge meets row 0's VDD edge
             if ri == 0:

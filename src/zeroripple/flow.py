@@ -223,8 +223,9 @@ def _sweep(corner: str, cell: str, source="pex") -> dict | None:
     return json.loads(p.read_text()) if p.exists() else None
 
 
-def stage_views(check_only: bool = False) -> list[Path]:
-    """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results."""
+def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path]:
+    """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results.
+    root: where the committed views live (the repository; a copy in tests)."""
     from . import bench, library, tables, views
     written: dict[Path, str] = {}
     cells_lib = {c: [] for c in CORNERS_TABLE}
@@ -254,8 +255,10 @@ def stage_views(check_only: bool = False) -> list[Path]:
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
                                                                      read_json(cell_dir(cell) / "layout.json"),
                                                                      library.SPECS.get(cell))
+    if root is not None:
+        written = {Path(root) / p.relative_to(REPO): t for p, t in written.items()}
     if check_only:
-        bad = [str(p.relative_to(REPO)) for p, t in written.items() if not p.exists() or p.read_text() != t]
+        bad = [str(p.relative_to(root or REPO)) for p, t in written.items() if not p.exists() or p.read_text() != t]
         if bad:
             raise FlowError("committed views differ from the regenerated ones: " + ", ".join(bad))
         return list(written)

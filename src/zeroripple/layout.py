@@ -168,13 +168,6 @@ class Res:
     y: float = 0.0
 
 
-@dataclass
-class Plan:
-    """Which Metal3 track holds each lane and which east-bay column each pin/link uses."""
-    lanes: dict = field(default_factory=dict)      # (net, key) -> track index
-    cols: dict = field(default_factory=dict)       # net -> list of bay column indices
-
-
 class SliceLayout:
     """Builds one slice: subclasses declare strings/resistors and pins, then call build()."""
 
@@ -337,7 +330,7 @@ class SliceLayout:
     def contact_via_y(self, s):
         """Via1 on the contact strips: at the top of the strip, inside the active."""
         r = self.r
-        return round(s.y_act[1] - r.cont_act_enc - r.cont_w / 2 - 0.0, 4)
+        return round(s.y_act[1] - r.cont_act_enc - r.cont_w / 2, 4)
 
     # ------------------------------------------------------------------ routing steps
     def route_string(self, s: MosString, lane_of):
@@ -409,24 +402,6 @@ class SliceLayout:
         self.ly.place(lay, x=x, y=y_bottom - bb.bottom)
         rr.x, rr.y = x, y_bottom - bb.bottom
         return lay.moved(dxy=geo.Point(x=x, y=y_bottom - bb.bottom))
-
-    def route_resistor(self, rr: Res, placed, lane_of):
-        """Top head straight up to the VDD rail in Metal1; bottom head by Via1 and a column."""
-        r = self.r
-        p = self._prim("Metal1")
-        top = placed.bounds(mask=p.mask, net=self.nets[rr.net_top])
-        bot = placed.bounds(mask=p.mask, net=self.nets[rr.net_bottom])
-        rail = self.band_rail_y(rr.band + 1)
-        self.rect("Metal1", rr.net_top, top.left, top.bottom, top.right, rail)
-        yb = (bot.bottom + bot.top) / 2
-        x = rr.x
-        self.rect("Metal1", rr.net_bottom, x - r.m1_pad / 2, bot.top - r.m1_pad, x + r.m1_pad / 2, bot.top)
-        yv = bot.top - r.m1_pad / 2
-        self.via(1, rr.net_bottom, x, yv)
-        tr = lane_of(rr.net_bottom, rr)
-        self.column(rr.net_bottom, x, yv, self.f.m3_track_y(tr))
-        self.via(2, rr.net_bottom, x, self.f.m3_track_y(tr))
-        self.lane(rr.net_bottom, tr, x, x)
 
     def bay_column(self, net: str, k: int, tracks: list, rail: Optional[float] = None, pin=False):
         """East-bay Metal2 column k (frame track) joining the given lanes (and a rail by Via1)."""

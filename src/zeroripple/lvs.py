@@ -36,8 +36,6 @@ def verdict(lvsdb: Path, top: str) -> dict:
     xref = db.xref()
     out = {"match": False, "pins_ok": False, "mismatched_pins": [], "status": None,
            "unmatched_nets": [], "unmatched_devices": 0}
-    for a, b in [(c.first(), c.second()) for c in xref.each_circuit_pair()]:
-        pass
     for cp in xref.each_circuit_pair():
         lay, sch = cp.first(), cp.second()
         name = (lay or sch).name

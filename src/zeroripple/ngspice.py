@@ -7,6 +7,7 @@ after another, with `remcirc` in between.
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -83,7 +84,10 @@ def run_corner(bench_paths, corner_name: str, out_dir, timeout: float = 900) -> 
     master.write_text("\n".join(body) + "\n")
     log = run / "run_all.log"
     try:
-        proc = subprocess.run([kit.tool("ngspice"), "-b", master.name], cwd=run,
+        # one thread per ngspice: its OpenMP model evaluation oversubscribes a small machine
+        # (2 cores: minutes instead of seconds); parallelism comes from make -j instead
+        env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("ZR_NGSPICE_THREADS", "1"))
+        proc = subprocess.run([kit.tool("ngspice"), "-b", master.name], cwd=run, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimError(f"ngspice corner {corner_name} timed out after {timeout:.0f} s (benches in {run})")

@@ -233,3 +233,23 @@ def liberty_delays(text: str) -> dict:
         if m:
             out[(cell, rel, pin)] = float(m.group(1))
     return out
+
+
+def lef_pins_off_gds(lef_text: str, gds: Path, cell: str) -> list[str]:
+    """Every LEF pin rectangle must lie on the GDS pin shape (.pin layer) of the same layer;
+    returns the offending pins (empty list: the LEF is true to the layout)."""
+    import klayout.db as kdb
+    from .gds import layer
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    bad = []
+    for name, rects in lef_pins(lef_text).items():
+        if not rects:
+            bad.append(f"{name}: no shape")
+        for lay, x0, y0, x1, y1 in rects:
+            pin = kdb.Region(c.begin_shapes_rec(layer(ly, f"{lay}.pin")))
+            box = kdb.Region(kdb.Box(round(x0 / ly.dbu), round(y0 / ly.dbu), round(x1 / ly.dbu), round(y1 / ly.dbu)))
+            if not (box - pin).is_empty():
+                bad.append(f"{name} {lay} ({x0}, {y0}, {x1}, {y1})")
+    return bad

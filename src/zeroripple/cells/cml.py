@@ -34,11 +34,6 @@ class CmlSlice(SliceLayout):
         self.res_n = sized["res_segments"]
 
     # ---- helpers
-    def pad_offset(self, s: MosString) -> float:
-        r = self.r
-        pad = r.cont_w + 2 * r.cont_poly_enc
-        return s.y_act[0] - self.gate_pad_y(s) if s.y_act[1] else max(r.poly_ext, 0) + pad / 2
-
     def band_floor_pad_y(self, band: int) -> float:
         """Lowest gate-pad centre in a band: the pad's Metal1 clears the rail below it."""
         lo, _ = self.f.free_bands()[band]
