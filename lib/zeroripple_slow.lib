@@ -27,9 +27,9 @@ library (zeroripple_slow) {
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
-  cell (cml_buf_x1) {
-    area : 130.6368 ;
-    cell_leakage_power : 156008.1 ;
+  cell (cml_and2) {
+    area : 326.5920 ;
+    cell_leakage_power : 129799.3 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,13 +42,99 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03604 ;
+      capacitance : 0.04876 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03604 ;
+      capacitance : 0.04876 ;
+    }
+    pin (B_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03844 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03844 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P & B_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.11573") ; }
+        cell_fall (scalar) { values ("0.11573") ; }
+        rise_transition (scalar) { values ("0.18713") ; }
+        fall_transition (scalar) { values ("0.18713") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.11573") ; }
+        cell_fall (scalar) { values ("0.11573") ; }
+        rise_transition (scalar) { values ("0.18713") ; }
+        fall_transition (scalar) { values ("0.18713") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A_P & B_P)" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.11573") ; }
+        cell_fall (scalar) { values ("0.11573") ; }
+        rise_transition (scalar) { values ("0.18713") ; }
+        fall_transition (scalar) { values ("0.18713") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.11573") ; }
+        cell_fall (scalar) { values ("0.11573") ; }
+        rise_transition (scalar) { values ("0.18713") ; }
+        fall_transition (scalar) { values ("0.18713") ; }
+      }
+    }
+  }
+  cell (cml_buf_x1) {
+    area : 130.6368 ;
+    cell_leakage_power : 155997.3 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.02896 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.02896 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -64,10 +150,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.05283") ; }
-        cell_fall (scalar) { values ("0.05283") ; }
-        rise_transition (scalar) { values ("0.08954") ; }
-        fall_transition (scalar) { values ("0.08954") ; }
+        cell_rise (scalar) { values ("0.04113") ; }
+        cell_fall (scalar) { values ("0.04113") ; }
+        rise_transition (scalar) { values ("0.06754") ; }
+        fall_transition (scalar) { values ("0.06754") ; }
       }
     }
     pin (Z_N) {
@@ -78,16 +164,74 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.05283") ; }
-        cell_fall (scalar) { values ("0.05283") ; }
-        rise_transition (scalar) { values ("0.08954") ; }
-        fall_transition (scalar) { values ("0.08954") ; }
+        cell_rise (scalar) { values ("0.04113") ; }
+        cell_fall (scalar) { values ("0.04113") ; }
+        rise_transition (scalar) { values ("0.06754") ; }
+        fall_transition (scalar) { values ("0.06754") ; }
+      }
+    }
+  }
+  cell (cml_buf_x2) {
+    area : 223.1712 ;
+    cell_leakage_power : 311954.4 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05270 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05270 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.03655") ; }
+        cell_fall (scalar) { values ("0.03655") ; }
+        rise_transition (scalar) { values ("0.05854") ; }
+        fall_transition (scalar) { values ("0.05854") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_N" ;
+      timing () {
+        related_pin : "A_N" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.03655") ; }
+        cell_fall (scalar) { values ("0.03655") ; }
+        rise_transition (scalar) { values ("0.05854") ; }
+        fall_transition (scalar) { values ("0.05854") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 353.8080 ;
-    cell_leakage_power : 127436.7 ;
+    cell_leakage_power : 127463.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -100,37 +244,37 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06800 ;
+      capacitance : 0.05086 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06800 ;
+      capacitance : 0.05086 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06273 ;
+      capacitance : 0.04868 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06273 ;
+      capacitance : 0.04868 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04530 ;
+      capacitance : 0.03805 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04530 ;
+      capacitance : 0.03805 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -146,26 +290,26 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
       }
     }
     pin (Z_N) {
@@ -176,26 +320,112 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13430") ; }
-        cell_fall (scalar) { values ("0.13430") ; }
-        rise_transition (scalar) { values ("0.21884") ; }
-        fall_transition (scalar) { values ("0.21884") ; }
+        cell_rise (scalar) { values ("0.12191") ; }
+        cell_fall (scalar) { values ("0.12191") ; }
+        rise_transition (scalar) { values ("0.20787") ; }
+        fall_transition (scalar) { values ("0.20787") ; }
+      }
+    }
+  }
+  cell (cml_xor2) {
+    area : 342.9216 ;
+    cell_leakage_power : 127445.3 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06433 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06433 ;
+    }
+    pin (B_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03799 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03799 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P ^ B_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.13097") ; }
+        cell_fall (scalar) { values ("0.13097") ; }
+        rise_transition (scalar) { values ("0.24577") ; }
+        fall_transition (scalar) { values ("0.24577") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.13097") ; }
+        cell_fall (scalar) { values ("0.13097") ; }
+        rise_transition (scalar) { values ("0.24577") ; }
+        fall_transition (scalar) { values ("0.24577") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A_P ^ B_P)" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.13097") ; }
+        cell_fall (scalar) { values ("0.13097") ; }
+        rise_transition (scalar) { values ("0.24577") ; }
+        fall_transition (scalar) { values ("0.24577") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.13097") ; }
+        cell_fall (scalar) { values ("0.13097") ; }
+        rise_transition (scalar) { values ("0.24577") ; }
+        fall_transition (scalar) { values ("0.24577") ; }
       }
     }
   }

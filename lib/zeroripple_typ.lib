@@ -27,9 +27,9 @@ library (zeroripple_typ) {
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
-  cell (cml_buf_x1) {
-    area : 130.6368 ;
-    cell_leakage_power : 189176.5 ;
+  cell (cml_and2) {
+    area : 326.5920 ;
+    cell_leakage_power : 162558.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,13 +42,99 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03689 ;
+      capacitance : 0.05028 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03689 ;
+      capacitance : 0.05028 ;
+    }
+    pin (B_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03944 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03944 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P & B_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.10572") ; }
+        cell_fall (scalar) { values ("0.10572") ; }
+        rise_transition (scalar) { values ("0.16620") ; }
+        fall_transition (scalar) { values ("0.16620") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.10572") ; }
+        cell_fall (scalar) { values ("0.10572") ; }
+        rise_transition (scalar) { values ("0.16620") ; }
+        fall_transition (scalar) { values ("0.16620") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A_P & B_P)" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.10572") ; }
+        cell_fall (scalar) { values ("0.10572") ; }
+        rise_transition (scalar) { values ("0.16620") ; }
+        fall_transition (scalar) { values ("0.16620") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.10572") ; }
+        cell_fall (scalar) { values ("0.10572") ; }
+        rise_transition (scalar) { values ("0.16620") ; }
+        fall_transition (scalar) { values ("0.16620") ; }
+      }
+    }
+  }
+  cell (cml_buf_x1) {
+    area : 130.6368 ;
+    cell_leakage_power : 189167.8 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.02978 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.02978 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -64,10 +150,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04879") ; }
-        cell_fall (scalar) { values ("0.04879") ; }
-        rise_transition (scalar) { values ("0.08303") ; }
-        fall_transition (scalar) { values ("0.08303") ; }
+        cell_rise (scalar) { values ("0.03785") ; }
+        cell_fall (scalar) { values ("0.03785") ; }
+        rise_transition (scalar) { values ("0.06154") ; }
+        fall_transition (scalar) { values ("0.06154") ; }
       }
     }
     pin (Z_N) {
@@ -78,16 +164,74 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04879") ; }
-        cell_fall (scalar) { values ("0.04879") ; }
-        rise_transition (scalar) { values ("0.08303") ; }
-        fall_transition (scalar) { values ("0.08303") ; }
+        cell_rise (scalar) { values ("0.03785") ; }
+        cell_fall (scalar) { values ("0.03785") ; }
+        rise_transition (scalar) { values ("0.06154") ; }
+        fall_transition (scalar) { values ("0.06154") ; }
+      }
+    }
+  }
+  cell (cml_buf_x2) {
+    area : 223.1712 ;
+    cell_leakage_power : 378295.3 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05434 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05434 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.03365") ; }
+        cell_fall (scalar) { values ("0.03365") ; }
+        rise_transition (scalar) { values ("0.05403") ; }
+        fall_transition (scalar) { values ("0.05403") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_N" ;
+      timing () {
+        related_pin : "A_N" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.03365") ; }
+        cell_fall (scalar) { values ("0.03365") ; }
+        rise_transition (scalar) { values ("0.05403") ; }
+        fall_transition (scalar) { values ("0.05403") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 353.8080 ;
-    cell_leakage_power : 160308.0 ;
+    cell_leakage_power : 160336.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -100,37 +244,37 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06966 ;
+      capacitance : 0.05255 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06966 ;
+      capacitance : 0.05255 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06442 ;
+      capacitance : 0.05035 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06442 ;
+      capacitance : 0.05035 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04639 ;
+      capacitance : 0.03909 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04639 ;
+      capacitance : 0.03909 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -146,26 +290,26 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
       }
     }
     pin (Z_N) {
@@ -176,26 +320,112 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.12404") ; }
-        cell_fall (scalar) { values ("0.12404") ; }
-        rise_transition (scalar) { values ("0.20248") ; }
-        fall_transition (scalar) { values ("0.20248") ; }
+        cell_rise (scalar) { values ("0.11209") ; }
+        cell_fall (scalar) { values ("0.11209") ; }
+        rise_transition (scalar) { values ("0.18835") ; }
+        fall_transition (scalar) { values ("0.18835") ; }
+      }
+    }
+  }
+  cell (cml_xor2) {
+    area : 342.9216 ;
+    cell_leakage_power : 160311.8 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06612 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06612 ;
+    }
+    pin (B_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03906 ;
+    }
+    pin (B_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03906 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P ^ B_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.11984") ; }
+        cell_fall (scalar) { values ("0.11984") ; }
+        rise_transition (scalar) { values ("0.21253") ; }
+        fall_transition (scalar) { values ("0.21253") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.11984") ; }
+        cell_fall (scalar) { values ("0.11984") ; }
+        rise_transition (scalar) { values ("0.21253") ; }
+        fall_transition (scalar) { values ("0.21253") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!(A_P ^ B_P)" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.11984") ; }
+        cell_fall (scalar) { values ("0.11984") ; }
+        rise_transition (scalar) { values ("0.21253") ; }
+        fall_transition (scalar) { values ("0.21253") ; }
+      }
+      timing () {
+        related_pin : "B_P" ;
+        timing_sense : non_unate ;
+        cell_rise (scalar) { values ("0.11984") ; }
+        cell_fall (scalar) { values ("0.11984") ; }
+        rise_transition (scalar) { values ("0.21253") ; }
+        fall_transition (scalar) { values ("0.21253") ; }
       }
     }
   }

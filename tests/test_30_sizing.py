@@ -26,7 +26,7 @@ def test_committed_cdl_follows_spec(cell):
     ports, devs = bench.parse_subckt(path, cell)
     gen = kit.BUILD / "test_tmp" / f"{cell}.cdl"
     gen.parent.mkdir(parents=True, exist_ok=True)
-    gen.write_text(sizing.schematic(library.SPECS[cell], library.TOPOLOGY[cell]))
+    gen.write_text(sizing.schematic(library.SPECS[cell], library.TOPOLOGY[cell], cell))
     gports, gdevs = bench.parse_subckt(gen, cell)
     assert ports == gports
     assert sorted(devs) == sorted(gdevs)

@@ -13,7 +13,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.940 0.360 29.140 10.980 ;
+        RECT 27.980 0.360 28.180 10.980 ;
     END
   END D0_N
   PIN D0_P
@@ -21,7 +21,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.360 28.660 10.980 ;
+        RECT 27.500 0.360 27.700 10.980 ;
     END
   END D0_P
   PIN D1_N
@@ -29,7 +29,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.900 0.360 30.100 10.980 ;
+        RECT 28.940 0.360 29.140 10.980 ;
     END
   END D1_N
   PIN D1_P
@@ -37,7 +37,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.420 0.360 29.620 10.980 ;
+        RECT 28.460 0.360 28.660 10.980 ;
     END
   END D1_P
   PIN S_N
@@ -45,7 +45,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.980 0.360 28.180 10.980 ;
+        RECT 29.900 0.360 30.100 10.980 ;
     END
   END S_N
   PIN S_P
@@ -53,7 +53,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.500 0.060 27.700 10.980 ;
+        RECT 29.420 0.060 29.620 10.980 ;
     END
   END S_P
   PIN VBIAS
@@ -526,18 +526,18 @@ MACRO cml_sel2
       RECT 27.020 3.215 27.220 8.545 ;
     LAYER Metal3 ;
       RECT 0.110 6.620 31.320 6.820 ;
-      RECT 0.365 4.100 28.920 4.300 ;
+      RECT 0.365 4.100 27.960 4.300 ;
       RECT 0.620 7.880 27.000 8.080 ;
       RECT 0.690 2.420 24.930 2.620 ;
-      RECT 0.875 4.520 29.400 4.720 ;
+      RECT 0.875 4.520 28.440 4.720 ;
       RECT 1.130 7.040 30.840 7.240 ;
       RECT 12.480 2.840 27.000 3.040 ;
-      RECT 12.735 1.160 28.440 1.360 ;
-      RECT 13.245 0.320 27.960 0.520 ;
-      RECT 13.375 4.940 29.880 5.140 ;
+      RECT 12.735 1.160 30.360 1.360 ;
+      RECT 13.245 0.320 29.880 0.520 ;
+      RECT 13.375 4.940 28.920 5.140 ;
       RECT 13.500 3.260 27.480 3.460 ;
       RECT 13.630 8.300 27.480 8.500 ;
-      RECT 13.885 5.360 30.360 5.560 ;
+      RECT 13.885 5.360 29.400 5.560 ;
   END
 END cml_sel2
 

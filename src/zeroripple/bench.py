@@ -33,8 +33,14 @@ CLOAD = 10e-15
 INPUTS = {
     "buf": {"A": ("A", "upper")},
     "sel2": {"D0": ("A", "upper"), "D1": ("B", "upper"), "S": ("S", "lower")},
+    "and2": {"A": ("A", "upper"), "B": ("B", "lower")},
+    "xor2": {"A": ("A", "upper"), "B": ("B", "lower")},
+    "latch": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
 }
+# output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
+OUTPUTS = {"latch": "Q"}
 OUTPUT = "Z"
+CLOCK = "CLK"   # a stream named CLK is a clock: low in the first half of every bit, high in the second
 
 
 class BenchError(ValueError):
@@ -54,7 +60,14 @@ def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
         return list(bits["A"])
     if topology == "sel2":
         return [d1 if s else d0 for d0, d1, s in zip(bits["D0"], bits["D1"], bits["S"])]
-    raise BenchError(f"topology '{topology}' unknown: use 'buf' or 'sel2'")
+    if topology == "and2":
+        return [a & b for a, b in zip(bits["A"], bits["B"])]
+    if topology == "xor2":
+        return [a ^ b for a, b in zip(bits["A"], bits["B"])]
+    if topology == "latch":
+        # transparent in the second half of each bit: at the end of bit k, Q = D[k]
+        return list(bits["D"])
+    raise BenchError(f"topology '{topology}' unknown: use one of {sorted(INPUTS)}")
 
 
 # ---------------------------------------------------------------- netlist handling
@@ -121,7 +134,8 @@ def to_spice(path, cell: str, folder: Path) -> Path:
 
 
 def _connect(ports: list[str], cell: str, topology: str, path) -> tuple[str, dict]:
-    need = {"VDD", "VSS", "VBIAS", OUTPUT + "_P", OUTPUT + "_N"}
+    out = OUTPUTS.get(topology, OUTPUT)
+    need = {"VDD", "VSS", "VBIAS", out + "_P", out + "_N"}
     for p in INPUTS[topology]:
         need |= {p + "_P", p + "_N"}
     up = [p.upper() for p in ports]
@@ -130,7 +144,8 @@ def _connect(ports: list[str], cell: str, topology: str, path) -> tuple[str, dic
     if missing or extra:
         raise BenchError(f"{path}: .subckt {cell} ports {ports}: missing {missing}, unexpected {extra}; "
                          f"the {topology} bench connects by name to {sorted(need)}")
-    node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut"}.get(p.upper(), p.lower()) for p in ports}
+    node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut", out + "_P": "z_p", out + "_N": "z_n"}.get(p.upper(), p.lower())
+            for p in ports}
     return f"Xdut {' '.join(node[p] for p in ports)} {cell}", node
 
 
@@ -182,11 +197,14 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     lines = [head]
     streams = {}
     for pin, (sname, level) in INPUTS[topology].items():
-        bits = prbs.stream(sname, n)
         streams[pin] = sname
         cm, h = lv[level], spec.swing / 2
-        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm + h, cm - h, EDGE, OFFSET)))
-        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm - h, cm + h, EDGE, OFFSET)))
+        if sname == CLOCK:          # half-bit phases, shifted by a few ps off the data edges
+            bits, per, off = [0, 1] * n, T / 2, OFFSET + 2e-12
+        else:
+            bits, per, off = prbs.stream(sname, n), T, OFFSET
+        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))
+        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm - h, cm + h, EDGE, off)))
     name = bench_name(cell, rate_gbps)
     data = (run / f"{name}.dat").resolve()
     tstop = n * T
@@ -263,10 +281,12 @@ def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str
     kind='prbs': one PRBS7 transient per cell at rate_gbps; kind='op': the switched-state
     operating points used by sizing.check_saturation.
     """
+    from . import library
     prbs.write_cases()
     paths = []
     for cell, netlist in cells:
         spec = (specs or {}).get(cell)
+        cload = library.CLOAD.get(cell, cload)
         if kind == "prbs":
             paths.append(write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec, cload))
         elif kind == "op":
@@ -283,6 +303,15 @@ def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
     if topology == "buf":
         return [("a1", {"A": 1}, None), ("a0", {"A": -1}, None),
                 ("gp", {"A": 0}, 0.01), ("gn", {"A": 0}, -0.01)]
+    if topology in ("and2", "xor2"):
+        return [("b1a1", {"B": 1, "A": 1}, None), ("b1a0", {"B": 1, "A": -1}, None),
+                ("b0a1", {"B": -1, "A": 1}, None), ("b0a0", {"B": -1, "A": -1}, None),
+                ("gp", {"B": 1, "A": 0}, 0.01), ("gn", {"B": 1, "A": 0}, -0.01)]
+    if topology == "latch":
+        # the tracking states (CLK high); in the hold states the hold pair sits at the same
+        # levels as the track pair here (its inputs are the CML outputs)
+        return [("c1d1", {"CLK": 1, "D": 1}, None), ("c1d0", {"CLK": 1, "D": -1}, None),
+                ("gp", {"CLK": 1, "D": 0}, 0.01), ("gn", {"CLK": 1, "D": 0}, -0.01)]
     return [("s1d1", {"S": 1, "D1": 1, "D0": -1}, None), ("s0d0", {"S": -1, "D0": 1, "D1": -1}, None),
             ("s1d1n", {"S": 1, "D1": -1, "D0": 1}, None), ("s0d0n", {"S": -1, "D0": -1, "D1": 1}, None),
             ("gp", {"S": 1, "D1": 0, "D0": -1}, 0.01), ("gn", {"S": 1, "D1": 0, "D0": -1}, -0.01)]

@@ -1,4 +1,12 @@
-"""Parasitic extraction with Magic (R and C, coupling included) into build/<cell>/pex/.
+"""Parasitic extraction with Magic into build/<cell>/pex/: every net's capacitance to substrate
+and the coupling capacitance between nets (the klayout-pex 'CC' mode's content), device
+junction areas and perimeters from the layout.
+
+Parallel fingers with identical terminals are merged into one device line with a multiplier
+(`ext2spice merge conservative`): the same circuit, eight to ten times faster in ngspice,
+which is what lets every corner and the rate sweep run in CI on two cores. Wire resistance is
+not extracted (the loads are 0.8-1.9 kohm; the longest signal lane is a few tens of
+milliohms of Metal3).
 
 The result is a SPICE subcircuit named like the cell whose ports carry the same names as the
 hand CDL (their order may differ: benches connect by name)."""
@@ -17,17 +25,12 @@ gds read {gds}
 load {cell}
 extract do capacitance
 extract do coupling
-extract do resistance
 extract do local
 extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
 ext2spice format ngspice
 ext2spice cthresh 0
+ext2spice merge conservative
 ext2spice subcircuit top on
-ext2spice extresist on
 ext2spice -o {out}
 quit -noprompt
 """

@@ -17,10 +17,11 @@ from . import kit
 from .kit import BUILD, REPO
 
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
-CELLS = {"cml_buf_x1": "buf", "cml_sel2": "sel2", "cml_tap": "tap"}
-LOGIC = ["cml_buf_x1", "cml_sel2"]
+CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
+         "cml_sel2": "sel2", "cml_tap": "tap"}
+LOGIC = [c for c, t in CELLS.items() if t != "tap"]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
-SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0, 25.0)
+SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
 EYE_MIN = 0.25                       # eye opening / swing for a rate to count as passing
 CORNERS_TABLE = ("typ", "slow")
 
@@ -183,14 +184,22 @@ def verilog_model_bits(cell: str, n: int) -> list[int]:
     work.mkdir(parents=True, exist_ok=True)
     lines = ["`timescale 1ps/1fs", "module tb;"]
     for p in ports:
-        lines.append(f"  {'wire' if p.startswith('Z_') or p in ('VDD', 'VSS') else 'reg'} {p};")
+        lines.append(f"  {'wire' if p[:2] in ('Z_', 'Q_') or p in ('VDD', 'VSS') else 'reg'} {p};")
     lines.append(f"  {cell} dut ({', '.join(f'.{p}({p})' for p in ports)});")
-    streams = {pin: prbs.stream(s, n) for pin, (s, _) in ins.items()}
+    streams = {pin: (prbs.stream(s, n) if s != bench.CLOCK else []) for pin, (s, _) in ins.items()}
+    out = bench.OUTPUTS.get(topo, bench.OUTPUT) + "_P"
+    clocks = [pin for pin, (s, _) in ins.items() if s == bench.CLOCK]
     lines += ["  integer k;", "  initial begin", "    VBIAS = 1'b1;"]
     for k in range(n):
         for pin, bits in streams.items():
-            lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
-        lines.append("    #990; $display(\"%b\", Z_P); #10;")
+            if pin in clocks:
+                lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
+            else:
+                lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
+        lines.append("    #495;")
+        for pin in clocks:        # the clock's second half-bit: high
+            lines.append(f"    {pin}_P = 1'b1; {pin}_N = 1'b0;")
+        lines.append(f"    #495; $display(\"%b\", {out}); #10;")
     lines += ["    $finish;", "  end", "endmodule"]
     tb = work / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
@@ -223,6 +232,14 @@ def _sweep(corner: str, cell: str, source="pex") -> dict | None:
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _arc_delay(topo: str, m: dict) -> float:
+    """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
+    latch, clock to Q (its output moves when CLK rises, half a bit after the data edge)."""
+    if topo == "latch":
+        return m["delay_ps"] - 500.0 / m["rate_gbps"]
+    return m["delay_ps"]
+
+
 def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path]:
     """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results.
     root: where the committed views live (the repository; a copy in tests)."""
@@ -238,13 +255,14 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
             continue
         ports = bench.parse_subckt(cdl_path(cell), cell)[0]
         typ = _char("typ", cell)
-        d = typ["delay_ps"]
+        d = _arc_delay(topo, typ)
         delays = {arc: (d, d) for arc in views.PINS[topo]["arcs"]}
         written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays)
         for corner in CORNERS_TABLE:
             m = _char(corner, cell)
-            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], delay_ps=m["delay_ps"],
-                                          slew_ps=m["slew_ps"], cin_f=m["cin_f"], idd_mean=m["idd_mean"]))
+            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], delay_ps=_arc_delay(topo, m),
+                                          clk_to_q_ps=_arc_delay(topo, m), slew_ps=m["slew_ps"],
+                                          cin_f=m["cin_f"], idd_mean=m["idd_mean"]))
     for corner in CORNERS_TABLE:
         written[REPO / "lib" / f"zeroripple_{corner}.lib"] = views.liberty(corner, cells_lib[corner])
     written[REPO / "lib" / "zeroripple.lef"] = views.LEF_HEAD + "\n".join(macros) + "\nEND LIBRARY\n"

@@ -343,7 +343,7 @@ class SliceLayout:
                 rail_y = self.band_rail_y(s.band)
                 self.rect("Metal1", net, x - r.cont_w / 2, rail_y, x + r.cont_w / 2, s.y_act[1] - r.cont_act_enc)
                 continue
-            tr = lane_of(net, s)
+            tr = lane_of(net, s, "c")
             ylane = self.f.m3_track_y(tr)
             if ylane < yv - 1e-6:
                 raise LayoutError(f"{self.name}: lane of {net} below string {s.name}")
@@ -362,7 +362,7 @@ class SliceLayout:
                 self.ly.add_wire(net=self.nets[net], wire=self._prim("Cont"), bottom=poly, x=x, y=yp)
                 self.rect("Metal1", net, x - r.m1_pad / 2, yp - r.m1_pad / 2, x + r.m1_pad / 2, yp + r.m1_pad / 2)
                 self.via(1, net, x, yp)
-                tr = lane_of(net, s)
+                tr = lane_of(net, s, "g")
                 ylane = self.f.m3_track_y(tr)
                 if ylane > yp + 1e-6:
                     raise LayoutError(f"{self.name}: gate lane of {net} above pads of {s.name}")
@@ -384,7 +384,7 @@ class SliceLayout:
             self.ly.add_wire(net=self.nets[net], wire=self._prim("Cont"), bottom=poly, x=xe, y=yp)
             self.rect("Metal1", net, xe - r.m1_pad / 2, yp - r.m1_pad / 2, xe + r.m1_pad / 2, yp + r.m1_pad / 2)
             self.via(1, net, xe, yp)
-            tr = lane_of(net, s)
+            tr = lane_of(net, s, "g")
             ylane = self.f.m3_track_y(tr)
             self.column(net, xe, yp, ylane)
             self.via(2, net, xe, ylane)

@@ -1,19 +1,29 @@
-"""The library's cells: their spec and topology (cells/<cell>/<cell>.cdl follows the spec;
-sizing.schematic(spec, topology) regenerates its device lines).
+"""The library's cells: their spec and topology (cells/<cell>/<cell>.cdl has the devices the
+spec sizes; tests/test_30_sizing.py regenerates them with sizing.schematic and compares).
 
-Chosen by sizing.check_saturation (slow: mos_ss 1.08 V 125 C res_wcs, >= 50 mV Vds - Vdsat on
-every conducting device) and PRBS7 benches at 5 and 10 Gbit/s, typ and slow.
+Sizes were chosen with sizing.check_saturation (slow: mos_ss, 1.08 V, 125 C, res_wcs; >= 50 mV
+Vds - Vdsat on every conducting stack device) and PRBS7 benches at typ and slow.
+r_load_ohm is what sizing.solve_load() finds at typ (the test re-solves it and compares).
 """
 from __future__ import annotations
 
 from .spec import SliceSpec
 
+# three-level cells: 12 um pairs (12 x 1 um) and a 30 um tail (20 x 1.5 um) for the slow-corner
+# headroom; the lower-level inputs (S, B) sit 255 mV below the upper-level ones (docs/slice.md)
+_SERIES = dict(pair_w=12e-6, pair_nf=12, tail_w=30e-6, tail_nf=20, lower_shift=0.255)
+
 SPECS = {
-    # 150 uA, 0.25 V, pair 8 um (8 x 1 um) L 0.13, tail 20 um (10 x 2 um) L 0.2
+    # 150 uA, 250 mV, pair 8 um (8 x 1 um) L 0.13 um, tail 20 um (10 x 2 um) L 0.2 um
     "cml_buf_x1": SliceSpec(r_load_ohm=1586.0),
-    # three levels: pairs 12 um (12 x 1 um) for headroom, tail 30 um (20 x 1.5 um) for the slow-corner headroom of three levels; select inputs 0.25 V below the data
-    "cml_sel2": SliceSpec(pair_w=12e-6, pair_nf=12, tail_w=30e-6, tail_nf=20, lower_shift=0.255,
-                          r_load_ohm=1863.0),
+    # twice the drive: twice the current and the devices, half the load, the same swing
+    "cml_buf_x2": SliceSpec(i_tail=300e-6, pair_w=16e-6, pair_nf=16, tail_w=40e-6, tail_nf=20,
+                            r_load_ohm=793.0),
+    "cml_and2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
+    "cml_xor2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
+    "cml_sel2": SliceSpec(**_SERIES, r_load_ohm=1863.0),
 }
-# r_load_ohm: sizing.solve_load() at typ (tests/test_30_sizing.py re-solves it and compares).
-TOPOLOGY = {"cml_buf_x1": "buf", "cml_sel2": "sel2"}
+TOPOLOGY = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
+            "cml_sel2": "sel2"}
+# bench load per output rail (default bench.CLOAD, 10 fF): x2 drives twice x1's load
+CLOAD = {"cml_buf_x2": 20e-15}

@@ -7,7 +7,7 @@
   minimum over phi, and the output is sampled at the centre of the widest error-free phi run.
 * delay: mean time from each model output transition's input 50 % crossing to the next
   differential output zero crossing of the same direction (within 2 bits).
-* swing_settled: the same, only at bits that end a run of three equal bits (the stated swing);
+* swing_settled: the same, only where every input has held for two bits (the stated swing);
 * swing_se: mean high minus mean low of Z_P at the sampling instants; swing_diff_pp: the same
   for Z_P - Z_N; eye_frac: (min of the ones - max of the zeros) of Z_P - Z_N at the sampling
   instant, over swing_diff_pp.
@@ -51,7 +51,7 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
     zd = zp - zn
     T, n, skip = meta["period"], meta["nbits"], meta["settle_bits"]
     t_in = np.arange(n) * T + meta["offset"] + meta["edge"] / 2     # input 50 % crossings
-    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items()}
+    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items() if s != bench.CLOCK}
     want = np.array(bench.model(meta["topology"], bits))
     ks = np.arange(skip, n - 2)
 
@@ -81,11 +81,13 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
     if one.all() or (~one).all():
         raise MeasureError("model output never toggles: stimulus problem")
     swing_se = float(sp[one].mean() - sp[~one].mean())
-    # settled swing: samples that end a run of three equal bits (the stated, DC-like swing)
-    wk = want[ks].astype(int)
-    prev1 = want[np.array(ks) - 1].astype(int)
-    prev2 = want[np.array(ks) - 2].astype(int)
-    st = (wk == prev1) & (wk == prev2)
+    # settled swing: samples where every input has held its value for two bits (a whole bit
+    # before the sampled one: the output has had a bit period to settle; the stated swing)
+    kk = np.array(ks)
+    st = np.ones(len(kk), dtype=bool)
+    for b in bits.values():
+        b = np.array(b)
+        st &= b[kk] == b[kk - 1]
     if st[one].any() and st[~one].any():
         swing_settled = float(sp[st & one].mean() - sp[st & ~one].mean())
     else:
@@ -134,7 +136,7 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
     cin = {}
     for pin, sname in meta["streams"].items():
         key = f"i(v{pin.lower()}p)"
-        if key in w:
+        if key in w and pin in bits:
             b = np.array(bits[pin])
             ntr = int(np.sum(b[skip + 1:n - 1] != b[skip:n - 2]))
             q = float(np.trapezoid(np.abs(w[key][m]), tm))

@@ -47,6 +47,9 @@ def write_spiceinit(folder: Path) -> Path:
     osdi = kit.kit_path(*kit.OSDI)
     lines = ["* written by zeroripple.ngspice: absolute kit paths, independent of $PDK",
              "set ngbehavior=hsa",
+             # one OpenMP thread: ngspice otherwise starts one per core and spins them; two
+             # corners side by side on a 2-core machine then take minutes instead of seconds
+             f"set num_threads={os.environ.get('ZR_NGSPICE_THREADS', '1')}",
              f"setcs sourcepath = ( $sourcepath {models_dir()} )"]
     lines += [f"osdi '{kit.kit_path(*kit.OSDI, f)}'" for f in OSDI_FILES]
     p = folder / ".spiceinit"
@@ -86,7 +89,8 @@ def run_corner(bench_paths, corner_name: str, out_dir, timeout: float = 900) -> 
     try:
         # one thread per ngspice: its OpenMP model evaluation oversubscribes a small machine
         # (2 cores: minutes instead of seconds); parallelism comes from make -j instead
-        env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("ZR_NGSPICE_THREADS", "1"))
+        env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("ZR_NGSPICE_THREADS", "1"),
+                   OMP_WAIT_POLICY="PASSIVE")
         proc = subprocess.run([kit.tool("ngspice"), "-b", master.name], cwd=run, env=env,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:

@@ -23,8 +23,33 @@ from .spec import SliceSpec, SpecError
 MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack device
 CARRY_FRACTION = 0.10   # of i_tail: below this a device counts as off
 GRID = 0.005e-6         # drawn-length grid
-CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2"}
-LEVELS = {"buf": 2, "sel2": 3}
+CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2", "and2": "cml_and2", "xor2": "cml_xor2",
+        "latch": "cml_latch"}
+LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3}
+
+# Devices of each topology: (name, drain, gate, source, 'pair' | 'tail'); loads RA on the _N
+# output, RB on the _P output. The hand CDL in cells/<cell>/ has these devices (a test checks).
+DEVICES = {
+    "buf": [("MA", "Z_N", "A_P", "TAIL", "pair"), ("MB", "Z_P", "A_N", "TAIL", "pair")],
+    "sel2": [("M0A", "Z_N", "D0_P", "T0", "pair"), ("M0B", "Z_P", "D0_N", "T0", "pair"),
+             ("M1A", "Z_N", "D1_P", "T1", "pair"), ("M1B", "Z_P", "D1_N", "T1", "pair"),
+             ("MS0", "T0", "S_N", "TAIL", "pair"), ("MS1", "T1", "S_P", "TAIL", "pair")],
+    "xor2": [("M0A", "Z_N", "A_P", "T0", "pair"), ("M0B", "Z_P", "A_N", "T0", "pair"),
+             ("M1A", "Z_N", "A_N", "T1", "pair"), ("M1B", "Z_P", "A_P", "T1", "pair"),
+             ("MS0", "T0", "B_N", "TAIL", "pair"), ("MS1", "T1", "B_P", "TAIL", "pair")],
+    "latch": [("M0A", "Q_N", "Q_P", "T0", "pair"), ("M0B", "Q_P", "Q_N", "T0", "pair"),
+              ("M1A", "Q_N", "D_P", "T1", "pair"), ("M1B", "Q_P", "D_N", "T1", "pair"),
+              ("MS0", "T0", "CLK_N", "TAIL", "pair"), ("MS1", "T1", "CLK_P", "TAIL", "pair")],
+    "and2": [("MAP", "Z_N", "A_P", "T", "pair"), ("MAN", "Z_P", "A_N", "T", "pair"),
+             ("MBP", "T", "B_P", "TAIL", "pair"), ("MBN", "Z_P", "B_N", "TAIL", "pair")],
+}
+PORTS = {
+    "buf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
+    "sel2": "D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VBIAS VDD VSS",
+    "xor2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
+    "and2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
+    "latch": "D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VDD VSS",
+}
 
 
 class SaturationError(SpecError):
@@ -93,30 +118,24 @@ def _m(name, d, g, s, w, l, nf):
     return f"{name} {d} {g} {s} VSS sg13_lv_nmos w={w*1e6:.4g}u l={l*1e6:.4g}u ng={nf} m=1"
 
 
-def schematic(spec: SliceSpec, topology: str) -> str:
-    """The hand-CDL of the slice from the spec (same devices, names and pins as cells/*.cdl)."""
+def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
+    """The CDL device list the spec sizes (same devices, names and pins as cells/*.cdl)."""
     sz = size(spec, topology)
-    pw, pl, pn = spec.pair_w, spec.pair_l, spec.pair_nf
-    tw, tl, tn = spec.tail_w, spec.tail_l, spec.tail_nf
+    cell = cell or CELL[topology]
     rw, rl = spec.res_w * 1e6, sz["res_l"] * 1e6
-    res = []
-    for nm, out in (("RA", "Z_N"), ("RB", "Z_P")):
+    outs = [p for p in PORTS[topology].split() if p.endswith(("_N", "_P")) and p[0] in "ZQ"]
+    out_n, out_p = [p for p in outs if p.endswith("_N")][0], [p for p in outs if p.endswith("_P")][0]
+    lines = [f".SUBCKT {cell} {PORTS[topology]}"]
+    for name, d, g, s_, kind in DEVICES[topology]:
+        lines.append(_m(name, d, g, s_, spec.pair_w, spec.pair_l, spec.pair_nf))
+    lines.append(_m("MT", "TAIL", "VBIAS", "VSS", spec.tail_w, spec.tail_l, spec.tail_nf))
+    for nm, out in (("RA", out_n), ("RB", out_p)):
         n = sz["res_segments"]
         nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, n)] + [out]
         for i in range(n):
             name = nm if n == 1 else f"{nm}{i + 1}"
-            res.append(f"{name} {nodes[i]} {nodes[i + 1]} VSS {spec.load} w={rw:.4g}u l={rl:.4g}u m=1 b=0")
-    if topology == "buf":
-        lines = [".SUBCKT cml_buf_x1 A_P A_N Z_P Z_N VBIAS VDD VSS",
-                 _m("MA", "Z_N", "A_P", "TAIL", pw, pl, pn), _m("MB", "Z_P", "A_N", "TAIL", pw, pl, pn),
-                 _m("MT", "TAIL", "VBIAS", "VSS", tw, tl, tn)]
-    else:
-        lines = [".SUBCKT cml_sel2 D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VBIAS VDD VSS",
-                 _m("M0A", "Z_N", "D0_P", "T0", pw, pl, pn), _m("M0B", "Z_P", "D0_N", "T0", pw, pl, pn),
-                 _m("M1A", "Z_N", "D1_P", "T1", pw, pl, pn), _m("M1B", "Z_P", "D1_N", "T1", pw, pl, pn),
-                 _m("MS0", "T0", "S_N", "TAIL", pw, pl, pn), _m("MS1", "T1", "S_P", "TAIL", pw, pl, pn),
-                 _m("MT", "TAIL", "VBIAS", "VSS", tw, tl, tn)]
-    return "\n".join(lines + res + [".ENDS"]) + "\n"
+            lines.append(f"{name} {nodes[i]} {nodes[i + 1]} VSS {spec.load} w={rw:.4g}u l={rl:.4g}u m=1 b=0")
+    return "\n".join(lines + [".ENDS"]) + "\n"
 
 
 def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netlist=None,
@@ -159,7 +178,7 @@ def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netli
             margins[name] = min(margins.get(name, m), m)
             if worst is None or m < worst[2]:
                 worst = (name, tag, m, op[key("vds")], op[key("vdss")])
-    gain = (ops["gp"]["v(z_p)"] - ops["gp"]["v(z_n)"] - ops["gn"]["v(z_p)"] + ops["gn"]["v(z_n)"]) / 0.02
+    gain = abs(ops["gp"]["v(z_p)"] - ops["gp"]["v(z_n)"] - ops["gn"]["v(z_p)"] + ops["gn"]["v(z_n)"]) / 0.02
     if worst is None:
         raise SaturationError(f"{cell} at {corner}: no device carries the tail current; check the netlist")
     if worst[2] < margin:

@@ -19,9 +19,23 @@ PINS = {
              "arcs": [("D0_P", "Z_P"), ("D1_P", "Z_P"), ("D0_N", "Z_N"), ("D1_N", "Z_N"),
                       ("S_P", "Z_P"), ("S_P", "Z_N")],
              "function": {"Z_P": "(S_P & D1_P) | (!S_P & D0_P)", "Z_N": "(S_P & D1_N) | (!S_P & D0_N)"}},
+    "and2": {"inputs": ["A_P", "A_N", "B_P", "B_N"], "outputs": ["Z_P", "Z_N"],
+             "arcs": [("A_P", "Z_P"), ("B_P", "Z_P"), ("A_P", "Z_N"), ("B_P", "Z_N")],
+             "function": {"Z_P": "A_P & B_P", "Z_N": "!(A_P & B_P)"}},
+    "xor2": {"inputs": ["A_P", "A_N", "B_P", "B_N"], "outputs": ["Z_P", "Z_N"],
+             "arcs": [("A_P", "Z_P"), ("B_P", "Z_P"), ("A_P", "Z_N"), ("B_P", "Z_N")],
+             "function": {"Z_P": "A_P ^ B_P", "Z_N": "!(A_P ^ B_P)"}},
+    "latch": {"inputs": ["D_P", "D_N", "CLK_P", "CLK_N"], "outputs": ["Q_P", "Q_N"],
+              "arcs": [("CLK_P", "Q_P"), ("CLK_P", "Q_N")],
+              "function": {"Q_P": "IQ", "Q_N": "IQN"},
+              "latch": {"enable": "CLK_P", "data_in": "D_P"}},
     "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
 }
-SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate"}
+SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate",
+         ("A_P", "Z_N"): "negative_unate", ("B_P", "Z_N"): "negative_unate"}
+# per topology: arcs whose sense differs (xor2 is non-unate in both inputs)
+SENSE_TOPO = {"xor2": "non_unate"}
+CLOCK_ARCS = {("CLK_P", "Q_P"), ("CLK_P", "Q_N")}
 
 
 def _f(v: float) -> str:
@@ -145,14 +159,21 @@ def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict) -> str:
             lines.append(f"  output {p};")
         else:
             lines.append(f"  input {p};")
-    for o, fn in role["function"].items():
-        expr = fn.replace("!", "~")
-        lines.append(f"  assign {o} = {expr};")
+    if "latch" in role:
+        en, d = role["latch"]["enable"], role["latch"]["data_in"]
+        outs = role["outputs"]
+        lines += ["  reg iq;", f"  always @({en} or {d})", f"    if ({en}) iq = {d};",
+                  f"  assign {outs[0]} = iq;", f"  assign {outs[1]} = ~iq;"]
+    else:
+        for o, fn in role["function"].items():
+            expr = fn.replace("!", "~")
+            lines.append(f"  assign {o} = {expr};")
     if role["arcs"]:
         lines.append("  specify")
         for a, z in role["arcs"]:
             r, f = delays_ps[(a, z)]
-            op = "*>" if SENSE.get((a, z)) == "non_unate" else "=>"
+            op = "*>" if (SENSE.get((a, z)) == "non_unate" or topology in SENSE_TOPO
+                          or a.endswith("_P") != z.endswith("_P")) else "=>"
             lines.append(f"    ({a} {op} {z}) = ({r:.1f}, {f:.1f});")
         lines.append("  endspecify")
     lines.append("endmodule")
@@ -186,8 +207,11 @@ def liberty(corner: str, cells: list[dict]) -> str:
                 f"    cell_leakage_power : {cl['idd_mean'] * c['vdd'] * 1e9:.1f} ;",
                 "    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
                 "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
+        if "latch" in role:
+            out += ["    latch (IQ, IQN) {", f'      enable : "{role["latch"]["enable"]}" ;',
+                    f'      data_in : "{role["latch"]["data_in"]}" ;', "    }"]
         for p in role["inputs"] + ["VBIAS"]:
-            base = p.split("_")[0]
+            base = p.rsplit("_", 1)[0]
             cap = cl["cin_f"].get(base, 0.0) * 1e12
             out += [f"    pin ({p}) {{", "      direction : input ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
@@ -201,8 +225,14 @@ def liberty(corner: str, cells: list[dict]) -> str:
                     continue
                 d = cl["delay_ps"] * 1e-3
                 s = cl["slew_ps"] * 1e-3
+                sense = SENSE_TOPO.get(cl["topology"], SENSE.get((a, z), "positive_unate"))
+                clock = (a, z) in CLOCK_ARCS
+                if clock:
+                    d = cl["clk_to_q_ps"] * 1e-3
+                    sense = "non_unate"
                 out += ["      timing () {", f'        related_pin : "{a}" ;',
-                        f"        timing_sense : {SENSE.get((a, z), 'positive_unate')} ;",
+                        f"        timing_sense : {sense} ;"] + \
+                       (["        timing_type : rising_edge ;"] if clock else []) + [
                         f'        cell_rise (scalar) {{ values ("{d:.5f}") ; }}',
                         f'        cell_fall (scalar) {{ values ("{d:.5f}") ; }}',
                         f'        rise_transition (scalar) {{ values ("{s:.5f}") ; }}',

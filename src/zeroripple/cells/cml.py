@@ -55,13 +55,13 @@ class CmlSlice(SliceLayout):
         c, g = pair_pattern(nf, out_a, out_b, mid, g_a, g_b)
         return MosString(name, c, g, wf, sp.pair_l * 1e6, band)
 
-    def loads(self, nets=("Z_N", "Z_P")):
-        """Each load as a chain of res_n equal series segments from VDD to its output."""
+    def loads(self, nets):
+        """Each load as a chain of res_n equal series segments from VDD to its output;
+        RA loads the first net (the _N rail), RB the second."""
         sp = self.spec
         kind = "Rppd" if sp.load == "rppd" else "Rsil"
         chains = []
-        for out in nets:
-            nm = f"R{'A' if out == 'Z_N' else 'B'}"
+        for out, nm in zip(nets, ("RA", "RB")):
             nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, self.res_n)] + [out]
             segs = []
             for i in range(self.res_n):
@@ -72,17 +72,20 @@ class CmlSlice(SliceLayout):
         self.chains = chains
         return [r for _, segs in chains for r in segs]
 
-    def output_xs(self, s: MosString) -> dict:
-        return {n: [self.contact_x(s, i) for i, c in enumerate(s.contacts) if c == n] for n in ("Z_N", "Z_P")}
+    def output_xs(self, strings, nets) -> dict:
+        """x of every contact of the given output nets in the given strings."""
+        return {n: sorted(self.contact_x(s, i) for s in strings for i, c in enumerate(s.contacts) if c == n)
+                for n in nets}
 
     def lane_map(self, table):
-        def lane_of(net, obj):
-            key = (net, getattr(obj, "name", None))
-            if key in table:
-                return table[key]
-            if (net, None) in table:
-                return table[(net, None)]
-            raise LayoutError(f"{self.name}: no lane for {net} of {getattr(obj, 'name', obj)}")
+        """lane_of(net, string, kind): the Metal3 track of a net's gate ('g') or contact ('c')
+        lane, most specific entry first: (net, string, kind), (net, kind)."""
+        def lane_of(net, obj, kind):
+            name = getattr(obj, "name", None)
+            for key in ((net, name, kind), (net, kind)):
+                if key in table:
+                    return table[key]
+            raise LayoutError(f"{self.name}: no {kind} lane for {net} of {name}")
         return lane_of
 
     def contact_lane_base(self, s: MosString) -> int:
@@ -190,53 +193,6 @@ class CmlSlice(SliceLayout):
         return round(max(poly.left - outer.left, outer.right - poly.right), 4)
 
 
-class CmlBufX1(CmlSlice):
-    name = "cml_buf_x1"
-    pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
-
-    def __init__(self, spec, sized):
-        super().__init__(spec, sized)
-        self.mt = self.tail_string(0)
-        self.mp = self.pair_string("MP", "Z_N", "Z_P", "TAIL", "A_P", "A_N", 1)
-        self.strings = [self.mt, self.mp]
-        self.resistors = self.loads()
-
-    def create_layout(self):
-        f = self.f
-        bias = round(f.bias_y / f.m3_pitch)
-        x0 = self.string_gap()
-        # place_tail: strap on the bias track
-        self.place_string_on_pad_track(self.mt, x0, bias)
-        t_tail = self.contact_lane_base(self.mt)
-        # place_pairs: gate pads on the first free track of band 1
-        pad = self.pad_track_for_band(1)
-        self.place_string_on_pad_track(self.mp, x0, pad)
-        base = self.contact_lane_base(self.mp)
-        free = [t for t in range(base, base + 6) if not any(abs(f.m3_track_y(t) - y) < 1e-6 for y, _ in f.rail_ys())]
-        gl = [t for t in range(pad, 0, -1) if not any(abs(f.m3_track_y(t) - y) < 1e-6 for y, _ in f.rail_ys())]
-        table = {("VBIAS", None): bias, ("TAIL", "MT"): t_tail,
-                 ("A_P", None): gl[0], ("A_N", None): gl[1],
-                 ("Z_N", None): free[0], ("Z_P", None): free[1], ("TAIL", "MP"): free[2]}
-        lane_of = self.lane_map(table)
-        self.route_string(self.mt, lane_of)
-        self.route_string(self.mp, lane_of)
-        # place_loads: above the pair, each ending on a contact column of its output
-        lanes = {"Z_N": table[("Z_N", None)], "Z_P": table[("Z_P", None)]}
-        placed = self.place_loads(self.output_xs(self.mp), lanes)
-        self.route_loads(placed, lanes)
-        # route_bay: pins and the tail link, east of everything
-        right = max(self.string_right(self.mp), self.mt.strap_x + self.r.m1_pad / 2, self.res_right)
-        k = self.bay_start(right)
-        cols = [("TAIL", [t_tail, table[("TAIL", "MP")]], False),
-                ("A_P", [gl[0]], True), ("A_N", [gl[1]], True),
-                ("Z_P", [free[1]], True), ("Z_N", [free[0]], True)]
-        for i, (net, tracks, pin) in enumerate(cols):
-            self.bay_column(net, k + i, tracks, pin=pin)
-        self.finish_width(k + len(cols) - 1)
-        self.lane("VBIAS", bias, 0.0, self.width)
-        self.draw_tap(0.0)
-
-
 def _is_rail_track(f, t):
     return any(abs(f.m3_track_y(t) - y) < 1e-6 for y, _ in f.rail_ys())
 
@@ -253,70 +209,188 @@ def free_tracks(f, start: int, n: int, step: int = 1, taken=()):
     return out
 
 
-class CmlSel2(CmlSlice):
-    """Series-gated 2:1 selector: D0/D1 pairs (band 1) over the select pair and the tail (band 0)."""
-    name = "cml_sel2"
-    pins = ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N", "VBIAS")
+def _unique(seq):
+    out = []
+    for x in seq:
+        if x not in out:
+            out.append(x)
+    return out
+
+
+class CmlStack(CmlSlice):
+    """A current-mode slice as a stack of bands, declared topologically:
+
+    band 0: the tail string (gate strap on the bias track, sources on the VSS rail) and the
+            lower-level strings beside it (gate pads on the first track above the bias track);
+    band 1: the upper-level strings;
+    band 2: the loads (if the cell has loads).
+
+    Lanes are allocated bottom-up: lower gates below band 0, band 0 contacts, band 1 gates,
+    band 1 contacts; every net with more than one lane, and every pin, gets one Metal2 column
+    in the east bay. Subclasses set name, pins, NETS (internal name -> pin/net name) and build
+    their strings in declare()."""
+
+    NETS: dict = {}
+    OUTPUTS = ("Z_N", "Z_P")       # internal names of the loaded outputs (RA, RB)
+    HAS_LOADS = True
 
     def __init__(self, spec, sized):
         super().__init__(spec, sized)
-        self.mt = self.tail_string(0)
-        self.ms = self.pair_string("MS", "T0", "T1", "TAIL", "S_N", "S_P", 0)
-        self.m0 = self.pair_string("M0", "Z_N", "Z_P", "T0", "D0_P", "D0_N", 1)
-        self.m1 = self.pair_string("M1", "Z_N", "Z_P", "T1", "D1_P", "D1_N", 1)
-        self.strings = [self.mt, self.ms, self.m0, self.m1]
-        self.resistors = self.loads()
+        self.mt = None
+        self.declare()
+        if self.HAS_LOADS:
+            self.resistors = self.loads([self.N(n) for n in self.OUTPUTS])
+
+    def N(self, n: str) -> str:
+        return self.NETS.get(n, n)
+
+    def declare(self):  # pragma: no cover - subclasses
+        raise NotImplementedError
+
+    def pair(self, name, out_a, out_b, mid, g_a, g_b, band):
+        N = self.N
+        return self.pair_string(name, N(out_a), N(out_b), N(mid), N(g_a), N(g_b), band)
 
     def create_layout(self):
         f = self.f
         bias = round(f.bias_y / f.m3_pitch)
         x0 = self.string_gap()
-        # place_tail and place_select (band 0): tail strap on the bias track, select pads just above
-        self.place_string_on_pad_track(self.mt, x0, bias)
-        sel_pad = free_tracks(f, self.pad_track_for_band(0, bias + 1), 1)[0]
-        self.place_string_on_pad_track(self.ms, self.next_x(self.mt), sel_pad)
-        s_lanes = [sel_pad] + free_tracks(f, sel_pad - 1, 1, -1)
-        base0 = max(self.contact_lane_base(self.mt), self.contact_lane_base(self.ms))
-        tail_t, t0_lo, t1_lo = free_tracks(f, base0, 3)
-        # place_data (band 1): pads high enough for four gate lanes above band 0's lanes
-        d_lanes = free_tracks(f, t1_lo + 1, 4)
-        d_pad = max(d_lanes[-1], self.pad_track_for_band(1))
-        d_lanes = d_lanes if d_pad == d_lanes[-1] else free_tracks(f, d_pad, 4, -1)[::-1]
-        self.place_string_on_pad_track(self.m0, x0, d_pad)
-        self.place_string_on_pad_track(self.m1, self.next_x(self.m0), d_pad)
-        base1 = max(self.contact_lane_base(self.m0), self.contact_lane_base(self.m1))
-        zn_t, zp_t, t0_hi, t1_hi = free_tracks(f, base1, 4)
-        table = {("VBIAS", None): bias, ("TAIL", None): tail_t,
-                 ("S_N", None): s_lanes[0], ("S_P", None): s_lanes[1],
-                 ("T0", "MS"): t0_lo, ("T1", "MS"): t1_lo,
-                 ("D0_P", None): d_lanes[0], ("D0_N", None): d_lanes[1],
-                 ("D1_P", None): d_lanes[2], ("D1_N", None): d_lanes[3],
-                 ("Z_N", None): zn_t, ("Z_P", None): zp_t,
-                 ("T0", "M0"): t0_hi, ("T1", "M1"): t1_hi}
+        band0 = [s for s in self.strings if s.band == 0]
+        band1 = [s for s in self.strings if s.band == 1]
+        table = {("VBIAS", "g"): bias}
+        # place_lower (band 0): tail(s) with a strap on the bias track, then pad strings
+        x, lower = x0, []
+        for s in band0:
+            if s.gate_mode == "strap":
+                self.place_string_on_pad_track(s, x, bias)
+                x = self.next_x(s)
+            else:
+                lower.append(s)
+        g0 = _unique(g for s in lower for g in s.gates)
+        if lower:
+            pad0 = free_tracks(f, self.pad_track_for_band(0, bias + 1), 1)[0]
+            for s in lower:
+                self.place_string_on_pad_track(s, x, pad0)
+                x = self.next_x(s)
+            for net, t in zip(g0, [pad0] + free_tracks(f, pad0 - 1, len(g0) - 1, -1)):
+                table[(net, "g")] = t
+        c0 = _unique(c for s in band0 for c in s.contacts if c not in s.rail_nets)
+        t0 = free_tracks(f, max(self.contact_lane_base(s) for s in band0), len(c0))
+        for net, t in zip(c0, t0):
+            for s in band0:
+                table[(net, s.name, "c")] = t
+        # place_upper (band 1): gate lanes above band 0's, pads on the highest of them
+        g1 = _unique(g for s in band1 for g in s.gates)
+        g1t = free_tracks(f, t0[-1] + 1, len(g1))
+        pad1 = max(g1t[-1], self.pad_track_for_band(1))
+        if pad1 != g1t[-1]:
+            g1t = free_tracks(f, pad1, len(g1), -1)[::-1]
+        for net, t in zip(g1, g1t):
+            table[(net, "g")] = t
+        x = x0
+        for s in band1:
+            self.place_string_on_pad_track(s, x, pad1)
+            x = self.next_x(s)
+        outs = [self.N(n) for n in self.OUTPUTS]
+        c1 = _unique([n for n in outs if any(n in s.contacts for s in band1)] +
+                     [c for s in band1 for c in s.contacts if c not in s.rail_nets])
+        t1 = free_tracks(f, max(self.contact_lane_base(s) for s in band1), len(c1))
+        for net, t in zip(c1, t1):
+            for s in band1:
+                table[(net, s.name, "c")] = t
+            table[(net, "c")] = t
         lane_of = self.lane_map(table)
         for s in self.strings:
             self.route_string(s, lane_of)
-        # place_loads (band 2), each ending on a D-pair contact column of its output
-        lanes = {"Z_N": zn_t, "Z_P": zp_t}
-        xs = self.output_xs(self.m0)
-        for n, v in self.output_xs(self.m1).items():
-            xs[n] = sorted(xs[n] + v)
-        placed = self.place_loads(xs, lanes)
-        self.route_loads(placed, lanes)
-        # route_bay: the T0/T1 links between the levels, then the pins
-        right = max(self.string_right(self.m1), self.string_right(self.ms),
-                    self.mt.strap_x + self.r.m1_pad / 2, self.res_right)
-        k = self.bay_start(right)
-        cols = [("T0", [t0_lo, t0_hi], False), ("T1", [t1_lo, t1_hi], False),
-                ("S_P", [s_lanes[1]], True), ("S_N", [s_lanes[0]], True),
-                ("D0_P", [d_lanes[0]], True), ("D0_N", [d_lanes[1]], True),
-                ("D1_P", [d_lanes[2]], True), ("D1_N", [d_lanes[3]], True),
-                ("Z_P", [zp_t], True), ("Z_N", [zn_t], True)]
-        for i, (net, tracks, pin) in enumerate(cols):
-            self.bay_column(net, k + i, tracks, pin=pin)
-        self.finish_width(k + len(cols) - 1)
+        # place_loads (band 2): each chain ends on an upper-string contact column of its output
+        right = max(max(self.string_right(s) for s in self.strings),
+                    max((s.strap_x + self.r.m1_pad / 2 for s in self.strings if getattr(s, "strap_x", None)),
+                        default=0.0))
+        if self.HAS_LOADS:
+            lanes = {n: table[(n, "c")] for n in outs}
+            placed = self.place_loads(self.output_xs(band1, outs), lanes)
+            self.route_loads(placed, lanes)
+            right = max(right, self.res_right)
+        self.route_bay(self.bay_start(right))
         self.lane("VBIAS", bias, 0.0, self.width)
         self.draw_tap(0.0)
+
+    def route_bay(self, k: int):
+        """One Metal2 column per net that needs one: every pin (all its lanes) and every net
+        with lanes on more than one track (a link); VDD/VSS lanes drop to their rail."""
+        by_net: dict[str, list] = {}
+        for t, (_, _, net) in sorted(self.m3.items()):
+            if net != "VBIAS":
+                by_net.setdefault(net, []).append(t)
+        order = sorted(n for n in by_net if n not in self.pins and n not in ("VDD", "VSS") and len(by_net[n]) > 1)
+        order += [n for n in ("VDD", "VSS") if n in by_net]
+        order += [p for p in self.pins if p in by_net]
+        for i, net in enumerate(order):
+            rail = None
+            if net in ("VDD", "VSS"):
+                ys = [y for y, n in self.f.rail_ys() if n == net]
+                lo = min(self.f.m3_track_y(t) for t in by_net[net])
+                rail = min(ys, key=lambda y: abs(y - lo))
+            self.bay_column(net, k + i, by_net[net], rail=rail, pin=net in self.pins)
+        self.finish_width(k + len(order) - 1)
+
+
+class CmlBuf(CmlStack):
+    """Buffer: one pair over the tail. Z = A."""
+    name = "cml_buf_x1"
+    pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
+
+    def declare(self):
+        self.mt = self.tail_string(0)
+        self.strings = [self.mt, self.pair("MP", "Z_N", "Z_P", "TAIL", "A_P", "A_N", 1)]
+
+
+class CmlBufX2(CmlBuf):
+    """Twice the current, twice the devices, half the load: twice the drive at the same swing."""
+    name = "cml_buf_x2"
+
+
+class CmlSel2(CmlStack):
+    """Series-gated 2:1 selector: D0/D1 pairs (band 1) over the select pair and the tail (band 0).
+    Z = S ? D1 : D0."""
+    name = "cml_sel2"
+    pins = ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N", "VBIAS")
+
+    def declare(self):
+        self.mt = self.tail_string(0)
+        self.strings = [self.mt,
+                        self.pair("MS", "T0", "T1", "TAIL", "S_N", "S_P", 0),
+                        self.pair("M0", "Z_N", "Z_P", "T0", "D0_P", "D0_N", 1),
+                        self.pair("M1", "Z_N", "Z_P", "T1", "D1_P", "D1_N", 1)]
+
+
+class CmlXor2(CmlSel2):
+    """XOR: the selector with D0 = A and D1 = not A (pair gates crossed), S = B. Z = A ^ B."""
+    name = "cml_xor2"
+    pins = ("A_P", "A_N", "B_P", "B_N", "Z_P", "Z_N", "VBIAS")
+    NETS = {"D0_P": "A_P", "D0_N": "A_N", "D1_P": "A_N", "D1_N": "A_P", "S_P": "B_P", "S_N": "B_N"}
+
+
+class CmlLatch(CmlSel2):
+    """Latch: track pair (D) and hold pair (cross-coupled on Q) over the clock pair.
+    Q follows D while CLK is high and holds while CLK is low."""
+    name = "cml_latch"
+    pins = ("D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VBIAS")
+    NETS = {"D1_P": "D_P", "D1_N": "D_N", "D0_P": "Q_P", "D0_N": "Q_N",
+            "S_P": "CLK_P", "S_N": "CLK_N", "Z_P": "Q_P", "Z_N": "Q_N"}
+
+
+class CmlAnd2(CmlStack):
+    """AND: the A pair on the B_P branch of the lower B pair; B_N's branch pulls Z_P directly.
+    Z = A & B."""
+    name = "cml_and2"
+    pins = ("A_P", "A_N", "B_P", "B_N", "Z_P", "Z_N", "VBIAS")
+
+    def declare(self):
+        self.mt = self.tail_string(0)
+        self.strings = [self.mt,
+                        self.pair("MB", "T", "Z_P", "TAIL", "B_P", "B_N", 0),
+                        self.pair("MA", "Z_N", "Z_P", "T", "A_P", "A_N", 1)]
 
 
 def max_load_length(load: str, w_um: float) -> float:
@@ -332,7 +406,7 @@ def max_load_length(load: str, w_um: float) -> float:
     return round(hi - lo - r.m1_wide_space - over, 4)
 
 
-CLASSES = {"cml_buf_x1": CmlBufX1, "cml_sel2": CmlSel2}
+CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2)}
 
 
 def generate(cell: str, spec: SliceSpec, sized: dict) -> CmlSlice:

@@ -1,0 +1,22 @@
+// cml_xor2: current-mode slice, behavioural model (each rail of a pair its own pin).
+// Delays from the extracted typ characterization (reports/characterization.csv).
+`timescale 1ps/1fs
+module cml_xor2 (A_P, A_N, B_P, B_N, Z_P, Z_N, VBIAS, VDD, VSS);
+  input A_P;
+  input A_N;
+  input B_P;
+  input B_N;
+  output Z_P;
+  output Z_N;
+  input VBIAS;
+  inout VDD;
+  inout VSS;
+  assign Z_P = A_P ^ B_P;
+  assign Z_N = ~(A_P ^ B_P);
+  specify
+    (A_P *> Z_P) = (119.8, 119.8);
+    (B_P *> Z_P) = (119.8, 119.8);
+    (A_P *> Z_N) = (119.8, 119.8);
+    (B_P *> Z_N) = (119.8, 119.8);
+  endspecify
+endmodule

@@ -22,13 +22,21 @@ Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `ma
 `make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make corners`
 (typ, slow, fast), `make views`. All run cells in parallel under `make -j`.
 
-## Cells (first release: the foundation)
+## Cells
 
 | cell | what | views |
 |---|---|---|
 | cml_buf_x1 | differential pair over a tail, rppd loads | cdl, lef, v, md |
+| cml_buf_x2 | twice the current and devices, half the load: twice the drive at the same swing | cdl, lef, v, md |
+| cml_and2 | series-gated AND: A pair on the B_P branch of the B pair | cdl, lef, v, md |
+| cml_xor2 | series-gated XOR: two crossed A pairs over the B pair | cdl, lef, v, md |
 | cml_sel2 | series-gated 2:1 selector core (D0/D1 pairs over the select pair over the tail) | cdl, lef, v, md |
 | cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
+
+Measured figures (Magic-extracted, ngspice, PRBS7) are in each cell's `.md` and in
+`reports/characterization.csv`. All current-mode cells take their tail bias from the Metal3
+bias track (`VBIAS`); the lower-level inputs of the series-gated cells (S, B) sit 255 mV below
+the upper-level ones (docs/slice.md).
 
 Each cell's folder `cells/<cell>/` holds its whole story: the hand CDL, LEF, Verilog with a
 specify block, and the measured table. `lib/` holds the merged LEF and the Liberty files at

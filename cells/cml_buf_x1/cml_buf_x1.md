@@ -12,8 +12,8 @@ Slice 11.52 x 11.34 um (130.64 um2). Views beside this file: cml_buf_x1.cdl (han
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 242 | 157.6 | 48.8 | 83.0 | 20.0 | 157.6 | 30.74 | 0.195 | 0.98 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 234 | 144.4 | 52.8 | 89.5 | 17.5 | 144.5 | 26.51 | 0.184 | 0.98 | 0/125 |
+| typ (1.20 V, 25 C) | 2.5 | 238 | 157.6 | 37.8 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.72 | 0.199 | 0.99 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -12,8 +12,8 @@ Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 231 | 133.6 | 124.0 | 202.5 | 2.5 | 133.6 | 33.41 | 0.250 | 0.63 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 215 | 118.0 | 134.3 | 218.8 | 2.5 | 118.0 | 28.44 | 0.241 | 0.60 | 0/125 |
+| typ (1.20 V, 25 C) | 2.5 | 237 | 133.6 | 112.1 | 188.4 | 2.5 | 133.6 | 36.69 | 0.275 | 0.70 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 222 | 118.0 | 121.9 | 207.9 | 2.5 | 118.0 | 31.73 | 0.269 | 0.67 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,0 +1,22 @@
+# cml_and2
+
+Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_and2.cdl (hand), cml_and2.lef, cml_and2.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1870 ohm rppd
+- pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
+- supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+
+## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.5 | 243 | 135.4 | 105.7 | 166.2 | 5.0 | 135.5 | 86.36 | 0.637 | 0.82 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 229 | 120.1 | 115.7 | 187.1 | 5.0 | 120.2 | 77.79 | 0.647 | 0.77 | 0/125 |
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)

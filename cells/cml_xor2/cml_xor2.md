@@ -1,0 +1,22 @@
+# cml_xor2
+
+Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_xor2.cdl (hand), cml_xor2.lef, cml_xor2.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1870 ohm rppd
+- pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
+- supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+
+## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.5 | 232 | 133.6 | 119.8 | 212.5 | 5.0 | 133.6 | 28.42 | 0.213 | 0.74 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 215 | 118.0 | 131.0 | 245.8 | 2.5 | 118.0 | 24.70 | 0.209 | 0.71 | 0/125 |
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)
