@@ -29,7 +29,7 @@ library (zeroripple_slow) {
   default_max_transition : 1 ;
   cell (cml_and2) {
     area : 326.5920 ;
-    cell_leakage_power : 129799.3 ;
+    cell_leakage_power : 129791.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,25 +42,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04876 ;
+      capacitance : 0.04891 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04876 ;
+      capacitance : 0.04891 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03844 ;
+      capacitance : 0.03846 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03844 ;
+      capacitance : 0.03846 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11573") ; }
-        cell_fall (scalar) { values ("0.11573") ; }
-        rise_transition (scalar) { values ("0.18713") ; }
-        fall_transition (scalar) { values ("0.18713") ; }
+        cell_rise (scalar) { values ("0.10363") ; }
+        cell_fall (scalar) { values ("0.10363") ; }
+        rise_transition (scalar) { values ("0.15646") ; }
+        fall_transition (scalar) { values ("0.15646") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11573") ; }
-        cell_fall (scalar) { values ("0.11573") ; }
-        rise_transition (scalar) { values ("0.18713") ; }
-        fall_transition (scalar) { values ("0.18713") ; }
+        cell_rise (scalar) { values ("0.10363") ; }
+        cell_fall (scalar) { values ("0.10363") ; }
+        rise_transition (scalar) { values ("0.15646") ; }
+        fall_transition (scalar) { values ("0.15646") ; }
       }
     }
     pin (Z_N) {
@@ -98,18 +98,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.11573") ; }
-        cell_fall (scalar) { values ("0.11573") ; }
-        rise_transition (scalar) { values ("0.18713") ; }
-        fall_transition (scalar) { values ("0.18713") ; }
+        cell_rise (scalar) { values ("0.10363") ; }
+        cell_fall (scalar) { values ("0.10363") ; }
+        rise_transition (scalar) { values ("0.15646") ; }
+        fall_transition (scalar) { values ("0.15646") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.11573") ; }
-        cell_fall (scalar) { values ("0.11573") ; }
-        rise_transition (scalar) { values ("0.18713") ; }
-        fall_transition (scalar) { values ("0.18713") ; }
+        cell_rise (scalar) { values ("0.10363") ; }
+        cell_fall (scalar) { values ("0.10363") ; }
+        rise_transition (scalar) { values ("0.15646") ; }
+        fall_transition (scalar) { values ("0.15646") ; }
       }
     }
   }
@@ -229,9 +229,85 @@ library (zeroripple_slow) {
       }
     }
   }
+  cell (cml_latch) {
+    area : 332.0352 ;
+    cell_leakage_power : 126918.1 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK_P" ;
+      data_in : "D_P" ;
+    }
+    pin (D_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06475 ;
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06475 ;
+    }
+    pin (CLK_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Q_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.18313") ; }
+        cell_fall (scalar) { values ("0.18313") ; }
+        rise_transition (scalar) { values ("0.24054") ; }
+        fall_transition (scalar) { values ("0.24054") ; }
+      }
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.18313") ; }
+        cell_fall (scalar) { values ("0.18313") ; }
+        rise_transition (scalar) { values ("0.24054") ; }
+        fall_transition (scalar) { values ("0.24054") ; }
+      }
+    }
+  }
   cell (cml_sel2) {
     area : 353.8080 ;
-    cell_leakage_power : 127463.2 ;
+    cell_leakage_power : 127458.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -244,37 +320,37 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05086 ;
+      capacitance : 0.05109 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05086 ;
+      capacitance : 0.05109 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04868 ;
+      capacitance : 0.04878 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04868 ;
+      capacitance : 0.04878 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03805 ;
+      capacitance : 0.03806 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03805 ;
+      capacitance : 0.03806 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -290,26 +366,26 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
     }
     pin (Z_N) {
@@ -320,32 +396,32 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.12191") ; }
-        cell_fall (scalar) { values ("0.12191") ; }
-        rise_transition (scalar) { values ("0.20787") ; }
-        fall_transition (scalar) { values ("0.20787") ; }
+        cell_rise (scalar) { values ("0.10970") ; }
+        cell_fall (scalar) { values ("0.10970") ; }
+        rise_transition (scalar) { values ("0.18232") ; }
+        fall_transition (scalar) { values ("0.18232") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 342.9216 ;
-    cell_leakage_power : 127445.3 ;
+    cell_leakage_power : 127442.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -358,25 +434,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06433 ;
+      capacitance : 0.06447 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06433 ;
+      capacitance : 0.06447 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03799 ;
+      capacitance : 0.03800 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03799 ;
+      capacitance : 0.03800 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -392,18 +468,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13097") ; }
-        cell_fall (scalar) { values ("0.13097") ; }
-        rise_transition (scalar) { values ("0.24577") ; }
-        fall_transition (scalar) { values ("0.24577") ; }
+        cell_rise (scalar) { values ("0.11959") ; }
+        cell_fall (scalar) { values ("0.11959") ; }
+        rise_transition (scalar) { values ("0.20789") ; }
+        fall_transition (scalar) { values ("0.20789") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13097") ; }
-        cell_fall (scalar) { values ("0.13097") ; }
-        rise_transition (scalar) { values ("0.24577") ; }
-        fall_transition (scalar) { values ("0.24577") ; }
+        cell_rise (scalar) { values ("0.11959") ; }
+        cell_fall (scalar) { values ("0.11959") ; }
+        rise_transition (scalar) { values ("0.20789") ; }
+        fall_transition (scalar) { values ("0.20789") ; }
       }
     }
     pin (Z_N) {
@@ -414,18 +490,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13097") ; }
-        cell_fall (scalar) { values ("0.13097") ; }
-        rise_transition (scalar) { values ("0.24577") ; }
-        fall_transition (scalar) { values ("0.24577") ; }
+        cell_rise (scalar) { values ("0.11959") ; }
+        cell_fall (scalar) { values ("0.11959") ; }
+        rise_transition (scalar) { values ("0.20789") ; }
+        fall_transition (scalar) { values ("0.20789") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.13097") ; }
-        cell_fall (scalar) { values ("0.13097") ; }
-        rise_transition (scalar) { values ("0.24577") ; }
-        fall_transition (scalar) { values ("0.24577") ; }
+        cell_rise (scalar) { values ("0.11959") ; }
+        cell_fall (scalar) { values ("0.11959") ; }
+        rise_transition (scalar) { values ("0.20789") ; }
+        fall_transition (scalar) { values ("0.20789") ; }
       }
     }
   }

@@ -29,7 +29,7 @@ library (zeroripple_typ) {
   default_max_transition : 1 ;
   cell (cml_and2) {
     area : 326.5920 ;
-    cell_leakage_power : 162558.9 ;
+    cell_leakage_power : 162551.5 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,25 +42,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05028 ;
+      capacitance : 0.05043 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05028 ;
+      capacitance : 0.05043 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03944 ;
+      capacitance : 0.03945 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03944 ;
+      capacitance : 0.03945 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10572") ; }
-        cell_fall (scalar) { values ("0.10572") ; }
-        rise_transition (scalar) { values ("0.16620") ; }
-        fall_transition (scalar) { values ("0.16620") ; }
+        cell_rise (scalar) { values ("0.09428") ; }
+        cell_fall (scalar) { values ("0.09428") ; }
+        rise_transition (scalar) { values ("0.14250") ; }
+        fall_transition (scalar) { values ("0.14250") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10572") ; }
-        cell_fall (scalar) { values ("0.10572") ; }
-        rise_transition (scalar) { values ("0.16620") ; }
-        fall_transition (scalar) { values ("0.16620") ; }
+        cell_rise (scalar) { values ("0.09428") ; }
+        cell_fall (scalar) { values ("0.09428") ; }
+        rise_transition (scalar) { values ("0.14250") ; }
+        fall_transition (scalar) { values ("0.14250") ; }
       }
     }
     pin (Z_N) {
@@ -98,18 +98,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10572") ; }
-        cell_fall (scalar) { values ("0.10572") ; }
-        rise_transition (scalar) { values ("0.16620") ; }
-        fall_transition (scalar) { values ("0.16620") ; }
+        cell_rise (scalar) { values ("0.09428") ; }
+        cell_fall (scalar) { values ("0.09428") ; }
+        rise_transition (scalar) { values ("0.14250") ; }
+        fall_transition (scalar) { values ("0.14250") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10572") ; }
-        cell_fall (scalar) { values ("0.10572") ; }
-        rise_transition (scalar) { values ("0.16620") ; }
-        fall_transition (scalar) { values ("0.16620") ; }
+        cell_rise (scalar) { values ("0.09428") ; }
+        cell_fall (scalar) { values ("0.09428") ; }
+        rise_transition (scalar) { values ("0.14250") ; }
+        fall_transition (scalar) { values ("0.14250") ; }
       }
     }
   }
@@ -229,9 +229,85 @@ library (zeroripple_typ) {
       }
     }
   }
+  cell (cml_latch) {
+    area : 332.0352 ;
+    cell_leakage_power : 159838.6 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK_P" ;
+      data_in : "D_P" ;
+    }
+    pin (D_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06801 ;
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.06801 ;
+    }
+    pin (CLK_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Q_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.17234") ; }
+        cell_fall (scalar) { values ("0.17234") ; }
+        rise_transition (scalar) { values ("0.22603") ; }
+        fall_transition (scalar) { values ("0.22603") ; }
+      }
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.17234") ; }
+        cell_fall (scalar) { values ("0.17234") ; }
+        rise_transition (scalar) { values ("0.22603") ; }
+        fall_transition (scalar) { values ("0.22603") ; }
+      }
+    }
+  }
   cell (cml_sel2) {
     area : 353.8080 ;
-    cell_leakage_power : 160336.9 ;
+    cell_leakage_power : 160333.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -244,25 +320,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05255 ;
+      capacitance : 0.05277 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05255 ;
+      capacitance : 0.05277 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05035 ;
+      capacitance : 0.05044 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05035 ;
+      capacitance : 0.05044 ;
     }
     pin (S_P) {
       direction : input ;
@@ -290,26 +366,26 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
     }
     pin (Z_N) {
@@ -320,32 +396,32 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11209") ; }
-        cell_fall (scalar) { values ("0.11209") ; }
-        rise_transition (scalar) { values ("0.18835") ; }
-        fall_transition (scalar) { values ("0.18835") ; }
+        cell_rise (scalar) { values ("0.10053") ; }
+        cell_fall (scalar) { values ("0.10053") ; }
+        rise_transition (scalar) { values ("0.15494") ; }
+        fall_transition (scalar) { values ("0.15494") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 342.9216 ;
-    cell_leakage_power : 160311.8 ;
+    cell_leakage_power : 160309.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -358,25 +434,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06612 ;
+      capacitance : 0.06629 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06612 ;
+      capacitance : 0.06629 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03906 ;
+      capacitance : 0.03907 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03906 ;
+      capacitance : 0.03907 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -392,18 +468,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11984") ; }
-        cell_fall (scalar) { values ("0.11984") ; }
-        rise_transition (scalar) { values ("0.21253") ; }
-        fall_transition (scalar) { values ("0.21253") ; }
+        cell_rise (scalar) { values ("0.10888") ; }
+        cell_fall (scalar) { values ("0.10888") ; }
+        rise_transition (scalar) { values ("0.17055") ; }
+        fall_transition (scalar) { values ("0.17055") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11984") ; }
-        cell_fall (scalar) { values ("0.11984") ; }
-        rise_transition (scalar) { values ("0.21253") ; }
-        fall_transition (scalar) { values ("0.21253") ; }
+        cell_rise (scalar) { values ("0.10888") ; }
+        cell_fall (scalar) { values ("0.10888") ; }
+        rise_transition (scalar) { values ("0.17055") ; }
+        fall_transition (scalar) { values ("0.17055") ; }
       }
     }
     pin (Z_N) {
@@ -414,18 +490,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11984") ; }
-        cell_fall (scalar) { values ("0.11984") ; }
-        rise_transition (scalar) { values ("0.21253") ; }
-        fall_transition (scalar) { values ("0.21253") ; }
+        cell_rise (scalar) { values ("0.10888") ; }
+        cell_fall (scalar) { values ("0.10888") ; }
+        rise_transition (scalar) { values ("0.17055") ; }
+        fall_transition (scalar) { values ("0.17055") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11984") ; }
-        cell_fall (scalar) { values ("0.11984") ; }
-        rise_transition (scalar) { values ("0.21253") ; }
-        fall_transition (scalar) { values ("0.21253") ; }
+        cell_rise (scalar) { values ("0.10888") ; }
+        cell_fall (scalar) { values ("0.10888") ; }
+        rise_transition (scalar) { values ("0.17055") ; }
+        fall_transition (scalar) { values ("0.17055") ; }
       }
     }
   }

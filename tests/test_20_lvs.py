@@ -7,6 +7,7 @@ from damage import swap_labels
 from zeroripple import flow, kit, lvs
 
 SWAP = {"D0_P": "D1_P", "D1_P": "D0_P", "D0_N": "D1_N", "D1_N": "D0_N"}
+SWAP_LATCH = {"D_P": "CLK_P", "CLK_P": "D_P", "D_N": "CLK_N", "CLK_N": "D_N"}
 
 
 @pytest.mark.parametrize("cell", flow.CELLS)
@@ -39,3 +40,20 @@ def test_lvs_verdict_reads_the_db_not_the_exit_code(tmp_path):
                                                            "MT TAIL VBIAS VSS VSS sg13_lv_nmos w=18u"))
     r = lvs.run(flow.gds_path(cell), bad, cell, tmp_path / "lvs")
     assert not r["match"]
+
+
+def test_latch_d_and_clk_swapped_fails_lvs(tmp_path):
+    """Two inputs of an asymmetric cell swapped: the latch's D and CLK pins exchanged."""
+    cell = "cml_latch"
+    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", SWAP_LATCH)
+    r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
+    assert not r["clean"], r
+    assert result(kit.BUILD / cell / "lvs.json")["clean"]
+
+
+def test_makefile_lists_the_library():
+    import re
+    mk = (kit.REPO / "Makefile").read_text()
+    cells = re.search(r"^CELLS := (.*)$", mk, re.M).group(1).split()
+    logic = re.search(r"^LOGIC := (.*)$", mk, re.M).group(1).split()
+    assert cells == list(flow.CELLS) and logic == flow.LOGIC

@@ -83,3 +83,12 @@ def test_missing_pin_refused(tmp_path):
     net = _rewrite_ports(src, tmp_path / "b.cdl", lambda l: l.replace(" VBIAS", " VB"))
     with pytest.raises(bench.BenchError, match="missing \\['VBIAS'\\]"):
         bench.write_benches([("cml_buf_x1", net)], "typ", tmp_path, 5.0)
+
+
+def test_each_bench_gets_its_own_load(tmp_path):
+    """cml_buf_x2 drives 20 fF; a cell written after it in the same call keeps the default."""
+    cells = [(c, kit.REPO / "cells" / c / f"{c}.cdl") for c in ("cml_buf_x2", "cml_sel2")]
+    paths = bench.write_benches(cells, "typ", tmp_path, 5.0)
+    loads = {p.name.split("_5g")[0]: re.search(r"^Cp z_p 0 (\S+)", p.read_text(), re.M).group(1) for p in paths}
+    assert float(loads["cml_buf_x2"]) == pytest.approx(library.CLOAD["cml_buf_x2"])
+    assert float(loads["cml_sel2"]) == pytest.approx(bench.CLOAD)

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import result
 from damage import swap_labels
-from test_20_lvs import SWAP
+from test_20_lvs import SWAP, SWAP_LATCH
 from zeroripple import bench, extract, flow, kit, library, measure, ngspice
 
 MIN_SWING = 0.85          # settled single-ended swing / spec swing
@@ -31,13 +31,15 @@ def test_sweep_finds_rate_above_floor(cell, corner):
     assert any(not r["pass"] for r in s["rows"]) or s["max_rate_gbps"] == max(flow.SWEEP_RATES)
 
 
-def test_sel2_d0_d1_swapped_fails_function(tmp_path):
-    cell = "cml_sel2"
-    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", SWAP)
+@pytest.mark.parametrize("cell,swap", [("cml_sel2", SWAP), ("cml_latch", SWAP_LATCH)])
+def test_swapped_inputs_fail_function(tmp_path, cell, swap):
+    """sel2 with D0 and D1 swapped, the latch with D and CLK swapped, in a layout copy:
+    extracted and simulated, the output no longer follows the Verilog model."""
+    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", swap)
     net = extract.run(bad, cell, tmp_path / "pex")
-    paths = bench.write_benches([(cell, net)], "typ", tmp_path, flow.CHAR_RATE)
+    paths = bench.write_benches([(cell, net)], "typ", tmp_path, flow.char_rate(cell))
     ngspice.run_corner(paths, "typ", tmp_path)
-    m = measure.measure(cell, "typ", tmp_path, flow.CHAR_RATE)
+    m = measure.measure(cell, "typ", tmp_path, flow.char_rate(cell))
     assert flow.model_mismatches(cell, m) > 20
     good = result(kit.BUILD / "char" / "pex" / "typ" / f"{cell}.result.json")
     assert flow.model_mismatches(cell, good) == 0

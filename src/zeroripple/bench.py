@@ -40,7 +40,8 @@ INPUTS = {
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
 OUTPUTS = {"latch": "Q"}
 OUTPUT = "Z"
-CLOCK = "CLK"   # a stream named CLK is a clock: low in the first half of every bit, high in the second
+CLOCK = "CLK"   # a stream named CLK is a clock of period T: low for the first quarter of each bit,
+                # high for the middle half, low for the last quarter (data moves mid-low)
 
 
 class BenchError(ValueError):
@@ -199,8 +200,8 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     for pin, (sname, level) in INPUTS[topology].items():
         streams[pin] = sname
         cm, h = lv[level], spec.swing / 2
-        if sname == CLOCK:          # half-bit phases, shifted by a few ps off the data edges
-            bits, per, off = [0, 1] * n, T / 2, OFFSET + 2e-12
+        if sname == CLOCK:          # half-bit phases, a quarter bit after the data edges
+            bits, per, off = [1, 0] * n, T / 2, OFFSET + T / 4
         else:
             bits, per, off = prbs.stream(sname, n), T, OFFSET
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))
@@ -286,13 +287,13 @@ def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str
     paths = []
     for cell, netlist in cells:
         spec = (specs or {}).get(cell)
-        cload = library.CLOAD.get(cell, cload)
+        c_out = library.CLOAD.get(cell, cload)
         if kind == "prbs":
-            paths.append(write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec, cload))
+            paths.append(write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec, c_out))
         elif kind == "op":
             for tag, state, diff in op_states(topology_of(cell)):
                 paths.append(write_op_bench(cell, netlist, corner, out_dir, state, f"{cell}_op_{tag}",
-                                            spec, cload, diff))
+                                            spec, c_out, diff))
         else:
             raise BenchError(f"bench kind '{kind}' unknown: use 'prbs' or 'op'")
     return paths

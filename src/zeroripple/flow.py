@@ -18,7 +18,7 @@ from .kit import BUILD, REPO
 
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-         "cml_sel2": "sel2", "cml_tap": "tap"}
+         "cml_sel2": "sel2", "cml_latch": "latch", "cml_tap": "tap"}
 LOGIC = [c for c, t in CELLS.items() if t != "tap"]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
@@ -121,18 +121,26 @@ def netlist_for(cell: str, source: str) -> Path:
     return pex_path(cell) if source == "pex" else cdl_path(cell)
 
 
-def stage_char(corner: str, rate: float = CHAR_RATE, source: str = "pex", cells=None) -> dict:
+def char_rate(cell: str) -> float:
+    """The rate of a cell's typ/slow table: CHAR_RATE, or the cell's own (library.CHAR_RATE)."""
+    from . import library
+    return library.CHAR_RATE.get(cell, CHAR_RATE)
+
+
+def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
     """One ngspice session runs every logic cell's PRBS7 bench at `corner`; results to JSON."""
     from . import bench, measure, ngspice
     cells = cells or LOGIC
     out = BUILD / "char" / source / corner
     if out.exists():
         shutil.rmtree(out)
-    paths = bench.write_benches([(c, netlist_for(c, source)) for c in cells], corner, out.parent, rate)
+    paths = []
+    for c in cells:
+        paths += bench.write_benches([(c, netlist_for(c, source))], corner, out.parent, char_rate(c))
     ngspice.run_corner(paths, corner, out.parent)
     res = {}
     for c in cells:
-        m = measure.measure(c, corner, out.parent, rate)
+        m = measure.measure(c, corner, out.parent, char_rate(c))
         res[c] = m
         _write_json(out / f"{c}.result.json", m)
     return res
@@ -196,10 +204,13 @@ def verilog_model_bits(cell: str, n: int) -> list[int]:
                 lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
             else:
                 lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
-        lines.append("    #495;")
-        for pin in clocks:        # the clock's second half-bit: high
+        lines.append("    #250;")
+        for pin in clocks:        # the clock: high for the middle half of the bit
             lines.append(f"    {pin}_P = 1'b1; {pin}_N = 1'b0;")
-        lines.append(f"    #495; $display(\"%b\", {out}); #10;")
+        lines.append("    #500;")
+        for pin in clocks:
+            lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
+        lines.append(f"    #240; $display(\"%b\", {out}); #10;")
     lines += ["    $finish;", "  end", "endmodule"]
     tb = work / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
@@ -234,9 +245,9 @@ def _sweep(corner: str, cell: str, source="pex") -> dict | None:
 
 def _arc_delay(topo: str, m: dict) -> float:
     """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
-    latch, clock to Q (its output moves when CLK rises, half a bit after the data edge)."""
+    latch, clock to Q (its output moves when CLK rises, a quarter bit after the data edge)."""
     if topo == "latch":
-        return m["delay_ps"] - 500.0 / m["rate_gbps"]
+        return m["delay_ps"] - 250.0 / m["rate_gbps"]
     return m["delay_ps"]
 
 

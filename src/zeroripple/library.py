@@ -22,8 +22,13 @@ SPECS = {
     "cml_and2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
     "cml_xor2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
     "cml_sel2": SliceSpec(**_SERIES, r_load_ohm=1863.0),
+    # the hold pair at half the track pair: less capacitance on Q, a faster clock-to-Q
+    "cml_latch": SliceSpec(**_SERIES, hold_w=6e-6, hold_nf=6, r_load_ohm=1870.0),
 }
 TOPOLOGY = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-            "cml_sel2": "sel2"}
+            "cml_sel2": "sel2", "cml_latch": "latch"}
 # bench load per output rail (default bench.CLOAD, 10 fF): x2 drives twice x1's load
 CLOAD = {"cml_buf_x2": 20e-15}
+# rate of the typ/slow table where it is not flow.CHAR_RATE: the latch's clock-to-Q takes most
+# of a 2.5 Gbit/s half bit, so its table is taken where Q settles within the clock phase
+CHAR_RATE = {"cml_latch": 1.25}

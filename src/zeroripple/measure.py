@@ -56,6 +56,12 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
     ks = np.arange(skip, n - 2)
 
     phis = np.arange(1, 33) * T / 16
+    if bench.CLOCK in meta["streams"].values():
+        # a clocked cell is read while it holds and its data input has already moved on: the
+        # first fifth of the next bit (clock low, D changed at the bit edge): a cell that only
+        # passes D through, or gates it with the clock, fails there
+        frac = (phis / T) % 1.0
+        phis = phis[(frac <= 0.2) & (phis >= T)]
     errs = []
     for phi in phis:
         got = np.interp(t_in[ks] + phi, t, zd) > 0

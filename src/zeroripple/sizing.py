@@ -37,7 +37,7 @@ DEVICES = {
     "xor2": [("M0A", "Z_N", "A_P", "T0", "pair"), ("M0B", "Z_P", "A_N", "T0", "pair"),
              ("M1A", "Z_N", "A_N", "T1", "pair"), ("M1B", "Z_P", "A_P", "T1", "pair"),
              ("MS0", "T0", "B_N", "TAIL", "pair"), ("MS1", "T1", "B_P", "TAIL", "pair")],
-    "latch": [("M0A", "Q_N", "Q_P", "T0", "pair"), ("M0B", "Q_P", "Q_N", "T0", "pair"),
+    "latch": [("M0A", "Q_N", "Q_P", "T0", "hold"), ("M0B", "Q_P", "Q_N", "T0", "hold"),
               ("M1A", "Q_N", "D_P", "T1", "pair"), ("M1B", "Q_P", "D_N", "T1", "pair"),
               ("MS0", "T0", "CLK_N", "TAIL", "pair"), ("MS1", "T1", "CLK_P", "TAIL", "pair")],
     "and2": [("MAP", "Z_N", "A_P", "T", "pair"), ("MAN", "Z_P", "A_N", "T", "pair"),
@@ -127,7 +127,8 @@ def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
     out_n, out_p = [p for p in outs if p.endswith("_N")][0], [p for p in outs if p.endswith("_P")][0]
     lines = [f".SUBCKT {cell} {PORTS[topology]}"]
     for name, d, g, s_, kind in DEVICES[topology]:
-        lines.append(_m(name, d, g, s_, spec.pair_w, spec.pair_l, spec.pair_nf))
+        w, l, nf = spec.size(kind)
+        lines.append(_m(name, d, g, s_, w, l, nf))
     lines.append(_m("MT", "TAIL", "VBIAS", "VSS", spec.tail_w, spec.tail_l, spec.tail_nf))
     for nm, out in (("RA", out_n), ("RB", out_p)):
         n = sz["res_segments"]

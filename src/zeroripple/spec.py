@@ -32,6 +32,7 @@ class SliceSpec:
                   the lower-level (select) inputs sit [V] (a source-follower level shift)
     r_load_ohm : the load that gives `swing` at the tail current the mirror actually delivers
                  at typ (sizing.solve_load); None means swing / i_tail
+    hold_w, hold_nf : a latch's hold (cross-coupled) pair, if smaller than the switching pair
     """
     i_tail: float = 150e-6
     swing: float = 0.25
@@ -47,6 +48,8 @@ class SliceSpec:
     lower_shift: float = 0.0
     drive: int = 1
     r_load_ohm: float | None = None
+    hold_w: float | None = None
+    hold_nf: int | None = None
 
 
     def __post_init__(self):
@@ -74,8 +77,14 @@ class SliceSpec:
             raise SpecError(f"res_w {self.res_w*1e6:.2f} um below {self.load} minimum {rmin:.2f} um: widen it")
 
     def finger_w(self, dev: str) -> float:
-        """Finger width [um] of 'pair' or 'tail', on the kit's drawing grid."""
-        return round(getattr(self, f"{dev}_w") * 1e6 / getattr(self, f"{dev}_nf"), 4)
+        """Finger width [um] of 'pair', 'hold' or 'tail', on the kit's drawing grid."""
+        return round(self.size(dev)[0] * 1e6 / self.size(dev)[2], 4)
+
+    def size(self, dev: str) -> tuple[float, float, int]:
+        """(w, l, nf) of a device class; a latch's hold pair defaults to the switching pair."""
+        if dev == "hold":
+            return (self.hold_w or self.pair_w, self.pair_l, self.hold_nf or self.pair_nf)
+        return (getattr(self, f"{dev}_w"), getattr(self, f"{dev}_l"), getattr(self, f"{dev}_nf"))
 
     @property
     def r_load(self) -> float:

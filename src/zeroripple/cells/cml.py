@@ -49,11 +49,11 @@ class CmlSlice(SliceLayout):
         return MosString("MT", contacts, ["VBIAS"] * nf, wf, sp.tail_l * 1e6, band,
                          gate_mode="strap", rail_nets=("VSS",))
 
-    def pair_string(self, name, out_a, out_b, mid, g_a, g_b, band):
+    def pair_string(self, name, out_a, out_b, mid, g_a, g_b, band, size="pair"):
         sp = self.spec
-        nf, wf = sp.pair_nf, sp.finger_w("pair")
+        w, l, nf = sp.size(size)
         c, g = pair_pattern(nf, out_a, out_b, mid, g_a, g_b)
-        return MosString(name, c, g, wf, sp.pair_l * 1e6, band)
+        return MosString(name, c, g, sp.finger_w(size), l * 1e6, band)
 
     def loads(self, nets):
         """Each load as a chain of res_n equal series segments from VDD to its output;
@@ -247,9 +247,9 @@ class CmlStack(CmlSlice):
     def declare(self):  # pragma: no cover - subclasses
         raise NotImplementedError
 
-    def pair(self, name, out_a, out_b, mid, g_a, g_b, band):
+    def pair(self, name, out_a, out_b, mid, g_a, g_b, band, size="pair"):
         N = self.N
-        return self.pair_string(name, N(out_a), N(out_b), N(mid), N(g_a), N(g_b), band)
+        return self.pair_string(name, N(out_a), N(out_b), N(mid), N(g_a), N(g_b), band, size)
 
     def create_layout(self):
         f = self.f
@@ -356,11 +356,13 @@ class CmlSel2(CmlStack):
     name = "cml_sel2"
     pins = ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N", "VBIAS")
 
+    HOLD = "pair"      # size class of the D0 pair (the latch's hold pair)
+
     def declare(self):
         self.mt = self.tail_string(0)
         self.strings = [self.mt,
                         self.pair("MS", "T0", "T1", "TAIL", "S_N", "S_P", 0),
-                        self.pair("M0", "Z_N", "Z_P", "T0", "D0_P", "D0_N", 1),
+                        self.pair("M0", "Z_N", "Z_P", "T0", "D0_P", "D0_N", 1, self.HOLD),
                         self.pair("M1", "Z_N", "Z_P", "T1", "D1_P", "D1_N", 1)]
 
 
@@ -378,6 +380,7 @@ class CmlLatch(CmlSel2):
     pins = ("D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VBIAS")
     NETS = {"D1_P": "D_P", "D1_N": "D_N", "D0_P": "Q_P", "D0_N": "Q_N",
             "S_P": "CLK_P", "S_N": "CLK_N", "Z_P": "Q_P", "Z_N": "Q_N"}
+    HOLD = "hold"
 
 
 class CmlAnd2(CmlStack):

@@ -1,0 +1,468 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO cml_latch
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN cml_latch 0 0 ;
+  SIZE 29.280 BY 11.340 ;
+  SYMMETRY X Y ;
+  PIN CLK_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.980 0.360 28.180 10.980 ;
+    END
+  END CLK_N
+  PIN CLK_P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.500 0.060 27.700 10.980 ;
+    END
+  END CLK_P
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.020 0.360 27.220 10.980 ;
+    END
+  END D_N
+  PIN D_P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.540 0.360 26.740 10.980 ;
+    END
+  END D_P
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 28.940 0.360 29.140 10.980 ;
+    END
+  END Q_N
+  PIN Q_P
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 28.460 0.360 28.660 10.980 ;
+    END
+  END Q_P
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.740 29.280 0.940 ;
+    END
+  END VBIAS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 29.280 4.000 ;
+        RECT 0.000 11.120 29.280 11.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 29.280 0.220 ;
+        RECT 0.000 7.340 29.280 7.780 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.220 29.145 0.310 ;
+      RECT 0.320 6.490 0.620 6.790 ;
+      RECT 0.390 0.310 0.550 2.600 ;
+      RECT 0.390 5.820 0.550 6.490 ;
+      RECT 0.575 5.310 0.875 5.610 ;
+      RECT 0.830 6.490 1.130 6.790 ;
+      RECT 0.900 2.370 1.200 2.670 ;
+      RECT 0.900 5.820 1.060 6.490 ;
+      RECT 0.970 1.280 1.130 2.370 ;
+      RECT 1.085 5.310 1.385 5.610 ;
+      RECT 1.340 6.490 1.640 6.790 ;
+      RECT 1.410 5.820 1.570 6.490 ;
+      RECT 1.550 0.310 1.710 2.600 ;
+      RECT 1.595 5.310 1.895 5.610 ;
+      RECT 1.850 6.490 2.150 6.790 ;
+      RECT 1.920 5.820 2.080 6.490 ;
+      RECT 2.060 2.370 2.360 2.670 ;
+      RECT 2.105 5.310 2.405 5.610 ;
+      RECT 2.130 1.280 2.290 2.370 ;
+      RECT 2.360 6.490 2.660 6.790 ;
+      RECT 2.360 8.000 3.980 8.300 ;
+      RECT 2.360 10.105 2.660 10.405 ;
+      RECT 2.430 5.820 2.590 6.490 ;
+      RECT 2.615 5.310 2.915 5.610 ;
+      RECT 2.710 0.310 2.870 2.600 ;
+      RECT 2.870 6.490 3.170 6.790 ;
+      RECT 2.940 5.820 3.100 6.490 ;
+      RECT 3.125 5.310 3.425 5.610 ;
+      RECT 3.220 2.370 3.520 2.670 ;
+      RECT 3.290 1.280 3.450 2.370 ;
+      RECT 3.380 6.490 3.680 6.790 ;
+      RECT 3.450 5.820 3.610 6.490 ;
+      RECT 3.635 5.310 3.935 5.610 ;
+      RECT 3.680 10.105 3.980 11.120 ;
+      RECT 3.870 0.310 4.030 2.600 ;
+      RECT 3.890 6.490 4.190 6.790 ;
+      RECT 3.960 5.820 4.120 6.490 ;
+      RECT 4.145 5.310 4.445 5.610 ;
+      RECT 4.380 2.370 4.680 2.670 ;
+      RECT 4.400 6.490 4.700 6.790 ;
+      RECT 4.450 1.280 4.610 2.370 ;
+      RECT 4.470 5.820 4.630 6.490 ;
+      RECT 4.655 5.310 4.955 5.610 ;
+      RECT 4.910 6.490 5.210 6.790 ;
+      RECT 4.980 5.820 5.140 6.490 ;
+      RECT 5.030 0.310 5.190 2.600 ;
+      RECT 5.165 5.310 5.465 5.610 ;
+      RECT 5.420 6.490 5.720 6.790 ;
+      RECT 5.420 8.000 7.040 8.300 ;
+      RECT 5.420 10.105 5.720 10.405 ;
+      RECT 5.490 5.820 5.650 6.490 ;
+      RECT 5.540 2.370 5.840 2.670 ;
+      RECT 5.610 1.280 5.770 2.370 ;
+      RECT 5.675 5.310 5.975 5.610 ;
+      RECT 5.930 6.490 6.230 6.790 ;
+      RECT 6.000 5.820 6.160 6.490 ;
+      RECT 6.185 5.310 6.485 5.610 ;
+      RECT 6.190 0.310 6.350 2.600 ;
+      RECT 6.440 6.490 6.740 6.790 ;
+      RECT 6.510 5.820 6.670 6.490 ;
+      RECT 6.700 2.370 7.000 2.670 ;
+      RECT 6.740 10.105 7.040 11.120 ;
+      RECT 6.770 1.280 6.930 2.370 ;
+      RECT 7.210 6.490 7.510 6.790 ;
+      RECT 7.280 5.820 7.440 6.490 ;
+      RECT 7.350 0.310 7.510 2.600 ;
+      RECT 7.465 5.310 7.765 5.610 ;
+      RECT 7.720 6.490 8.020 6.790 ;
+      RECT 7.790 5.820 7.950 6.490 ;
+      RECT 7.860 2.370 8.160 2.670 ;
+      RECT 7.930 1.280 8.090 2.370 ;
+      RECT 7.975 5.310 8.275 5.610 ;
+      RECT 8.230 6.490 8.530 6.790 ;
+      RECT 8.300 5.820 8.460 6.490 ;
+      RECT 8.485 5.310 8.785 5.610 ;
+      RECT 8.510 0.310 8.670 2.600 ;
+      RECT 8.740 6.490 9.040 6.790 ;
+      RECT 8.810 5.820 8.970 6.490 ;
+      RECT 8.995 5.310 9.295 5.610 ;
+      RECT 9.020 2.370 9.320 2.670 ;
+      RECT 9.090 1.280 9.250 2.370 ;
+      RECT 9.250 6.490 9.550 6.790 ;
+      RECT 9.320 5.820 9.480 6.490 ;
+      RECT 9.505 5.310 9.805 5.610 ;
+      RECT 9.670 0.310 9.830 2.600 ;
+      RECT 9.760 6.490 10.060 6.790 ;
+      RECT 9.830 5.820 9.990 6.490 ;
+      RECT 10.015 5.310 10.315 5.610 ;
+      RECT 10.180 2.370 10.480 2.670 ;
+      RECT 10.250 1.280 10.410 2.370 ;
+      RECT 10.270 6.490 10.570 6.790 ;
+      RECT 10.340 5.820 10.500 6.490 ;
+      RECT 10.525 5.310 10.825 5.610 ;
+      RECT 10.780 6.490 11.080 6.790 ;
+      RECT 10.830 0.310 10.990 2.600 ;
+      RECT 10.850 5.820 11.010 6.490 ;
+      RECT 11.035 5.310 11.335 5.610 ;
+      RECT 11.290 6.490 11.590 6.790 ;
+      RECT 11.340 2.370 11.640 2.670 ;
+      RECT 11.360 5.820 11.520 6.490 ;
+      RECT 11.410 1.280 11.570 2.370 ;
+      RECT 11.545 5.310 11.845 5.610 ;
+      RECT 11.800 6.490 12.100 6.790 ;
+      RECT 11.870 5.820 12.030 6.490 ;
+      RECT 11.990 0.310 12.150 2.600 ;
+      RECT 12.055 5.310 12.355 5.610 ;
+      RECT 12.310 6.490 12.610 6.790 ;
+      RECT 12.380 5.820 12.540 6.490 ;
+      RECT 12.470 0.690 12.770 0.990 ;
+      RECT 12.565 5.310 12.865 5.610 ;
+      RECT 12.690 2.290 12.990 2.590 ;
+      RECT 12.760 1.620 12.920 2.290 ;
+      RECT 12.820 6.490 13.120 6.790 ;
+      RECT 12.890 5.820 13.050 6.490 ;
+      RECT 12.945 1.110 13.245 1.410 ;
+      RECT 13.075 5.310 13.375 5.610 ;
+      RECT 13.200 2.290 13.500 2.590 ;
+      RECT 13.270 1.620 13.430 2.290 ;
+      RECT 13.330 6.490 13.630 6.790 ;
+      RECT 13.400 5.820 13.560 6.490 ;
+      RECT 13.455 1.110 13.755 1.410 ;
+      RECT 13.585 5.310 13.885 5.610 ;
+      RECT 13.710 2.290 14.010 2.590 ;
+      RECT 13.780 1.620 13.940 2.290 ;
+      RECT 13.840 6.490 14.140 6.790 ;
+      RECT 13.910 5.820 14.070 6.490 ;
+      RECT 13.965 1.110 14.265 1.410 ;
+      RECT 14.095 5.310 14.395 5.610 ;
+      RECT 14.220 2.290 14.520 2.590 ;
+      RECT 14.290 1.620 14.450 2.290 ;
+      RECT 14.350 6.490 14.650 6.790 ;
+      RECT 14.420 5.820 14.580 6.490 ;
+      RECT 14.475 1.110 14.775 1.410 ;
+      RECT 14.605 5.310 14.905 5.610 ;
+      RECT 14.730 2.290 15.030 2.590 ;
+      RECT 14.800 1.620 14.960 2.290 ;
+      RECT 14.860 6.490 15.160 6.790 ;
+      RECT 14.930 5.820 15.090 6.490 ;
+      RECT 14.985 1.110 15.285 1.410 ;
+      RECT 15.115 5.310 15.415 5.610 ;
+      RECT 15.240 2.290 15.540 2.590 ;
+      RECT 15.310 1.620 15.470 2.290 ;
+      RECT 15.370 6.490 15.670 6.790 ;
+      RECT 15.440 5.820 15.600 6.490 ;
+      RECT 15.495 1.110 15.795 1.410 ;
+      RECT 15.625 5.310 15.925 5.610 ;
+      RECT 15.750 2.290 16.050 2.590 ;
+      RECT 15.820 1.620 15.980 2.290 ;
+      RECT 15.880 6.490 16.180 6.790 ;
+      RECT 15.950 5.820 16.110 6.490 ;
+      RECT 16.005 1.110 16.305 1.410 ;
+      RECT 16.135 5.310 16.435 5.610 ;
+      RECT 16.260 2.290 16.560 2.590 ;
+      RECT 16.330 1.620 16.490 2.290 ;
+      RECT 16.390 6.490 16.690 6.790 ;
+      RECT 16.460 5.820 16.620 6.490 ;
+      RECT 16.515 1.110 16.815 1.410 ;
+      RECT 16.645 5.310 16.945 5.610 ;
+      RECT 16.770 2.290 17.070 2.590 ;
+      RECT 16.840 1.620 17.000 2.290 ;
+      RECT 16.900 6.490 17.200 6.790 ;
+      RECT 16.970 5.820 17.130 6.490 ;
+      RECT 17.025 1.110 17.325 1.410 ;
+      RECT 17.155 5.310 17.455 5.610 ;
+      RECT 17.280 2.290 17.580 2.590 ;
+      RECT 17.350 1.620 17.510 2.290 ;
+      RECT 17.410 6.490 17.710 6.790 ;
+      RECT 17.480 5.820 17.640 6.490 ;
+      RECT 17.535 1.110 17.835 1.410 ;
+      RECT 17.665 5.310 17.965 5.610 ;
+      RECT 17.790 2.290 18.090 2.590 ;
+      RECT 17.860 1.620 18.020 2.290 ;
+      RECT 17.920 6.490 18.220 6.790 ;
+      RECT 17.990 5.820 18.150 6.490 ;
+      RECT 18.045 1.110 18.345 1.410 ;
+      RECT 18.175 5.310 18.475 5.610 ;
+      RECT 18.300 2.290 18.600 2.590 ;
+      RECT 18.370 1.620 18.530 2.290 ;
+      RECT 18.430 6.490 18.730 6.790 ;
+      RECT 18.500 5.820 18.660 6.490 ;
+      RECT 18.555 1.110 18.855 1.410 ;
+      RECT 18.685 5.310 18.985 5.610 ;
+      RECT 18.810 2.290 19.110 2.590 ;
+      RECT 18.880 1.620 19.040 2.290 ;
+      RECT 18.940 6.490 19.240 6.790 ;
+      RECT 19.010 5.820 19.170 6.490 ;
+      RECT 19.065 1.110 19.365 1.410 ;
+      RECT 19.195 5.310 19.495 5.610 ;
+      RECT 19.320 2.290 19.620 2.590 ;
+      RECT 19.390 1.620 19.550 2.290 ;
+      RECT 19.450 6.490 19.750 6.790 ;
+      RECT 19.520 5.820 19.680 6.490 ;
+      RECT 19.575 1.110 19.875 1.410 ;
+      RECT 19.830 2.290 20.130 2.590 ;
+      RECT 19.900 1.620 20.060 2.290 ;
+      RECT 20.085 1.110 20.385 1.410 ;
+      RECT 20.340 2.290 20.640 2.590 ;
+      RECT 20.410 1.620 20.570 2.290 ;
+      RECT 20.595 1.110 20.895 1.410 ;
+      RECT 20.850 2.290 21.150 2.590 ;
+      RECT 20.920 1.620 21.080 2.290 ;
+      RECT 21.105 1.110 21.405 1.410 ;
+      RECT 21.360 2.290 21.660 2.590 ;
+      RECT 21.430 1.620 21.590 2.290 ;
+      RECT 21.615 1.110 21.915 1.410 ;
+      RECT 21.870 2.290 22.170 2.590 ;
+      RECT 21.940 1.620 22.100 2.290 ;
+      RECT 22.125 1.110 22.425 1.410 ;
+      RECT 22.380 2.290 22.680 2.590 ;
+      RECT 22.450 1.620 22.610 2.290 ;
+      RECT 22.635 1.110 22.935 1.410 ;
+      RECT 22.890 2.290 23.190 2.590 ;
+      RECT 22.960 1.620 23.120 2.290 ;
+      RECT 23.145 1.110 23.445 1.410 ;
+      RECT 23.400 2.290 23.700 2.590 ;
+      RECT 23.470 1.620 23.630 2.290 ;
+      RECT 23.655 1.110 23.955 1.410 ;
+      RECT 23.910 2.290 24.210 2.590 ;
+      RECT 23.980 1.620 24.140 2.290 ;
+      RECT 24.165 1.110 24.465 1.410 ;
+      RECT 24.420 2.290 24.720 2.590 ;
+      RECT 24.490 1.620 24.650 2.290 ;
+      RECT 24.675 1.110 24.975 1.410 ;
+      RECT 24.930 2.290 25.230 2.590 ;
+      RECT 25.000 1.620 25.160 2.290 ;
+    LAYER Metal2 ;
+      RECT 0.370 6.320 0.570 7.040 ;
+      RECT 0.625 4.055 0.825 5.605 ;
+      RECT 0.880 6.495 1.080 8.125 ;
+      RECT 0.950 2.160 1.150 2.880 ;
+      RECT 1.135 4.475 1.335 5.605 ;
+      RECT 1.390 6.495 1.590 7.285 ;
+      RECT 1.645 4.475 1.845 5.605 ;
+      RECT 1.900 6.495 2.100 8.125 ;
+      RECT 2.110 2.160 2.310 2.880 ;
+      RECT 2.155 4.055 2.355 5.605 ;
+      RECT 2.410 6.320 2.610 10.400 ;
+      RECT 2.665 4.055 2.865 5.605 ;
+      RECT 2.920 6.495 3.120 8.125 ;
+      RECT 3.175 4.475 3.375 5.605 ;
+      RECT 3.270 2.160 3.470 2.880 ;
+      RECT 3.430 6.495 3.630 7.285 ;
+      RECT 3.685 4.475 3.885 5.605 ;
+      RECT 3.940 6.495 4.140 8.125 ;
+      RECT 4.195 4.055 4.395 5.605 ;
+      RECT 4.430 2.160 4.630 2.880 ;
+      RECT 4.450 6.320 4.650 7.040 ;
+      RECT 4.705 4.055 4.905 5.605 ;
+      RECT 4.960 6.495 5.160 8.125 ;
+      RECT 5.215 4.475 5.415 5.605 ;
+      RECT 5.470 6.495 5.670 10.400 ;
+      RECT 5.590 2.160 5.790 2.880 ;
+      RECT 5.725 4.475 5.925 5.605 ;
+      RECT 5.980 6.495 6.180 8.125 ;
+      RECT 6.235 4.055 6.435 5.605 ;
+      RECT 6.490 6.320 6.690 7.040 ;
+      RECT 6.750 2.160 6.950 2.880 ;
+      RECT 7.260 6.320 7.460 7.040 ;
+      RECT 7.515 4.890 7.715 5.610 ;
+      RECT 7.770 6.495 7.970 8.545 ;
+      RECT 7.910 2.160 8.110 2.880 ;
+      RECT 8.025 5.100 8.225 5.820 ;
+      RECT 8.280 6.495 8.480 7.285 ;
+      RECT 8.535 5.100 8.735 5.820 ;
+      RECT 8.790 6.495 8.990 8.545 ;
+      RECT 9.045 4.890 9.245 5.610 ;
+      RECT 9.070 2.160 9.270 2.880 ;
+      RECT 9.300 6.320 9.500 7.040 ;
+      RECT 9.555 4.890 9.755 5.610 ;
+      RECT 9.810 6.495 10.010 8.545 ;
+      RECT 10.065 5.100 10.265 5.820 ;
+      RECT 10.230 2.160 10.430 2.880 ;
+      RECT 10.320 6.495 10.520 7.285 ;
+      RECT 10.575 5.100 10.775 5.820 ;
+      RECT 10.830 6.495 11.030 8.545 ;
+      RECT 11.085 4.890 11.285 5.610 ;
+      RECT 11.340 6.320 11.540 7.040 ;
+      RECT 11.390 2.160 11.590 2.880 ;
+      RECT 11.595 4.890 11.795 5.610 ;
+      RECT 11.850 6.495 12.050 8.545 ;
+      RECT 12.105 5.100 12.305 5.820 ;
+      RECT 12.360 6.495 12.560 7.285 ;
+      RECT 12.520 0.480 12.720 1.200 ;
+      RECT 12.615 5.100 12.815 5.820 ;
+      RECT 12.740 2.295 12.940 3.085 ;
+      RECT 12.870 6.495 13.070 8.545 ;
+      RECT 12.995 0.900 13.195 1.620 ;
+      RECT 13.125 4.890 13.325 5.610 ;
+      RECT 13.250 2.120 13.450 2.840 ;
+      RECT 13.380 6.320 13.580 7.040 ;
+      RECT 13.505 0.275 13.705 1.405 ;
+      RECT 13.635 4.890 13.835 5.610 ;
+      RECT 13.760 2.295 13.960 3.505 ;
+      RECT 13.890 6.495 14.090 8.545 ;
+      RECT 14.015 0.275 14.215 1.405 ;
+      RECT 14.145 5.100 14.345 5.820 ;
+      RECT 14.270 2.120 14.470 2.840 ;
+      RECT 14.400 6.495 14.600 7.285 ;
+      RECT 14.525 0.900 14.725 1.620 ;
+      RECT 14.655 5.100 14.855 5.820 ;
+      RECT 14.780 2.295 14.980 3.085 ;
+      RECT 14.910 6.495 15.110 8.545 ;
+      RECT 15.035 0.900 15.235 1.620 ;
+      RECT 15.165 4.890 15.365 5.610 ;
+      RECT 15.290 2.120 15.490 2.840 ;
+      RECT 15.420 6.320 15.620 7.040 ;
+      RECT 15.545 0.275 15.745 1.405 ;
+      RECT 15.675 4.890 15.875 5.610 ;
+      RECT 15.800 2.295 16.000 3.505 ;
+      RECT 15.930 6.495 16.130 8.545 ;
+      RECT 16.055 0.275 16.255 1.405 ;
+      RECT 16.185 5.100 16.385 5.820 ;
+      RECT 16.310 2.120 16.510 2.840 ;
+      RECT 16.440 6.495 16.640 7.285 ;
+      RECT 16.565 0.900 16.765 1.620 ;
+      RECT 16.695 5.100 16.895 5.820 ;
+      RECT 16.820 2.295 17.020 3.085 ;
+      RECT 16.950 6.495 17.150 8.545 ;
+      RECT 17.075 0.900 17.275 1.620 ;
+      RECT 17.205 4.890 17.405 5.610 ;
+      RECT 17.330 2.120 17.530 2.840 ;
+      RECT 17.460 6.320 17.660 7.040 ;
+      RECT 17.585 0.275 17.785 1.405 ;
+      RECT 17.715 4.890 17.915 5.610 ;
+      RECT 17.840 2.295 18.040 3.505 ;
+      RECT 17.970 6.495 18.170 8.545 ;
+      RECT 18.095 0.275 18.295 1.405 ;
+      RECT 18.225 5.100 18.425 5.820 ;
+      RECT 18.350 2.120 18.550 2.840 ;
+      RECT 18.480 6.495 18.680 7.285 ;
+      RECT 18.605 0.900 18.805 1.620 ;
+      RECT 18.735 5.100 18.935 5.820 ;
+      RECT 18.860 2.295 19.060 3.085 ;
+      RECT 18.990 6.495 19.190 8.545 ;
+      RECT 19.115 0.900 19.315 1.620 ;
+      RECT 19.245 4.890 19.445 5.610 ;
+      RECT 19.370 2.120 19.570 2.840 ;
+      RECT 19.500 6.320 19.700 7.040 ;
+      RECT 19.625 0.275 19.825 1.405 ;
+      RECT 19.880 2.295 20.080 3.505 ;
+      RECT 20.135 0.275 20.335 1.405 ;
+      RECT 20.390 2.120 20.590 2.840 ;
+      RECT 20.645 0.900 20.845 1.620 ;
+      RECT 20.900 2.295 21.100 3.085 ;
+      RECT 21.155 0.900 21.355 1.620 ;
+      RECT 21.410 2.120 21.610 2.840 ;
+      RECT 21.665 0.275 21.865 1.405 ;
+      RECT 21.920 2.295 22.120 3.505 ;
+      RECT 22.175 0.275 22.375 1.405 ;
+      RECT 22.430 2.120 22.630 2.840 ;
+      RECT 22.685 0.900 22.885 1.620 ;
+      RECT 22.940 2.295 23.140 3.085 ;
+      RECT 23.195 0.900 23.395 1.620 ;
+      RECT 23.450 2.120 23.650 2.840 ;
+      RECT 23.705 0.275 23.905 1.405 ;
+      RECT 23.960 2.295 24.160 3.505 ;
+      RECT 24.215 0.275 24.415 1.405 ;
+      RECT 24.470 2.120 24.670 2.840 ;
+      RECT 24.725 0.900 24.925 1.620 ;
+      RECT 24.980 2.295 25.180 3.085 ;
+      RECT 25.580 2.795 25.780 8.125 ;
+      RECT 26.060 3.215 26.260 8.545 ;
+    LAYER Metal3 ;
+      RECT 0.110 6.620 29.400 6.820 ;
+      RECT 0.365 4.100 28.920 4.300 ;
+      RECT 0.620 7.880 26.040 8.080 ;
+      RECT 0.690 2.420 24.930 2.620 ;
+      RECT 0.875 4.520 29.400 4.720 ;
+      RECT 1.130 7.040 28.920 7.240 ;
+      RECT 7.255 4.940 27.000 5.140 ;
+      RECT 7.510 8.300 26.520 8.500 ;
+      RECT 7.765 5.360 27.480 5.560 ;
+      RECT 12.480 2.840 26.040 3.040 ;
+      RECT 12.735 1.160 28.440 1.360 ;
+      RECT 13.245 0.320 27.960 0.520 ;
+      RECT 13.500 3.260 26.520 3.460 ;
+  END
+END cml_latch
+
+END LIBRARY

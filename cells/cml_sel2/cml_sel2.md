@@ -12,8 +12,8 @@ Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 237 | 133.6 | 112.1 | 188.4 | 2.5 | 133.6 | 36.69 | 0.275 | 0.70 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 222 | 118.0 | 121.9 | 207.9 | 2.5 | 118.0 | 31.73 | 0.269 | 0.67 | 0/125 |
+| typ (1.20 V, 25 C) | 2.5 | 238 | 133.6 | 100.5 | 154.9 | 2.5 | 133.6 | 41.88 | 0.313 | 0.75 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.01 | 0.305 | 0.68 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 
