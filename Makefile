@@ -10,8 +10,8 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_tap
-LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch
+CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_sf cml_sf_cp cml_tap
+LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_sf cml_sf_cp
 CORNERS := typ slow fast
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \

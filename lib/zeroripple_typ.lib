@@ -419,6 +419,122 @@ library (zeroripple_typ) {
       }
     }
   }
+  cell (cml_sf) {
+    area : 223.1712 ;
+    cell_leakage_power : 367282.8 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.04637 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.04637 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.01401") ; }
+        cell_fall (scalar) { values ("0.01401") ; }
+        rise_transition (scalar) { values ("0.04398") ; }
+        fall_transition (scalar) { values ("0.04398") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_N" ;
+      timing () {
+        related_pin : "A_N" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.01401") ; }
+        cell_fall (scalar) { values ("0.01401") ; }
+        rise_transition (scalar) { values ("0.04398") ; }
+        fall_transition (scalar) { values ("0.04398") ; }
+      }
+    }
+  }
+  cell (cml_sf_cp) {
+    area : 321.1488 ;
+    cell_leakage_power : 367530.3 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.07636 ;
+    }
+    pin (A_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.07636 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_P" ;
+      timing () {
+        related_pin : "A_P" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.01314") ; }
+        cell_fall (scalar) { values ("0.01314") ; }
+        rise_transition (scalar) { values ("0.06748") ; }
+        fall_transition (scalar) { values ("0.06748") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A_N" ;
+      timing () {
+        related_pin : "A_N" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.01314") ; }
+        cell_fall (scalar) { values ("0.01314") ; }
+        rise_transition (scalar) { values ("0.06748") ; }
+        fall_transition (scalar) { values ("0.06748") ; }
+      }
+    }
+  }
   cell (cml_xor2) {
     area : 342.9216 ;
     cell_leakage_power : 160309.1 ;

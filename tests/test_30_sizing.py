@@ -36,8 +36,12 @@ def test_committed_cdl_follows_spec(cell):
 def test_library_specs_saturated_at_slow(cell):
     r = sizing.check_saturation(library.SPECS[cell], library.TOPOLOGY[cell], "slow")
     assert r["min_margin"] >= sizing.MARGIN
-    assert "MT" in r["margins"]                       # the tail is among the checked devices
-    assert r["gain"] >= 1.0, f"small-signal gain {r['gain']:.2f} < 1: a chain loses swing"
+    # the tail (or a follower's current source) is among the checked devices
+    assert "MT" in r["margins"] or "MIP" in r["margins"]
+    if library.TOPOLOGY[cell] in sizing.FOLLOWERS:       # a follower: gain just below one
+        assert 0.5 < r["gain"] < 1.0, r["gain"]
+    else:
+        assert r["gain"] >= 1.0, f"small-signal gain {r['gain']:.2f} < 1: a chain loses swing"
 
 
 def test_sel2_without_level_shift_refused():
@@ -57,8 +61,16 @@ def test_unknown_topology():
         sizing.size(SliceSpec(), "mux4")
 
 
-@pytest.mark.parametrize("cell", sorted(library.SPECS))
+@pytest.mark.parametrize("cell", sorted(c for c in library.SPECS if library.TOPOLOGY[c] not in sizing.FOLLOWERS))
 def test_recorded_load_is_the_solved_one(cell):
     """The library's r_load_ohm is what sizing.solve_load finds (swing at the mirrored current)."""
     spec = library.SPECS[cell]
     assert spec.r_load_ohm == pytest.approx(sizing.solve_load(spec, library.TOPOLOGY[cell]), rel=0.01)
+
+
+def test_follower_output_impedance_near_paper_formula():
+    """cml_sf's output impedance, measured (dV/dI at the output), against the paper's
+    1/(gm+gds) of the follower's own operating point: the same order (body effect and the
+    current source make the two differ)."""
+    z = sizing.output_impedance(library.SPECS["cml_sf"], "sf")
+    assert 0.5 < z["measured_ohm"] / z["paper_ohm"] < 1.5, z

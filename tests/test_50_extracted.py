@@ -19,7 +19,7 @@ def test_extracted_function_and_swing(cell, corner):
     assert m["bits_checked"] >= 120
     assert flow.model_mismatches(cell, m) == 0
     assert m["bit_errors"] == 0
-    assert m["swing_settled"] >= MIN_SWING * library.SPECS[cell].swing, m["swing_settled"]
+    assert m["swing_settled"] >= MIN_SWING * flow.stated_swing(cell, corner), m["swing_settled"]
     assert m["ripple"] > 0 and m["idd_pp"] > 0
 
 

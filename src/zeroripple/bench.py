@@ -36,6 +36,8 @@ INPUTS = {
     "and2": {"A": ("A", "upper"), "B": ("B", "lower")},
     "xor2": {"A": ("A", "upper"), "B": ("B", "lower")},
     "latch": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
+    "sf": {"A": ("A", "upper")},
+    "sf_cp": {"A": ("A", "upper")},
 }
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
 OUTPUTS = {"latch": "Q"}
@@ -57,7 +59,7 @@ def topology_of(cell: str) -> str:
 
 def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
     """The logic function: buf Z = A; sel2 Z = S ? D1 : D0."""
-    if topology == "buf":
+    if topology in ("buf", "sf", "sf_cp"):
         return list(bits["A"])
     if topology == "sel2":
         return [d1 if s else d0 for d0, d1, s in zip(bits["D0"], bits["D1"], bits["S"])]
@@ -233,7 +235,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
 
 
 def write_op_bench(cell, netlist, corner, out_dir, state: dict, tag: str, spec=None,
-                   cload=CLOAD, diff: float | None = None) -> Path:
+                   cload=CLOAD, diff: float | None = None, extra=()) -> Path:
     """DC operating point with inputs held: state maps input name -> +1/-1 (fully switched)
     or a small differential voltage via `diff` for the input(s) given as 0.
 
@@ -252,6 +254,7 @@ def write_op_bench(cell, netlist, corner, out_dir, state: dict, tag: str, spec=N
         cm = lv[level]
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 DC {cm + h:.6f}")
         lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 DC {cm - h:.6f}")
+    lines += list(extra)
     data = (run / f"{tag}.op.txt").resolve()
     probes = ["v(z_p)", "v(z_n)", "v(vbias)", "i(vidd)", "i(viss)"]
     for name, nodes, mod, _ in devs:
@@ -301,7 +304,7 @@ def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str
 
 def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
     """(tag, state, diff): switched states for the saturation check, +-10 mV for the gain."""
-    if topology == "buf":
+    if topology in ("buf", "sf", "sf_cp"):
         return [("a1", {"A": 1}, None), ("a0", {"A": -1}, None),
                 ("gp", {"A": 0}, 0.01), ("gn", {"A": 0}, -0.01)]
     if topology in ("and2", "xor2"):

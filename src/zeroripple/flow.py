@@ -18,7 +18,7 @@ from .kit import BUILD, REPO
 
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-         "cml_sel2": "sel2", "cml_latch": "latch", "cml_tap": "tap"}
+         "cml_sel2": "sel2", "cml_latch": "latch", "cml_sf": "sf", "cml_sf_cp": "sf_cp", "cml_tap": "tap"}
 LOGIC = [c for c, t in CELLS.items() if t != "tap"]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
@@ -119,6 +119,16 @@ def stage_pex(cell: str) -> Path:
 # ------------------------------------------------------------------------------ benches
 def netlist_for(cell: str, source: str) -> Path:
     return pex_path(cell) if source == "pex" else cdl_path(cell)
+
+
+def stated_swing(cell: str, corner: str) -> float:
+    """The swing a cell states: the spec's for current-mode cells; for a source follower the
+    input swing times its small-signal gain at that corner's operating point (sizing)."""
+    from . import library, sizing
+    spec, topo = library.SPECS[cell], library.TOPOLOGY[cell]
+    if topo in sizing.FOLLOWERS:
+        return spec.swing * sizing.check_saturation(spec, topo, corner, margin=-1.0)["gain"]
+    return spec.swing
 
 
 def char_rate(cell: str) -> float:
@@ -243,6 +253,27 @@ def _sweep(corner: str, cell: str, source="pex") -> dict | None:
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def _extra_md(cell: str) -> list[str]:
+    """Figures some cells report beside their table: a follower's output impedance against
+    the paper's 1/(gm+gds), the peaking gain of cml_sf_cp over cml_sf (compared only)."""
+    from . import library, sizing
+    topo = CELLS[cell]
+    if topo not in ("sf", "sf_cp"):
+        return []
+    z = sizing.output_impedance(library.SPECS[cell], topo)
+    out = ["## Source follower (typ, schematic operating point)", "",
+           f"- output impedance, measured dV/dI at Z_P: {z['measured_ohm']:.0f} ohm; "
+           f"the paper's 1/(gm+gds) from the follower's gm {z['gm']*1e3:.3f} mS and gds "
+           f"{z['gds']*1e6:.1f} uS: {z['paper_ohm']:.0f} ohm"]
+    if topo == "sf_cp":
+        for corner in CORNERS_TABLE:
+            a, b = _char(corner, "cml_sf"), _char(corner, cell)
+            out.append(f"- peaking gain at {corner} (extracted): delay {a['delay_ps']:.1f} ps without the "
+                       f"capacitor, {b['delay_ps']:.1f} ps with it: {(a['delay_ps'] / b['delay_ps'] - 1) * 100:+.0f} % "
+                       f"speed (the paper: about +15 %; compared, not a pass mark)")
+    return out
+
+
 def _arc_delay(topo: str, m: dict) -> float:
     """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
     latch, clock to Q (its output moves when CLK rises, a quarter bit after the data edge)."""
@@ -283,7 +314,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
     for cell in CELLS:
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
                                                                      read_json(cell_dir(cell) / "layout.json"),
-                                                                     library.SPECS.get(cell))
+                                                                     library.SPECS.get(cell), _extra_md(cell))
     if root is not None:
         written = {Path(root) / p.relative_to(REPO): t for p, t in written.items()}
     if check_only:

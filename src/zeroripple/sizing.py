@@ -24,8 +24,10 @@ MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack devi
 CARRY_FRACTION = 0.10   # of i_tail: below this a device counts as off
 GRID = 0.005e-6         # drawn-length grid
 CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2", "and2": "cml_and2", "xor2": "cml_xor2",
-        "latch": "cml_latch"}
-LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3}
+        "latch": "cml_latch", "sf": "cml_sf", "sf_cp": "cml_sf_cp"}
+LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3, "sf": 2, "sf_cp": 2}
+# topologies without load resistors and a shared tail (each follower has its own current source)
+FOLLOWERS = ("sf", "sf_cp")
 
 # Devices of each topology: (name, drain, gate, source, 'pair' | 'tail'); loads RA on the _N
 # output, RB on the _P output. The hand CDL in cells/<cell>/ has these devices (a test checks).
@@ -42,13 +44,18 @@ DEVICES = {
               ("MS0", "T0", "CLK_N", "TAIL", "pair"), ("MS1", "T1", "CLK_P", "TAIL", "pair")],
     "and2": [("MAP", "Z_N", "A_P", "T", "pair"), ("MAN", "Z_P", "A_N", "T", "pair"),
              ("MBP", "T", "B_P", "TAIL", "pair"), ("MBN", "Z_P", "B_N", "TAIL", "pair")],
+    "sf": [("MFP", "VDD", "A_P", "Z_P", "pair"), ("MFN", "VDD", "A_N", "Z_N", "pair"),
+           ("MIP", "Z_P", "VBIAS", "VSS", "tail"), ("MIN", "Z_N", "VBIAS", "VSS", "tail")],
 }
+DEVICES["sf_cp"] = DEVICES["sf"] + [("MCP", "Z_P", "A_P", "Z_P", "cap"), ("MCN", "Z_N", "A_N", "Z_N", "cap")]
 PORTS = {
     "buf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
     "sel2": "D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VBIAS VDD VSS",
     "xor2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
     "and2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
     "latch": "D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VDD VSS",
+    "sf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
+    "sf_cp": "A_P A_N Z_P Z_N VBIAS VDD VSS",
 }
 
 
@@ -118,6 +125,27 @@ def _m(name, d, g, s, w, l, nf):
     return f"{name} {d} {g} {s} VSS sg13_lv_nmos w={w*1e6:.4g}u l={l*1e6:.4g}u ng={nf} m=1"
 
 
+def output_impedance(spec: SliceSpec, topology: str, corner: str = "typ", di: float = 1e-6) -> dict:
+    """A follower's output impedance two ways, at `corner` on the schematic: measured, dV/dI
+    with +-di pulled from Z_P; and the paper's 1/(gm+gds) from the follower's own op point."""
+    cell = CELL[topology]
+    tmp = Path(tempfile.mkdtemp(prefix="zr_zout_"))
+    try:
+        net = tmp / f"{cell}.cdl"
+        net.write_text(schematic(spec, topology))
+        paths = [bench.write_op_bench(cell, net, corner, tmp, {"A": 1}, f"{cell}_zout_{k}", spec,
+                                      extra=[f"Izout z_p 0 DC {sgn * di:.3e}"])
+                 for k, sgn in (("p", 1), ("n", -1))]
+        ngspice.run_corner(paths, corner, tmp)
+        op = {k: bench.read_op(tmp / corner / f"{cell}_zout_{k}.op.txt") for k in ("p", "n")}
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    measured = (op["n"]["v(z_p)"] - op["p"]["v(z_p)"]) / (2 * di)
+    key = lambda p: op["p"][f"@n.xdut.xmfp.nsg13_lv_nmos[{p}]"]
+    return {"measured_ohm": measured, "paper_ohm": 1.0 / (key("gm") + key("gds")),
+            "gm": key("gm"), "gds": key("gds")}
+
+
 def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
     """The CDL device list the spec sizes (same devices, names and pins as cells/*.cdl)."""
     sz = size(spec, topology)
@@ -129,6 +157,8 @@ def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
     for name, d, g, s_, kind in DEVICES[topology]:
         w, l, nf = spec.size(kind)
         lines.append(_m(name, d, g, s_, w, l, nf))
+    if topology in FOLLOWERS:
+        return "\n".join(lines + [".ENDS"]) + "\n"
     lines.append(_m("MT", "TAIL", "VBIAS", "VSS", spec.tail_w, spec.tail_l, spec.tail_nf))
     for nm, out in (("RA", out_n), ("RB", out_p)):
         n = sz["res_segments"]

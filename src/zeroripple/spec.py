@@ -33,6 +33,7 @@ class SliceSpec:
     r_load_ohm : the load that gives `swing` at the tail current the mirror actually delivers
                  at typ (sizing.solve_load); None means swing / i_tail
     hold_w, hold_nf : a latch's hold (cross-coupled) pair, if smaller than the switching pair
+    cap_w, cap_l, cap_nf : the peaking MOS capacitor of a source follower (0: none)
     """
     i_tail: float = 150e-6
     swing: float = 0.25
@@ -50,6 +51,9 @@ class SliceSpec:
     r_load_ohm: float | None = None
     hold_w: float | None = None
     hold_nf: int | None = None
+    cap_w: float = 0.0
+    cap_l: float = 0.0
+    cap_nf: int = 1
 
 
     def __post_init__(self):

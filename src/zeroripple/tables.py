@@ -61,7 +61,7 @@ def csv_text(rs: list[dict]) -> str:
     return buf.getvalue()
 
 
-def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec) -> str:
+def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> str:
     lines = [f"# {cell}", ""]
     lines.append(f"Slice {lay['width']:.2f} x {lay['height']:.2f} um ({lay['area']:.2f} um2). "
                  f"Views beside this file: {cell}.cdl (hand), {cell}.lef"
@@ -92,8 +92,10 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec) -> str:
                      f"{r['i_tail_ua']} | {r['delay_ps']} | {r['slew_ps']} | {r['max_rate_gbps'] or '-'} | "
                      f"{r['idd_mean_ua']} | {r['idd_pp_ua']} | {r['idd_ripple']} | {r['eye_frac']} | "
                      f"{r['bit_errors']}/{r['bits_checked']} |")
+    if extra:
+        lines += [""] + list(extra)
     lines += ["", "## The paper beside us (another process; compared only)", ""]
     lines += [f"- {k.replace('_', ' ')}: {v}" for k, v in PAPER.items()
-              if k != "peaking" and (k != "selector_rate" or topo == "sel2")]
+              if (k != "peaking" or topo == "sf_cp") and (k != "selector_rate" or topo == "sel2")]
     lines.append("")
     return "\n".join(lines)

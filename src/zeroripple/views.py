@@ -31,6 +31,7 @@ PINS = {
               "latch": {"enable": "CLK_P", "data_in": "D_P"}},
     "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
 }
+PINS["sf"] = PINS["sf_cp"] = PINS["buf"]
 SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate",
          ("A_P", "Z_N"): "negative_unate", ("B_P", "Z_N"): "negative_unate"}
 # per topology: arcs whose sense differs (xor2 is non-unate in both inputs)

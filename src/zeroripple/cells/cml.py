@@ -281,7 +281,9 @@ class CmlStack(CmlSlice):
                 table[(net, s.name, "c")] = t
         # place_upper (band 1): gate lanes above band 0's, pads on the highest of them
         g1 = _unique(g for s in band1 for g in s.gates)
-        g1t = free_tracks(f, t0[-1] + 1, len(g1))
+        # one track between band 0's contact lanes and band 1's gate lanes: their Metal2 stubs
+        # run towards each other and may share a column
+        g1t = free_tracks(f, t0[-1] + 2, len(g1))
         pad1 = max(g1t[-1], self.pad_track_for_band(1))
         if pad1 != g1t[-1]:
             g1t = free_tracks(f, pad1, len(g1), -1)[::-1]
@@ -396,6 +398,41 @@ class CmlAnd2(CmlStack):
                         self.pair("MA", "Z_N", "Z_P", "T", "A_P", "A_N", 1)]
 
 
+class CmlSf(CmlStack):
+    """Source follower pair: each input drives a follower (drain VDD) whose source is the output,
+    pulled down by a current source from the bias track. Z = A, one Vgs lower."""
+    name = "cml_sf"
+    pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
+    HAS_LOADS = False
+
+    def declare(self):
+        sp = self.spec
+        nf = sp.tail_nf
+        cs = ["VSS" if i % 2 == 0 else ("Z_P" if i < nf else "Z_N") for i in range(2 * nf + 1)]
+        self.mt = MosString("MI", cs, ["VBIAS"] * (2 * nf), sp.finger_w("tail"), sp.tail_l * 1e6, 0,
+                            gate_mode="strap", rail_nets=("VSS",))
+        self.strings = [self.mt, self.pair("MF", "Z_P", "Z_N", "VDD", "A_P", "A_N", 1)]
+        self.strings += self.peaking()
+
+    def peaking(self):
+        return []
+
+
+class CmlSfCp(CmlSf):
+    """Source follower with capacitive peaking: a MOS capacitor (sg13_lv_nmos, source and drain
+    on the output, gate on the input) across each follower's gate and source."""
+    name = "cml_sf_cp"
+
+    def peaking(self):
+        sp = self.spec
+        w, l, nf = sp.size("cap")
+        out = []
+        for side in ("P", "N"):
+            out.append(MosString(f"MC{side}", [f"Z_{side}"] * (nf + 1), [f"A_{side}"] * nf,
+                                 sp.finger_w("cap"), l * 1e6, 1))
+        return out
+
+
 def max_load_length(load: str, w_um: float) -> float:
     """Longest resistor segment [um] the resistor band holds: the band between the inner VSS
     rail and the top VDD rail, less the resistor's own heads and outline, less Metal1 spacing
@@ -409,7 +446,7 @@ def max_load_length(load: str, w_um: float) -> float:
     return round(hi - lo - r.m1_wide_space - over, 4)
 
 
-CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2)}
+CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2, CmlSf, CmlSfCp)}
 
 
 def generate(cell: str, spec: SliceSpec, sized: dict) -> CmlSlice:

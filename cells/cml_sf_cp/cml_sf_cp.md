@@ -1,0 +1,29 @@
+# cml_sf_cp
+
+Slice 28.32 x 11.34 um (321.15 um2). Views beside this file: cml_sf_cp.cdl (hand), cml_sf_cp.lef, cml_sf_cp.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1667 ohm rppd
+- pair W/L 16/0.13 um (16 fingers), tail W/L 20/0.2 um (10 fingers)
+- supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+
+## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.5 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.28 | 0.798 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.5 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.75 | 0.787 | 0.98 | 0/125 |
+
+## Source follower (typ, schematic operating point)
+
+- output impedance, measured dV/dI at Z_P: 418 ohm; the paper's 1/(gm+gds) from the follower's gm 1.973 mS and gds 137.3 uS: 474 ohm
+- peaking gain at typ (extracted): delay 14.0 ps without the capacitor, 13.1 ps with it: +7 % speed (the paper: about +15 %; compared, not a pass mark)
+- peaking gain at slow (extracted): delay 16.4 ps without the capacitor, 17.5 ps with it: -7 % speed (the paper: about +15 %; compared, not a pass mark)
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)
+- peaking: about 15 % speed gain from capacitive peaking
