@@ -253,6 +253,26 @@ def _sweep(corner: str, cell: str, source="pex") -> dict | None:
     return json.loads(p.read_text()) if p.exists() else None
 
 
+def headroom_md() -> str:
+    """Supply and headroom of every current-mode cell: Vds - Vdsat of each conducting device
+    (worst over the switched input states) at typ and slow, from sizing.check_saturation."""
+    from . import library, sizing
+    lines = ["# Supply and headroom", "",
+             "Vds - Vdsat (PSP103 `vdss`) of every device carrying current, worst over the switched",
+             "input states, on the schematic at the table corners; required at slow: "
+             f">= {sizing.MARGIN * 1e3:.0f} mV. Written by `make views` (zeroripple.flow.headroom_md).", "",
+             "| cell | corner | VDD V | worst device | worst margin mV | all margins mV | gain |",
+             "|---|---|---|---|---|---|---|"]
+    for cell in LOGIC:
+        spec, topo = library.SPECS[cell], library.TOPOLOGY[cell]
+        for corner in CORNERS_TABLE:
+            r = sizing.check_saturation(spec, topo, corner, margin=-1.0)
+            allm = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in sorted(r["margins"].items()))
+            lines.append(f"| {cell} | {corner} | {kit.CORNERS[corner]['vdd']:.2f} | {r['worst'][0]} | "
+                         f"{r['worst'][2] * 1e3:.0f} | {allm} | {r['gain']:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
 def _extra_md(cell: str) -> list[str]:
     """Figures some cells report beside their table: a follower's output impedance against
     the paper's 1/(gm+gds), the peaking gain of cml_sf_cp over cml_sf (compared only)."""
@@ -315,6 +335,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
                                                                      read_json(cell_dir(cell) / "layout.json"),
                                                                      library.SPECS.get(cell), _extra_md(cell))
+    written[REPO / "reports" / "headroom.md"] = headroom_md()
     if root is not None:
         written = {Path(root) / p.relative_to(REPO): t for p, t in written.items()}
     if check_only:

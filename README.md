@@ -31,10 +31,13 @@ Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `ma
 | cml_and2 | series-gated AND: A pair on the B_P branch of the B pair | cdl, lef, v, md |
 | cml_xor2 | series-gated XOR: two crossed A pairs over the B pair | cdl, lef, v, md |
 | cml_sel2 | series-gated 2:1 selector core (D0/D1 pairs over the select pair over the tail) | cdl, lef, v, md |
+| cml_latch | D latch: track pair and cross-coupled hold pair over the clock pair | cdl, lef, v, md |
+| cml_sf | differential source follower with current sources from the bias track | cdl, lef, v, md |
+| cml_sf_cp | cml_sf with a MOS peaking capacitor across each follower's gate and source | cdl, lef, v, md |
 | cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
 
 Measured figures (Magic-extracted, ngspice, PRBS7) are in each cell's `.md` and in
-`reports/characterization.csv`. All current-mode cells take their tail bias from the Metal3
+`reports/characterization.csv`; supply and headroom per cell in `reports/headroom.md`. All current-mode cells take their tail bias from the Metal3
 bias track (`VBIAS`); the lower-level inputs of the series-gated cells (S, B) sit 255 mV below
 the upper-level ones (docs/slice.md).
 

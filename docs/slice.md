@@ -39,14 +39,9 @@ Logic levels: high = VDD, low = VDD - swing (swing 250 mV single-ended); data in
 common mode of VDD - swing/2.
 
 Saturation margins (Vds - Vdsat, PSP103 `vdss`, every device carrying current, every switched
-input state; required >= 50 mV at slow), from `sizing.check_saturation`:
-
-| cell | corner | switching pair(s) | select pair | tail | small-signal gain |
-|---|---|---|---|---|---|
-| cml_buf_x1 | typ | 240 mV | - | 376 mV | 1.33 |
-| cml_buf_x1 | slow | 220 mV | - | 235 mV | 1.23 |
-| cml_sel2 | typ | 220 mV | 69 mV | 186 mV | 1.55 |
-| cml_sel2 | slow | 202 mV | 54 mV | 52 mV | 1.40 |
+input state; required >= 50 mV at slow) of every cell are in `reports/headroom.md`, written by
+`make views` from `sizing.check_saturation`. The latch is checked in its tracking states; its
+hold pair sits at the same levels as the track pair (its gates are the CML outputs).
 
 ## Series gating at 1.2 V: decision and figures
 
@@ -76,3 +71,16 @@ the real stack at typ (the tail's Vds differs from the diode reference's): 1586 
 cml_buf_x1 and 1863 ohm for cml_sel2. A load longer than the resistor band holds is drawn as
 equal rppd segments in series (two here), each sized for R/n including its two end resistances
 (kit model: rsh 260 ohm/sq, 35e-6 ohm.m per end).
+
+## Bench conventions
+
+* Supply through a 0 V source (IDD), VSS through another (tail current).
+* VBIAS from a bench-side diode-connected sg13_lv_nmos of the tail's W/L fed by `i_tail`
+  (the cml_tail_mirror slice will take this place).
+* Data inputs at VDD - swing/2, swing as specified; lower-level inputs 255 mV lower.
+* PRBS7 (x^7 + x^6 + 1) streams in `tests/cases/`, 20 ps linear edges, 10 fF per output rail
+  (20 fF for cml_buf_x2); clocked cells get a clock high for the middle half of every bit and
+  are read in the first fifth of the next bit (holding, the data input already moved on).
+* Extraction: Magic, substrate and coupling capacitance, junctions, parallel fingers merged.
+* Tables at 2.5 Gbit/s (the latch at 1.25 Gbit/s); maximum rate: the highest swept rate below
+  which every rate passes with zero bit errors and an eye above 25 % of the swing.
