@@ -329,7 +329,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         written[REPO / "lib" / f"zeroripple_{corner}.lib"] = views.liberty(corner, cells_lib[corner])
     written[REPO / "lib" / "zeroripple.lef"] = views.LEF_HEAD + "\n".join(macros) + "\nEND LIBRARY\n"
     rows = tables.rows(CELLS, LOGIC, CORNERS_TABLE, _char, _sweep, lambda c: read_json(cell_dir(c) / "layout.json"),
-                       library.SPECS)
+                       library.SPECS, _arc_delay)
     written[REPO / "reports" / "characterization.csv"] = tables.csv_text(rows)
     for cell in CELLS:
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,

@@ -26,7 +26,8 @@ def _r(v, n=1):
     return f"{v:.{n}f}"
 
 
-def rows(cells: dict, logic: list, corners, char, sweep, layout, specs) -> list[dict]:
+def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay) -> list[dict]:
+    """delay(topology, result): the cell's arc delay (clock to Q for the latch)."""
     from . import kit
     out = []
     for cell in logic:
@@ -38,16 +39,16 @@ def rows(cells: dict, logic: list, corners, char, sweep, layout, specs) -> list[
             mr = sw["max_rate_gbps"] if sw else None
             out.append({
                 "cell": cell, "corner": corner, "vdd_v": _r(c["vdd"], 2), "temp_c": _r(c["temp"], 0),
-                "rate_gbps": _r(m["rate_gbps"], 1), "swing_mv": _r(m["swing_settled"] * 1e3, 0),
+                "rate_gbps": _r(m["rate_gbps"], 2), "swing_mv": _r(m["swing_settled"] * 1e3, 0),
                 "swing_spec_mv": _r(specs[cell].swing * 1e3, 0),
                 "swing_diff_pp_mv": _r(m["swing_diff_pp"] * 1e3, 0), "i_tail_ua": _r(m["i_tail"] * 1e6, 1),
-                "delay_ps": _r(m["delay_ps"], 1), "slew_ps": _r(m["slew_ps"], 1),
+                "delay_ps": _r(delay(cells[cell], m), 1), "slew_ps": _r(m["slew_ps"], 1),
                 "max_rate_gbps": _r(mr, 1) if mr is not None else "",
                 "max_toggle_ghz": _r(mr / 2, 2) if mr is not None else "",
                 "idd_mean_ua": _r(m["idd_mean"] * 1e6, 1), "idd_pp_ua": _r(m["idd_pp"] * 1e6, 2),
                 "idd_ripple": _r(m["ripple"], 3), "power_uw": _r(m["idd_mean"] * c["vdd"] * 1e6, 1),
                 "bit_errors": str(m["bit_errors"]), "bits_checked": str(m["bits_checked"]),
-                "eye_frac": _r(m["eye_frac"], 2), "area_um2": _r(lay["area"], 2), "netlist": "magic-rc",
+                "eye_frac": _r(m["eye_frac"], 2), "area_um2": _r(lay["area"], 2), "netlist": "magic-cc",
             })
     return out
 
@@ -78,11 +79,20 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
                   f"single-ended, load {spec.r_load:.0f} ohm {spec.load}",
                   f"- pair W/L {spec.pair_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.pair_nf} fingers), "
                   f"tail W/L {spec.tail_w*1e6:g}/{spec.tail_l*1e6:g} um ({spec.tail_nf} fingers)",
-                  f"- supply {spec.vdd:.2f} V nominal; " + ("select inputs "
-                  f"{spec.lower_shift*1e3:.0f} mV below the data inputs" if topo == "sel2" else
-                  "inputs at the CML level VDD - swing/2"), ""]
-    lines += ["## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)", "",
-              "| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | "
+                  f"- supply {spec.vdd:.2f} V nominal; " + ("lower-level inputs (S, B, CLK) "
+                  f"{spec.lower_shift*1e3:.0f} mV below the upper-level ones" if spec.lower_shift else
+                  "inputs at the CML level VDD - swing/2")]
+        if spec.hold_w:
+            lines.append(f"- hold pair W/L {spec.hold_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.hold_nf} fingers)")
+        if spec.cap_w:
+            lines.append(f"- peaking capacitor W/L {spec.cap_w*1e6:g}/{spec.cap_l*1e6:g} um ({spec.cap_nf} fingers)")
+        if topo in ("sf", "sf_cp"):
+            lines.append("- pair = each follower, tail = each follower's current source (i_tail per side); "
+                         "swing is the input's")
+        lines.append("")
+    lines += ["## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)", "",
+              "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo == "latch" else "delay ps")
+              + " | 20-80 ps | max rate Gbit/s | "
               "IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:

@@ -6,14 +6,14 @@ Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_and2.cdl (hand)
 
 - tail current 150 uA (reference), target swing 250 mV single-ended, load 1870 ohm rppd
 - pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
-- supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+- supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
 
-## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 244 | 135.4 | 94.3 | 142.5 | 5.0 | 135.5 | 100.78 | 0.744 | 0.84 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 230 | 120.1 | 103.6 | 156.5 | 5.0 | 120.2 | 90.44 | 0.753 | 0.79 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 244 | 135.4 | 94.3 | 142.5 | 5.0 | 135.5 | 100.78 | 0.744 | 0.84 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 230 | 120.1 | 103.6 | 156.5 | 5.0 | 120.2 | 90.44 | 0.753 | 0.79 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

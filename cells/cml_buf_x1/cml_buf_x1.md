@@ -8,12 +8,12 @@ Slice 11.52 x 11.34 um (130.64 um2). Views beside this file: cml_buf_x1.cdl (han
 - pair W/L 8/0.13 um (8 fingers), tail W/L 20/0.2 um (10 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 
-## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 238 | 157.6 | 37.8 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.72 | 0.199 | 0.99 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 37.8 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.72 | 0.199 | 0.99 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -6,14 +6,14 @@ Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand)
 
 - tail current 150 uA (reference), target swing 250 mV single-ended, load 1863 ohm rppd
 - pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
-- supply 1.20 V nominal; select inputs 255 mV below the data inputs
+- supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
 
-## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 238 | 133.6 | 100.5 | 154.9 | 2.5 | 133.6 | 41.88 | 0.313 | 0.75 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.01 | 0.305 | 0.68 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 133.6 | 100.5 | 154.9 | 2.5 | 133.6 | 41.88 | 0.313 | 0.75 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.01 | 0.305 | 0.68 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -7,13 +7,15 @@ Slice 28.32 x 11.34 um (321.15 um2). Views beside this file: cml_sf_cp.cdl (hand
 - tail current 150 uA (reference), target swing 250 mV single-ended, load 1667 ohm rppd
 - pair W/L 16/0.13 um (16 fingers), tail W/L 20/0.2 um (10 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
+- peaking capacitor W/L 4/0.5 um (4 fingers)
+- pair = each follower, tail = each follower's current source (i_tail per side); swing is the input's
 
-## Measured (Magic RC extraction, ngspice, PRBS7, 10 fF per output rail)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.5 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.28 | 0.798 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.5 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.75 | 0.787 | 0.98 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.28 | 0.798 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.75 | 0.787 | 0.98 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 
