@@ -76,7 +76,7 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
     if spec is not None:
         lines += ["## Spec and sizing", "",
                   f"- tail current {spec.i_tail*1e6:.0f} uA (reference), target swing {spec.swing*1e3:.0f} mV "
-                  f"single-ended, load {spec.r_load:.0f} ohm {spec.load}",
+                  f"single-ended" + ("" if topo in ("sf", "sf_cp") else f", load {spec.r_load:.0f} ohm {spec.load}"),
                   f"- pair W/L {spec.pair_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.pair_nf} fingers), "
                   f"tail W/L {spec.tail_w*1e6:g}/{spec.tail_l*1e6:g} um ({spec.tail_nf} fingers)",
                   f"- supply {spec.vdd:.2f} V nominal; " + ("lower-level inputs (S, B, CLK) "

@@ -4,7 +4,7 @@ Slice 28.32 x 11.34 um (321.15 um2). Views beside this file: cml_sf_cp.cdl (hand
 
 ## Spec and sizing
 
-- tail current 150 uA (reference), target swing 250 mV single-ended, load 1667 ohm rppd
+- tail current 150 uA (reference), target swing 250 mV single-ended
 - pair W/L 16/0.13 um (16 fingers), tail W/L 20/0.2 um (10 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 - peaking capacitor W/L 4/0.5 um (4 fingers)
