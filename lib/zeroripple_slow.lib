@@ -28,8 +28,8 @@ library (zeroripple_slow) {
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
   cell (cml_and2) {
-    area : 326.5920 ;
-    cell_leakage_power : 129791.6 ;
+    area : 332.0352 ;
+    cell_leakage_power : 129791.5 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -76,18 +76,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10363") ; }
-        cell_fall (scalar) { values ("0.10363") ; }
-        rise_transition (scalar) { values ("0.15646") ; }
-        fall_transition (scalar) { values ("0.15646") ; }
+        cell_rise (scalar) { values ("0.10364") ; }
+        cell_fall (scalar) { values ("0.10364") ; }
+        rise_transition (scalar) { values ("0.15652") ; }
+        fall_transition (scalar) { values ("0.15652") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10363") ; }
-        cell_fall (scalar) { values ("0.10363") ; }
-        rise_transition (scalar) { values ("0.15646") ; }
-        fall_transition (scalar) { values ("0.15646") ; }
+        cell_rise (scalar) { values ("0.10364") ; }
+        cell_fall (scalar) { values ("0.10364") ; }
+        rise_transition (scalar) { values ("0.15652") ; }
+        fall_transition (scalar) { values ("0.15652") ; }
       }
     }
     pin (Z_N) {
@@ -98,24 +98,24 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10363") ; }
-        cell_fall (scalar) { values ("0.10363") ; }
-        rise_transition (scalar) { values ("0.15646") ; }
-        fall_transition (scalar) { values ("0.15646") ; }
+        cell_rise (scalar) { values ("0.10364") ; }
+        cell_fall (scalar) { values ("0.10364") ; }
+        rise_transition (scalar) { values ("0.15652") ; }
+        fall_transition (scalar) { values ("0.15652") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10363") ; }
-        cell_fall (scalar) { values ("0.10363") ; }
-        rise_transition (scalar) { values ("0.15646") ; }
-        fall_transition (scalar) { values ("0.15646") ; }
+        cell_rise (scalar) { values ("0.10364") ; }
+        cell_fall (scalar) { values ("0.10364") ; }
+        rise_transition (scalar) { values ("0.15652") ; }
+        fall_transition (scalar) { values ("0.15652") ; }
       }
     }
   }
   cell (cml_buf_x1) {
-    area : 130.6368 ;
-    cell_leakage_power : 155997.3 ;
+    area : 136.0800 ;
+    cell_leakage_power : 155997.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -150,8 +150,8 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04113") ; }
-        cell_fall (scalar) { values ("0.04113") ; }
+        cell_rise (scalar) { values ("0.04114") ; }
+        cell_fall (scalar) { values ("0.04114") ; }
         rise_transition (scalar) { values ("0.06754") ; }
         fall_transition (scalar) { values ("0.06754") ; }
       }
@@ -164,15 +164,15 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04113") ; }
-        cell_fall (scalar) { values ("0.04113") ; }
+        cell_rise (scalar) { values ("0.04114") ; }
+        cell_fall (scalar) { values ("0.04114") ; }
         rise_transition (scalar) { values ("0.06754") ; }
         fall_transition (scalar) { values ("0.06754") ; }
       }
     }
   }
   cell (cml_buf_x2) {
-    area : 223.1712 ;
+    area : 228.6144 ;
     cell_leakage_power : 311954.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -208,8 +208,8 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03655") ; }
-        cell_fall (scalar) { values ("0.03655") ; }
+        cell_rise (scalar) { values ("0.03656") ; }
+        cell_fall (scalar) { values ("0.03656") ; }
         rise_transition (scalar) { values ("0.05854") ; }
         fall_transition (scalar) { values ("0.05854") ; }
       }
@@ -222,15 +222,15 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03655") ; }
-        cell_fall (scalar) { values ("0.03655") ; }
+        cell_rise (scalar) { values ("0.03656") ; }
+        cell_fall (scalar) { values ("0.03656") ; }
         rise_transition (scalar) { values ("0.05854") ; }
         fall_transition (scalar) { values ("0.05854") ; }
       }
     }
   }
   cell (cml_latch) {
-    area : 332.0352 ;
+    area : 337.4784 ;
     cell_leakage_power : 126918.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -283,8 +283,8 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.18313") ; }
-        cell_fall (scalar) { values ("0.18313") ; }
+        cell_rise (scalar) { values ("0.18314") ; }
+        cell_fall (scalar) { values ("0.18314") ; }
         rise_transition (scalar) { values ("0.24054") ; }
         fall_transition (scalar) { values ("0.24054") ; }
       }
@@ -298,15 +298,15 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.18313") ; }
-        cell_fall (scalar) { values ("0.18313") ; }
+        cell_rise (scalar) { values ("0.18314") ; }
+        cell_fall (scalar) { values ("0.18314") ; }
         rise_transition (scalar) { values ("0.24054") ; }
         fall_transition (scalar) { values ("0.24054") ; }
       }
     }
   }
   cell (cml_sel2) {
-    area : 353.8080 ;
+    area : 359.2512 ;
     cell_leakage_power : 127458.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -366,24 +366,24 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
@@ -396,32 +396,32 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10970") ; }
-        cell_fall (scalar) { values ("0.10970") ; }
+        cell_rise (scalar) { values ("0.10971") ; }
+        cell_fall (scalar) { values ("0.10971") ; }
         rise_transition (scalar) { values ("0.18232") ; }
         fall_transition (scalar) { values ("0.18232") ; }
       }
     }
   }
   cell (cml_sf) {
-    area : 223.1712 ;
-    cell_leakage_power : 302746.7 ;
+    area : 228.6144 ;
+    cell_leakage_power : 302746.8 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -478,7 +478,7 @@ library (zeroripple_slow) {
     }
   }
   cell (cml_sf_cp) {
-    area : 321.1488 ;
+    area : 326.5920 ;
     cell_leakage_power : 303074.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -514,8 +514,8 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01752") ; }
-        cell_fall (scalar) { values ("0.01752") ; }
+        cell_rise (scalar) { values ("0.01753") ; }
+        cell_fall (scalar) { values ("0.01753") ; }
         rise_transition (scalar) { values ("0.07948") ; }
         fall_transition (scalar) { values ("0.07948") ; }
       }
@@ -528,15 +528,15 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01752") ; }
-        cell_fall (scalar) { values ("0.01752") ; }
+        cell_rise (scalar) { values ("0.01753") ; }
+        cell_fall (scalar) { values ("0.01753") ; }
         rise_transition (scalar) { values ("0.07948") ; }
         fall_transition (scalar) { values ("0.07948") ; }
       }
     }
   }
   cell (cml_xor2) {
-    area : 342.9216 ;
+    area : 348.3648 ;
     cell_leakage_power : 127442.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -586,16 +586,16 @@ library (zeroripple_slow) {
         timing_sense : non_unate ;
         cell_rise (scalar) { values ("0.11959") ; }
         cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20789") ; }
-        fall_transition (scalar) { values ("0.20789") ; }
+        rise_transition (scalar) { values ("0.20794") ; }
+        fall_transition (scalar) { values ("0.20794") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
         cell_rise (scalar) { values ("0.11959") ; }
         cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20789") ; }
-        fall_transition (scalar) { values ("0.20789") ; }
+        rise_transition (scalar) { values ("0.20794") ; }
+        fall_transition (scalar) { values ("0.20794") ; }
       }
     }
     pin (Z_N) {
@@ -608,16 +608,16 @@ library (zeroripple_slow) {
         timing_sense : non_unate ;
         cell_rise (scalar) { values ("0.11959") ; }
         cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20789") ; }
-        fall_transition (scalar) { values ("0.20789") ; }
+        rise_transition (scalar) { values ("0.20794") ; }
+        fall_transition (scalar) { values ("0.20794") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
         cell_rise (scalar) { values ("0.11959") ; }
         cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20789") ; }
-        fall_transition (scalar) { values ("0.20789") ; }
+        rise_transition (scalar) { values ("0.20794") ; }
+        fall_transition (scalar) { values ("0.20794") ; }
       }
     }
   }

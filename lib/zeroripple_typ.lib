@@ -28,7 +28,7 @@ library (zeroripple_typ) {
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
   cell (cml_and2) {
-    area : 326.5920 ;
+    area : 332.0352 ;
     cell_leakage_power : 162551.5 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -42,13 +42,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05043 ;
+      capacitance : 0.05042 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05043 ;
+      capacitance : 0.05042 ;
     }
     pin (B_P) {
       direction : input ;
@@ -76,16 +76,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09428") ; }
-        cell_fall (scalar) { values ("0.09428") ; }
+        cell_rise (scalar) { values ("0.09429") ; }
+        cell_fall (scalar) { values ("0.09429") ; }
         rise_transition (scalar) { values ("0.14250") ; }
         fall_transition (scalar) { values ("0.14250") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09428") ; }
-        cell_fall (scalar) { values ("0.09428") ; }
+        cell_rise (scalar) { values ("0.09429") ; }
+        cell_fall (scalar) { values ("0.09429") ; }
         rise_transition (scalar) { values ("0.14250") ; }
         fall_transition (scalar) { values ("0.14250") ; }
       }
@@ -98,23 +98,23 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09428") ; }
-        cell_fall (scalar) { values ("0.09428") ; }
+        cell_rise (scalar) { values ("0.09429") ; }
+        cell_fall (scalar) { values ("0.09429") ; }
         rise_transition (scalar) { values ("0.14250") ; }
         fall_transition (scalar) { values ("0.14250") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09428") ; }
-        cell_fall (scalar) { values ("0.09428") ; }
+        cell_rise (scalar) { values ("0.09429") ; }
+        cell_fall (scalar) { values ("0.09429") ; }
         rise_transition (scalar) { values ("0.14250") ; }
         fall_transition (scalar) { values ("0.14250") ; }
       }
     }
   }
   cell (cml_buf_x1) {
-    area : 130.6368 ;
+    area : 136.0800 ;
     cell_leakage_power : 189167.8 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -172,7 +172,7 @@ library (zeroripple_typ) {
     }
   }
   cell (cml_buf_x2) {
-    area : 223.1712 ;
+    area : 228.6144 ;
     cell_leakage_power : 378295.3 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -230,8 +230,8 @@ library (zeroripple_typ) {
     }
   }
   cell (cml_latch) {
-    area : 332.0352 ;
-    cell_leakage_power : 159838.6 ;
+    area : 337.4784 ;
+    cell_leakage_power : 159838.5 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -283,8 +283,8 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17234") ; }
-        cell_fall (scalar) { values ("0.17234") ; }
+        cell_rise (scalar) { values ("0.17235") ; }
+        cell_fall (scalar) { values ("0.17235") ; }
         rise_transition (scalar) { values ("0.22603") ; }
         fall_transition (scalar) { values ("0.22603") ; }
       }
@@ -298,15 +298,15 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17234") ; }
-        cell_fall (scalar) { values ("0.17234") ; }
+        cell_rise (scalar) { values ("0.17235") ; }
+        cell_fall (scalar) { values ("0.17235") ; }
         rise_transition (scalar) { values ("0.22603") ; }
         fall_transition (scalar) { values ("0.22603") ; }
       }
     }
   }
   cell (cml_sel2) {
-    area : 353.8080 ;
+    area : 359.2512 ;
     cell_leakage_power : 160333.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -366,26 +366,26 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
     }
     pin (Z_N) {
@@ -396,32 +396,32 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10053") ; }
-        cell_fall (scalar) { values ("0.10053") ; }
-        rise_transition (scalar) { values ("0.15494") ; }
-        fall_transition (scalar) { values ("0.15494") ; }
+        cell_rise (scalar) { values ("0.10054") ; }
+        cell_fall (scalar) { values ("0.10054") ; }
+        rise_transition (scalar) { values ("0.15495") ; }
+        fall_transition (scalar) { values ("0.15495") ; }
       }
     }
   }
   cell (cml_sf) {
-    area : 223.1712 ;
-    cell_leakage_power : 367282.8 ;
+    area : 228.6144 ;
+    cell_leakage_power : 367282.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -478,8 +478,8 @@ library (zeroripple_typ) {
     }
   }
   cell (cml_sf_cp) {
-    area : 321.1488 ;
-    cell_leakage_power : 367530.3 ;
+    area : 326.5920 ;
+    cell_leakage_power : 367530.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -536,7 +536,7 @@ library (zeroripple_typ) {
     }
   }
   cell (cml_xor2) {
-    area : 342.9216 ;
+    area : 348.3648 ;
     cell_leakage_power : 160309.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -584,16 +584,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10888") ; }
-        cell_fall (scalar) { values ("0.10888") ; }
+        cell_rise (scalar) { values ("0.10889") ; }
+        cell_fall (scalar) { values ("0.10889") ; }
         rise_transition (scalar) { values ("0.17055") ; }
         fall_transition (scalar) { values ("0.17055") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10888") ; }
-        cell_fall (scalar) { values ("0.10888") ; }
+        cell_rise (scalar) { values ("0.10889") ; }
+        cell_fall (scalar) { values ("0.10889") ; }
         rise_transition (scalar) { values ("0.17055") ; }
         fall_transition (scalar) { values ("0.17055") ; }
       }
@@ -606,16 +606,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10888") ; }
-        cell_fall (scalar) { values ("0.10888") ; }
+        cell_rise (scalar) { values ("0.10889") ; }
+        cell_fall (scalar) { values ("0.10889") ; }
         rise_transition (scalar) { values ("0.17055") ; }
         fall_transition (scalar) { values ("0.17055") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10888") ; }
-        cell_fall (scalar) { values ("0.10888") ; }
+        cell_rise (scalar) { values ("0.10889") ; }
+        cell_fall (scalar) { values ("0.10889") ; }
         rise_transition (scalar) { values ("0.17055") ; }
         fall_transition (scalar) { values ("0.17055") ; }
       }

@@ -42,3 +42,18 @@ def swap_labels(src: Path, cell: str, dst: Path, pairs: dict) -> Path:
                 s.text_string = pairs[s.text_string]
     ly.write(str(dst))
     return dst
+
+
+def cut_top_lane(src: Path, cell: str, dst: Path, y: float) -> Path:
+    """Remove the top cell's own Metal3 shapes on the track at y (e.g. the dff's
+    master-to-slave jumper), leaving the sub-cells untouched: an inner node cut."""
+    ly, c = _load(src, cell)
+    m3 = zgds.layer(ly, "Metal3")
+    yy = round(y / ly.dbu)
+    doomed = [s for s in c.shapes(m3).each() if s.bbox().bottom < yy < s.bbox().top]
+    if not doomed:
+        raise RuntimeError(f"no Metal3 shape of {cell} on y={y}")
+    for s in doomed:
+        c.shapes(m3).erase(s)
+    ly.write(str(dst))
+    return dst

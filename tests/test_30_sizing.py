@@ -6,8 +6,11 @@ import pytest
 from zeroripple import bench, kit, library, sizing
 from zeroripple.spec import SliceSpec
 
+# cells with their own device list (cml_dff is two cml_latch instances: sized as the latch)
+SIZED = sorted(c for c in library.SPECS if library.TOPOLOGY[c] != "dff")
 
-@pytest.mark.parametrize("cell", sorted(library.SPECS))
+
+@pytest.mark.parametrize("cell", SIZED)
 def test_size_resistor(cell):
     spec = library.SPECS[cell]
     s = sizing.size(spec, library.TOPOLOGY[cell])
@@ -19,7 +22,7 @@ def test_size_resistor(cell):
     assert s["res_l"] == pytest.approx((s["r_load"] / n - 2 * m["rz"] / spec.res_w) * (spec.res_w + m["dw"]) / m["rsh"], abs=sizing.GRID)
 
 
-@pytest.mark.parametrize("cell", sorted(library.SPECS))
+@pytest.mark.parametrize("cell", SIZED)
 def test_committed_cdl_follows_spec(cell):
     """The hand CDL has the devices the spec sizes (sizing.schematic)."""
     path = kit.REPO / "cells" / cell / f"{cell}.cdl"
@@ -32,7 +35,7 @@ def test_committed_cdl_follows_spec(cell):
     assert sorted(devs) == sorted(gdevs)
 
 
-@pytest.mark.parametrize("cell", sorted(library.SPECS))
+@pytest.mark.parametrize("cell", SIZED)
 def test_library_specs_saturated_at_slow(cell):
     r = sizing.check_saturation(library.SPECS[cell], library.TOPOLOGY[cell], "slow")
     assert r["min_margin"] >= sizing.MARGIN
@@ -61,7 +64,7 @@ def test_unknown_topology():
         sizing.size(SliceSpec(), "mux4")
 
 
-@pytest.mark.parametrize("cell", sorted(c for c in library.SPECS if library.TOPOLOGY[c] not in sizing.FOLLOWERS))
+@pytest.mark.parametrize("cell", [c for c in SIZED if library.TOPOLOGY[c] not in sizing.FOLLOWERS])
 def test_recorded_load_is_the_solved_one(cell):
     """The library's r_load_ohm is what sizing.solve_load finds (swing at the mirrored current)."""
     spec = library.SPECS[cell]

@@ -6,7 +6,7 @@ MACRO cml_and2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_and2 0 0 ;
-  SIZE 28.800 BY 11.340 ;
+  SIZE 29.280 BY 11.340 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
@@ -45,7 +45,7 @@ MACRO cml_and2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 28.800 0.940 ;
+        RECT 0.000 0.740 29.280 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -54,8 +54,8 @@ MACRO cml_and2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 28.800 4.000 ;
-        RECT 0.000 11.120 28.800 11.560 ;
+        RECT 0.000 3.560 29.280 4.000 ;
+        RECT 0.000 11.120 29.280 11.560 ;
     END
   END VDD
   PIN VSS
@@ -64,8 +64,8 @@ MACRO cml_and2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 28.800 0.220 ;
-        RECT 0.000 7.340 28.800 7.780 ;
+        RECT 0.000 -0.220 29.280 0.220 ;
+        RECT 0.000 7.340 29.280 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -86,7 +86,7 @@ MACRO cml_and2
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 28.665 0.310 ;
+      RECT 0.135 0.220 29.145 0.310 ;
       RECT 0.320 5.650 0.620 5.950 ;
       RECT 0.390 0.310 0.550 2.600 ;
       RECT 0.390 4.980 0.550 5.650 ;

@@ -6,7 +6,7 @@ MACRO cml_buf_x1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_buf_x1 0 0 ;
-  SIZE 11.520 BY 11.340 ;
+  SIZE 12.000 BY 11.340 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
@@ -29,7 +29,7 @@ MACRO cml_buf_x1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 11.520 0.940 ;
+        RECT 0.000 0.740 12.000 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -38,8 +38,8 @@ MACRO cml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 11.520 4.000 ;
-        RECT 0.000 11.120 11.520 11.560 ;
+        RECT 0.000 3.560 12.000 4.000 ;
+        RECT 0.000 11.120 12.000 11.560 ;
     END
   END VDD
   PIN VSS
@@ -48,8 +48,8 @@ MACRO cml_buf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 11.520 0.220 ;
-        RECT 0.000 7.340 11.520 7.780 ;
+        RECT 0.000 -0.220 12.000 0.220 ;
+        RECT 0.000 7.340 12.000 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -70,7 +70,7 @@ MACRO cml_buf_x1
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 11.385 0.310 ;
+      RECT 0.135 0.220 11.865 0.310 ;
       RECT 0.320 5.650 0.620 5.950 ;
       RECT 0.390 0.310 0.550 3.150 ;
       RECT 0.390 4.980 0.550 5.650 ;

@@ -6,7 +6,7 @@ MACRO cml_latch
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_latch 0 0 ;
-  SIZE 29.280 BY 11.340 ;
+  SIZE 29.760 BY 11.340 ;
   SYMMETRY X Y ;
   PIN CLK_N
     DIRECTION INPUT ;
@@ -61,7 +61,7 @@ MACRO cml_latch
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 29.280 0.940 ;
+        RECT 0.000 0.740 29.760 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -70,8 +70,8 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 29.280 4.000 ;
-        RECT 0.000 11.120 29.280 11.560 ;
+        RECT 0.000 3.560 29.760 4.000 ;
+        RECT 0.000 11.120 29.760 11.560 ;
     END
   END VDD
   PIN VSS
@@ -80,13 +80,13 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 29.280 0.220 ;
-        RECT 0.000 7.340 29.280 7.780 ;
+        RECT 0.000 -0.220 29.760 0.220 ;
+        RECT 0.000 7.340 29.760 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 29.145 0.310 ;
+      RECT 0.135 0.220 29.625 0.310 ;
       RECT 0.320 6.490 0.620 6.790 ;
       RECT 0.390 0.310 0.550 2.600 ;
       RECT 0.390 5.820 0.550 6.490 ;

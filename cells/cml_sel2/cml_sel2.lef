@@ -6,7 +6,7 @@ MACRO cml_sel2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_sel2 0 0 ;
-  SIZE 31.200 BY 11.340 ;
+  SIZE 31.680 BY 11.340 ;
   SYMMETRY X Y ;
   PIN D0_N
     DIRECTION INPUT ;
@@ -61,7 +61,7 @@ MACRO cml_sel2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 31.200 0.940 ;
+        RECT 0.000 0.740 31.680 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -70,8 +70,8 @@ MACRO cml_sel2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 31.200 4.000 ;
-        RECT 0.000 11.120 31.200 11.560 ;
+        RECT 0.000 3.560 31.680 4.000 ;
+        RECT 0.000 11.120 31.680 11.560 ;
     END
   END VDD
   PIN VSS
@@ -80,8 +80,8 @@ MACRO cml_sel2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 31.200 0.220 ;
-        RECT 0.000 7.340 31.200 7.780 ;
+        RECT 0.000 -0.220 31.680 0.220 ;
+        RECT 0.000 7.340 31.680 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -102,7 +102,7 @@ MACRO cml_sel2
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 31.065 0.310 ;
+      RECT 0.135 0.220 31.545 0.310 ;
       RECT 0.320 6.490 0.620 6.790 ;
       RECT 0.390 0.310 0.550 2.600 ;
       RECT 0.390 5.820 0.550 6.490 ;

@@ -6,7 +6,7 @@ MACRO cml_sf
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_sf 0 0 ;
-  SIZE 19.680 BY 11.340 ;
+  SIZE 20.160 BY 11.340 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
@@ -29,7 +29,7 @@ MACRO cml_sf
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 19.680 0.940 ;
+        RECT 0.000 0.740 20.160 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -38,8 +38,8 @@ MACRO cml_sf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 19.680 4.000 ;
-        RECT 0.000 11.120 19.680 11.560 ;
+        RECT 0.000 3.560 20.160 4.000 ;
+        RECT 0.000 11.120 20.160 11.560 ;
     END
   END VDD
   PIN VSS
@@ -48,8 +48,8 @@ MACRO cml_sf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 19.680 0.220 ;
-        RECT 0.000 7.340 19.680 7.780 ;
+        RECT 0.000 -0.220 20.160 0.220 ;
+        RECT 0.000 7.340 20.160 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -70,7 +70,7 @@ MACRO cml_sf
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 19.545 0.310 ;
+      RECT 0.135 0.220 20.025 0.310 ;
       RECT 0.320 6.490 0.620 6.790 ;
       RECT 0.390 0.310 0.550 3.150 ;
       RECT 0.390 5.820 0.550 6.490 ;

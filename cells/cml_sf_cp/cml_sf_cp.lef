@@ -6,7 +6,7 @@ MACRO cml_sf_cp
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_sf_cp 0 0 ;
-  SIZE 28.320 BY 11.340 ;
+  SIZE 28.800 BY 11.340 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
@@ -29,7 +29,7 @@ MACRO cml_sf_cp
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 28.320 0.940 ;
+        RECT 0.000 0.740 28.800 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -38,8 +38,8 @@ MACRO cml_sf_cp
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 28.320 4.000 ;
-        RECT 0.000 11.120 28.320 11.560 ;
+        RECT 0.000 3.560 28.800 4.000 ;
+        RECT 0.000 11.120 28.800 11.560 ;
     END
   END VDD
   PIN VSS
@@ -48,8 +48,8 @@ MACRO cml_sf_cp
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 28.320 0.220 ;
-        RECT 0.000 7.340 28.320 7.780 ;
+        RECT 0.000 -0.220 28.800 0.220 ;
+        RECT 0.000 7.340 28.800 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -70,7 +70,7 @@ MACRO cml_sf_cp
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 28.185 0.310 ;
+      RECT 0.135 0.220 28.665 0.310 ;
       RECT 0.320 6.490 0.620 6.790 ;
       RECT 0.390 0.310 0.550 3.150 ;
       RECT 0.390 5.820 0.550 6.490 ;

@@ -6,7 +6,7 @@ MACRO cml_xor2
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_xor2 0 0 ;
-  SIZE 30.240 BY 11.340 ;
+  SIZE 30.720 BY 11.340 ;
   SYMMETRY X Y ;
   PIN A_N
     DIRECTION INPUT ;
@@ -45,7 +45,7 @@ MACRO cml_xor2
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 30.240 0.940 ;
+        RECT 0.000 0.740 30.720 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -54,8 +54,8 @@ MACRO cml_xor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 30.240 4.000 ;
-        RECT 0.000 11.120 30.240 11.560 ;
+        RECT 0.000 3.560 30.720 4.000 ;
+        RECT 0.000 11.120 30.720 11.560 ;
     END
   END VDD
   PIN VSS
@@ -64,8 +64,8 @@ MACRO cml_xor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 30.240 0.220 ;
-        RECT 0.000 7.340 30.240 7.780 ;
+        RECT 0.000 -0.220 30.720 0.220 ;
+        RECT 0.000 7.340 30.720 7.780 ;
     END
   END VSS
   PIN Z_N
@@ -86,7 +86,7 @@ MACRO cml_xor2
   END Z_P
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 30.105 0.310 ;
+      RECT 0.135 0.220 30.585 0.310 ;
       RECT 0.320 5.650 0.620 5.950 ;
       RECT 0.390 0.310 0.550 2.600 ;
       RECT 0.390 4.980 0.550 5.650 ;

@@ -36,11 +36,12 @@ INPUTS = {
     "and2": {"A": ("A", "upper"), "B": ("B", "lower")},
     "xor2": {"A": ("A", "upper"), "B": ("B", "lower")},
     "latch": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
+    "dff": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
     "sf": {"A": ("A", "upper")},
     "sf_cp": {"A": ("A", "upper")},
 }
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
-OUTPUTS = {"latch": "Q"}
+OUTPUTS = {"latch": "Q", "dff": "Q"}
 OUTPUT = "Z"
 CLOCK = "CLK"   # a stream named CLK is a clock of period T: low for the first quarter of each bit,
                 # high for the middle half, low for the last quarter (data moves mid-low)
@@ -67,8 +68,9 @@ def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
         return [a & b for a, b in zip(bits["A"], bits["B"])]
     if topology == "xor2":
         return [a ^ b for a, b in zip(bits["A"], bits["B"])]
-    if topology == "latch":
-        # transparent in the second half of each bit: at the end of bit k, Q = D[k]
+    if topology in ("latch", "dff"):
+        # latch: transparent while CLK is high (the middle of bit k); dff: takes D at CLK's
+        # rising edge (a quarter into bit k); read early in bit k+1, both give Q = D[k]
         return list(bits["D"])
     raise BenchError(f"topology '{topology}' unknown: use one of {sorted(INPUTS)}")
 

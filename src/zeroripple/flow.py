@@ -18,7 +18,8 @@ from .kit import BUILD, REPO
 
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-         "cml_sel2": "sel2", "cml_latch": "latch", "cml_sf": "sf", "cml_sf_cp": "sf_cp", "cml_tap": "tap"}
+         "cml_sel2": "sel2", "cml_latch": "latch", "cml_sf": "sf", "cml_sf_cp": "sf_cp",
+         "cml_tap": "tap"}
 LOGIC = [c for c, t in CELLS.items() if t != "tap"]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
@@ -297,7 +298,7 @@ def _extra_md(cell: str) -> list[str]:
 def _arc_delay(topo: str, m: dict) -> float:
     """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
     latch, clock to Q (its output moves when CLK rises, a quarter bit after the data edge)."""
-    if topo == "latch":
+    if topo in ("latch", "dff"):
         return m["delay_ps"] - 250.0 / m["rate_gbps"]
     return m["delay_ps"]
 

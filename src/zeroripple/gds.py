@@ -22,11 +22,13 @@ POLYRES = (128, 0)   # the kit's PolyRes drawing layer (not a PDKMaster primitiv
 
 
 def mark_resistors(ly, cell):
+    """Mark the resistors drawn in `cell` itself (not in its sub-cells, which get their own
+    marks), so that a resistor is extracted in the cell that holds it."""
     import klayout.db as kdb
-    poly = kdb.Region(cell.begin_shapes_rec(layer(ly, "GatPoly")))
-    sal = kdb.Region(cell.begin_shapes_rec(layer(ly, "SalBlock")))
-    res = kdb.Region(cell.begin_shapes_rec(layer(ly, "RES")))
-    psd = kdb.Region(cell.begin_shapes_rec(layer(ly, "pSD"))).merged()
+    poly = kdb.Region(cell.shapes(layer(ly, "GatPoly")))
+    sal = kdb.Region(cell.shapes(layer(ly, "SalBlock")))
+    res = kdb.Region(cell.shapes(layer(ly, "RES")))
+    psd = kdb.Region(cell.shapes(layer(ly, "pSD"))).merged()
     polyres = ly.layer(*POLYRES)
     body_ppd = poly & sal                  # rppd body
     body_sil = poly & res                  # rsil body
@@ -47,7 +49,8 @@ def export(slice_layout, path: Path) -> Path:
                    cell_name=slice_layout.name, add_pin_label=True, merge=True)
     ly.dbu = 0.001
     cell = ly.cell(slice_layout.name)
-    mark_resistors(ly, cell)
+    for c in ly.each_cell():
+        mark_resistors(ly, c)
     bnd = layer(ly, "prBoundary")
     cell.shapes(bnd).insert(kdb.DBox(0, 0, slice_layout.width, slice_layout.f.height))
     path.parent.mkdir(parents=True, exist_ok=True)

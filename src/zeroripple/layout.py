@@ -186,9 +186,11 @@ class SliceLayout:
 
     # ------------------------------------------------------------------ netlist
     def create_netlist(self):
+        from pdkmaster.design.cell import Cell
         ihp = kit.tech()
         p = ihp.tech.primitives
-        self.ckt = ckt = ihp.cktfab.new_circuit(name=self.name)
+        self.cell = Cell(name=self.name, tech=ihp.tech, cktfab=ihp.cktfab, layoutfab=ihp.layoutfab)
+        self.ckt = ckt = self.cell.new_circuit()
         ports: dict[str, list] = {}
         self.insts = {}
         nmos = p["sg13g2_lv_nmos"]
@@ -211,7 +213,7 @@ class SliceLayout:
             ports.setdefault(n, [])
         self.nets = {n: ckt.new_net(name=n, external=(n in self.pins or n in ("VDD", "VSS")),
                                     childports=pl) for n, pl in ports.items()}
-        self.ly = ihp.layoutfab.new_circuitlayouter(circuit=ckt, boundary=None)
+        self.ly = self.cell.new_circuitlayouter()
 
     # ------------------------------------------------------------------ primitives
     def _prim(self, n):
@@ -286,6 +288,9 @@ class SliceLayout:
             y = self.f.m3_track_y(track)
             if net == "VBIAS":           # the bias track ends exactly on the slice edges
                 x0, x1 = 0.0, self.width
+            elif x0 < r.mx_space / 2 - 1e-6 or x1 > self.width - r.mx_space / 2 + 1e-6:
+                raise LayoutError(f"{self.name}: lane {net} on track {track} ({x0}, {x1}) closer than half "
+                                  f"a Metal3 space to the slice edge: an abutted neighbour could touch it")
             self.rect("Metal3", net, x0, y - r.mx_w / 2, x1, y + r.mx_w / 2,
                       pin=(net == "VBIAS"))
 
@@ -406,6 +411,8 @@ class SliceLayout:
     def bay_column(self, net: str, k: int, tracks: list, rail: Optional[float] = None, pin=False):
         """East-bay Metal2 column k (frame track) joining the given lanes (and a rail by Via1)."""
         x = self.f.m2_track_x(k)
+        self.bay_x = getattr(self, "bay_x", {})
+        self.bay_x[net] = x
         ys = [self.f.m3_track_y(t) for t in tracks]
         if pin:
             ys += [self.r.m2_pad_len, self.f.height - self.r.m2_pad_len]
@@ -449,6 +456,8 @@ class SliceLayout:
         self.create_layout()
         self.draw_lanes()
         self.draw_rails()
+        from pdkmaster.technology import geometry as geo
+        self.ly.layout.boundary = geo.Rect(left=0.0, bottom=0.0, right=self.width, top=self.f.height)
         return self.ly.layout
 
     def create_layout(self):  # pragma: no cover - subclasses

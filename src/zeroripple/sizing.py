@@ -64,6 +64,8 @@ class SaturationError(SpecError):
 
 
 def _topo(topology: str) -> str:
+    if topology == "dff":      # two latches: sized, checked and solved as the latch
+        return "latch"
     if topology not in CELL:
         raise SpecError(f"topology '{topology}' unknown: use 'buf' or 'sel2'")
     return topology
@@ -99,7 +101,7 @@ def size(spec: SliceSpec, topology: str) -> dict:
     A load longer than the slice's resistor band holds is drawn as n equal series segments
     (each with its own two ends), so each segment is sized for R/n."""
     from .cells.cml import max_load_length
-    _topo(topology)
+    topology = _topo(topology)
     r = spec.r_load
     nseg, l = segments(r, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
     vdd = spec.vdd
@@ -179,7 +181,7 @@ def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netli
              'ops': {state: raw op values}}.
     Runs in a temporary folder; nothing is written in the repository.
     """
-    _topo(topology)
+    topology = _topo(topology)
     cell = CELL[topology]
     tmp = Path(tempfile.mkdtemp(prefix="zr_sat_"))
     try:
@@ -227,7 +229,7 @@ def solve_load(spec: SliceSpec, topology: str, corner: str = "typ", iterations: 
     the real stack at `corner` (its Vds differs from the reference's): R = swing / I_tail(op),
     iterated because the tail's Vds moves a little with R."""
     from dataclasses import replace
-    _topo(topology)
+    topology = _topo(topology)
     cell = CELL[topology]
     r = spec.swing / spec.i_tail
     state = bench.op_states(topology)[0][0]

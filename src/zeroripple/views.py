@@ -32,6 +32,10 @@ PINS = {
     "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
 }
 PINS["sf"] = PINS["sf_cp"] = PINS["buf"]
+PINS["dff"] = {"inputs": ["D_P", "D_N", "CLK_P", "CLK_N"], "outputs": ["Q_P", "Q_N"],
+               "arcs": [("CLK_P", "Q_P"), ("CLK_P", "Q_N")],
+               "function": {"Q_P": "IQ", "Q_N": "IQN"},
+               "ff": {"clocked_on": "CLK_P", "next_state": "D_P"}}
 SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate",
          ("A_P", "Z_N"): "negative_unate", ("B_P", "Z_N"): "negative_unate"}
 # per topology: arcs whose sense differs (xor2 is non-unate in both inputs)
@@ -165,6 +169,11 @@ def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict) -> str:
         outs = role["outputs"]
         lines += ["  reg iq;", f"  always @({en} or {d})", f"    if ({en}) iq = {d};",
                   f"  assign {outs[0]} = iq;", f"  assign {outs[1]} = ~iq;"]
+    elif "ff" in role:
+        ck, d = role["ff"]["clocked_on"], role["ff"]["next_state"]
+        outs = role["outputs"]
+        lines += ["  reg iq;", f"  always @(posedge {ck})", f"    iq <= {d};",
+                  f"  assign {outs[0]} = iq;", f"  assign {outs[1]} = ~iq;"]
     else:
         for o, fn in role["function"].items():
             expr = fn.replace("!", "~")
@@ -211,6 +220,9 @@ def liberty(corner: str, cells: list[dict]) -> str:
         if "latch" in role:
             out += ["    latch (IQ, IQN) {", f'      enable : "{role["latch"]["enable"]}" ;',
                     f'      data_in : "{role["latch"]["data_in"]}" ;', "    }"]
+        if "ff" in role:
+            out += ["    ff (IQ, IQN) {", f'      clocked_on : "{role["ff"]["clocked_on"]}" ;',
+                    f'      next_state : "{role["ff"]["next_state"]}" ;', "    }"]
         for p in role["inputs"] + ["VBIAS"]:
             base = p.rsplit("_", 1)[0]
             cap = cl["cin_f"].get(base, 0.0) * 1e12

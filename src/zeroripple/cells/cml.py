@@ -125,7 +125,11 @@ class CmlSlice(SliceLayout):
         return math.ceil(round(x / self.f.m2_pitch - 0.5, 6))
 
     def finish_width(self, last_col: int):
-        self.width = self.f.snap_width(self.f.m2_track_x(last_col) + self.f.m2_pitch / 2)
+        """Whole sites that hold the last bay column and keep every lane end half a Metal3
+        space inside the edge (so an abutted neighbour's lanes on the same track stay apart)."""
+        right = max([self.f.m2_track_x(last_col) + self.f.m2_pitch / 2] +
+                    [x1 + self.r.mx_space / 2 for (_, x1, n) in self.m3.values() if n != "VBIAS"])
+        self.width = self.f.snap_width(right)
 
     def res_y(self) -> float:
         """Resistor outlines start where their heads' Metal1 clears the rail below by the kit's
@@ -433,6 +437,72 @@ class CmlSfCp(CmlSf):
         return out
 
 
+class CmlDff(SliceLayout):
+    """Master-slave D flip-flop: two cml_latch slices abutted (master transparent while CLK is
+    low, slave while CLK is high: Q takes D at CLK's rising edge). The parent draws only the
+    joins: Metal3 jumpers on tracks neither latch uses, from the master's Q column to the
+    slave's D column (the master-to-slave net M) and between the two latches' clock columns
+    (the master's clock pins crossed)."""
+    name = "cml_dff"
+    pins = ("D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VBIAS")
+    # parent net -> [(latch instance, latch pin)]
+    JOINS = {"D_P": [("XM", "D_P")], "D_N": [("XM", "D_N")],
+             "CLK_P": [("XM", "CLK_N"), ("XS", "CLK_P")], "CLK_N": [("XM", "CLK_P"), ("XS", "CLK_N")],
+             "M_P": [("XM", "Q_P"), ("XS", "D_P")], "M_N": [("XM", "Q_N"), ("XS", "D_N")],
+             "Q_P": [("XS", "Q_P")], "Q_N": [("XS", "Q_N")],
+             "VBIAS": [("XM", "VBIAS"), ("XS", "VBIAS")],
+             "VDD": [("XM", "VDD"), ("XS", "VDD")], "VSS": [("XM", "VSS"), ("XS", "VSS")]}
+
+    def __init__(self, spec, sized):
+        super().__init__()
+        self.spec = spec
+        self.latch = CmlLatch(spec, sized)
+        self.latch.build()
+
+    def create_netlist(self):
+        from pdkmaster.design.cell import Cell
+        ihp = kit.tech()
+        self.cell = Cell(name=self.name, tech=ihp.tech, cktfab=ihp.cktfab, layoutfab=ihp.layoutfab)
+        self.ckt = ckt = self.cell.new_circuit()
+        self.insts = {n: ckt.instantiate(self.latch.cell, name=n) for n in ("XM", "XS")}
+        self.nets = {net: ckt.new_net(name=net, external=net not in ("M_P", "M_N"),
+                                      childports=[self.insts[i].ports[p] for i, p in joins])
+                     for net, joins in self.JOINS.items()}
+        self.ly = self.cell.new_circuitlayouter()
+
+    def create_layout(self):
+        r, f = self.r, self.f
+        wl = self.latch.width
+        self.ly.place(self.insts["XM"], x=0.0, y=0.0)
+        self.ly.place(self.insts["XS"], x=wl, y=0.0)
+        self.width = 2 * wl
+        ox = {"XM": 0.0, "XS": wl}
+        used = set(self.latch.m3)
+        free = [t for t in range(1, round(f.height / f.m3_pitch))
+                if t not in used and not _is_rail_track(f, t) and t != round(f.bias_y / f.m3_pitch)]
+        # place_joins: one free Metal3 track per net that spans the two latches
+        spans = [n for n, j in self.JOINS.items() if len({i for i, _ in j}) == 2 and n not in ("VBIAS", "VDD", "VSS")]
+        if len(free) < len(spans):
+            raise LayoutError(f"{self.name}: {len(free)} free Metal3 tracks for {len(spans)} joins")
+        self.join_tracks = {}
+        for net, t in zip(spans, free):
+            xs = [ox[i] + self.latch.bay_x[p] for i, p in self.JOINS[net]]
+            y = f.m3_track_y(t)
+            for x in xs:
+                self.via(2, net, x, y)
+            self.lane(net, t, min(xs), max(xs))
+            self.join_tracks[net] = t
+        # route_pins: the parent's pins on the latches' own pin columns
+        for net in self.pins:
+            if net == "VBIAS":
+                continue
+            i, p = self.JOINS[net][0]
+            x = ox[i] + self.latch.bay_x[p]
+            self.rect("Metal2", net, x - r.mx_w / 2, r.m2_pad_len / 2, x + r.mx_w / 2,
+                      f.height - r.m2_pad_len / 2, pin=True)
+        self.lane("VBIAS", round(f.bias_y / f.m3_pitch), 0.0, self.width)
+
+
 def max_load_length(load: str, w_um: float) -> float:
     """Longest resistor segment [um] the resistor band holds: the band between the inner VSS
     rail and the top VDD rail, less the resistor's own heads and outline, less Metal1 spacing
@@ -446,7 +516,7 @@ def max_load_length(load: str, w_um: float) -> float:
     return round(hi - lo - r.m1_wide_space - over, 4)
 
 
-CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2, CmlSf, CmlSfCp)}
+CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2, CmlSf, CmlSfCp, CmlDff)}
 
 
 def generate(cell: str, spec: SliceSpec, sized: dict) -> CmlSlice:

@@ -1,6 +1,6 @@
 # cml_buf_x1
 
-Slice 11.52 x 11.34 um (130.64 um2). Views beside this file: cml_buf_x1.cdl (hand), cml_buf_x1.lef, cml_buf_x1.v.
+Slice 12.00 x 11.34 um (136.08 um2). Views beside this file: cml_buf_x1.cdl (hand), cml_buf_x1.lef, cml_buf_x1.v.
 
 ## Spec and sizing
 
@@ -12,8 +12,8 @@ Slice 11.52 x 11.34 um (130.64 um2). Views beside this file: cml_buf_x1.cdl (han
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 37.8 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.72 | 0.199 | 0.99 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 37.9 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.73 | 0.199 | 0.99 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,6 +1,6 @@
 # cml_buf_x2
 
-Slice 19.68 x 11.34 um (223.17 um2). Views beside this file: cml_buf_x2.cdl (hand), cml_buf_x2.lef, cml_buf_x2.v.
+Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_buf_x2.cdl (hand), cml_buf_x2.lef, cml_buf_x2.v.
 
 ## Spec and sizing
 
@@ -12,7 +12,7 @@ Slice 19.68 x 11.34 um (223.17 um2). Views beside this file: cml_buf_x2.cdl (han
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 315.2 | 33.6 | 54.0 | 30.0 | 315.2 | 56.07 | 0.178 | 1.00 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 315.2 | 33.6 | 54.0 | 30.0 | 315.2 | 56.08 | 0.178 | 1.00 | 0/125 |
 | slow (1.08 V, 125 C) | 2.50 | 230 | 288.8 | 36.6 | 58.5 | 25.0 | 288.8 | 47.14 | 0.163 | 1.00 | 0/125 |
 
 ## The paper beside us (another process; compared only)

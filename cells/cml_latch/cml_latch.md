@@ -1,6 +1,6 @@
 # cml_latch
 
-Slice 29.28 x 11.34 um (332.04 um2). Views beside this file: cml_latch.cdl (hand), cml_latch.lef, cml_latch.v.
+Slice 29.76 x 11.34 um (337.48 um2). Views beside this file: cml_latch.cdl (hand), cml_latch.lef, cml_latch.v.
 
 ## Spec and sizing
 
@@ -13,8 +13,8 @@ Slice 29.28 x 11.34 um (332.04 um2). Views beside this file: cml_latch.cdl (hand
 
 | corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 1.25 | 242 | 133.2 | 172.3 | 226.0 | 2.5 | 133.2 | 38.17 | 0.287 | 0.96 | 0/125 |
-| slow (1.08 V, 125 C) | 1.25 | 221 | 117.6 | 183.1 | 240.5 | 2.5 | 117.5 | 30.91 | 0.263 | 0.94 | 0/125 |
+| typ (1.20 V, 25 C) | 1.25 | 242 | 133.2 | 172.3 | 226.0 | 2.5 | 133.2 | 38.16 | 0.287 | 0.96 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 221 | 117.6 | 183.1 | 240.5 | 2.5 | 117.5 | 30.90 | 0.263 | 0.94 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,6 +1,6 @@
 # cml_sel2
 
-Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand), cml_sel2.lef, cml_sel2.v.
+Slice 31.68 x 11.34 um (359.25 um2). Views beside this file: cml_sel2.cdl (hand), cml_sel2.lef, cml_sel2.v.
 
 ## Spec and sizing
 
@@ -12,8 +12,8 @@ Slice 31.20 x 11.34 um (353.81 um2). Views beside this file: cml_sel2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 133.6 | 100.5 | 154.9 | 2.5 | 133.6 | 41.88 | 0.313 | 0.75 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.01 | 0.305 | 0.68 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 133.6 | 100.5 | 155.0 | 2.5 | 133.6 | 41.87 | 0.313 | 0.75 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.00 | 0.305 | 0.68 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,6 +1,6 @@
 # cml_sf_cp
 
-Slice 28.32 x 11.34 um (321.15 um2). Views beside this file: cml_sf_cp.cdl (hand), cml_sf_cp.lef, cml_sf_cp.v.
+Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_sf_cp.cdl (hand), cml_sf_cp.lef, cml_sf_cp.v.
 
 ## Spec and sizing
 
@@ -14,8 +14,8 @@ Slice 28.32 x 11.34 um (321.15 um2). Views beside this file: cml_sf_cp.cdl (hand
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.28 | 0.798 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.75 | 0.787 | 0.98 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.27 | 0.798 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.74 | 0.787 | 0.98 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 

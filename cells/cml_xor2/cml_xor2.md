@@ -1,6 +1,6 @@
 # cml_xor2
 
-Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_xor2.cdl (hand), cml_xor2.lef, cml_xor2.v.
+Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_xor2.cdl (hand), cml_xor2.lef, cml_xor2.v.
 
 ## Spec and sizing
 
@@ -12,7 +12,7 @@ Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_xor2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 233 | 133.6 | 108.9 | 170.5 | 5.0 | 133.6 | 32.44 | 0.243 | 0.79 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 233 | 133.6 | 108.9 | 170.5 | 5.0 | 133.6 | 32.43 | 0.243 | 0.79 | 0/125 |
 | slow (1.08 V, 125 C) | 2.50 | 216 | 118.0 | 119.6 | 207.9 | 2.5 | 118.0 | 28.00 | 0.237 | 0.72 | 0/125 |
 
 ## The paper beside us (another process; compared only)
