@@ -29,7 +29,7 @@ $(VENV)/stamp: Makefile
 venv: $(VENV)/stamp
 
 tools:
-	@for t in klayout magic ngspice iverilog vvp; do command -v $$t >/dev/null || \
+	@for t in klayout magic ngspice iverilog vvp sta; do command -v $$t >/dev/null || \
 	  { echo "error: '$$t' not on PATH: install it (README, Tools)"; exit 2; }; done
 	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE=$(PYTHON_EXE) is not the kit's DRC/LVS Python: export PYTHON_EXE"; exit 2; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: $(PDK_ROOT)/ihp-sg13g2 missing: set PDK_ROOT"; exit 2; }
