@@ -57,3 +57,14 @@ def test_makefile_lists_the_library():
     cells = re.search(r"^CELLS := (.*)$", mk, re.M).group(1).split()
     logic = re.search(r"^LOGIC := (.*)$", mk, re.M).group(1).split()
     assert cells == list(flow.CELLS) and logic == flow.LOGIC
+
+
+def test_tap_with_shorted_pins_fails_its_connectivity_check(tmp_path):
+    """The tap has no devices, so its stated check is connectivity: a copy whose VDD label is
+    renamed VSS (the two pins on one name) must fail it."""
+    cell = "cml_tap"
+    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", {"VDD": "VSS"})
+    r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
+    r = lvs.deviceless_check(bad, flow.cdl_path(cell), cell, r)
+    assert not r["clean"], r
+    assert result(kit.BUILD / cell / "lvs.json")["clean"]

@@ -43,8 +43,9 @@ INPUTS = {
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
 OUTPUTS = {"latch": "Q", "dff": "Q"}
 OUTPUT = "Z"
-CLOCK = "CLK"   # a stream named CLK is a clock of period T: low for the first quarter of each bit,
-                # high for the middle half, low for the last quarter (data moves mid-low)
+CLOCK = "CLK"   # a stream named CLK is a clock of period T: low for the first CLOCK_RISE of each
+                # bit, high for the next half, low again to the bit's end (data moves mid-low)
+CLOCK_RISE = 0.25   # fraction of a bit from the data edge to the clock's rising edge
 
 
 class BenchError(ValueError):
@@ -205,7 +206,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
         streams[pin] = sname
         cm, h = lv[level], spec.swing / 2
         if sname == CLOCK:          # half-bit phases, a quarter bit after the data edges
-            bits, per, off = [1, 0] * n, T / 2, OFFSET + T / 4
+            bits, per, off = [1, 0] * n, T / 2, OFFSET + CLOCK_RISE * T
         else:
             bits, per, off = prbs.stream(sname, n), T, OFFSET
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))

@@ -132,6 +132,13 @@ def stated_swing(cell: str, corner: str) -> float:
     return spec.swing
 
 
+def _fresh(run: Path) -> Path:
+    """A corner's run folder, emptied: no result of an earlier run survives into this one."""
+    if run.exists():
+        shutil.rmtree(run)
+    return run
+
+
 def char_rate(cell: str) -> float:
     """The rate of a cell's typ/slow table: CHAR_RATE, or the cell's own (library.CHAR_RATE)."""
     from . import library
@@ -142,9 +149,7 @@ def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
     """One ngspice session runs every logic cell's PRBS7 bench at `corner`; results to JSON."""
     from . import bench, measure, ngspice
     cells = cells or LOGIC
-    out = BUILD / "char" / source / corner
-    if out.exists():
-        shutil.rmtree(out)
+    out = _fresh(BUILD / "char" / source / corner)
     paths = []
     for c in cells:
         paths += bench.write_benches([(c, netlist_for(c, source))], corner, out.parent, char_rate(c))
@@ -163,9 +168,7 @@ def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
     highest rate below which every swept rate passes."""
     from . import bench, measure, ngspice
     cells = cells or LOGIC
-    out = BUILD / "sweep" / source / corner
-    if out.exists():
-        shutil.rmtree(out)
+    out = _fresh(BUILD / "sweep" / source / corner)
     paths = []
     for r in SWEEP_RATES:
         paths += bench.write_benches([(c, netlist_for(c, source)) for c in cells], corner, out.parent, r)
@@ -215,13 +218,15 @@ def verilog_model_bits(cell: str, n: int) -> list[int]:
                 lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
             else:
                 lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
-        lines.append("    #250;")
-        for pin in clocks:        # the clock: high for the middle half of the bit
+        # one bit = 1000 time units: the clock as the bench draws it (bench.CLOCK_RISE)
+        rise = round(1000 * bench.CLOCK_RISE)
+        lines.append(f"    #{rise};")
+        for pin in clocks:
             lines.append(f"    {pin}_P = 1'b1; {pin}_N = 1'b0;")
         lines.append("    #500;")
         for pin in clocks:
             lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
-        lines.append(f"    #240; $display(\"%b\", {out}); #10;")
+        lines.append(f"    #{500 - rise - 10}; $display(\"%b\", {out}); #10;")
     lines += ["    $finish;", "  end", "endmodule"]
     tb = work / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
@@ -299,7 +304,8 @@ def _arc_delay(topo: str, m: dict) -> float:
     """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
     latch, clock to Q (its output moves when CLK rises, a quarter bit after the data edge)."""
     if topo in ("latch", "dff"):
-        return m["delay_ps"] - 250.0 / m["rate_gbps"]
+        from . import bench
+        return m["delay_ps"] - bench.CLOCK_RISE * 1000.0 / m["rate_gbps"]
     return m["delay_ps"]
 
 
