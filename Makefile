@@ -10,14 +10,14 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_sf cml_sf_cp cml_tap
-LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_sf cml_sf_cp
+CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cml_tap
+LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp
 CORNERS := typ slow fast
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \
         pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
 
-.PHONY: all venv lib gds drc lvs pex char sweep corners views array test clean tools
+.PHONY: all venv lib gds drc lvs pex char sweep timing corners views array test clean tools
 all: lib
 
 # ---------------------------------------------------------------- set-up (pinned venv from PyPI)
@@ -40,7 +40,7 @@ build/$(1)/$(1).gds: $(SRC) cells/$(1)/$(1).cdl | $(VENV)/stamp tools
 	@echo "[gds] $(1)"; $(PY) -m zeroripple gds $(1)
 build/$(1)/drc.ok: build/$(1)/$(1).gds
 	@echo "[drc] $(1) ..."; $(PY) -m zeroripple drc $(1) && touch $$@
-build/$(1)/lvs.ok: build/$(1)/$(1).gds cells/$(1)/$(1).cdl
+build/$(1)/lvs.ok: build/$(1)/$(1).gds $(wildcard cells/*/*.cdl)
 	@echo "[lvs] $(1) ..."; $(PY) -m zeroripple lvs $(1) && touch $$@
 build/$(1)/pex/$(1).pex.spice: build/$(1)/lvs.ok
 	@echo "[pex] $(1)"; $(PY) -m zeroripple pex $(1)
@@ -62,21 +62,25 @@ build/char/pex/%/done: pex
 build/sweep/pex/%/done: pex
 	@echo "[sweep] $* ..."; $(PY) -m zeroripple sweep $* && touch $@
 
+build/timing/pex/%/done: pex
+	@echo "[timing] $* ..."; $(PY) -m zeroripple timing $* && touch $@
+
 char: build/char/pex/typ/done build/char/pex/slow/done
+timing: build/timing/pex/typ/done build/timing/pex/slow/done
 sweep: build/sweep/pex/typ/done build/sweep/pex/slow/done
 corners: $(foreach k,$(CORNERS),build/char/pex/$(k)/done)
 
 # ---------------------------------------------------------------- views and tables (committed)
-views: char sweep drc lvs
+views: char sweep timing drc lvs
 	$(PY) -m zeroripple views
 
 lib:
-	$(MAKE) -j$(NPROC) drc lvs char sweep
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing
 	$(MAKE) views
 
 # ---------------------------------------------------------------- tests (CI: .ci/run)
 test: | $(VENV)/stamp tools
-	$(MAKE) -j$(NPROC) drc lvs char sweep
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing
 	$(PY) -m pytest -q -n $(NPROC) tests
 
 clean:

@@ -29,7 +29,7 @@ library (zeroripple_slow) {
   default_max_transition : 1 ;
   cell (cml_and2) {
     area : 332.0352 ;
-    cell_leakage_power : 129791.5 ;
+    cell_leakage_power : 129777.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,25 +42,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04891 ;
+      capacitance : 0.04899 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04891 ;
+      capacitance : 0.04899 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03846 ;
+      capacitance : 0.03842 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03846 ;
+      capacitance : 0.03842 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10364") ; }
-        cell_fall (scalar) { values ("0.10364") ; }
-        rise_transition (scalar) { values ("0.15652") ; }
-        fall_transition (scalar) { values ("0.15652") ; }
+        cell_rise (scalar) { values ("0.09159") ; }
+        cell_fall (scalar) { values ("0.09159") ; }
+        rise_transition (scalar) { values ("0.13446") ; }
+        fall_transition (scalar) { values ("0.13446") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10364") ; }
-        cell_fall (scalar) { values ("0.10364") ; }
-        rise_transition (scalar) { values ("0.15652") ; }
-        fall_transition (scalar) { values ("0.15652") ; }
+        cell_rise (scalar) { values ("0.09159") ; }
+        cell_fall (scalar) { values ("0.09159") ; }
+        rise_transition (scalar) { values ("0.13446") ; }
+        fall_transition (scalar) { values ("0.13446") ; }
       }
     }
     pin (Z_N) {
@@ -98,24 +98,24 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10364") ; }
-        cell_fall (scalar) { values ("0.10364") ; }
-        rise_transition (scalar) { values ("0.15652") ; }
-        fall_transition (scalar) { values ("0.15652") ; }
+        cell_rise (scalar) { values ("0.09159") ; }
+        cell_fall (scalar) { values ("0.09159") ; }
+        rise_transition (scalar) { values ("0.13446") ; }
+        fall_transition (scalar) { values ("0.13446") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.10364") ; }
-        cell_fall (scalar) { values ("0.10364") ; }
-        rise_transition (scalar) { values ("0.15652") ; }
-        fall_transition (scalar) { values ("0.15652") ; }
+        cell_rise (scalar) { values ("0.09159") ; }
+        cell_fall (scalar) { values ("0.09159") ; }
+        rise_transition (scalar) { values ("0.13446") ; }
+        fall_transition (scalar) { values ("0.13446") ; }
       }
     }
   }
   cell (cml_buf_x1) {
     area : 136.0800 ;
-    cell_leakage_power : 155997.2 ;
+    cell_leakage_power : 155987.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -128,13 +128,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02896 ;
+      capacitance : 0.02890 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02896 ;
+      capacitance : 0.02890 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -150,10 +150,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04114") ; }
-        cell_fall (scalar) { values ("0.04114") ; }
-        rise_transition (scalar) { values ("0.06754") ; }
-        fall_transition (scalar) { values ("0.06754") ; }
+        cell_rise (scalar) { values ("0.03778") ; }
+        cell_fall (scalar) { values ("0.03778") ; }
+        rise_transition (scalar) { values ("0.05902") ; }
+        fall_transition (scalar) { values ("0.05902") ; }
       }
     }
     pin (Z_N) {
@@ -164,16 +164,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.04114") ; }
-        cell_fall (scalar) { values ("0.04114") ; }
-        rise_transition (scalar) { values ("0.06754") ; }
-        fall_transition (scalar) { values ("0.06754") ; }
+        cell_rise (scalar) { values ("0.03778") ; }
+        cell_fall (scalar) { values ("0.03778") ; }
+        rise_transition (scalar) { values ("0.05902") ; }
+        fall_transition (scalar) { values ("0.05902") ; }
       }
     }
   }
   cell (cml_buf_x2) {
     area : 228.6144 ;
-    cell_leakage_power : 311954.4 ;
+    cell_leakage_power : 311936.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -186,13 +186,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05270 ;
+      capacitance : 0.05264 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05270 ;
+      capacitance : 0.05264 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -208,10 +208,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03656") ; }
-        cell_fall (scalar) { values ("0.03656") ; }
-        rise_transition (scalar) { values ("0.05854") ; }
-        fall_transition (scalar) { values ("0.05854") ; }
+        cell_rise (scalar) { values ("0.03353") ; }
+        cell_fall (scalar) { values ("0.03353") ; }
+        rise_transition (scalar) { values ("0.05202") ; }
+        fall_transition (scalar) { values ("0.05202") ; }
       }
     }
     pin (Z_N) {
@@ -222,16 +222,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03656") ; }
-        cell_fall (scalar) { values ("0.03656") ; }
-        rise_transition (scalar) { values ("0.05854") ; }
-        fall_transition (scalar) { values ("0.05854") ; }
+        cell_rise (scalar) { values ("0.03353") ; }
+        cell_fall (scalar) { values ("0.03353") ; }
+        rise_transition (scalar) { values ("0.05202") ; }
+        fall_transition (scalar) { values ("0.05202") ; }
       }
     }
   }
-  cell (cml_latch) {
-    area : 337.4784 ;
-    cell_leakage_power : 126918.1 ;
+  cell (cml_dff) {
+    area : 674.9568 ;
+    cell_leakage_power : 254074.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -240,21 +240,45 @@ library (zeroripple_slow) {
       pg_type : primary_ground ;
       voltage_name : VSS ;
     }
-    latch (IQ, IQN) {
-      enable : "CLK_P" ;
-      data_in : "D_P" ;
+    ff (IQ, IQN) {
+      clocked_on : "CLK_P" ;
+      next_state : "D_P" ;
     }
     pin (D_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06475 ;
+      capacitance : 0.05664 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) { values ("0.21250") ; }
+        fall_constraint (scalar) { values ("0.21250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) { values ("-0.11563") ; }
+        fall_constraint (scalar) { values ("-0.11563") ; }
+      }
     }
     pin (D_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06475 ;
+      capacitance : 0.05664 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) { values ("0.21250") ; }
+        fall_constraint (scalar) { values ("0.21250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) { values ("-0.11563") ; }
+        fall_constraint (scalar) { values ("-0.11563") ; }
+      }
     }
     pin (CLK_P) {
       direction : input ;
@@ -283,10 +307,10 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.18314") ; }
-        cell_fall (scalar) { values ("0.18314") ; }
-        rise_transition (scalar) { values ("0.24054") ; }
-        fall_transition (scalar) { values ("0.24054") ; }
+        cell_rise (scalar) { values ("0.21822") ; }
+        cell_fall (scalar) { values ("0.21822") ; }
+        rise_transition (scalar) { values ("0.66349") ; }
+        fall_transition (scalar) { values ("0.66349") ; }
       }
     }
     pin (Q_N) {
@@ -298,16 +322,116 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.18314") ; }
-        cell_fall (scalar) { values ("0.18314") ; }
-        rise_transition (scalar) { values ("0.24054") ; }
-        fall_transition (scalar) { values ("0.24054") ; }
+        cell_rise (scalar) { values ("0.21822") ; }
+        cell_fall (scalar) { values ("0.21822") ; }
+        rise_transition (scalar) { values ("0.66349") ; }
+        fall_transition (scalar) { values ("0.66349") ; }
+      }
+    }
+  }
+  cell (cml_latch) {
+    area : 337.4784 ;
+    cell_leakage_power : 127151.4 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK_P" ;
+      data_in : "D_P" ;
+    }
+    pin (D_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05668 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) { values ("0.06250") ; }
+        fall_constraint (scalar) { values ("0.06250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) { values ("-0.01250") ; }
+        fall_constraint (scalar) { values ("-0.01250") ; }
+      }
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05668 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) { values ("0.06250") ; }
+        fall_constraint (scalar) { values ("0.06250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) { values ("-0.01250") ; }
+        fall_constraint (scalar) { values ("-0.01250") ; }
+      }
+    }
+    pin (CLK_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Q_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.17824") ; }
+        cell_fall (scalar) { values ("0.17824") ; }
+        rise_transition (scalar) { values ("0.23051") ; }
+        fall_transition (scalar) { values ("0.23051") ; }
+      }
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.17824") ; }
+        cell_fall (scalar) { values ("0.17824") ; }
+        rise_transition (scalar) { values ("0.23051") ; }
+        fall_transition (scalar) { values ("0.23051") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 359.2512 ;
-    cell_leakage_power : 127458.7 ;
+    cell_leakage_power : 127455.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -320,37 +444,37 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05109 ;
+      capacitance : 0.04522 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05109 ;
+      capacitance : 0.04522 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04878 ;
+      capacitance : 0.04431 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04878 ;
+      capacitance : 0.04431 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03806 ;
+      capacitance : 0.03814 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03806 ;
+      capacitance : 0.03814 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -366,26 +490,26 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
     }
     pin (Z_N) {
@@ -396,32 +520,32 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10971") ; }
-        cell_fall (scalar) { values ("0.10971") ; }
-        rise_transition (scalar) { values ("0.18232") ; }
-        fall_transition (scalar) { values ("0.18232") ; }
+        cell_rise (scalar) { values ("0.09945") ; }
+        cell_fall (scalar) { values ("0.09945") ; }
+        rise_transition (scalar) { values ("0.15382") ; }
+        fall_transition (scalar) { values ("0.15382") ; }
       }
     }
   }
   cell (cml_sf) {
     area : 228.6144 ;
-    cell_leakage_power : 302746.8 ;
+    cell_leakage_power : 302647.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -434,13 +558,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04572 ;
+      capacitance : 0.04517 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04572 ;
+      capacitance : 0.04517 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -456,10 +580,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01635") ; }
-        cell_fall (scalar) { values ("0.01635") ; }
-        rise_transition (scalar) { values ("0.05048") ; }
-        fall_transition (scalar) { values ("0.05048") ; }
+        cell_rise (scalar) { values ("0.01415") ; }
+        cell_fall (scalar) { values ("0.01415") ; }
+        rise_transition (scalar) { values ("0.04449") ; }
+        fall_transition (scalar) { values ("0.04449") ; }
       }
     }
     pin (Z_N) {
@@ -470,16 +594,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01635") ; }
-        cell_fall (scalar) { values ("0.01635") ; }
-        rise_transition (scalar) { values ("0.05048") ; }
-        fall_transition (scalar) { values ("0.05048") ; }
+        cell_rise (scalar) { values ("0.01415") ; }
+        cell_fall (scalar) { values ("0.01415") ; }
+        rise_transition (scalar) { values ("0.04449") ; }
+        fall_transition (scalar) { values ("0.04449") ; }
       }
     }
   }
   cell (cml_sf_cp) {
     area : 326.5920 ;
-    cell_leakage_power : 303074.4 ;
+    cell_leakage_power : 302941.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -492,13 +616,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07525 ;
+      capacitance : 0.07358 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07525 ;
+      capacitance : 0.07358 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -514,10 +638,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01753") ; }
-        cell_fall (scalar) { values ("0.01753") ; }
-        rise_transition (scalar) { values ("0.07948") ; }
-        fall_transition (scalar) { values ("0.07948") ; }
+        cell_rise (scalar) { values ("0.01426") ; }
+        cell_fall (scalar) { values ("0.01426") ; }
+        rise_transition (scalar) { values ("0.07249") ; }
+        fall_transition (scalar) { values ("0.07249") ; }
       }
     }
     pin (Z_N) {
@@ -528,16 +652,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01753") ; }
-        cell_fall (scalar) { values ("0.01753") ; }
-        rise_transition (scalar) { values ("0.07948") ; }
-        fall_transition (scalar) { values ("0.07948") ; }
+        cell_rise (scalar) { values ("0.01426") ; }
+        cell_fall (scalar) { values ("0.01426") ; }
+        rise_transition (scalar) { values ("0.07249") ; }
+        fall_transition (scalar) { values ("0.07249") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 348.3648 ;
-    cell_leakage_power : 127442.1 ;
+    cell_leakage_power : 127435.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -550,25 +674,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06447 ;
+      capacitance : 0.06441 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06447 ;
+      capacitance : 0.06441 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03800 ;
+      capacitance : 0.03806 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03800 ;
+      capacitance : 0.03806 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -584,18 +708,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11959") ; }
-        cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20794") ; }
-        fall_transition (scalar) { values ("0.20794") ; }
+        cell_rise (scalar) { values ("0.10870") ; }
+        cell_fall (scalar) { values ("0.10870") ; }
+        rise_transition (scalar) { values ("0.16592") ; }
+        fall_transition (scalar) { values ("0.16592") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11959") ; }
-        cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20794") ; }
-        fall_transition (scalar) { values ("0.20794") ; }
+        cell_rise (scalar) { values ("0.10870") ; }
+        cell_fall (scalar) { values ("0.10870") ; }
+        rise_transition (scalar) { values ("0.16592") ; }
+        fall_transition (scalar) { values ("0.16592") ; }
       }
     }
     pin (Z_N) {
@@ -606,18 +730,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11959") ; }
-        cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20794") ; }
-        fall_transition (scalar) { values ("0.20794") ; }
+        cell_rise (scalar) { values ("0.10870") ; }
+        cell_fall (scalar) { values ("0.10870") ; }
+        rise_transition (scalar) { values ("0.16592") ; }
+        fall_transition (scalar) { values ("0.16592") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.11959") ; }
-        cell_fall (scalar) { values ("0.11959") ; }
-        rise_transition (scalar) { values ("0.20794") ; }
-        fall_transition (scalar) { values ("0.20794") ; }
+        cell_rise (scalar) { values ("0.10870") ; }
+        cell_fall (scalar) { values ("0.10870") ; }
+        rise_transition (scalar) { values ("0.16592") ; }
+        fall_transition (scalar) { values ("0.16592") ; }
       }
     }
   }

@@ -29,7 +29,7 @@ library (zeroripple_typ) {
   default_max_transition : 1 ;
   cell (cml_and2) {
     area : 332.0352 ;
-    cell_leakage_power : 162551.5 ;
+    cell_leakage_power : 162537.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,25 +42,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05042 ;
+      capacitance : 0.05047 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05042 ;
+      capacitance : 0.05047 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03945 ;
+      capacitance : 0.03941 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03945 ;
+      capacitance : 0.03941 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09429") ; }
-        cell_fall (scalar) { values ("0.09429") ; }
-        rise_transition (scalar) { values ("0.14250") ; }
-        fall_transition (scalar) { values ("0.14250") ; }
+        cell_rise (scalar) { values ("0.08316") ; }
+        cell_fall (scalar) { values ("0.08316") ; }
+        rise_transition (scalar) { values ("0.12161") ; }
+        fall_transition (scalar) { values ("0.12161") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09429") ; }
-        cell_fall (scalar) { values ("0.09429") ; }
-        rise_transition (scalar) { values ("0.14250") ; }
-        fall_transition (scalar) { values ("0.14250") ; }
+        cell_rise (scalar) { values ("0.08316") ; }
+        cell_fall (scalar) { values ("0.08316") ; }
+        rise_transition (scalar) { values ("0.12161") ; }
+        fall_transition (scalar) { values ("0.12161") ; }
       }
     }
     pin (Z_N) {
@@ -98,24 +98,24 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09429") ; }
-        cell_fall (scalar) { values ("0.09429") ; }
-        rise_transition (scalar) { values ("0.14250") ; }
-        fall_transition (scalar) { values ("0.14250") ; }
+        cell_rise (scalar) { values ("0.08316") ; }
+        cell_fall (scalar) { values ("0.08316") ; }
+        rise_transition (scalar) { values ("0.12161") ; }
+        fall_transition (scalar) { values ("0.12161") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09429") ; }
-        cell_fall (scalar) { values ("0.09429") ; }
-        rise_transition (scalar) { values ("0.14250") ; }
-        fall_transition (scalar) { values ("0.14250") ; }
+        cell_rise (scalar) { values ("0.08316") ; }
+        cell_fall (scalar) { values ("0.08316") ; }
+        rise_transition (scalar) { values ("0.12161") ; }
+        fall_transition (scalar) { values ("0.12161") ; }
       }
     }
   }
   cell (cml_buf_x1) {
     area : 136.0800 ;
-    cell_leakage_power : 189167.8 ;
+    cell_leakage_power : 189158.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -128,13 +128,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02978 ;
+      capacitance : 0.02973 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02978 ;
+      capacitance : 0.02973 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -150,10 +150,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03785") ; }
-        cell_fall (scalar) { values ("0.03785") ; }
-        rise_transition (scalar) { values ("0.06154") ; }
-        fall_transition (scalar) { values ("0.06154") ; }
+        cell_rise (scalar) { values ("0.03476") ; }
+        cell_fall (scalar) { values ("0.03476") ; }
+        rise_transition (scalar) { values ("0.05451") ; }
+        fall_transition (scalar) { values ("0.05451") ; }
       }
     }
     pin (Z_N) {
@@ -164,16 +164,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03785") ; }
-        cell_fall (scalar) { values ("0.03785") ; }
-        rise_transition (scalar) { values ("0.06154") ; }
-        fall_transition (scalar) { values ("0.06154") ; }
+        cell_rise (scalar) { values ("0.03476") ; }
+        cell_fall (scalar) { values ("0.03476") ; }
+        rise_transition (scalar) { values ("0.05451") ; }
+        fall_transition (scalar) { values ("0.05451") ; }
       }
     }
   }
   cell (cml_buf_x2) {
     area : 228.6144 ;
-    cell_leakage_power : 378295.3 ;
+    cell_leakage_power : 378279.0 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -186,13 +186,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05434 ;
+      capacitance : 0.05429 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05434 ;
+      capacitance : 0.05429 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -208,10 +208,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03365") ; }
-        cell_fall (scalar) { values ("0.03365") ; }
-        rise_transition (scalar) { values ("0.05403") ; }
-        fall_transition (scalar) { values ("0.05403") ; }
+        cell_rise (scalar) { values ("0.03086") ; }
+        cell_fall (scalar) { values ("0.03086") ; }
+        rise_transition (scalar) { values ("0.04751") ; }
+        fall_transition (scalar) { values ("0.04751") ; }
       }
     }
     pin (Z_N) {
@@ -222,16 +222,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03365") ; }
-        cell_fall (scalar) { values ("0.03365") ; }
-        rise_transition (scalar) { values ("0.05403") ; }
-        fall_transition (scalar) { values ("0.05403") ; }
+        cell_rise (scalar) { values ("0.03086") ; }
+        cell_fall (scalar) { values ("0.03086") ; }
+        rise_transition (scalar) { values ("0.04751") ; }
+        fall_transition (scalar) { values ("0.04751") ; }
       }
     }
   }
-  cell (cml_latch) {
-    area : 337.4784 ;
-    cell_leakage_power : 159838.5 ;
+  cell (cml_dff) {
+    area : 674.9568 ;
+    cell_leakage_power : 319881.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -240,21 +240,45 @@ library (zeroripple_typ) {
       pg_type : primary_ground ;
       voltage_name : VSS ;
     }
-    latch (IQ, IQN) {
-      enable : "CLK_P" ;
-      data_in : "D_P" ;
+    ff (IQ, IQN) {
+      clocked_on : "CLK_P" ;
+      next_state : "D_P" ;
     }
     pin (D_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06801 ;
+      capacitance : 0.05952 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) { values ("0.14688") ; }
+        fall_constraint (scalar) { values ("0.14688") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) { values ("-0.10625") ; }
+        fall_constraint (scalar) { values ("-0.10625") ; }
+      }
     }
     pin (D_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06801 ;
+      capacitance : 0.05952 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_rising ;
+        rise_constraint (scalar) { values ("0.14688") ; }
+        fall_constraint (scalar) { values ("0.14688") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_rising ;
+        rise_constraint (scalar) { values ("-0.10625") ; }
+        fall_constraint (scalar) { values ("-0.10625") ; }
+      }
     }
     pin (CLK_P) {
       direction : input ;
@@ -283,10 +307,10 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17235") ; }
-        cell_fall (scalar) { values ("0.17235") ; }
-        rise_transition (scalar) { values ("0.22603") ; }
-        fall_transition (scalar) { values ("0.22603") ; }
+        cell_rise (scalar) { values ("0.19796") ; }
+        cell_fall (scalar) { values ("0.19796") ; }
+        rise_transition (scalar) { values ("0.60721") ; }
+        fall_transition (scalar) { values ("0.60721") ; }
       }
     }
     pin (Q_N) {
@@ -298,16 +322,116 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17235") ; }
-        cell_fall (scalar) { values ("0.17235") ; }
-        rise_transition (scalar) { values ("0.22603") ; }
-        fall_transition (scalar) { values ("0.22603") ; }
+        cell_rise (scalar) { values ("0.19796") ; }
+        cell_fall (scalar) { values ("0.19796") ; }
+        rise_transition (scalar) { values ("0.60721") ; }
+        fall_transition (scalar) { values ("0.60721") ; }
+      }
+    }
+  }
+  cell (cml_latch) {
+    area : 337.4784 ;
+    cell_leakage_power : 160045.1 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    latch (IQ, IQN) {
+      enable : "CLK_P" ;
+      data_in : "D_P" ;
+    }
+    pin (D_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05966 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) { values ("0.06250") ; }
+        fall_constraint (scalar) { values ("0.06250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) { values ("-0.02188") ; }
+        fall_constraint (scalar) { values ("-0.02188") ; }
+      }
+    }
+    pin (D_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.05966 ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : setup_falling ;
+        rise_constraint (scalar) { values ("0.06250") ; }
+        fall_constraint (scalar) { values ("0.06250") ; }
+      }
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_type : hold_falling ;
+        rise_constraint (scalar) { values ("-0.02188") ; }
+        fall_constraint (scalar) { values ("-0.02188") ; }
+      }
+    }
+    pin (CLK_P) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (CLK_N) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Q_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQ" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.16630") ; }
+        cell_fall (scalar) { values ("0.16630") ; }
+        rise_transition (scalar) { values ("0.21697") ; }
+        fall_transition (scalar) { values ("0.21697") ; }
+      }
+    }
+    pin (Q_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "IQN" ;
+      timing () {
+        related_pin : "CLK_P" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (scalar) { values ("0.16630") ; }
+        cell_fall (scalar) { values ("0.16630") ; }
+        rise_transition (scalar) { values ("0.21697") ; }
+        fall_transition (scalar) { values ("0.21697") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 359.2512 ;
-    cell_leakage_power : 160333.1 ;
+    cell_leakage_power : 160334.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -320,37 +444,37 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05277 ;
+      capacitance : 0.04687 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05277 ;
+      capacitance : 0.04687 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05044 ;
+      capacitance : 0.04594 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05044 ;
+      capacitance : 0.04594 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03909 ;
+      capacitance : 0.03918 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03909 ;
+      capacitance : 0.03918 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -366,26 +490,26 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
     }
     pin (Z_N) {
@@ -396,32 +520,32 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10054") ; }
-        cell_fall (scalar) { values ("0.10054") ; }
-        rise_transition (scalar) { values ("0.15495") ; }
-        fall_transition (scalar) { values ("0.15495") ; }
+        cell_rise (scalar) { values ("0.09097") ; }
+        cell_fall (scalar) { values ("0.09097") ; }
+        rise_transition (scalar) { values ("0.13653") ; }
+        fall_transition (scalar) { values ("0.13653") ; }
       }
     }
   }
   cell (cml_sf) {
     area : 228.6144 ;
-    cell_leakage_power : 367282.9 ;
+    cell_leakage_power : 367185.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -434,13 +558,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04637 ;
+      capacitance : 0.04575 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04637 ;
+      capacitance : 0.04575 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -456,10 +580,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01401") ; }
-        cell_fall (scalar) { values ("0.01401") ; }
-        rise_transition (scalar) { values ("0.04398") ; }
-        fall_transition (scalar) { values ("0.04398") ; }
+        cell_rise (scalar) { values ("0.01210") ; }
+        cell_fall (scalar) { values ("0.01210") ; }
+        rise_transition (scalar) { values ("0.03949") ; }
+        fall_transition (scalar) { values ("0.03949") ; }
       }
     }
     pin (Z_N) {
@@ -470,16 +594,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01401") ; }
-        cell_fall (scalar) { values ("0.01401") ; }
-        rise_transition (scalar) { values ("0.04398") ; }
-        fall_transition (scalar) { values ("0.04398") ; }
+        cell_rise (scalar) { values ("0.01210") ; }
+        cell_fall (scalar) { values ("0.01210") ; }
+        rise_transition (scalar) { values ("0.03949") ; }
+        fall_transition (scalar) { values ("0.03949") ; }
       }
     }
   }
   cell (cml_sf_cp) {
     area : 326.5920 ;
-    cell_leakage_power : 367530.4 ;
+    cell_leakage_power : 367402.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -492,13 +616,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07636 ;
+      capacitance : 0.07440 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07636 ;
+      capacitance : 0.07440 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -514,10 +638,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01314") ; }
-        cell_fall (scalar) { values ("0.01314") ; }
-        rise_transition (scalar) { values ("0.06748") ; }
-        fall_transition (scalar) { values ("0.06748") ; }
+        cell_rise (scalar) { values ("0.01041") ; }
+        cell_fall (scalar) { values ("0.01041") ; }
+        rise_transition (scalar) { values ("0.05949") ; }
+        fall_transition (scalar) { values ("0.05949") ; }
       }
     }
     pin (Z_N) {
@@ -528,16 +652,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01314") ; }
-        cell_fall (scalar) { values ("0.01314") ; }
-        rise_transition (scalar) { values ("0.06748") ; }
-        fall_transition (scalar) { values ("0.06748") ; }
+        cell_rise (scalar) { values ("0.01041") ; }
+        cell_fall (scalar) { values ("0.01041") ; }
+        rise_transition (scalar) { values ("0.05949") ; }
+        fall_transition (scalar) { values ("0.05949") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 348.3648 ;
-    cell_leakage_power : 160309.1 ;
+    cell_leakage_power : 160306.3 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -550,25 +674,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06629 ;
+      capacitance : 0.06621 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06629 ;
+      capacitance : 0.06621 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03907 ;
+      capacitance : 0.03912 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03907 ;
+      capacitance : 0.03912 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -584,18 +708,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10889") ; }
-        cell_fall (scalar) { values ("0.10889") ; }
-        rise_transition (scalar) { values ("0.17055") ; }
-        fall_transition (scalar) { values ("0.17055") ; }
+        cell_rise (scalar) { values ("0.09858") ; }
+        cell_fall (scalar) { values ("0.09858") ; }
+        rise_transition (scalar) { values ("0.15027") ; }
+        fall_transition (scalar) { values ("0.15027") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10889") ; }
-        cell_fall (scalar) { values ("0.10889") ; }
-        rise_transition (scalar) { values ("0.17055") ; }
-        fall_transition (scalar) { values ("0.17055") ; }
+        cell_rise (scalar) { values ("0.09858") ; }
+        cell_fall (scalar) { values ("0.09858") ; }
+        rise_transition (scalar) { values ("0.15027") ; }
+        fall_transition (scalar) { values ("0.15027") ; }
       }
     }
     pin (Z_N) {
@@ -606,18 +730,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10889") ; }
-        cell_fall (scalar) { values ("0.10889") ; }
-        rise_transition (scalar) { values ("0.17055") ; }
-        fall_transition (scalar) { values ("0.17055") ; }
+        cell_rise (scalar) { values ("0.09858") ; }
+        cell_fall (scalar) { values ("0.09858") ; }
+        rise_transition (scalar) { values ("0.15027") ; }
+        fall_transition (scalar) { values ("0.15027") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10889") ; }
-        cell_fall (scalar) { values ("0.10889") ; }
-        rise_transition (scalar) { values ("0.17055") ; }
-        fall_transition (scalar) { values ("0.17055") ; }
+        cell_rise (scalar) { values ("0.09858") ; }
+        cell_fall (scalar) { values ("0.09858") ; }
+        rise_transition (scalar) { values ("0.15027") ; }
+        fall_transition (scalar) { values ("0.15027") ; }
       }
     }
   }

@@ -57,3 +57,11 @@ def cut_top_lane(src: Path, cell: str, dst: Path, y: float) -> Path:
         c.shapes(m3).erase(s)
     ly.write(str(dst))
     return dst
+
+
+def dff_join_y(net: str) -> float:
+    """The y of the dff's Metal3 jumper for `net` (M_P: the master-to-slave net), from the
+    generator itself."""
+    from zeroripple import flow
+    s = flow.make_slice("cml_dff")
+    return s.f.m3_track_y(s.join_tracks[net])

@@ -3,7 +3,7 @@ pairing; D0 and D1 swapped in a layout copy must fail against the true CDL."""
 import pytest
 
 from conftest import result
-from damage import swap_labels
+from damage import cut_top_lane, dff_join_y, swap_labels
 from zeroripple import flow, kit, lvs
 
 SWAP = {"D0_P": "D1_P", "D1_P": "D0_P", "D0_N": "D1_N", "D1_N": "D0_N"}
@@ -49,6 +49,31 @@ def test_latch_d_and_clk_swapped_fails_lvs(tmp_path):
     r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
     assert not r["clean"], r
     assert result(kit.BUILD / cell / "lvs.json")["clean"]
+
+
+def test_dff_master_to_slave_cut_fails_lvs(tmp_path):
+    """An inner node cut: the dff's master-to-slave jumper (M_P) removed from a layout copy."""
+    cell = "cml_dff"
+    bad = cut_top_lane(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", dff_join_y("M_P"))
+    r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
+    assert not r["clean"], r
+    assert result(kit.BUILD / cell / "lvs.json")["clean"]
+
+
+def test_lvs_verdict_checks_every_subcircuit(tmp_path):
+    """The dff's CDL holds the latch by .INCLUDE: a latch sub-circuit with a wrong hold-pair
+    width must fail the dff even though its top-level instances still pair up."""
+    latch = flow.cdl_path("cml_latch").read_text()
+    wrong = latch.replace("M0A Q_N Q_P T0 VSS sg13_lv_nmos w=", "M0A Q_N Q_P T0 VSS sg13_lv_nmos w=1")
+    assert wrong != latch
+    (tmp_path / "cml_latch").mkdir()
+    (tmp_path / "cml_latch" / "cml_latch.cdl").write_text(wrong)
+    (tmp_path / "cml_dff").mkdir()
+    bad = tmp_path / "cml_dff" / "cml_dff.cdl"
+    bad.write_text(flow.cdl_path("cml_dff").read_text())
+    r = lvs.run(flow.gds_path("cml_dff"), bad, "cml_dff", tmp_path / "lvs")
+    assert not r["clean"] and r["unmatched_circuits"], r
+    assert result(kit.BUILD / "cml_dff" / "lvs.json")["clean"]
 
 
 def test_makefile_lists_the_library():

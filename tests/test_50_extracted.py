@@ -1,15 +1,16 @@
 """Level 5: Magic-extracted (RC) netlists simulated in ngspice under PRBS7 at typ and slow:
 the output bits equal the committed Verilog model's, the stated swing is reached; the maximum
-rate sweep finds a rate above the floor; the D0/D1-swapped layout copy fails the function test."""
+rate sweep finds a rate at or above the cell's table rate (its stated floor: flow.CHAR_RATE,
+or library.CHAR_RATE for the clocked cells); damaged layout copies (sel2 D0/D1 swapped, latch
+D/CLK swapped, the dff's master-to-slave net cut) fail the function test."""
 import pytest
 
 from conftest import result
-from damage import swap_labels
+from damage import cut_top_lane, dff_join_y, swap_labels
 from test_20_lvs import SWAP, SWAP_LATCH
 from zeroripple import bench, extract, flow, kit, library, measure, ngspice
 
 MIN_SWING = 0.85          # settled single-ended swing / spec swing
-RATE_FLOOR = 2.5          # Gbit/s every logic cell must pass at typ and slow
 
 
 @pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
@@ -27,15 +28,19 @@ def test_extracted_function_and_swing(cell, corner):
 @pytest.mark.parametrize("cell", flow.LOGIC)
 def test_sweep_finds_rate_above_floor(cell, corner):
     s = result(kit.BUILD / "sweep" / "pex" / corner / f"{cell}.sweep.json")
-    assert s["max_rate_gbps"] >= RATE_FLOOR, s["rows"]
+    assert s["max_rate_gbps"] >= flow.char_rate(cell), s["rows"]
     assert any(not r["pass"] for r in s["rows"]) or s["max_rate_gbps"] == max(flow.SWEEP_RATES)
 
 
-@pytest.mark.parametrize("cell,swap", [("cml_sel2", SWAP), ("cml_latch", SWAP_LATCH)])
-def test_swapped_inputs_fail_function(tmp_path, cell, swap):
-    """sel2 with D0 and D1 swapped, the latch with D and CLK swapped, in a layout copy:
-    extracted and simulated, the output no longer follows the Verilog model."""
-    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", swap)
+@pytest.mark.parametrize("cell,damage", [("cml_sel2", SWAP), ("cml_latch", SWAP_LATCH), ("cml_dff", "M_P")])
+def test_damaged_copy_fails_function(tmp_path, cell, damage):
+    """sel2 with D0 and D1 swapped, the latch with D and CLK swapped, the dff with its
+    master-to-slave jumper cut, in a layout copy: extracted and simulated, the output no
+    longer follows the Verilog model."""
+    if isinstance(damage, dict):
+        bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", damage)
+    else:
+        bad = cut_top_lane(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", dff_join_y(damage))
     net = extract.run(bad, cell, tmp_path / "pex")
     paths = bench.write_benches([(cell, net)], "typ", tmp_path, flow.char_rate(cell))
     ngspice.run_corner(paths, "typ", tmp_path)

@@ -276,61 +276,61 @@ MACRO cml_and2
     LAYER Metal2 ;
       RECT 0.370 5.480 0.570 6.200 ;
       RECT 0.625 4.050 0.825 4.770 ;
-      RECT 0.880 5.655 1.080 6.865 ;
+      RECT 0.880 5.655 1.080 6.445 ;
       RECT 0.950 2.160 1.150 2.880 ;
       RECT 1.135 4.260 1.335 4.980 ;
-      RECT 1.390 5.655 1.590 6.445 ;
+      RECT 1.390 5.655 1.590 6.865 ;
       RECT 1.645 4.260 1.845 4.980 ;
-      RECT 1.900 5.655 2.100 6.865 ;
+      RECT 1.900 5.655 2.100 6.445 ;
       RECT 2.110 2.160 2.310 2.880 ;
       RECT 2.155 4.050 2.355 4.770 ;
       RECT 2.410 5.480 2.610 10.400 ;
       RECT 2.665 4.050 2.865 4.770 ;
-      RECT 2.920 5.655 3.120 6.865 ;
+      RECT 2.920 5.655 3.120 6.445 ;
       RECT 3.175 4.260 3.375 4.980 ;
       RECT 3.270 2.160 3.470 2.880 ;
-      RECT 3.430 5.655 3.630 6.445 ;
+      RECT 3.430 5.655 3.630 6.865 ;
       RECT 3.685 4.260 3.885 4.980 ;
-      RECT 3.940 5.655 4.140 6.865 ;
+      RECT 3.940 5.655 4.140 6.445 ;
       RECT 4.195 4.050 4.395 4.770 ;
       RECT 4.430 2.160 4.630 2.880 ;
       RECT 4.450 5.480 4.650 6.200 ;
       RECT 4.705 4.050 4.905 4.770 ;
-      RECT 4.960 5.655 5.160 6.865 ;
+      RECT 4.960 5.655 5.160 6.445 ;
       RECT 5.215 4.260 5.415 4.980 ;
       RECT 5.470 5.655 5.670 10.400 ;
       RECT 5.590 2.160 5.790 2.880 ;
       RECT 5.725 4.260 5.925 4.980 ;
-      RECT 5.980 5.655 6.180 6.865 ;
+      RECT 5.980 5.655 6.180 6.445 ;
       RECT 6.235 4.050 6.435 4.770 ;
       RECT 6.490 5.480 6.690 6.200 ;
       RECT 6.745 4.050 6.945 4.770 ;
       RECT 6.750 2.160 6.950 2.880 ;
-      RECT 7.000 5.655 7.200 6.865 ;
+      RECT 7.000 5.655 7.200 6.445 ;
       RECT 7.255 4.260 7.455 4.980 ;
-      RECT 7.510 5.655 7.710 6.445 ;
+      RECT 7.510 5.655 7.710 6.865 ;
       RECT 7.765 4.260 7.965 4.980 ;
       RECT 7.910 2.160 8.110 2.880 ;
-      RECT 8.020 5.655 8.220 6.865 ;
+      RECT 8.020 5.655 8.220 6.445 ;
       RECT 8.275 4.050 8.475 4.770 ;
       RECT 8.530 5.480 8.730 6.200 ;
       RECT 8.785 4.050 8.985 4.770 ;
-      RECT 9.040 5.655 9.240 6.865 ;
+      RECT 9.040 5.655 9.240 6.445 ;
       RECT 9.070 2.160 9.270 2.880 ;
       RECT 9.295 4.260 9.495 4.980 ;
-      RECT 9.550 5.655 9.750 6.445 ;
+      RECT 9.550 5.655 9.750 6.865 ;
       RECT 9.805 4.260 10.005 4.980 ;
-      RECT 10.060 5.655 10.260 6.865 ;
+      RECT 10.060 5.655 10.260 6.445 ;
       RECT 10.230 2.160 10.430 2.880 ;
       RECT 10.315 4.050 10.515 4.770 ;
       RECT 10.570 5.480 10.770 6.200 ;
       RECT 10.825 4.050 11.025 4.770 ;
-      RECT 11.080 5.655 11.280 6.865 ;
+      RECT 11.080 5.655 11.280 6.445 ;
       RECT 11.335 4.260 11.535 4.980 ;
       RECT 11.390 2.160 11.590 2.880 ;
-      RECT 11.590 5.655 11.790 6.445 ;
+      RECT 11.590 5.655 11.790 6.865 ;
       RECT 11.845 4.260 12.045 4.980 ;
-      RECT 12.100 5.655 12.300 6.865 ;
+      RECT 12.100 5.655 12.300 6.445 ;
       RECT 12.355 4.050 12.555 4.770 ;
       RECT 12.520 0.480 12.720 1.200 ;
       RECT 12.610 5.480 12.810 6.200 ;
@@ -383,14 +383,14 @@ MACRO cml_and2
       RECT 24.470 2.120 24.670 2.840 ;
       RECT 24.725 0.900 24.925 1.620 ;
       RECT 24.980 2.295 25.180 3.085 ;
-      RECT 25.580 2.795 25.780 6.865 ;
+      RECT 25.580 2.795 25.780 6.445 ;
     LAYER Metal3 ;
       RECT 0.110 5.780 28.920 5.980 ;
       RECT 0.365 4.100 26.520 4.300 ;
-      RECT 0.620 6.620 26.040 6.820 ;
+      RECT 0.620 6.200 26.040 6.400 ;
       RECT 0.690 2.420 24.930 2.620 ;
       RECT 0.875 4.520 27.000 4.720 ;
-      RECT 1.130 6.200 28.440 6.400 ;
+      RECT 1.130 6.620 28.440 6.820 ;
       RECT 12.480 2.840 26.040 3.040 ;
       RECT 12.735 1.160 27.480 1.360 ;
       RECT 13.245 0.320 27.960 0.520 ;

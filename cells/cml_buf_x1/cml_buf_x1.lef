@@ -147,51 +147,51 @@ MACRO cml_buf_x1
     LAYER Metal2 ;
       RECT 0.370 5.480 0.570 6.200 ;
       RECT 0.625 4.050 0.825 4.770 ;
-      RECT 0.880 5.655 1.080 6.865 ;
+      RECT 0.880 5.655 1.080 6.445 ;
       RECT 0.950 2.830 1.150 3.550 ;
       RECT 1.135 4.260 1.335 4.980 ;
-      RECT 1.390 5.655 1.590 6.445 ;
+      RECT 1.390 5.655 1.590 6.865 ;
       RECT 1.645 4.260 1.845 4.980 ;
-      RECT 1.900 5.655 2.100 6.865 ;
+      RECT 1.900 5.655 2.100 6.445 ;
       RECT 2.110 2.830 2.310 3.550 ;
       RECT 2.155 4.050 2.355 4.770 ;
       RECT 2.410 5.480 2.610 10.125 ;
       RECT 2.665 4.050 2.865 4.770 ;
-      RECT 2.920 5.655 3.120 6.865 ;
+      RECT 2.920 5.655 3.120 6.445 ;
       RECT 3.175 4.260 3.375 4.980 ;
       RECT 3.270 2.830 3.470 3.550 ;
-      RECT 3.430 5.655 3.630 6.445 ;
+      RECT 3.430 5.655 3.630 6.865 ;
       RECT 3.685 4.260 3.885 4.980 ;
-      RECT 3.940 5.655 4.140 6.865 ;
+      RECT 3.940 5.655 4.140 6.445 ;
       RECT 4.195 4.050 4.395 4.770 ;
       RECT 4.430 2.830 4.630 3.550 ;
       RECT 4.450 5.480 4.650 6.200 ;
       RECT 4.705 4.050 4.905 4.770 ;
-      RECT 4.960 5.655 5.160 6.865 ;
+      RECT 4.960 5.655 5.160 6.445 ;
       RECT 5.215 4.260 5.415 4.980 ;
       RECT 5.470 5.655 5.670 10.125 ;
       RECT 5.590 2.830 5.790 3.550 ;
       RECT 5.725 4.260 5.925 4.980 ;
-      RECT 5.980 5.655 6.180 6.865 ;
+      RECT 5.980 5.655 6.180 6.445 ;
       RECT 6.235 4.050 6.435 4.770 ;
       RECT 6.490 5.480 6.690 6.200 ;
       RECT 6.720 0.480 6.920 1.200 ;
       RECT 6.745 4.050 6.945 4.770 ;
-      RECT 7.000 5.655 7.200 6.865 ;
+      RECT 7.000 5.655 7.200 6.445 ;
       RECT 7.255 4.260 7.455 4.980 ;
-      RECT 7.510 5.655 7.710 6.445 ;
+      RECT 7.510 5.655 7.710 6.865 ;
       RECT 7.765 4.260 7.965 4.980 ;
-      RECT 8.020 5.655 8.220 6.865 ;
+      RECT 8.020 5.655 8.220 6.445 ;
       RECT 8.275 4.050 8.475 4.770 ;
       RECT 8.530 5.480 8.730 6.200 ;
-      RECT 9.260 3.215 9.460 6.865 ;
+      RECT 9.260 3.215 9.460 6.445 ;
     LAYER Metal3 ;
       RECT 0.110 5.780 11.640 5.980 ;
       RECT 0.365 4.100 10.200 4.300 ;
-      RECT 0.620 6.620 9.720 6.820 ;
+      RECT 0.620 6.200 9.720 6.400 ;
       RECT 0.690 3.260 9.720 3.460 ;
       RECT 0.875 4.520 10.680 4.720 ;
-      RECT 1.130 6.200 11.160 6.400 ;
+      RECT 1.130 6.620 11.160 6.820 ;
   END
 END cml_buf_x1
 

@@ -4,8 +4,8 @@
 * The CLK inputs sit lower_shift below the D inputs (docs/slice.md).
 * Hand-written from the topology (kit CDL conventions, w is the total width).
 .SUBCKT cml_latch D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VDD VSS
-M0A Q_N Q_P T0 VSS sg13_lv_nmos w=6u l=0.13u ng=6 m=1
-M0B Q_P Q_N T0 VSS sg13_lv_nmos w=6u l=0.13u ng=6 m=1
+M0A Q_N Q_P T0 VSS sg13_lv_nmos w=9u l=0.13u ng=9 m=1
+M0B Q_P Q_N T0 VSS sg13_lv_nmos w=9u l=0.13u ng=9 m=1
 M1A Q_N D_P T1 VSS sg13_lv_nmos w=12u l=0.13u ng=12 m=1
 M1B Q_P D_N T1 VSS sg13_lv_nmos w=12u l=0.13u ng=12 m=1
 MS0 T0 CLK_N TAIL VSS sg13_lv_nmos w=12u l=0.13u ng=12 m=1

@@ -146,34 +146,34 @@ MACRO cml_latch
       RECT 6.190 0.310 6.350 2.600 ;
       RECT 6.440 6.490 6.740 6.790 ;
       RECT 6.510 5.820 6.670 6.490 ;
+      RECT 6.695 5.310 6.995 5.610 ;
       RECT 6.700 2.370 7.000 2.670 ;
       RECT 6.740 10.105 7.040 11.120 ;
       RECT 6.770 1.280 6.930 2.370 ;
-      RECT 7.210 6.490 7.510 6.790 ;
-      RECT 7.280 5.820 7.440 6.490 ;
+      RECT 6.950 6.490 7.250 6.790 ;
+      RECT 7.020 5.820 7.180 6.490 ;
+      RECT 7.205 5.310 7.505 5.610 ;
       RECT 7.350 0.310 7.510 2.600 ;
-      RECT 7.465 5.310 7.765 5.610 ;
-      RECT 7.720 6.490 8.020 6.790 ;
-      RECT 7.790 5.820 7.950 6.490 ;
+      RECT 7.460 6.490 7.760 6.790 ;
+      RECT 7.530 5.820 7.690 6.490 ;
+      RECT 7.715 5.310 8.015 5.610 ;
       RECT 7.860 2.370 8.160 2.670 ;
       RECT 7.930 1.280 8.090 2.370 ;
-      RECT 7.975 5.310 8.275 5.610 ;
-      RECT 8.230 6.490 8.530 6.790 ;
-      RECT 8.300 5.820 8.460 6.490 ;
-      RECT 8.485 5.310 8.785 5.610 ;
+      RECT 7.970 6.490 8.270 6.790 ;
+      RECT 8.040 5.820 8.200 6.490 ;
+      RECT 8.225 5.310 8.525 5.610 ;
+      RECT 8.480 6.490 8.780 6.790 ;
       RECT 8.510 0.310 8.670 2.600 ;
-      RECT 8.740 6.490 9.040 6.790 ;
-      RECT 8.810 5.820 8.970 6.490 ;
-      RECT 8.995 5.310 9.295 5.610 ;
+      RECT 8.550 5.820 8.710 6.490 ;
+      RECT 8.735 5.310 9.035 5.610 ;
+      RECT 8.990 6.490 9.290 6.790 ;
       RECT 9.020 2.370 9.320 2.670 ;
+      RECT 9.060 5.820 9.220 6.490 ;
       RECT 9.090 1.280 9.250 2.370 ;
-      RECT 9.250 6.490 9.550 6.790 ;
-      RECT 9.320 5.820 9.480 6.490 ;
-      RECT 9.505 5.310 9.805 5.610 ;
+      RECT 9.245 5.310 9.545 5.610 ;
+      RECT 9.500 6.490 9.800 6.790 ;
+      RECT 9.570 5.820 9.730 6.490 ;
       RECT 9.670 0.310 9.830 2.600 ;
-      RECT 9.760 6.490 10.060 6.790 ;
-      RECT 9.830 5.820 9.990 6.490 ;
-      RECT 10.015 5.310 10.315 5.610 ;
       RECT 10.180 2.370 10.480 2.670 ;
       RECT 10.250 1.280 10.410 2.370 ;
       RECT 10.270 6.490 10.570 6.790 ;
@@ -279,23 +279,41 @@ MACRO cml_latch
       RECT 19.450 6.490 19.750 6.790 ;
       RECT 19.520 5.820 19.680 6.490 ;
       RECT 19.575 1.110 19.875 1.410 ;
+      RECT 19.705 5.310 20.005 5.610 ;
       RECT 19.830 2.290 20.130 2.590 ;
       RECT 19.900 1.620 20.060 2.290 ;
+      RECT 19.960 6.490 20.260 6.790 ;
+      RECT 20.030 5.820 20.190 6.490 ;
       RECT 20.085 1.110 20.385 1.410 ;
+      RECT 20.215 5.310 20.515 5.610 ;
       RECT 20.340 2.290 20.640 2.590 ;
       RECT 20.410 1.620 20.570 2.290 ;
+      RECT 20.470 6.490 20.770 6.790 ;
+      RECT 20.540 5.820 20.700 6.490 ;
       RECT 20.595 1.110 20.895 1.410 ;
+      RECT 20.725 5.310 21.025 5.610 ;
       RECT 20.850 2.290 21.150 2.590 ;
       RECT 20.920 1.620 21.080 2.290 ;
+      RECT 20.980 6.490 21.280 6.790 ;
+      RECT 21.050 5.820 21.210 6.490 ;
       RECT 21.105 1.110 21.405 1.410 ;
+      RECT 21.235 5.310 21.535 5.610 ;
       RECT 21.360 2.290 21.660 2.590 ;
       RECT 21.430 1.620 21.590 2.290 ;
+      RECT 21.490 6.490 21.790 6.790 ;
+      RECT 21.560 5.820 21.720 6.490 ;
       RECT 21.615 1.110 21.915 1.410 ;
+      RECT 21.745 5.310 22.045 5.610 ;
       RECT 21.870 2.290 22.170 2.590 ;
       RECT 21.940 1.620 22.100 2.290 ;
+      RECT 22.000 6.490 22.300 6.790 ;
+      RECT 22.070 5.820 22.230 6.490 ;
       RECT 22.125 1.110 22.425 1.410 ;
+      RECT 22.255 5.310 22.555 5.610 ;
       RECT 22.380 2.290 22.680 2.590 ;
       RECT 22.450 1.620 22.610 2.290 ;
+      RECT 22.510 6.490 22.810 6.790 ;
+      RECT 22.580 5.820 22.740 6.490 ;
       RECT 22.635 1.110 22.935 1.410 ;
       RECT 22.890 2.290 23.190 2.590 ;
       RECT 22.960 1.620 23.120 2.290 ;
@@ -314,151 +332,163 @@ MACRO cml_latch
     LAYER Metal2 ;
       RECT 0.370 6.320 0.570 7.040 ;
       RECT 0.625 4.055 0.825 5.605 ;
-      RECT 0.880 6.495 1.080 8.125 ;
-      RECT 0.950 2.160 1.150 2.880 ;
-      RECT 1.135 4.475 1.335 5.605 ;
-      RECT 1.390 6.495 1.590 7.285 ;
-      RECT 1.645 4.475 1.845 5.605 ;
-      RECT 1.900 6.495 2.100 8.125 ;
-      RECT 2.110 2.160 2.310 2.880 ;
+      RECT 0.880 6.495 1.080 7.285 ;
+      RECT 0.950 2.370 1.150 3.090 ;
+      RECT 1.135 4.890 1.335 5.610 ;
+      RECT 1.390 6.495 1.590 8.125 ;
+      RECT 1.645 4.890 1.845 5.610 ;
+      RECT 1.900 6.495 2.100 7.285 ;
+      RECT 2.110 2.370 2.310 3.090 ;
       RECT 2.155 4.055 2.355 5.605 ;
       RECT 2.410 6.320 2.610 10.400 ;
       RECT 2.665 4.055 2.865 5.605 ;
-      RECT 2.920 6.495 3.120 8.125 ;
-      RECT 3.175 4.475 3.375 5.605 ;
-      RECT 3.270 2.160 3.470 2.880 ;
-      RECT 3.430 6.495 3.630 7.285 ;
-      RECT 3.685 4.475 3.885 5.605 ;
-      RECT 3.940 6.495 4.140 8.125 ;
+      RECT 2.920 6.495 3.120 7.285 ;
+      RECT 3.175 4.890 3.375 5.610 ;
+      RECT 3.270 2.370 3.470 3.090 ;
+      RECT 3.430 6.495 3.630 8.125 ;
+      RECT 3.685 4.890 3.885 5.610 ;
+      RECT 3.940 6.495 4.140 7.285 ;
       RECT 4.195 4.055 4.395 5.605 ;
-      RECT 4.430 2.160 4.630 2.880 ;
+      RECT 4.430 2.370 4.630 3.090 ;
       RECT 4.450 6.320 4.650 7.040 ;
       RECT 4.705 4.055 4.905 5.605 ;
-      RECT 4.960 6.495 5.160 8.125 ;
-      RECT 5.215 4.475 5.415 5.605 ;
+      RECT 4.960 6.495 5.160 7.285 ;
+      RECT 5.215 4.890 5.415 5.610 ;
       RECT 5.470 6.495 5.670 10.400 ;
-      RECT 5.590 2.160 5.790 2.880 ;
-      RECT 5.725 4.475 5.925 5.605 ;
-      RECT 5.980 6.495 6.180 8.125 ;
+      RECT 5.590 2.370 5.790 3.090 ;
+      RECT 5.725 4.890 5.925 5.610 ;
+      RECT 5.980 6.495 6.180 7.285 ;
       RECT 6.235 4.055 6.435 5.605 ;
       RECT 6.490 6.320 6.690 7.040 ;
-      RECT 6.750 2.160 6.950 2.880 ;
-      RECT 7.260 6.320 7.460 7.040 ;
-      RECT 7.515 4.890 7.715 5.610 ;
-      RECT 7.770 6.495 7.970 8.545 ;
-      RECT 7.910 2.160 8.110 2.880 ;
-      RECT 8.025 5.100 8.225 5.820 ;
-      RECT 8.280 6.495 8.480 7.285 ;
-      RECT 8.535 5.100 8.735 5.820 ;
-      RECT 8.790 6.495 8.990 8.545 ;
-      RECT 9.045 4.890 9.245 5.610 ;
-      RECT 9.070 2.160 9.270 2.880 ;
-      RECT 9.300 6.320 9.500 7.040 ;
-      RECT 9.555 4.890 9.755 5.610 ;
-      RECT 9.810 6.495 10.010 8.545 ;
-      RECT 10.065 5.100 10.265 5.820 ;
-      RECT 10.230 2.160 10.430 2.880 ;
-      RECT 10.320 6.495 10.520 7.285 ;
-      RECT 10.575 5.100 10.775 5.820 ;
+      RECT 6.745 4.055 6.945 5.605 ;
+      RECT 6.750 2.370 6.950 3.090 ;
+      RECT 7.000 6.495 7.200 7.285 ;
+      RECT 7.255 4.890 7.455 5.610 ;
+      RECT 7.510 6.495 7.710 8.125 ;
+      RECT 7.765 4.890 7.965 5.610 ;
+      RECT 7.910 2.370 8.110 3.090 ;
+      RECT 8.020 6.495 8.220 7.285 ;
+      RECT 8.275 4.055 8.475 5.605 ;
+      RECT 8.530 6.320 8.730 7.040 ;
+      RECT 8.785 4.055 8.985 5.605 ;
+      RECT 9.040 6.495 9.240 7.285 ;
+      RECT 9.070 2.370 9.270 3.090 ;
+      RECT 9.295 4.890 9.495 5.610 ;
+      RECT 9.550 6.495 9.750 8.125 ;
+      RECT 10.230 2.370 10.430 3.090 ;
+      RECT 10.320 6.320 10.520 7.040 ;
+      RECT 10.575 4.475 10.775 5.605 ;
       RECT 10.830 6.495 11.030 8.545 ;
-      RECT 11.085 4.890 11.285 5.610 ;
-      RECT 11.340 6.320 11.540 7.040 ;
-      RECT 11.390 2.160 11.590 2.880 ;
-      RECT 11.595 4.890 11.795 5.610 ;
+      RECT 11.085 5.100 11.285 5.820 ;
+      RECT 11.340 6.495 11.540 8.125 ;
+      RECT 11.390 2.370 11.590 3.090 ;
+      RECT 11.595 5.100 11.795 5.820 ;
       RECT 11.850 6.495 12.050 8.545 ;
-      RECT 12.105 5.100 12.305 5.820 ;
-      RECT 12.360 6.495 12.560 7.285 ;
+      RECT 12.105 4.475 12.305 5.605 ;
+      RECT 12.360 6.320 12.560 7.040 ;
       RECT 12.520 0.480 12.720 1.200 ;
-      RECT 12.615 5.100 12.815 5.820 ;
-      RECT 12.740 2.295 12.940 3.085 ;
+      RECT 12.615 4.475 12.815 5.605 ;
+      RECT 12.740 2.120 12.940 2.840 ;
       RECT 12.870 6.495 13.070 8.545 ;
       RECT 12.995 0.900 13.195 1.620 ;
-      RECT 13.125 4.890 13.325 5.610 ;
-      RECT 13.250 2.120 13.450 2.840 ;
-      RECT 13.380 6.320 13.580 7.040 ;
+      RECT 13.125 5.100 13.325 5.820 ;
+      RECT 13.250 2.295 13.450 3.085 ;
+      RECT 13.380 6.495 13.580 8.125 ;
       RECT 13.505 0.275 13.705 1.405 ;
-      RECT 13.635 4.890 13.835 5.610 ;
+      RECT 13.635 5.100 13.835 5.820 ;
       RECT 13.760 2.295 13.960 3.505 ;
       RECT 13.890 6.495 14.090 8.545 ;
       RECT 14.015 0.275 14.215 1.405 ;
-      RECT 14.145 5.100 14.345 5.820 ;
-      RECT 14.270 2.120 14.470 2.840 ;
-      RECT 14.400 6.495 14.600 7.285 ;
+      RECT 14.145 4.475 14.345 5.605 ;
+      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.400 6.320 14.600 7.040 ;
       RECT 14.525 0.900 14.725 1.620 ;
-      RECT 14.655 5.100 14.855 5.820 ;
-      RECT 14.780 2.295 14.980 3.085 ;
+      RECT 14.655 4.475 14.855 5.605 ;
+      RECT 14.780 2.120 14.980 2.840 ;
       RECT 14.910 6.495 15.110 8.545 ;
       RECT 15.035 0.900 15.235 1.620 ;
-      RECT 15.165 4.890 15.365 5.610 ;
-      RECT 15.290 2.120 15.490 2.840 ;
-      RECT 15.420 6.320 15.620 7.040 ;
+      RECT 15.165 5.100 15.365 5.820 ;
+      RECT 15.290 2.295 15.490 3.085 ;
+      RECT 15.420 6.495 15.620 8.125 ;
       RECT 15.545 0.275 15.745 1.405 ;
-      RECT 15.675 4.890 15.875 5.610 ;
+      RECT 15.675 5.100 15.875 5.820 ;
       RECT 15.800 2.295 16.000 3.505 ;
       RECT 15.930 6.495 16.130 8.545 ;
       RECT 16.055 0.275 16.255 1.405 ;
-      RECT 16.185 5.100 16.385 5.820 ;
-      RECT 16.310 2.120 16.510 2.840 ;
-      RECT 16.440 6.495 16.640 7.285 ;
+      RECT 16.185 4.475 16.385 5.605 ;
+      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.440 6.320 16.640 7.040 ;
       RECT 16.565 0.900 16.765 1.620 ;
-      RECT 16.695 5.100 16.895 5.820 ;
-      RECT 16.820 2.295 17.020 3.085 ;
+      RECT 16.695 4.475 16.895 5.605 ;
+      RECT 16.820 2.120 17.020 2.840 ;
       RECT 16.950 6.495 17.150 8.545 ;
       RECT 17.075 0.900 17.275 1.620 ;
-      RECT 17.205 4.890 17.405 5.610 ;
-      RECT 17.330 2.120 17.530 2.840 ;
-      RECT 17.460 6.320 17.660 7.040 ;
+      RECT 17.205 5.100 17.405 5.820 ;
+      RECT 17.330 2.295 17.530 3.085 ;
+      RECT 17.460 6.495 17.660 8.125 ;
       RECT 17.585 0.275 17.785 1.405 ;
-      RECT 17.715 4.890 17.915 5.610 ;
+      RECT 17.715 5.100 17.915 5.820 ;
       RECT 17.840 2.295 18.040 3.505 ;
       RECT 17.970 6.495 18.170 8.545 ;
       RECT 18.095 0.275 18.295 1.405 ;
-      RECT 18.225 5.100 18.425 5.820 ;
-      RECT 18.350 2.120 18.550 2.840 ;
-      RECT 18.480 6.495 18.680 7.285 ;
+      RECT 18.225 4.475 18.425 5.605 ;
+      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.480 6.320 18.680 7.040 ;
       RECT 18.605 0.900 18.805 1.620 ;
-      RECT 18.735 5.100 18.935 5.820 ;
-      RECT 18.860 2.295 19.060 3.085 ;
+      RECT 18.735 4.475 18.935 5.605 ;
+      RECT 18.860 2.120 19.060 2.840 ;
       RECT 18.990 6.495 19.190 8.545 ;
       RECT 19.115 0.900 19.315 1.620 ;
-      RECT 19.245 4.890 19.445 5.610 ;
-      RECT 19.370 2.120 19.570 2.840 ;
-      RECT 19.500 6.320 19.700 7.040 ;
+      RECT 19.245 5.100 19.445 5.820 ;
+      RECT 19.370 2.295 19.570 3.085 ;
+      RECT 19.500 6.495 19.700 8.125 ;
       RECT 19.625 0.275 19.825 1.405 ;
+      RECT 19.755 5.100 19.955 5.820 ;
       RECT 19.880 2.295 20.080 3.505 ;
+      RECT 20.010 6.495 20.210 8.545 ;
       RECT 20.135 0.275 20.335 1.405 ;
-      RECT 20.390 2.120 20.590 2.840 ;
+      RECT 20.265 4.475 20.465 5.605 ;
+      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.520 6.320 20.720 7.040 ;
       RECT 20.645 0.900 20.845 1.620 ;
-      RECT 20.900 2.295 21.100 3.085 ;
+      RECT 20.775 4.475 20.975 5.605 ;
+      RECT 20.900 2.120 21.100 2.840 ;
+      RECT 21.030 6.495 21.230 8.545 ;
       RECT 21.155 0.900 21.355 1.620 ;
-      RECT 21.410 2.120 21.610 2.840 ;
+      RECT 21.285 5.100 21.485 5.820 ;
+      RECT 21.410 2.295 21.610 3.085 ;
+      RECT 21.540 6.495 21.740 8.125 ;
       RECT 21.665 0.275 21.865 1.405 ;
+      RECT 21.795 5.100 21.995 5.820 ;
       RECT 21.920 2.295 22.120 3.505 ;
+      RECT 22.050 6.495 22.250 8.545 ;
       RECT 22.175 0.275 22.375 1.405 ;
-      RECT 22.430 2.120 22.630 2.840 ;
+      RECT 22.305 4.475 22.505 5.605 ;
+      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.560 6.320 22.760 7.040 ;
       RECT 22.685 0.900 22.885 1.620 ;
-      RECT 22.940 2.295 23.140 3.085 ;
+      RECT 22.940 2.120 23.140 2.840 ;
       RECT 23.195 0.900 23.395 1.620 ;
-      RECT 23.450 2.120 23.650 2.840 ;
+      RECT 23.450 2.295 23.650 3.085 ;
       RECT 23.705 0.275 23.905 1.405 ;
       RECT 23.960 2.295 24.160 3.505 ;
       RECT 24.215 0.275 24.415 1.405 ;
-      RECT 24.470 2.120 24.670 2.840 ;
+      RECT 24.470 2.295 24.670 3.085 ;
       RECT 24.725 0.900 24.925 1.620 ;
-      RECT 24.980 2.295 25.180 3.085 ;
-      RECT 25.580 2.795 25.780 8.125 ;
+      RECT 24.980 2.120 25.180 2.840 ;
+      RECT 25.580 2.375 25.780 7.285 ;
       RECT 26.060 3.215 26.260 8.545 ;
     LAYER Metal3 ;
       RECT 0.110 6.620 29.400 6.820 ;
       RECT 0.365 4.100 28.920 4.300 ;
-      RECT 0.620 7.880 26.040 8.080 ;
-      RECT 0.690 2.420 24.930 2.620 ;
-      RECT 0.875 4.520 29.400 4.720 ;
-      RECT 1.130 7.040 28.920 7.240 ;
-      RECT 7.255 4.940 27.000 5.140 ;
-      RECT 7.510 8.300 26.520 8.500 ;
-      RECT 7.765 5.360 27.480 5.560 ;
-      RECT 12.480 2.840 26.040 3.040 ;
+      RECT 0.620 7.040 26.040 7.240 ;
+      RECT 0.690 2.840 24.930 3.040 ;
+      RECT 0.875 4.940 29.400 5.140 ;
+      RECT 1.130 7.880 28.920 8.080 ;
+      RECT 10.315 4.520 27.000 4.720 ;
+      RECT 10.570 8.300 26.520 8.500 ;
+      RECT 10.825 5.360 27.480 5.560 ;
+      RECT 12.480 2.420 26.040 2.620 ;
       RECT 12.735 1.160 28.440 1.360 ;
       RECT 13.245 0.320 27.960 0.520 ;
       RECT 13.500 3.260 26.520 3.460 ;

@@ -366,175 +366,175 @@ MACRO cml_sel2
     LAYER Metal2 ;
       RECT 0.370 6.320 0.570 7.040 ;
       RECT 0.625 4.055 0.825 5.605 ;
-      RECT 0.880 6.495 1.080 8.125 ;
-      RECT 0.950 2.160 1.150 2.880 ;
-      RECT 1.135 4.475 1.335 5.605 ;
-      RECT 1.390 6.495 1.590 7.285 ;
-      RECT 1.645 4.475 1.845 5.605 ;
-      RECT 1.900 6.495 2.100 8.125 ;
-      RECT 2.110 2.160 2.310 2.880 ;
+      RECT 0.880 6.495 1.080 7.285 ;
+      RECT 0.950 2.370 1.150 3.090 ;
+      RECT 1.135 4.890 1.335 5.610 ;
+      RECT 1.390 6.495 1.590 8.125 ;
+      RECT 1.645 4.890 1.845 5.610 ;
+      RECT 1.900 6.495 2.100 7.285 ;
+      RECT 2.110 2.370 2.310 3.090 ;
       RECT 2.155 4.055 2.355 5.605 ;
       RECT 2.410 6.320 2.610 10.395 ;
       RECT 2.665 4.055 2.865 5.605 ;
-      RECT 2.920 6.495 3.120 8.125 ;
-      RECT 3.175 4.475 3.375 5.605 ;
-      RECT 3.270 2.160 3.470 2.880 ;
-      RECT 3.430 6.495 3.630 7.285 ;
-      RECT 3.685 4.475 3.885 5.605 ;
-      RECT 3.940 6.495 4.140 8.125 ;
+      RECT 2.920 6.495 3.120 7.285 ;
+      RECT 3.175 4.890 3.375 5.610 ;
+      RECT 3.270 2.370 3.470 3.090 ;
+      RECT 3.430 6.495 3.630 8.125 ;
+      RECT 3.685 4.890 3.885 5.610 ;
+      RECT 3.940 6.495 4.140 7.285 ;
       RECT 4.195 4.055 4.395 5.605 ;
-      RECT 4.430 2.160 4.630 2.880 ;
+      RECT 4.430 2.370 4.630 3.090 ;
       RECT 4.450 6.320 4.650 7.040 ;
       RECT 4.705 4.055 4.905 5.605 ;
-      RECT 4.960 6.495 5.160 8.125 ;
-      RECT 5.215 4.475 5.415 5.605 ;
+      RECT 4.960 6.495 5.160 7.285 ;
+      RECT 5.215 4.890 5.415 5.610 ;
       RECT 5.470 6.495 5.670 10.395 ;
-      RECT 5.590 2.160 5.790 2.880 ;
-      RECT 5.725 4.475 5.925 5.605 ;
-      RECT 5.980 6.495 6.180 8.125 ;
+      RECT 5.590 2.370 5.790 3.090 ;
+      RECT 5.725 4.890 5.925 5.610 ;
+      RECT 5.980 6.495 6.180 7.285 ;
       RECT 6.235 4.055 6.435 5.605 ;
       RECT 6.490 6.320 6.690 7.040 ;
       RECT 6.745 4.055 6.945 5.605 ;
-      RECT 6.750 2.160 6.950 2.880 ;
-      RECT 7.000 6.495 7.200 8.125 ;
-      RECT 7.255 4.475 7.455 5.605 ;
-      RECT 7.510 6.495 7.710 7.285 ;
-      RECT 7.765 4.475 7.965 5.605 ;
-      RECT 7.910 2.160 8.110 2.880 ;
-      RECT 8.020 6.495 8.220 8.125 ;
+      RECT 6.750 2.370 6.950 3.090 ;
+      RECT 7.000 6.495 7.200 7.285 ;
+      RECT 7.255 4.890 7.455 5.610 ;
+      RECT 7.510 6.495 7.710 8.125 ;
+      RECT 7.765 4.890 7.965 5.610 ;
+      RECT 7.910 2.370 8.110 3.090 ;
+      RECT 8.020 6.495 8.220 7.285 ;
       RECT 8.275 4.055 8.475 5.605 ;
       RECT 8.530 6.320 8.730 7.040 ;
       RECT 8.785 4.055 8.985 5.605 ;
-      RECT 9.040 6.495 9.240 8.125 ;
-      RECT 9.070 2.160 9.270 2.880 ;
-      RECT 9.295 4.475 9.495 5.605 ;
-      RECT 9.550 6.495 9.750 7.285 ;
-      RECT 9.805 4.475 10.005 5.605 ;
-      RECT 10.060 6.495 10.260 8.125 ;
-      RECT 10.230 2.160 10.430 2.880 ;
+      RECT 9.040 6.495 9.240 7.285 ;
+      RECT 9.070 2.370 9.270 3.090 ;
+      RECT 9.295 4.890 9.495 5.610 ;
+      RECT 9.550 6.495 9.750 8.125 ;
+      RECT 9.805 4.890 10.005 5.610 ;
+      RECT 10.060 6.495 10.260 7.285 ;
+      RECT 10.230 2.370 10.430 3.090 ;
       RECT 10.315 4.055 10.515 5.605 ;
       RECT 10.570 6.320 10.770 7.040 ;
       RECT 10.825 4.055 11.025 5.605 ;
-      RECT 11.080 6.495 11.280 8.125 ;
-      RECT 11.335 4.475 11.535 5.605 ;
-      RECT 11.390 2.160 11.590 2.880 ;
-      RECT 11.590 6.495 11.790 7.285 ;
-      RECT 11.845 4.475 12.045 5.605 ;
-      RECT 12.100 6.495 12.300 8.125 ;
+      RECT 11.080 6.495 11.280 7.285 ;
+      RECT 11.335 4.890 11.535 5.610 ;
+      RECT 11.390 2.370 11.590 3.090 ;
+      RECT 11.590 6.495 11.790 8.125 ;
+      RECT 11.845 4.890 12.045 5.610 ;
+      RECT 12.100 6.495 12.300 7.285 ;
       RECT 12.355 4.055 12.555 5.605 ;
       RECT 12.520 0.480 12.720 1.200 ;
       RECT 12.610 6.320 12.810 7.040 ;
-      RECT 12.740 2.295 12.940 3.085 ;
+      RECT 12.740 2.120 12.940 2.840 ;
       RECT 12.995 0.900 13.195 1.620 ;
-      RECT 13.250 2.120 13.450 2.840 ;
+      RECT 13.250 2.295 13.450 3.085 ;
       RECT 13.380 6.320 13.580 7.040 ;
       RECT 13.505 0.275 13.705 1.405 ;
-      RECT 13.635 4.890 13.835 5.610 ;
+      RECT 13.635 4.475 13.835 5.605 ;
       RECT 13.760 2.295 13.960 3.505 ;
       RECT 13.890 6.495 14.090 8.545 ;
       RECT 14.015 0.275 14.215 1.405 ;
       RECT 14.145 5.100 14.345 5.820 ;
-      RECT 14.270 2.120 14.470 2.840 ;
-      RECT 14.400 6.495 14.600 7.285 ;
+      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.400 6.495 14.600 8.125 ;
       RECT 14.525 0.900 14.725 1.620 ;
       RECT 14.655 5.100 14.855 5.820 ;
-      RECT 14.780 2.295 14.980 3.085 ;
+      RECT 14.780 2.120 14.980 2.840 ;
       RECT 14.910 6.495 15.110 8.545 ;
       RECT 15.035 0.900 15.235 1.620 ;
-      RECT 15.165 4.890 15.365 5.610 ;
-      RECT 15.290 2.120 15.490 2.840 ;
+      RECT 15.165 4.475 15.365 5.605 ;
+      RECT 15.290 2.295 15.490 3.085 ;
       RECT 15.420 6.320 15.620 7.040 ;
       RECT 15.545 0.275 15.745 1.405 ;
-      RECT 15.675 4.890 15.875 5.610 ;
+      RECT 15.675 4.475 15.875 5.605 ;
       RECT 15.800 2.295 16.000 3.505 ;
       RECT 15.930 6.495 16.130 8.545 ;
       RECT 16.055 0.275 16.255 1.405 ;
       RECT 16.185 5.100 16.385 5.820 ;
-      RECT 16.310 2.120 16.510 2.840 ;
-      RECT 16.440 6.495 16.640 7.285 ;
+      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.440 6.495 16.640 8.125 ;
       RECT 16.565 0.900 16.765 1.620 ;
       RECT 16.695 5.100 16.895 5.820 ;
-      RECT 16.820 2.295 17.020 3.085 ;
+      RECT 16.820 2.120 17.020 2.840 ;
       RECT 16.950 6.495 17.150 8.545 ;
       RECT 17.075 0.900 17.275 1.620 ;
-      RECT 17.205 4.890 17.405 5.610 ;
-      RECT 17.330 2.120 17.530 2.840 ;
+      RECT 17.205 4.475 17.405 5.605 ;
+      RECT 17.330 2.295 17.530 3.085 ;
       RECT 17.460 6.320 17.660 7.040 ;
       RECT 17.585 0.275 17.785 1.405 ;
-      RECT 17.715 4.890 17.915 5.610 ;
+      RECT 17.715 4.475 17.915 5.605 ;
       RECT 17.840 2.295 18.040 3.505 ;
       RECT 17.970 6.495 18.170 8.545 ;
       RECT 18.095 0.275 18.295 1.405 ;
       RECT 18.225 5.100 18.425 5.820 ;
-      RECT 18.350 2.120 18.550 2.840 ;
-      RECT 18.480 6.495 18.680 7.285 ;
+      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.480 6.495 18.680 8.125 ;
       RECT 18.605 0.900 18.805 1.620 ;
       RECT 18.735 5.100 18.935 5.820 ;
-      RECT 18.860 2.295 19.060 3.085 ;
+      RECT 18.860 2.120 19.060 2.840 ;
       RECT 18.990 6.495 19.190 8.545 ;
       RECT 19.115 0.900 19.315 1.620 ;
-      RECT 19.245 4.890 19.445 5.610 ;
-      RECT 19.370 2.120 19.570 2.840 ;
+      RECT 19.245 4.475 19.445 5.605 ;
+      RECT 19.370 2.295 19.570 3.085 ;
       RECT 19.500 6.320 19.700 7.040 ;
       RECT 19.625 0.275 19.825 1.405 ;
-      RECT 19.755 4.890 19.955 5.610 ;
+      RECT 19.755 4.475 19.955 5.605 ;
       RECT 19.880 2.295 20.080 3.505 ;
       RECT 20.010 6.495 20.210 8.545 ;
       RECT 20.135 0.275 20.335 1.405 ;
       RECT 20.265 5.100 20.465 5.820 ;
-      RECT 20.390 2.120 20.590 2.840 ;
-      RECT 20.520 6.495 20.720 7.285 ;
+      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.520 6.495 20.720 8.125 ;
       RECT 20.645 0.900 20.845 1.620 ;
       RECT 20.775 5.100 20.975 5.820 ;
-      RECT 20.900 2.295 21.100 3.085 ;
+      RECT 20.900 2.120 21.100 2.840 ;
       RECT 21.030 6.495 21.230 8.545 ;
       RECT 21.155 0.900 21.355 1.620 ;
-      RECT 21.285 4.890 21.485 5.610 ;
-      RECT 21.410 2.120 21.610 2.840 ;
+      RECT 21.285 4.475 21.485 5.605 ;
+      RECT 21.410 2.295 21.610 3.085 ;
       RECT 21.540 6.320 21.740 7.040 ;
       RECT 21.665 0.275 21.865 1.405 ;
-      RECT 21.795 4.890 21.995 5.610 ;
+      RECT 21.795 4.475 21.995 5.605 ;
       RECT 21.920 2.295 22.120 3.505 ;
       RECT 22.050 6.495 22.250 8.545 ;
       RECT 22.175 0.275 22.375 1.405 ;
       RECT 22.305 5.100 22.505 5.820 ;
-      RECT 22.430 2.120 22.630 2.840 ;
-      RECT 22.560 6.495 22.760 7.285 ;
+      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.560 6.495 22.760 8.125 ;
       RECT 22.685 0.900 22.885 1.620 ;
       RECT 22.815 5.100 23.015 5.820 ;
-      RECT 22.940 2.295 23.140 3.085 ;
+      RECT 22.940 2.120 23.140 2.840 ;
       RECT 23.070 6.495 23.270 8.545 ;
       RECT 23.195 0.900 23.395 1.620 ;
-      RECT 23.325 4.890 23.525 5.610 ;
-      RECT 23.450 2.120 23.650 2.840 ;
+      RECT 23.325 4.475 23.525 5.605 ;
+      RECT 23.450 2.295 23.650 3.085 ;
       RECT 23.580 6.320 23.780 7.040 ;
       RECT 23.705 0.275 23.905 1.405 ;
-      RECT 23.835 4.890 24.035 5.610 ;
+      RECT 23.835 4.475 24.035 5.605 ;
       RECT 23.960 2.295 24.160 3.505 ;
       RECT 24.090 6.495 24.290 8.545 ;
       RECT 24.215 0.275 24.415 1.405 ;
       RECT 24.345 5.100 24.545 5.820 ;
-      RECT 24.470 2.120 24.670 2.840 ;
-      RECT 24.600 6.495 24.800 7.285 ;
+      RECT 24.470 2.295 24.670 3.085 ;
+      RECT 24.600 6.495 24.800 8.125 ;
       RECT 24.725 0.900 24.925 1.620 ;
       RECT 24.855 5.100 25.055 5.820 ;
-      RECT 24.980 2.295 25.180 3.085 ;
+      RECT 24.980 2.120 25.180 2.840 ;
       RECT 25.110 6.495 25.310 8.545 ;
-      RECT 25.365 4.890 25.565 5.610 ;
+      RECT 25.365 4.475 25.565 5.605 ;
       RECT 25.620 6.320 25.820 7.040 ;
-      RECT 26.540 2.795 26.740 8.125 ;
+      RECT 26.540 2.375 26.740 7.285 ;
       RECT 27.020 3.215 27.220 8.545 ;
     LAYER Metal3 ;
       RECT 0.110 6.620 31.320 6.820 ;
       RECT 0.365 4.100 27.960 4.300 ;
-      RECT 0.620 7.880 27.000 8.080 ;
-      RECT 0.690 2.420 24.930 2.620 ;
-      RECT 0.875 4.520 28.440 4.720 ;
-      RECT 1.130 7.040 30.840 7.240 ;
-      RECT 12.480 2.840 27.000 3.040 ;
+      RECT 0.620 7.040 27.000 7.240 ;
+      RECT 0.690 2.840 24.930 3.040 ;
+      RECT 0.875 4.940 28.440 5.140 ;
+      RECT 1.130 7.880 30.840 8.080 ;
+      RECT 12.480 2.420 27.000 2.620 ;
       RECT 12.735 1.160 30.360 1.360 ;
       RECT 13.245 0.320 29.880 0.520 ;
-      RECT 13.375 4.940 28.920 5.140 ;
+      RECT 13.375 4.520 28.920 4.720 ;
       RECT 13.500 3.260 27.480 3.460 ;
       RECT 13.630 8.300 27.480 8.500 ;
       RECT 13.885 5.360 29.400 5.560 ;

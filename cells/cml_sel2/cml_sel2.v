@@ -16,11 +16,11 @@ module cml_sel2 (D0_P, D0_N, D1_P, D1_N, S_P, S_N, Z_P, Z_N, VBIAS, VDD, VSS);
   assign Z_P = (S_P & D1_P) | (~S_P & D0_P);
   assign Z_N = (S_P & D1_N) | (~S_P & D0_N);
   specify
-    (D0_P => Z_P) = (100.5, 100.5);
-    (D1_P => Z_P) = (100.5, 100.5);
-    (D0_N => Z_N) = (100.5, 100.5);
-    (D1_N => Z_N) = (100.5, 100.5);
-    (S_P *> Z_P) = (100.5, 100.5);
-    (S_P *> Z_N) = (100.5, 100.5);
+    (D0_P => Z_P) = (91.0, 91.0);
+    (D1_P => Z_P) = (91.0, 91.0);
+    (D0_N => Z_N) = (91.0, 91.0);
+    (D1_N => Z_N) = (91.0, 91.0);
+    (S_P *> Z_P) = (91.0, 91.0);
+    (S_P *> Z_N) = (91.0, 91.0);
   endspecify
 endmodule

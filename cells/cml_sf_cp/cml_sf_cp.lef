@@ -230,91 +230,91 @@ MACRO cml_sf_cp
       RECT 25.220 6.490 25.520 6.790 ;
       RECT 25.290 5.820 25.450 6.490 ;
     LAYER Metal2 ;
-      RECT 0.370 6.495 0.570 7.285 ;
+      RECT 0.370 6.495 0.570 8.125 ;
       RECT 0.625 4.890 0.825 5.610 ;
-      RECT 0.880 6.495 1.080 8.125 ;
+      RECT 0.880 6.495 1.080 7.285 ;
       RECT 0.950 2.830 1.150 3.550 ;
       RECT 1.135 5.100 1.335 5.820 ;
       RECT 1.390 6.320 1.590 7.040 ;
       RECT 1.645 5.100 1.845 5.820 ;
-      RECT 1.900 6.495 2.100 8.125 ;
+      RECT 1.900 6.495 2.100 7.285 ;
       RECT 2.110 2.830 2.310 3.550 ;
       RECT 2.155 4.890 2.355 5.610 ;
-      RECT 2.410 6.495 2.610 7.285 ;
+      RECT 2.410 6.495 2.610 8.125 ;
       RECT 2.665 4.890 2.865 5.610 ;
-      RECT 2.920 6.495 3.120 8.125 ;
+      RECT 2.920 6.495 3.120 7.285 ;
       RECT 3.175 5.100 3.375 5.820 ;
       RECT 3.270 2.830 3.470 3.550 ;
       RECT 3.430 6.320 3.630 7.040 ;
       RECT 3.685 5.100 3.885 5.820 ;
-      RECT 3.940 6.495 4.140 8.125 ;
+      RECT 3.940 6.495 4.140 7.285 ;
       RECT 4.195 4.890 4.395 5.610 ;
       RECT 4.430 2.830 4.630 3.550 ;
-      RECT 4.450 6.495 4.650 7.285 ;
+      RECT 4.450 6.495 4.650 8.125 ;
       RECT 4.705 4.890 4.905 5.610 ;
-      RECT 4.960 6.495 5.160 8.125 ;
+      RECT 4.960 6.495 5.160 7.285 ;
       RECT 5.215 5.100 5.415 5.820 ;
       RECT 5.470 6.320 5.670 7.040 ;
       RECT 5.590 2.830 5.790 3.550 ;
       RECT 5.725 5.100 5.925 5.820 ;
-      RECT 5.980 6.495 6.180 8.125 ;
+      RECT 5.980 6.495 6.180 7.285 ;
       RECT 6.235 4.890 6.435 5.610 ;
-      RECT 6.490 6.495 6.690 7.285 ;
+      RECT 6.490 6.495 6.690 8.125 ;
       RECT 6.745 4.890 6.945 5.610 ;
       RECT 6.750 2.875 6.950 4.345 ;
-      RECT 7.000 6.495 7.200 8.125 ;
+      RECT 7.000 6.495 7.200 7.285 ;
       RECT 7.255 5.100 7.455 5.820 ;
       RECT 7.510 6.320 7.710 7.040 ;
       RECT 7.765 5.100 7.965 5.820 ;
       RECT 7.910 2.875 8.110 4.345 ;
-      RECT 8.020 6.495 8.220 8.125 ;
+      RECT 8.020 6.495 8.220 7.285 ;
       RECT 8.275 4.890 8.475 5.610 ;
-      RECT 8.530 6.495 8.730 7.285 ;
+      RECT 8.530 6.495 8.730 8.125 ;
       RECT 8.785 4.890 8.985 5.610 ;
-      RECT 9.040 6.495 9.240 8.125 ;
+      RECT 9.040 6.495 9.240 7.285 ;
       RECT 9.070 2.875 9.270 4.345 ;
       RECT 9.295 5.100 9.495 5.820 ;
       RECT 9.550 6.320 9.750 7.040 ;
       RECT 9.805 5.100 10.005 5.820 ;
-      RECT 10.060 6.495 10.260 8.125 ;
+      RECT 10.060 6.495 10.260 7.285 ;
       RECT 10.230 2.875 10.430 4.345 ;
       RECT 10.315 4.890 10.515 5.610 ;
-      RECT 10.570 6.495 10.770 7.285 ;
+      RECT 10.570 6.495 10.770 8.125 ;
       RECT 10.825 4.890 11.025 5.610 ;
-      RECT 11.080 6.495 11.280 8.125 ;
+      RECT 11.080 6.495 11.280 7.285 ;
       RECT 11.335 5.100 11.535 5.820 ;
       RECT 11.390 2.875 11.590 4.345 ;
       RECT 11.590 6.320 11.790 7.040 ;
       RECT 11.845 5.100 12.045 5.820 ;
-      RECT 12.100 6.495 12.300 8.125 ;
+      RECT 12.100 6.495 12.300 7.285 ;
       RECT 12.355 4.890 12.555 5.610 ;
       RECT 12.520 0.480 12.720 1.200 ;
-      RECT 12.610 6.495 12.810 7.285 ;
+      RECT 12.610 6.495 12.810 8.125 ;
       RECT 12.865 4.890 13.065 5.610 ;
-      RECT 13.120 6.495 13.320 8.125 ;
+      RECT 13.120 6.495 13.320 7.285 ;
       RECT 13.375 5.100 13.575 5.820 ;
       RECT 13.630 6.320 13.830 7.040 ;
       RECT 13.885 5.100 14.085 5.820 ;
-      RECT 14.140 6.495 14.340 8.125 ;
+      RECT 14.140 6.495 14.340 7.285 ;
       RECT 14.395 4.890 14.595 5.610 ;
-      RECT 14.650 6.495 14.850 7.285 ;
+      RECT 14.650 6.495 14.850 8.125 ;
       RECT 14.905 4.890 15.105 5.610 ;
-      RECT 15.160 6.495 15.360 8.125 ;
+      RECT 15.160 6.495 15.360 7.285 ;
       RECT 15.415 5.100 15.615 5.820 ;
       RECT 15.670 6.320 15.870 7.040 ;
       RECT 15.925 5.100 16.125 5.820 ;
-      RECT 16.180 6.495 16.380 8.125 ;
+      RECT 16.180 6.495 16.380 7.285 ;
       RECT 16.435 4.890 16.635 5.610 ;
-      RECT 16.690 6.495 16.890 7.285 ;
-      RECT 17.460 6.495 17.660 7.285 ;
+      RECT 16.690 6.495 16.890 8.125 ;
+      RECT 17.460 6.495 17.660 8.125 ;
       RECT 17.900 4.890 18.100 5.610 ;
-      RECT 18.340 6.495 18.540 7.285 ;
+      RECT 18.340 6.495 18.540 8.125 ;
       RECT 18.780 4.890 18.980 5.610 ;
-      RECT 19.220 6.495 19.420 7.285 ;
+      RECT 19.220 6.495 19.420 8.125 ;
       RECT 19.660 4.890 19.860 5.610 ;
-      RECT 20.100 6.495 20.300 7.285 ;
+      RECT 20.100 6.495 20.300 8.125 ;
       RECT 20.540 4.890 20.740 5.610 ;
-      RECT 20.980 6.495 21.180 7.285 ;
+      RECT 20.980 6.495 21.180 8.125 ;
       RECT 21.750 6.320 21.950 7.040 ;
       RECT 22.190 5.100 22.390 5.820 ;
       RECT 22.630 6.320 22.830 7.040 ;
@@ -324,11 +324,11 @@ MACRO cml_sf_cp
       RECT 24.390 6.320 24.590 7.040 ;
       RECT 24.830 5.100 25.030 5.820 ;
       RECT 25.270 6.320 25.470 7.040 ;
-      RECT 26.060 7.835 26.260 11.485 ;
+      RECT 26.060 3.635 26.260 7.285 ;
     LAYER Metal3 ;
-      RECT 0.110 7.040 27.960 7.240 ;
+      RECT 0.110 7.880 27.960 8.080 ;
       RECT 0.365 4.940 27.000 5.140 ;
-      RECT 0.620 7.880 26.520 8.080 ;
+      RECT 0.620 7.040 26.520 7.240 ;
       RECT 0.690 3.260 27.960 3.460 ;
       RECT 0.875 5.360 27.480 5.560 ;
       RECT 1.130 6.620 28.440 6.820 ;

@@ -350,67 +350,67 @@ MACRO cml_xor2
     LAYER Metal2 ;
       RECT 0.370 5.480 0.570 6.200 ;
       RECT 0.625 4.050 0.825 4.770 ;
-      RECT 0.880 5.655 1.080 6.865 ;
-      RECT 0.950 2.160 1.150 2.880 ;
+      RECT 0.880 5.655 1.080 6.445 ;
+      RECT 0.950 2.370 1.150 3.090 ;
       RECT 1.135 4.260 1.335 4.980 ;
-      RECT 1.390 5.655 1.590 6.445 ;
+      RECT 1.390 5.655 1.590 6.865 ;
       RECT 1.645 4.260 1.845 4.980 ;
-      RECT 1.900 5.655 2.100 6.865 ;
-      RECT 2.110 2.160 2.310 2.880 ;
+      RECT 1.900 5.655 2.100 6.445 ;
+      RECT 2.110 2.370 2.310 3.090 ;
       RECT 2.155 4.050 2.355 4.770 ;
       RECT 2.410 5.480 2.610 10.400 ;
       RECT 2.665 4.050 2.865 4.770 ;
-      RECT 2.920 5.655 3.120 6.865 ;
+      RECT 2.920 5.655 3.120 6.445 ;
       RECT 3.175 4.260 3.375 4.980 ;
-      RECT 3.270 2.160 3.470 2.880 ;
-      RECT 3.430 5.655 3.630 6.445 ;
+      RECT 3.270 2.370 3.470 3.090 ;
+      RECT 3.430 5.655 3.630 6.865 ;
       RECT 3.685 4.260 3.885 4.980 ;
-      RECT 3.940 5.655 4.140 6.865 ;
+      RECT 3.940 5.655 4.140 6.445 ;
       RECT 4.195 4.050 4.395 4.770 ;
-      RECT 4.430 2.160 4.630 2.880 ;
+      RECT 4.430 2.370 4.630 3.090 ;
       RECT 4.450 5.480 4.650 6.200 ;
       RECT 4.705 4.050 4.905 4.770 ;
-      RECT 4.960 5.655 5.160 6.865 ;
+      RECT 4.960 5.655 5.160 6.445 ;
       RECT 5.215 4.260 5.415 4.980 ;
       RECT 5.470 5.655 5.670 10.400 ;
-      RECT 5.590 2.160 5.790 2.880 ;
+      RECT 5.590 2.370 5.790 3.090 ;
       RECT 5.725 4.260 5.925 4.980 ;
-      RECT 5.980 5.655 6.180 6.865 ;
+      RECT 5.980 5.655 6.180 6.445 ;
       RECT 6.235 4.050 6.435 4.770 ;
       RECT 6.490 5.480 6.690 6.200 ;
       RECT 6.745 4.050 6.945 4.770 ;
-      RECT 6.750 2.160 6.950 2.880 ;
-      RECT 7.000 5.655 7.200 6.865 ;
+      RECT 6.750 2.370 6.950 3.090 ;
+      RECT 7.000 5.655 7.200 6.445 ;
       RECT 7.255 4.260 7.455 4.980 ;
-      RECT 7.510 5.655 7.710 6.445 ;
+      RECT 7.510 5.655 7.710 6.865 ;
       RECT 7.765 4.260 7.965 4.980 ;
-      RECT 7.910 2.160 8.110 2.880 ;
-      RECT 8.020 5.655 8.220 6.865 ;
+      RECT 7.910 2.370 8.110 3.090 ;
+      RECT 8.020 5.655 8.220 6.445 ;
       RECT 8.275 4.050 8.475 4.770 ;
       RECT 8.530 5.480 8.730 6.200 ;
       RECT 8.785 4.050 8.985 4.770 ;
-      RECT 9.040 5.655 9.240 6.865 ;
-      RECT 9.070 2.160 9.270 2.880 ;
+      RECT 9.040 5.655 9.240 6.445 ;
+      RECT 9.070 2.370 9.270 3.090 ;
       RECT 9.295 4.260 9.495 4.980 ;
-      RECT 9.550 5.655 9.750 6.445 ;
+      RECT 9.550 5.655 9.750 6.865 ;
       RECT 9.805 4.260 10.005 4.980 ;
-      RECT 10.060 5.655 10.260 6.865 ;
-      RECT 10.230 2.160 10.430 2.880 ;
+      RECT 10.060 5.655 10.260 6.445 ;
+      RECT 10.230 2.370 10.430 3.090 ;
       RECT 10.315 4.050 10.515 4.770 ;
       RECT 10.570 5.480 10.770 6.200 ;
       RECT 10.825 4.050 11.025 4.770 ;
-      RECT 11.080 5.655 11.280 6.865 ;
+      RECT 11.080 5.655 11.280 6.445 ;
       RECT 11.335 4.260 11.535 4.980 ;
-      RECT 11.390 2.160 11.590 2.880 ;
-      RECT 11.590 5.655 11.790 6.445 ;
+      RECT 11.390 2.370 11.590 3.090 ;
+      RECT 11.590 5.655 11.790 6.865 ;
       RECT 11.845 4.260 12.045 4.980 ;
-      RECT 12.100 5.655 12.300 6.865 ;
+      RECT 12.100 5.655 12.300 6.445 ;
       RECT 12.355 4.050 12.555 4.770 ;
       RECT 12.520 0.480 12.720 1.200 ;
       RECT 12.610 5.480 12.810 6.200 ;
-      RECT 12.740 2.295 12.940 3.085 ;
+      RECT 12.740 2.120 12.940 2.840 ;
       RECT 12.995 0.900 13.195 1.620 ;
-      RECT 13.250 2.120 13.450 2.840 ;
+      RECT 13.250 2.295 13.450 3.085 ;
       RECT 13.380 5.480 13.580 6.200 ;
       RECT 13.505 0.275 13.705 1.405 ;
       RECT 13.635 4.260 13.835 4.980 ;
@@ -418,15 +418,15 @@ MACRO cml_xor2
       RECT 13.890 5.655 14.090 7.285 ;
       RECT 14.015 0.275 14.215 1.405 ;
       RECT 14.145 4.050 14.345 4.770 ;
-      RECT 14.270 2.120 14.470 2.840 ;
-      RECT 14.400 5.655 14.600 6.445 ;
+      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.400 5.655 14.600 6.865 ;
       RECT 14.525 0.900 14.725 1.620 ;
       RECT 14.655 4.050 14.855 4.770 ;
-      RECT 14.780 2.295 14.980 3.085 ;
+      RECT 14.780 2.120 14.980 2.840 ;
       RECT 14.910 5.655 15.110 7.285 ;
       RECT 15.035 0.900 15.235 1.620 ;
       RECT 15.165 4.260 15.365 4.980 ;
-      RECT 15.290 2.120 15.490 2.840 ;
+      RECT 15.290 2.295 15.490 3.085 ;
       RECT 15.420 5.480 15.620 6.200 ;
       RECT 15.545 0.275 15.745 1.405 ;
       RECT 15.675 4.260 15.875 4.980 ;
@@ -434,15 +434,15 @@ MACRO cml_xor2
       RECT 15.930 5.655 16.130 7.285 ;
       RECT 16.055 0.275 16.255 1.405 ;
       RECT 16.185 4.050 16.385 4.770 ;
-      RECT 16.310 2.120 16.510 2.840 ;
-      RECT 16.440 5.655 16.640 6.445 ;
+      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.440 5.655 16.640 6.865 ;
       RECT 16.565 0.900 16.765 1.620 ;
       RECT 16.695 4.050 16.895 4.770 ;
-      RECT 16.820 2.295 17.020 3.085 ;
+      RECT 16.820 2.120 17.020 2.840 ;
       RECT 16.950 5.655 17.150 7.285 ;
       RECT 17.075 0.900 17.275 1.620 ;
       RECT 17.205 4.260 17.405 4.980 ;
-      RECT 17.330 2.120 17.530 2.840 ;
+      RECT 17.330 2.295 17.530 3.085 ;
       RECT 17.460 5.480 17.660 6.200 ;
       RECT 17.585 0.275 17.785 1.405 ;
       RECT 17.715 4.260 17.915 4.980 ;
@@ -450,15 +450,15 @@ MACRO cml_xor2
       RECT 17.970 5.655 18.170 7.285 ;
       RECT 18.095 0.275 18.295 1.405 ;
       RECT 18.225 4.050 18.425 4.770 ;
-      RECT 18.350 2.120 18.550 2.840 ;
-      RECT 18.480 5.655 18.680 6.445 ;
+      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.480 5.655 18.680 6.865 ;
       RECT 18.605 0.900 18.805 1.620 ;
       RECT 18.735 4.050 18.935 4.770 ;
-      RECT 18.860 2.295 19.060 3.085 ;
+      RECT 18.860 2.120 19.060 2.840 ;
       RECT 18.990 5.655 19.190 7.285 ;
       RECT 19.115 0.900 19.315 1.620 ;
       RECT 19.245 4.260 19.445 4.980 ;
-      RECT 19.370 2.120 19.570 2.840 ;
+      RECT 19.370 2.295 19.570 3.085 ;
       RECT 19.500 5.480 19.700 6.200 ;
       RECT 19.625 0.275 19.825 1.405 ;
       RECT 19.755 4.260 19.955 4.980 ;
@@ -466,15 +466,15 @@ MACRO cml_xor2
       RECT 20.010 5.655 20.210 7.285 ;
       RECT 20.135 0.275 20.335 1.405 ;
       RECT 20.265 4.050 20.465 4.770 ;
-      RECT 20.390 2.120 20.590 2.840 ;
-      RECT 20.520 5.655 20.720 6.445 ;
+      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.520 5.655 20.720 6.865 ;
       RECT 20.645 0.900 20.845 1.620 ;
       RECT 20.775 4.050 20.975 4.770 ;
-      RECT 20.900 2.295 21.100 3.085 ;
+      RECT 20.900 2.120 21.100 2.840 ;
       RECT 21.030 5.655 21.230 7.285 ;
       RECT 21.155 0.900 21.355 1.620 ;
       RECT 21.285 4.260 21.485 4.980 ;
-      RECT 21.410 2.120 21.610 2.840 ;
+      RECT 21.410 2.295 21.610 3.085 ;
       RECT 21.540 5.480 21.740 6.200 ;
       RECT 21.665 0.275 21.865 1.405 ;
       RECT 21.795 4.260 21.995 4.980 ;
@@ -482,15 +482,15 @@ MACRO cml_xor2
       RECT 22.050 5.655 22.250 7.285 ;
       RECT 22.175 0.275 22.375 1.405 ;
       RECT 22.305 4.050 22.505 4.770 ;
-      RECT 22.430 2.120 22.630 2.840 ;
-      RECT 22.560 5.655 22.760 6.445 ;
+      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.560 5.655 22.760 6.865 ;
       RECT 22.685 0.900 22.885 1.620 ;
       RECT 22.815 4.050 23.015 4.770 ;
-      RECT 22.940 2.295 23.140 3.085 ;
+      RECT 22.940 2.120 23.140 2.840 ;
       RECT 23.070 5.655 23.270 7.285 ;
       RECT 23.195 0.900 23.395 1.620 ;
       RECT 23.325 4.260 23.525 4.980 ;
-      RECT 23.450 2.120 23.650 2.840 ;
+      RECT 23.450 2.295 23.650 3.085 ;
       RECT 23.580 5.480 23.780 6.200 ;
       RECT 23.705 0.275 23.905 1.405 ;
       RECT 23.835 4.260 24.035 4.980 ;
@@ -498,24 +498,24 @@ MACRO cml_xor2
       RECT 24.090 5.655 24.290 7.285 ;
       RECT 24.215 0.275 24.415 1.405 ;
       RECT 24.345 4.050 24.545 4.770 ;
-      RECT 24.470 2.120 24.670 2.840 ;
-      RECT 24.600 5.655 24.800 6.445 ;
+      RECT 24.470 2.295 24.670 3.085 ;
+      RECT 24.600 5.655 24.800 6.865 ;
       RECT 24.725 0.900 24.925 1.620 ;
       RECT 24.855 4.050 25.055 4.770 ;
-      RECT 24.980 2.295 25.180 3.085 ;
+      RECT 24.980 2.120 25.180 2.840 ;
       RECT 25.110 5.655 25.310 7.285 ;
       RECT 25.365 4.260 25.565 4.980 ;
       RECT 25.620 5.480 25.820 6.200 ;
-      RECT 26.540 2.795 26.740 6.865 ;
+      RECT 26.540 2.375 26.740 6.445 ;
       RECT 27.020 3.215 27.220 7.285 ;
     LAYER Metal3 ;
       RECT 0.110 5.780 30.360 5.980 ;
       RECT 0.365 4.100 27.960 4.300 ;
-      RECT 0.620 6.620 27.000 6.820 ;
-      RECT 0.690 2.420 24.930 2.620 ;
+      RECT 0.620 6.200 27.000 6.400 ;
+      RECT 0.690 2.840 24.930 3.040 ;
       RECT 0.875 4.520 28.440 4.720 ;
-      RECT 1.130 6.200 29.880 6.400 ;
-      RECT 12.480 2.840 27.000 3.040 ;
+      RECT 1.130 6.620 29.880 6.820 ;
+      RECT 12.480 2.420 27.000 2.620 ;
       RECT 12.735 1.160 29.400 1.360 ;
       RECT 13.245 0.320 28.920 0.520 ;
       RECT 13.500 3.260 27.480 3.460 ;

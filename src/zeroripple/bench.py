@@ -43,9 +43,19 @@ INPUTS = {
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
 OUTPUTS = {"latch": "Q", "dff": "Q"}
 OUTPUT = "Z"
-CLOCK = "CLK"   # a stream named CLK is a clock of period T: low for the first CLOCK_RISE of each
-                # bit, high for the next half, low again to the bit's end (data moves mid-low)
-CLOCK_RISE = 0.25   # fraction of a bit from the data edge to the clock's rising edge
+CLOCK = "CLK"   # a stream named CLK is a clock of period T (one cycle per bit), high for half a
+                # bit from its rising edge, clock_rise(topology) of a bit after the data edge
+# fraction of a bit from the data edge to the clock's rising edge: the latch is transparent
+# while CLK is high, so its data moves mid-low (a quarter bit before the rise) and it closes a
+# quarter bit before the next data edge; the flip-flop captures at the rise, so its data edge
+# is half a bit away from it on both sides (set-up and hold margins equal)
+CLOCK_RISE = {"latch": 0.25, "dff": 0.5}
+
+
+def clock_rise(topology: str) -> float:
+    if topology not in CLOCK_RISE:
+        raise BenchError(f"topology '{topology}' has no clock: clocked ones are {sorted(CLOCK_RISE)}")
+    return CLOCK_RISE[topology]
 
 
 class BenchError(ValueError):
@@ -206,7 +216,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
         streams[pin] = sname
         cm, h = lv[level], spec.swing / 2
         if sname == CLOCK:          # half-bit phases, a quarter bit after the data edges
-            bits, per, off = [1, 0] * n, T / 2, OFFSET + CLOCK_RISE * T
+            bits, per, off = [1, 0] * n, T / 2, OFFSET + clock_rise(topology) * T
         else:
             bits, per, off = prbs.stream(sname, n), T, OFFSET
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))
@@ -322,3 +332,61 @@ def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
     return [("s1d1", {"S": 1, "D1": 1, "D0": -1}, None), ("s0d0", {"S": -1, "D0": 1, "D1": -1}, None),
             ("s1d1n", {"S": 1, "D1": -1, "D0": 1}, None), ("s0d0n", {"S": -1, "D0": -1, "D1": 1}, None),
             ("gp", {"S": 1, "D1": 0, "D0": -1}, 0.01), ("gn", {"S": 1, "D1": 0, "D0": -1}, -0.01)]
+
+
+# ---------------------------------------------------------------- clocked-cell timing benches
+def clock_pwl(period: float, first_rise: float, t_stop: float, v_hi: float, v_lo: float,
+              edge: float = EDGE) -> list[tuple[float, float]]:
+    """A square clock, low at 0, rising (50 % crossing) at first_rise + k*period, falling half a
+    period later; linear edges of `edge`."""
+    pts, t = [(0.0, v_lo)], first_rise
+    while t - period / 2 < t_stop:
+        for a, b, at in ((v_lo, v_hi, t), (v_hi, v_lo, t + period / 2)):
+            pts += [(at - edge / 2, a), (at + edge / 2, b)]
+        t += period
+    return pts
+
+
+def write_timing_bench(cell, netlist, corner, out_dir, name: str, period: float, first_rise: float,
+                       t_stop: float, d_steps=None, feedback: bool = False, spec=None,
+                       cload=None) -> Path:
+    """A transient of a clocked cell (latch, dff) for set-up/hold and toggle measurements.
+
+    d_steps: [(t50, bit), ...] the data input: bit of the first entry from 0 s, each later
+    entry a linear step of EDGE centred on t50. feedback: the divide-by-2 instead: D_P wired to
+    Q_N and D_N to Q_P (0 V sources), with a 100 ps, 50 uA kick into Q_P at the start to leave
+    the symmetric operating point. Writes time, v(z_p), v(z_n), v(clk_p), v(clk_n) to
+    <name>.dat."""
+    from . import library
+    spec = _spec_for(cell, spec)
+    cload = library.CLOAD.get(cell, CLOAD) if cload is None else cload
+    run = Path(out_dir) / corner
+    run.mkdir(parents=True, exist_ok=True)
+    topology, head, _, c = _common(cell, netlist, corner, spec, run, cload)
+    if topology not in CLOCK_RISE:
+        raise BenchError(f"{cell} ({topology}) has no clock: timing benches are for {sorted(CLOCK_RISE)}")
+    lv = _levels(spec, c["vdd"])
+    h = spec.swing / 2
+    lines = [head]
+    ck = clock_pwl(period, first_rise, t_stop, lv["lower"] + h, lv["lower"] - h)
+    lines.append("Vclkp clk_p 0 " + prbs.pwl_text(ck))
+    lines.append("Vclkn clk_n 0 " + prbs.pwl_text(clock_pwl(period, first_rise, t_stop,
+                                                            lv["lower"] - h, lv["lower"] + h)))
+    if feedback:
+        lines += ["Vfbp d_p z_n DC 0", "Vfbn d_n z_p DC 0",
+                  "Ikick 0 z_p PULSE(0 50u 5p 5p 5p 100p 1)"]
+    else:
+        lvl = lambda b, sgn: lv["upper"] + sgn * (h if b else -h)
+        for rail, sgn in (("p", 1), ("n", -1)):
+            pts = [(0.0, lvl(d_steps[0][1], sgn))]
+            for (t, b), (_, b0) in zip(d_steps[1:], d_steps[:-1]):
+                pts += [(t - EDGE / 2, lvl(b0, sgn)), (t + EDGE / 2, lvl(b, sgn))]
+            lines.append(f"Vd{rail} d_{rail} 0 " + prbs.pwl_text(pts))
+    data = (run / f"{name}.dat").resolve()
+    vecs = ["v(z_p)", "v(z_n)", "v(clk_p)", "v(clk_n)"]
+    lines += [f".tran 1e-12 {t_stop:.6e} 0 {min(2e-12, period / 100):.3e}", f"* output: {data}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+              f"linearize {' '.join(vecs)}", f"wrdata {data} {' '.join(vecs)}", ".endc", ".end"]
+    path = run / f"{name}.cir"
+    path.write_text(f"* {name}\n" + "\n".join(lines) + "\n")
+    return path

@@ -15,14 +15,16 @@ from pathlib import Path
 
 from . import kit
 from .kit import BUILD, REPO
+from .timing import TimingError
 
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-         "cml_sel2": "sel2", "cml_latch": "latch", "cml_sf": "sf", "cml_sf_cp": "sf_cp",
+         "cml_sel2": "sel2", "cml_latch": "latch", "cml_dff": "dff", "cml_sf": "sf", "cml_sf_cp": "sf_cp",
          "cml_tap": "tap"}
 LOGIC = [c for c, t in CELLS.items() if t != "tap"]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
-SWEEP_RATES = (2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
+# a cell is swept from its own table rate (char_rate) up: the rates below 2.5 serve the clocked cells
+SWEEP_RATES = (1.25, 1.67, 2.0, 2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
 EYE_MIN = 0.25                       # eye opening / swing for a rate to count as passing
 CORNERS_TABLE = ("typ", "slow")
 
@@ -171,13 +173,14 @@ def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
     out = _fresh(BUILD / "sweep" / source / corner)
     paths = []
     for r in SWEEP_RATES:
-        paths += bench.write_benches([(c, netlist_for(c, source)) for c in cells], corner, out.parent, r)
+        paths += bench.write_benches([(c, netlist_for(c, source)) for c in cells if r >= char_rate(c)],
+                                     corner, out.parent, r)
     ngspice.run_corner(paths, corner, out.parent)
     res = {}
     for c in cells:
         rows, best = [], 0.0
         ok_so_far = True
-        for r in SWEEP_RATES:
+        for r in (r for r in SWEEP_RATES if r >= char_rate(c)):
             m = measure.measure(c, corner, out.parent, r)
             ok = m["bit_errors"] == 0 and m["eye_frac"] >= EYE_MIN
             rows.append({"rate_gbps": r, "bit_errors": m["bit_errors"], "eye_frac": m["eye_frac"],
@@ -189,6 +192,30 @@ def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
         res[c] = {"max_rate_gbps": best, "rows": rows, "eye_min": EYE_MIN}
         _write_json(out / f"{c}.sweep.json", res[c])
     return res
+
+
+CLOCKED = [c for c in LOGIC if CELLS[c] in ("latch", "dff")]
+
+
+def stage_timing(corner: str, source: str = "pex", cells=None) -> dict:
+    """Set-up and hold of every clocked cell at its table rate, and the divide-by-2 toggle
+    rate of the flip-flop (timing.py); results to build/timing/<source>/<corner>/<cell>.timing.json."""
+    from . import library, timing
+    cells = cells or CLOCKED
+    out = _fresh(BUILD / "timing" / source / corner)
+    res = {}
+    for c in cells:
+        spec, topo = library.SPECS[c], CELLS[c]
+        r = timing.setup_hold(c, netlist_for(c, source), corner, out.parent, spec, topo, char_rate(c))
+        if topo == "dff":
+            r.update(timing.toggle(c, netlist_for(c, source), corner, out.parent, spec))
+        res[c] = r
+        _write_json(out / f"{c}.timing.json", r)
+    return res
+
+
+def _timing(corner: str, cell: str, source="pex") -> dict:
+    return read_json(BUILD / "timing" / source / corner / f"{cell}.timing.json")
 
 
 # ------------------------------------------------------------------------------ Verilog model
@@ -212,21 +239,32 @@ def verilog_model_bits(cell: str, n: int) -> list[int]:
     out = bench.OUTPUTS.get(topo, bench.OUTPUT) + "_P"
     clocks = [pin for pin, (s, _) in ins.items() if s == bench.CLOCK]
     lines += ["  integer k;", "  initial begin", "    VBIAS = 1'b1;"]
+    # one bit = 1000 time units; the clock as the bench draws it: rising clock_rise into the
+    # bit, falling half a bit later (at the next bit's start when that is where it falls)
+    rise = round(1000 * bench.clock_rise(topo)) if clocks else 0
+    fall = rise + 500
     for k in range(n):
-        for pin, bits in streams.items():
-            if pin in clocks:
+        if fall >= 1000:
+            for pin in clocks:
                 lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
-            else:
+        for pin, bits in streams.items():
+            if pin not in clocks:
                 lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
-        # one bit = 1000 time units: the clock as the bench draws it (bench.CLOCK_RISE)
-        rise = round(1000 * bench.CLOCK_RISE)
-        lines.append(f"    #{rise};")
-        for pin in clocks:
-            lines.append(f"    {pin}_P = 1'b1; {pin}_N = 1'b0;")
-        lines.append("    #500;")
-        for pin in clocks:
-            lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
-        lines.append(f"    #{500 - rise - 10}; $display(\"%b\", {out}); #10;")
+            elif k == 0:
+                lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
+        if not clocks:
+            lines.append("    #990;")
+        elif fall >= 1000:
+            lines.append(f"    #{rise};")
+            lines += [f"    {pin}_P = 1'b1; {pin}_N = 1'b0;" for pin in clocks]
+            lines.append(f"    #{990 - rise};")
+        else:
+            lines.append(f"    #{rise};")
+            lines += [f"    {pin}_P = 1'b1; {pin}_N = 1'b0;" for pin in clocks]
+            lines.append("    #500;")
+            lines += [f"    {pin}_P = 1'b0; {pin}_N = 1'b1;" for pin in clocks]
+            lines.append(f"    #{490 - rise};")
+        lines.append(f"    $display(\"%b\", {out}); #10;")
     lines += ["    $finish;", "  end", "endmodule"]
     tb = work / "tb.v"
     tb.write_text("\n".join(lines) + "\n")
@@ -302,10 +340,11 @@ def _extra_md(cell: str) -> list[str]:
 
 def _arc_delay(topo: str, m: dict) -> float:
     """The delay of the cell's arcs [ps]: data to output for combinational cells; for the
-    latch, clock to Q (its output moves when CLK rises, a quarter bit after the data edge)."""
+    latch and the flip-flop, clock to Q (the output moves when CLK rises, bench.clock_rise
+    of a bit after the data edge)."""
     if topo in ("latch", "dff"):
         from . import bench
-        return m["delay_ps"] - bench.CLOCK_RISE * 1000.0 / m["rate_gbps"]
+        return m["delay_ps"] - bench.clock_rise(topo) * 1000.0 / m["rate_gbps"]
     return m["delay_ps"]
 
 
@@ -326,17 +365,19 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         typ = _char("typ", cell)
         d = _arc_delay(topo, typ)
         delays = {arc: (d, d) for arc in views.PINS[topo]["arcs"]}
-        written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays)
+        checks = _timing("typ", cell) if cell in CLOCKED else None
+        written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays, checks)
         for corner in CORNERS_TABLE:
             m = _char(corner, cell)
             cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], delay_ps=_arc_delay(topo, m),
                                           clk_to_q_ps=_arc_delay(topo, m), slew_ps=m["slew_ps"],
-                                          cin_f=m["cin_f"], idd_mean=m["idd_mean"]))
+                                          cin_f=m["cin_f"], idd_mean=m["idd_mean"],
+                                          checks=_timing(corner, cell) if cell in CLOCKED else None))
     for corner in CORNERS_TABLE:
         written[REPO / "lib" / f"zeroripple_{corner}.lib"] = views.liberty(corner, cells_lib[corner])
     written[REPO / "lib" / "zeroripple.lef"] = views.LEF_HEAD + "\n".join(macros) + "\nEND LIBRARY\n"
     rows = tables.rows(CELLS, LOGIC, CORNERS_TABLE, _char, _sweep, lambda c: read_json(cell_dir(c) / "layout.json"),
-                       library.SPECS, _arc_delay)
+                       library.SPECS, _arc_delay, lambda k, c: _timing(k, c) if c in CLOCKED else None)
     written[REPO / "reports" / "characterization.csv"] = tables.csv_text(rows)
     for cell in CELLS:
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
@@ -392,7 +433,7 @@ def main(argv=None) -> int:
                 return 0 if r["clean"] else 1
             else:
                 print(f"[pex] {cell}: {stage_pex(cell)}")
-        elif st in ("char", "sweep"):
+        elif st in ("char", "sweep", "timing"):
             corner = args[0] if args else "typ"
             if corner not in kit.CORNERS:
                 raise FlowError(f"unknown corner '{corner}': one of {', '.join(kit.CORNERS)}")
@@ -401,6 +442,10 @@ def main(argv=None) -> int:
                 for c, m in res.items():
                     print(f"[char] {c} {corner}: swing {m['swing_settled']*1e3:.0f} mV, delay {m['delay_ps']:.1f} ps, "
                           f"errors {m['bit_errors']}/{m['bits_checked']}, eye {m['eye_frac']:.2f}, ripple {m['ripple']:.3f}")
+            elif st == "timing":
+                for c, m in stage_timing(corner).items():
+                    print(f"[timing] {c} {corner}: set-up {m['setup_ps']:.0f} ps, hold {m['hold_ps']:.0f} ps"
+                          + (f", divide-by-2 up to {m['max_toggle_ghz']:g} GHz" if "max_toggle_ghz" in m else ""))
             else:
                 res = stage_sweep(corner)
                 for c, m in res.items():
@@ -414,7 +459,7 @@ def main(argv=None) -> int:
             return 1 if r["errors"] else 0
         else:
             raise FlowError(f"unknown stage '{st}'")
-    except (FlowError, kit.KitError) as e:
+    except (FlowError, kit.KitError, TimingError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0

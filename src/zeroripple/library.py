@@ -22,8 +22,9 @@ SPECS = {
     "cml_and2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
     "cml_xor2": SliceSpec(**_SERIES, r_load_ohm=1870.0),
     "cml_sel2": SliceSpec(**_SERIES, r_load_ohm=1863.0),
-    # the hold pair at half the track pair: less capacitance on Q, a faster clock-to-Q
-    "cml_latch": SliceSpec(**_SERIES, hold_w=6e-6, hold_nf=6, r_load_ohm=1870.0),
+    # the hold pair at three quarters of the track pair: at 6 um (half) it holds only ~210 mV at
+    # slow (it does not fully switch); 9 um holds the stated swing and costs ~10 % clock-to-Q
+    "cml_latch": SliceSpec(**_SERIES, hold_w=9e-6, hold_nf=9, r_load_ohm=1870.0),
     # source followers: pair_* is each follower, tail_* each current source (i_tail per side);
     # swing is the input's (the output's is the follower gain times it)
     "cml_sf": SliceSpec(pair_w=16e-6, pair_nf=16, tail_w=20e-6, tail_nf=10),
@@ -31,10 +32,14 @@ SPECS = {
     "cml_sf_cp": SliceSpec(pair_w=16e-6, pair_nf=16, tail_w=20e-6, tail_nf=10,
                            cap_w=4e-6, cap_l=0.5e-6, cap_nf=4),
 }
+# master-slave: two cml_latch slices, each the latch itself
+SPECS["cml_dff"] = SPECS["cml_latch"]
 TOPOLOGY = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
-            "cml_sel2": "sel2", "cml_latch": "latch", "cml_sf": "sf", "cml_sf_cp": "sf_cp"}
+            "cml_sel2": "sel2", "cml_latch": "latch", "cml_dff": "dff", "cml_sf": "sf", "cml_sf_cp": "sf_cp"}
 # bench load per output rail (default bench.CLOAD, 10 fF): x2 drives twice x1's load
 CLOAD = {"cml_buf_x2": 20e-15}
-# rate of the typ/slow table where it is not flow.CHAR_RATE: the latch's clock-to-Q takes most
-# of a 2.5 Gbit/s half bit, so its table is taken where Q settles within the clock phase
-CHAR_RATE = {"cml_latch": 1.25}
+# rate of the typ/slow table where it is not flow.CHAR_RATE: the latch's clock-to-Q and the
+# dff's set-up each take most of a 2.5 Gbit/s half bit (Q's time constant is ~150 ps: 1.87 kohm
+# on ~80 fF), so their tables are taken where Q settles within the clock phase; it is also
+# the floor their maximum-rate sweep must reach
+CHAR_RATE = {"cml_latch": 1.25, "cml_dff": 1.25}

@@ -3,7 +3,8 @@
 run_lvs.py exits 0 even on a mismatch, so the verdict is read from the LVS database: the
 cross-reference must report the circuits as matching, and every pin of the top cell must pair
 with the schematic pin of the same name (a swap of two inputs of a symmetric graph otherwise
-still "matches").
+still "matches"). A hierarchical cell (cml_dff holds two cml_latch) matches only when every
+circuit pair of the cross-reference matches, not the top alone.
 """
 from __future__ import annotations
 
@@ -35,11 +36,15 @@ def verdict(lvsdb: Path, top: str) -> dict:
     db.read(str(lvsdb))
     xref = db.xref()
     out = {"match": False, "pins_ok": False, "mismatched_pins": [], "status": None,
-           "unmatched_nets": [], "unmatched_devices": 0}
+           "unmatched_nets": [], "unmatched_devices": 0, "unmatched_circuits": []}
+    good = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
     for cp in xref.each_circuit_pair():
         lay, sch = cp.first(), cp.second()
         name = (lay or sch).name
         if name.upper() != top.upper():
+            st = xref.status(cp) if hasattr(xref, "status") else cp.status()
+            if st not in good:
+                out["unmatched_circuits"].append(f"{lay.name if lay else '-'}/{sch.name if sch else '-'}: {st}")
             continue
         st = xref.status(cp) if hasattr(xref, "status") else cp.status()
         out["status"] = str(st)
@@ -62,7 +67,7 @@ def verdict(lvsdb: Path, top: str) -> dict:
                 out["unmatched_devices"] += 1
         out["mismatched_pins"] = bad
         out["pins_ok"] = not bad
-    out["clean"] = out["match"] and out["pins_ok"]
+    out["clean"] = out["match"] and out["pins_ok"] and not out["unmatched_circuits"]
     return out
 
 

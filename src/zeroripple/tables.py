@@ -19,15 +19,16 @@ PAPER = {
 COLUMNS = ["cell", "corner", "vdd_v", "temp_c", "rate_gbps", "swing_mv", "swing_spec_mv", "swing_diff_pp_mv",
            "i_tail_ua", "delay_ps", "slew_ps", "max_rate_gbps", "max_toggle_ghz", "idd_mean_ua",
            "idd_pp_ua", "idd_ripple", "power_uw", "bit_errors", "bits_checked", "eye_frac", "area_um2",
-           "netlist"]
+           "setup_ps", "hold_ps", "netlist"]
 
 
 def _r(v, n=1):
     return f"{v:.{n}f}"
 
 
-def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay) -> list[dict]:
-    """delay(topology, result): the cell's arc delay (clock to Q for the latch)."""
+def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay, timing) -> list[dict]:
+    """delay(topology, result): the cell's arc delay (clock to Q for the latch and dff);
+    timing(corner, cell): set-up/hold (and the dff's divide-by-2 toggle), None for other cells."""
     from . import kit
     out = []
     for cell in logic:
@@ -37,6 +38,8 @@ def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay) -
             sw = sweep(corner, cell)
             c = kit.CORNERS[corner]
             mr = sw["max_rate_gbps"] if sw else None
+            tm = timing(corner, cell)
+            toggle = tm["max_toggle_ghz"] if tm and "max_toggle_ghz" in tm else (mr / 2 if mr is not None else None)
             out.append({
                 "cell": cell, "corner": corner, "vdd_v": _r(c["vdd"], 2), "temp_c": _r(c["temp"], 0),
                 "rate_gbps": _r(m["rate_gbps"], 2), "swing_mv": _r(m["swing_settled"] * 1e3, 0),
@@ -44,11 +47,13 @@ def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay) -
                 "swing_diff_pp_mv": _r(m["swing_diff_pp"] * 1e3, 0), "i_tail_ua": _r(m["i_tail"] * 1e6, 1),
                 "delay_ps": _r(delay(cells[cell], m), 1), "slew_ps": _r(m["slew_ps"], 1),
                 "max_rate_gbps": _r(mr, 1) if mr is not None else "",
-                "max_toggle_ghz": _r(mr / 2, 2) if mr is not None else "",
+                "max_toggle_ghz": _r(toggle, 2) if toggle is not None else "",
                 "idd_mean_ua": _r(m["idd_mean"] * 1e6, 1), "idd_pp_ua": _r(m["idd_pp"] * 1e6, 2),
                 "idd_ripple": _r(m["ripple"], 3), "power_uw": _r(m["idd_mean"] * c["vdd"] * 1e6, 1),
                 "bit_errors": str(m["bit_errors"]), "bits_checked": str(m["bits_checked"]),
-                "eye_frac": _r(m["eye_frac"], 2), "area_um2": _r(lay["area"], 2), "netlist": "magic-cc",
+                "eye_frac": _r(m["eye_frac"], 2), "area_um2": _r(lay["area"], 2),
+                "setup_ps": _r(tm["setup_ps"], 0) if tm else "", "hold_ps": _r(tm["hold_ps"], 0) if tm else "",
+                "netlist": "magic-cc",
             })
     return out
 
@@ -91,7 +96,7 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
                          "swing is the input's")
         lines.append("")
     lines += ["## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)", "",
-              "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo == "latch" else "delay ps")
+              "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo in ("latch", "dff") else "delay ps")
               + " | 20-80 ps | max rate Gbit/s | "
               "IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -102,6 +107,15 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
                      f"{r['i_tail_ua']} | {r['delay_ps']} | {r['slew_ps']} | {r['max_rate_gbps'] or '-'} | "
                      f"{r['idd_mean_ua']} | {r['idd_pp_ua']} | {r['idd_ripple']} | {r['eye_frac']} | "
                      f"{r['bit_errors']}/{r['bits_checked']} |")
+    if any(r["setup_ps"] for r in rs if r["cell"] == cell):
+        edge = "rising" if topo == "dff" else "falling"
+        lines += ["", f"## Set-up and hold (to CLK's {edge} edge; timing.py)", "",
+                  "| corner | set-up ps | hold ps | " + ("divide-by-2 max clock GHz |" if topo == "dff" else "") ,
+                  "|---|---|---|" + ("---|" if topo == "dff" else "")]
+        for r in rs:
+            if r["cell"] == cell:
+                lines.append(f"| {r['corner']} | {r['setup_ps']} | {r['hold_ps']} | "
+                             + (f"{r['max_toggle_ghz']} |" if topo == "dff" else ""))
     if extra:
         lines += [""] + list(extra)
     lines += ["", "## The paper beside us (another process; compared only)", ""]

@@ -63,9 +63,12 @@ def lef_macro(gds: Path, cell: str, topology: str) -> str:
     pins: dict[str, list] = {}
     obs: dict[str, list] = {}
     for lname in PIN_LAYERS:
-        pin_r = kdb.Region(c.begin_shapes_rec(layer(ly, f"{lname}.pin"))).merged()
+        # the cell's own pins only: a hierarchical slice (cml_dff) holds its sub-cells' pin
+        # shapes and labels too, which are inner nets of the parent (obstructions here)
+        pin_r = kdb.Region(c.shapes(layer(ly, f"{lname}.pin"))).merged()
         labels = []
         it = c.begin_shapes_rec(layer(ly, f"{lname}.pin", text=True))
+        it.max_depth = 0
         while not it.at_end():
             if it.shape().is_text():
                 labels.append((it.shape().text.string, it.shape().text.trans.disp.transformed(it.trans()) if False else
@@ -151,8 +154,14 @@ def lef_pins(lef_text: str) -> dict:
 
 
 # ------------------------------------------------------------------------------ Verilog
-def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict) -> str:
-    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ."""
+# clocked cells: the clock edge their set-up/hold checks refer to (the dff captures at the
+# rise, the latch closes at the fall)
+CHECK_EDGE = {"dff": ("posedge", "rising"), "latch": ("negedge", "falling")}
+
+
+def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict, checks: dict | None = None) -> str:
+    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ;
+    checks: the clocked cells' set-up/hold at typ (timing.py), as $setuphold on each D rail."""
     role = PINS[topology]
     lines = [f"// {cell}: current-mode slice, behavioural model (each rail of a pair its own pin).",
              "// Delays from the extracted typ characterization (reports/characterization.csv).",
@@ -185,6 +194,10 @@ def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict) -> str:
             op = "*>" if (SENSE.get((a, z)) == "non_unate" or topology in SENSE_TOPO
                           or a.endswith("_P") != z.endswith("_P")) else "=>"
             lines.append(f"    ({a} {op} {z}) = ({r:.1f}, {f:.1f});")
+        if checks:
+            edge = CHECK_EDGE[topology][0]
+            for d in ("D_P", "D_N"):
+                lines.append(f"    $setuphold({edge} CLK_P, {d}, {checks['setup_ps']:.1f}, {checks['hold_ps']:.1f});")
         lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
@@ -228,7 +241,16 @@ def liberty(corner: str, cells: list[dict]) -> str:
             cap = cl["cin_f"].get(base, 0.0) * 1e12
             out += [f"    pin ({p}) {{", "      direction : input ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
-                    f"      capacitance : {cap:.5f} ;", "    }"]
+                    f"      capacitance : {cap:.5f} ;"]
+            if cl.get("checks") and base == "D":
+                edge = CHECK_EDGE[cl["topology"]][1]
+                for kind in ("setup", "hold"):
+                    v = cl["checks"][f"{kind}_ps"] * 1e-3
+                    out += ["      timing () {", '        related_pin : "CLK_P" ;',
+                            f"        timing_type : {kind}_{edge} ;",
+                            f'        rise_constraint (scalar) {{ values ("{v:.5f}") ; }}',
+                            f'        fall_constraint (scalar) {{ values ("{v:.5f}") ; }}', "      }"]
+            out.append("    }")
         for o in role["outputs"]:
             out += [f"    pin ({o}) {{", "      direction : output ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",

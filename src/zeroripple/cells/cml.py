@@ -213,6 +213,25 @@ def free_tracks(f, start: int, n: int, step: int = 1, taken=()):
     return out
 
 
+def _apart(nets):
+    """Lane order on consecutive Metal3 tracks with no rail beside its own complement (X_P next
+    to X_N couples twice its capacitance in a differential swing): the first rail of every
+    pair, then the nets without a complement here, then the second rails."""
+    nets = list(nets)
+    comp = {n: n[:-1] + ("N" if n.endswith("P") else "P") for n in nets if n[-2:] in ("_P", "_N")}
+    comp.update({n: n[:-1] + ("1" if n.endswith("0") else "0") for n in nets if n[-1:] in "01"})
+    firsts, seconds, singles = [], [], []
+    for n in nets:
+        c = comp.get(n)
+        if c in nets and c in firsts:
+            seconds.append(n)
+        elif c in nets:
+            firsts.append(n)
+        else:
+            singles.append(n)
+    return firsts + singles + seconds
+
+
 def _unique(seq):
     out = []
     for x in seq:
@@ -270,7 +289,7 @@ class CmlStack(CmlSlice):
                 x = self.next_x(s)
             else:
                 lower.append(s)
-        g0 = _unique(g for s in lower for g in s.gates)
+        g0 = _apart(_unique(g for s in lower for g in s.gates))
         if lower:
             pad0 = free_tracks(f, self.pad_track_for_band(0, bias + 1), 1)[0]
             for s in lower:
@@ -278,13 +297,13 @@ class CmlStack(CmlSlice):
                 x = self.next_x(s)
             for net, t in zip(g0, [pad0] + free_tracks(f, pad0 - 1, len(g0) - 1, -1)):
                 table[(net, "g")] = t
-        c0 = _unique(c for s in band0 for c in s.contacts if c not in s.rail_nets)
+        c0 = _apart(_unique(c for s in band0 for c in s.contacts if c not in s.rail_nets))
         t0 = free_tracks(f, max(self.contact_lane_base(s) for s in band0), len(c0))
         for net, t in zip(c0, t0):
             for s in band0:
                 table[(net, s.name, "c")] = t
         # place_upper (band 1): gate lanes above band 0's, pads on the highest of them
-        g1 = _unique(g for s in band1 for g in s.gates)
+        g1 = _apart(_unique(g for s in band1 for g in s.gates))
         # one track between band 0's contact lanes and band 1's gate lanes: their Metal2 stubs
         # run towards each other and may share a column
         g1t = free_tracks(f, t0[-1] + 2, len(g1))
@@ -298,8 +317,8 @@ class CmlStack(CmlSlice):
             self.place_string_on_pad_track(s, x, pad1)
             x = self.next_x(s)
         outs = [self.N(n) for n in self.OUTPUTS]
-        c1 = _unique([n for n in outs if any(n in s.contacts for s in band1)] +
-                     [c for s in band1 for c in s.contacts if c not in s.rail_nets])
+        c1 = _apart(_unique([n for n in outs if any(n in s.contacts for s in band1)] +
+                            [c for s in band1 for c in s.contacts if c not in s.rail_nets]))
         t1 = free_tracks(f, max(self.contact_lane_base(s) for s in band1), len(c1))
         for net, t in zip(c1, t1):
             for s in band1:
@@ -481,7 +500,8 @@ class CmlDff(SliceLayout):
         free = [t for t in range(1, round(f.height / f.m3_pitch))
                 if t not in used and not _is_rail_track(f, t) and t != round(f.bias_y / f.m3_pitch)]
         # place_joins: one free Metal3 track per net that spans the two latches
-        spans = [n for n, j in self.JOINS.items() if len({i for i, _ in j}) == 2 and n not in ("VBIAS", "VDD", "VSS")]
+        spans = _apart(n for n, j in self.JOINS.items()
+                       if len({i for i, _ in j}) == 2 and n not in ("VBIAS", "VDD", "VSS"))
         if len(free) < len(spans):
             raise LayoutError(f"{self.name}: {len(free)} free Metal3 tracks for {len(spans)} joins")
         self.join_tracks = {}

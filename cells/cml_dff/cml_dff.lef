@@ -1,0 +1,913 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO cml_dff
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  FOREIGN cml_dff 0 0 ;
+  SIZE 59.520 BY 11.340 ;
+  SYMMETRY X Y ;
+  PIN CLK_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.500 0.360 27.700 10.980 ;
+    END
+  END CLK_N
+  PIN CLK_P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.980 0.360 28.180 10.980 ;
+    END
+  END CLK_P
+  PIN D_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 27.020 0.360 27.220 10.980 ;
+    END
+  END D_N
+  PIN D_P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 26.540 0.360 26.740 10.980 ;
+    END
+  END D_P
+  PIN Q_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 58.700 0.360 58.900 10.980 ;
+    END
+  END Q_N
+  PIN Q_P
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 58.220 0.360 58.420 10.980 ;
+    END
+  END Q_P
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.740 59.520 0.940 ;
+    END
+  END VBIAS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 59.520 4.000 ;
+        RECT 0.000 11.120 59.520 11.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 59.520 0.220 ;
+        RECT 0.000 7.340 59.520 7.780 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.135 0.220 29.625 0.310 ;
+      RECT 0.320 6.490 0.620 6.790 ;
+      RECT 0.390 0.310 0.550 2.600 ;
+      RECT 0.390 5.820 0.550 6.490 ;
+      RECT 0.575 5.310 0.875 5.610 ;
+      RECT 0.830 6.490 1.130 6.790 ;
+      RECT 0.900 2.370 1.200 2.670 ;
+      RECT 0.900 5.820 1.060 6.490 ;
+      RECT 0.970 1.280 1.130 2.370 ;
+      RECT 1.085 5.310 1.385 5.610 ;
+      RECT 1.340 6.490 1.640 6.790 ;
+      RECT 1.410 5.820 1.570 6.490 ;
+      RECT 1.550 0.310 1.710 2.600 ;
+      RECT 1.595 5.310 1.895 5.610 ;
+      RECT 1.850 6.490 2.150 6.790 ;
+      RECT 1.920 5.820 2.080 6.490 ;
+      RECT 2.060 2.370 2.360 2.670 ;
+      RECT 2.105 5.310 2.405 5.610 ;
+      RECT 2.130 1.280 2.290 2.370 ;
+      RECT 2.360 6.490 2.660 6.790 ;
+      RECT 2.360 8.000 3.980 8.300 ;
+      RECT 2.360 10.105 2.660 10.405 ;
+      RECT 2.430 5.820 2.590 6.490 ;
+      RECT 2.615 5.310 2.915 5.610 ;
+      RECT 2.710 0.310 2.870 2.600 ;
+      RECT 2.870 6.490 3.170 6.790 ;
+      RECT 2.940 5.820 3.100 6.490 ;
+      RECT 3.125 5.310 3.425 5.610 ;
+      RECT 3.220 2.370 3.520 2.670 ;
+      RECT 3.290 1.280 3.450 2.370 ;
+      RECT 3.380 6.490 3.680 6.790 ;
+      RECT 3.450 5.820 3.610 6.490 ;
+      RECT 3.635 5.310 3.935 5.610 ;
+      RECT 3.680 10.105 3.980 11.120 ;
+      RECT 3.870 0.310 4.030 2.600 ;
+      RECT 3.890 6.490 4.190 6.790 ;
+      RECT 3.960 5.820 4.120 6.490 ;
+      RECT 4.145 5.310 4.445 5.610 ;
+      RECT 4.380 2.370 4.680 2.670 ;
+      RECT 4.400 6.490 4.700 6.790 ;
+      RECT 4.450 1.280 4.610 2.370 ;
+      RECT 4.470 5.820 4.630 6.490 ;
+      RECT 4.655 5.310 4.955 5.610 ;
+      RECT 4.910 6.490 5.210 6.790 ;
+      RECT 4.980 5.820 5.140 6.490 ;
+      RECT 5.030 0.310 5.190 2.600 ;
+      RECT 5.165 5.310 5.465 5.610 ;
+      RECT 5.420 6.490 5.720 6.790 ;
+      RECT 5.420 8.000 7.040 8.300 ;
+      RECT 5.420 10.105 5.720 10.405 ;
+      RECT 5.490 5.820 5.650 6.490 ;
+      RECT 5.540 2.370 5.840 2.670 ;
+      RECT 5.610 1.280 5.770 2.370 ;
+      RECT 5.675 5.310 5.975 5.610 ;
+      RECT 5.930 6.490 6.230 6.790 ;
+      RECT 6.000 5.820 6.160 6.490 ;
+      RECT 6.185 5.310 6.485 5.610 ;
+      RECT 6.190 0.310 6.350 2.600 ;
+      RECT 6.440 6.490 6.740 6.790 ;
+      RECT 6.510 5.820 6.670 6.490 ;
+      RECT 6.695 5.310 6.995 5.610 ;
+      RECT 6.700 2.370 7.000 2.670 ;
+      RECT 6.740 10.105 7.040 11.120 ;
+      RECT 6.770 1.280 6.930 2.370 ;
+      RECT 6.950 6.490 7.250 6.790 ;
+      RECT 7.020 5.820 7.180 6.490 ;
+      RECT 7.205 5.310 7.505 5.610 ;
+      RECT 7.350 0.310 7.510 2.600 ;
+      RECT 7.460 6.490 7.760 6.790 ;
+      RECT 7.530 5.820 7.690 6.490 ;
+      RECT 7.715 5.310 8.015 5.610 ;
+      RECT 7.860 2.370 8.160 2.670 ;
+      RECT 7.930 1.280 8.090 2.370 ;
+      RECT 7.970 6.490 8.270 6.790 ;
+      RECT 8.040 5.820 8.200 6.490 ;
+      RECT 8.225 5.310 8.525 5.610 ;
+      RECT 8.480 6.490 8.780 6.790 ;
+      RECT 8.510 0.310 8.670 2.600 ;
+      RECT 8.550 5.820 8.710 6.490 ;
+      RECT 8.735 5.310 9.035 5.610 ;
+      RECT 8.990 6.490 9.290 6.790 ;
+      RECT 9.020 2.370 9.320 2.670 ;
+      RECT 9.060 5.820 9.220 6.490 ;
+      RECT 9.090 1.280 9.250 2.370 ;
+      RECT 9.245 5.310 9.545 5.610 ;
+      RECT 9.500 6.490 9.800 6.790 ;
+      RECT 9.570 5.820 9.730 6.490 ;
+      RECT 9.670 0.310 9.830 2.600 ;
+      RECT 10.180 2.370 10.480 2.670 ;
+      RECT 10.250 1.280 10.410 2.370 ;
+      RECT 10.270 6.490 10.570 6.790 ;
+      RECT 10.340 5.820 10.500 6.490 ;
+      RECT 10.525 5.310 10.825 5.610 ;
+      RECT 10.780 6.490 11.080 6.790 ;
+      RECT 10.830 0.310 10.990 2.600 ;
+      RECT 10.850 5.820 11.010 6.490 ;
+      RECT 11.035 5.310 11.335 5.610 ;
+      RECT 11.290 6.490 11.590 6.790 ;
+      RECT 11.340 2.370 11.640 2.670 ;
+      RECT 11.360 5.820 11.520 6.490 ;
+      RECT 11.410 1.280 11.570 2.370 ;
+      RECT 11.545 5.310 11.845 5.610 ;
+      RECT 11.800 6.490 12.100 6.790 ;
+      RECT 11.870 5.820 12.030 6.490 ;
+      RECT 11.990 0.310 12.150 2.600 ;
+      RECT 12.055 5.310 12.355 5.610 ;
+      RECT 12.310 6.490 12.610 6.790 ;
+      RECT 12.380 5.820 12.540 6.490 ;
+      RECT 12.470 0.690 12.770 0.990 ;
+      RECT 12.565 5.310 12.865 5.610 ;
+      RECT 12.690 2.290 12.990 2.590 ;
+      RECT 12.760 1.620 12.920 2.290 ;
+      RECT 12.820 6.490 13.120 6.790 ;
+      RECT 12.890 5.820 13.050 6.490 ;
+      RECT 12.945 1.110 13.245 1.410 ;
+      RECT 13.075 5.310 13.375 5.610 ;
+      RECT 13.200 2.290 13.500 2.590 ;
+      RECT 13.270 1.620 13.430 2.290 ;
+      RECT 13.330 6.490 13.630 6.790 ;
+      RECT 13.400 5.820 13.560 6.490 ;
+      RECT 13.455 1.110 13.755 1.410 ;
+      RECT 13.585 5.310 13.885 5.610 ;
+      RECT 13.710 2.290 14.010 2.590 ;
+      RECT 13.780 1.620 13.940 2.290 ;
+      RECT 13.840 6.490 14.140 6.790 ;
+      RECT 13.910 5.820 14.070 6.490 ;
+      RECT 13.965 1.110 14.265 1.410 ;
+      RECT 14.095 5.310 14.395 5.610 ;
+      RECT 14.220 2.290 14.520 2.590 ;
+      RECT 14.290 1.620 14.450 2.290 ;
+      RECT 14.350 6.490 14.650 6.790 ;
+      RECT 14.420 5.820 14.580 6.490 ;
+      RECT 14.475 1.110 14.775 1.410 ;
+      RECT 14.605 5.310 14.905 5.610 ;
+      RECT 14.730 2.290 15.030 2.590 ;
+      RECT 14.800 1.620 14.960 2.290 ;
+      RECT 14.860 6.490 15.160 6.790 ;
+      RECT 14.930 5.820 15.090 6.490 ;
+      RECT 14.985 1.110 15.285 1.410 ;
+      RECT 15.115 5.310 15.415 5.610 ;
+      RECT 15.240 2.290 15.540 2.590 ;
+      RECT 15.310 1.620 15.470 2.290 ;
+      RECT 15.370 6.490 15.670 6.790 ;
+      RECT 15.440 5.820 15.600 6.490 ;
+      RECT 15.495 1.110 15.795 1.410 ;
+      RECT 15.625 5.310 15.925 5.610 ;
+      RECT 15.750 2.290 16.050 2.590 ;
+      RECT 15.820 1.620 15.980 2.290 ;
+      RECT 15.880 6.490 16.180 6.790 ;
+      RECT 15.950 5.820 16.110 6.490 ;
+      RECT 16.005 1.110 16.305 1.410 ;
+      RECT 16.135 5.310 16.435 5.610 ;
+      RECT 16.260 2.290 16.560 2.590 ;
+      RECT 16.330 1.620 16.490 2.290 ;
+      RECT 16.390 6.490 16.690 6.790 ;
+      RECT 16.460 5.820 16.620 6.490 ;
+      RECT 16.515 1.110 16.815 1.410 ;
+      RECT 16.645 5.310 16.945 5.610 ;
+      RECT 16.770 2.290 17.070 2.590 ;
+      RECT 16.840 1.620 17.000 2.290 ;
+      RECT 16.900 6.490 17.200 6.790 ;
+      RECT 16.970 5.820 17.130 6.490 ;
+      RECT 17.025 1.110 17.325 1.410 ;
+      RECT 17.155 5.310 17.455 5.610 ;
+      RECT 17.280 2.290 17.580 2.590 ;
+      RECT 17.350 1.620 17.510 2.290 ;
+      RECT 17.410 6.490 17.710 6.790 ;
+      RECT 17.480 5.820 17.640 6.490 ;
+      RECT 17.535 1.110 17.835 1.410 ;
+      RECT 17.665 5.310 17.965 5.610 ;
+      RECT 17.790 2.290 18.090 2.590 ;
+      RECT 17.860 1.620 18.020 2.290 ;
+      RECT 17.920 6.490 18.220 6.790 ;
+      RECT 17.990 5.820 18.150 6.490 ;
+      RECT 18.045 1.110 18.345 1.410 ;
+      RECT 18.175 5.310 18.475 5.610 ;
+      RECT 18.300 2.290 18.600 2.590 ;
+      RECT 18.370 1.620 18.530 2.290 ;
+      RECT 18.430 6.490 18.730 6.790 ;
+      RECT 18.500 5.820 18.660 6.490 ;
+      RECT 18.555 1.110 18.855 1.410 ;
+      RECT 18.685 5.310 18.985 5.610 ;
+      RECT 18.810 2.290 19.110 2.590 ;
+      RECT 18.880 1.620 19.040 2.290 ;
+      RECT 18.940 6.490 19.240 6.790 ;
+      RECT 19.010 5.820 19.170 6.490 ;
+      RECT 19.065 1.110 19.365 1.410 ;
+      RECT 19.195 5.310 19.495 5.610 ;
+      RECT 19.320 2.290 19.620 2.590 ;
+      RECT 19.390 1.620 19.550 2.290 ;
+      RECT 19.450 6.490 19.750 6.790 ;
+      RECT 19.520 5.820 19.680 6.490 ;
+      RECT 19.575 1.110 19.875 1.410 ;
+      RECT 19.705 5.310 20.005 5.610 ;
+      RECT 19.830 2.290 20.130 2.590 ;
+      RECT 19.900 1.620 20.060 2.290 ;
+      RECT 19.960 6.490 20.260 6.790 ;
+      RECT 20.030 5.820 20.190 6.490 ;
+      RECT 20.085 1.110 20.385 1.410 ;
+      RECT 20.215 5.310 20.515 5.610 ;
+      RECT 20.340 2.290 20.640 2.590 ;
+      RECT 20.410 1.620 20.570 2.290 ;
+      RECT 20.470 6.490 20.770 6.790 ;
+      RECT 20.540 5.820 20.700 6.490 ;
+      RECT 20.595 1.110 20.895 1.410 ;
+      RECT 20.725 5.310 21.025 5.610 ;
+      RECT 20.850 2.290 21.150 2.590 ;
+      RECT 20.920 1.620 21.080 2.290 ;
+      RECT 20.980 6.490 21.280 6.790 ;
+      RECT 21.050 5.820 21.210 6.490 ;
+      RECT 21.105 1.110 21.405 1.410 ;
+      RECT 21.235 5.310 21.535 5.610 ;
+      RECT 21.360 2.290 21.660 2.590 ;
+      RECT 21.430 1.620 21.590 2.290 ;
+      RECT 21.490 6.490 21.790 6.790 ;
+      RECT 21.560 5.820 21.720 6.490 ;
+      RECT 21.615 1.110 21.915 1.410 ;
+      RECT 21.745 5.310 22.045 5.610 ;
+      RECT 21.870 2.290 22.170 2.590 ;
+      RECT 21.940 1.620 22.100 2.290 ;
+      RECT 22.000 6.490 22.300 6.790 ;
+      RECT 22.070 5.820 22.230 6.490 ;
+      RECT 22.125 1.110 22.425 1.410 ;
+      RECT 22.255 5.310 22.555 5.610 ;
+      RECT 22.380 2.290 22.680 2.590 ;
+      RECT 22.450 1.620 22.610 2.290 ;
+      RECT 22.510 6.490 22.810 6.790 ;
+      RECT 22.580 5.820 22.740 6.490 ;
+      RECT 22.635 1.110 22.935 1.410 ;
+      RECT 22.890 2.290 23.190 2.590 ;
+      RECT 22.960 1.620 23.120 2.290 ;
+      RECT 23.145 1.110 23.445 1.410 ;
+      RECT 23.400 2.290 23.700 2.590 ;
+      RECT 23.470 1.620 23.630 2.290 ;
+      RECT 23.655 1.110 23.955 1.410 ;
+      RECT 23.910 2.290 24.210 2.590 ;
+      RECT 23.980 1.620 24.140 2.290 ;
+      RECT 24.165 1.110 24.465 1.410 ;
+      RECT 24.420 2.290 24.720 2.590 ;
+      RECT 24.490 1.620 24.650 2.290 ;
+      RECT 24.675 1.110 24.975 1.410 ;
+      RECT 24.930 2.290 25.230 2.590 ;
+      RECT 25.000 1.620 25.160 2.290 ;
+      RECT 29.895 0.220 59.385 0.310 ;
+      RECT 30.080 6.490 30.380 6.790 ;
+      RECT 30.150 0.310 30.310 2.600 ;
+      RECT 30.150 5.820 30.310 6.490 ;
+      RECT 30.335 5.310 30.635 5.610 ;
+      RECT 30.590 6.490 30.890 6.790 ;
+      RECT 30.660 2.370 30.960 2.670 ;
+      RECT 30.660 5.820 30.820 6.490 ;
+      RECT 30.730 1.280 30.890 2.370 ;
+      RECT 30.845 5.310 31.145 5.610 ;
+      RECT 31.100 6.490 31.400 6.790 ;
+      RECT 31.170 5.820 31.330 6.490 ;
+      RECT 31.310 0.310 31.470 2.600 ;
+      RECT 31.355 5.310 31.655 5.610 ;
+      RECT 31.610 6.490 31.910 6.790 ;
+      RECT 31.680 5.820 31.840 6.490 ;
+      RECT 31.820 2.370 32.120 2.670 ;
+      RECT 31.865 5.310 32.165 5.610 ;
+      RECT 31.890 1.280 32.050 2.370 ;
+      RECT 32.120 6.490 32.420 6.790 ;
+      RECT 32.120 8.000 33.740 8.300 ;
+      RECT 32.120 10.105 32.420 10.405 ;
+      RECT 32.190 5.820 32.350 6.490 ;
+      RECT 32.375 5.310 32.675 5.610 ;
+      RECT 32.470 0.310 32.630 2.600 ;
+      RECT 32.630 6.490 32.930 6.790 ;
+      RECT 32.700 5.820 32.860 6.490 ;
+      RECT 32.885 5.310 33.185 5.610 ;
+      RECT 32.980 2.370 33.280 2.670 ;
+      RECT 33.050 1.280 33.210 2.370 ;
+      RECT 33.140 6.490 33.440 6.790 ;
+      RECT 33.210 5.820 33.370 6.490 ;
+      RECT 33.395 5.310 33.695 5.610 ;
+      RECT 33.440 10.105 33.740 11.120 ;
+      RECT 33.630 0.310 33.790 2.600 ;
+      RECT 33.650 6.490 33.950 6.790 ;
+      RECT 33.720 5.820 33.880 6.490 ;
+      RECT 33.905 5.310 34.205 5.610 ;
+      RECT 34.140 2.370 34.440 2.670 ;
+      RECT 34.160 6.490 34.460 6.790 ;
+      RECT 34.210 1.280 34.370 2.370 ;
+      RECT 34.230 5.820 34.390 6.490 ;
+      RECT 34.415 5.310 34.715 5.610 ;
+      RECT 34.670 6.490 34.970 6.790 ;
+      RECT 34.740 5.820 34.900 6.490 ;
+      RECT 34.790 0.310 34.950 2.600 ;
+      RECT 34.925 5.310 35.225 5.610 ;
+      RECT 35.180 6.490 35.480 6.790 ;
+      RECT 35.180 8.000 36.800 8.300 ;
+      RECT 35.180 10.105 35.480 10.405 ;
+      RECT 35.250 5.820 35.410 6.490 ;
+      RECT 35.300 2.370 35.600 2.670 ;
+      RECT 35.370 1.280 35.530 2.370 ;
+      RECT 35.435 5.310 35.735 5.610 ;
+      RECT 35.690 6.490 35.990 6.790 ;
+      RECT 35.760 5.820 35.920 6.490 ;
+      RECT 35.945 5.310 36.245 5.610 ;
+      RECT 35.950 0.310 36.110 2.600 ;
+      RECT 36.200 6.490 36.500 6.790 ;
+      RECT 36.270 5.820 36.430 6.490 ;
+      RECT 36.455 5.310 36.755 5.610 ;
+      RECT 36.460 2.370 36.760 2.670 ;
+      RECT 36.500 10.105 36.800 11.120 ;
+      RECT 36.530 1.280 36.690 2.370 ;
+      RECT 36.710 6.490 37.010 6.790 ;
+      RECT 36.780 5.820 36.940 6.490 ;
+      RECT 36.965 5.310 37.265 5.610 ;
+      RECT 37.110 0.310 37.270 2.600 ;
+      RECT 37.220 6.490 37.520 6.790 ;
+      RECT 37.290 5.820 37.450 6.490 ;
+      RECT 37.475 5.310 37.775 5.610 ;
+      RECT 37.620 2.370 37.920 2.670 ;
+      RECT 37.690 1.280 37.850 2.370 ;
+      RECT 37.730 6.490 38.030 6.790 ;
+      RECT 37.800 5.820 37.960 6.490 ;
+      RECT 37.985 5.310 38.285 5.610 ;
+      RECT 38.240 6.490 38.540 6.790 ;
+      RECT 38.270 0.310 38.430 2.600 ;
+      RECT 38.310 5.820 38.470 6.490 ;
+      RECT 38.495 5.310 38.795 5.610 ;
+      RECT 38.750 6.490 39.050 6.790 ;
+      RECT 38.780 2.370 39.080 2.670 ;
+      RECT 38.820 5.820 38.980 6.490 ;
+      RECT 38.850 1.280 39.010 2.370 ;
+      RECT 39.005 5.310 39.305 5.610 ;
+      RECT 39.260 6.490 39.560 6.790 ;
+      RECT 39.330 5.820 39.490 6.490 ;
+      RECT 39.430 0.310 39.590 2.600 ;
+      RECT 39.940 2.370 40.240 2.670 ;
+      RECT 40.010 1.280 40.170 2.370 ;
+      RECT 40.030 6.490 40.330 6.790 ;
+      RECT 40.100 5.820 40.260 6.490 ;
+      RECT 40.285 5.310 40.585 5.610 ;
+      RECT 40.540 6.490 40.840 6.790 ;
+      RECT 40.590 0.310 40.750 2.600 ;
+      RECT 40.610 5.820 40.770 6.490 ;
+      RECT 40.795 5.310 41.095 5.610 ;
+      RECT 41.050 6.490 41.350 6.790 ;
+      RECT 41.100 2.370 41.400 2.670 ;
+      RECT 41.120 5.820 41.280 6.490 ;
+      RECT 41.170 1.280 41.330 2.370 ;
+      RECT 41.305 5.310 41.605 5.610 ;
+      RECT 41.560 6.490 41.860 6.790 ;
+      RECT 41.630 5.820 41.790 6.490 ;
+      RECT 41.750 0.310 41.910 2.600 ;
+      RECT 41.815 5.310 42.115 5.610 ;
+      RECT 42.070 6.490 42.370 6.790 ;
+      RECT 42.140 5.820 42.300 6.490 ;
+      RECT 42.230 0.690 42.530 0.990 ;
+      RECT 42.325 5.310 42.625 5.610 ;
+      RECT 42.450 2.290 42.750 2.590 ;
+      RECT 42.520 1.620 42.680 2.290 ;
+      RECT 42.580 6.490 42.880 6.790 ;
+      RECT 42.650 5.820 42.810 6.490 ;
+      RECT 42.705 1.110 43.005 1.410 ;
+      RECT 42.835 5.310 43.135 5.610 ;
+      RECT 42.960 2.290 43.260 2.590 ;
+      RECT 43.030 1.620 43.190 2.290 ;
+      RECT 43.090 6.490 43.390 6.790 ;
+      RECT 43.160 5.820 43.320 6.490 ;
+      RECT 43.215 1.110 43.515 1.410 ;
+      RECT 43.345 5.310 43.645 5.610 ;
+      RECT 43.470 2.290 43.770 2.590 ;
+      RECT 43.540 1.620 43.700 2.290 ;
+      RECT 43.600 6.490 43.900 6.790 ;
+      RECT 43.670 5.820 43.830 6.490 ;
+      RECT 43.725 1.110 44.025 1.410 ;
+      RECT 43.855 5.310 44.155 5.610 ;
+      RECT 43.980 2.290 44.280 2.590 ;
+      RECT 44.050 1.620 44.210 2.290 ;
+      RECT 44.110 6.490 44.410 6.790 ;
+      RECT 44.180 5.820 44.340 6.490 ;
+      RECT 44.235 1.110 44.535 1.410 ;
+      RECT 44.365 5.310 44.665 5.610 ;
+      RECT 44.490 2.290 44.790 2.590 ;
+      RECT 44.560 1.620 44.720 2.290 ;
+      RECT 44.620 6.490 44.920 6.790 ;
+      RECT 44.690 5.820 44.850 6.490 ;
+      RECT 44.745 1.110 45.045 1.410 ;
+      RECT 44.875 5.310 45.175 5.610 ;
+      RECT 45.000 2.290 45.300 2.590 ;
+      RECT 45.070 1.620 45.230 2.290 ;
+      RECT 45.130 6.490 45.430 6.790 ;
+      RECT 45.200 5.820 45.360 6.490 ;
+      RECT 45.255 1.110 45.555 1.410 ;
+      RECT 45.385 5.310 45.685 5.610 ;
+      RECT 45.510 2.290 45.810 2.590 ;
+      RECT 45.580 1.620 45.740 2.290 ;
+      RECT 45.640 6.490 45.940 6.790 ;
+      RECT 45.710 5.820 45.870 6.490 ;
+      RECT 45.765 1.110 46.065 1.410 ;
+      RECT 45.895 5.310 46.195 5.610 ;
+      RECT 46.020 2.290 46.320 2.590 ;
+      RECT 46.090 1.620 46.250 2.290 ;
+      RECT 46.150 6.490 46.450 6.790 ;
+      RECT 46.220 5.820 46.380 6.490 ;
+      RECT 46.275 1.110 46.575 1.410 ;
+      RECT 46.405 5.310 46.705 5.610 ;
+      RECT 46.530 2.290 46.830 2.590 ;
+      RECT 46.600 1.620 46.760 2.290 ;
+      RECT 46.660 6.490 46.960 6.790 ;
+      RECT 46.730 5.820 46.890 6.490 ;
+      RECT 46.785 1.110 47.085 1.410 ;
+      RECT 46.915 5.310 47.215 5.610 ;
+      RECT 47.040 2.290 47.340 2.590 ;
+      RECT 47.110 1.620 47.270 2.290 ;
+      RECT 47.170 6.490 47.470 6.790 ;
+      RECT 47.240 5.820 47.400 6.490 ;
+      RECT 47.295 1.110 47.595 1.410 ;
+      RECT 47.425 5.310 47.725 5.610 ;
+      RECT 47.550 2.290 47.850 2.590 ;
+      RECT 47.620 1.620 47.780 2.290 ;
+      RECT 47.680 6.490 47.980 6.790 ;
+      RECT 47.750 5.820 47.910 6.490 ;
+      RECT 47.805 1.110 48.105 1.410 ;
+      RECT 47.935 5.310 48.235 5.610 ;
+      RECT 48.060 2.290 48.360 2.590 ;
+      RECT 48.130 1.620 48.290 2.290 ;
+      RECT 48.190 6.490 48.490 6.790 ;
+      RECT 48.260 5.820 48.420 6.490 ;
+      RECT 48.315 1.110 48.615 1.410 ;
+      RECT 48.445 5.310 48.745 5.610 ;
+      RECT 48.570 2.290 48.870 2.590 ;
+      RECT 48.640 1.620 48.800 2.290 ;
+      RECT 48.700 6.490 49.000 6.790 ;
+      RECT 48.770 5.820 48.930 6.490 ;
+      RECT 48.825 1.110 49.125 1.410 ;
+      RECT 48.955 5.310 49.255 5.610 ;
+      RECT 49.080 2.290 49.380 2.590 ;
+      RECT 49.150 1.620 49.310 2.290 ;
+      RECT 49.210 6.490 49.510 6.790 ;
+      RECT 49.280 5.820 49.440 6.490 ;
+      RECT 49.335 1.110 49.635 1.410 ;
+      RECT 49.465 5.310 49.765 5.610 ;
+      RECT 49.590 2.290 49.890 2.590 ;
+      RECT 49.660 1.620 49.820 2.290 ;
+      RECT 49.720 6.490 50.020 6.790 ;
+      RECT 49.790 5.820 49.950 6.490 ;
+      RECT 49.845 1.110 50.145 1.410 ;
+      RECT 49.975 5.310 50.275 5.610 ;
+      RECT 50.100 2.290 50.400 2.590 ;
+      RECT 50.170 1.620 50.330 2.290 ;
+      RECT 50.230 6.490 50.530 6.790 ;
+      RECT 50.300 5.820 50.460 6.490 ;
+      RECT 50.355 1.110 50.655 1.410 ;
+      RECT 50.485 5.310 50.785 5.610 ;
+      RECT 50.610 2.290 50.910 2.590 ;
+      RECT 50.680 1.620 50.840 2.290 ;
+      RECT 50.740 6.490 51.040 6.790 ;
+      RECT 50.810 5.820 50.970 6.490 ;
+      RECT 50.865 1.110 51.165 1.410 ;
+      RECT 50.995 5.310 51.295 5.610 ;
+      RECT 51.120 2.290 51.420 2.590 ;
+      RECT 51.190 1.620 51.350 2.290 ;
+      RECT 51.250 6.490 51.550 6.790 ;
+      RECT 51.320 5.820 51.480 6.490 ;
+      RECT 51.375 1.110 51.675 1.410 ;
+      RECT 51.505 5.310 51.805 5.610 ;
+      RECT 51.630 2.290 51.930 2.590 ;
+      RECT 51.700 1.620 51.860 2.290 ;
+      RECT 51.760 6.490 52.060 6.790 ;
+      RECT 51.830 5.820 51.990 6.490 ;
+      RECT 51.885 1.110 52.185 1.410 ;
+      RECT 52.015 5.310 52.315 5.610 ;
+      RECT 52.140 2.290 52.440 2.590 ;
+      RECT 52.210 1.620 52.370 2.290 ;
+      RECT 52.270 6.490 52.570 6.790 ;
+      RECT 52.340 5.820 52.500 6.490 ;
+      RECT 52.395 1.110 52.695 1.410 ;
+      RECT 52.650 2.290 52.950 2.590 ;
+      RECT 52.720 1.620 52.880 2.290 ;
+      RECT 52.905 1.110 53.205 1.410 ;
+      RECT 53.160 2.290 53.460 2.590 ;
+      RECT 53.230 1.620 53.390 2.290 ;
+      RECT 53.415 1.110 53.715 1.410 ;
+      RECT 53.670 2.290 53.970 2.590 ;
+      RECT 53.740 1.620 53.900 2.290 ;
+      RECT 53.925 1.110 54.225 1.410 ;
+      RECT 54.180 2.290 54.480 2.590 ;
+      RECT 54.250 1.620 54.410 2.290 ;
+      RECT 54.435 1.110 54.735 1.410 ;
+      RECT 54.690 2.290 54.990 2.590 ;
+      RECT 54.760 1.620 54.920 2.290 ;
+    LAYER Metal2 ;
+      RECT 0.370 6.320 0.570 7.040 ;
+      RECT 0.625 4.055 0.825 5.605 ;
+      RECT 0.880 6.495 1.080 7.285 ;
+      RECT 0.950 2.370 1.150 3.090 ;
+      RECT 1.135 4.890 1.335 5.610 ;
+      RECT 1.390 6.495 1.590 8.125 ;
+      RECT 1.645 4.890 1.845 5.610 ;
+      RECT 1.900 6.495 2.100 7.285 ;
+      RECT 2.110 2.370 2.310 3.090 ;
+      RECT 2.155 4.055 2.355 5.605 ;
+      RECT 2.410 6.320 2.610 10.400 ;
+      RECT 2.665 4.055 2.865 5.605 ;
+      RECT 2.920 6.495 3.120 7.285 ;
+      RECT 3.175 4.890 3.375 5.610 ;
+      RECT 3.270 2.370 3.470 3.090 ;
+      RECT 3.430 6.495 3.630 8.125 ;
+      RECT 3.685 4.890 3.885 5.610 ;
+      RECT 3.940 6.495 4.140 7.285 ;
+      RECT 4.195 4.055 4.395 5.605 ;
+      RECT 4.430 2.370 4.630 3.090 ;
+      RECT 4.450 6.320 4.650 7.040 ;
+      RECT 4.705 4.055 4.905 5.605 ;
+      RECT 4.960 6.495 5.160 7.285 ;
+      RECT 5.215 4.890 5.415 5.610 ;
+      RECT 5.470 6.495 5.670 10.400 ;
+      RECT 5.590 2.370 5.790 3.090 ;
+      RECT 5.725 4.890 5.925 5.610 ;
+      RECT 5.980 6.495 6.180 7.285 ;
+      RECT 6.235 4.055 6.435 5.605 ;
+      RECT 6.490 6.320 6.690 7.040 ;
+      RECT 6.745 4.055 6.945 5.605 ;
+      RECT 6.750 2.370 6.950 3.090 ;
+      RECT 7.000 6.495 7.200 7.285 ;
+      RECT 7.255 4.890 7.455 5.610 ;
+      RECT 7.510 6.495 7.710 8.125 ;
+      RECT 7.765 4.890 7.965 5.610 ;
+      RECT 7.910 2.370 8.110 3.090 ;
+      RECT 8.020 6.495 8.220 7.285 ;
+      RECT 8.275 4.055 8.475 5.605 ;
+      RECT 8.530 6.320 8.730 7.040 ;
+      RECT 8.785 4.055 8.985 5.605 ;
+      RECT 9.040 6.495 9.240 7.285 ;
+      RECT 9.070 2.370 9.270 3.090 ;
+      RECT 9.295 4.890 9.495 5.610 ;
+      RECT 9.550 6.495 9.750 8.125 ;
+      RECT 10.230 2.370 10.430 3.090 ;
+      RECT 10.320 6.320 10.520 7.040 ;
+      RECT 10.575 4.475 10.775 5.605 ;
+      RECT 10.830 6.495 11.030 8.545 ;
+      RECT 11.085 5.100 11.285 5.820 ;
+      RECT 11.340 6.495 11.540 8.125 ;
+      RECT 11.390 2.370 11.590 3.090 ;
+      RECT 11.595 5.100 11.795 5.820 ;
+      RECT 11.850 6.495 12.050 8.545 ;
+      RECT 12.105 4.475 12.305 5.605 ;
+      RECT 12.360 6.320 12.560 7.040 ;
+      RECT 12.520 0.480 12.720 1.200 ;
+      RECT 12.615 4.475 12.815 5.605 ;
+      RECT 12.740 2.120 12.940 2.840 ;
+      RECT 12.870 6.495 13.070 8.545 ;
+      RECT 12.995 0.900 13.195 1.620 ;
+      RECT 13.125 5.100 13.325 5.820 ;
+      RECT 13.250 2.295 13.450 3.085 ;
+      RECT 13.380 6.495 13.580 8.125 ;
+      RECT 13.505 0.275 13.705 1.405 ;
+      RECT 13.635 5.100 13.835 5.820 ;
+      RECT 13.760 2.295 13.960 3.505 ;
+      RECT 13.890 6.495 14.090 8.545 ;
+      RECT 14.015 0.275 14.215 1.405 ;
+      RECT 14.145 4.475 14.345 5.605 ;
+      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.400 6.320 14.600 7.040 ;
+      RECT 14.525 0.900 14.725 1.620 ;
+      RECT 14.655 4.475 14.855 5.605 ;
+      RECT 14.780 2.120 14.980 2.840 ;
+      RECT 14.910 6.495 15.110 8.545 ;
+      RECT 15.035 0.900 15.235 1.620 ;
+      RECT 15.165 5.100 15.365 5.820 ;
+      RECT 15.290 2.295 15.490 3.085 ;
+      RECT 15.420 6.495 15.620 8.125 ;
+      RECT 15.545 0.275 15.745 1.405 ;
+      RECT 15.675 5.100 15.875 5.820 ;
+      RECT 15.800 2.295 16.000 3.505 ;
+      RECT 15.930 6.495 16.130 8.545 ;
+      RECT 16.055 0.275 16.255 1.405 ;
+      RECT 16.185 4.475 16.385 5.605 ;
+      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.440 6.320 16.640 7.040 ;
+      RECT 16.565 0.900 16.765 1.620 ;
+      RECT 16.695 4.475 16.895 5.605 ;
+      RECT 16.820 2.120 17.020 2.840 ;
+      RECT 16.950 6.495 17.150 8.545 ;
+      RECT 17.075 0.900 17.275 1.620 ;
+      RECT 17.205 5.100 17.405 5.820 ;
+      RECT 17.330 2.295 17.530 3.085 ;
+      RECT 17.460 6.495 17.660 8.125 ;
+      RECT 17.585 0.275 17.785 1.405 ;
+      RECT 17.715 5.100 17.915 5.820 ;
+      RECT 17.840 2.295 18.040 3.505 ;
+      RECT 17.970 6.495 18.170 8.545 ;
+      RECT 18.095 0.275 18.295 1.405 ;
+      RECT 18.225 4.475 18.425 5.605 ;
+      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.480 6.320 18.680 7.040 ;
+      RECT 18.605 0.900 18.805 1.620 ;
+      RECT 18.735 4.475 18.935 5.605 ;
+      RECT 18.860 2.120 19.060 2.840 ;
+      RECT 18.990 6.495 19.190 8.545 ;
+      RECT 19.115 0.900 19.315 1.620 ;
+      RECT 19.245 5.100 19.445 5.820 ;
+      RECT 19.370 2.295 19.570 3.085 ;
+      RECT 19.500 6.495 19.700 8.125 ;
+      RECT 19.625 0.275 19.825 1.405 ;
+      RECT 19.755 5.100 19.955 5.820 ;
+      RECT 19.880 2.295 20.080 3.505 ;
+      RECT 20.010 6.495 20.210 8.545 ;
+      RECT 20.135 0.275 20.335 1.405 ;
+      RECT 20.265 4.475 20.465 5.605 ;
+      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.520 6.320 20.720 7.040 ;
+      RECT 20.645 0.900 20.845 1.620 ;
+      RECT 20.775 4.475 20.975 5.605 ;
+      RECT 20.900 2.120 21.100 2.840 ;
+      RECT 21.030 6.495 21.230 8.545 ;
+      RECT 21.155 0.900 21.355 1.620 ;
+      RECT 21.285 5.100 21.485 5.820 ;
+      RECT 21.410 2.295 21.610 3.085 ;
+      RECT 21.540 6.495 21.740 8.125 ;
+      RECT 21.665 0.275 21.865 1.405 ;
+      RECT 21.795 5.100 21.995 5.820 ;
+      RECT 21.920 2.295 22.120 3.505 ;
+      RECT 22.050 6.495 22.250 8.545 ;
+      RECT 22.175 0.275 22.375 1.405 ;
+      RECT 22.305 4.475 22.505 5.605 ;
+      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.560 6.320 22.760 7.040 ;
+      RECT 22.685 0.900 22.885 1.620 ;
+      RECT 22.940 2.120 23.140 2.840 ;
+      RECT 23.195 0.900 23.395 1.620 ;
+      RECT 23.450 2.295 23.650 3.085 ;
+      RECT 23.705 0.275 23.905 1.405 ;
+      RECT 23.960 2.295 24.160 3.505 ;
+      RECT 24.215 0.275 24.415 1.405 ;
+      RECT 24.470 2.295 24.670 3.085 ;
+      RECT 24.725 0.900 24.925 1.620 ;
+      RECT 24.980 2.120 25.180 2.840 ;
+      RECT 25.580 2.375 25.780 7.285 ;
+      RECT 26.060 3.215 26.260 8.545 ;
+      RECT 27.500 0.060 27.700 0.360 ;
+      RECT 28.460 0.360 28.660 10.980 ;
+      RECT 28.940 0.360 29.140 10.980 ;
+      RECT 30.130 6.320 30.330 7.040 ;
+      RECT 30.385 4.055 30.585 5.605 ;
+      RECT 30.640 6.495 30.840 7.285 ;
+      RECT 30.710 2.370 30.910 3.090 ;
+      RECT 30.895 4.890 31.095 5.610 ;
+      RECT 31.150 6.495 31.350 8.125 ;
+      RECT 31.405 4.890 31.605 5.610 ;
+      RECT 31.660 6.495 31.860 7.285 ;
+      RECT 31.870 2.370 32.070 3.090 ;
+      RECT 31.915 4.055 32.115 5.605 ;
+      RECT 32.170 6.320 32.370 10.400 ;
+      RECT 32.425 4.055 32.625 5.605 ;
+      RECT 32.680 6.495 32.880 7.285 ;
+      RECT 32.935 4.890 33.135 5.610 ;
+      RECT 33.030 2.370 33.230 3.090 ;
+      RECT 33.190 6.495 33.390 8.125 ;
+      RECT 33.445 4.890 33.645 5.610 ;
+      RECT 33.700 6.495 33.900 7.285 ;
+      RECT 33.955 4.055 34.155 5.605 ;
+      RECT 34.190 2.370 34.390 3.090 ;
+      RECT 34.210 6.320 34.410 7.040 ;
+      RECT 34.465 4.055 34.665 5.605 ;
+      RECT 34.720 6.495 34.920 7.285 ;
+      RECT 34.975 4.890 35.175 5.610 ;
+      RECT 35.230 6.495 35.430 10.400 ;
+      RECT 35.350 2.370 35.550 3.090 ;
+      RECT 35.485 4.890 35.685 5.610 ;
+      RECT 35.740 6.495 35.940 7.285 ;
+      RECT 35.995 4.055 36.195 5.605 ;
+      RECT 36.250 6.320 36.450 7.040 ;
+      RECT 36.505 4.055 36.705 5.605 ;
+      RECT 36.510 2.370 36.710 3.090 ;
+      RECT 36.760 6.495 36.960 7.285 ;
+      RECT 37.015 4.890 37.215 5.610 ;
+      RECT 37.270 6.495 37.470 8.125 ;
+      RECT 37.525 4.890 37.725 5.610 ;
+      RECT 37.670 2.370 37.870 3.090 ;
+      RECT 37.780 6.495 37.980 7.285 ;
+      RECT 38.035 4.055 38.235 5.605 ;
+      RECT 38.290 6.320 38.490 7.040 ;
+      RECT 38.545 4.055 38.745 5.605 ;
+      RECT 38.800 6.495 39.000 7.285 ;
+      RECT 38.830 2.370 39.030 3.090 ;
+      RECT 39.055 4.890 39.255 5.610 ;
+      RECT 39.310 6.495 39.510 8.125 ;
+      RECT 39.990 2.370 40.190 3.090 ;
+      RECT 40.080 6.320 40.280 7.040 ;
+      RECT 40.335 4.475 40.535 5.605 ;
+      RECT 40.590 6.495 40.790 8.545 ;
+      RECT 40.845 5.100 41.045 5.820 ;
+      RECT 41.100 6.495 41.300 8.125 ;
+      RECT 41.150 2.370 41.350 3.090 ;
+      RECT 41.355 5.100 41.555 5.820 ;
+      RECT 41.610 6.495 41.810 8.545 ;
+      RECT 41.865 4.475 42.065 5.605 ;
+      RECT 42.120 6.320 42.320 7.040 ;
+      RECT 42.280 0.480 42.480 1.200 ;
+      RECT 42.375 4.475 42.575 5.605 ;
+      RECT 42.500 2.120 42.700 2.840 ;
+      RECT 42.630 6.495 42.830 8.545 ;
+      RECT 42.755 0.900 42.955 1.620 ;
+      RECT 42.885 5.100 43.085 5.820 ;
+      RECT 43.010 2.295 43.210 3.085 ;
+      RECT 43.140 6.495 43.340 8.125 ;
+      RECT 43.265 0.275 43.465 1.405 ;
+      RECT 43.395 5.100 43.595 5.820 ;
+      RECT 43.520 2.295 43.720 3.505 ;
+      RECT 43.650 6.495 43.850 8.545 ;
+      RECT 43.775 0.275 43.975 1.405 ;
+      RECT 43.905 4.475 44.105 5.605 ;
+      RECT 44.030 2.295 44.230 3.085 ;
+      RECT 44.160 6.320 44.360 7.040 ;
+      RECT 44.285 0.900 44.485 1.620 ;
+      RECT 44.415 4.475 44.615 5.605 ;
+      RECT 44.540 2.120 44.740 2.840 ;
+      RECT 44.670 6.495 44.870 8.545 ;
+      RECT 44.795 0.900 44.995 1.620 ;
+      RECT 44.925 5.100 45.125 5.820 ;
+      RECT 45.050 2.295 45.250 3.085 ;
+      RECT 45.180 6.495 45.380 8.125 ;
+      RECT 45.305 0.275 45.505 1.405 ;
+      RECT 45.435 5.100 45.635 5.820 ;
+      RECT 45.560 2.295 45.760 3.505 ;
+      RECT 45.690 6.495 45.890 8.545 ;
+      RECT 45.815 0.275 46.015 1.405 ;
+      RECT 45.945 4.475 46.145 5.605 ;
+      RECT 46.070 2.295 46.270 3.085 ;
+      RECT 46.200 6.320 46.400 7.040 ;
+      RECT 46.325 0.900 46.525 1.620 ;
+      RECT 46.455 4.475 46.655 5.605 ;
+      RECT 46.580 2.120 46.780 2.840 ;
+      RECT 46.710 6.495 46.910 8.545 ;
+      RECT 46.835 0.900 47.035 1.620 ;
+      RECT 46.965 5.100 47.165 5.820 ;
+      RECT 47.090 2.295 47.290 3.085 ;
+      RECT 47.220 6.495 47.420 8.125 ;
+      RECT 47.345 0.275 47.545 1.405 ;
+      RECT 47.475 5.100 47.675 5.820 ;
+      RECT 47.600 2.295 47.800 3.505 ;
+      RECT 47.730 6.495 47.930 8.545 ;
+      RECT 47.855 0.275 48.055 1.405 ;
+      RECT 47.985 4.475 48.185 5.605 ;
+      RECT 48.110 2.295 48.310 3.085 ;
+      RECT 48.240 6.320 48.440 7.040 ;
+      RECT 48.365 0.900 48.565 1.620 ;
+      RECT 48.495 4.475 48.695 5.605 ;
+      RECT 48.620 2.120 48.820 2.840 ;
+      RECT 48.750 6.495 48.950 8.545 ;
+      RECT 48.875 0.900 49.075 1.620 ;
+      RECT 49.005 5.100 49.205 5.820 ;
+      RECT 49.130 2.295 49.330 3.085 ;
+      RECT 49.260 6.495 49.460 8.125 ;
+      RECT 49.385 0.275 49.585 1.405 ;
+      RECT 49.515 5.100 49.715 5.820 ;
+      RECT 49.640 2.295 49.840 3.505 ;
+      RECT 49.770 6.495 49.970 8.545 ;
+      RECT 49.895 0.275 50.095 1.405 ;
+      RECT 50.025 4.475 50.225 5.605 ;
+      RECT 50.150 2.295 50.350 3.085 ;
+      RECT 50.280 6.320 50.480 7.040 ;
+      RECT 50.405 0.900 50.605 1.620 ;
+      RECT 50.535 4.475 50.735 5.605 ;
+      RECT 50.660 2.120 50.860 2.840 ;
+      RECT 50.790 6.495 50.990 8.545 ;
+      RECT 50.915 0.900 51.115 1.620 ;
+      RECT 51.045 5.100 51.245 5.820 ;
+      RECT 51.170 2.295 51.370 3.085 ;
+      RECT 51.300 6.495 51.500 8.125 ;
+      RECT 51.425 0.275 51.625 1.405 ;
+      RECT 51.555 5.100 51.755 5.820 ;
+      RECT 51.680 2.295 51.880 3.505 ;
+      RECT 51.810 6.495 52.010 8.545 ;
+      RECT 51.935 0.275 52.135 1.405 ;
+      RECT 52.065 4.475 52.265 5.605 ;
+      RECT 52.190 2.295 52.390 3.085 ;
+      RECT 52.320 6.320 52.520 7.040 ;
+      RECT 52.445 0.900 52.645 1.620 ;
+      RECT 52.700 2.120 52.900 2.840 ;
+      RECT 52.955 0.900 53.155 1.620 ;
+      RECT 53.210 2.295 53.410 3.085 ;
+      RECT 53.465 0.275 53.665 1.405 ;
+      RECT 53.720 2.295 53.920 3.505 ;
+      RECT 53.975 0.275 54.175 1.405 ;
+      RECT 54.230 2.295 54.430 3.085 ;
+      RECT 54.485 0.900 54.685 1.620 ;
+      RECT 54.740 2.120 54.940 2.840 ;
+      RECT 55.340 2.375 55.540 7.285 ;
+      RECT 55.820 3.215 56.020 8.545 ;
+      RECT 56.300 0.360 56.500 10.980 ;
+      RECT 56.780 0.360 56.980 10.980 ;
+      RECT 57.260 0.060 57.460 10.980 ;
+      RECT 57.740 0.360 57.940 10.980 ;
+    LAYER Metal3 ;
+      RECT 0.110 6.620 29.400 6.820 ;
+      RECT 0.365 4.100 28.920 4.300 ;
+      RECT 0.620 7.040 26.040 7.240 ;
+      RECT 0.690 2.840 24.930 3.040 ;
+      RECT 0.875 4.940 29.400 5.140 ;
+      RECT 1.130 7.880 28.920 8.080 ;
+      RECT 10.315 4.520 27.000 4.720 ;
+      RECT 10.570 8.300 26.520 8.500 ;
+      RECT 10.825 5.360 27.480 5.560 ;
+      RECT 12.480 2.420 26.040 2.620 ;
+      RECT 12.735 1.160 28.440 1.360 ;
+      RECT 13.245 0.320 27.960 0.520 ;
+      RECT 13.500 3.260 26.520 3.460 ;
+      RECT 27.455 5.780 57.985 5.980 ;
+      RECT 27.935 1.580 57.505 1.780 ;
+      RECT 28.415 2.000 56.545 2.200 ;
+      RECT 28.895 6.200 57.025 6.400 ;
+      RECT 29.870 6.620 59.160 6.820 ;
+      RECT 30.125 4.100 58.680 4.300 ;
+      RECT 30.380 7.040 55.800 7.240 ;
+      RECT 30.450 2.840 54.690 3.040 ;
+      RECT 30.635 4.940 59.160 5.140 ;
+      RECT 30.890 7.880 58.680 8.080 ;
+      RECT 40.075 4.520 56.760 4.720 ;
+      RECT 40.330 8.300 56.280 8.500 ;
+      RECT 40.585 5.360 57.240 5.560 ;
+      RECT 42.240 2.420 55.800 2.620 ;
+      RECT 42.495 1.160 58.200 1.360 ;
+      RECT 43.005 0.320 57.720 0.520 ;
+      RECT 43.260 3.260 56.280 3.460 ;
+  END
+END cml_dff
+
+END LIBRARY

@@ -19,7 +19,8 @@ them): klayout, magic, ngspice, iverilog/vvp, sta; the kit in `$PDK_ROOT/ihp-sg1
 `run_drc.py` and `run_lvs.py`. A missing one stops `make` with one line naming the fix.
 
 Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `make pex`,
-`make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make corners`
+`make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make timing` (set-up,
+hold and the dff's divide-by-2 toggle rate), `make corners`
 (typ, slow, fast), `make views`. All run cells in parallel under `make -j`.
 
 ## Cells
@@ -32,6 +33,7 @@ Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `ma
 | cml_xor2 | series-gated XOR: two crossed A pairs over the B pair | cdl, lef, v, md |
 | cml_sel2 | series-gated 2:1 selector core (D0/D1 pairs over the select pair over the tail) | cdl, lef, v, md |
 | cml_latch | D latch: track pair and cross-coupled hold pair over the clock pair | cdl, lef, v, md |
+| cml_dff | master-slave D flip-flop: two cml_latch slices abutted, joined on Metal3 | cdl, lef, v, md |
 | cml_sf | differential source follower with current sources from the bias track | cdl, lef, v, md |
 | cml_sf_cp | cml_sf with a MOS peaking capacitor across each follower's gate and source | cdl, lef, v, md |
 | cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
@@ -52,7 +54,7 @@ spec (`spec.py`, `library.py`) -> sizing (`sizing.py`) -> layout (`frame.py`, `l
 `cells/`, PDKMaster) + hand CDL (`cells/<cell>/<cell>.cdl`) -> GDS (`gds.py`, klayout.db only
 for the resistor marking layers PDKMaster cannot draw) -> kit DRC/LVS (`drc.py`, `lvs.py`) ->
 Magic RC extraction (`extract.py`) -> benches (`prbs.py`, `bench.py`), one ngspice process per
-corner (`ngspice.py`), measurements (`measure.py`) -> tables (`tables.py`) and views
+corner (`ngspice.py`), measurements (`measure.py`, `timing.py` for set-up/hold/toggle) -> tables (`tables.py`) and views
 (`views.py`). `flow.py` is the command line the Makefile calls (`python -m zeroripple ...`).
 
 Tests are numbered by level: 00 frame/spec, 10 DRC, 20 LVS, 30 sizing, 40 schematic benches,

@@ -16,7 +16,9 @@ input states, on the schematic at the table corners; required at slow: >= 50 mV.
 | cml_sel2 | typ | 1.20 | MS0 | 69 | M0A 220, M0B 220, M1A 220, M1B 220, MS0 69, MS1 69, MT 186 | 1.55 |
 | cml_sel2 | slow | 1.08 | MT | 52 | M0A 202, M0B 202, M1A 202, M1B 202, MS0 54, MS1 54, MT 52 | 1.40 |
 | cml_latch | typ | 1.20 | MS1 | 69 | M1A 217, M1B 217, MS1 69, MT 186 | 1.60 |
-| cml_latch | slow | 1.08 | MT | 51 | M1A 197, M1B 197, MS1 54, MT 51 | 1.46 |
+| cml_latch | slow | 1.08 | MT | 51 | M1A 197, M1B 197, MS1 54, MT 51 | 1.47 |
+| cml_dff | typ | 1.20 | MS1 | 69 | M1A 217, M1B 217, MS1 69, MT 186 | 1.60 |
+| cml_dff | slow | 1.08 | MT | 51 | M1A 197, M1B 197, MS1 54, MT 51 | 1.47 |
 | cml_sf | typ | 1.20 | MIP | 235 | MFN 451, MFP 451, MIN 235, MIP 235 | 0.82 |
 | cml_sf | slow | 1.08 | MIP | 102 | MFN 421, MFP 421, MIN 102, MIP 102 | 0.80 |
 | cml_sf_cp | typ | 1.20 | MIP | 235 | MFN 451, MFP 451, MIN 235, MIP 235 | 0.82 |

@@ -12,8 +12,8 @@ Slice 29.28 x 11.34 um (332.04 um2). Views beside this file: cml_and2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 244 | 135.4 | 94.3 | 142.5 | 5.0 | 135.5 | 100.77 | 0.744 | 0.84 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 120.1 | 103.6 | 156.5 | 5.0 | 120.2 | 90.43 | 0.752 | 0.79 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 244 | 135.4 | 83.2 | 121.6 | 7.5 | 135.4 | 93.07 | 0.687 | 0.89 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 231 | 120.1 | 91.6 | 134.5 | 5.0 | 120.2 | 83.60 | 0.696 | 0.85 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -12,8 +12,8 @@ Slice 12.00 x 11.34 um (136.08 um2). Views beside this file: cml_buf_x1.cdl (han
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 37.9 | 61.5 | 25.0 | 157.6 | 33.22 | 0.211 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 41.1 | 67.5 | 25.0 | 144.4 | 28.73 | 0.199 | 0.99 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 34.8 | 54.5 | 30.0 | 157.6 | 30.60 | 0.194 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 37.8 | 59.0 | 25.0 | 144.4 | 26.34 | 0.182 | 0.99 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

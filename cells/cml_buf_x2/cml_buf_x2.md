@@ -12,8 +12,8 @@ Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_buf_x2.cdl (han
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 315.2 | 33.6 | 54.0 | 30.0 | 315.2 | 56.08 | 0.178 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 288.8 | 36.6 | 58.5 | 25.0 | 288.8 | 47.14 | 0.163 | 1.00 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 238 | 315.2 | 30.9 | 47.5 | 30.0 | 315.2 | 50.33 | 0.160 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 230 | 288.8 | 33.5 | 52.0 | 30.0 | 288.8 | 42.00 | 0.145 | 1.00 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -7,14 +7,21 @@ Slice 29.76 x 11.34 um (337.48 um2). Views beside this file: cml_latch.cdl (hand
 - tail current 150 uA (reference), target swing 250 mV single-ended, load 1870 ohm rppd
 - pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
 - supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
-- hold pair W/L 6/0.13 um (6 fingers)
+- hold pair W/L 9/0.13 um (9 fingers)
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 1.25 | 242 | 133.2 | 172.3 | 226.0 | 2.5 | 133.2 | 38.16 | 0.287 | 0.96 | 0/125 |
-| slow (1.08 V, 125 C) | 1.25 | 221 | 117.6 | 183.1 | 240.5 | 2.5 | 117.5 | 30.90 | 0.263 | 0.94 | 0/125 |
+| typ (1.20 V, 25 C) | 1.25 | 241 | 133.4 | 166.3 | 217.0 | 2.5 | 133.4 | 36.77 | 0.276 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 221 | 117.8 | 178.2 | 230.5 | 2.5 | 117.7 | 30.10 | 0.256 | 0.97 | 0/125 |
+
+## Set-up and hold (to CLK's falling edge; timing.py)
+
+| corner | set-up ps | hold ps | 
+|---|---|---|
+| typ | 62 | -22 | 
+| slow | 62 | -13 | 
 
 ## The paper beside us (another process; compared only)
 

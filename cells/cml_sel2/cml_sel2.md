@@ -12,8 +12,8 @@ Slice 31.68 x 11.34 um (359.25 um2). Views beside this file: cml_sel2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 133.6 | 100.5 | 155.0 | 2.5 | 133.6 | 41.87 | 0.313 | 0.75 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 223 | 118.0 | 109.7 | 182.3 | 2.5 | 118.0 | 36.00 | 0.305 | 0.68 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 239 | 133.6 | 91.0 | 136.5 | 5.0 | 133.6 | 35.90 | 0.269 | 0.73 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 224 | 118.0 | 99.5 | 153.8 | 2.5 | 118.0 | 30.84 | 0.261 | 0.71 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

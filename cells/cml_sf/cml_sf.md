@@ -13,8 +13,8 @@ Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_sf.cdl (hand), 
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 205 | 306.1 | 14.0 | 44.0 | 30.0 | 306.1 | 226.59 | 0.740 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 201 | 280.3 | 16.4 | 50.5 | 30.0 | 280.3 | 204.32 | 0.729 | 1.00 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 205 | 306.0 | 12.1 | 39.5 | 30.0 | 306.0 | 211.26 | 0.690 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 201 | 280.2 | 14.1 | 44.5 | 30.0 | 280.2 | 191.94 | 0.685 | 1.00 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 

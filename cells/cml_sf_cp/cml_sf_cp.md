@@ -14,14 +14,14 @@ Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_sf_cp.cdl (hand
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 205 | 306.3 | 13.1 | 67.5 | 30.0 | 306.3 | 244.27 | 0.798 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 201 | 280.6 | 17.5 | 79.5 | 25.0 | 280.6 | 220.74 | 0.787 | 0.98 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 205 | 306.2 | 10.4 | 59.5 | 40.0 | 306.2 | 222.09 | 0.725 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 201 | 280.5 | 14.3 | 72.5 | 30.0 | 280.5 | 203.75 | 0.726 | 0.98 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 
 - output impedance, measured dV/dI at Z_P: 418 ohm; the paper's 1/(gm+gds) from the follower's gm 1.973 mS and gds 137.3 uS: 474 ohm
-- peaking gain at typ (extracted): delay 14.0 ps without the capacitor, 13.1 ps with it: +7 % speed (the paper: about +15 %; compared, not a pass mark)
-- peaking gain at slow (extracted): delay 16.4 ps without the capacitor, 17.5 ps with it: -7 % speed (the paper: about +15 %; compared, not a pass mark)
+- peaking gain at typ (extracted): delay 12.1 ps without the capacitor, 10.4 ps with it: +16 % speed (the paper: about +15 %; compared, not a pass mark)
+- peaking gain at slow (extracted): delay 14.1 ps without the capacitor, 14.3 ps with it: -1 % speed (the paper: about +15 %; compared, not a pass mark)
 
 ## The paper beside us (another process; compared only)
 

@@ -12,8 +12,8 @@ Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_xor2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 233 | 133.6 | 108.9 | 170.5 | 5.0 | 133.6 | 32.43 | 0.243 | 0.79 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 216 | 118.0 | 119.6 | 207.9 | 2.5 | 118.0 | 28.00 | 0.237 | 0.72 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 234 | 133.6 | 98.6 | 150.3 | 5.0 | 133.6 | 30.22 | 0.226 | 0.84 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 217 | 118.0 | 108.7 | 165.9 | 5.0 | 118.0 | 25.93 | 0.220 | 0.79 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

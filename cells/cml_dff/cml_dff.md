@@ -1,0 +1,30 @@
+# cml_dff
+
+Slice 59.52 x 11.34 um (674.96 um2). Views beside this file: cml_dff.cdl (hand), cml_dff.lef, cml_dff.v.
+
+## Spec and sizing
+
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1870 ohm rppd
+- pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
+- supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
+- hold pair W/L 9/0.13 um (9 fingers)
+
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+
+| corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 1.25 | 230 | 266.7 | 198.0 | 607.2 | 2.0 | 266.6 | 68.02 | 0.255 | 0.86 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 222 | 235.3 | 218.2 | 663.5 | 1.7 | 235.3 | 59.93 | 0.255 | 0.76 | 0/125 |
+
+## Set-up and hold (to CLK's rising edge; timing.py)
+
+| corner | set-up ps | hold ps | divide-by-2 max clock GHz |
+|---|---|---|---|
+| typ | 147 | -106 | 1.50 |
+| slow | 212 | -116 | 1.25 |
+
+## The paper beside us (another process; compared only)
+
+- device: 20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)
+- output swing: 1100 mVpp at 60 Gbit/s (MUX output)
+- rise fall: about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)
