@@ -10,14 +10,16 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cml_tap
-LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp
+CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml cml_tap cml_tail_mirror cml_term50 cml_decap cml_filler cml2cmos
+LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml
+# slices extracted for their own stated test (DC, or cml2cmos's CMOS-output transient)
+DCCELLS := cml_tail_mirror cml_term50 cml_decap cml2cmos
 CORNERS := typ slow fast
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \
         pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
 
-.PHONY: all venv lib gds drc lvs pex char sweep timing corners views array test clean tools
+.PHONY: all venv lib gds drc lvs pex char sweep timing dc corners views array test clean tools
 all: lib
 
 # ---------------------------------------------------------------- set-up (pinned venv from PyPI)
@@ -50,7 +52,7 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 gds: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 drc: $(foreach c,$(CELLS),build/$(c)/drc.ok) build/array/drc.ok
 lvs: $(foreach c,$(CELLS),build/$(c)/lvs.ok)
-pex: $(foreach c,$(LOGIC),build/$(c)/pex/$(c).pex.spice)
+pex: $(foreach c,$(LOGIC) $(DCCELLS),build/$(c)/pex/$(c).pex.spice)
 
 build/array/drc.ok: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 	@echo "[array] abutment array DRC ..."; $(PY) -m zeroripple array && touch $@
@@ -65,22 +67,26 @@ build/sweep/pex/%/done: pex
 build/timing/pex/%/done: pex
 	@echo "[timing] $* ..."; $(PY) -m zeroripple timing $* && touch $@
 
+build/dc/%/done: pex
+	@echo "[dc] $* ..."; $(PY) -m zeroripple dc $* && touch $@
+
 char: build/char/pex/typ/done build/char/pex/slow/done
+dc: $(foreach k,$(CORNERS),build/dc/$(k)/done)
 timing: build/timing/pex/typ/done build/timing/pex/slow/done
 sweep: build/sweep/pex/typ/done build/sweep/pex/slow/done
 corners: $(foreach k,$(CORNERS),build/char/pex/$(k)/done)
 
 # ---------------------------------------------------------------- views and tables (committed)
-views: char sweep timing drc lvs
+views: char sweep timing dc drc lvs
 	$(PY) -m zeroripple views
 
 lib:
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc
 	$(MAKE) views
 
 # ---------------------------------------------------------------- tests (CI: .ci/run)
 test: | $(VENV)/stamp tools
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc
 	$(PY) -m pytest -q -n $(NPROC) tests
 
 clean:

@@ -28,8 +28,8 @@ library (zeroripple_slow) {
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
   cell (cml_and2) {
-    area : 332.0352 ;
-    cell_leakage_power : 129777.1 ;
+    area : 342.9216 ;
+    cell_leakage_power : 129802.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,25 +42,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04899 ;
+      capacitance : 0.04936 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04899 ;
+      capacitance : 0.04936 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03842 ;
+      capacitance : 0.03844 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03842 ;
+      capacitance : 0.03844 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09159") ; }
-        cell_fall (scalar) { values ("0.09159") ; }
-        rise_transition (scalar) { values ("0.13446") ; }
-        fall_transition (scalar) { values ("0.13446") ; }
+        cell_rise (scalar) { values ("0.09156") ; }
+        cell_fall (scalar) { values ("0.09156") ; }
+        rise_transition (scalar) { values ("0.13474") ; }
+        fall_transition (scalar) { values ("0.13474") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09159") ; }
-        cell_fall (scalar) { values ("0.09159") ; }
-        rise_transition (scalar) { values ("0.13446") ; }
-        fall_transition (scalar) { values ("0.13446") ; }
+        cell_rise (scalar) { values ("0.09156") ; }
+        cell_fall (scalar) { values ("0.09156") ; }
+        rise_transition (scalar) { values ("0.13474") ; }
+        fall_transition (scalar) { values ("0.13474") ; }
       }
     }
     pin (Z_N) {
@@ -98,24 +98,24 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09159") ; }
-        cell_fall (scalar) { values ("0.09159") ; }
-        rise_transition (scalar) { values ("0.13446") ; }
-        fall_transition (scalar) { values ("0.13446") ; }
+        cell_rise (scalar) { values ("0.09156") ; }
+        cell_fall (scalar) { values ("0.09156") ; }
+        rise_transition (scalar) { values ("0.13474") ; }
+        fall_transition (scalar) { values ("0.13474") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.09159") ; }
-        cell_fall (scalar) { values ("0.09159") ; }
-        rise_transition (scalar) { values ("0.13446") ; }
-        fall_transition (scalar) { values ("0.13446") ; }
+        cell_rise (scalar) { values ("0.09156") ; }
+        cell_fall (scalar) { values ("0.09156") ; }
+        rise_transition (scalar) { values ("0.13474") ; }
+        fall_transition (scalar) { values ("0.13474") ; }
       }
     }
   }
   cell (cml_buf_x1) {
-    area : 136.0800 ;
-    cell_leakage_power : 155987.2 ;
+    area : 179.6256 ;
+    cell_leakage_power : 158859.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -128,13 +128,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02890 ;
+      capacitance : 0.03047 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02890 ;
+      capacitance : 0.03047 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -150,10 +150,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03778") ; }
-        cell_fall (scalar) { values ("0.03778") ; }
-        rise_transition (scalar) { values ("0.05902") ; }
-        fall_transition (scalar) { values ("0.05902") ; }
+        cell_rise (scalar) { values ("0.03774") ; }
+        cell_fall (scalar) { values ("0.03774") ; }
+        rise_transition (scalar) { values ("0.05951") ; }
+        fall_transition (scalar) { values ("0.05951") ; }
       }
     }
     pin (Z_N) {
@@ -164,16 +164,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03778") ; }
-        cell_fall (scalar) { values ("0.03778") ; }
-        rise_transition (scalar) { values ("0.05902") ; }
-        fall_transition (scalar) { values ("0.05902") ; }
+        cell_rise (scalar) { values ("0.03774") ; }
+        cell_fall (scalar) { values ("0.03774") ; }
+        rise_transition (scalar) { values ("0.05951") ; }
+        fall_transition (scalar) { values ("0.05951") ; }
       }
     }
   }
   cell (cml_buf_x2) {
-    area : 228.6144 ;
-    cell_leakage_power : 311936.1 ;
+    area : 315.7056 ;
+    cell_leakage_power : 317679.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -186,13 +186,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05264 ;
+      capacitance : 0.05563 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05264 ;
+      capacitance : 0.05563 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -208,10 +208,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03353") ; }
-        cell_fall (scalar) { values ("0.03353") ; }
-        rise_transition (scalar) { values ("0.05202") ; }
-        fall_transition (scalar) { values ("0.05202") ; }
+        cell_rise (scalar) { values ("0.03367") ; }
+        cell_fall (scalar) { values ("0.03367") ; }
+        rise_transition (scalar) { values ("0.05251") ; }
+        fall_transition (scalar) { values ("0.05251") ; }
       }
     }
     pin (Z_N) {
@@ -222,16 +222,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03353") ; }
-        cell_fall (scalar) { values ("0.03353") ; }
-        rise_transition (scalar) { values ("0.05202") ; }
-        fall_transition (scalar) { values ("0.05202") ; }
+        cell_rise (scalar) { values ("0.03367") ; }
+        cell_fall (scalar) { values ("0.03367") ; }
+        rise_transition (scalar) { values ("0.05251") ; }
+        fall_transition (scalar) { values ("0.05251") ; }
       }
     }
   }
   cell (cml_dff) {
-    area : 674.9568 ;
-    cell_leakage_power : 254074.7 ;
+    area : 696.7296 ;
+    cell_leakage_power : 254151.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -248,12 +248,12 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05664 ;
+      capacitance : 0.05704 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("0.21250") ; }
-        fall_constraint (scalar) { values ("0.21250") ; }
+        rise_constraint (scalar) { values ("0.26875") ; }
+        fall_constraint (scalar) { values ("0.26875") ; }
       }
       timing () {
         related_pin : "CLK_P" ;
@@ -266,12 +266,12 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05664 ;
+      capacitance : 0.05704 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("0.21250") ; }
-        fall_constraint (scalar) { values ("0.21250") ; }
+        rise_constraint (scalar) { values ("0.26875") ; }
+        fall_constraint (scalar) { values ("0.26875") ; }
       }
       timing () {
         related_pin : "CLK_P" ;
@@ -307,10 +307,10 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.21822") ; }
-        cell_fall (scalar) { values ("0.21822") ; }
-        rise_transition (scalar) { values ("0.66349") ; }
-        fall_transition (scalar) { values ("0.66349") ; }
+        cell_rise (scalar) { values ("0.24017") ; }
+        cell_fall (scalar) { values ("0.24017") ; }
+        rise_transition (scalar) { values ("0.69690") ; }
+        fall_transition (scalar) { values ("0.69690") ; }
       }
     }
     pin (Q_N) {
@@ -322,16 +322,16 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.21822") ; }
-        cell_fall (scalar) { values ("0.21822") ; }
-        rise_transition (scalar) { values ("0.66349") ; }
-        fall_transition (scalar) { values ("0.66349") ; }
+        cell_rise (scalar) { values ("0.24017") ; }
+        cell_fall (scalar) { values ("0.24017") ; }
+        rise_transition (scalar) { values ("0.69690") ; }
+        fall_transition (scalar) { values ("0.69690") ; }
       }
     }
   }
   cell (cml_latch) {
-    area : 337.4784 ;
-    cell_leakage_power : 127151.4 ;
+    area : 348.3648 ;
+    cell_leakage_power : 127145.1 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -348,7 +348,7 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05668 ;
+      capacitance : 0.05675 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_falling ;
@@ -366,7 +366,7 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05668 ;
+      capacitance : 0.05675 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_falling ;
@@ -407,10 +407,10 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17824") ; }
-        cell_fall (scalar) { values ("0.17824") ; }
-        rise_transition (scalar) { values ("0.23051") ; }
-        fall_transition (scalar) { values ("0.23051") ; }
+        cell_rise (scalar) { values ("0.17913") ; }
+        cell_fall (scalar) { values ("0.17913") ; }
+        rise_transition (scalar) { values ("0.23376") ; }
+        fall_transition (scalar) { values ("0.23376") ; }
       }
     }
     pin (Q_N) {
@@ -422,16 +422,16 @@ library (zeroripple_slow) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.17824") ; }
-        cell_fall (scalar) { values ("0.17824") ; }
-        rise_transition (scalar) { values ("0.23051") ; }
-        fall_transition (scalar) { values ("0.23051") ; }
+        cell_rise (scalar) { values ("0.17913") ; }
+        cell_fall (scalar) { values ("0.17913") ; }
+        rise_transition (scalar) { values ("0.23376") ; }
+        fall_transition (scalar) { values ("0.23376") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 359.2512 ;
-    cell_leakage_power : 127455.2 ;
+    cell_leakage_power : 127445.3 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -444,37 +444,37 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04522 ;
+      capacitance : 0.04534 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04522 ;
+      capacitance : 0.04534 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04431 ;
+      capacitance : 0.04425 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04431 ;
+      capacitance : 0.04425 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03814 ;
+      capacitance : 0.03802 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03814 ;
+      capacitance : 0.03802 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -490,26 +490,26 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
     }
     pin (Z_N) {
@@ -520,32 +520,32 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09945") ; }
-        cell_fall (scalar) { values ("0.09945") ; }
-        rise_transition (scalar) { values ("0.15382") ; }
-        fall_transition (scalar) { values ("0.15382") ; }
+        cell_rise (scalar) { values ("0.09921") ; }
+        cell_fall (scalar) { values ("0.09921") ; }
+        rise_transition (scalar) { values ("0.15158") ; }
+        fall_transition (scalar) { values ("0.15158") ; }
       }
     }
   }
   cell (cml_sf) {
-    area : 228.6144 ;
-    cell_leakage_power : 302647.6 ;
+    area : 315.7056 ;
+    cell_leakage_power : 307712.6 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -558,13 +558,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04517 ;
+      capacitance : 0.05004 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04517 ;
+      capacitance : 0.05004 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -580,10 +580,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01415") ; }
-        cell_fall (scalar) { values ("0.01415") ; }
-        rise_transition (scalar) { values ("0.04449") ; }
-        fall_transition (scalar) { values ("0.04449") ; }
+        cell_rise (scalar) { values ("0.01994") ; }
+        cell_fall (scalar) { values ("0.01994") ; }
+        rise_transition (scalar) { values ("0.05898") ; }
+        fall_transition (scalar) { values ("0.05898") ; }
       }
     }
     pin (Z_N) {
@@ -594,16 +594,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01415") ; }
-        cell_fall (scalar) { values ("0.01415") ; }
-        rise_transition (scalar) { values ("0.04449") ; }
-        fall_transition (scalar) { values ("0.04449") ; }
+        cell_rise (scalar) { values ("0.01994") ; }
+        cell_fall (scalar) { values ("0.01994") ; }
+        rise_transition (scalar) { values ("0.05898") ; }
+        fall_transition (scalar) { values ("0.05898") ; }
       }
     }
   }
   cell (cml_sf_cp) {
     area : 326.5920 ;
-    cell_leakage_power : 302941.6 ;
+    cell_leakage_power : 308031.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -616,13 +616,13 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07358 ;
+      capacitance : 0.07629 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07358 ;
+      capacitance : 0.07629 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -638,10 +638,10 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01426") ; }
-        cell_fall (scalar) { values ("0.01426") ; }
-        rise_transition (scalar) { values ("0.07249") ; }
-        fall_transition (scalar) { values ("0.07249") ; }
+        cell_rise (scalar) { values ("0.02073") ; }
+        cell_fall (scalar) { values ("0.02073") ; }
+        rise_transition (scalar) { values ("0.08784") ; }
+        fall_transition (scalar) { values ("0.08784") ; }
       }
     }
     pin (Z_N) {
@@ -652,16 +652,16 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01426") ; }
-        cell_fall (scalar) { values ("0.01426") ; }
-        rise_transition (scalar) { values ("0.07249") ; }
-        fall_transition (scalar) { values ("0.07249") ; }
+        cell_rise (scalar) { values ("0.02073") ; }
+        cell_fall (scalar) { values ("0.02073") ; }
+        rise_transition (scalar) { values ("0.08784") ; }
+        fall_transition (scalar) { values ("0.08784") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 348.3648 ;
-    cell_leakage_power : 127435.1 ;
+    cell_leakage_power : 127440.3 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -674,25 +674,25 @@ library (zeroripple_slow) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06441 ;
+      capacitance : 0.06438 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06441 ;
+      capacitance : 0.06438 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03806 ;
+      capacitance : 0.03789 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03806 ;
+      capacitance : 0.03789 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -708,18 +708,18 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10870") ; }
-        cell_fall (scalar) { values ("0.10870") ; }
-        rise_transition (scalar) { values ("0.16592") ; }
-        fall_transition (scalar) { values ("0.16592") ; }
+        cell_rise (scalar) { values ("0.10816") ; }
+        cell_fall (scalar) { values ("0.10816") ; }
+        rise_transition (scalar) { values ("0.16526") ; }
+        fall_transition (scalar) { values ("0.16526") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10870") ; }
-        cell_fall (scalar) { values ("0.10870") ; }
-        rise_transition (scalar) { values ("0.16592") ; }
-        fall_transition (scalar) { values ("0.16592") ; }
+        cell_rise (scalar) { values ("0.10816") ; }
+        cell_fall (scalar) { values ("0.10816") ; }
+        rise_transition (scalar) { values ("0.16526") ; }
+        fall_transition (scalar) { values ("0.16526") ; }
       }
     }
     pin (Z_N) {
@@ -730,18 +730,70 @@ library (zeroripple_slow) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10870") ; }
-        cell_fall (scalar) { values ("0.10870") ; }
-        rise_transition (scalar) { values ("0.16592") ; }
-        fall_transition (scalar) { values ("0.16592") ; }
+        cell_rise (scalar) { values ("0.10816") ; }
+        cell_fall (scalar) { values ("0.10816") ; }
+        rise_transition (scalar) { values ("0.16526") ; }
+        fall_transition (scalar) { values ("0.16526") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.10870") ; }
-        cell_fall (scalar) { values ("0.10870") ; }
-        rise_transition (scalar) { values ("0.16592") ; }
-        fall_transition (scalar) { values ("0.16592") ; }
+        cell_rise (scalar) { values ("0.10816") ; }
+        cell_fall (scalar) { values ("0.10816") ; }
+        rise_transition (scalar) { values ("0.16526") ; }
+        fall_transition (scalar) { values ("0.16526") ; }
+      }
+    }
+  }
+  cell (cmos2cml) {
+    area : 234.0576 ;
+    cell_leakage_power : 215643.0 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03309 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.09773") ; }
+        cell_fall (scalar) { values ("0.09773") ; }
+        rise_transition (scalar) { values ("0.13397") ; }
+        fall_transition (scalar) { values ("0.13397") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.09773") ; }
+        cell_fall (scalar) { values ("0.09773") ; }
+        rise_transition (scalar) { values ("0.13397") ; }
+        fall_transition (scalar) { values ("0.13397") ; }
       }
     }
   }

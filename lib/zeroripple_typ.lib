@@ -28,8 +28,8 @@ library (zeroripple_typ) {
   slew_derate_from_library : 1 ;
   default_max_transition : 1 ;
   cell (cml_and2) {
-    area : 332.0352 ;
-    cell_leakage_power : 162537.4 ;
+    area : 342.9216 ;
+    cell_leakage_power : 162570.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -42,13 +42,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05047 ;
+      capacitance : 0.05082 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05047 ;
+      capacitance : 0.05082 ;
     }
     pin (B_P) {
       direction : input ;
@@ -76,18 +76,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.08316") ; }
-        cell_fall (scalar) { values ("0.08316") ; }
-        rise_transition (scalar) { values ("0.12161") ; }
-        fall_transition (scalar) { values ("0.12161") ; }
+        cell_rise (scalar) { values ("0.08319") ; }
+        cell_fall (scalar) { values ("0.08319") ; }
+        rise_transition (scalar) { values ("0.12209") ; }
+        fall_transition (scalar) { values ("0.12209") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.08316") ; }
-        cell_fall (scalar) { values ("0.08316") ; }
-        rise_transition (scalar) { values ("0.12161") ; }
-        fall_transition (scalar) { values ("0.12161") ; }
+        cell_rise (scalar) { values ("0.08319") ; }
+        cell_fall (scalar) { values ("0.08319") ; }
+        rise_transition (scalar) { values ("0.12209") ; }
+        fall_transition (scalar) { values ("0.12209") ; }
       }
     }
     pin (Z_N) {
@@ -98,24 +98,24 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.08316") ; }
-        cell_fall (scalar) { values ("0.08316") ; }
-        rise_transition (scalar) { values ("0.12161") ; }
-        fall_transition (scalar) { values ("0.12161") ; }
+        cell_rise (scalar) { values ("0.08319") ; }
+        cell_fall (scalar) { values ("0.08319") ; }
+        rise_transition (scalar) { values ("0.12209") ; }
+        fall_transition (scalar) { values ("0.12209") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : negative_unate ;
-        cell_rise (scalar) { values ("0.08316") ; }
-        cell_fall (scalar) { values ("0.08316") ; }
-        rise_transition (scalar) { values ("0.12161") ; }
-        fall_transition (scalar) { values ("0.12161") ; }
+        cell_rise (scalar) { values ("0.08319") ; }
+        cell_fall (scalar) { values ("0.08319") ; }
+        rise_transition (scalar) { values ("0.12209") ; }
+        fall_transition (scalar) { values ("0.12209") ; }
       }
     }
   }
   cell (cml_buf_x1) {
-    area : 136.0800 ;
-    cell_leakage_power : 189158.7 ;
+    area : 179.6256 ;
+    cell_leakage_power : 194077.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -128,13 +128,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02973 ;
+      capacitance : 0.03134 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.02973 ;
+      capacitance : 0.03134 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -150,10 +150,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03476") ; }
-        cell_fall (scalar) { values ("0.03476") ; }
-        rise_transition (scalar) { values ("0.05451") ; }
-        fall_transition (scalar) { values ("0.05451") ; }
+        cell_rise (scalar) { values ("0.03468") ; }
+        cell_fall (scalar) { values ("0.03468") ; }
+        rise_transition (scalar) { values ("0.05502") ; }
+        fall_transition (scalar) { values ("0.05502") ; }
       }
     }
     pin (Z_N) {
@@ -164,16 +164,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03476") ; }
-        cell_fall (scalar) { values ("0.03476") ; }
-        rise_transition (scalar) { values ("0.05451") ; }
-        fall_transition (scalar) { values ("0.05451") ; }
+        cell_rise (scalar) { values ("0.03468") ; }
+        cell_fall (scalar) { values ("0.03468") ; }
+        rise_transition (scalar) { values ("0.05502") ; }
+        fall_transition (scalar) { values ("0.05502") ; }
       }
     }
   }
   cell (cml_buf_x2) {
-    area : 228.6144 ;
-    cell_leakage_power : 378279.0 ;
+    area : 315.7056 ;
+    cell_leakage_power : 388115.7 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -186,13 +186,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05429 ;
+      capacitance : 0.05737 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05429 ;
+      capacitance : 0.05737 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -208,10 +208,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03086") ; }
-        cell_fall (scalar) { values ("0.03086") ; }
-        rise_transition (scalar) { values ("0.04751") ; }
-        fall_transition (scalar) { values ("0.04751") ; }
+        cell_rise (scalar) { values ("0.03097") ; }
+        cell_fall (scalar) { values ("0.03097") ; }
+        rise_transition (scalar) { values ("0.04802") ; }
+        fall_transition (scalar) { values ("0.04802") ; }
       }
     }
     pin (Z_N) {
@@ -222,16 +222,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.03086") ; }
-        cell_fall (scalar) { values ("0.03086") ; }
-        rise_transition (scalar) { values ("0.04751") ; }
-        fall_transition (scalar) { values ("0.04751") ; }
+        cell_rise (scalar) { values ("0.03097") ; }
+        cell_fall (scalar) { values ("0.03097") ; }
+        rise_transition (scalar) { values ("0.04802") ; }
+        fall_transition (scalar) { values ("0.04802") ; }
       }
     }
   }
   cell (cml_dff) {
-    area : 674.9568 ;
-    cell_leakage_power : 319881.7 ;
+    area : 696.7296 ;
+    cell_leakage_power : 319943.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -248,12 +248,12 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05952 ;
+      capacitance : 0.05965 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("0.14688") ; }
-        fall_constraint (scalar) { values ("0.14688") ; }
+        rise_constraint (scalar) { values ("0.16562") ; }
+        fall_constraint (scalar) { values ("0.16562") ; }
       }
       timing () {
         related_pin : "CLK_P" ;
@@ -266,12 +266,12 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05952 ;
+      capacitance : 0.05965 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_rising ;
-        rise_constraint (scalar) { values ("0.14688") ; }
-        fall_constraint (scalar) { values ("0.14688") ; }
+        rise_constraint (scalar) { values ("0.16562") ; }
+        fall_constraint (scalar) { values ("0.16562") ; }
       }
       timing () {
         related_pin : "CLK_P" ;
@@ -307,10 +307,10 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.19796") ; }
-        cell_fall (scalar) { values ("0.19796") ; }
-        rise_transition (scalar) { values ("0.60721") ; }
-        fall_transition (scalar) { values ("0.60721") ; }
+        cell_rise (scalar) { values ("0.21699") ; }
+        cell_fall (scalar) { values ("0.21699") ; }
+        rise_transition (scalar) { values ("0.63416") ; }
+        fall_transition (scalar) { values ("0.63416") ; }
       }
     }
     pin (Q_N) {
@@ -322,16 +322,16 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.19796") ; }
-        cell_fall (scalar) { values ("0.19796") ; }
-        rise_transition (scalar) { values ("0.60721") ; }
-        fall_transition (scalar) { values ("0.60721") ; }
+        cell_rise (scalar) { values ("0.21699") ; }
+        cell_fall (scalar) { values ("0.21699") ; }
+        rise_transition (scalar) { values ("0.63416") ; }
+        fall_transition (scalar) { values ("0.63416") ; }
       }
     }
   }
   cell (cml_latch) {
-    area : 337.4784 ;
-    cell_leakage_power : 160045.1 ;
+    area : 348.3648 ;
+    cell_leakage_power : 160040.4 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -348,7 +348,7 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05966 ;
+      capacitance : 0.05979 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_falling ;
@@ -366,7 +366,7 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.05966 ;
+      capacitance : 0.05979 ;
       timing () {
         related_pin : "CLK_P" ;
         timing_type : setup_falling ;
@@ -407,10 +407,10 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.16630") ; }
-        cell_fall (scalar) { values ("0.16630") ; }
-        rise_transition (scalar) { values ("0.21697") ; }
-        fall_transition (scalar) { values ("0.21697") ; }
+        cell_rise (scalar) { values ("0.16710") ; }
+        cell_fall (scalar) { values ("0.16710") ; }
+        rise_transition (scalar) { values ("0.21946") ; }
+        fall_transition (scalar) { values ("0.21946") ; }
       }
     }
     pin (Q_N) {
@@ -422,16 +422,16 @@ library (zeroripple_typ) {
         related_pin : "CLK_P" ;
         timing_sense : non_unate ;
         timing_type : rising_edge ;
-        cell_rise (scalar) { values ("0.16630") ; }
-        cell_fall (scalar) { values ("0.16630") ; }
-        rise_transition (scalar) { values ("0.21697") ; }
-        fall_transition (scalar) { values ("0.21697") ; }
+        cell_rise (scalar) { values ("0.16710") ; }
+        cell_fall (scalar) { values ("0.16710") ; }
+        rise_transition (scalar) { values ("0.21946") ; }
+        fall_transition (scalar) { values ("0.21946") ; }
       }
     }
   }
   cell (cml_sel2) {
     area : 359.2512 ;
-    cell_leakage_power : 160334.7 ;
+    cell_leakage_power : 160324.8 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -444,37 +444,37 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04687 ;
+      capacitance : 0.04698 ;
     }
     pin (D0_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04687 ;
+      capacitance : 0.04698 ;
     }
     pin (D1_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04594 ;
+      capacitance : 0.04588 ;
     }
     pin (D1_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04594 ;
+      capacitance : 0.04588 ;
     }
     pin (S_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03918 ;
+      capacitance : 0.03906 ;
     }
     pin (S_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03918 ;
+      capacitance : 0.03906 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -490,26 +490,26 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
       timing () {
         related_pin : "D1_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
     }
     pin (Z_N) {
@@ -520,32 +520,32 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "D0_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
       timing () {
         related_pin : "D1_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
       timing () {
         related_pin : "S_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09097") ; }
-        cell_fall (scalar) { values ("0.09097") ; }
-        rise_transition (scalar) { values ("0.13653") ; }
-        fall_transition (scalar) { values ("0.13653") ; }
+        cell_rise (scalar) { values ("0.09078") ; }
+        cell_fall (scalar) { values ("0.09078") ; }
+        rise_transition (scalar) { values ("0.13627") ; }
+        fall_transition (scalar) { values ("0.13627") ; }
       }
     }
   }
   cell (cml_sf) {
-    area : 228.6144 ;
-    cell_leakage_power : 367185.9 ;
+    area : 315.7056 ;
+    cell_leakage_power : 375902.9 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -558,13 +558,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04575 ;
+      capacitance : 0.05075 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.04575 ;
+      capacitance : 0.05075 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -580,10 +580,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01210") ; }
-        cell_fall (scalar) { values ("0.01210") ; }
-        rise_transition (scalar) { values ("0.03949") ; }
-        fall_transition (scalar) { values ("0.03949") ; }
+        cell_rise (scalar) { values ("0.01701") ; }
+        cell_fall (scalar) { values ("0.01701") ; }
+        rise_transition (scalar) { values ("0.05148") ; }
+        fall_transition (scalar) { values ("0.05148") ; }
       }
     }
     pin (Z_N) {
@@ -594,16 +594,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01210") ; }
-        cell_fall (scalar) { values ("0.01210") ; }
-        rise_transition (scalar) { values ("0.03949") ; }
-        fall_transition (scalar) { values ("0.03949") ; }
+        cell_rise (scalar) { values ("0.01701") ; }
+        cell_fall (scalar) { values ("0.01701") ; }
+        rise_transition (scalar) { values ("0.05148") ; }
+        fall_transition (scalar) { values ("0.05148") ; }
       }
     }
   }
   cell (cml_sf_cp) {
     area : 326.5920 ;
-    cell_leakage_power : 367402.1 ;
+    cell_leakage_power : 376125.0 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -616,13 +616,13 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07440 ;
+      capacitance : 0.07748 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.07440 ;
+      capacitance : 0.07748 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -638,10 +638,10 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01041") ; }
-        cell_fall (scalar) { values ("0.01041") ; }
-        rise_transition (scalar) { values ("0.05949") ; }
-        fall_transition (scalar) { values ("0.05949") ; }
+        cell_rise (scalar) { values ("0.01571") ; }
+        cell_fall (scalar) { values ("0.01571") ; }
+        rise_transition (scalar) { values ("0.07257") ; }
+        fall_transition (scalar) { values ("0.07257") ; }
       }
     }
     pin (Z_N) {
@@ -652,16 +652,16 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
-        cell_rise (scalar) { values ("0.01041") ; }
-        cell_fall (scalar) { values ("0.01041") ; }
-        rise_transition (scalar) { values ("0.05949") ; }
-        fall_transition (scalar) { values ("0.05949") ; }
+        cell_rise (scalar) { values ("0.01571") ; }
+        cell_fall (scalar) { values ("0.01571") ; }
+        rise_transition (scalar) { values ("0.07257") ; }
+        fall_transition (scalar) { values ("0.07257") ; }
       }
     }
   }
   cell (cml_xor2) {
     area : 348.3648 ;
-    cell_leakage_power : 160306.3 ;
+    cell_leakage_power : 160312.2 ;
     pg_pin (VDD) {
       pg_type : primary_power ;
       voltage_name : VDD ;
@@ -674,25 +674,25 @@ library (zeroripple_typ) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06621 ;
+      capacitance : 0.06617 ;
     }
     pin (A_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.06621 ;
+      capacitance : 0.06617 ;
     }
     pin (B_P) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03912 ;
+      capacitance : 0.03895 ;
     }
     pin (B_N) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.03912 ;
+      capacitance : 0.03895 ;
     }
     pin (VBIAS) {
       direction : input ;
@@ -708,18 +708,18 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09858") ; }
-        cell_fall (scalar) { values ("0.09858") ; }
-        rise_transition (scalar) { values ("0.15027") ; }
-        fall_transition (scalar) { values ("0.15027") ; }
+        cell_rise (scalar) { values ("0.09817") ; }
+        cell_fall (scalar) { values ("0.09817") ; }
+        rise_transition (scalar) { values ("0.14989") ; }
+        fall_transition (scalar) { values ("0.14989") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09858") ; }
-        cell_fall (scalar) { values ("0.09858") ; }
-        rise_transition (scalar) { values ("0.15027") ; }
-        fall_transition (scalar) { values ("0.15027") ; }
+        cell_rise (scalar) { values ("0.09817") ; }
+        cell_fall (scalar) { values ("0.09817") ; }
+        rise_transition (scalar) { values ("0.14989") ; }
+        fall_transition (scalar) { values ("0.14989") ; }
       }
     }
     pin (Z_N) {
@@ -730,18 +730,70 @@ library (zeroripple_typ) {
       timing () {
         related_pin : "A_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09858") ; }
-        cell_fall (scalar) { values ("0.09858") ; }
-        rise_transition (scalar) { values ("0.15027") ; }
-        fall_transition (scalar) { values ("0.15027") ; }
+        cell_rise (scalar) { values ("0.09817") ; }
+        cell_fall (scalar) { values ("0.09817") ; }
+        rise_transition (scalar) { values ("0.14989") ; }
+        fall_transition (scalar) { values ("0.14989") ; }
       }
       timing () {
         related_pin : "B_P" ;
         timing_sense : non_unate ;
-        cell_rise (scalar) { values ("0.09858") ; }
-        cell_fall (scalar) { values ("0.09858") ; }
-        rise_transition (scalar) { values ("0.15027") ; }
-        fall_transition (scalar) { values ("0.15027") ; }
+        cell_rise (scalar) { values ("0.09817") ; }
+        cell_fall (scalar) { values ("0.09817") ; }
+        rise_transition (scalar) { values ("0.14989") ; }
+        fall_transition (scalar) { values ("0.14989") ; }
+      }
+    }
+  }
+  cell (cmos2cml) {
+    area : 234.0576 ;
+    cell_leakage_power : 263301.1 ;
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    pin (A) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.03369 ;
+    }
+    pin (VBIAS) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00000 ;
+    }
+    pin (Z_P) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        cell_rise (scalar) { values ("0.09420") ; }
+        cell_fall (scalar) { values ("0.09420") ; }
+        rise_transition (scalar) { values ("0.11870") ; }
+        fall_transition (scalar) { values ("0.11870") ; }
+      }
+    }
+    pin (Z_N) {
+      direction : output ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      function : "!A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        cell_rise (scalar) { values ("0.09420") ; }
+        cell_fall (scalar) { values ("0.09420") ; }
+        rise_transition (scalar) { values ("0.11870") ; }
+        fall_transition (scalar) { values ("0.11870") ; }
       }
     }
   }

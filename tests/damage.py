@@ -65,3 +65,99 @@ def dff_join_y(net: str) -> float:
     from zeroripple import flow
     s = flow.make_slice("cml_dff")
     return s.f.m3_track_y(s.join_tracks[net])
+
+
+def remove_via2_at(src: Path, cell: str, dst: Path, x: float, y: float) -> Path:
+    """Remove the top cell's Via2 (and nothing else) at (x, y): a lane no longer reaches the
+    Metal2 column that crosses it there."""
+    ly, c = _load(src, cell)
+    v2 = zgds.layer(ly, "Via2")
+    p = kdb.Point(round(x / ly.dbu), round(y / ly.dbu))
+    doomed = [s for s in c.shapes(v2).each() if s.bbox().contains(p)]
+    if len(doomed) != 1:
+        raise RuntimeError(f"{len(doomed)} Via2 of {cell} at ({x}, {y})")
+    c.shapes(v2).erase(doomed[0])
+    ly.write(str(dst))
+    return dst
+
+
+# ---------------------------------------------------------------- support slices (test_70)
+def edit_layer(src: Path, cell: str, dst: Path, layer: str, cut=(), add=()) -> Path:
+    """Subtract the boxes `cut` from (then add the boxes `add` to) the top cell's own shapes
+    on `layer`; boxes are (x0, y0, x1, y1) in um."""
+    ly, c = _load(src, cell)
+    li = zgds.layer(ly, layer)
+    reg = kdb.Region(c.shapes(li)).merged()
+    for b in cut:
+        reg -= kdb.Region(kdb.DBox(*b).to_itype(ly.dbu))
+    for b in add:
+        reg += kdb.Region(kdb.DBox(*b).to_itype(ly.dbu))
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg.merged())
+    ly.write(str(dst))
+    return dst
+
+
+def term50_head_cut(src: Path, dst: Path, pin: str = "A_P") -> Path:
+    """cml_term50 with the Metal1 of one resistor's pin head removed (its Via1 row lands on
+    nothing): that pin is open."""
+    from zeroripple import flow
+    s = flow.make_slice("cml_term50")
+    return edit_layer(src, "cml_term50", dst, "Metal1", cut=[s.pin_heads[pin]])
+
+
+def decap_gate_strap_cut(src: Path, dst: Path, string: str = "MC2") -> Path:
+    """cml_decap with one band's gate poly cut between the active and its strap: that band's
+    gates float."""
+    from zeroripple import flow
+    s = flow.make_slice("cml_decap")
+    st = next(x for x in s.strings if x.name == string)
+    r = s.r
+    y0 = st.y_act[1] + 0.01
+    y1 = s.gate_cont_y(st.band) - (r.cont_w / 2 + r.cont_poly_enc) - 0.01
+    return edit_layer(src, "cml_decap", dst, "GatPoly",
+                      cut=[(s.string_left(st), y0, s.string_right(st), y1)])
+
+
+def decap_channel_to_vdd(src: Path, dst: Path, string: str = "MC2", contact: int = 5) -> Path:
+    """cml_decap with one source/drain strip cut from the VSS rail and bridged up to the VDD
+    gate row: the fingers beside it (gates on VDD, inverted) conduct from VDD to VSS."""
+    from zeroripple import flow
+    s = flow.make_slice("cml_decap")
+    st = next(x for x in s.strings if x.name == string)
+    r = s.r
+    x = s.contact_x(st, contact)
+    rail_top = s.band_rail_y(st.band) + s.f.rail_w / 2
+    cut = (x - r.cont_w, rail_top + 0.01, x + r.cont_w, st.y_act[0] - 0.01)
+    bridge = (x - r.cont_w / 2, st.y_act[1] - r.cont_act_enc - 0.02, x + r.cont_w / 2, s.gate_cont_y(st.band))
+    return edit_layer(src, "cml_decap", dst, "Metal1", cut=[cut], add=[bridge])
+
+
+def filler_bias_short(src: Path, dst: Path) -> Path:
+    """cml_filler with its VBIAS Metal3 segment shortened to one site (below Metal3's minimum
+    area, the rule that sets the filler's width)."""
+    from zeroripple import flow
+    s = flow.make_slice("cml_filler")
+    y = s.f.bias_y
+    w = s.r.mx_w
+    return edit_layer(src, "cml_filler", dst, "Metal3", cut=[(s.f.site_w, y - w, s.width, y + w)])
+
+
+def m1_pair_in_band(src: Path, cell: str, dst: Path, band: int = 1) -> Path:
+    """Two Metal1 boxes (each meeting width and area) at (min space - 20 nm) from each other,
+    in the middle of an empty band of a support slice (its rails the nearest Metal1)."""
+    from zeroripple.frame import frame
+    r, f = rules(), frame()
+    ly, c = _load(src, cell)
+    side = max(r.m1_pad, 0.3)
+    gap = r.m1_space - 0.02
+    xc = c.dbbox().center().x
+    yc = (band + 0.5) * f.row_h
+    a = (xc - gap / 2 - side, yc - side / 2, xc - gap / 2, yc + side / 2)
+    b = (xc + gap / 2, yc - side / 2, xc + gap / 2 + side, yc + side / 2)
+    m1 = zgds.layer(ly, "Metal1")
+    free = kdb.Region(c.begin_shapes_rec(m1)) & kdb.Region(kdb.DBox(a[0], a[1], b[2], b[3]).enlarged(
+        r.m1_wide_space, r.m1_wide_space).to_itype(ly.dbu))
+    if not free.is_empty():
+        raise RuntimeError(f"band {band} of {cell} is not free of Metal1 for the spacing damage")
+    return edit_layer(src, cell, dst, "Metal1", add=[a, b])

@@ -36,8 +36,12 @@ def test_lvs_verdict_reads_the_db_not_the_exit_code(tmp_path):
     """A CDL with a wrong device width: the kit's run_lvs.py still exits 0, our verdict fails."""
     cell = "cml_buf_x1"
     bad = tmp_path / f"{cell}.cdl"
-    bad.write_text(flow.cdl_path(cell).read_text().replace("MT TAIL VBIAS VSS VSS sg13_lv_nmos w=20u",
-                                                           "MT TAIL VBIAS VSS VSS sg13_lv_nmos w=18u"))
+    import re
+    text = flow.cdl_path(cell).read_text()
+    wrong = re.sub(r"^(MT TAIL VBIAS VSS VSS sg13_lv_nmos w=)([0-9.]+)u",
+                   lambda m: f"{m.group(1)}{float(m.group(2)) * 0.9:g}u", text, flags=re.M)
+    assert wrong != text
+    bad.write_text(wrong)
     r = lvs.run(flow.gds_path(cell), bad, cell, tmp_path / "lvs")
     assert not r["match"]
 

@@ -6,8 +6,9 @@ import pytest
 from zeroripple import bench, kit, library, sizing
 from zeroripple.spec import SliceSpec
 
-# cells with their own device list (cml_dff is two cml_latch instances: sized as the latch)
-SIZED = sorted(c for c in library.SPECS if library.TOPOLOGY[c] != "dff")
+# cells with their own device list (cml_dff is two cml_latch instances: sized as the latch;
+# cml_tail_mirror is sized by sizing.size_mirror, tested below)
+SIZED = sorted(c for c in library.SPECS if library.TOPOLOGY[c] in sizing.CELL)
 
 
 @pytest.mark.parametrize("cell", SIZED)
@@ -68,7 +69,25 @@ def test_unknown_topology():
 def test_recorded_load_is_the_solved_one(cell):
     """The library's r_load_ohm is what sizing.solve_load finds (swing at the mirrored current)."""
     spec = library.SPECS[cell]
+    if spec.r_load_p_ohm:           # a rail per input state (cmos2cml)
+        r_n, r_p = sizing.solve_loads(spec, library.TOPOLOGY[cell])
+        assert spec.r_load_ohm == pytest.approx(r_n, rel=0.01)
+        assert spec.r_load_p_ohm == pytest.approx(r_p, rel=0.01)
+        return
     assert spec.r_load_ohm == pytest.approx(sizing.solve_load(spec, library.TOPOLOGY[cell]), rel=0.01)
+
+
+def test_mirror_cdl_follows_its_sizing():
+    """cml_tail_mirror's hand CDL: the tail device as its diode, the filter of size_mirror."""
+    spec = library.SPECS["cml_tail_mirror"]
+    sz = sizing.size_mirror(spec)
+    _, devs = bench.parse_subckt(kit.REPO / "cells" / "cml_tail_mirror" / "cml_tail_mirror.cdl", "cml_tail_mirror")
+    rf = [d for d in devs if d[0].startswith("RF")]
+    assert len(rf) == sz["filter_segments"]
+    assert all(float(d[3]["l"].rstrip("u")) == pytest.approx(sz["filter_l"] * 1e6) for d in rf)
+    mref = next(d for d in devs if d[0] == "MREF")
+    assert mref[3]["w"] == f"{spec.tail_w * 1e6:g}u" and mref[3]["ng"] == str(spec.tail_nf)
+    assert sz["filter_r_drawn"] == pytest.approx(sizing.FILTER_OHM, rel=0.01)
 
 
 def test_follower_output_impedance_near_paper_formula():

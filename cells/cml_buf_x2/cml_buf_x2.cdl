@@ -5,7 +5,7 @@
 .SUBCKT cml_buf_x2 A_P A_N Z_P Z_N VBIAS VDD VSS
 MA Z_N A_P TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=16 m=1
 MB Z_P A_N TAIL VSS sg13_lv_nmos w=16u l=0.13u ng=16 m=1
-MT TAIL VBIAS VSS VSS sg13_lv_nmos w=40u l=0.2u ng=20 m=1
-RA VDD Z_N VSS rppd w=0.5u l=1.27u m=1 b=0
-RB VDD Z_P VSS rppd w=0.5u l=1.27u m=1 b=0
+MT TAIL VBIAS VSS VSS sg13_lv_nmos w=60u l=0.2u ng=40 m=1
+RA VDD Z_N VSS rppd w=0.5u l=1.23u m=1 b=0
+RB VDD Z_P VSS rppd w=0.5u l=1.23u m=1 b=0
 .ENDS

@@ -6,14 +6,14 @@ MACRO cml_latch
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cml_latch 0 0 ;
-  SIZE 29.760 BY 11.340 ;
+  SIZE 30.720 BY 11.340 ;
   SYMMETRY X Y ;
   PIN CLK_N
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.980 0.360 28.180 10.980 ;
+        RECT 28.940 0.360 29.140 10.980 ;
     END
   END CLK_N
   PIN CLK_P
@@ -21,7 +21,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.500 0.060 27.700 10.980 ;
+        RECT 28.460 0.060 28.660 10.980 ;
     END
   END CLK_P
   PIN D_N
@@ -29,7 +29,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.020 0.360 27.220 10.980 ;
+        RECT 27.980 0.360 28.180 10.980 ;
     END
   END D_N
   PIN D_P
@@ -37,7 +37,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 26.540 0.360 26.740 10.980 ;
+        RECT 27.500 0.360 27.700 10.980 ;
     END
   END D_P
   PIN Q_N
@@ -45,7 +45,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.940 0.360 29.140 10.980 ;
+        RECT 29.900 0.360 30.100 10.980 ;
     END
   END Q_N
   PIN Q_P
@@ -53,7 +53,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.360 28.660 10.980 ;
+        RECT 29.420 0.360 29.620 10.980 ;
     END
   END Q_P
   PIN VBIAS
@@ -61,7 +61,7 @@ MACRO cml_latch
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.740 29.760 0.940 ;
+        RECT 0.000 0.740 30.720 0.940 ;
     END
   END VBIAS
   PIN VDD
@@ -70,8 +70,8 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 29.760 4.000 ;
-        RECT 0.000 11.120 29.760 11.560 ;
+        RECT 0.000 3.560 30.720 4.000 ;
+        RECT 0.000 11.120 30.720 11.560 ;
     END
   END VDD
   PIN VSS
@@ -80,13 +80,13 @@ MACRO cml_latch
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 29.760 0.220 ;
-        RECT 0.000 7.340 29.760 7.780 ;
+        RECT 0.000 -0.220 30.720 0.220 ;
+        RECT 0.000 7.340 30.720 7.780 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.220 29.625 0.310 ;
+      RECT 0.135 0.220 30.585 0.310 ;
       RECT 0.320 6.490 0.620 6.790 ;
       RECT 0.390 0.310 0.550 2.600 ;
       RECT 0.390 5.820 0.550 6.490 ;
@@ -196,139 +196,139 @@ MACRO cml_latch
       RECT 12.380 5.820 12.540 6.490 ;
       RECT 12.470 0.690 12.770 0.990 ;
       RECT 12.565 5.310 12.865 5.610 ;
-      RECT 12.690 2.290 12.990 2.590 ;
-      RECT 12.760 1.620 12.920 2.290 ;
       RECT 12.820 6.490 13.120 6.790 ;
       RECT 12.890 5.820 13.050 6.490 ;
-      RECT 12.945 1.110 13.245 1.410 ;
       RECT 13.075 5.310 13.375 5.610 ;
-      RECT 13.200 2.290 13.500 2.590 ;
-      RECT 13.270 1.620 13.430 2.290 ;
+      RECT 13.240 2.290 13.540 2.590 ;
+      RECT 13.310 1.620 13.470 2.290 ;
       RECT 13.330 6.490 13.630 6.790 ;
       RECT 13.400 5.820 13.560 6.490 ;
-      RECT 13.455 1.110 13.755 1.410 ;
+      RECT 13.495 1.110 13.795 1.410 ;
       RECT 13.585 5.310 13.885 5.610 ;
-      RECT 13.710 2.290 14.010 2.590 ;
-      RECT 13.780 1.620 13.940 2.290 ;
+      RECT 13.750 2.290 14.050 2.590 ;
+      RECT 13.820 1.620 13.980 2.290 ;
       RECT 13.840 6.490 14.140 6.790 ;
       RECT 13.910 5.820 14.070 6.490 ;
-      RECT 13.965 1.110 14.265 1.410 ;
+      RECT 14.005 1.110 14.305 1.410 ;
       RECT 14.095 5.310 14.395 5.610 ;
-      RECT 14.220 2.290 14.520 2.590 ;
-      RECT 14.290 1.620 14.450 2.290 ;
+      RECT 14.260 2.290 14.560 2.590 ;
+      RECT 14.330 1.620 14.490 2.290 ;
       RECT 14.350 6.490 14.650 6.790 ;
       RECT 14.420 5.820 14.580 6.490 ;
-      RECT 14.475 1.110 14.775 1.410 ;
+      RECT 14.515 1.110 14.815 1.410 ;
       RECT 14.605 5.310 14.905 5.610 ;
-      RECT 14.730 2.290 15.030 2.590 ;
-      RECT 14.800 1.620 14.960 2.290 ;
+      RECT 14.770 2.290 15.070 2.590 ;
+      RECT 14.840 1.620 15.000 2.290 ;
       RECT 14.860 6.490 15.160 6.790 ;
       RECT 14.930 5.820 15.090 6.490 ;
-      RECT 14.985 1.110 15.285 1.410 ;
+      RECT 15.025 1.110 15.325 1.410 ;
       RECT 15.115 5.310 15.415 5.610 ;
-      RECT 15.240 2.290 15.540 2.590 ;
-      RECT 15.310 1.620 15.470 2.290 ;
+      RECT 15.280 2.290 15.580 2.590 ;
+      RECT 15.350 1.620 15.510 2.290 ;
       RECT 15.370 6.490 15.670 6.790 ;
       RECT 15.440 5.820 15.600 6.490 ;
-      RECT 15.495 1.110 15.795 1.410 ;
+      RECT 15.535 1.110 15.835 1.410 ;
       RECT 15.625 5.310 15.925 5.610 ;
-      RECT 15.750 2.290 16.050 2.590 ;
-      RECT 15.820 1.620 15.980 2.290 ;
+      RECT 15.790 2.290 16.090 2.590 ;
+      RECT 15.860 1.620 16.020 2.290 ;
       RECT 15.880 6.490 16.180 6.790 ;
       RECT 15.950 5.820 16.110 6.490 ;
-      RECT 16.005 1.110 16.305 1.410 ;
+      RECT 16.045 1.110 16.345 1.410 ;
       RECT 16.135 5.310 16.435 5.610 ;
-      RECT 16.260 2.290 16.560 2.590 ;
-      RECT 16.330 1.620 16.490 2.290 ;
+      RECT 16.300 2.290 16.600 2.590 ;
+      RECT 16.370 1.620 16.530 2.290 ;
       RECT 16.390 6.490 16.690 6.790 ;
       RECT 16.460 5.820 16.620 6.490 ;
-      RECT 16.515 1.110 16.815 1.410 ;
+      RECT 16.555 1.110 16.855 1.410 ;
       RECT 16.645 5.310 16.945 5.610 ;
-      RECT 16.770 2.290 17.070 2.590 ;
-      RECT 16.840 1.620 17.000 2.290 ;
+      RECT 16.810 2.290 17.110 2.590 ;
+      RECT 16.880 1.620 17.040 2.290 ;
       RECT 16.900 6.490 17.200 6.790 ;
       RECT 16.970 5.820 17.130 6.490 ;
-      RECT 17.025 1.110 17.325 1.410 ;
+      RECT 17.065 1.110 17.365 1.410 ;
       RECT 17.155 5.310 17.455 5.610 ;
-      RECT 17.280 2.290 17.580 2.590 ;
-      RECT 17.350 1.620 17.510 2.290 ;
+      RECT 17.320 2.290 17.620 2.590 ;
+      RECT 17.390 1.620 17.550 2.290 ;
       RECT 17.410 6.490 17.710 6.790 ;
       RECT 17.480 5.820 17.640 6.490 ;
-      RECT 17.535 1.110 17.835 1.410 ;
+      RECT 17.575 1.110 17.875 1.410 ;
       RECT 17.665 5.310 17.965 5.610 ;
-      RECT 17.790 2.290 18.090 2.590 ;
-      RECT 17.860 1.620 18.020 2.290 ;
+      RECT 17.830 2.290 18.130 2.590 ;
+      RECT 17.900 1.620 18.060 2.290 ;
       RECT 17.920 6.490 18.220 6.790 ;
       RECT 17.990 5.820 18.150 6.490 ;
-      RECT 18.045 1.110 18.345 1.410 ;
+      RECT 18.085 1.110 18.385 1.410 ;
       RECT 18.175 5.310 18.475 5.610 ;
-      RECT 18.300 2.290 18.600 2.590 ;
-      RECT 18.370 1.620 18.530 2.290 ;
+      RECT 18.340 2.290 18.640 2.590 ;
+      RECT 18.410 1.620 18.570 2.290 ;
       RECT 18.430 6.490 18.730 6.790 ;
       RECT 18.500 5.820 18.660 6.490 ;
-      RECT 18.555 1.110 18.855 1.410 ;
+      RECT 18.595 1.110 18.895 1.410 ;
       RECT 18.685 5.310 18.985 5.610 ;
-      RECT 18.810 2.290 19.110 2.590 ;
-      RECT 18.880 1.620 19.040 2.290 ;
+      RECT 18.850 2.290 19.150 2.590 ;
+      RECT 18.920 1.620 19.080 2.290 ;
       RECT 18.940 6.490 19.240 6.790 ;
       RECT 19.010 5.820 19.170 6.490 ;
-      RECT 19.065 1.110 19.365 1.410 ;
+      RECT 19.105 1.110 19.405 1.410 ;
       RECT 19.195 5.310 19.495 5.610 ;
-      RECT 19.320 2.290 19.620 2.590 ;
-      RECT 19.390 1.620 19.550 2.290 ;
+      RECT 19.360 2.290 19.660 2.590 ;
+      RECT 19.430 1.620 19.590 2.290 ;
       RECT 19.450 6.490 19.750 6.790 ;
       RECT 19.520 5.820 19.680 6.490 ;
-      RECT 19.575 1.110 19.875 1.410 ;
+      RECT 19.615 1.110 19.915 1.410 ;
       RECT 19.705 5.310 20.005 5.610 ;
-      RECT 19.830 2.290 20.130 2.590 ;
-      RECT 19.900 1.620 20.060 2.290 ;
+      RECT 19.870 2.290 20.170 2.590 ;
+      RECT 19.940 1.620 20.100 2.290 ;
       RECT 19.960 6.490 20.260 6.790 ;
       RECT 20.030 5.820 20.190 6.490 ;
-      RECT 20.085 1.110 20.385 1.410 ;
+      RECT 20.125 1.110 20.425 1.410 ;
       RECT 20.215 5.310 20.515 5.610 ;
-      RECT 20.340 2.290 20.640 2.590 ;
-      RECT 20.410 1.620 20.570 2.290 ;
+      RECT 20.380 2.290 20.680 2.590 ;
+      RECT 20.450 1.620 20.610 2.290 ;
       RECT 20.470 6.490 20.770 6.790 ;
       RECT 20.540 5.820 20.700 6.490 ;
-      RECT 20.595 1.110 20.895 1.410 ;
+      RECT 20.635 1.110 20.935 1.410 ;
       RECT 20.725 5.310 21.025 5.610 ;
-      RECT 20.850 2.290 21.150 2.590 ;
-      RECT 20.920 1.620 21.080 2.290 ;
+      RECT 20.890 2.290 21.190 2.590 ;
+      RECT 20.960 1.620 21.120 2.290 ;
       RECT 20.980 6.490 21.280 6.790 ;
       RECT 21.050 5.820 21.210 6.490 ;
-      RECT 21.105 1.110 21.405 1.410 ;
+      RECT 21.145 1.110 21.445 1.410 ;
       RECT 21.235 5.310 21.535 5.610 ;
-      RECT 21.360 2.290 21.660 2.590 ;
-      RECT 21.430 1.620 21.590 2.290 ;
+      RECT 21.400 2.290 21.700 2.590 ;
+      RECT 21.470 1.620 21.630 2.290 ;
       RECT 21.490 6.490 21.790 6.790 ;
       RECT 21.560 5.820 21.720 6.490 ;
-      RECT 21.615 1.110 21.915 1.410 ;
+      RECT 21.655 1.110 21.955 1.410 ;
       RECT 21.745 5.310 22.045 5.610 ;
-      RECT 21.870 2.290 22.170 2.590 ;
-      RECT 21.940 1.620 22.100 2.290 ;
+      RECT 21.910 2.290 22.210 2.590 ;
+      RECT 21.980 1.620 22.140 2.290 ;
       RECT 22.000 6.490 22.300 6.790 ;
       RECT 22.070 5.820 22.230 6.490 ;
-      RECT 22.125 1.110 22.425 1.410 ;
+      RECT 22.165 1.110 22.465 1.410 ;
       RECT 22.255 5.310 22.555 5.610 ;
-      RECT 22.380 2.290 22.680 2.590 ;
-      RECT 22.450 1.620 22.610 2.290 ;
+      RECT 22.420 2.290 22.720 2.590 ;
+      RECT 22.490 1.620 22.650 2.290 ;
       RECT 22.510 6.490 22.810 6.790 ;
       RECT 22.580 5.820 22.740 6.490 ;
-      RECT 22.635 1.110 22.935 1.410 ;
-      RECT 22.890 2.290 23.190 2.590 ;
-      RECT 22.960 1.620 23.120 2.290 ;
-      RECT 23.145 1.110 23.445 1.410 ;
-      RECT 23.400 2.290 23.700 2.590 ;
-      RECT 23.470 1.620 23.630 2.290 ;
-      RECT 23.655 1.110 23.955 1.410 ;
-      RECT 23.910 2.290 24.210 2.590 ;
-      RECT 23.980 1.620 24.140 2.290 ;
-      RECT 24.165 1.110 24.465 1.410 ;
-      RECT 24.420 2.290 24.720 2.590 ;
-      RECT 24.490 1.620 24.650 2.290 ;
-      RECT 24.675 1.110 24.975 1.410 ;
-      RECT 24.930 2.290 25.230 2.590 ;
-      RECT 25.000 1.620 25.160 2.290 ;
+      RECT 22.675 1.110 22.975 1.410 ;
+      RECT 22.930 2.290 23.230 2.590 ;
+      RECT 23.000 1.620 23.160 2.290 ;
+      RECT 23.185 1.110 23.485 1.410 ;
+      RECT 23.440 2.290 23.740 2.590 ;
+      RECT 23.510 1.620 23.670 2.290 ;
+      RECT 23.695 1.110 23.995 1.410 ;
+      RECT 23.950 2.290 24.250 2.590 ;
+      RECT 24.020 1.620 24.180 2.290 ;
+      RECT 24.205 1.110 24.505 1.410 ;
+      RECT 24.460 2.290 24.760 2.590 ;
+      RECT 24.530 1.620 24.690 2.290 ;
+      RECT 24.715 1.110 25.015 1.410 ;
+      RECT 24.970 2.290 25.270 2.590 ;
+      RECT 25.040 1.620 25.200 2.290 ;
+      RECT 25.225 1.110 25.525 1.410 ;
+      RECT 25.480 2.290 25.780 2.590 ;
+      RECT 25.550 1.620 25.710 2.290 ;
     LAYER Metal2 ;
       RECT 0.370 6.320 0.570 7.040 ;
       RECT 0.625 4.055 0.825 5.605 ;
@@ -388,110 +388,110 @@ MACRO cml_latch
       RECT 12.360 6.320 12.560 7.040 ;
       RECT 12.520 0.480 12.720 1.200 ;
       RECT 12.615 4.475 12.815 5.605 ;
-      RECT 12.740 2.120 12.940 2.840 ;
       RECT 12.870 6.495 13.070 8.545 ;
-      RECT 12.995 0.900 13.195 1.620 ;
       RECT 13.125 5.100 13.325 5.820 ;
-      RECT 13.250 2.295 13.450 3.085 ;
+      RECT 13.290 2.120 13.490 2.840 ;
       RECT 13.380 6.495 13.580 8.125 ;
-      RECT 13.505 0.275 13.705 1.405 ;
+      RECT 13.545 0.900 13.745 1.620 ;
       RECT 13.635 5.100 13.835 5.820 ;
-      RECT 13.760 2.295 13.960 3.505 ;
+      RECT 13.800 2.295 14.000 3.085 ;
       RECT 13.890 6.495 14.090 8.545 ;
-      RECT 14.015 0.275 14.215 1.405 ;
+      RECT 14.055 0.275 14.255 1.405 ;
       RECT 14.145 4.475 14.345 5.605 ;
-      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.310 2.295 14.510 3.505 ;
       RECT 14.400 6.320 14.600 7.040 ;
-      RECT 14.525 0.900 14.725 1.620 ;
+      RECT 14.565 0.275 14.765 1.405 ;
       RECT 14.655 4.475 14.855 5.605 ;
-      RECT 14.780 2.120 14.980 2.840 ;
+      RECT 14.820 2.295 15.020 3.085 ;
       RECT 14.910 6.495 15.110 8.545 ;
-      RECT 15.035 0.900 15.235 1.620 ;
+      RECT 15.075 0.900 15.275 1.620 ;
       RECT 15.165 5.100 15.365 5.820 ;
-      RECT 15.290 2.295 15.490 3.085 ;
+      RECT 15.330 2.120 15.530 2.840 ;
       RECT 15.420 6.495 15.620 8.125 ;
-      RECT 15.545 0.275 15.745 1.405 ;
+      RECT 15.585 0.900 15.785 1.620 ;
       RECT 15.675 5.100 15.875 5.820 ;
-      RECT 15.800 2.295 16.000 3.505 ;
+      RECT 15.840 2.295 16.040 3.085 ;
       RECT 15.930 6.495 16.130 8.545 ;
-      RECT 16.055 0.275 16.255 1.405 ;
+      RECT 16.095 0.275 16.295 1.405 ;
       RECT 16.185 4.475 16.385 5.605 ;
-      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.350 2.295 16.550 3.505 ;
       RECT 16.440 6.320 16.640 7.040 ;
-      RECT 16.565 0.900 16.765 1.620 ;
+      RECT 16.605 0.275 16.805 1.405 ;
       RECT 16.695 4.475 16.895 5.605 ;
-      RECT 16.820 2.120 17.020 2.840 ;
+      RECT 16.860 2.295 17.060 3.085 ;
       RECT 16.950 6.495 17.150 8.545 ;
-      RECT 17.075 0.900 17.275 1.620 ;
+      RECT 17.115 0.900 17.315 1.620 ;
       RECT 17.205 5.100 17.405 5.820 ;
-      RECT 17.330 2.295 17.530 3.085 ;
+      RECT 17.370 2.120 17.570 2.840 ;
       RECT 17.460 6.495 17.660 8.125 ;
-      RECT 17.585 0.275 17.785 1.405 ;
+      RECT 17.625 0.900 17.825 1.620 ;
       RECT 17.715 5.100 17.915 5.820 ;
-      RECT 17.840 2.295 18.040 3.505 ;
+      RECT 17.880 2.295 18.080 3.085 ;
       RECT 17.970 6.495 18.170 8.545 ;
-      RECT 18.095 0.275 18.295 1.405 ;
+      RECT 18.135 0.275 18.335 1.405 ;
       RECT 18.225 4.475 18.425 5.605 ;
-      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.390 2.295 18.590 3.505 ;
       RECT 18.480 6.320 18.680 7.040 ;
-      RECT 18.605 0.900 18.805 1.620 ;
+      RECT 18.645 0.275 18.845 1.405 ;
       RECT 18.735 4.475 18.935 5.605 ;
-      RECT 18.860 2.120 19.060 2.840 ;
+      RECT 18.900 2.295 19.100 3.085 ;
       RECT 18.990 6.495 19.190 8.545 ;
-      RECT 19.115 0.900 19.315 1.620 ;
+      RECT 19.155 0.900 19.355 1.620 ;
       RECT 19.245 5.100 19.445 5.820 ;
-      RECT 19.370 2.295 19.570 3.085 ;
+      RECT 19.410 2.120 19.610 2.840 ;
       RECT 19.500 6.495 19.700 8.125 ;
-      RECT 19.625 0.275 19.825 1.405 ;
+      RECT 19.665 0.900 19.865 1.620 ;
       RECT 19.755 5.100 19.955 5.820 ;
-      RECT 19.880 2.295 20.080 3.505 ;
+      RECT 19.920 2.295 20.120 3.085 ;
       RECT 20.010 6.495 20.210 8.545 ;
-      RECT 20.135 0.275 20.335 1.405 ;
+      RECT 20.175 0.275 20.375 1.405 ;
       RECT 20.265 4.475 20.465 5.605 ;
-      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.430 2.295 20.630 3.505 ;
       RECT 20.520 6.320 20.720 7.040 ;
-      RECT 20.645 0.900 20.845 1.620 ;
+      RECT 20.685 0.275 20.885 1.405 ;
       RECT 20.775 4.475 20.975 5.605 ;
-      RECT 20.900 2.120 21.100 2.840 ;
+      RECT 20.940 2.295 21.140 3.085 ;
       RECT 21.030 6.495 21.230 8.545 ;
-      RECT 21.155 0.900 21.355 1.620 ;
+      RECT 21.195 0.900 21.395 1.620 ;
       RECT 21.285 5.100 21.485 5.820 ;
-      RECT 21.410 2.295 21.610 3.085 ;
+      RECT 21.450 2.120 21.650 2.840 ;
       RECT 21.540 6.495 21.740 8.125 ;
-      RECT 21.665 0.275 21.865 1.405 ;
+      RECT 21.705 0.900 21.905 1.620 ;
       RECT 21.795 5.100 21.995 5.820 ;
-      RECT 21.920 2.295 22.120 3.505 ;
+      RECT 21.960 2.295 22.160 3.085 ;
       RECT 22.050 6.495 22.250 8.545 ;
-      RECT 22.175 0.275 22.375 1.405 ;
+      RECT 22.215 0.275 22.415 1.405 ;
       RECT 22.305 4.475 22.505 5.605 ;
-      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.470 2.295 22.670 3.505 ;
       RECT 22.560 6.320 22.760 7.040 ;
-      RECT 22.685 0.900 22.885 1.620 ;
-      RECT 22.940 2.120 23.140 2.840 ;
-      RECT 23.195 0.900 23.395 1.620 ;
-      RECT 23.450 2.295 23.650 3.085 ;
-      RECT 23.705 0.275 23.905 1.405 ;
-      RECT 23.960 2.295 24.160 3.505 ;
-      RECT 24.215 0.275 24.415 1.405 ;
-      RECT 24.470 2.295 24.670 3.085 ;
-      RECT 24.725 0.900 24.925 1.620 ;
-      RECT 24.980 2.120 25.180 2.840 ;
-      RECT 25.580 2.375 25.780 7.285 ;
-      RECT 26.060 3.215 26.260 8.545 ;
+      RECT 22.725 0.275 22.925 1.405 ;
+      RECT 22.980 2.295 23.180 3.085 ;
+      RECT 23.235 0.900 23.435 1.620 ;
+      RECT 23.490 2.120 23.690 2.840 ;
+      RECT 23.745 0.900 23.945 1.620 ;
+      RECT 24.000 2.295 24.200 3.085 ;
+      RECT 24.255 0.275 24.455 1.405 ;
+      RECT 24.510 2.295 24.710 3.505 ;
+      RECT 24.765 0.275 24.965 1.405 ;
+      RECT 25.020 2.295 25.220 3.085 ;
+      RECT 25.275 0.900 25.475 1.620 ;
+      RECT 25.530 2.120 25.730 2.840 ;
+      RECT 26.540 2.375 26.740 7.285 ;
+      RECT 27.020 3.215 27.220 8.545 ;
     LAYER Metal3 ;
-      RECT 0.110 6.620 29.400 6.820 ;
-      RECT 0.365 4.100 28.920 4.300 ;
-      RECT 0.620 7.040 26.040 7.240 ;
-      RECT 0.690 2.840 24.930 3.040 ;
-      RECT 0.875 4.940 29.400 5.140 ;
-      RECT 1.130 7.880 28.920 8.080 ;
-      RECT 10.315 4.520 27.000 4.720 ;
-      RECT 10.570 8.300 26.520 8.500 ;
-      RECT 10.825 5.360 27.480 5.560 ;
-      RECT 12.480 2.420 26.040 2.620 ;
-      RECT 12.735 1.160 28.440 1.360 ;
-      RECT 13.245 0.320 27.960 0.520 ;
-      RECT 13.500 3.260 26.520 3.460 ;
+      RECT 0.110 6.620 30.360 6.820 ;
+      RECT 0.365 4.100 29.880 4.300 ;
+      RECT 0.620 7.040 27.000 7.240 ;
+      RECT 0.690 2.840 25.480 3.040 ;
+      RECT 0.875 4.940 30.360 5.140 ;
+      RECT 1.130 7.880 29.880 8.080 ;
+      RECT 10.315 4.520 27.960 4.720 ;
+      RECT 10.570 8.300 27.480 8.500 ;
+      RECT 10.825 5.360 28.440 5.560 ;
+      RECT 13.030 2.420 27.000 2.620 ;
+      RECT 13.285 1.160 29.400 1.360 ;
+      RECT 13.795 0.320 28.920 0.520 ;
+      RECT 14.050 3.260 27.480 3.460 ;
   END
 END cml_latch
 

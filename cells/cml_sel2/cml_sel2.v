@@ -16,11 +16,11 @@ module cml_sel2 (D0_P, D0_N, D1_P, D1_N, S_P, S_N, Z_P, Z_N, VBIAS, VDD, VSS);
   assign Z_P = (S_P & D1_P) | (~S_P & D0_P);
   assign Z_N = (S_P & D1_N) | (~S_P & D0_N);
   specify
-    (D0_P => Z_P) = (91.0, 91.0);
-    (D1_P => Z_P) = (91.0, 91.0);
-    (D0_N => Z_N) = (91.0, 91.0);
-    (D1_N => Z_N) = (91.0, 91.0);
-    (S_P *> Z_P) = (91.0, 91.0);
-    (S_P *> Z_N) = (91.0, 91.0);
+    (D0_P => Z_P) = (90.8, 90.8);
+    (D1_P => Z_P) = (90.8, 90.8);
+    (D0_N => Z_N) = (90.8, 90.8);
+    (D1_N => Z_N) = (90.8, 90.8);
+    (S_P *> Z_P) = (90.8, 90.8);
+    (S_P *> Z_N) = (90.8, 90.8);
   endspecify
 endmodule

@@ -5,8 +5,8 @@
 .SUBCKT cml_sf_cp A_P A_N Z_P Z_N VBIAS VDD VSS
 MFP VDD A_P Z_P VSS sg13_lv_nmos w=16u l=0.13u ng=16 m=1
 MFN VDD A_N Z_N VSS sg13_lv_nmos w=16u l=0.13u ng=16 m=1
-MIP Z_P VBIAS VSS VSS sg13_lv_nmos w=20u l=0.2u ng=10 m=1
-MIN Z_N VBIAS VSS VSS sg13_lv_nmos w=20u l=0.2u ng=10 m=1
+MIP Z_P VBIAS VSS VSS sg13_lv_nmos w=30u l=0.2u ng=20 m=1
+MIN Z_N VBIAS VSS VSS sg13_lv_nmos w=30u l=0.2u ng=20 m=1
 MCP Z_P A_P Z_P VSS sg13_lv_nmos w=4u l=0.5u ng=4 m=1
 MCN Z_N A_N Z_N VSS sg13_lv_nmos w=4u l=0.5u ng=4 m=1
 .ENDS

@@ -8,6 +8,14 @@ MACRO cml_tap
   FOREIGN cml_tap 0 0 ;
   SIZE 1.440 BY 11.340 ;
   SYMMETRY X Y ;
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.740 1.440 0.940 ;
+    END
+  END VBIAS
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

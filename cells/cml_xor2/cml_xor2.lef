@@ -199,152 +199,152 @@ MACRO cml_xor2
       RECT 12.470 0.690 12.770 0.990 ;
       RECT 12.560 5.650 12.860 5.950 ;
       RECT 12.630 4.980 12.790 5.650 ;
-      RECT 12.690 2.290 12.990 2.590 ;
-      RECT 12.760 1.620 12.920 2.290 ;
-      RECT 12.945 1.110 13.245 1.410 ;
-      RECT 13.200 2.290 13.500 2.590 ;
-      RECT 13.270 1.620 13.430 2.290 ;
+      RECT 13.240 2.290 13.540 2.590 ;
+      RECT 13.310 1.620 13.470 2.290 ;
       RECT 13.330 5.650 13.630 5.950 ;
       RECT 13.400 4.980 13.560 5.650 ;
-      RECT 13.455 1.110 13.755 1.410 ;
+      RECT 13.495 1.110 13.795 1.410 ;
       RECT 13.585 4.470 13.885 4.770 ;
-      RECT 13.710 2.290 14.010 2.590 ;
-      RECT 13.780 1.620 13.940 2.290 ;
+      RECT 13.750 2.290 14.050 2.590 ;
+      RECT 13.820 1.620 13.980 2.290 ;
       RECT 13.840 5.650 14.140 5.950 ;
       RECT 13.910 4.980 14.070 5.650 ;
-      RECT 13.965 1.110 14.265 1.410 ;
+      RECT 14.005 1.110 14.305 1.410 ;
       RECT 14.095 4.470 14.395 4.770 ;
-      RECT 14.220 2.290 14.520 2.590 ;
-      RECT 14.290 1.620 14.450 2.290 ;
+      RECT 14.260 2.290 14.560 2.590 ;
+      RECT 14.330 1.620 14.490 2.290 ;
       RECT 14.350 5.650 14.650 5.950 ;
       RECT 14.420 4.980 14.580 5.650 ;
-      RECT 14.475 1.110 14.775 1.410 ;
+      RECT 14.515 1.110 14.815 1.410 ;
       RECT 14.605 4.470 14.905 4.770 ;
-      RECT 14.730 2.290 15.030 2.590 ;
-      RECT 14.800 1.620 14.960 2.290 ;
+      RECT 14.770 2.290 15.070 2.590 ;
+      RECT 14.840 1.620 15.000 2.290 ;
       RECT 14.860 5.650 15.160 5.950 ;
       RECT 14.930 4.980 15.090 5.650 ;
-      RECT 14.985 1.110 15.285 1.410 ;
+      RECT 15.025 1.110 15.325 1.410 ;
       RECT 15.115 4.470 15.415 4.770 ;
-      RECT 15.240 2.290 15.540 2.590 ;
-      RECT 15.310 1.620 15.470 2.290 ;
+      RECT 15.280 2.290 15.580 2.590 ;
+      RECT 15.350 1.620 15.510 2.290 ;
       RECT 15.370 5.650 15.670 5.950 ;
       RECT 15.440 4.980 15.600 5.650 ;
-      RECT 15.495 1.110 15.795 1.410 ;
+      RECT 15.535 1.110 15.835 1.410 ;
       RECT 15.625 4.470 15.925 4.770 ;
-      RECT 15.750 2.290 16.050 2.590 ;
-      RECT 15.820 1.620 15.980 2.290 ;
+      RECT 15.790 2.290 16.090 2.590 ;
+      RECT 15.860 1.620 16.020 2.290 ;
       RECT 15.880 5.650 16.180 5.950 ;
       RECT 15.950 4.980 16.110 5.650 ;
-      RECT 16.005 1.110 16.305 1.410 ;
+      RECT 16.045 1.110 16.345 1.410 ;
       RECT 16.135 4.470 16.435 4.770 ;
-      RECT 16.260 2.290 16.560 2.590 ;
-      RECT 16.330 1.620 16.490 2.290 ;
+      RECT 16.300 2.290 16.600 2.590 ;
+      RECT 16.370 1.620 16.530 2.290 ;
       RECT 16.390 5.650 16.690 5.950 ;
       RECT 16.460 4.980 16.620 5.650 ;
-      RECT 16.515 1.110 16.815 1.410 ;
+      RECT 16.555 1.110 16.855 1.410 ;
       RECT 16.645 4.470 16.945 4.770 ;
-      RECT 16.770 2.290 17.070 2.590 ;
-      RECT 16.840 1.620 17.000 2.290 ;
+      RECT 16.810 2.290 17.110 2.590 ;
+      RECT 16.880 1.620 17.040 2.290 ;
       RECT 16.900 5.650 17.200 5.950 ;
       RECT 16.970 4.980 17.130 5.650 ;
-      RECT 17.025 1.110 17.325 1.410 ;
+      RECT 17.065 1.110 17.365 1.410 ;
       RECT 17.155 4.470 17.455 4.770 ;
-      RECT 17.280 2.290 17.580 2.590 ;
-      RECT 17.350 1.620 17.510 2.290 ;
+      RECT 17.320 2.290 17.620 2.590 ;
+      RECT 17.390 1.620 17.550 2.290 ;
       RECT 17.410 5.650 17.710 5.950 ;
       RECT 17.480 4.980 17.640 5.650 ;
-      RECT 17.535 1.110 17.835 1.410 ;
+      RECT 17.575 1.110 17.875 1.410 ;
       RECT 17.665 4.470 17.965 4.770 ;
-      RECT 17.790 2.290 18.090 2.590 ;
-      RECT 17.860 1.620 18.020 2.290 ;
+      RECT 17.830 2.290 18.130 2.590 ;
+      RECT 17.900 1.620 18.060 2.290 ;
       RECT 17.920 5.650 18.220 5.950 ;
       RECT 17.990 4.980 18.150 5.650 ;
-      RECT 18.045 1.110 18.345 1.410 ;
+      RECT 18.085 1.110 18.385 1.410 ;
       RECT 18.175 4.470 18.475 4.770 ;
-      RECT 18.300 2.290 18.600 2.590 ;
-      RECT 18.370 1.620 18.530 2.290 ;
+      RECT 18.340 2.290 18.640 2.590 ;
+      RECT 18.410 1.620 18.570 2.290 ;
       RECT 18.430 5.650 18.730 5.950 ;
       RECT 18.500 4.980 18.660 5.650 ;
-      RECT 18.555 1.110 18.855 1.410 ;
+      RECT 18.595 1.110 18.895 1.410 ;
       RECT 18.685 4.470 18.985 4.770 ;
-      RECT 18.810 2.290 19.110 2.590 ;
-      RECT 18.880 1.620 19.040 2.290 ;
+      RECT 18.850 2.290 19.150 2.590 ;
+      RECT 18.920 1.620 19.080 2.290 ;
       RECT 18.940 5.650 19.240 5.950 ;
       RECT 19.010 4.980 19.170 5.650 ;
-      RECT 19.065 1.110 19.365 1.410 ;
+      RECT 19.105 1.110 19.405 1.410 ;
       RECT 19.195 4.470 19.495 4.770 ;
-      RECT 19.320 2.290 19.620 2.590 ;
-      RECT 19.390 1.620 19.550 2.290 ;
+      RECT 19.360 2.290 19.660 2.590 ;
+      RECT 19.430 1.620 19.590 2.290 ;
       RECT 19.450 5.650 19.750 5.950 ;
       RECT 19.520 4.980 19.680 5.650 ;
-      RECT 19.575 1.110 19.875 1.410 ;
+      RECT 19.615 1.110 19.915 1.410 ;
       RECT 19.705 4.470 20.005 4.770 ;
-      RECT 19.830 2.290 20.130 2.590 ;
-      RECT 19.900 1.620 20.060 2.290 ;
+      RECT 19.870 2.290 20.170 2.590 ;
+      RECT 19.940 1.620 20.100 2.290 ;
       RECT 19.960 5.650 20.260 5.950 ;
       RECT 20.030 4.980 20.190 5.650 ;
-      RECT 20.085 1.110 20.385 1.410 ;
+      RECT 20.125 1.110 20.425 1.410 ;
       RECT 20.215 4.470 20.515 4.770 ;
-      RECT 20.340 2.290 20.640 2.590 ;
-      RECT 20.410 1.620 20.570 2.290 ;
+      RECT 20.380 2.290 20.680 2.590 ;
+      RECT 20.450 1.620 20.610 2.290 ;
       RECT 20.470 5.650 20.770 5.950 ;
       RECT 20.540 4.980 20.700 5.650 ;
-      RECT 20.595 1.110 20.895 1.410 ;
+      RECT 20.635 1.110 20.935 1.410 ;
       RECT 20.725 4.470 21.025 4.770 ;
-      RECT 20.850 2.290 21.150 2.590 ;
-      RECT 20.920 1.620 21.080 2.290 ;
+      RECT 20.890 2.290 21.190 2.590 ;
+      RECT 20.960 1.620 21.120 2.290 ;
       RECT 20.980 5.650 21.280 5.950 ;
       RECT 21.050 4.980 21.210 5.650 ;
-      RECT 21.105 1.110 21.405 1.410 ;
+      RECT 21.145 1.110 21.445 1.410 ;
       RECT 21.235 4.470 21.535 4.770 ;
-      RECT 21.360 2.290 21.660 2.590 ;
-      RECT 21.430 1.620 21.590 2.290 ;
+      RECT 21.400 2.290 21.700 2.590 ;
+      RECT 21.470 1.620 21.630 2.290 ;
       RECT 21.490 5.650 21.790 5.950 ;
       RECT 21.560 4.980 21.720 5.650 ;
-      RECT 21.615 1.110 21.915 1.410 ;
+      RECT 21.655 1.110 21.955 1.410 ;
       RECT 21.745 4.470 22.045 4.770 ;
-      RECT 21.870 2.290 22.170 2.590 ;
-      RECT 21.940 1.620 22.100 2.290 ;
+      RECT 21.910 2.290 22.210 2.590 ;
+      RECT 21.980 1.620 22.140 2.290 ;
       RECT 22.000 5.650 22.300 5.950 ;
       RECT 22.070 4.980 22.230 5.650 ;
-      RECT 22.125 1.110 22.425 1.410 ;
+      RECT 22.165 1.110 22.465 1.410 ;
       RECT 22.255 4.470 22.555 4.770 ;
-      RECT 22.380 2.290 22.680 2.590 ;
-      RECT 22.450 1.620 22.610 2.290 ;
+      RECT 22.420 2.290 22.720 2.590 ;
+      RECT 22.490 1.620 22.650 2.290 ;
       RECT 22.510 5.650 22.810 5.950 ;
       RECT 22.580 4.980 22.740 5.650 ;
-      RECT 22.635 1.110 22.935 1.410 ;
+      RECT 22.675 1.110 22.975 1.410 ;
       RECT 22.765 4.470 23.065 4.770 ;
-      RECT 22.890 2.290 23.190 2.590 ;
-      RECT 22.960 1.620 23.120 2.290 ;
+      RECT 22.930 2.290 23.230 2.590 ;
+      RECT 23.000 1.620 23.160 2.290 ;
       RECT 23.020 5.650 23.320 5.950 ;
       RECT 23.090 4.980 23.250 5.650 ;
-      RECT 23.145 1.110 23.445 1.410 ;
+      RECT 23.185 1.110 23.485 1.410 ;
       RECT 23.275 4.470 23.575 4.770 ;
-      RECT 23.400 2.290 23.700 2.590 ;
-      RECT 23.470 1.620 23.630 2.290 ;
+      RECT 23.440 2.290 23.740 2.590 ;
+      RECT 23.510 1.620 23.670 2.290 ;
       RECT 23.530 5.650 23.830 5.950 ;
       RECT 23.600 4.980 23.760 5.650 ;
-      RECT 23.655 1.110 23.955 1.410 ;
+      RECT 23.695 1.110 23.995 1.410 ;
       RECT 23.785 4.470 24.085 4.770 ;
-      RECT 23.910 2.290 24.210 2.590 ;
-      RECT 23.980 1.620 24.140 2.290 ;
+      RECT 23.950 2.290 24.250 2.590 ;
+      RECT 24.020 1.620 24.180 2.290 ;
       RECT 24.040 5.650 24.340 5.950 ;
       RECT 24.110 4.980 24.270 5.650 ;
-      RECT 24.165 1.110 24.465 1.410 ;
+      RECT 24.205 1.110 24.505 1.410 ;
       RECT 24.295 4.470 24.595 4.770 ;
-      RECT 24.420 2.290 24.720 2.590 ;
-      RECT 24.490 1.620 24.650 2.290 ;
+      RECT 24.460 2.290 24.760 2.590 ;
+      RECT 24.530 1.620 24.690 2.290 ;
       RECT 24.550 5.650 24.850 5.950 ;
       RECT 24.620 4.980 24.780 5.650 ;
-      RECT 24.675 1.110 24.975 1.410 ;
+      RECT 24.715 1.110 25.015 1.410 ;
       RECT 24.805 4.470 25.105 4.770 ;
-      RECT 24.930 2.290 25.230 2.590 ;
-      RECT 25.000 1.620 25.160 2.290 ;
+      RECT 24.970 2.290 25.270 2.590 ;
+      RECT 25.040 1.620 25.200 2.290 ;
       RECT 25.060 5.650 25.360 5.950 ;
       RECT 25.130 4.980 25.290 5.650 ;
+      RECT 25.225 1.110 25.525 1.410 ;
       RECT 25.315 4.470 25.615 4.770 ;
+      RECT 25.480 2.290 25.780 2.590 ;
+      RECT 25.550 1.620 25.710 2.290 ;
       RECT 25.570 5.650 25.870 5.950 ;
       RECT 25.640 4.980 25.800 5.650 ;
     LAYER Metal2 ;
@@ -408,103 +408,103 @@ MACRO cml_xor2
       RECT 12.355 4.050 12.555 4.770 ;
       RECT 12.520 0.480 12.720 1.200 ;
       RECT 12.610 5.480 12.810 6.200 ;
-      RECT 12.740 2.120 12.940 2.840 ;
-      RECT 12.995 0.900 13.195 1.620 ;
-      RECT 13.250 2.295 13.450 3.085 ;
+      RECT 13.290 2.120 13.490 2.840 ;
       RECT 13.380 5.480 13.580 6.200 ;
-      RECT 13.505 0.275 13.705 1.405 ;
+      RECT 13.545 0.900 13.745 1.620 ;
       RECT 13.635 4.260 13.835 4.980 ;
-      RECT 13.760 2.295 13.960 3.505 ;
+      RECT 13.800 2.295 14.000 3.085 ;
       RECT 13.890 5.655 14.090 7.285 ;
-      RECT 14.015 0.275 14.215 1.405 ;
+      RECT 14.055 0.275 14.255 1.405 ;
       RECT 14.145 4.050 14.345 4.770 ;
-      RECT 14.270 2.295 14.470 3.085 ;
+      RECT 14.310 2.295 14.510 3.505 ;
       RECT 14.400 5.655 14.600 6.865 ;
-      RECT 14.525 0.900 14.725 1.620 ;
+      RECT 14.565 0.275 14.765 1.405 ;
       RECT 14.655 4.050 14.855 4.770 ;
-      RECT 14.780 2.120 14.980 2.840 ;
+      RECT 14.820 2.295 15.020 3.085 ;
       RECT 14.910 5.655 15.110 7.285 ;
-      RECT 15.035 0.900 15.235 1.620 ;
+      RECT 15.075 0.900 15.275 1.620 ;
       RECT 15.165 4.260 15.365 4.980 ;
-      RECT 15.290 2.295 15.490 3.085 ;
+      RECT 15.330 2.120 15.530 2.840 ;
       RECT 15.420 5.480 15.620 6.200 ;
-      RECT 15.545 0.275 15.745 1.405 ;
+      RECT 15.585 0.900 15.785 1.620 ;
       RECT 15.675 4.260 15.875 4.980 ;
-      RECT 15.800 2.295 16.000 3.505 ;
+      RECT 15.840 2.295 16.040 3.085 ;
       RECT 15.930 5.655 16.130 7.285 ;
-      RECT 16.055 0.275 16.255 1.405 ;
+      RECT 16.095 0.275 16.295 1.405 ;
       RECT 16.185 4.050 16.385 4.770 ;
-      RECT 16.310 2.295 16.510 3.085 ;
+      RECT 16.350 2.295 16.550 3.505 ;
       RECT 16.440 5.655 16.640 6.865 ;
-      RECT 16.565 0.900 16.765 1.620 ;
+      RECT 16.605 0.275 16.805 1.405 ;
       RECT 16.695 4.050 16.895 4.770 ;
-      RECT 16.820 2.120 17.020 2.840 ;
+      RECT 16.860 2.295 17.060 3.085 ;
       RECT 16.950 5.655 17.150 7.285 ;
-      RECT 17.075 0.900 17.275 1.620 ;
+      RECT 17.115 0.900 17.315 1.620 ;
       RECT 17.205 4.260 17.405 4.980 ;
-      RECT 17.330 2.295 17.530 3.085 ;
+      RECT 17.370 2.120 17.570 2.840 ;
       RECT 17.460 5.480 17.660 6.200 ;
-      RECT 17.585 0.275 17.785 1.405 ;
+      RECT 17.625 0.900 17.825 1.620 ;
       RECT 17.715 4.260 17.915 4.980 ;
-      RECT 17.840 2.295 18.040 3.505 ;
+      RECT 17.880 2.295 18.080 3.085 ;
       RECT 17.970 5.655 18.170 7.285 ;
-      RECT 18.095 0.275 18.295 1.405 ;
+      RECT 18.135 0.275 18.335 1.405 ;
       RECT 18.225 4.050 18.425 4.770 ;
-      RECT 18.350 2.295 18.550 3.085 ;
+      RECT 18.390 2.295 18.590 3.505 ;
       RECT 18.480 5.655 18.680 6.865 ;
-      RECT 18.605 0.900 18.805 1.620 ;
+      RECT 18.645 0.275 18.845 1.405 ;
       RECT 18.735 4.050 18.935 4.770 ;
-      RECT 18.860 2.120 19.060 2.840 ;
+      RECT 18.900 2.295 19.100 3.085 ;
       RECT 18.990 5.655 19.190 7.285 ;
-      RECT 19.115 0.900 19.315 1.620 ;
+      RECT 19.155 0.900 19.355 1.620 ;
       RECT 19.245 4.260 19.445 4.980 ;
-      RECT 19.370 2.295 19.570 3.085 ;
+      RECT 19.410 2.120 19.610 2.840 ;
       RECT 19.500 5.480 19.700 6.200 ;
-      RECT 19.625 0.275 19.825 1.405 ;
+      RECT 19.665 0.900 19.865 1.620 ;
       RECT 19.755 4.260 19.955 4.980 ;
-      RECT 19.880 2.295 20.080 3.505 ;
+      RECT 19.920 2.295 20.120 3.085 ;
       RECT 20.010 5.655 20.210 7.285 ;
-      RECT 20.135 0.275 20.335 1.405 ;
+      RECT 20.175 0.275 20.375 1.405 ;
       RECT 20.265 4.050 20.465 4.770 ;
-      RECT 20.390 2.295 20.590 3.085 ;
+      RECT 20.430 2.295 20.630 3.505 ;
       RECT 20.520 5.655 20.720 6.865 ;
-      RECT 20.645 0.900 20.845 1.620 ;
+      RECT 20.685 0.275 20.885 1.405 ;
       RECT 20.775 4.050 20.975 4.770 ;
-      RECT 20.900 2.120 21.100 2.840 ;
+      RECT 20.940 2.295 21.140 3.085 ;
       RECT 21.030 5.655 21.230 7.285 ;
-      RECT 21.155 0.900 21.355 1.620 ;
+      RECT 21.195 0.900 21.395 1.620 ;
       RECT 21.285 4.260 21.485 4.980 ;
-      RECT 21.410 2.295 21.610 3.085 ;
+      RECT 21.450 2.120 21.650 2.840 ;
       RECT 21.540 5.480 21.740 6.200 ;
-      RECT 21.665 0.275 21.865 1.405 ;
+      RECT 21.705 0.900 21.905 1.620 ;
       RECT 21.795 4.260 21.995 4.980 ;
-      RECT 21.920 2.295 22.120 3.505 ;
+      RECT 21.960 2.295 22.160 3.085 ;
       RECT 22.050 5.655 22.250 7.285 ;
-      RECT 22.175 0.275 22.375 1.405 ;
+      RECT 22.215 0.275 22.415 1.405 ;
       RECT 22.305 4.050 22.505 4.770 ;
-      RECT 22.430 2.295 22.630 3.085 ;
+      RECT 22.470 2.295 22.670 3.505 ;
       RECT 22.560 5.655 22.760 6.865 ;
-      RECT 22.685 0.900 22.885 1.620 ;
+      RECT 22.725 0.275 22.925 1.405 ;
       RECT 22.815 4.050 23.015 4.770 ;
-      RECT 22.940 2.120 23.140 2.840 ;
+      RECT 22.980 2.295 23.180 3.085 ;
       RECT 23.070 5.655 23.270 7.285 ;
-      RECT 23.195 0.900 23.395 1.620 ;
+      RECT 23.235 0.900 23.435 1.620 ;
       RECT 23.325 4.260 23.525 4.980 ;
-      RECT 23.450 2.295 23.650 3.085 ;
+      RECT 23.490 2.120 23.690 2.840 ;
       RECT 23.580 5.480 23.780 6.200 ;
-      RECT 23.705 0.275 23.905 1.405 ;
+      RECT 23.745 0.900 23.945 1.620 ;
       RECT 23.835 4.260 24.035 4.980 ;
-      RECT 23.960 2.295 24.160 3.505 ;
+      RECT 24.000 2.295 24.200 3.085 ;
       RECT 24.090 5.655 24.290 7.285 ;
-      RECT 24.215 0.275 24.415 1.405 ;
+      RECT 24.255 0.275 24.455 1.405 ;
       RECT 24.345 4.050 24.545 4.770 ;
-      RECT 24.470 2.295 24.670 3.085 ;
+      RECT 24.510 2.295 24.710 3.505 ;
       RECT 24.600 5.655 24.800 6.865 ;
-      RECT 24.725 0.900 24.925 1.620 ;
+      RECT 24.765 0.275 24.965 1.405 ;
       RECT 24.855 4.050 25.055 4.770 ;
-      RECT 24.980 2.120 25.180 2.840 ;
+      RECT 25.020 2.295 25.220 3.085 ;
       RECT 25.110 5.655 25.310 7.285 ;
+      RECT 25.275 0.900 25.475 1.620 ;
       RECT 25.365 4.260 25.565 4.980 ;
+      RECT 25.530 2.120 25.730 2.840 ;
       RECT 25.620 5.480 25.820 6.200 ;
       RECT 26.540 2.375 26.740 6.445 ;
       RECT 27.020 3.215 27.220 7.285 ;
@@ -512,14 +512,14 @@ MACRO cml_xor2
       RECT 0.110 5.780 30.360 5.980 ;
       RECT 0.365 4.100 27.960 4.300 ;
       RECT 0.620 6.200 27.000 6.400 ;
-      RECT 0.690 2.840 24.930 3.040 ;
+      RECT 0.690 2.840 25.480 3.040 ;
       RECT 0.875 4.520 28.440 4.720 ;
       RECT 1.130 6.620 29.880 6.820 ;
-      RECT 12.480 2.420 27.000 2.620 ;
-      RECT 12.735 1.160 29.400 1.360 ;
-      RECT 13.245 0.320 28.920 0.520 ;
-      RECT 13.500 3.260 27.480 3.460 ;
+      RECT 13.030 2.420 27.000 2.620 ;
+      RECT 13.285 1.160 29.400 1.360 ;
       RECT 13.630 7.040 27.480 7.240 ;
+      RECT 13.795 0.320 28.920 0.520 ;
+      RECT 14.050 3.260 27.480 3.460 ;
   END
 END cml_xor2
 

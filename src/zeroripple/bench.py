@@ -8,8 +8,8 @@ conventions) is translated to ngspice X-lines (the kit models are subcircuits).
 Bench conventions (all benches):
   * supply: an ideal source `vdd` at the corner's VDD, then a 0 V source `Vidd` into the DUT's
     VDD pin (i(vidd) = IDD); the DUT's VSS pin goes to ground through a 0 V source `Viss`.
-  * VBIAS: bench-side diode-connected sg13_lv_nmos of the tail's W/L/ng fed by an ideal current
-    of spec.i_tail, so the tail mirrors it.
+  * VBIAS: the library's cml_tail_mirror slice (bias_lines) fed its reference current into
+    IREF; every tail has the same density, so it carries its spec's i_tail (x2: twice).
   * data (upper-level) inputs: common mode VDD - swing/2, single-ended amplitude = swing
     (high rail = VDD); select (lower-level) inputs of sel2 sit a further spec.lower_shift lower.
   * loads: cload (default 10 fF) from each output rail to ground.
@@ -39,6 +39,7 @@ INPUTS = {
     "dff": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
     "sf": {"A": ("A", "upper")},
     "sf_cp": {"A": ("A", "upper")},
+    "cmos2cml": {"A": ("A", "cmos")},     # one CMOS pin, 0 V / VDD (a kit cell's output)
 }
 # output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
 OUTPUTS = {"latch": "Q", "dff": "Q"}
@@ -71,7 +72,7 @@ def topology_of(cell: str) -> str:
 
 def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
     """The logic function: buf Z = A; sel2 Z = S ? D1 : D0."""
-    if topology in ("buf", "sf", "sf_cp"):
+    if topology in ("buf", "sf", "sf_cp", "cmos2cml"):
         return list(bits["A"])
     if topology == "sel2":
         return [d1 if s else d0 for d0, d1, s in zip(bits["D0"], bits["D1"], bits["S"])]
@@ -152,21 +153,30 @@ def to_spice(path, cell: str, folder: Path) -> Path:
 def _connect(ports: list[str], cell: str, topology: str, path) -> tuple[str, dict]:
     out = OUTPUTS.get(topology, OUTPUT)
     need = {"VDD", "VSS", "VBIAS", out + "_P", out + "_N"}
+    cmos = [p for p, (_, level) in INPUTS[topology].items() if level == "cmos"]
     for p in INPUTS[topology]:
-        need |= {p + "_P", p + "_N"}
+        need |= {p} if p in cmos else {p + "_P", p + "_N"}
     up = [p.upper() for p in ports]
     missing = sorted(need - set(up))
     extra = sorted(set(up) - need)
     if missing or extra:
         raise BenchError(f"{path}: .subckt {cell} ports {ports}: missing {missing}, unexpected {extra}; "
                          f"the {topology} bench connects by name to {sorted(need)}")
-    node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut", out + "_P": "z_p", out + "_N": "z_n"}.get(p.upper(), p.lower())
+    # a single-ended CMOS input is driven on node <pin>_p (its _n node is a bench-only mirror)
+    node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut", out + "_P": "z_p", out + "_N": "z_n",
+                **{c: c.lower() + "_p" for c in cmos}}.get(p.upper(), p.lower())
             for p in ports}
     return f"Xdut {' '.join(node[p] for p in ports)} {cell}", node
 
 
 def _levels(spec, vdd: float) -> dict:
-    return {"upper": vdd - spec.swing / 2, "lower": vdd - spec.swing / 2 - spec.lower_shift}
+    """Common mode of each input level; 'cmos' is rail to rail (see _half)."""
+    return {"upper": vdd - spec.swing / 2, "lower": vdd - spec.swing / 2 - spec.lower_shift, "cmos": vdd / 2}
+
+
+def _half(spec, level: str, vdd: float) -> float:
+    """Half the single-ended amplitude of an input at `level`."""
+    return vdd / 2 if level == "cmos" else spec.swing / 2
 
 
 def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, str, list, dict]:
@@ -182,12 +192,33 @@ def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, 
             f"vdd vdd 0 DC {c['vdd']:.4f}",
             "Vidd vdd vdd_dut DC 0",
             "Viss vss_dut 0 DC 0",
-            f"Xref vbias vbias 0 0 sg13_lv_nmos w={spec.tail_w:.4e} l={spec.tail_l:.4e} "
-            f"ng={spec.tail_nf} m=1",
-            f"Iref 0 vbias DC {spec.i_tail:.6e}",
+            *bias_lines(netlist, run),
             f"Cp z_p 0 {cload:.4e}",
             f"Cn z_n 0 {cload:.4e}"]
     return topology, "\n".join(head), devs, c
+
+
+MIRROR = "cml_tail_mirror"
+
+
+def bias_lines(dut_netlist, run: Path) -> list[str]:
+    """VBIAS as a library user gets it: the cml_tail_mirror slice fed by the reference current
+    (its spec's i_tail) into IREF. An extracted DUT gets the extracted mirror, a schematic DUT
+    the mirror's hand CDL. The mirror's VSS is ground itself (its current is not the DUT's)."""
+    from . import kit, library
+    if str(dut_netlist).endswith(".pex.spice"):
+        net = kit.BUILD / MIRROR / "pex" / f"{MIRROR}.pex.spice"
+        if not net.exists():
+            raise BenchError(f"{net} missing: extract the bias slice first (make pex)")
+    else:
+        net = kit.REPO / "cells" / MIRROR / f"{MIRROR}.cdl"
+    ports, _ = parse_subckt(net, MIRROR)
+    node = {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}
+    if sorted(p.upper() for p in ports) != sorted(node):
+        raise BenchError(f"{net}: .subckt {MIRROR} ports {ports}, expected {sorted(node)}")
+    path = to_spice(net, MIRROR, run)
+    return [f".include {path}", f"Xbias {' '.join(node[p.upper()] for p in ports)} {MIRROR}",
+            f"Iref 0 iref DC {library.SPECS[MIRROR].i_tail:.6e}"]
 
 
 def _spec_for(cell, spec):
@@ -214,7 +245,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     streams = {}
     for pin, (sname, level) in INPUTS[topology].items():
         streams[pin] = sname
-        cm, h = lv[level], spec.swing / 2
+        cm, h = lv[level], _half(spec, level, c["vdd"])
         if sname == CLOCK:          # half-bit phases, a quarter bit after the data edges
             bits, per, off = [1, 0] * n, T / 2, OFFSET + clock_rise(topology) * T
         else:
@@ -241,7 +272,8 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     path.write_text(f"* {name}\n" + "\n".join(lines) + "\n")
     meta = dict(cell=cell, topology=topology, corner=corner, rate_gbps=rate_gbps, period=T,
                 nbits=n, settle_bits=SETTLE_BITS, edge=EDGE, offset=OFFSET, edge_kind="linear 0-100%",
-                streams=streams, swing=spec.swing, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
+                streams=streams, swing=spec.swing,
+                in_swing={p: 2 * _half(spec, lvl, c["vdd"]) for p, (_, lvl) in INPUTS[topology].items()}, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
                 netlist=str(Path(netlist).resolve()), data=str(data))
     (run / f"{name}.json").write_text(json.dumps(meta, indent=1))
     return path
@@ -263,8 +295,11 @@ def write_op_bench(cell, netlist, corner, out_dir, state: dict, tag: str, spec=N
     lines = [head]
     for pin, (_, level) in INPUTS[topology].items():
         s = state.get(pin, 1)
-        h = spec.swing / 2 * s if s else (diff or 0.0) / 2
+        h = _half(spec, level, c["vdd"]) * s if s else (diff or 0.0) / 2
         cm = lv[level]
+        if level == "cmos" and not s:       # small signal about the threshold, VREF, the
+            cm = c["vdd"] - spec.ref_drop   # whole of `diff` on the one input node
+            h = diff or 0.0
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 DC {cm + h:.6f}")
         lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 DC {cm - h:.6f}")
     lines += list(extra)
@@ -317,7 +352,7 @@ def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str
 
 def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
     """(tag, state, diff): switched states for the saturation check, +-10 mV for the gain."""
-    if topology in ("buf", "sf", "sf_cp"):
+    if topology in ("buf", "sf", "sf_cp", "cmos2cml"):
         return [("a1", {"A": 1}, None), ("a0", {"A": -1}, None),
                 ("gp", {"A": 0}, 0.01), ("gn", {"A": 0}, -0.01)]
     if topology in ("and2", "xor2"):

@@ -20,8 +20,12 @@ from .timing import TimingError
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
          "cml_sel2": "sel2", "cml_latch": "latch", "cml_dff": "dff", "cml_sf": "sf", "cml_sf_cp": "sf_cp",
-         "cml_tap": "tap"}
-LOGIC = [c for c, t in CELLS.items() if t != "tap"]
+         "cmos2cml": "cmos2cml", "cml_tap": "tap", "cml_tail_mirror": "mirror", "cml_term50": "term", "cml_decap": "decap",
+         "cml_filler": "filler", "cml2cmos": "cml2cmos"}
+# slices without logic: a stated DC or connectivity test instead of PRBS benches
+# (cml2cmos has logic but a CMOS output: its own bench, cml2cmos_bench.py)
+SUPPORT = ("tap", "mirror", "term", "decap", "filler", "replica", "cml2cmos")
+LOGIC = [c for c, t in CELLS.items() if t not in SUPPORT]
 CHAR_RATE = 2.5                      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 # a cell is swept from its own table rate (char_rate) up: the rates below 2.5 serve the clocked cells
 SWEEP_RATES = (1.25, 1.67, 2.0, 2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.0, 40.0)
@@ -78,9 +82,15 @@ def make_slice(cell: str):
         c = CmlTap()
         c.build()
         return c
+    if topo in ("term", "decap", "filler", "replica", "cml2cmos"):
+        import importlib
+        mod = {"replica": "replica", "cml2cmos": "cml2cmos"}.get(topo, "support")
+        c = importlib.import_module(f".cells.{mod}", __package__).CLASSES[cell]()
+        c.build()
+        return c
     from .cells.cml import generate
     spec = library.SPECS[cell]
-    return generate(cell, spec, sizing.size(spec, topo))
+    return generate(cell, spec, sizing.size_mirror(spec) if topo == "mirror" else sizing.size(spec, topo))
 
 
 def stage_gds(cell: str) -> Path:
@@ -214,6 +224,33 @@ def stage_timing(corner: str, source: str = "pex", cells=None) -> dict:
     return res
 
 
+def stage_dc(corner: str) -> dict:
+    """The stated DC tests of the slices without logic, on their extracted netlists; results
+    to build/dc/<corner>/<cell>.json. cml_tail_mirror: bias.check through an extracted buffer."""
+    from . import bias
+    out = BUILD / "dc" / corner
+    out.mkdir(parents=True, exist_ok=True)
+    res = {}
+    r = bias.check(pex_path("cml_tail_mirror"), pex_path(bias.LOAD), [corner], BUILD / "dc" / "run")[corner]
+    _write_json(out / "cml_tail_mirror.json", r)
+    res["cml_tail_mirror"] = r
+    # cml_term50 and cml_decap (dc.py writes build/dc/<corner>/<cell>.json itself)
+    from . import dc
+    res[dc.TERM] = dc.term_resistance(pex_path(dc.TERM), corner)
+    res[dc.DECAP] = dc.decap_capacitance(pex_path(dc.DECAP), corner)
+    # cml2cmos: its PRBS7 transient into a kit sg13g2_buf_1 (cml2cmos_bench.py)
+    from . import cml2cmos_bench
+    m = cml2cmos_bench.run(pex_path("cml2cmos"), corner, BUILD / "dc" / "run_cml2cmos")
+    m = {k: v for k, v in m.items() if not k.endswith("_bits")}
+    _write_json(out / "cml2cmos.json", m)
+    res["cml2cmos"] = m
+    return res
+
+
+def _dc(corner: str, cell: str) -> dict:
+    return read_json(BUILD / "dc" / corner / f"{cell}.json")
+
+
 def _timing(corner: str, cell: str, source="pex") -> dict:
     return read_json(BUILD / "timing" / source / corner / f"{cell}.timing.json")
 
@@ -248,7 +285,9 @@ def verilog_model_bits(cell: str, n: int) -> list[int]:
             for pin in clocks:
                 lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
         for pin, bits in streams.items():
-            if pin not in clocks:
+            if pin not in clocks and ins[pin][1] == "cmos":       # one single-ended pin
+                lines.append(f"    {pin} = 1'b{bits[k]};")
+            elif pin not in clocks:
                 lines.append(f"    {pin}_P = 1'b{bits[k]}; {pin}_N = 1'b{1 - bits[k]};")
             elif k == 0:
                 lines.append(f"    {pin}_P = 1'b0; {pin}_N = 1'b1;")
@@ -322,6 +361,13 @@ def _extra_md(cell: str) -> list[str]:
     the paper's 1/(gm+gds), the peaking gain of cml_sf_cp over cml_sf (compared only)."""
     from . import library, sizing
     topo = CELLS[cell]
+    if topo == "cmos2cml":
+        return ["## Supply current", "",
+                "The IDD ripple of this cell is large (p-p/mean about 4) and not a CML property: the",
+                "rail-to-rail CMOS input (20 ps edges in the bench) couples through the 16 um input",
+                "device's gate-drain capacitance into Z_N and its load (spikes of ~0.5 mA for ~50 ps),",
+                "and the two input states bias the tail differently (the tail node follows A up),",
+                "which the per-rail loads correct for the swing but not for the current."]
     if topo not in ("sf", "sf_cp"):
         return []
     z = sizing.output_impedance(library.SPECS[cell], topo)
@@ -336,6 +382,47 @@ def _extra_md(cell: str) -> list[str]:
                        f"capacitor, {b['delay_ps']:.1f} ps with it: {(a['delay_ps'] / b['delay_ps'] - 1) * 100:+.0f} % "
                        f"speed (the paper: about +15 %; compared, not a pass mark)")
     return out
+
+
+def _dc_md(cell: str) -> list[str]:
+    """The stated DC test of a slice without logic, per corner."""
+    if CELLS[cell] == "term":
+        out = ["## Stated DC test (dc.py: 1 mA forced into each pin of the extracted slice)", "",
+               "| corner | resistor corner | R(A_P) ohm | R(A_N) ohm |", "|---|---|---|---|"]
+        for corner in kit.CORNERS:
+            r = _dc(corner, cell)
+            out.append(f"| {corner} | {r['res_corner']} | {r['r_ohm']['A_P']:.2f} | {r['r_ohm']['A_N']:.2f} |")
+        return out
+    if CELLS[cell] == "decap":
+        out = ["## Stated DC/AC test (dc.py: the extracted slice between VDD and VSS)", "",
+               "| corner | C at 10 MHz fF | C at 1 GHz fF | leakage nA |", "|---|---|---|---|"]
+        for corner in kit.CORNERS:
+            r = _dc(corner, cell)
+            out.append(f"| {corner} | {r['c_f'] * 1e15:.0f} | {r['c_hi_f'] * 1e15:.0f} | {r['leak_a'] * 1e9:.1f} |")
+        return out
+    if CELLS[cell] == "cml2cmos":
+        out = ["## Measured (extracted slice, PRBS7 at 1 Gbit/s, loaded by the kit's sg13g2_buf_1)", "",
+               "| corner | Z high / low V | Z delay rise / fall ps | worst ps | buf_1 out delay ps | "
+               "errors Z / buf_1 | IDD uA |", "|---|---|---|---|---|---|---|"]
+        for corner in kit.CORNERS:
+            r = _dc(corner, cell)
+            out.append(f"| {corner} | {r['z_high']:.3f} / {r['z_low']:.3f} | {r['z_delay_rise_ps']:.0f} / "
+                       f"{r['z_delay_fall_ps']:.0f} | {r['z_delay_max_ps']:.0f} | {r['buf_delay_ps']:.0f} | "
+                       f"{r['z_bit_errors']} / {r['buf_bit_errors']} of {r['bits_checked']} | {r['idd_mean_ua']:.1f} |")
+        return out
+    if CELLS[cell] != "mirror":
+        return []
+    from . import bias
+    lines = ["## Stated DC test (bias.py: extracted mirror driving an extracted cml_buf_x1)", "",
+             f"Pass: V(VBIAS) within {bias.VOLT_TOL * 1e3:.0f} mV of V(IREF) and the buffer's tail current "
+             f"between {bias.CURRENT_BAND[0]:.2f} and {bias.CURRENT_BAND[1]:.2f} x the reference.", "",
+             "| corner | I_ref uA | V(IREF) V | V(VBIAS) V | tail uA | tail / ref | pass |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in kit.CORNERS:
+        r = _dc(corner, cell)
+        lines.append(f"| {corner} | {r['i_ref'] * 1e6:.0f} | {r['v_iref']:.4f} | {r['v_vbias']:.4f} | "
+                     f"{r['i_tail'] * 1e6:.1f} | {r['ratio']:.3f} | {'yes' if r['ok'] else 'no'} |")
+    return lines
 
 
 def _arc_delay(topo: str, m: dict) -> float:
@@ -359,7 +446,10 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         lay = read_json(cell_dir(cell) / "layout.json")
         macros.append(views.lef_macro(gds_path(cell), cell, topo))
         written[REPO / "cells" / cell / f"{cell}.lef"] = views.lef(gds_path(cell), cell, topo)
-        if topo == "tap":
+        if topo in SUPPORT:
+            if topo != "tap":      # no logic, but a module for the block netlists
+                ports = bench.parse_subckt(cdl_path(cell), cell)[0]
+                written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, {})
             continue
         ports = bench.parse_subckt(cdl_path(cell), cell)[0]
         typ = _char("typ", cell)
@@ -382,7 +472,8 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
     for cell in CELLS:
         written[REPO / "cells" / cell / f"{cell}.md"] = tables.cell_md(cell, CELLS[cell], rows,
                                                                      read_json(cell_dir(cell) / "layout.json"),
-                                                                     library.SPECS.get(cell), _extra_md(cell))
+                                                                     library.SPECS.get(cell),
+                                                                     _extra_md(cell) + _dc_md(cell))
     written[REPO / "reports" / "headroom.md"] = headroom_md()
     if root is not None:
         written = {Path(root) / p.relative_to(REPO): t for p, t in written.items()}
@@ -433,6 +524,15 @@ def main(argv=None) -> int:
                 return 0 if r["clean"] else 1
             else:
                 print(f"[pex] {cell}: {stage_pex(cell)}")
+        elif st == "dc":
+            corner = args[0] if args else "typ"
+            if corner not in kit.CORNERS:
+                raise FlowError(f"unknown corner '{corner}': one of {', '.join(kit.CORNERS)}")
+            for c, m in stage_dc(corner).items():
+                print(f"[dc] {c} {corner}: " + ("" if "ok" not in m else "ok " if m["ok"] else "FAIL ") +
+                      ", ".join(f"{k} {v:.4g}" for k, v in m.items() if isinstance(v, float)))
+                if not m.get("ok", True):
+                    return 1
         elif st in ("char", "sweep", "timing"):
             corner = args[0] if args else "typ"
             if corner not in kit.CORNERS:

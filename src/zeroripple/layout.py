@@ -193,15 +193,16 @@ class SliceLayout:
         self.ckt = ckt = self.cell.new_circuit()
         ports: dict[str, list] = {}
         self.insts = {}
-        nmos = p["sg13g2_lv_nmos"]
         for s in self.strings:
+            pmos = getattr(s, "pmos", False)          # a PMOS string: bulk on VDD (cml2cmos)
+            prim = p["sg13g2_lv_pmos" if pmos else "sg13g2_lv_nmos"]
             fingers = []
             for i, g in enumerate(s.gates):
-                inst = ckt.instantiate(nmos, name=f"{s.name}_{i}", l=s.l, w=s.w_f)
+                inst = ckt.instantiate(prim, name=f"{s.name}_{i}", l=s.l, w=s.w_f)
                 ports.setdefault(s.contacts[i], []).append(inst.ports["sourcedrain1"])
                 ports.setdefault(s.contacts[i + 1], []).append(inst.ports["sourcedrain2"])
                 ports.setdefault(g, []).append(inst.ports["gate"])
-                ports.setdefault("VSS", []).append(inst.ports["bulk"])
+                ports.setdefault("VDD" if pmos else "VSS", []).append(inst.ports["bulk"])
                 fingers.append(inst)
             self.insts[s.name] = fingers
         for rr in self.resistors:
@@ -379,9 +380,7 @@ class SliceLayout:
             assert all(g == net for g in s.gates)
             yp = self.gate_pad_y(s)
             xa = self.gate_x(s, 0) - s.l / 2
-            xe = self.string_right(s) + r.poly_act_space + r.cont_poly_enc + r.cont_w / 2
-            xe = max(xe, self.string_right(s) + r.cont_act_space + r.cont_w / 2)
-            xe = _on_grid(xe + r.m1_space)
+            xe = self.strap_contact_x(s)
             for i in range(len(s.gates)):
                 x = self.gate_x(s, i)
                 self.rect("GatPoly", net, x - s.l / 2, yp, x + s.l / 2, s.y_act[0])
@@ -395,6 +394,13 @@ class SliceLayout:
             self.via(2, net, xe, ylane)
             self.lane(net, tr, xe, xe)
             s.strap_x = xe
+
+    def strap_contact_x(self, s: MosString) -> float:
+        """x of a strap string's gate contact, east of its active (known once it is placed)."""
+        r = self.r
+        xe = self.string_right(s) + r.poly_act_space + r.cont_poly_enc + r.cont_w / 2
+        xe = max(xe, self.string_right(s) + r.cont_act_space + r.cont_w / 2)
+        return _on_grid(xe + r.m1_space)
 
     def band_rail_y(self, band):
         return round(band * self.f.row_h, 4)

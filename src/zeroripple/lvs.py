@@ -84,8 +84,9 @@ def cdl_devices(cdl: Path) -> int:
 def deviceless_check(gds: Path, cdl: Path, top: str, kit_result: dict) -> dict:
     """For a slice without devices (tap, filler): the kit's LVS compares two empty circuits,
     so its 'match' says nothing. Stated check instead: the kit's extraction found no device,
-    the hand CDL has none, and Activ-Cont-Metal1 connectivity gives every pin label its own
-    net (no two pins shorted) with one net per pin name."""
+    the hand CDL has none, and Activ-Cont-Metal1-Via1-Metal2-Via2-Metal3 connectivity gives
+    every pin label (Metal1 rails, the Metal3 bias track) its own net (no two pins shorted)
+    with one net per pin name."""
     import klayout.db as kdb
     from .gds import layer
     ly = kdb.Layout()
@@ -95,12 +96,17 @@ def deviceless_check(gds: Path, cdl: Path, top: str, kit_result: dict) -> dict:
     cont = l2n.make_layer(layer(ly, "Cont"), "cont")
     m1 = l2n.make_layer(layer(ly, "Metal1"), "m1")
     lbl = l2n.make_text_layer(layer(ly, "Metal1.pin", text=True), "m1_lbl")
-    l2n.connect(act)
-    l2n.connect(cont)
-    l2n.connect(m1)
-    l2n.connect(act, cont)
-    l2n.connect(cont, m1)
+    v1 = l2n.make_layer(layer(ly, "Via1"), "v1")
+    m2 = l2n.make_layer(layer(ly, "Metal2"), "m2")
+    v2 = l2n.make_layer(layer(ly, "Via2"), "v2")
+    m3 = l2n.make_layer(layer(ly, "Metal3"), "m3")
+    lbl3 = l2n.make_text_layer(layer(ly, "Metal3.pin", text=True), "m3_lbl")
+    for lay in (act, cont, m1, v1, m2, v2, m3):
+        l2n.connect(lay)
+    for a, b in ((act, cont), (cont, m1), (m1, v1), (v1, m2), (m2, v2), (v2, m3)):
+        l2n.connect(a, b)
     l2n.connect(m1, lbl)
+    l2n.connect(m3, lbl3)
     l2n.extract_netlist()
     nets: dict[str, set] = {}
     for c in l2n.netlist().each_circuit():

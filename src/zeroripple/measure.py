@@ -146,7 +146,7 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
             b = np.array(bits[pin])
             ntr = int(np.sum(b[skip + 1:n - 1] != b[skip:n - 2]))
             q = float(np.trapezoid(np.abs(w[key][m]), tm))
-            cin[pin] = q / max(ntr, 1) / meta["swing"]
+            cin[pin] = q / max(ntr, 1) / meta.get("in_swing", {}).get(pin, meta["swing"])
     return {"cell": cell_name, "corner": corner, "rate_gbps": rate_gbps,
             "swing_se": swing_se, "swing_diff_pp": swing_diff, "swing_settled": swing_settled,
             "delay_ps": float(np.mean(delays) * 1e12) if delays else float("nan"),

@@ -24,8 +24,8 @@ MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack devi
 CARRY_FRACTION = 0.10   # of i_tail: below this a device counts as off
 GRID = 0.005e-6         # drawn-length grid
 CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2", "and2": "cml_and2", "xor2": "cml_xor2",
-        "latch": "cml_latch", "sf": "cml_sf", "sf_cp": "cml_sf_cp"}
-LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3, "sf": 2, "sf_cp": 2}
+        "latch": "cml_latch", "sf": "cml_sf", "sf_cp": "cml_sf_cp", "cmos2cml": "cmos2cml"}
+LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3, "sf": 2, "sf_cp": 2, "cmos2cml": 2}
 # topologies without load resistors and a shared tail (each follower has its own current source)
 FOLLOWERS = ("sf", "sf_cp")
 
@@ -47,6 +47,11 @@ DEVICES = {
     "sf": [("MFP", "VDD", "A_P", "Z_P", "pair"), ("MFN", "VDD", "A_N", "Z_N", "pair"),
            ("MIP", "Z_P", "VBIAS", "VSS", "tail"), ("MIN", "Z_N", "VBIAS", "VSS", "tail")],
 }
+# cmos2cml: the CMOS input A against VREF, the node of a reference branch (rppd chain RC from
+# VDD over the sink MR from the bias track), VREF = VDD - spec.ref_drop: between the levels
+# at which A low keeps the tail saturated and A high turns MB off (docs/slice.md)
+DEVICES["cmos2cml"] = [("MA", "Z_N", "A", "TAIL", "pair"), ("MB", "Z_P", "VREF", "TAIL", "pair"),
+                       ("MR", "VREF", "VBIAS", "VSS", "ref")]
 DEVICES["sf_cp"] = DEVICES["sf"] + [("MCP", "Z_P", "A_P", "Z_P", "cap"), ("MCN", "Z_N", "A_N", "Z_N", "cap")]
 PORTS = {
     "buf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
@@ -56,6 +61,7 @@ PORTS = {
     "latch": "D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VDD VSS",
     "sf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
     "sf_cp": "A_P A_N Z_P Z_N VBIAS VDD VSS",
+    "cmos2cml": "A Z_P Z_N VBIAS VDD VSS",
 }
 
 
@@ -117,10 +123,34 @@ def size(spec: SliceSpec, topology: str) -> dict:
     # stack must fit Vdsat + margin per level in it (checked in ngspice by check_saturation).
     budget["below_outputs"] = vdd - spec.swing
     budget["levels"] = LEVELS[topology]
+    if spec.ref_w:
+        # the reference branch: its sink carries i_tail in the ratio of the widths
+        r_ref = spec.ref_drop / (spec.i_tail * spec.ref_w / spec.tail_w)
+        nref, lref = segments(r_ref, spec.res_w, spec.load,
+                              max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+        budget.update(ref_r=r_ref, ref_segments=nref, ref_l=lref)
+    nseg_p, l_p = nseg, l
+    if spec.r_load_p_ohm:
+        nseg_p, l_p = segments(spec.r_load_p_ohm, spec.res_w, spec.load,
+                               max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
     return {"topology": topology, "cell": CELL[topology], "i_tail": spec.i_tail, "swing": spec.swing,
             "r_load": r, "res_w": spec.res_w, "res_l": l, "res_segments": nseg,
+            "res_l_p": l_p, "res_segments_p": nseg_p,
             "res_r_drawn": nseg * res_value(l, spec.res_w, spec.load),
             "load": spec.load, "supply": vdd, "idd_nominal": spec.i_tail, "budget": budget}
+
+
+FILTER_OHM = 5000.0     # cml_tail_mirror gate-node filter: with its ~0.1 pF MOS capacitor (and the
+                        # tails on the track) a corner below ~300 MHz between diode and track
+
+
+def size_mirror(spec: SliceSpec, r_filter: float = FILTER_OHM) -> dict:
+    """cml_tail_mirror: the diode is the tail device of the spec (the library's one tail
+    density), the filter resistor r_filter in as few series segments as the top band holds."""
+    from .cells.cml import max_load_length
+    n, l = segments(r_filter, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+    return {"topology": "mirror", "res_l": 0.0, "res_segments": 0, "filter_segments": n, "filter_l": l,
+            "filter_r_drawn": n * res_value(l, spec.res_w, spec.load), "i_ref": spec.i_tail}
 
 
 def _m(name, d, g, s, w, l, nf):
@@ -162,12 +192,15 @@ def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
     if topology in FOLLOWERS:
         return "\n".join(lines + [".ENDS"]) + "\n"
     lines.append(_m("MT", "TAIL", "VBIAS", "VSS", spec.tail_w, spec.tail_l, spec.tail_nf))
-    for nm, out in (("RA", out_n), ("RB", out_p)):
-        n = sz["res_segments"]
+    chains = [("RA", out_n, sz["res_segments"], rl), ("RB", out_p, sz["res_segments_p"], sz["res_l_p"] * 1e6)]
+    if spec.ref_w:
+        b = sz["budget"]
+        chains.append(("RC", "VREF", b["ref_segments"], b["ref_l"] * 1e6))
+    for nm, out, n, length in chains:
         nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, n)] + [out]
         for i in range(n):
             name = nm if n == 1 else f"{nm}{i + 1}"
-            lines.append(f"{name} {nodes[i]} {nodes[i + 1]} VSS {spec.load} w={rw:.4g}u l={rl:.4g}u m=1 b=0")
+            lines.append(f"{name} {nodes[i]} {nodes[i + 1]} VSS {spec.load} w={rw:.4g}u l={length:.4g}u m=1 b=0")
     return "\n".join(lines + [".ENDS"]) + "\n"
 
 
@@ -224,25 +257,45 @@ def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netli
             "min_margin": worst[2], "ops": ops}
 
 
+def _tail_current(spec: SliceSpec, topology: str, corner: str, state: str) -> float:
+    """The tail's drain current [A] in the switched input `state` (bench.op_states), on the
+    schematic the spec sizes."""
+    cell = CELL[topology]
+    tmp = Path(tempfile.mkdtemp(prefix="zr_solve_"))
+    try:
+        net = tmp / f"{cell}.cdl"
+        net.write_text(schematic(spec, topology))
+        paths = bench.write_benches([(cell, net)], corner, tmp, kind="op", specs={cell: spec})
+        ngspice.run_corner(paths, corner, tmp)
+        op = bench.read_op(tmp / corner / f"{cell}_op_{state}.op.txt")
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    return op["@n.xdut.xmt.nsg13_lv_nmos[ids]"]
+
+
 def solve_load(spec: SliceSpec, topology: str, corner: str = "typ", iterations: int = 3) -> float:
     """The load R [ohm] that gives spec.swing at the tail current the bias mirror delivers in
     the real stack at `corner` (its Vds differs from the reference's): R = swing / I_tail(op),
     iterated because the tail's Vds moves a little with R."""
     from dataclasses import replace
     topology = _topo(topology)
-    cell = CELL[topology]
     r = spec.swing / spec.i_tail
     state = bench.op_states(topology)[0][0]
     for _ in range(iterations):
-        sp = replace(spec, r_load_ohm=r)
-        tmp = Path(tempfile.mkdtemp(prefix="zr_solve_"))
-        try:
-            net = tmp / f"{cell}.cdl"
-            net.write_text(schematic(sp, topology))
-            paths = bench.write_benches([(cell, net)], corner, tmp, kind="op", specs={cell: sp})
-            ngspice.run_corner(paths, corner, tmp)
-            op = bench.read_op(tmp / corner / f"{cell}_op_{state}.op.txt")
-        finally:
-            shutil.rmtree(tmp, ignore_errors=True)
-        r = spec.swing / op["@n.xdut.xmt.nsg13_lv_nmos[ids]"]
+        r = spec.swing / _tail_current(replace(spec, r_load_ohm=r), topology, corner, state)
     return r
+
+
+def solve_loads(spec: SliceSpec, topology: str, corner: str = "typ") -> tuple[float, float]:
+    """(R of the _N rail, R of the _P rail) for a cell whose two input states bias the tail
+    differently (cmos2cml): each rail's load for the tail current of the state that pulls it
+    down (A high pulls Z_N, A low Z_P)."""
+    from dataclasses import replace
+    topology = _topo(topology)
+    r_n = solve_load(spec, topology, corner)
+    r_p = r_n
+    state = bench.op_states(topology)[1][0]
+    for _ in range(3):
+        sp = replace(spec, r_load_ohm=r_n, r_load_p_ohm=r_p)
+        r_p = spec.swing / _tail_current(sp, topology, corner, state)
+    return r_n, r_p

@@ -34,6 +34,11 @@ class SliceSpec:
                  at typ (sizing.solve_load); None means swing / i_tail
     hold_w, hold_nf : a latch's hold (cross-coupled) pair, if smaller than the switching pair
     cap_w, cap_l, cap_nf : the peaking MOS capacitor of a source follower (0: none)
+    r_load_p_ohm : the _P rail's load (RB) where it carries another current than the _N rail's
+                 (cmos2cml: its two input states bias the tail differently); None: r_load_ohm
+    ref_w, ref_nf, ref_drop : cmos2cml's reference branch: a sink of the tail's finger and length
+                  (ref_w total) from the bias track under an rppd chain from VDD sized for a
+                  ref_drop [V] drop at typ: VREF = VDD - ref_drop, the CMOS input's threshold
     """
     i_tail: float = 150e-6
     swing: float = 0.25
@@ -41,9 +46,9 @@ class SliceSpec:
     pair_w: float = 8e-6
     pair_l: float = 0.13e-6
     pair_nf: int = 8
-    tail_w: float = 20e-6
+    tail_w: float = 30e-6
     tail_l: float = 0.20e-6
-    tail_nf: int = 10
+    tail_nf: int = 20
     res_w: float = 0.5e-6
     vdd: float = 1.20
     lower_shift: float = 0.0
@@ -54,6 +59,10 @@ class SliceSpec:
     cap_w: float = 0.0
     cap_l: float = 0.0
     cap_nf: int = 1
+    ref_w: float = 0.0
+    ref_nf: int = 1
+    ref_drop: float = 0.0
+    r_load_p_ohm: float | None = None
 
 
     def __post_init__(self):
@@ -88,6 +97,8 @@ class SliceSpec:
         """(w, l, nf) of a device class; a latch's hold pair defaults to the switching pair."""
         if dev == "hold":
             return (self.hold_w or self.pair_w, self.pair_l, self.hold_nf or self.pair_nf)
+        if dev == "ref":
+            return (self.ref_w, self.tail_l, self.ref_nf)
         return (getattr(self, f"{dev}_w"), getattr(self, f"{dev}_l"), getattr(self, f"{dev}_nf"))
 
     @property

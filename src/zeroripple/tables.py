@@ -16,6 +16,23 @@ PAPER = {
     "peaking": "about 15 % speed gain from capacitive peaking",
 }
 
+# slices without logic: what they are (their stated DC test follows in `extra`)
+SUPPORT_TEXT = {
+    "mirror": "The library's tail bias: a reference current into IREF through a diode of the tails' own "
+              "density (20 x 1.5/0.2 um per 150 uA); its gate node reaches the Metal3 bias track through a "
+              "5 kohm rppd filter, held by a 15/1 um MOS capacitor. One per row of slices; every slice's "
+              "tail takes its gate from the track.",
+    "term": "50-ohm termination to VDD per rail (A_P, A_N): one wide rppd each (5 um x 0.695 um), sized "
+            "from the kit's resistor model; for CML lines that leave the block.",
+    "decap": "Supply decoupling: sg13_lv_nmos capacitors (gate on VDD, source/drain on VSS), L = 1 um, in "
+             "the two rows whose lower rail is VSS; the bias track passes through.",
+    "cml2cmos": "CML to CMOS: an NMOS pair over a tail from the bias track with a PMOS mirror load, then two "
+                "CMOS inverters: a rail-to-rail Z that drives kit cells (its test: cml2cmos_bench.py, a PRBS7 "
+                "transient on the extracted slice loaded by the kit's sg13g2_buf_1, at typ and slow).",
+    "filler": "Filler: rails and the bias track only, the narrowest width that is DRC clean on its own; "
+              "keeps a row of slices continuous.",
+}
+
 COLUMNS = ["cell", "corner", "vdd_v", "temp_c", "rate_gbps", "swing_mv", "swing_spec_mv", "swing_diff_pp_mv",
            "i_tail_ua", "delay_ps", "slew_ps", "max_rate_gbps", "max_toggle_ghz", "idd_mean_ua",
            "idd_pp_ua", "idd_ripple", "power_uw", "bit_errors", "bits_checked", "eye_frac", "area_um2",
@@ -77,6 +94,9 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
         lines += ["Tap/end slice: substrate ties on the VSS rails, n-well ties on the VDD rails, no devices.",
                   "Stated check instead of a function test: kit DRC zero, no device extracted, every pin",
                   "label on its own net (zeroripple.lvs.deviceless_check).", ""]
+        return "\n".join(lines)
+    if topo in SUPPORT_TEXT:
+        lines += [SUPPORT_TEXT[topo], ""] + list(extra) + [""]
         return "\n".join(lines)
     if spec is not None:
         lines += ["## Spec and sizing", "",

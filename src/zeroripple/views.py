@@ -30,13 +30,20 @@ PINS = {
               "function": {"Q_P": "IQ", "Q_N": "IQN"},
               "latch": {"enable": "CLK_P", "data_in": "D_P"}},
     "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
+    # the bias: the reference current in, the bias track out
+    "mirror": {"inputs": ["IREF"], "outputs": ["VBIAS"], "arcs": [], "function": {}},
+    "term": {"inputs": ["A_P", "A_N"], "outputs": [], "arcs": [], "function": {}},
 }
+PINS["decap"] = PINS["filler"] = PINS["tap"]
+PINS["cml2cmos"] = {"inputs": ["A_P", "A_N"], "outputs": ["Z"], "arcs": [], "function": {"Z": "A_P"}}
 PINS["sf"] = PINS["sf_cp"] = PINS["buf"]
+PINS["cmos2cml"] = {"inputs": ["A"], "outputs": ["Z_P", "Z_N"], "arcs": [("A", "Z_P"), ("A", "Z_N")],
+                    "function": {"Z_P": "A", "Z_N": "!A"}}
 PINS["dff"] = {"inputs": ["D_P", "D_N", "CLK_P", "CLK_N"], "outputs": ["Q_P", "Q_N"],
                "arcs": [("CLK_P", "Q_P"), ("CLK_P", "Q_N")],
                "function": {"Q_P": "IQ", "Q_N": "IQN"},
                "ff": {"clocked_on": "CLK_P", "next_state": "D_P"}}
-SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate",
+SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate", ("A", "Z_N"): "negative_unate",
          ("A_P", "Z_N"): "negative_unate", ("B_P", "Z_N"): "negative_unate"}
 # per topology: arcs whose sense differs (xor2 is non-unate in both inputs)
 SENSE_TOPO = {"xor2": "non_unate"}
@@ -95,10 +102,10 @@ def lef_macro(gds: Path, cell: str, topology: str) -> str:
     for name in sorted(pins):
         if name in ("VDD", "VSS"):
             direction, use = "INOUT", "POWER" if name == "VDD" else "GROUND"
+        elif name == "VBIAS" or name in ("IREF",) or topology == "term":
+            direction, use = ("OUTPUT" if name in role["outputs"] else "INPUT"), "ANALOG"
         elif name in role["outputs"]:
             direction, use = "OUTPUT", "SIGNAL"
-        elif name == "VBIAS":
-            direction, use = "INPUT", "ANALOG"
         else:
             direction, use = "INPUT", "SIGNAL"
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]

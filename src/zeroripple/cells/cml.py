@@ -32,6 +32,8 @@ class CmlSlice(SliceLayout):
         self.spec = spec
         self.res_l = round(sized["res_l"] * 1e6, 4)
         self.res_n = sized["res_segments"]
+        self.res_l_p = round(sized.get("res_l_p", sized["res_l"]) * 1e6, 4)
+        self.res_n_p = sized.get("res_segments_p", sized["res_segments"])
 
     # ---- helpers
     def band_floor_pad_y(self, band: int) -> float:
@@ -55,19 +57,22 @@ class CmlSlice(SliceLayout):
         c, g = pair_pattern(nf, out_a, out_b, mid, g_a, g_b)
         return MosString(name, c, g, sp.finger_w(size), l * 1e6, band)
 
-    def loads(self, nets):
+    def loads(self, nets, extra=()):
         """Each load as a chain of res_n equal series segments from VDD to its output;
-        RA loads the first net (the _N rail), RB the second."""
+        RA loads the first net (the _N rail), RB the second; extra: further chains from VDD
+        as (net, segments, segment length um), named RC, RD, ..."""
         sp = self.spec
         kind = "Rppd" if sp.load == "rppd" else "Rsil"
         chains = []
-        for out, nm in zip(nets, ("RA", "RB")):
-            nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, self.res_n)] + [out]
+        spans = [(n, self.res_n, self.res_l) if i == 0 else (n, self.res_n_p, self.res_l_p)
+                 for i, n in enumerate(nets)] + list(extra)
+        for (out, nseg, length), nm in zip(spans, ("RA", "RB", "RC", "RD")):
+            nodes = ["VDD"] + [f"{nm}_{i}" for i in range(1, nseg)] + [out]
             segs = []
-            for i in range(self.res_n):
+            for i in range(nseg):
                 top, bot = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
-                name = nm if self.res_n == 1 else f"{nm}{i + 1}"
-                segs.append(Res(name, top, bot, kind, round(sp.res_w * 1e6, 4), self.res_l, band=2))
+                name = nm if nseg == 1 else f"{nm}{i + 1}"
+                segs.append(Res(name, top, bot, kind, round(sp.res_w * 1e6, 4), length, band=2))
             chains.append((out, segs))
         self.chains = chains
         return [r for _, segs in chains for r in segs]
@@ -116,8 +121,8 @@ class CmlSlice(SliceLayout):
         """Left-contact x of a string placed east of s."""
         r = self.r
         right = self.string_right(s)
-        if getattr(s, "strap_x", None) is not None:
-            right = max(right, s.strap_x + r.m1_pad / 2)
+        if s.gate_mode == "strap":       # clear its gate contact (routed later)
+            right = max(right, self.strap_contact_x(s) + r.m1_pad / 2)
         return _on_grid(right + self.string_gap() + r.cont_w / 2 + r.cont_act_enc)
 
     def bay_start(self, right: float) -> int:
@@ -143,7 +148,10 @@ class CmlSlice(SliceLayout):
         placed, x_free = [], p / 2
         for out, segs in self.chains:
             n = len(segs)
-            x_end = min((x for x in contact_xs[out] if x >= x_free - 1e-6), default=None)
+            if contact_xs[out] is None:         # no contact column to land on: next free place
+                x_end = _on_grid(x_free)
+            else:
+                x_end = min((x for x in contact_xs[out] if x >= x_free - 1e-6), default=None)
             if x_end is None:
                 raise LayoutError(f"{self.name}: no room for the {out} load")
             for i, rr in enumerate(segs):
@@ -260,9 +268,14 @@ class CmlStack(CmlSlice):
     def __init__(self, spec, sized):
         super().__init__(spec, sized)
         self.mt = None
+        self.extra_loads = self.extra_chains(sized)
         self.declare()
         if self.HAS_LOADS:
-            self.resistors = self.loads([self.N(n) for n in self.OUTPUTS])
+            self.resistors = self.loads([self.N(n) for n in self.OUTPUTS], self.extra_loads)
+
+    def extra_chains(self, sized) -> list:
+        """Further load chains from VDD (net, segments, segment length um); none by default."""
+        return []
 
     def N(self, n: str) -> str:
         return self.NETS.get(n, n)
@@ -333,7 +346,13 @@ class CmlStack(CmlSlice):
                         default=0.0))
         if self.HAS_LOADS:
             lanes = {n: table[(n, "c")] for n in outs}
-            placed = self.place_loads(self.output_xs(band1, outs), lanes)
+            xs = self.output_xs(band1, outs)
+            for net, _, _ in self.extra_loads:
+                # a chain east of the output loads, ending on a lane of its own on the first
+                # free track above everything; route_bay joins it to the net's other lanes
+                lanes[net] = free_tracks(f, max(self.m3) + 1, 1, taken=set(self.m3))[0]
+                xs[net] = None
+            placed = self.place_loads(xs, lanes)
             self.route_loads(placed, lanes)
             right = max(right, self.res_right)
         self.route_bay(self.bay_start(right))
@@ -419,6 +438,26 @@ class CmlAnd2(CmlStack):
         self.strings = [self.mt,
                         self.pair("MB", "T", "Z_P", "TAIL", "B_P", "B_N", 0),
                         self.pair("MA", "Z_N", "Z_P", "T", "A_P", "A_N", 1)]
+
+
+class CmlCmos2Cml(CmlStack):
+    """CMOS to CML: the CMOS input A against the reference VREF over the tail (band 1); VREF is
+    the node of a reference branch, an rppd chain RC from VDD over the sink MR from the bias
+    track (band 0, beside the tail). Z = A."""
+    name = "cmos2cml"
+    pins = ("A", "Z_P", "Z_N", "VBIAS")
+
+    def extra_chains(self, sized):
+        b = sized["budget"]
+        return [("VREF", b["ref_segments"], round(b["ref_l"] * 1e6, 4))]
+
+    def declare(self):
+        sp = self.spec
+        self.mt = self.tail_string(0)
+        w, l, nf = sp.size("ref")
+        mr = MosString("MR", ["VSS" if i % 2 == 0 else "VREF" for i in range(nf + 1)], ["VBIAS"] * nf,
+                       round(w * 1e6 / nf, 4), l * 1e6, 0, gate_mode="strap", rail_nets=("VSS",))
+        self.strings = [self.mt, mr, self.pair("MP", "Z_N", "Z_P", "TAIL", "A", "VREF", 1)]
 
 
 class CmlSf(CmlStack):
@@ -523,6 +562,85 @@ class CmlDff(SliceLayout):
         self.lane("VBIAS", round(f.bias_y / f.m3_pitch), 0.0, self.width)
 
 
+class CmlTailMirror(CmlSlice):
+    """The library's bias: a reference current into IREF flows through the diode MREF (the
+    tails' own finger width, length and density: 20 x 1.5/0.2 um per 150 uA); its gate node
+    reaches the Metal3 bias track through the rppd RF, and the MOS capacitor MC holds the track
+    (RF and MC low-pass the bias every slice's tail takes from the track). Steps: place_cap
+    (MC, strap on the bias track), place_diode (MREF, strap one track up), place_filter (RF in
+    the top band, east of the strings), route_bay (the IREF pin column)."""
+    name = "cml_tail_mirror"
+    pins = ("IREF", "VBIAS")
+    
+
+    def __init__(self, spec, sized):
+        super().__init__(spec, sized)
+        sp = self.spec
+        nf, wf = sp.tail_nf, sp.finger_w("tail")
+        self.md = MosString("MREF", ["VSS" if i % 2 == 0 else "IREF" for i in range(nf + 1)],
+                            ["IREF"] * nf, wf, sp.tail_l * 1e6, 0, gate_mode="strap", rail_nets=("VSS",))
+        cw, cl, cnf = sp.size("cap")
+        self.mc = MosString("MC", ["VSS"] * (cnf + 1), ["VBIAS"] * cnf, round(cw * 1e6 / cnf, 4), cl * 1e6, 0,
+                            gate_mode="strap", rail_nets=("VSS",))
+        self.strings = [self.mc, self.md]
+        n, l = sized["filter_segments"], sized["filter_l"]
+        nodes = ["IREF"] + [f"RF_{i}" for i in range(1, n)] + ["VBIAS"]
+        kind = "Rppd" if sp.load == "rppd" else "Rsil"
+        self.resistors = [Res("RF" if n == 1 else f"RF{i + 1}",
+                              *((nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])),
+                              kind, round(sp.res_w * 1e6, 4), round(l * 1e6, 4), band=2) for i in range(n)]
+
+    def create_layout(self):
+        f, r = self.f, self.r
+        bias = round(f.bias_y / f.m3_pitch)
+        # place_cap, place_diode: MC's strap on the bias track, MREF's one free track up
+        # (each string routed as soon as it is placed: the next one clears its gate strap)
+        table = {("VBIAS", "g"): bias}
+        lane_of = self.lane_map(table)
+        self.place_string_on_pad_track(self.mc, self.string_gap(), bias)
+        self.route_string(self.mc, lane_of)
+        pad = free_tracks(f, bias + 1, 1)[0]
+        self.place_string_on_pad_track(self.md, self.next_x(self.mc), pad)
+        c = free_tracks(f, max(self.contact_lane_base(self.md), pad + 1), 1)[0]
+        table.update({("IREF", "g"): pad, ("IREF", "c"): c})
+        self.route_string(self.md, lane_of)
+        right = max(self.string_right(self.md), self.md.strap_x + r.m1_pad / 2)
+        # place_filter: the chain east of the strings in the top band, IREF end on the IREF
+        # lane (a column down), VBIAS end down to the bias track (the gate node's only link)
+        p = self.res_pitch
+        x0 = _on_grid(right + r.m1_space + p / 2)
+        m1 = self._prim("Metal1")
+        heads = []
+        for i, rr in enumerate(self.resistors):
+            lay = self.place_resistor(rr, round(x0 + i * p, 4), self.res_y())
+            hd = {}
+            for net in (rr.net_top, rr.net_bottom):
+                b = lay.bounds(mask=m1.mask, net=self.nets[net])
+                yc = (b.bottom + b.top) / 2
+                self.rect("Metal1", net, rr.x - r.m1_pad / 2, yc - r.m1_pad / 2, rr.x + r.m1_pad / 2, yc + r.m1_pad / 2)
+                hd[net] = (rr.x, yc)
+            heads.append(hd)
+        for i in range(len(self.resistors) - 1):
+            net = f"RF_{i + 1}"
+            (xa, ya), (xb, yb) = heads[i][net], heads[i + 1][net]
+            self.rect("Metal1", net, xa - r.m1_pad / 2, ya - r.m1_pad / 2, xb + r.m1_pad / 2, ya + r.m1_pad / 2)
+        for net, hd in (("IREF", heads[0]), ("VBIAS", heads[-1])):
+            xh, yh = hd[net]
+            t = bias if net == "VBIAS" else c
+            self.via(1, net, xh, yh)
+            self.column(net, xh, yh, f.m3_track_y(t))
+            self.via(2, net, xh, f.m3_track_y(t))
+            self.lane(net, t, xh, xh)
+        self.filter_x = heads[-1]["VBIAS"][0]
+        right = x0 + (len(self.resistors) - 1) * p + p / 2
+        # route_bay: the IREF pin column joins its lanes
+        k = self.bay_start(right)
+        self.bay_column("IREF", k, [pad, c], pin=True)
+        self.finish_width(k)
+        self.lane("VBIAS", bias, 0.0, self.width)
+        self.draw_tap(0.0)
+
+
 def max_load_length(load: str, w_um: float) -> float:
     """Longest resistor segment [um] the resistor band holds: the band between the inner VSS
     rail and the top VDD rail, less the resistor's own heads and outline, less Metal1 spacing
@@ -536,7 +654,8 @@ def max_load_length(load: str, w_um: float) -> float:
     return round(hi - lo - r.m1_wide_space - over, 4)
 
 
-CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2, CmlSf, CmlSfCp, CmlDff)}
+CLASSES = {c.name: c for c in (CmlBuf, CmlBufX2, CmlSel2, CmlXor2, CmlLatch, CmlAnd2, CmlSf, CmlSfCp, CmlDff,
+                                CmlTailMirror, CmlCmos2Cml)}
 
 
 def generate(cell: str, spec: SliceSpec, sized: dict) -> CmlSlice:

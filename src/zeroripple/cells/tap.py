@@ -12,7 +12,7 @@ from ..layout import SliceLayout, _on_grid
 
 class CmlTap(SliceLayout):
     name = "cml_tap"
-    pins = ()
+    pins = ("VBIAS",)
 
     def create_layout(self):
         r, f, p = self.r, self.f, self._prim
@@ -20,8 +20,12 @@ class CmlTap(SliceLayout):
         act = p("Activ")
         enc = act.min_well_enclosure[0].max()
         h = r.cont_w + 2 * r.cont_act_enc
-        w_min = max(nw.min_width, act.min_area / h + 2 * enc)
+        # the bias track runs through the tap too (a row of slices keeps one VBIAS), so the
+        # width also holds a Metal3 segment of minimum area
+        m3 = p("Metal3")
+        w_min = max(nw.min_width, act.min_area / h + 2 * enc, m3.min_area / r.mx_w)
         self.width = f.snap_width(w_min)
+        self.lane("VBIAS", round(f.bias_y / f.m3_pitch), 0.0, self.width)
         for y, net in f.rail_ys():
             if net == "VSS":
                 # place_ptap: inside the slice at the bottom edge, centred on inner rails

@@ -1,0 +1,8 @@
+// cml_decap: current-mode slice, behavioural model (each rail of a pair its own pin).
+// Delays from the extracted typ characterization (reports/characterization.csv).
+`timescale 1ps/1fs
+module cml_decap (VBIAS, VDD, VSS);
+  input VBIAS;
+  inout VDD;
+  inout VSS;
+endmodule

@@ -36,7 +36,13 @@ hold and the dff's divide-by-2 toggle rate), `make corners`
 | cml_dff | master-slave D flip-flop: two cml_latch slices abutted, joined on Metal3 | cdl, lef, v, md |
 | cml_sf | differential source follower with current sources from the bias track | cdl, lef, v, md |
 | cml_sf_cp | cml_sf with a MOS peaking capacitor across each follower's gate and source | cdl, lef, v, md |
+| cmos2cml | CMOS in (0 V / VDD from a kit cell) against a reference branch's VREF: a CML pair out | cdl, lef, v, md |
+| cml2cmos | CML to CMOS: pair over a tail with a PMOS mirror load, two inverters; drives kit cells | cdl, lef, v, md |
 | cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
+| cml_tail_mirror | the bias: reference current into IREF, a diode of the tails' density, an rppd/MOS-C filter onto the bias track | cdl, lef, v, md |
+| cml_term50 | 50-ohm rppd termination to VDD per rail | cdl, lef, v, md |
+| cml_decap | supply decoupling: NMOS capacitors between VDD and VSS | cdl, lef, md |
+| cml_filler | rails and bias track only | cdl, lef, md |
 
 Measured figures (Magic-extracted, ngspice, PRBS7) are in each cell's `.md` and in
 `reports/characterization.csv`; supply and headroom per cell in `reports/headroom.md`. All current-mode cells take their tail bias from the Metal3

@@ -90,8 +90,12 @@ equal rppd segments in series (two here), each sized for R/n including its two e
 ## Bench conventions
 
 * Supply through a 0 V source (IDD), VSS through another (tail current).
-* VBIAS from a bench-side diode-connected sg13_lv_nmos of the tail's W/L fed by `i_tail`
-  (the cml_tail_mirror slice will take this place).
+* VBIAS from the library's own bias slice, cml_tail_mirror (extracted for extracted benches,
+  its hand CDL for schematic ones), fed 150 uA into IREF: every tail in the library has the
+  same density (20 x 1.5/0.2 um per 150 uA; 60 um for the 300 uA cml_buf_x2), so one track
+  biases them all. The tails carry 8 % more than the reference at typ, 2 % less at slow and
+  20 % more at fast (their drains sit higher than the diode's; reports in
+  cells/cml_tail_mirror/cml_tail_mirror.md); the loads are solved at the typ current.
 * Data inputs at VDD - swing/2, swing as specified; lower-level inputs 255 mV lower.
 * PRBS7 (x^7 + x^6 + 1) streams in `tests/cases/`, 20 ps linear edges, 10 fF per output rail
   (20 fF for cml_buf_x2); clocked cells get one clock cycle per bit, rising a quarter bit
@@ -107,3 +111,21 @@ equal rppd segments in series (two here), each sized for R/n including its two e
   later; a capture counts from 25 % of the swing. Two 9-point grids (resolution 9.4 ps at
   1.25 GHz). The divide-by-2 feeds Q_N back to D_P (and Q_P to D_N) and passes a clock rate
   when Q alternates every cycle over the last 16 cycles, each time beyond 25 % of the swing.
+
+## Bias and support slices
+
+* `cml_tail_mirror` is the library's bias: 150 uA into IREF through a diode of the tails'
+  density; its gate node reaches the bias track through a 5 kohm rppd, held by a 15/1 um MOS
+  capacitor. Its stated DC test (`bias.py`) reads the track and an extracted buffer's tail.
+  The user's planted faults: the mirror's gate node cut (the track floats: the tail current
+  falls to ~1 % and LVS fails) and the Via2 from the bias track removed in one slice (its tail
+  gate floats: the swing of the extracted PRBS bench collapses).
+* `cmos2cml`: the CMOS input against VREF = VDD - 0.18 V, the node of a reference branch (an
+  rppd chain over a 9 um sink from the bias track). VREF has to sit where A low keeps the tail
+  saturated (slow: VREF - Vgs >= Vdsat + 50 mV) and A high turns the other side off: with a
+  16 um pair the window holds at slow (94 mV tail margin, 1.4 % left in MB).
+* `cml2cmos`: an NMOS pair over a tail with a PMOS mirror load (the only PMOS in the library,
+  in one NWell around the middle VDD rail, inset by the NWell spacing from the slice edges),
+  then two inverters.
+* `cml_term50`, `cml_decap`, `cml_filler`, `cml_tap`: no logic; stated DC tests (`dc.py`) or
+  the device-less connectivity check; every one carries the rails and the bias track.

@@ -1,6 +1,6 @@
 # cml_and2
 
-Slice 29.28 x 11.34 um (332.04 um2). Views beside this file: cml_and2.cdl (hand), cml_and2.lef, cml_and2.v.
+Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_and2.cdl (hand), cml_and2.lef, cml_and2.v.
 
 ## Spec and sizing
 
@@ -12,8 +12,8 @@ Slice 29.28 x 11.34 um (332.04 um2). Views beside this file: cml_and2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 244 | 135.4 | 83.2 | 121.6 | 7.5 | 135.4 | 93.07 | 0.687 | 0.89 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 231 | 120.1 | 91.6 | 134.5 | 5.0 | 120.2 | 83.60 | 0.696 | 0.85 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 245 | 135.4 | 83.2 | 122.1 | 7.5 | 135.5 | 88.43 | 0.653 | 0.89 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 232 | 120.1 | 91.6 | 134.7 | 5.0 | 120.2 | 79.24 | 0.659 | 0.85 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,19 +1,19 @@
 # cml_buf_x1
 
-Slice 12.00 x 11.34 um (136.08 um2). Views beside this file: cml_buf_x1.cdl (hand), cml_buf_x1.lef, cml_buf_x1.v.
+Slice 15.84 x 11.34 um (179.63 um2). Views beside this file: cml_buf_x1.cdl (hand), cml_buf_x1.lef, cml_buf_x1.v.
 
 ## Spec and sizing
 
-- tail current 150 uA (reference), target swing 250 mV single-ended, load 1586 ohm rppd
-- pair W/L 8/0.13 um (8 fingers), tail W/L 20/0.2 um (10 fingers)
+- tail current 150 uA (reference), target swing 250 mV single-ended, load 1546 ohm rppd
+- pair W/L 8/0.13 um (8 fingers), tail W/L 30/0.2 um (20 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 157.6 | 34.8 | 54.5 | 30.0 | 157.6 | 30.60 | 0.194 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 144.4 | 37.8 | 59.0 | 25.0 | 144.4 | 26.34 | 0.182 | 0.99 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 237 | 161.7 | 34.7 | 55.0 | 25.0 | 161.7 | 33.37 | 0.206 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 227 | 147.1 | 37.7 | 59.5 | 25.0 | 147.1 | 28.69 | 0.195 | 0.99 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

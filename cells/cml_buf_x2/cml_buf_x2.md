@@ -1,19 +1,19 @@
 # cml_buf_x2
 
-Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_buf_x2.cdl (hand), cml_buf_x2.lef, cml_buf_x2.v.
+Slice 27.84 x 11.34 um (315.71 um2). Views beside this file: cml_buf_x2.cdl (hand), cml_buf_x2.lef, cml_buf_x2.v.
 
 ## Spec and sizing
 
-- tail current 300 uA (reference), target swing 250 mV single-ended, load 793 ohm rppd
-- pair W/L 16/0.13 um (16 fingers), tail W/L 40/0.2 um (20 fingers)
+- tail current 300 uA (reference), target swing 250 mV single-ended, load 773 ohm rppd
+- pair W/L 16/0.13 um (16 fingers), tail W/L 60/0.2 um (40 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 238 | 315.2 | 30.9 | 47.5 | 30.0 | 315.2 | 50.33 | 0.160 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 230 | 288.8 | 33.5 | 52.0 | 30.0 | 288.8 | 42.00 | 0.145 | 1.00 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 237 | 323.4 | 31.0 | 48.0 | 30.0 | 323.4 | 55.05 | 0.170 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 228 | 294.1 | 33.7 | 52.5 | 30.0 | 294.1 | 46.43 | 0.158 | 1.00 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

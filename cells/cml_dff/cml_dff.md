@@ -1,6 +1,6 @@
 # cml_dff
 
-Slice 59.52 x 11.34 um (674.96 um2). Views beside this file: cml_dff.cdl (hand), cml_dff.lef, cml_dff.v.
+Slice 61.44 x 11.34 um (696.73 um2). Views beside this file: cml_dff.cdl (hand), cml_dff.lef, cml_dff.v.
 
 ## Spec and sizing
 
@@ -13,15 +13,15 @@ Slice 59.52 x 11.34 um (674.96 um2). Views beside this file: cml_dff.cdl (hand),
 
 | corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 1.25 | 230 | 266.7 | 198.0 | 607.2 | 2.0 | 266.6 | 68.02 | 0.255 | 0.86 | 0/125 |
-| slow (1.08 V, 125 C) | 1.25 | 222 | 235.3 | 218.2 | 663.5 | 1.7 | 235.3 | 59.93 | 0.255 | 0.76 | 0/125 |
+| typ (1.20 V, 25 C) | 1.25 | 246 | 266.7 | 217.0 | 634.2 | 1.7 | 266.6 | 52.92 | 0.198 | 0.86 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 234 | 235.4 | 240.2 | 696.9 | 1.7 | 235.3 | 46.33 | 0.197 | 0.76 | 0/125 |
 
 ## Set-up and hold (to CLK's rising edge; timing.py)
 
 | corner | set-up ps | hold ps | divide-by-2 max clock GHz |
 |---|---|---|---|
-| typ | 147 | -106 | 1.50 |
-| slow | 212 | -116 | 1.25 |
+| typ | 166 | -106 | 1.50 |
+| slow | 269 | -116 | 1.25 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,6 +1,6 @@
 # cml_latch
 
-Slice 29.76 x 11.34 um (337.48 um2). Views beside this file: cml_latch.cdl (hand), cml_latch.lef, cml_latch.v.
+Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_latch.cdl (hand), cml_latch.lef, cml_latch.v.
 
 ## Spec and sizing
 
@@ -13,8 +13,8 @@ Slice 29.76 x 11.34 um (337.48 um2). Views beside this file: cml_latch.cdl (hand
 
 | corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 1.25 | 241 | 133.4 | 166.3 | 217.0 | 2.5 | 133.4 | 36.77 | 0.276 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 1.25 | 221 | 117.8 | 178.2 | 230.5 | 2.5 | 117.7 | 30.10 | 0.256 | 0.97 | 0/125 |
+| typ (1.20 V, 25 C) | 1.25 | 241 | 133.4 | 167.1 | 219.5 | 2.5 | 133.4 | 38.43 | 0.288 | 0.98 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 222 | 117.8 | 179.1 | 233.8 | 2.5 | 117.7 | 32.18 | 0.273 | 0.96 | 0/125 |
 
 ## Set-up and hold (to CLK's falling edge; timing.py)
 

@@ -12,8 +12,8 @@ Slice 31.68 x 11.34 um (359.25 um2). Views beside this file: cml_sel2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 239 | 133.6 | 91.0 | 136.5 | 5.0 | 133.6 | 35.90 | 0.269 | 0.73 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 224 | 118.0 | 99.5 | 153.8 | 2.5 | 118.0 | 30.84 | 0.261 | 0.71 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 239 | 133.6 | 90.8 | 136.3 | 5.0 | 133.6 | 34.72 | 0.260 | 0.74 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 224 | 118.0 | 99.2 | 151.6 | 2.5 | 118.0 | 29.71 | 0.252 | 0.71 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -1,11 +1,11 @@
 # cml_sf
 
-Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_sf.cdl (hand), cml_sf.lef, cml_sf.v.
+Slice 27.84 x 11.34 um (315.71 um2). Views beside this file: cml_sf.cdl (hand), cml_sf.lef, cml_sf.v.
 
 ## Spec and sizing
 
 - tail current 150 uA (reference), target swing 250 mV single-ended
-- pair W/L 16/0.13 um (16 fingers), tail W/L 20/0.2 um (10 fingers)
+- pair W/L 16/0.13 um (16 fingers), tail W/L 30/0.2 um (20 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 - pair = each follower, tail = each follower's current source (i_tail per side); swing is the input's
 
@@ -13,12 +13,12 @@ Slice 20.16 x 11.34 um (228.61 um2). Views beside this file: cml_sf.cdl (hand), 
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 205 | 306.0 | 12.1 | 39.5 | 30.0 | 306.0 | 211.26 | 0.690 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 201 | 280.2 | 14.1 | 44.5 | 30.0 | 280.2 | 191.94 | 0.685 | 1.00 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 203 | 313.3 | 17.0 | 51.5 | 30.0 | 313.3 | 263.36 | 0.841 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 199 | 284.9 | 19.9 | 59.0 | 25.0 | 284.9 | 233.75 | 0.820 | 1.00 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 
-- output impedance, measured dV/dI at Z_P: 418 ohm; the paper's 1/(gm+gds) from the follower's gm 1.973 mS and gds 137.3 uS: 474 ohm
+- output impedance, measured dV/dI at Z_P: 406 ohm; the paper's 1/(gm+gds) from the follower's gm 2.017 mS and gds 139.6 uS: 464 ohm
 
 ## The paper beside us (another process; compared only)
 

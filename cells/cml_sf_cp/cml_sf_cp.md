@@ -5,7 +5,7 @@ Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_sf_cp.cdl (hand
 ## Spec and sizing
 
 - tail current 150 uA (reference), target swing 250 mV single-ended
-- pair W/L 16/0.13 um (16 fingers), tail W/L 20/0.2 um (10 fingers)
+- pair W/L 16/0.13 um (16 fingers), tail W/L 30/0.2 um (20 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 - peaking capacitor W/L 4/0.5 um (4 fingers)
 - pair = each follower, tail = each follower's current source (i_tail per side); swing is the input's
@@ -14,14 +14,14 @@ Slice 28.80 x 11.34 um (326.59 um2). Views beside this file: cml_sf_cp.cdl (hand
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 205 | 306.2 | 10.4 | 59.5 | 40.0 | 306.2 | 222.09 | 0.725 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 201 | 280.5 | 14.3 | 72.5 | 30.0 | 280.5 | 203.75 | 0.726 | 0.98 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 203 | 313.4 | 15.7 | 72.6 | 30.0 | 313.4 | 267.45 | 0.853 | 0.98 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 199 | 285.2 | 20.7 | 87.8 | 20.0 | 285.2 | 239.51 | 0.840 | 0.97 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 
-- output impedance, measured dV/dI at Z_P: 418 ohm; the paper's 1/(gm+gds) from the follower's gm 1.973 mS and gds 137.3 uS: 474 ohm
-- peaking gain at typ (extracted): delay 12.1 ps without the capacitor, 10.4 ps with it: +16 % speed (the paper: about +15 %; compared, not a pass mark)
-- peaking gain at slow (extracted): delay 14.1 ps without the capacitor, 14.3 ps with it: -1 % speed (the paper: about +15 %; compared, not a pass mark)
+- output impedance, measured dV/dI at Z_P: 406 ohm; the paper's 1/(gm+gds) from the follower's gm 2.017 mS and gds 139.6 uS: 464 ohm
+- peaking gain at typ (extracted): delay 17.0 ps without the capacitor, 15.7 ps with it: +8 % speed (the paper: about +15 %; compared, not a pass mark)
+- peaking gain at slow (extracted): delay 19.9 ps without the capacitor, 20.7 ps with it: -4 % speed (the paper: about +15 %; compared, not a pass mark)
 
 ## The paper beside us (another process; compared only)
 

@@ -12,8 +12,8 @@ Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_xor2.cdl (hand)
 
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 234 | 133.6 | 98.6 | 150.3 | 5.0 | 133.6 | 30.22 | 0.226 | 0.84 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 217 | 118.0 | 108.7 | 165.9 | 5.0 | 118.0 | 25.93 | 0.220 | 0.79 | 0/125 |
+| typ (1.20 V, 25 C) | 2.50 | 234 | 133.6 | 98.2 | 149.9 | 5.0 | 133.6 | 31.44 | 0.235 | 0.85 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 217 | 118.0 | 108.2 | 165.3 | 5.0 | 118.0 | 27.22 | 0.231 | 0.79 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 
