@@ -19,7 +19,7 @@ SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \
         pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
 
-.PHONY: all venv lib gds drc lvs pex char sweep timing dc corners views array test clean tools
+.PHONY: all venv lib gds drc lvs pex char sweep timing dc kit corners views array test clean tools
 all: lib
 
 # ---------------------------------------------------------------- set-up (pinned venv from PyPI)
@@ -70,23 +70,27 @@ build/timing/pex/%/done: pex
 build/dc/%/done: pex
 	@echo "[dc] $* ..."; $(PY) -m zeroripple dc $* && touch $@
 
+build/kit/%/done: | $(VENV)/stamp tools
+	@echo "[kit] $* ..."; $(PY) -m zeroripple kit $* && touch $@
+
 char: build/char/pex/typ/done build/char/pex/slow/done
+kit: build/kit/typ/done build/kit/slow/done
 dc: $(foreach k,$(CORNERS),build/dc/$(k)/done)
 timing: build/timing/pex/typ/done build/timing/pex/slow/done
 sweep: build/sweep/pex/typ/done build/sweep/pex/slow/done
 corners: $(foreach k,$(CORNERS),build/char/pex/$(k)/done)
 
 # ---------------------------------------------------------------- views and tables (committed)
-views: char sweep timing dc drc lvs
+views: char sweep timing dc kit drc lvs
 	$(PY) -m zeroripple views
 
 lib:
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit
 	$(MAKE) views
 
 # ---------------------------------------------------------------- tests (CI: .ci/run)
 test: | $(VENV)/stamp tools
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc
+	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit
 	$(PY) -m pytest -q -n $(NPROC) tests
 
 clean:

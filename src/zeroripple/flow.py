@@ -251,6 +251,64 @@ def _dc(corner: str, cell: str) -> dict:
     return read_json(BUILD / "dc" / corner / f"{cell}.json")
 
 
+def kit_compare(corner: str) -> list[dict]:
+    """Per slice with a kit counterpart (kitcells.NEAREST): IDD p-p/mean of both at the slice's
+    table rate, and at the highest rate the kit cell passes PRBS7 (the slice's sweep row there)."""
+    from . import kitcells
+    rows = []
+    for cell, kc in kitcells.NEAREST.items():
+        k = read_json(BUILD / "kit" / corner / f"{kc}.json")
+        m = _char(corner, cell)
+        sw = _sweep(corner, cell)
+        r_tab = f"{char_rate(cell):g}"
+        r_max = f"{k['max_rate_gbps']:g}"
+        at_max = next((x for x in sw["rows"] if f"{x['rate_gbps']:g}" == r_max), None) if sw else None
+        rows.append({"cell": cell, "kit": kc, "corner": corner, "rate": char_rate(cell),
+                     "ripple": m["ripple"], "kit_ripple": k["rates"][r_tab]["ripple"],
+                     "kit_errors": k["rates"][r_tab]["bit_errors"],
+                     "kit_max_rate": k["max_rate_gbps"],
+                     "ripple_at_kit_max": at_max["ripple"] if at_max else None,
+                     "kit_ripple_at_max": k["rates"][r_max]["ripple"] if k["max_rate_gbps"] else None,
+                     "idd_mean": m["idd_mean"], "kit_idd_mean": k["rates"][r_tab]["idd_mean"]})
+    return rows
+
+
+def kit_md() -> str:
+    from . import kitcells
+    lines = ["# Quiet supply against the kit's own cells", "",
+             "IDD peak-to-peak over its mean under PRBS7, both sides extracted (Magic) and simulated by",
+             "this project on the same bench (kitcells.py): same streams, rate, 20 ps edges, 10 fF per",
+             "output, corner and supply, 1 ps step. The kit cells are extracted from the kit's GDS at run",
+             "time. Rates in Gbit/s; the kit cell's maximum is the highest of "
+             f"{', '.join(f'{r:g}' for r in kitcells.RATES)} below which it makes no bit error.", "",
+             "| slice | kit cell | corner | rate | slice p-p/mean | kit p-p/mean | slice IDD uA | kit IDD uA | "
+             "kit max rate | slice p-p/mean there | kit p-p/mean there |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS_TABLE:
+        for r in kit_compare(corner):
+            there = f"{r['ripple_at_kit_max']:.3f}" if r["ripple_at_kit_max"] is not None else "-"
+            kthere = f"{r['kit_ripple_at_max']:.2f}" if r["kit_ripple_at_max"] is not None else "-"
+            lines.append(f"| {r['cell']} | {r['kit']} | {corner} | {r['rate']:g} | {r['ripple']:.3f} | "
+                         f"{r['kit_ripple']:.2f} | {r['idd_mean'] * 1e6:.1f} | {r['kit_idd_mean'] * 1e6:.1f} | "
+                         f"{r['kit_max_rate']:g} | {there} | {kthere} |")
+    lines += ["", "## Area and power beside the kit cell (typ)", "",
+              "| slice | area um2 | power uW at its table rate | kit cell | kit area um2 (its Liberty) | "
+              "kit power uW at that rate (our bench) |", "|---|---|---|---|---|---|"]
+    vdd = kit.CORNERS["typ"]["vdd"]
+    for r in kit_compare("typ"):
+        area = read_json(cell_dir(r["cell"]) / "layout.json")["area"]
+        lines.append(f"| {r['cell']} | {area:.1f} | {r['idd_mean'] * vdd * 1e6:.0f} | {r['kit']} | "
+                     f"{kitcells.liberty_area(r['kit']):.2f} | {r['kit_idd_mean'] * vdd * 1e6:.1f} |")
+    lines += ["", "The paper's selector (InP HEMT SCFL, another process) runs at 80 Gbit/s; the slices'",
+              "maxima are in reports/characterization.csv (max_rate_gbps).",
+              "", "The slices draw a constant tail current (tens to hundreds of uA) and move it between",
+              "branches; the kit's CMOS cells draw almost nothing between edges and a spike at each one,",
+              "so their ratio is large and falls as the rate rises (more edges per mean). Target of the",
+              "user (issue 5): ratio <= 0.02; the slices sit at 0.15-0.3, set by the charge their outputs",
+              "and internal nodes swap at each edge (reported, not met)."]
+    return "\n".join(lines) + "\n"
+
+
 def _timing(corner: str, cell: str, source="pex") -> dict:
     return read_json(BUILD / "timing" / source / corner / f"{cell}.timing.json")
 
@@ -475,6 +533,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
                                                                      library.SPECS.get(cell),
                                                                      _extra_md(cell) + _dc_md(cell))
     written[REPO / "reports" / "headroom.md"] = headroom_md()
+    written[REPO / "reports" / "idd_vs_kit.md"] = kit_md()
     if root is not None:
         written = {Path(root) / p.relative_to(REPO): t for p, t in written.items()}
     if check_only:
@@ -533,6 +592,14 @@ def main(argv=None) -> int:
                       ", ".join(f"{k} {v:.4g}" for k, v in m.items() if isinstance(v, float)))
                 if not m.get("ok", True):
                     return 1
+        elif st == "kit":
+            from . import kitcells
+            corner = args[0] if args else "typ"
+            if corner not in kit.CORNERS:
+                raise FlowError(f"unknown corner '{corner}': one of {', '.join(kit.CORNERS)}")
+            for c, d in kitcells.run_corner(corner).items():
+                print(f"[kit] {c} {corner}: max {d['max_rate_gbps']:g} Gbit/s, p-p/mean " +
+                      ", ".join(f"{r} G {v['ripple']:.2f}" for r, v in d["rates"].items()))
         elif st in ("char", "sweep", "timing"):
             corner = args[0] if args else "typ"
             if corner not in kit.CORNERS:

@@ -1,0 +1,44 @@
+"""Level 9: the quiet-supply claim against the kit's own cells (kitcells.py): for every slice
+with a kit counterpart, IDD p-p/mean below the kit cell's at typ and slow, at the slice's table
+rate and at the highest rate the kit cell passes PRBS7, both extracted by this project."""
+import pytest
+
+from conftest import result
+from zeroripple import flow, kit, kitcells
+
+
+def quieter(r: dict) -> list[str]:
+    """The comparison's verdict: the reasons a slice is NOT quieter than its kit cell."""
+    bad = []
+    if not r["ripple"] < r["kit_ripple"]:
+        bad.append(f"{r['cell']} {r['ripple']:.3f} >= {r['kit']} {r['kit_ripple']:.3f} at {r['rate']:g}")
+    if r["kit_ripple_at_max"] is not None and not (r["ripple_at_kit_max"] is not None
+                                                   and r["ripple_at_kit_max"] < r["kit_ripple_at_max"]):
+        bad.append(f"{r['cell']} at {r['kit']}'s maximum {r['kit_max_rate']:g}: {r['ripple_at_kit_max']}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+def test_slices_quieter_than_kit_cells(corner):
+    rows = flow.kit_compare(corner)
+    assert {r["cell"] for r in rows} == set(kitcells.NEAREST)
+    for r in rows:
+        assert r["kit_errors"] == 0, r          # the kit cell works at the compared rate
+        assert not quieter(r), quieter(r)
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+def test_kit_cells_measured_on_the_same_bench(corner):
+    for kc in set(kitcells.NEAREST.values()):
+        d = result(kit.BUILD / "kit" / corner / f"{kc}.json")
+        assert set(d["rates"]) == {f"{r:g}" for r in kitcells.RATES}
+        assert all(v["bits_checked"] >= 120 and v["idd_mean"] > 0 for v in d["rates"].values())
+        assert d["max_rate_gbps"] >= min(kitcells.RATES)
+
+
+def test_comparison_catches_a_noisy_cell():
+    """The verdict fails when the 'slice' side is a CMOS cell: the kit's buf_1 against itself."""
+    r = next(x for x in flow.kit_compare("typ") if x["kit"] == "sg13g2_buf_1")
+    noisy = dict(r, ripple=r["kit_ripple"], ripple_at_kit_max=r["kit_ripple_at_max"])
+    assert quieter(noisy)
+    assert not quieter(r)

@@ -20,7 +20,9 @@ them): klayout, magic, ngspice, iverilog/vvp, sta; the kit in `$PDK_ROOT/ihp-sg1
 
 Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `make pex`,
 `make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make timing` (set-up,
-hold and the dff's divide-by-2 toggle rate), `make corners`
+hold and the dff's divide-by-2 toggle rate), `make dc` (stated DC tests of the bias, termination,
+decap and the cml2cmos transient), `make kit` (the kit's buf_1, mux2_1 and dfrbp_1 extracted
+from the kit's GDS and run on the slices' benches: reports/idd_vs_kit.md), `make corners`
 (typ, slow, fast), `make views`. All run cells in parallel under `make -j`.
 
 ## Cells
@@ -64,7 +66,8 @@ corner (`ngspice.py`), measurements (`measure.py`, `timing.py` for set-up/hold/t
 (`views.py`). `flow.py` is the command line the Makefile calls (`python -m zeroripple ...`).
 
 Tests are numbered by level: 00 frame/spec, 10 DRC, 20 LVS, 30 sizing, 40 schematic benches,
-50 extracted benches, 60 views. Test inputs the project writes (PRBS7 streams) are in
+50 extracted benches, 55 timing, 60 views, 70 support slices, 75 bias, 80 cml2cmos, 90 the
+kit comparison. Test inputs the project writes (PRBS7 streams) are in
 `tests/cases/`; files taken from elsewhere would go in `tests/fixtures/`.
 
 ## Packages

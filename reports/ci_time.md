@@ -1,12 +1,9 @@
-# CI run time
+# CI time on two cores
 
-`make test` (the README's test command, through .ci/run) on a fresh clone, pinned to two cores
-with `taskset -c 0,1`, no standard input, on the 8-core development machine (2026-12-16):
+`taskset -c 0,1 bash .ci/run` on a fresh clone (its own venv from PyPI, empty build/):
 
-| commit | cells | tests | wall time |
+| commit | what it ran | tests | wall |
 |---|---|---|---|
-| 8190cba | 9 (8 logic + tap) | 136 passed | 356 s |
-
-The whole library is rebuilt from source in that time (GDS, kit DRC of every cell and the
-abutment array, kit LVS, Magic extraction, PRBS7 tables at typ and slow, the rate sweep at typ
-and slow), then pytest runs with its damaged copies.
+| 8190cba | foundation + logic slices | 136 passed | 356 s |
+| c518464 | + cml_dff, set-up/hold, divide-by-2 | 156 passed | 591 s (incl. venv) |
+| 82f0dba | + tail mirror, cmos2cml, cml2cmos, term50, decap, filler, DC tests, planted faults | 225 passed | 697 s |
