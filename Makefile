@@ -17,9 +17,10 @@ DCCELLS := cml_tail_mirror cml_term50 cml_decap cml2cmos
 CORNERS := typ slow fast
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \
-        pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1
+        pdkmaster-io-spice==0.1.0 klayout==0.30.12 pytest==8.3.4 pytest-xdist==3.6.1 \
+        matplotlib==3.11.2
 
-.PHONY: all venv lib gds drc lvs pex char sweep timing dc kit corners views array test clean tools
+.PHONY: all venv lib gds drc lvs pex char sweep timing dc kit plots corners views array test clean tools
 all: lib
 
 # ---------------------------------------------------------------- set-up (pinned venv from PyPI)
@@ -75,6 +76,9 @@ build/kit/%/done: | $(VENV)/stamp tools
 
 char: build/char/pex/typ/done build/char/pex/slow/done
 kit: build/kit/typ/done build/kit/slow/done
+# eye and IDD(t) of each slice beside its kit cell, PNG into build/plots/ (not committed)
+plots: char kit
+	$(PY) -m zeroripple.plots
 dc: $(foreach k,$(CORNERS),build/dc/$(k)/done)
 timing: build/timing/pex/typ/done build/timing/pex/slow/done
 sweep: build/sweep/pex/typ/done build/sweep/pex/slow/done

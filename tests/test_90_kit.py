@@ -42,3 +42,9 @@ def test_comparison_catches_a_noisy_cell():
     noisy = dict(r, ripple=r["kit_ripple"], ripple_at_kit_max=r["kit_ripple_at_max"])
     assert quieter(noisy)
     assert not quieter(r)
+
+
+def test_plot_of_a_slice_beside_its_kit_cell(tmp_path):
+    from zeroripple import plots
+    p = plots.plot_cell("cml_buf_x1", "typ", tmp_path)
+    assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 20000

@@ -22,7 +22,8 @@ Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `ma
 `make char` (typ and slow tables), `make sweep` (maximum PRBS7 rate), `make timing` (set-up,
 hold and the dff's divide-by-2 toggle rate), `make dc` (stated DC tests of the bias, termination,
 decap and the cml2cmos transient), `make kit` (the kit's buf_1, mux2_1 and dfrbp_1 extracted
-from the kit's GDS and run on the slices' benches: reports/idd_vs_kit.md), `make corners`
+from the kit's GDS and run on the slices' benches: reports/idd_vs_kit.md), `make plots` (eye and
+IDD(t) of each slice beside its kit cell, PNG in build/plots/), `make corners`
 (typ, slow, fast), `make views`. All run cells in parallel under `make -j`.
 
 ## Cells
@@ -73,4 +74,5 @@ kit comparison. Test inputs the project writes (PRBS7 streams) are in
 ## Packages
 
 All named packages are served by PyPI at the pinned versions (c4m-pdk-ihpsg13g2 0.1.3,
-c4m-flexcell 0.4.7, PDKMaster 0.12.1, pdkmaster-io-klayout 0.1.8, klayout 0.30.12).
+c4m-flexcell 0.4.7, PDKMaster 0.12.1, pdkmaster-io-klayout 0.1.8, klayout 0.30.12,
+matplotlib 3.11.2 for `make plots`).
