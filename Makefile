@@ -10,10 +10,10 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml cml_tap cml_tail_mirror cml_term50 cml_decap cml_filler cml2cmos
+CELLS := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml cml_tap cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml_filler cml2cmos
 LOGIC := cml_buf_x1 cml_buf_x2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml
 # slices extracted for their own stated test (DC, or cml2cmos's CMOS-output transient)
-DCCELLS := cml_tail_mirror cml_term50 cml_decap cml2cmos
+DCCELLS := cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml2cmos
 CORNERS := typ slow fast
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 PINS := c4m-pdk-ihpsg13g2==0.1.3 c4m-flexcell==0.4.7 PDKMaster==0.12.1 pdkmaster-io-klayout==0.1.8 \

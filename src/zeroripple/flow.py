@@ -20,7 +20,7 @@ from .timing import TimingError
 # cell -> topology; logic cells are characterized, the tap gets the stated DC/connectivity check
 CELLS = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_xor2": "xor2",
          "cml_sel2": "sel2", "cml_latch": "latch", "cml_dff": "dff", "cml_sf": "sf", "cml_sf_cp": "sf_cp",
-         "cmos2cml": "cmos2cml", "cml_tap": "tap", "cml_tail_mirror": "mirror", "cml_term50": "term", "cml_decap": "decap",
+         "cmos2cml": "cmos2cml", "cml_tap": "tap", "cml_tail_mirror": "mirror", "cml_bias_replica": "replica", "cml_term50": "term", "cml_decap": "decap",
          "cml_filler": "filler", "cml2cmos": "cml2cmos"}
 # slices without logic: a stated DC or connectivity test instead of PRBS benches
 # (cml2cmos has logic but a CMOS output: its own bench, cml2cmos_bench.py)
@@ -244,6 +244,12 @@ def stage_dc(corner: str) -> dict:
     m = {k: v for k, v in m.items() if not k.endswith("_bits")}
     _write_json(out / "cml2cmos.json", m)
     res["cml2cmos"] = m
+    # cml_bias_replica: the buffer's swing biased by it and by the plain mirror (replica_bench.py)
+    from . import replica_bench
+    rr = replica_bench.swing_spread(pex_path("cml_bias_replica"), [corner], BUILD / "dc" / "run_replica")
+    r = dict(rr["replica"][corner], mirror_swing=rr["mirror"][corner]["swing"], ok=replica_bench.swing_ok(rr))
+    _write_json(out / "cml_bias_replica.json", r)
+    res["cml_bias_replica"] = r
     return res
 
 

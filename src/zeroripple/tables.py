@@ -22,6 +22,10 @@ SUPPORT_TEXT = {
               "density (20 x 1.5/0.2 um per 150 uA); its gate node reaches the Metal3 bias track through a "
               "5 kohm rppd filter, held by a 15/1 um MOS capacitor. One per row of slices; every slice's "
               "tail takes its gate from the track.",
+    "replica": "The tail bias from a replica half-circuit: a replica of cml_buf_x1's loaded half (twice its "
+               "load) regulated against an NMOS Vgs from VDD, so the swing holds across resistor corners and "
+               "VDD (2.6 % over typ/slow/fast extracted, the mirror 7.3 %). Needs >= 16-24 tails (about 2 pF) "
+               "on the bias track (its test: replica_bench.py).",
     "term": "50-ohm termination to VDD per rail (A_P, A_N): one wide rppd each (5 um x 0.695 um), sized "
             "from the kit's resistor model; for CML lines that leave the block.",
     "decap": "Supply decoupling: sg13_lv_nmos capacitors (gate on VDD, source/drain on VSS), L = 1 um, in "

@@ -35,6 +35,7 @@ PINS = {
     "term": {"inputs": ["A_P", "A_N"], "outputs": [], "arcs": [], "function": {}},
 }
 PINS["decap"] = PINS["filler"] = PINS["tap"]
+PINS["replica"] = PINS["mirror"]
 PINS["cml2cmos"] = {"inputs": ["A_P", "A_N"], "outputs": ["Z"], "arcs": [], "function": {"Z": "A_P"}}
 PINS["sf"] = PINS["sf_cp"] = PINS["buf"]
 PINS["cmos2cml"] = {"inputs": ["A"], "outputs": ["Z_P", "Z_N"], "arcs": [("A", "Z_P"), ("A", "Z_N")],

@@ -1,0 +1,9 @@
+// cml_bias_replica: current-mode slice, behavioural model (each rail of a pair its own pin).
+// Delays from the extracted typ characterization (reports/characterization.csv).
+`timescale 1ps/1fs
+module cml_bias_replica (IREF, VBIAS, VDD, VSS);
+  input IREF;
+  output VBIAS;
+  inout VDD;
+  inout VSS;
+endmodule
