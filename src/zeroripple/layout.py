@@ -339,8 +339,9 @@ class SliceLayout:
         return round(s.y_act[1] - r.cont_act_enc - r.cont_w / 2, 4)
 
     # ------------------------------------------------------------------ routing steps
-    def route_string(self, s: MosString, lane_of):
-        """Contacts north to their lanes, gates south (pads) or strap, rail nets to the rail."""
+    def route_contacts(self, s: MosString, lane_of):
+        """Each source/drain contact north to its net's Metal3 lane (Via1, Metal2 column, Via2);
+        rail nets straight down to the band's rail in Metal1."""
         r = self.r
         yv = self.contact_via_y(s)
         for i, net in enumerate(s.contacts):
@@ -358,6 +359,11 @@ class SliceLayout:
             self.column(net, x, yv, ylane)
             self.via(2, net, x, ylane)
             self.lane(net, tr, x, x)
+
+    def route_string(self, s: MosString, lane_of):
+        """Contacts north to their lanes, gates south (pads) or strap, rail nets to the rail."""
+        r = self.r
+        self.route_contacts(s, lane_of)
         poly = self._prim("GatPoly")
         pad = r.cont_w + 2 * r.cont_poly_enc
         if s.gate_mode == "pads":

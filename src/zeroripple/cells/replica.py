@@ -240,22 +240,7 @@ class CmlBiasReplica(CmlSlice):
         r = self.r
         assert all(g == "VDD" for g in s.gates) and self.band_rail_y(s.band) in \
             [y for y, n in self.f.rail_ys() if n == "VDD"]
-        yv = self.contact_via_y(s)
-        for i, net in enumerate(s.contacts):
-            x = self.contact_x(s, i)
-            if net in s.rail_nets:
-                self.rect("Metal1", net, x - r.cont_w / 2, self.band_rail_y(s.band), x + r.cont_w / 2,
-                          s.y_act[1] - r.cont_act_enc)
-                continue
-            tr = lane_of(net, s, "c")
-            ylane = self.f.m3_track_y(tr)
-            if ylane < yv - 1e-6:
-                raise LayoutError(f"{self.name}: lane of {net} below string {s.name}")
-            self.rect("Metal1", net, x - r.m1_pad / 2, yv - r.m1_pad / 2, x + r.m1_pad / 2, yv + r.m1_pad / 2)
-            self.via(1, net, x, yv)
-            self.column(net, x, yv, ylane)
-            self.via(2, net, x, ylane)
-            self.lane(net, tr, x, x)
+        self.route_contacts(s, lane_of)
         poly = self._prim("GatPoly")
         yp = self.gate_pad_y(s)
         for i in range(len(s.gates)):
