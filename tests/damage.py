@@ -214,3 +214,17 @@ def tail_strap_contact(cell: str) -> tuple[float, float]:
     from zeroripple import flow
     s = flow.make_slice(cell)
     return s.mt.strap_x, s.gate_pad_y(s.mt)
+
+
+def liberty_delay_scaled(text: str, cell: str, rel: str, pin: str, factor: float) -> str:
+    """The Liberty text with the cell_rise of one arc (cell, related pin -> pin) scaled by
+    `factor` at every load (a Liberty whose delay no longer comes from the layout)."""
+    import re
+    block = re.search(rf"  cell \({re.escape(cell)}\) {{.*?\n  }}\n", text, re.S).group(0)
+    pblock = re.search(rf"    pin \({re.escape(pin)}\) {{.*?\n    }}\n", block, re.S).group(0)
+    arc = re.search(rf'      timing \(\) {{\n        related_pin : "{re.escape(rel)}" ;\n.*?\n      }}\n', pblock, re.S).group(0)
+    line = re.search(r"        cell_rise .*", arc).group(0)
+    vals = re.search(r'values \("([^"]+)"\)', line)
+    new_vals = ", ".join(f"{float(v) * factor:.5f}" for v in vals.group(1).split(","))
+    new_arc = arc.replace(line, line.replace(vals.group(1), new_vals))
+    return text.replace(block, block.replace(pblock, pblock.replace(arc, new_arc)))

@@ -1,9 +1,6 @@
 """Level 5.8: one timing arc per cell re-simulated on the extracted netlist with a stimulus of
 its own (resim.py) lies within 10 % of the committed Liberty's value for that arc at typ; a
 copy of the Liberty with that delay halved fails the same check."""
-import json
-import re
-
 import pytest
 
 from conftest import result
@@ -27,16 +24,12 @@ def test_resimulated_arcs_match_the_liberty():
 
 @pytest.mark.parametrize("cell", ["cml_buf_x1", "cml_sel2", "cml_dff"])
 def test_halved_liberty_delay_is_caught(cell):
+    from damage import liberty_delay_scaled
     text = LIB.read_text()
     a, z = resim.arc_of(cell, flow.CELLS[cell])
-    v = views.liberty_delays(text)[(cell, a, z)]
-    # halve that arc's cell_rise in the copy
-    block = re.search(rf"  cell \({cell}\) {{.*?\n  }}\n", text, re.S).group(0)
-    arc = re.search(rf'related_pin : "{a}" ;.*?cell_rise \(scalar\) {{ values \("{v:.5f}"\)', block, re.S)
-    assert arc and f"pin ({z})" in block
-    bad_block = block.replace(arc.group(0), arc.group(0).replace(f'"{v:.5f}"', f'"{v / 2:.5f}"'), 1)
-    halved = text.replace(block, bad_block)
-    assert views.liberty_delays(halved)[(cell, a, z)] == pytest.approx(v / 2, abs=1e-5)
+    halved = liberty_delay_scaled(text, cell, a, z, 0.5)
+    before, after = views.liberty_delays(text)[(cell, a, z)], views.liberty_delays(halved)[(cell, a, z)]
+    assert all(after[k] == pytest.approx(before[k] / 2, abs=1e-5) for k in before)
     fails = resim.failures(halved, {cell: _resim()[cell]}, lambda c: flow.CELLS[c], flow._arc_delay)
     assert fails and cell in fails[0]
     assert resim.failures(text, {cell: _resim()[cell]}, lambda c: flow.CELLS[c], flow._arc_delay) == []

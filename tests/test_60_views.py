@@ -38,11 +38,10 @@ def test_changed_committed_view_is_caught(tmp_path):
     for rel in ["lib", "cells", "reports"]:
         shutil.copytree(REPO / rel, tmp_path / rel)
     flow.stage_views(check_only=True, root=tmp_path)          # the faithful copy passes
+    from damage import liberty_delay_scaled
     lib = tmp_path / "lib" / "zeroripple_typ.lib"
-    d = views.liberty_delays(lib.read_text())
-    (cell, rel, pin), v = next(iter(d.items()))
-    lib.write_text(lib.read_text().replace(f'cell_rise (scalar) {{ values ("{v:.5f}")',
-                                           f'cell_rise (scalar) {{ values ("{v / 2:.5f}")', 1))
+    (cell, rel, pin) = next(iter(views.liberty_delays(lib.read_text())))
+    lib.write_text(liberty_delay_scaled(lib.read_text(), cell, rel, pin, 0.5))
     with pytest.raises(flow.FlowError, match="zeroripple_typ.lib"):
         flow.stage_views(check_only=True, root=tmp_path)
 
@@ -64,3 +63,17 @@ def test_opensta_reads_liberty(corner, tmp_path):
     p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     assert "cml_sel2" in out and "Error" not in out, out
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+def test_liberty_delays_grow_with_load(corner):
+    """Every CML arc is a table over three output loads (half, one and two times the bench
+    load) whose delay and transition grow with the load; a table read backwards is caught."""
+    text = (REPO / "lib" / f"zeroripple_{corner}.lib").read_text()
+    d = views.liberty_delays(text)
+    assert all(len(d[(c, a, z)]) == 3 for c in flow.LOGIC for (cc, a, z) in d if cc == c)
+    assert views.load_table_faults(text) == []
+    (cell, rel, pin), t = next((k, v) for k, v in d.items() if len(v) == 3)
+    vals = ", ".join(f"{t[c]:.5f}" for c in sorted(t))
+    backwards = text.replace(vals, ", ".join(f"{t[c]:.5f}" for c in sorted(t, reverse=True)), 1)
+    assert any(f.startswith(f"{cell}/{rel}/{pin} ") for f in views.load_table_faults(backwards))

@@ -230,12 +230,13 @@ def _spec_for(cell, spec):
     return library.SPECS[cell]
 
 
-def bench_name(cell: str, rate_gbps: float, kind: str = "prbs") -> str:
-    return f"{cell}_{rate_gbps:g}g_{kind}" if kind == "prbs" else f"{cell}_{kind}"
+def bench_name(cell: str, rate_gbps: float, kind: str = "prbs", tag: str = "") -> str:
+    """tag: a further bench of the same cell and rate (another load: '_c20f')."""
+    return f"{cell}_{rate_gbps:g}g{tag}_{kind}" if kind == "prbs" else f"{cell}_{kind}"
 
 
 def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload=CLOAD,
-                     nbits=None, streams_as: dict | None = None) -> Path:
+                     nbits=None, streams_as: dict | None = None, tag: str = "") -> Path:
     """streams_as: another stream for an input's usual one ({'A': 'B'}: the input that takes
     stream A takes B), for a re-simulation with a stimulus of its own (resim.py)."""
     spec = _spec_for(cell, spec)
@@ -257,7 +258,7 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
             bits, per, off = prbs.stream(sname, n), T, OFFSET
         lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))
         lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm - h, cm + h, EDGE, off)))
-    name = bench_name(cell, rate_gbps)
+    name = bench_name(cell, rate_gbps, tag=tag)
     data = (run / f"{name}.dat").resolve()
     tstop = n * T
     tstep = 1e-12

@@ -133,17 +133,36 @@ def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
     """One ngspice session runs every logic cell's PRBS7 bench at `corner`; results to JSON."""
     from . import bench, measure, ngspice
     cells = cells or LOGIC
+    from . import library
     out = _fresh(BUILD / "char" / source / corner)
     paths = []
     for c in cells:
         paths += bench.write_benches([(c, netlist_for(c, source))], corner, out.parent, char_rate(c))
+        for k in LOAD_STEPS:          # the Liberty's load index: the same bench at other loads
+            if k != 1.0:
+                cl = k * library.CLOAD.get(c, bench.CLOAD)
+                paths.append(bench.write_prbs_bench(c, netlist_for(c, source), corner, out.parent, char_rate(c),
+                                                    cload=cl, tag=load_tag(cl)))
     ngspice.run_corner(paths, corner, out.parent)
     res = {}
     for c in cells:
         m = measure.measure(c, corner, out.parent, char_rate(c))
+        m["loads"] = {}
+        for k in LOAD_STEPS:
+            cl = k * library.CLOAD.get(c, bench.CLOAD)
+            mk = m if k == 1.0 else measure.measure(c, corner, out.parent, char_rate(c), tag=load_tag(cl))
+            m["loads"][f"{cl * 1e15:g}"] = {"delay_ps": mk["delay_ps"], "slew_ps": mk["slew_ps"],
+                                            "bit_errors": mk["bit_errors"]}
         res[c] = m
         _write_json(out / f"{c}.result.json", m)
     return res
+
+
+LOAD_STEPS = (0.5, 1.0, 2.0)   # the Liberty's load index: these times each cell's bench load
+
+
+def load_tag(cload: float) -> str:
+    return f"_c{cload * 1e15:g}f"
 
 
 def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
@@ -763,8 +782,10 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays, checks)
         for corner in CORNERS_ALL:
             m = _char(corner, cell)
-            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], delay_ps=_arc_delay(topo, m),
-                                          clk_to_q_ps=_arc_delay(topo, m), slew_ps=m["slew_ps"],
+            # (load pF, arc delay ps, transition ps) at each characterized load
+            loads = sorted((float(k) * 1e-3, _arc_delay(topo, dict(v, rate_gbps=m["rate_gbps"])), v["slew_ps"])
+                           for k, v in m["loads"].items())
+            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], loads=loads,
                                           cin_f=m["cin_f"], idd_mean=m["idd_mean"],
                                           checks=_timing(corner, cell) if cell in CLOCKED else None))
     for corner in CORNERS_ALL:

@@ -61,9 +61,9 @@ def edge_delays(t, sig, level: float, t_in, want, skip: int, n: int, T: float) -
     return delays
 
 
-def measure(cell_name: str, corner: str, out_dir, rate_gbps: float) -> dict:
+def measure(cell_name: str, corner: str, out_dir, rate_gbps: float, tag: str = "") -> dict:
     run = Path(out_dir) / corner
-    name = bench.bench_name(cell_name, rate_gbps)
+    name = bench.bench_name(cell_name, rate_gbps, tag=tag)
     meta_p = run / f"{name}.json"
     if not meta_p.exists():
         raise MeasureError(f"{meta_p} missing: write the bench with bench.write_benches first")

@@ -41,16 +41,18 @@ def arc_of(cell: str, topology: str) -> tuple[str, str]:
 
 def failures(lib_text: str, resim: dict, topology_of, arc_delay) -> list[str]:
     """Cells whose re-simulated arc is off its Liberty value by more than TOLERANCE (or missing)."""
+    from . import library
     from .views import liberty_delays
     lib = liberty_delays(lib_text)
     bad = []
     for cell, m in resim.items():
         topo = topology_of(cell)
         a, z = arc_of(cell, topo)
-        want = lib.get((cell, a, z))
+        load_pf = round(library.CLOAD.get(cell, bench.CLOAD) * 1e12, 5)
+        want = lib.get((cell, a, z), {}).get(load_pf)             # at the table's (the bench's) load
         got = arc_delay(topo, m) * 1e-3                      # ns, as the Liberty
         if want is None:
-            bad.append(f"{cell}: no {a}->{z} arc in the Liberty")
+            bad.append(f"{cell}: no {a}->{z} arc at {load_pf} pF in the Liberty")
         elif m["bit_errors"] or m["delay_n"] < 10:
             bad.append(f"{cell}: re-simulation did not work ({m['bit_errors']} bit errors, {m['delay_n']} edges)")
         elif abs(got / want - 1) > TOLERANCE:

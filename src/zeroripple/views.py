@@ -337,7 +337,11 @@ def liberty(corner: str, cells: list[dict]) -> str:
            "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
            "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
            "  slew_derate_from_library : 1 ;",
-           "  default_max_transition : 1 ;"]
+           "  default_max_transition : 1 ;",
+           # delays and transitions indexed by the output load (the differential pair's
+           # delay, one per rail, from benches at half, one and two times the cell's bench load)
+           "  lu_table_template (zr_load) {", "    variable_1 : total_output_net_capacitance ;",
+           '    index_1 ("0.00500, 0.01000, 0.02000") ;', "  }"]
     pg = ["    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
           "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
     for cl in sorted(cells, key=lambda d: d["name"]):
@@ -376,19 +380,16 @@ def liberty(corner: str, cells: list[dict]) -> str:
             for a, z, sense in all_arcs(cl["topology"]):
                 if z != o:
                     continue
-                d = cl["delay_ps"] * 1e-3
-                s = cl["slew_ps"] * 1e-3
                 clock = (a, z) in CLOCK_ARCS or (_other(a), z) in CLOCK_ARCS
-                if clock:
-                    d = cl["clk_to_q_ps"] * 1e-3
                 edge = ("rising_edge" if a.endswith("_P") else "falling_edge") if clock else None
+                idx = ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"])
+                table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
+                d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
                 out += ["      timing () {", f'        related_pin : "{a}" ;',
                         f"        timing_sense : {sense} ;"] + \
                        ([f"        timing_type : {edge} ;"] if clock else []) + [
-                        f'        cell_rise (scalar) {{ values ("{d:.5f}") ; }}',
-                        f'        cell_fall (scalar) {{ values ("{d:.5f}") ; }}',
-                        f'        rise_transition (scalar) {{ values ("{s:.5f}") ; }}',
-                        f'        fall_transition (scalar) {{ values ("{s:.5f}") ; }}',
+                        f"        cell_rise {table(d)}", f"        cell_fall {table(d)}",
+                        f"        rise_transition {table(sl)}", f"        fall_transition {table(sl)}",
                         "      }"]
             out.append("    }")
         out.append("  }")
@@ -421,8 +422,9 @@ def _support_pins(cl: dict) -> list[str]:
     return out
 
 
-def liberty_delays(text: str) -> dict:
-    """{(cell, related_pin, pin): cell_rise ns} parsed from our Liberty (for the re-simulation check)."""
+def liberty_delays(text: str, table: str = "cell_rise") -> dict:
+    """{(cell, related_pin, pin): {load pF: ns}} of one table kind (cell_rise, rise_transition,
+    ...) parsed from our Liberty (for the re-simulation and load checks)."""
     import re
     out, cell, pin, rel = {}, None, None, None
     for ln in text.splitlines():
@@ -436,10 +438,24 @@ def liberty_delays(text: str) -> dict:
         m = re.match(r'related_pin : "(\S+)"', s)
         if m:
             rel = m.group(1)
-        m = re.match(r'cell_rise \(scalar\) \{ values \("([0-9.eE+-]+)"\)', s)
+        m = re.match(table + r' \(\w+\) \{ (?:index_1 \("([^"]+)"\) ; )?values \("([^"]+)"\)', s)
         if m:
-            out[(cell, rel, pin)] = float(m.group(1))
+            vals = [float(v) for v in m.group(2).split(",")]
+            idx = [float(v) for v in m.group(1).split(",")] if m.group(1) else [0.0]
+            out[(cell, rel, pin)] = dict(zip(idx, vals))
     return out
+
+
+def load_table_faults(text: str) -> list[str]:
+    """Arcs of a Liberty whose load-indexed delay or transition does not grow with every step
+    of load (a heavier load never makes a CML stage faster)."""
+    bad = []
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for arc, t in liberty_delays(text, kind).items():
+            loads = sorted(t)
+            if len(loads) > 1 and not all(t[b] > t[a] for a, b in zip(loads, loads[1:])):
+                bad.append(f"{'/'.join(arc)} {kind}: {[t[c] for c in loads]}")
+    return bad
 
 
 def lef_pins_off_gds(lef_text: str, gds: Path, cell: str) -> list[str]:

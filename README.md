@@ -69,7 +69,7 @@ Each cell's folder `cells/<cell>/` holds its whole story: the hand CDL, LEF (the
 abstract, CLASS BLOCK), Verilog with a specify block, and the measured table. `lib/` holds the
 library LEF for place and route (`zeroripple.lef`: the row slices as CLASS CORE cells three
 CoreSite rows tall, the bias port at the west end of its track, coarse obstructions) and the
-Liberty files at typ, slow and fast (every row slice, `dont_use`: slices are placed by name); `reports/characterization.csv` one row per cell and corner. The frame, supply and
+Liberty files at typ, slow and fast (every row slice, `dont_use`: slices are placed by name; each CML arc's delay and transition a table over the output load, from the PRBS7 bench at half, one and two times the cell's bench load); `reports/characterization.csv` one row per cell and corner. The frame, supply and
 series-gating decisions are in `docs/slice.md`.
 
 ## The flow (one module per stage, `src/zeroripple/`)
@@ -108,7 +108,7 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 | the kit's LVS (deep) matches the hand CDL, pins paired by name, every sub-circuit | test_20 | the only contact of a node removed (the tail strap's); sel2's D0/D1 swapped; the latch's D and CLK swapped; the dff's master-to-slave net cut; a wrong device width in the CDL |
 | extracted (Magic) netlists match their Verilog model and reach their stated swing at typ and slow | test_50 | the same swaps and cut, simulated |
 | one arc a cell, re-simulated with a stimulus of its own, within 10 % of the committed Liberty | test_58 | a Liberty delay halved |
-| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes | test_60 | a Liberty delay halved; a LEF pin moved off its shape |
+| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc's delay and transition grow with load | test_60 | a Liberty delay halved; a LEF pin moved off its shape; a load table read backwards |
 | the demonstrator's bits, eye and rate; the block's DRC, LVS, power check, untouched CML nets | test_65, test_67 | a join of the demonstrator cut; block labels swapped; a supply pin opened; a CML net's dont_touch cleared |
 | Phase 2: the pair's DRC, its ladders built from its extraction, a slice driving a slice through it | test_69 | the pair's rails closer than TopMetal2's space |
 
