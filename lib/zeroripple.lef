@@ -372,7 +372,7 @@ MACRO cml_and2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END B_N
   PIN B_P
@@ -485,7 +485,7 @@ MACRO cml_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END B_P
   PIN VBIAS
@@ -607,7 +607,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.420 0.060 29.620 10.980 ;
+        RECT 29.420 0.105 29.620 10.980 ;
     END
   END S_P
   PIN VBIAS
@@ -699,7 +699,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END CLK_P
   PIN D_N
@@ -876,9 +876,9 @@ MACRO cml_dff
       RECT 0.620 0.220 56.730 3.560 ;
       RECT 2.590 7.780 37.990 11.120 ;
     LAYER Metal2 ;
-      RECT 0.600 0.060 27.290 10.980 ;
-      RECT 28.460 0.060 28.660 0.360 ;
-      RECT 29.350 0.060 59.860 10.980 ;
+      RECT 0.600 0.105 27.290 10.980 ;
+      RECT 28.460 0.105 28.660 0.360 ;
+      RECT 29.350 0.105 59.860 10.980 ;
     LAYER Metal3 ;
       RECT 0.340 6.620 30.360 6.820 ;
       RECT 0.595 4.100 29.880 4.300 ;

@@ -228,3 +228,23 @@ def liberty_delay_scaled(text: str, cell: str, rel: str, pin: str, factor: float
     new_vals = ", ".join(f"{float(v) * factor:.5f}" for v in vals.group(1).split(","))
     new_arc = arc.replace(line, line.replace(vals.group(1), new_vals))
     return text.replace(block, block.replace(pblock, pblock.replace(arc, new_arc)))
+
+
+def pin_column_to_edge(src: Path, cell: str, dst: Path, gap: float) -> Path:
+    """Every Metal2 pin of the slice lengthened down to `gap` above its bottom edge (the
+    slice's own DRC stays clean; the same slice in the flipped row below faces it across the
+    shared VSS edge)."""
+    ly, c = _load(src, cell)
+    m2, pin = zgds.layer(ly, "Metal2"), zgds.layer(ly, "Metal2.pin")
+    g = round(gap / ly.dbu)
+    n = 0
+    for s in list(c.shapes(pin).each()):
+        b = s.bbox()
+        if s.is_box() and b.bottom > g:
+            c.shapes(m2).insert(kdb.Box(b.left, g, b.right, b.bottom + 1))
+            c.shapes(pin).insert(kdb.Box(b.left, g, b.right, b.bottom + 1))
+            n += 1
+    if not n:
+        raise RuntimeError(f"{cell}: no Metal2 column to lengthen")
+    ly.write(str(dst))
+    return dst

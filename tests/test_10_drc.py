@@ -5,7 +5,7 @@ ignores the edge rules (moved towards its edge) must fail beside the kit's cells
 import pytest
 
 from conftest import result
-from damage import m1_spacing_cut, shift_content
+from damage import m1_spacing_cut, pin_column_to_edge, shift_content
 from zeroripple import array, drc, flow, kit, kitcells
 
 
@@ -46,3 +46,17 @@ def test_slice_ignoring_the_edge_rules_fails_beside_kit_cells(tmp_path):
     assert beside["errors"] > alone["errors"], (alone, beside)
     assert beside["by_rule"].get("NW.d", 0) >= 1, beside
     assert result(kit.BUILD / "kit_array" / "drc.json")["errors"] == 0
+
+
+def test_pin_column_at_the_row_edge_fails_in_the_array(tmp_path):
+    """cml_sel2 with its Metal2 pin columns run down to 60 nm from its VSS edge (as its select
+    pins once were, found by the block's DRC where the placer stacked two slices): clean alone,
+    but the array, which stacks every slice over itself across both shared rails, catches it."""
+    cell = "cml_sel2"
+    bad = pin_column_to_edge(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", 0.06)
+    assert drc.run(bad, cell, tmp_path / "drc_cell")["errors"] == 0
+    gds = array.build(tmp_path / "array.gds", {"cml_tap": flow.gds_path("cml_tap"), cell: bad})
+    r = drc.run(gds, array.TOP, tmp_path / "drc")
+    assert r["by_rule"].get("M2.b", 0) >= 1, r
+    good = array.build(tmp_path / "good" / "array.gds", {"cml_tap": flow.gds_path("cml_tap"), cell: flow.gds_path(cell)})
+    assert drc.run(good, array.TOP, tmp_path / "good" / "drc")["errors"] == 0

@@ -29,7 +29,7 @@ MACRO cml_and2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END B_N
   PIN B_P

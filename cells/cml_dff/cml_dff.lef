@@ -719,7 +719,7 @@ MACRO cml_dff
       RECT 25.760 2.120 25.960 2.840 ;
       RECT 26.540 2.375 26.740 7.285 ;
       RECT 27.020 3.215 27.220 8.545 ;
-      RECT 28.460 0.060 28.660 0.360 ;
+      RECT 28.460 0.105 28.660 0.360 ;
       RECT 29.420 0.360 29.620 10.980 ;
       RECT 29.900 0.360 30.100 10.980 ;
       RECT 31.320 6.320 31.520 7.040 ;
@@ -872,7 +872,7 @@ MACRO cml_dff
       RECT 57.740 3.215 57.940 8.545 ;
       RECT 58.220 0.360 58.420 10.980 ;
       RECT 58.700 0.360 58.900 10.980 ;
-      RECT 59.180 0.060 59.380 10.980 ;
+      RECT 59.180 0.105 59.380 10.980 ;
       RECT 59.660 0.360 59.860 10.980 ;
     LAYER Metal3 ;
       RECT 0.340 6.620 30.360 6.820 ;

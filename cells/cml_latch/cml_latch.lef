@@ -21,7 +21,7 @@ MACRO cml_latch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END CLK_P
   PIN D_N

@@ -53,7 +53,7 @@ MACRO cml_sel2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 29.420 0.060 29.620 10.980 ;
+        RECT 29.420 0.105 29.620 10.980 ;
     END
   END S_P
   PIN VBIAS

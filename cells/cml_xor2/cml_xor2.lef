@@ -37,7 +37,7 @@ MACRO cml_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 28.460 0.060 28.660 10.980 ;
+        RECT 28.460 0.105 28.660 10.980 ;
     END
   END B_P
   PIN VBIAS

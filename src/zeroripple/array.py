@@ -1,6 +1,8 @@
-"""The abutment array: every slice side by side in a row, the same row flipped (FS) on top of
-it, and tap slices at the row ends, so that the kit's DRC sees every abutment the library allows
-(left/right neighbours, mirrored neighbours, shared rails of flipped rows)."""
+"""The abutment array: every slice side by side in a row, then three rows stacked as a placer
+stacks them (FS, N, FS: each row shares an edge with the next, VDD with VDD, VSS with VSS) with
+every slice over itself at the same x, and tap slices at the row ends, so that the kit's DRC sees
+every abutment the library allows (left/right neighbours, mirrored neighbours, both shared rails
+of flipped rows with the same shapes facing each other across them)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,11 +14,11 @@ TOP = "zr_array"
 
 def rows(cells: list[str]) -> list[list[tuple[str, bool]]]:
     """(cell, mirrored in x) per row; taps at both ends, each logic cell next to itself and its
-    mirror image, and next to every other cell."""
+    mirror image, and next to every other cell; rows 1 to 3 alike (each slice above itself)."""
     logic = [c for c in cells if c != "cml_tap"]
     r0 = ["cml_tap"] + [c for c in logic for _ in (0, 1)] + ["cml_tap"]
     r1 = ["cml_tap"] + list(reversed(logic)) + logic + ["cml_tap"]
-    return [[(c, i % 2 == 1) for i, c in enumerate(r0)], [(c, False) for c in r1]]
+    return [[(c, i % 2 == 1) for i, c in enumerate(r0)]] + [[(c, False) for c in r1]] * 3
 
 
 def build(out: Path, gds: dict[str, Path]) -> Path:
@@ -35,11 +37,12 @@ def build(out: Path, gds: dict[str, Path]) -> Path:
             W = round(_width(ly, cell) / ly.dbu)
             H = round(frame().height / ly.dbu)
             h = H
-            # row 1 is flipped about x (FS): its VDD edge meets row 0's VDD edge
-            if ri == 0:
-                t = kdb.Trans(kdb.Trans.M90, x + W, 0) if mirror else kdb.Trans(kdb.Trans.R0, x, 0)
+            # odd rows are flipped about x (FS): row 1's VDD edge meets row 0's, row 2's VSS
+            # edge row 1's, row 3's VDD edge row 2's
+            if ri % 2 == 0:
+                t = kdb.Trans(kdb.Trans.M90, x + W, ri * H) if mirror else kdb.Trans(kdb.Trans.R0, x, ri * H)
             else:
-                t = kdb.Trans(kdb.Trans.M0, x, 2 * H)
+                t = kdb.Trans(kdb.Trans.M0, x, (ri + 1) * H)
             top.insert(kdb.CellInstArray(c.cell_index(), t))
             x += W
         y += h

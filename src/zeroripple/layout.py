@@ -433,13 +433,19 @@ class SliceLayout:
             self.via(1, net, x, rail)
         self.column(net, x, min(ys), max(ys))
         if pin:
-            r = self.r
-            self.rect("Metal2", net, x - r.mx_w / 2, min(ys) - r.m2_pad_len / 2, x + r.mx_w / 2,
-                      max(ys) + r.m2_pad_len / 2, pin=True)
+            r, keep = self.r, self.edge_keep("Metal2")
+            self.rect("Metal2", net, x - r.mx_w / 2, max(min(ys) - r.m2_pad_len / 2, keep), x + r.mx_w / 2,
+                      min(max(ys) + r.m2_pad_len / 2, self.f.height - keep), pin=True)
         for t in tracks:
             self.via(2, net, x, self.f.m3_track_y(t))
             self.lane(net, t, x, x)
         return x
+
+    def edge_keep(self, layer: str) -> float:
+        """How far a shape on `layer` stays from the slice's top and bottom edges: half the
+        layer's spacing, so that the same shape in the slice above or below (a flipped row
+        shares the edge) keeps the full spacing from it."""
+        return _on_grid(self._prim(layer).min_space / 2)
 
     def draw_rails(self):
         r = self.r

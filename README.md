@@ -103,7 +103,7 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 
 | check | where | the damaged copy that must fail it |
 |---|---|---|
-| the kit's DRC (run_drc.py --no_density, maximal deck) is zero on every cell, the abutment array and every slice between the kit's own cells | test_10 | a Metal1 space 20 nm below the rule; a slice moved 0.34 um towards its edge beside kit cells; a filler a site too narrow between kit cells |
+| the kit's DRC (run_drc.py --no_density, maximal deck) is zero on every cell, the abutment array (every slice beside itself, its mirror and every other slice, and over itself across both shared rails) and every slice between the kit's own cells | test_10 | a Metal1 space 20 nm below the rule; a slice's pin columns run to 60 nm from its VSS edge (clean alone, caught stacked); a slice moved 0.34 um towards its edge beside kit cells; a filler a site too narrow between kit cells |
 | no slice equals a kit cell (XOR of Activ, GatPoly, Metal1, every orientation) | test_12 | the kit's sg13g2_inv_1 renamed, plain and mirrored |
 | the kit's LVS (deep) matches the hand CDL, pins paired by name, every sub-circuit | test_20 | the only contact of a node removed (the tail strap's); sel2's D0/D1 swapped; the latch's D and CLK swapped; the dff's master-to-slave net cut; a wrong device width in the CDL |
 | extracted (Magic) netlists match their Verilog model and reach their stated swing at typ and slow | test_50 | the same swaps and cut, simulated |
