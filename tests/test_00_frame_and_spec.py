@@ -54,3 +54,19 @@ def test_finger_too_wide_for_band_refused():
     spec = replace(library.SPECS["cml_buf_x1"], pair_nf=1)
     with pytest.raises(LayoutError, match="raise the finger count"):
         generate("cml_buf_x1", spec, sizing.size(spec, "buf"))
+
+
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3"])
+def test_shape_at_the_row_edge_refused(layer):
+    """The frame keeps every signal-layer shape half the layer's spacing from the slice's top and
+    bottom edges (a stacked row's slice faces it there): a generator that draws closer is stopped
+    with the rule's value; a shape at that distance passes."""
+    from zeroripple.layout import LayoutError
+    s = flow.make_slice("cml_buf_x1")
+    keep = s.edge_keep(layer)
+    assert keep == pytest.approx(kit.tech().tech.primitives[layer].min_space / 2, abs=kit.tech().tech.grid)
+    with pytest.raises(LayoutError, match="top or bottom edge"):
+        s.rect(layer, "VSS", 0.0, keep - 0.06, 0.2, 1.0)
+    with pytest.raises(LayoutError, match="top or bottom edge"):
+        s.rect(layer, "VSS", 0.0, s.f.height - 1.0, 0.2, s.f.height)
+    s.rect(layer, "VSS", 0.0, keep, 0.2, 1.0)

@@ -71,7 +71,9 @@ def test_liberty_delays_grow_with_load(corner):
     load) whose delay and transition grow with the load; a table read backwards is caught."""
     text = (REPO / "lib" / f"zeroripple_{corner}.lib").read_text()
     d = views.liberty_delays(text)
-    assert all(len(d[(c, a, z)]) == 3 for c in flow.LOGIC for (cc, a, z) in d if cc == c)
+    from zeroripple.library import LOAD_STEPS
+    assert set(flow.LOGIC) <= {c for c, _, _ in d}
+    assert all(len(t) == len(LOAD_STEPS) for (c, _, _), t in d.items() if c in flow.LOGIC)
     assert views.load_table_faults(text) == []
     (cell, rel, pin), t = next((k, v) for k, v in d.items() if len(v) == 3)
     vals = ", ".join(f"{t[c]:.5f}" for c in sorted(t))

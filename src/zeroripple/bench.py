@@ -230,6 +230,12 @@ def _spec_for(cell, spec):
     return library.SPECS[cell]
 
 
+def cell_load(cell: str) -> float:
+    """The cell's bench load per output rail [F] (library.CLOAD, else CLOAD)."""
+    from . import library
+    return library.CLOAD.get(cell, CLOAD)
+
+
 def bench_name(cell: str, rate_gbps: float, kind: str = "prbs", tag: str = "") -> str:
     """tag: a further bench of the same cell and rate (another load: '_c20f')."""
     return f"{cell}_{rate_gbps:g}g{tag}_{kind}" if kind == "prbs" else f"{cell}_{kind}"
@@ -398,9 +404,8 @@ def write_timing_bench(cell, netlist, corner, out_dir, name: str, period: float,
     Q_N and D_N to Q_P (0 V sources), with a 100 ps, 50 uA kick into Q_P at the start to leave
     the symmetric operating point. Writes time, v(z_p), v(z_n), v(clk_p), v(clk_n) to
     <name>.dat."""
-    from . import library
     spec = _spec_for(cell, spec)
-    cload = library.CLOAD.get(cell, CLOAD) if cload is None else cload
+    cload = cell_load(cell) if cload is None else cload
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
     topology, head, _, c = _common(cell, netlist, corner, spec, run, cload)

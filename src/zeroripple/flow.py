@@ -132,15 +132,15 @@ def char_rate(cell: str) -> float:
 def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
     """One ngspice session runs every logic cell's PRBS7 bench at `corner`; results to JSON."""
     from . import bench, measure, ngspice
+    from .library import LOAD_STEPS
     cells = cells or LOGIC
-    from . import library
     out = _fresh(BUILD / "char" / source / corner)
     paths = []
     for c in cells:
         paths += bench.write_benches([(c, netlist_for(c, source))], corner, out.parent, char_rate(c))
         for k in LOAD_STEPS:          # the Liberty's load index: the same bench at other loads
             if k != 1.0:
-                cl = k * library.CLOAD.get(c, bench.CLOAD)
+                cl = k * bench.cell_load(c)
                 paths.append(bench.write_prbs_bench(c, netlist_for(c, source), corner, out.parent, char_rate(c),
                                                     cload=cl, tag=load_tag(cl)))
     ngspice.run_corner(paths, corner, out.parent)
@@ -149,16 +149,13 @@ def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
         m = measure.measure(c, corner, out.parent, char_rate(c))
         m["loads"] = {}
         for k in LOAD_STEPS:
-            cl = k * library.CLOAD.get(c, bench.CLOAD)
+            cl = k * bench.cell_load(c)
             mk = m if k == 1.0 else measure.measure(c, corner, out.parent, char_rate(c), tag=load_tag(cl))
             m["loads"][f"{cl * 1e15:g}"] = {"delay_ps": mk["delay_ps"], "slew_ps": mk["slew_ps"],
                                             "bit_errors": mk["bit_errors"]}
         res[c] = m
         _write_json(out / f"{c}.result.json", m)
     return res
-
-
-LOAD_STEPS = (0.5, 1.0, 2.0)   # the Liberty's load index: these times each cell's bench load
 
 
 def load_tag(cload: float) -> str:

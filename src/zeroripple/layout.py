@@ -220,8 +220,15 @@ class SliceLayout:
     def _prim(self, n):
         return kit.tech().tech.primitives[n]
 
+    EDGE_KEPT = ("Metal2", "Metal3", "Metal4", "Metal5")   # the frame's signal layers
+
     def rect(self, layer: str, net: Optional[str], x0, y0, x1, y1, pin=False):
         from pdkmaster.technology import geometry as geo
+        if layer in self.EDGE_KEPT:
+            keep = self.edge_keep(layer)
+            if min(y0, y1) < keep - 1e-6 or max(y0, y1) > self.f.height - keep + 1e-6:
+                raise LayoutError(f"{self.name}: {layer} of {net} [{min(y0, y1):.3f},{max(y0, y1):.3f}] within "
+                                  f"{keep} um of the slice's top or bottom edge (a stacked row's shape faces it)")
         shape = geo.Rect(left=round(x0, 4), bottom=round(y0, 4), right=round(x1, 4), top=round(y1, 4))
         kw = {}
         if pin:

@@ -57,6 +57,8 @@ TOPOLOGY = {"cml_buf_x1": "buf", "cml_buf_x2": "buf", "cml_and2": "and2", "cml_x
             "cml_tail_mirror": "mirror", "cmos2cml": "cmos2cml", "cml_buf_ls1": "ls", "cml_buf_ls2": "ls"}
 # bench load per output rail (default bench.CLOAD, 10 fF): x2 drives twice x1's load
 CLOAD = {"cml_buf_x2": 20e-15}
+# the Liberty's load index: a cell's bench load times each of these (one bench per step)
+LOAD_STEPS = (0.5, 1.0, 2.0)
 # rate of the typ/slow table where it is not flow.CHAR_RATE: the latch's clock-to-Q and the
 # dff's set-up each take most of a 2.5 Gbit/s half bit (Q's time constant is ~150 ps: 1.87 kohm
 # on ~80 fF), so their tables are taken where Q settles within the clock phase; it is also

@@ -19,9 +19,8 @@ STREAMS_AS = {"A": "B", "B": "S", "S": "A"}
 
 def run(cells, netlist_for, char_rate, out: Path) -> dict:
     """{cell: {'delay_ps', 'bit_errors', 'rate_gbps'}}: the re-simulated arc of every cell."""
-    from . import library
     paths = [bench.write_prbs_bench(c, netlist_for(c), CORNER, out, char_rate(c), nbits=BITS,
-                                    cload=library.CLOAD.get(c, bench.CLOAD), streams_as=STREAMS_AS)
+                                    cload=bench.cell_load(c), streams_as=STREAMS_AS)
              for c in cells]
     ngspice.run_corner(paths, CORNER, out)
     res = {}
@@ -41,14 +40,13 @@ def arc_of(cell: str, topology: str) -> tuple[str, str]:
 
 def failures(lib_text: str, resim: dict, topology_of, arc_delay) -> list[str]:
     """Cells whose re-simulated arc is off its Liberty value by more than TOLERANCE (or missing)."""
-    from . import library
     from .views import liberty_delays
     lib = liberty_delays(lib_text)
     bad = []
     for cell, m in resim.items():
         topo = topology_of(cell)
         a, z = arc_of(cell, topo)
-        load_pf = round(library.CLOAD.get(cell, bench.CLOAD) * 1e12, 5)
+        load_pf = round(bench.cell_load(cell) * 1e12, 5)
         want = lib.get((cell, a, z), {}).get(load_pf)             # at the table's (the bench's) load
         got = arc_delay(topo, m) * 1e-3                      # ns, as the Liberty
         if want is None:

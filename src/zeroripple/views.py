@@ -320,7 +320,9 @@ def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict, checks:
 # ------------------------------------------------------------------------------ Liberty
 def liberty(corner: str, cells: list[dict]) -> str:
     """One Liberty library per corner. cells: dicts with name, topology, area, ports,
-    delay_ps, slew_ps, cin_f {input pin: F}, idd_mean (A), vdd."""
+    loads [(load pF, delay ps, transition ps)] at library.LOAD_STEPS, cin_f {input pin: F},
+    idd_mean (A), vdd."""
+    from . import bench
     c = kit.CORNERS[corner]
     out = [f"library (zeroripple_{corner}) {{",
            "  delay_model : table_lookup ;",
@@ -341,7 +343,7 @@ def liberty(corner: str, cells: list[dict]) -> str:
            # delays and transitions indexed by the output load (the differential pair's
            # delay, one per rail, from benches at half, one and two times the cell's bench load)
            "  lu_table_template (zr_load) {", "    variable_1 : total_output_net_capacitance ;",
-           '    index_1 ("0.00500, 0.01000, 0.02000") ;', "  }"]
+           f'    index_1 ("{_load_index(bench.CLOAD)}") ;', "  }"]
     pg = ["    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
           "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
     for cl in sorted(cells, key=lambda d: d["name"]):
@@ -382,7 +384,9 @@ def liberty(corner: str, cells: list[dict]) -> str:
                     continue
                 clock = (a, z) in CLOCK_ARCS or (_other(a), z) in CLOCK_ARCS
                 edge = ("rising_edge" if a.endswith("_P") else "falling_edge") if clock else None
-                idx = ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"])
+                idx = _load_index(bench.cell_load(cl["name"]))
+                if idx != ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"]):
+                    raise ValueError(f"{cl['name']}: characterized at loads {cl['loads']}, not at {idx} pF")
                 table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
                 d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
                 out += ["      timing () {", f'        related_pin : "{a}" ;',
@@ -420,6 +424,12 @@ def _support_pins(cl: dict) -> list[str]:
                         f'        fall_transition (scalar) {{ values ("{sf * 1e-3:.5f}") ; }}', "      }"]
         out.append("    }")
     return out
+
+
+def _load_index(cload: float) -> str:
+    """A Liberty load index [pF]: the bench load times each of library.LOAD_STEPS."""
+    from .library import LOAD_STEPS
+    return ", ".join(f"{k * cload * 1e12:.5f}" for k in LOAD_STEPS)
 
 
 def liberty_delays(text: str, table: str = "cell_rise") -> dict:
