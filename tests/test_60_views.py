@@ -79,3 +79,34 @@ def test_liberty_delays_grow_with_load(corner):
     vals = ", ".join(f"{t[c]:.5f}" for c in sorted(t))
     backwards = text.replace(vals, ", ".join(f"{t[c]:.5f}" for c in sorted(t, reverse=True)), 1)
     assert any(f.startswith(f"{cell}/{rel}/{pin} ") for f in views.load_table_faults(backwards))
+
+
+@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+def test_failed_load_bench_stays_out_of_the_liberty(corner):
+    """Every point of a Liberty load table comes from a bench that worked (no bit error, enough
+    timed edges): a char result whose heaviest-load bench made a bit error stops the views;
+    every characterized cell as built passes."""
+    for cell in flow.LOGIC:
+        m = flow._char(corner, cell)
+        assert len(flow.load_points(cell, corner, flow.CELLS[cell], m)) == len(m["loads"]) > 1
+    m = flow._char(corner, "cml_sel2")
+    heavy = max(m["loads"], key=float)
+    bad = dict(m, loads=dict(m["loads"], **{heavy: dict(m["loads"][heavy], bit_errors=1)}))
+    with pytest.raises(flow.FlowError, match=f"cml_sel2 at {corner}, {heavy} fF"):
+        flow.load_points("cml_sel2", corner, "sel2", bad)
+    few = dict(m, loads=dict(m["loads"], **{heavy: dict(m["loads"][heavy], delay_n=2)}))
+    with pytest.raises(flow.FlowError, match="2 timed edges"):
+        flow.load_points("cml_sel2", corner, "sel2", few)
+
+
+def test_liberty_refuses_loads_off_its_index():
+    """A cell characterized at other loads than its index (bench load times LOAD_STEPS) is not
+    written into a table it does not fit."""
+    m = flow._char("typ", "cml_buf_x1")
+    pts = flow.load_points("cml_buf_x1", "typ", "buf", m)
+    cl = dict(name="cml_buf_x1", topology="buf", area=1.0, cin_f=m["cin_f"], idd_mean=m["idd_mean"],
+              checks=None, loads=pts)
+    assert "cml_buf_x1" in views.liberty("typ", [cl])
+    shifted = [(c_pf * 2, d, s) for c_pf, d, s in pts]
+    with pytest.raises(ValueError, match="characterized at loads"):
+        views.liberty("typ", [dict(cl, loads=shifted)])

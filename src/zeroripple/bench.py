@@ -236,8 +236,13 @@ def cell_load(cell: str) -> float:
     return library.CLOAD.get(cell, CLOAD)
 
 
+def load_tag(cload: float) -> str:
+    """The bench_name tag of a bench at another output load than the cell's own ('_c20f')."""
+    return f"_c{cload * 1e15:g}f"
+
+
 def bench_name(cell: str, rate_gbps: float, kind: str = "prbs", tag: str = "") -> str:
-    """tag: a further bench of the same cell and rate (another load: '_c20f')."""
+    """tag: a further bench of the same cell and rate (another load: load_tag)."""
     return f"{cell}_{rate_gbps:g}g{tag}_{kind}" if kind == "prbs" else f"{cell}_{kind}"
 
 

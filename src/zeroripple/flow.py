@@ -142,7 +142,7 @@ def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
             if k != 1.0:
                 cl = k * bench.cell_load(c)
                 paths.append(bench.write_prbs_bench(c, netlist_for(c, source), corner, out.parent, char_rate(c),
-                                                    cload=cl, tag=load_tag(cl)))
+                                                    cload=cl, tag=bench.load_tag(cl)))
     ngspice.run_corner(paths, corner, out.parent)
     res = {}
     for c in cells:
@@ -150,16 +150,11 @@ def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
         m["loads"] = {}
         for k in LOAD_STEPS:
             cl = k * bench.cell_load(c)
-            mk = m if k == 1.0 else measure.measure(c, corner, out.parent, char_rate(c), tag=load_tag(cl))
-            m["loads"][f"{cl * 1e15:g}"] = {"delay_ps": mk["delay_ps"], "slew_ps": mk["slew_ps"],
-                                            "bit_errors": mk["bit_errors"]}
+            mk = m if k == 1.0 else measure.measure(c, corner, out.parent, char_rate(c), tag=bench.load_tag(cl))
+            m["loads"][f"{cl * 1e15:g}"] = {q: mk[q] for q in ("delay_ps", "slew_ps", "bit_errors", "delay_n")}
         res[c] = m
         _write_json(out / f"{c}.result.json", m)
     return res
-
-
-def load_tag(cload: float) -> str:
-    return f"_c{cload * 1e15:g}f"
 
 
 def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
@@ -746,6 +741,20 @@ def _arc_delay(topo: str, m: dict) -> float:
     return m["delay_ps"]
 
 
+def load_points(cell: str, corner: str, topo: str, m: dict) -> list[tuple[float, float, float]]:
+    """The Liberty table of one cell at one corner: (load pF, arc delay ps, transition ps) at
+    each load it was characterized at (stage_char); a load whose bench failed stops the views."""
+    from .measure import bench_failure
+    pts = []
+    for k, v in m["loads"].items():
+        why = bench_failure(v)
+        if why:
+            raise FlowError(f"{cell} at {corner}, {k} fF: the bench failed ({why}); its delay cannot go "
+                            f"into the Liberty: fix the cell or its bench, then make char")
+        pts.append((float(k) * 1e-3, _arc_delay(topo, dict(v, rate_gbps=m["rate_gbps"])), v["slew_ps"]))
+    return sorted(pts)
+
+
 def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path]:
     """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results.
     root: where the committed views live (the repository; a copy in tests)."""
@@ -779,10 +788,8 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(cell, topo, ports, delays, checks)
         for corner in CORNERS_ALL:
             m = _char(corner, cell)
-            # (load pF, arc delay ps, transition ps) at each characterized load
-            loads = sorted((float(k) * 1e-3, _arc_delay(topo, dict(v, rate_gbps=m["rate_gbps"])), v["slew_ps"])
-                           for k, v in m["loads"].items())
-            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], loads=loads,
+            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"],
+                                          loads=load_points(cell, corner, topo, m),
                                           cin_f=m["cin_f"], idd_mean=m["idd_mean"],
                                           checks=_timing(corner, cell) if cell in CLOCKED else None))
     for corner in CORNERS_ALL:

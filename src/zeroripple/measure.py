@@ -61,6 +61,17 @@ def edge_delays(t, sig, level: float, t_in, want, skip: int, n: int, T: float) -
     return delays
 
 
+# a delay is an average over at least this many measured output edges
+MIN_EDGES = 10
+
+
+def bench_failure(m: dict) -> str | None:
+    """Why a PRBS bench's delay cannot be used (bit errors, too few timed edges), else None."""
+    if m["bit_errors"] or m["delay_n"] < MIN_EDGES:
+        return f"{m['bit_errors']} bit errors, {m['delay_n']} timed edges (at least {MIN_EDGES})"
+    return None
+
+
 def measure(cell_name: str, corner: str, out_dir, rate_gbps: float, tag: str = "") -> dict:
     run = Path(out_dir) / corner
     name = bench.bench_name(cell_name, rate_gbps, tag=tag)

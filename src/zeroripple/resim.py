@@ -40,19 +40,20 @@ def arc_of(cell: str, topology: str) -> tuple[str, str]:
 
 def failures(lib_text: str, resim: dict, topology_of, arc_delay) -> list[str]:
     """Cells whose re-simulated arc is off its Liberty value by more than TOLERANCE (or missing)."""
-    from .views import liberty_delays
+    from .measure import bench_failure
+    from .views import liberty_delays, load_pf_of
     lib = liberty_delays(lib_text)
     bad = []
     for cell, m in resim.items():
         topo = topology_of(cell)
         a, z = arc_of(cell, topo)
-        load_pf = round(bench.cell_load(cell) * 1e12, 5)
+        load_pf = load_pf_of(bench.cell_load(cell))
         want = lib.get((cell, a, z), {}).get(load_pf)             # at the table's (the bench's) load
         got = arc_delay(topo, m) * 1e-3                      # ns, as the Liberty
         if want is None:
             bad.append(f"{cell}: no {a}->{z} arc at {load_pf} pF in the Liberty")
-        elif m["bit_errors"] or m["delay_n"] < 10:
-            bad.append(f"{cell}: re-simulation did not work ({m['bit_errors']} bit errors, {m['delay_n']} edges)")
+        elif bench_failure(m):
+            bad.append(f"{cell}: re-simulation did not work ({bench_failure(m)})")
         elif abs(got / want - 1) > TOLERANCE:
             bad.append(f"{cell}: {a}->{z} re-simulated {got * 1e3:.1f} ps, Liberty {want * 1e3:.1f} ps")
     return bad

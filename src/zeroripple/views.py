@@ -375,6 +375,12 @@ def liberty(corner: str, cells: list[dict]) -> str:
                             f'        rise_constraint (scalar) {{ values ("{v:.5f}") ; }}',
                             f'        fall_constraint (scalar) {{ values ("{v:.5f}") ; }}', "      }"]
             out.append("    }")
+        # the cell's load index (its bench load times library.LOAD_STEPS) and its tables there
+        idx = _load_index(bench.cell_load(cl["name"]))
+        if idx != ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"]):
+            raise ValueError(f"{cl['name']}: characterized at loads {cl['loads']} pF, not at {idx} pF: make char")
+        table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
+        d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
         for o in role["outputs"]:
             out += [f"    pin ({o}) {{", "      direction : output ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
@@ -384,11 +390,6 @@ def liberty(corner: str, cells: list[dict]) -> str:
                     continue
                 clock = (a, z) in CLOCK_ARCS or (_other(a), z) in CLOCK_ARCS
                 edge = ("rising_edge" if a.endswith("_P") else "falling_edge") if clock else None
-                idx = _load_index(bench.cell_load(cl["name"]))
-                if idx != ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"]):
-                    raise ValueError(f"{cl['name']}: characterized at loads {cl['loads']}, not at {idx} pF")
-                table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
-                d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
                 out += ["      timing () {", f'        related_pin : "{a}" ;',
                         f"        timing_sense : {sense} ;"] + \
                        ([f"        timing_type : {edge} ;"] if clock else []) + [
@@ -426,10 +427,15 @@ def _support_pins(cl: dict) -> list[str]:
     return out
 
 
+def load_pf_of(cload: float) -> float:
+    """A load [F] as the Liberty writes it and liberty_delays reads it back [pF]."""
+    return round(cload * 1e12, 5)
+
+
 def _load_index(cload: float) -> str:
     """A Liberty load index [pF]: the bench load times each of library.LOAD_STEPS."""
     from .library import LOAD_STEPS
-    return ", ".join(f"{k * cload * 1e12:.5f}" for k in LOAD_STEPS)
+    return ", ".join(f"{load_pf_of(k * cload):.5f}" for k in LOAD_STEPS)
 
 
 def liberty_delays(text: str, table: str = "cell_rise") -> dict:

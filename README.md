@@ -108,7 +108,7 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 | the kit's LVS (deep) matches the hand CDL, pins paired by name, every sub-circuit | test_20 | the only contact of a node removed (the tail strap's); sel2's D0/D1 swapped; the latch's D and CLK swapped; the dff's master-to-slave net cut; a wrong device width in the CDL |
 | extracted (Magic) netlists match their Verilog model and reach their stated swing at typ and slow | test_50 | the same swaps and cut, simulated |
 | one arc a cell, re-simulated with a stimulus of its own, within 10 % of the committed Liberty | test_58 | a Liberty delay halved |
-| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc's delay and transition grow with load | test_60 | a Liberty delay halved; a LEF pin moved off its shape; a load table read backwards |
+| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc's delay and transition grow with load, each table point from a bench with no bit error | test_60 | a Liberty delay halved; a LEF pin moved off its shape; a load table read backwards; a load bench with a bit error or too few timed edges; loads off the cell's index |
 | the demonstrator's bits, eye and rate; the block's DRC, LVS, power check, untouched CML nets | test_65, test_67 | a join of the demonstrator cut; block labels swapped; a supply pin opened; a CML net's dont_touch cleared |
 | Phase 2: the pair's DRC, its ladders built from its extraction, a slice driving a slice through it | test_69 | the pair's rails closer than TopMetal2's space |
 
