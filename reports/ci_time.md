@@ -13,8 +13,10 @@
 | e272dff | + Phase 2 interconnect (make link), ground-current ripple, every logic slice against its kit cell | 317 passed | 46 min 19 s (incl. venv; make test 2779 s, of it pytest 377 s) |
 | 2e58fe8 | + Liberty tables over three loads (three times the characterization benches), pins kept off the row edges, every slice stacked over itself in the array | 321 passed | 46 min 39 s (incl. venv; make test 2800 s, of it pytest 329 s) |
 | d6742fd | + the row-edge keep-out as a frame rule, the Liberty load index from library.LOAD_STEPS | 323 passed | 39 min 59 s (incl. venv; make test 2399 s, of it pytest 281 s; user time 75 min) |
+| 3ebadc9 | + every Liberty load point from a bench that worked (no new bench) | 327 passed | 25 min 1 s (incl. venv; make test 1501 s, of it pytest 231 s; user time 47 min) |
 
 The run is CPU bound on two cores (user time 75-86 min in 40-47 min wall): the three corners'
 rate sweeps, the set-up/hold grids and the kit's DRC on every cell, array and the block take most
-of it. The last run is under the user's 60 minutes with 20 minutes to spare; the same clean clone
-on eight cores took 15 min 40 s (d6742fd, 323 passed).
+of it. The same work took 75 min of CPU on d6742fd and 47 min on 3ebadc9, which adds no bench: the
+host's speed varies that much between runs, so plan on the slower figure (40 min, 20 minutes
+under the user's 60). A clean clone of d6742fd on eight cores took 15 min 40 s (323 passed).
