@@ -10,6 +10,9 @@ export PYTHONPATH := $(CURDIR)/src
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python
 export FLOW_HOME ?= /opt/orfs/flow
+# the kit's folder under PDK_ROOT: flow/constraints.toml's [kit] name (ZR_KIT overrides it)
+KIT_DRAWN := $(shell awk -F'"' '/^\[kit\]/{k=1;next} /^\[/{k=0} k&&/^name/{print $$2}' flow/constraints.toml)
+export ZR_KIT ?= $(KIT_DRAWN)
 
 CELLS := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml cml_tap cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml_filler cml2cmos cml_mux21_demo
 LOGIC := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml
@@ -28,23 +31,31 @@ GDS_SRC := $(M)/slices.py $(M)/frame.py $(M)/layout.py $(M)/gds.py $(M)/kit.py $
 BENCH_SRC := $(foreach f,bench measure ngspice prbs timing dc bias kitcells demo_bench replica_bench \
                cml2cmos_bench sizing library spec kit,$(M)/$(f).py)
 
-.PHONY: all venv lib gds drc lvs pex char sweep timing dc kit demo block resim link plots corners views array test clean tools
-all: lib
+.PHONY: all help venv lib gds drc lvs pex char sweep timing dc kit demo block resim link plots corners views array \
+        test unmet release clean tools
+all: lib ## the main job (make lib)
+
+help: ## this list: every target with one line
+	@awk 'BEGIN{FS=":[^#]*## "} /^[a-z][a-z_]*:.*## /{printf "  make %-8s %s\n", $$1, $$2}' $(MAKEFILE_LIST)
 
 # ---------------------------------------------------------------- set-up (pinned venv from PyPI)
-$(VENV)/stamp: requirements.txt
+# after the tools check: a machine without the kit gets one line and nothing written
+$(VENV)/stamp: requirements.txt | tools
 	@command -v python3.11 >/dev/null || { echo "error: python3.11 not found: install Python 3.11"; exit 2; }
 	python3.11 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
-venv: $(VENV)/stamp
+venv: $(VENV)/stamp ## the pinned Python 3.11 venv in .venv (requirements.txt, from PyPI)
 
-tools:
-	@for t in klayout magic ngspice iverilog vvp sta openroad yosys; do command -v $$t >/dev/null || \
-	  { echo "error: '$$t' not on PATH: install it (README, Tools)"; exit 2; }; done
-	@test -x "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE=$(PYTHON_EXE) is not the kit's DRC/LVS Python: export PYTHON_EXE"; exit 2; }
-	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "error: $(PDK_ROOT)/ihp-sg13g2 missing: set PDK_ROOT"; exit 2; }
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: OpenROAD-flow-scripts not at FLOW_HOME=$(FLOW_HOME): set FLOW_HOME"; exit 2; }
+TOOLS := klayout magic ngspice iverilog vvp sta openroad yosys
+# each check stops make with one line naming the fix ($(error) in the recipe, before it runs)
+tools: ## check the tools, the kit and OpenROAD-flow-scripts; one line naming the fix when one is missing
+	$(foreach t,$(TOOLS),$(if $(shell command -v $(t)),,$(error '$(t)' not on PATH: install it (README, Tools))))
+	$(if $(wildcard $(PDK_ROOT)/$(ZR_KIT)/libs.tech),,$(error kit $(ZR_KIT) not found at $(PDK_ROOT)/$(ZR_KIT): \
+	  $(if $(filter $(KIT_DRAWN),$(ZR_KIT)),set PDK_ROOT to the folder that holds $(KIT_DRAWN),unset ZR_KIT: the library is drawn for $(KIT_DRAWN) only)))
+	$(if $(wildcard $(PYTHON_EXE)),,$(error PYTHON_EXE=$(PYTHON_EXE) is not there: export PYTHON_EXE, a Python with klayout, pandas and docopt for the kit's run_drc.py))
+	$(if $(wildcard $(FLOW_HOME)/Makefile),,$(error OpenROAD-flow-scripts not at FLOW_HOME=$(FLOW_HOME): set FLOW_HOME))
+	@true
 
 # ---------------------------------------------------------------- per-cell stages
 define CELL_RULES
@@ -59,17 +70,17 @@ build/$(1)/pex/$(1).pex.spice: build/$(1)/lvs.ok $(M)/extract.py
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
-gds: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
-drc: $(foreach c,$(CELLS),build/$(c)/drc.ok) build/array/drc.ok build/kit_array/drc.ok
-lvs: $(foreach c,$(CELLS),build/$(c)/lvs.ok)
+gds: $(foreach c,$(CELLS),build/$(c)/$(c).gds) ## every cell's GDS from source (build/<cell>/<cell>.gds)
+drc: $(foreach c,$(CELLS),build/$(c)/drc.ok) build/array/drc.ok build/kit_array/drc.ok ## the kit's DRC on every cell and both arrays
+lvs: $(foreach c,$(CELLS),build/$(c)/lvs.ok) ## the kit's LVS of every cell against its hand CDL
 PEX := $(foreach c,$(LOGIC) $(DCCELLS),build/$(c)/pex/$(c).pex.spice)
-pex: $(PEX)
+pex: $(PEX) ## Magic extraction of every simulated cell, one per corner's style
 
 build/array/drc.ok: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 	@echo "[array] abutment array DRC ..."; $(PY) -m zeroripple array && touch $@
 build/kit_array/drc.ok: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
 	@echo "[kit_array] slices beside the kit's cells, DRC ..."; $(PY) -m zeroripple kit_array && touch $@
-array: build/array/drc.ok build/kit_array/drc.ok
+array: build/array/drc.ok build/kit_array/drc.ok ## the abutment array and every slice between the kit's cells, DRC
 
 # ---------------------------------------------------------------- benches (one ngspice per corner)
 build/char/pex/%/done: $(PEX) $(BENCH_SRC)
@@ -85,13 +96,13 @@ build/dc/%/done: $(PEX) $(BENCH_SRC)
 
 build/resim/done: $(PEX) $(BENCH_SRC) $(M)/resim.py lib/zeroripple_typ.lib
 	@echo "[resim] one arc a cell against the committed Liberty ..."; $(PY) -m zeroripple resim && touch $@
-resim: build/resim/done
+resim: build/resim/done ## one arc a cell re-simulated against the committed Liberty
 
 # Phase 2: the TopMetal2 pair with and without its Metal1 ground strip (interconnect.py)
 build/link/done: build/demo/typ/done $(foreach c,cml_buf_x1 cml_buf_x2 cml_tail_mirror,build/$(c)/pex/$(c).pex.spice) \
                  $(GDS_SRC) $(BENCH_SRC) $(M)/interconnect.py $(M)/stack.py $(M)/field2d.py
 	@echo "[link] the TopMetal2 pair: DRC, extraction, RC ladders, benches ..."; $(PY) -m zeroripple link && touch $@
-link: build/link/done
+link: build/link/done ## Phase 2: the TopMetal2 pair with and without its ground strip
 
 build/demo/%/done: $(PEX) $(BENCH_SRC)
 	@echo "[demo] $* ..."; $(PY) -m zeroripple demo $* && touch $@
@@ -99,42 +110,47 @@ build/demo/%/done: $(PEX) $(BENCH_SRC)
 build/kit/%/done: $(BENCH_SRC) | $(VENV)/stamp tools
 	@echo "[kit] $* ..."; $(PY) -m zeroripple kit $* && touch $@
 
-char: $(foreach k,$(CORNERS),build/char/pex/$(k)/done)
-kit: $(foreach k,$(CORNERS),build/kit/$(k)/done)
-# eye and IDD(t) of each slice beside its kit cell, PNG into build/plots/ (not committed)
-plots: char kit
+char: $(foreach k,$(CORNERS),build/char/pex/$(k)/done) ## PRBS7 tables of every logic cell at every corner
+kit: $(foreach k,$(CORNERS),build/kit/$(k)/done) ## the kit's buf_1, mux2_1, dfrbp_1 on the slices' benches
+plots: char kit ## eye and IDD(t) of each slice beside its kit cell (PNG in build/plots/)
 	$(PY) -m zeroripple.plots
-dc: $(foreach k,$(CORNERS),build/dc/$(k)/done)
-# the 2:1 MUX demonstrator (an abutted row of slices), extracted, at typ and slow
-demo: build/demo/typ/done build/demo/slow/done
-timing: $(foreach k,$(CORNERS),build/timing/pex/$(k)/done)
-sweep: $(foreach k,$(CORNERS),build/sweep/pex/$(k)/done)
-# every table at every corner: typ and slow (the user's), fast (the kit's third Liberty corner)
-corners: char sweep timing kit
+dc: $(foreach k,$(CORNERS),build/dc/$(k)/done) ## stated DC tests: bias, termination, decap, cml2cmos
+demo: build/demo/typ/done build/demo/slow/done ## the 2:1 MUX demonstrator, extracted, at typ and slow
+timing: $(foreach k,$(CORNERS),build/timing/pex/$(k)/done) ## set-up, hold and the flip-flop's divide-by-2 rate
+sweep: $(foreach k,$(CORNERS),build/sweep/pex/$(k)/done) ## maximum PRBS7 rate of every logic cell
+corners: char sweep timing kit ## every table at every corner (typ, slow, fast)
 
 # ---------------------------------------------------------------- the slices in a real block
 # flow/zr_block.v through OpenROAD-flow-scripts ($$FLOW_HOME), the kit's DRC and LVS on its GDS
 build/block/done: $(foreach c,$(CELLS),build/$(c)/$(c).gds) $(wildcard flow/* flow/scripts/*) \
                   lib/zeroripple.lef $(wildcard lib/*.lib) $(M)/block.py
 	@echo "[block] ORFS + kit DRC/LVS ..."; $(PY) -m zeroripple block && touch $@
-block: build/block/done
+block: build/block/done ## flow/zr_block.v through ORFS, the kit's DRC/LVS, timed at every corner
 
 # ---------------------------------------------------------------- views and tables (committed)
-views: char sweep timing dc kit demo drc lvs
+views: char sweep timing dc kit demo drc lvs ## write the committed views, tables, reports, SDC and corners.tcl
 	$(PY) -m zeroripple views
 
 # views first (the block reads the library's LEF and Liberty), then the block, then the views
 # again (reports/block.md from the block's result)
-lib:
+lib: ## the main job: every cell from source -> DRC/LVS -> extraction -> tables and views
 	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit demo link
 	$(MAKE) views
 	$(MAKE) block
 	$(MAKE) views
+	@$(MAKE) unmet
 
 # ---------------------------------------------------------------- tests (CI: .ci/run)
-test: | $(VENV)/stamp tools
+test: | $(VENV)/stamp tools ## rebuild and run every check (CI runs exactly this through .ci/run)
 	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit demo block resim link
 	$(PY) -m pytest -q -n $(NPROC) tests
 
-clean:
+# the one list of figures not yet met (flow/targets.toml against the build's results)
+unmet: | $(VENV)/stamp ## print the target rows the build does not meet (reports/unmet.md)
+	@$(PY) -m zeroripple unmet
+
+release: | $(VENV)/stamp ## tag a release (version bump); refused while a target row is not met
+	@$(PY) -m zeroripple release
+
+clean: ## remove build/
 	rm -rf build

@@ -9,7 +9,8 @@ export ZR_FLOW = $(DESIGN_DIR)
 export ZR_ROOT = $(abspath $(DESIGN_DIR)/..)
 
 export VERILOG_FILES = $(ZR_FLOW)/zr_block.v
-export SDC_FILE      = $(ZR_FLOW)/constraint.sdc
+# generated from flow/constraints.toml (make views); so are flow/corners.tcl and the Liberty headers
+export SDC_FILE = $(ZR_FLOW)/constraint.sdc
 
 # The slices: lib/zeroripple.lef (CLASS CORE on the kit's CoreSite, three rows tall), the GDS
 # that `make gds` builds from source, and the library's own Liberty at the kit's corners.
@@ -24,6 +25,13 @@ export CDL_FILE = $(ZR_ROOT)/build/block/masters.cdl
 
 # fill cells only (the kit's decap cells break M1.b in the kit's DRC)
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# the only seed of the flow (detailed routing): flow/constraints.toml's [seeds] openroad
+export OR_SEED = 1
+
+# hold repaired at typ to this margin, so that the slow corner's derated hold holds too:
+# flow/constraints.toml's [flow] hold_slack_margin
+export HOLD_SLACK_MARGIN = 0.2
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55

@@ -26,3 +26,20 @@ def damage_dir(tmp_path: Path, cell: str) -> Path:
     d = tmp_path / cell
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+# Nothing may be skipped: a figure not yet met is a row of flow/targets.toml (printed by CI), not a
+# skipped or expected-to-fail test. A skip or xfail anywhere fails the session.
+_SKIPPED: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped:
+        _SKIPPED.append(report.nodeid)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _SKIPPED and not hasattr(session.config, "workerinput"):   # the controller decides (xdist)
+        print(f"\nerror: {len(_SKIPPED)} tests skipped or xfailed, which CI does not allow: "
+              + ", ".join(sorted(set(_SKIPPED))[:10]))
+        session.exitstatus = 1

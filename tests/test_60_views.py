@@ -35,7 +35,7 @@ def test_lef_pin_moved_off_its_shape_is_caught():
 def test_changed_committed_view_is_caught(tmp_path):
     """A copy of the committed views with one Liberty delay halved no longer equals the
     regenerated views."""
-    for rel in ["lib", "cells", "reports"]:
+    for rel in ["lib", "cells", "reports", "flow"]:
         shutil.copytree(REPO / rel, tmp_path / rel)
     flow.stage_views(check_only=True, root=tmp_path)          # the faithful copy passes
     from damage import liberty_delay_scaled
@@ -60,7 +60,7 @@ def test_opensta_reads_liberty(corner, tmp_path):
     lib = REPO / "lib" / f"zeroripple_{corner}.lib"
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {lib}\nputs [get_full_name [get_lib_cells */cml_sel2]]\nexit\n")
-    p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "cml_sel2" in out and "Error" not in out, out
 
@@ -105,7 +105,7 @@ def test_liberty_refuses_loads_off_its_index():
     m = flow._char("typ", "cml_buf_x1")
     pts = flow.load_points("cml_buf_x1", "typ", "buf", m)
     cl = dict(name="cml_buf_x1", topology="buf", area=1.0, cin_f=m["cin_f"], idd_mean=m["idd_mean"],
-              checks=None, loads=pts)
+              checks=None, loads=pts, max_cap_pf=flow.max_capacitance_pf("cml_buf_x1", "typ"))
     assert "cml_buf_x1" in views.liberty("typ", [cl])
     shifted = [(c_pf * 2, d, s) for c_pf, d, s in pts]
     with pytest.raises(ValueError, match="characterized at loads"):

@@ -6,6 +6,7 @@ label in the GDS (LVS), a supply pin taken off its net and a CML net's dont_touc
 copy of the final database (our two openroad gates). OpenSTA reads the library's Liberty at
 every corner with no warning and times paths through the CML cells' rails."""
 import os
+import re
 import shutil
 import subprocess
 
@@ -85,13 +86,47 @@ report_checks -through [get_pins u_df/Q_P] -format end
 
 @pytest.mark.parametrize("corner", flow.CORNERS_ALL)
 def test_opensta_times_paths_through_cml_rails(corner, tmp_path):
-    kitlib = kit.kit_path("libs.ref", "sg13g2_stdcell", "lib",
-                          {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-                           "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}[corner])
+    kitlib = kit.kit_path("libs.ref", "sg13g2_stdcell", "lib", kit.CORNERS[corner]["kit_liberty"])
     tcl = tmp_path / "sta.tcl"
     tcl.write_text(STA.format(kitlib=kitlib, ours=f"read_liberty {kit.REPO / 'lib' / f'zeroripple_{corner}.lib'}",
                               v=block.FLOW / "zr_block.v", sdc=block.FLOW / "constraint.sdc"))
-    p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "Warning" not in out and "Error" not in out, out
     assert out.count("Endpoint") >= 3 and "No paths found" not in out, out
+
+
+def test_block_timed_at_every_corner_with_its_own_rc():
+    """The routed block at every corner of flow/constraints.toml: setup and hold slack >= 0, each
+    run with its corner's RC factors and derates (flow/corners.tcl, as the sign-off log states)."""
+    from zeroripple import constraints
+    r = result(J)
+    assert sorted(r["signoff"]) == sorted(constraints.corners())
+    tcl = constraints.CORNERS_TCL.read_text()
+    for corner, s in r["signoff"].items():
+        assert s["setup_wns_ns"] >= 0 and s["hold_wns_ns"] >= 0, (corner, s)
+        log = (kit.BUILD / "block" / "zr_logs" / f"signoff_{corner}.log").read_text()
+        line = re.search(rf"^dict set zr_corners {corner} .*$", tcl, re.M).group(0)
+        rf, cf = (re.search(rf"{k} (\S+)", line).group(1) for k in ("res_factor", "cap_factor"))
+        assert f"zeroripple signoff corner: {corner} res_factor {rf} cap_factor {cf}" in log
+    assert r["timing_met"] and r["ok"]
+
+
+def test_block_timing_gate_fails_at_a_shorter_period(tmp_path):
+    """The same sign-off with the period cut to 40 % of the spec's: the slow corner's setup slack
+    goes negative (the gate can fail); the spec's period passes (above)."""
+    from zeroripple import constraints
+    flow_dir = tmp_path / "flow"
+    flow_dir.mkdir()
+    shutil.copy(constraints.CORNERS_TCL, flow_dir / "corners.tcl")
+    per = constraints.load()["clock"]["period"]
+    (flow_dir / "constraint.sdc").write_text(
+        constraints.SDC.read_text().replace(f"set clk_period {per:g}", f"set clk_period {per * 0.4:g}"))
+    env = dict(os.environ, ODB=str(block.results() / "6_final.odb"), ZR_FLOW=str(flow_dir), ZR_ROOT=str(kit.REPO),
+               ZR_CORNER="slow", PLATFORM_DIR=str(block.flow_home() / "platforms" / "ihp-sg13g2"),
+               ZR_SPEF=str(tmp_path / "slow.spef"))
+    p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit",
+                        str(block.FLOW / "scripts" / "signoff_sta.tcl")], capture_output=True, text=True, env=env)
+    assert p.returncode == 0, p.stdout + p.stderr
+    wns = float(re.search(r"^zeroripple setup wns: (-?[0-9.]+)", p.stdout, re.M).group(1))
+    assert wns < 0, p.stdout

@@ -21,8 +21,7 @@ import json
 import re
 from pathlib import Path
 
-from . import prbs
-from . import ngspice
+from . import extract, ngspice, prbs
 
 SETTLE_BITS = 8
 EDGE = 20e-12
@@ -184,6 +183,7 @@ def _half(spec, level: str, vdd: float) -> float:
 def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, str, list, dict]:
     topology = topology_of(cell)
     c = ngspice.corner(corner)
+    netlist = extract.at_corner(netlist, corner)        # the corner's own extraction style
     ports, devs = parse_subckt(netlist, cell)
     inst, node = _connect(ports, cell, topology, netlist)
     dut = to_spice(netlist, cell, run)
@@ -194,7 +194,7 @@ def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, 
             f"vdd vdd 0 DC {c['vdd']:.4f}",
             "Vidd vdd vdd_dut DC 0",
             "Viss vss_dut 0 DC 0",
-            *bias_lines(netlist, run),
+            *bias_lines(netlist, run, corner),
             f"Cp z_p 0 {cload:.4e}",
             f"Cn z_n 0 {cload:.4e}"]
     return topology, "\n".join(head), devs, c
@@ -203,15 +203,17 @@ def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, 
 MIRROR = "cml_tail_mirror"
 
 
-def bias_lines(dut_netlist, run: Path) -> list[str]:
+def bias_lines(dut_netlist, run: Path, corner: str) -> list[str]:
     """VBIAS as a library user gets it: the cml_tail_mirror slice fed by the reference current
-    (its spec's i_tail) into IREF. An extracted DUT gets the extracted mirror, a schematic DUT
-    the mirror's hand CDL. The mirror's VSS is ground itself (its current is not the DUT's)."""
+    (its spec's i_tail) into IREF. An extracted DUT gets the extracted mirror (in the corner's
+    extraction style), a schematic DUT the mirror's hand CDL. The mirror's VSS is ground itself
+    (its current is not the DUT's)."""
     from . import kit, library
     if str(dut_netlist).endswith(".pex.spice"):
         net = kit.BUILD / MIRROR / "pex" / f"{MIRROR}.pex.spice"
         if not net.exists():
             raise BenchError(f"{net} missing: extract the bias slice first (make pex)")
+        net = extract.at_corner(net, corner)
     else:
         net = kit.REPO / "cells" / MIRROR / f"{MIRROR}.cdl"
     ports, _ = parse_subckt(net, MIRROR)
@@ -391,11 +393,13 @@ def clock_pwl(period: float, first_rise: float, t_stop: float, v_hi: float, v_lo
               edge: float = EDGE) -> list[tuple[float, float]]:
     """A square clock, low at 0, rising (50 % crossing) at first_rise + k*period, falling half a
     period later; linear edges of `edge`."""
-    pts, t = [(0.0, v_lo)], first_rise
-    while t - period / 2 < t_stop:
+    import math
+    pts = [(0.0, v_lo)]
+    # every period whose rise comes before t_stop + period/2: a count, not a loop on time
+    for k in range(max(0, math.ceil((t_stop - first_rise + period / 2) / period))):
+        t = first_rise + k * period
         for a, b, at in ((v_lo, v_hi, t), (v_hi, v_lo, t + period / 2)):
             pts += [(at - edge / 2, a), (at + edge / 2, b)]
-        t += period
     return pts
 
 

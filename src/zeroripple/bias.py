@@ -26,8 +26,9 @@ VOLT_TOL = 0.005
 
 
 def write_bench(mirror_net: Path, load_net: Path, corner: str, run: Path, tag: str) -> Path:
-    from . import library
+    from . import extract, library
     c = ngspice.corner(corner)
+    mirror_net, load_net = extract.at_corner(mirror_net, corner), extract.at_corner(load_net, corner)
     run.mkdir(parents=True, exist_ok=True)
     mports, _ = bench.parse_subckt(mirror_net, bench.MIRROR)
     lports, _ = bench.parse_subckt(load_net, LOAD)

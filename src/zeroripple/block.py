@@ -9,7 +9,10 @@
    (no buffer or CTS cell on it), every slice sits on rows whose rails match its own;
 4. the kit's run_drc.py --no_density on 6_final.gds: zero errors;
 5. the kit's run_lvs.py (deep) of 6_final.gds against 6_final.cdl + masters.cdl: match (the
-   verdict read from the lvsdb, lvs.verdict).
+   verdict read from the lvsdb, lvs.verdict);
+6. the routed block timed at every corner of flow/constraints.toml with its own parasitics and
+   derates (flow/corners.tcl, flow/scripts/signoff_sta.tcl): setup and hold slack, and the pins
+   over their Liberty max_transition or max_capacitance.
 The result is build/block/block.json; reports/block.md is written from it by `make views`.
 """
 from __future__ import annotations
@@ -121,7 +124,10 @@ def run() -> dict:
     v = lvs.run(results() / "6_final.gds", cdl, DESIGN, WORK / "lvs")
     times["kit_lvs"] = round(time.time() - t0, 1)
     masters = _masters(odb, logs)
-    r = {"times_s": times, "drc": d, "lvs": v,
+    t0 = time.time()
+    signoff = {corner: signoff_sta(odb, corner, logs) for corner in kit.CORNERS}
+    times["signoff_sta"] = round(time.time() - t0, 1)
+    r = {"times_s": times, "drc": d, "lvs": v, "signoff": signoff,
          "cml_nets": count(r"cml nets: (\d+)", nets),
          "cml_nets_bad": count(r"with a kit cell or not dont_touch: (\d+)", nets),
          "cml_net_hpwl_max_um": float(re.search(r"longest cml net half perimeter: ([0-9.]+) um", nets).group(1)),
@@ -130,10 +136,33 @@ def run() -> dict:
          "power_connected": all(f"All shapes on net {n} are connected" in power_text for n in ("VDD", "VSS")),
          "supply_pins_ok": "zeroripple: every supply pin on VDD/VSS" in power_text,
          "masters": masters}
+    r["timing_met"] = all(s["setup_wns_ns"] >= 0 and s["hold_wns_ns"] >= 0 for s in signoff.values())
     r["ok"] = bool(d["errors"] == 0 and v["clean"] and r["cml_nets_bad"] == 0 and r["slice_rail_mismatch"] == 0
-                   and r["power_connected"] and r["supply_pins_ok"])
+                   and r["power_connected"] and r["supply_pins_ok"] and r["timing_met"])
     (WORK / "block.json").write_text(json.dumps(r, indent=1, sort_keys=True))
     return r
+
+
+def signoff_sta(odb: Path, corner: str, logs: Path) -> dict:
+    """The routed block at one corner (flow/scripts/signoff_sta.tcl): worst setup and hold slack
+    [ns] and the counts of pins over their max_transition and max_capacitance."""
+    env = dict(os.environ, ODB=str(odb), ZR_FLOW=str(FLOW), ZR_ROOT=str(REPO), ZR_CORNER=corner,
+               PLATFORM_DIR=str(flow_home() / "platforms" / "ihp-sg13g2"), ZR_SPEF=str(WORK / f"{corner}.spef"))
+    p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit",
+                        str(FLOW / "scripts" / "signoff_sta.tcl")], capture_output=True, text=True, env=env, cwd=WORK)
+    log = logs / f"signoff_{corner}.log"
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise BlockError(f"openroad signoff_sta.tcl at {corner} failed (exit {p.returncode}); see {log}")
+
+    def num(label: str) -> float:
+        m = re.search(rf"^zeroripple {label}: (-?[0-9.]+)", p.stdout, re.M)
+        if not m:
+            raise BlockError(f"'{label}' not in the sign-off at {corner}; see {log}")
+        return float(m.group(1))
+    return {"setup_wns_ns": num("setup wns"), "hold_wns_ns": num("hold wns"),
+            "max_slew_violations": int(num("max slew violations")),
+            "max_cap_violations": int(num("max capacitance violations"))}
 
 
 def _masters(odb: Path, logs: Path) -> dict:

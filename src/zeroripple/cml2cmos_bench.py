@@ -24,7 +24,7 @@ import json
 import re
 from pathlib import Path
 
-from . import bench, kit, library, ngspice, prbs
+from . import bench, extract, kit, library, ngspice, prbs
 
 CELL = "cml2cmos"
 STDCELL = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -62,6 +62,7 @@ def write(netlist, corner: str, out_dir, spec=None, nbits: int | None = None) ->
     c = ngspice.corner(corner)
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
+    netlist = extract.at_corner(netlist, corner)        # the corner's own extraction style
     ports, _ = bench.parse_subckt(netlist, CELL)
     node = {"A_P": "a_p", "A_N": "a_n", "Z": "z", "VBIAS": "vbias", "VDD": "vdd_dut", "VSS": "vss_dut"}
     if sorted(p.upper() for p in ports) != sorted(node):
@@ -84,7 +85,7 @@ def write(netlist, corner: str, out_dir, spec=None, nbits: int | None = None) ->
              f"vdd vdd 0 DC {vdd:.4f}",
              "Vidd vdd vdd_dut DC 0",
              "Viss vss_dut 0 DC 0",
-             *bench.bias_lines(netlist, run),
+             *bench.bias_lines(netlist, run, corner),
              "Vap a_p 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm + h, cm - h, bench.EDGE, bench.OFFSET)),
              "Van a_n 0 " + prbs.pwl_text(prbs.pwl(bits, T, cm - h, cm + h, bench.EDGE, bench.OFFSET)),
              f".tran 1e-12 {n * T:.6e} 0 {min(5e-12, T / 100):.3e}",

@@ -63,7 +63,7 @@ def _run(bench: str, tag: str, corner: str, out_dir: Path, outputs: list[str]) -
 
 def term_resistance(netlist, corner: str, out_dir=None) -> dict:
     """{'A_P': ohm, 'A_N': ohm} of the extracted termination at `corner`."""
-    netlist = Path(netlist).resolve()
+    netlist = extract.at_corner(netlist, corner).resolve()
     out_dir = Path(out_dir or DC_ROOT)
     cell = _cell_of(netlist)
     c = ngspice.corner(corner)
@@ -93,7 +93,7 @@ def term_resistance(netlist, corner: str, out_dir=None) -> dict:
 def decap_capacitance(netlist, corner: str, out_dir=None) -> dict:
     """{'c_f': F at F_C, 'leak_a': A at the corner's VDD, 'c_hi_f', 'esr_hi_ohm'} of the
     extracted decoupling slice at `corner`."""
-    netlist = Path(netlist).resolve()
+    netlist = extract.at_corner(netlist, corner).resolve()
     out_dir = Path(out_dir or DC_ROOT)
     cell = _cell_of(netlist)
     c = ngspice.corner(corner)

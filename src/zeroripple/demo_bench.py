@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, kit, library, measure, ngspice, prbs
+from . import bench, extract, kit, library, measure, ngspice, prbs
 
 CELL = "cml_mux21_demo"
 RATES = (2.5, 3.0, 4.0, 5.0, 7.5)      # full rate, Gbit/s
@@ -42,6 +42,7 @@ def write(netlist: Path, corner: str, rate: float, out_dir: Path) -> tuple[Path,
     c = ngspice.corner(corner)
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
+    netlist = extract.at_corner(netlist, corner)        # the corner's own extraction style
     ports, _ = bench.parse_subckt(netlist, CELL)
     vdd, swing = c["vdd"], library.SPECS["cml_buf_x1"].swing
     T = 1e-9 / rate

@@ -19,10 +19,15 @@ from pathlib import Path
 
 from . import kit
 
-TCL = """\
+HEAD = """\
+random seed {seed}
 gds flatten true
 gds read {gds}
 load {cell}
+"""
+# one extraction per corner, in the style flow/constraints.toml pairs with it
+CORNER = """\
+extract style {style}
 extract do capacitance
 extract do coupling
 extract do local
@@ -32,8 +37,33 @@ ext2spice cthresh 0
 ext2spice merge conservative
 ext2spice subcircuit top on
 ext2spice -o {out}
-quit -noprompt
 """
+
+
+def corner_path(netlist: Path, corner: str) -> Path:
+    """Where extract.run writes the extraction of one corner beside `netlist` (<cell>.pex.spice)."""
+    p = Path(netlist)
+    return p.with_name(p.name[:-len(".pex.spice")] + f".{corner}.pex.spice")
+
+
+def at_corner(netlist, corner: str) -> Path:
+    """The netlist a bench at `corner` includes: for an extraction (<cell>.pex.spice, written by
+    run()), the one in the style the corner pairs with (flow/constraints.toml); a hand CDL as it
+    is. A corner outside the spec (replica_bench's cross corners) takes the extraction of the
+    corner whose name it starts with."""
+    p = Path(netlist)
+    if not p.name.endswith(".pex.spice"):
+        return p
+    base = corner if corner in kit.CORNERS else corner.split("_")[0]
+    if base not in kit.CORNERS:
+        raise ValueError(f"corner '{corner}' pairs with no extraction style: one of {', '.join(kit.CORNERS)}")
+    stem = p.name[:-len(".pex.spice")]
+    if stem.rsplit(".", 1)[-1] in kit.CORNERS:          # already one corner's extraction
+        p = p.with_name(stem.rsplit(".", 1)[0] + ".pex.spice")
+    q = corner_path(p, base)
+    if not q.exists():
+        raise RuntimeError(f"{q} missing: extract {p.name} again (make pex) to get every corner's style")
+    return q.resolve()
 
 
 def run(gds: Path, cell: str, out_dir: Path) -> Path:
@@ -46,12 +76,25 @@ def run(gds: Path, cell: str, out_dir: Path) -> Path:
     out = out_dir / f"{cell}.pex.spice"
     script = out_dir / "extract.tcl"
     flat = flatten(Path(gds), cell, out_dir / f"{cell}.flat.gds")
-    script.write_text(TCL.format(gds=flat.resolve(), cell=cell, wd=out_dir.resolve(), out=out.resolve()))
+    from . import constraints
+    tcl = HEAD.format(seed=constraints.load()["seeds"]["magic"], gds=flat.resolve(), cell=cell)
+    for corner, c in kit.CORNERS.items():
+        tcl += CORNER.format(style=c["bench_extraction"], out=corner_path(out, corner).resolve())
+    script.write_text(tcl + "quit -noprompt\n")
     p = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                       cwd=out_dir, capture_output=True, text=True, timeout=600)
+                       cwd=out_dir, capture_output=True, text=True)
     (out_dir / "magic.log").write_text(p.stdout + p.stderr)
-    if not out.exists():
-        raise RuntimeError(f"Magic wrote no netlist for {cell}; see {out_dir}/magic.log")
+    missing = [corner_path(out, k).name for k in kit.CORNERS if not corner_path(out, k).exists()]
+    if missing:
+        raise RuntimeError(f"Magic wrote no netlist {', '.join(missing)} for {cell}; see {out_dir}/magic.log")
+    # Magic keeps the style it had when it does not know the one asked for: each must have been set
+    styles = re.findall(r'^Extraction style is now "(\S+)"', p.stdout, re.M)
+    want = [c["bench_extraction"] for c in kit.CORNERS.values()]
+    if styles != want:
+        raise RuntimeError(f"Magic extracted {cell} in the styles {styles}, not {want} (flow/constraints.toml); "
+                           f"see {out_dir}/magic.log")
+    # the stamp the Makefile tracks, written last: the first corner's (typ) extraction
+    shutil.copyfile(corner_path(out, next(iter(kit.CORNERS))), out)
     return out
 
 

@@ -43,7 +43,9 @@ def _axis(breaks, lo, hi, fine, grow=1.15, coarse=4.0):
         # grow from both ends towards the middle
         left, right = [a], [c]
         h = fine
-        while right[-1] - left[-1] > 2 * h:
+        for _ in range(int(np.ceil(L / fine)) + 1):     # at most one step of `fine` each
+            if right[-1] - left[-1] <= 2 * h:
+                break
             left.append(left[-1] + h)
             right.append(right[-1] - h)
             h = min(h * grow, coarse)

@@ -374,22 +374,10 @@ def kit_md() -> str:
         lines.append(f"| {r['cell']} | {area:.1f} | {r['idd_mean'] * vdd * 1e6:.0f} | {at_max} | {r['kit']} | "
                      f"{kitcells.liberty_area(r['kit']):.2f} | {kitcells.liberty_leakage_w(r['kit'], 'typ') * 1e9:.3f} | "
                      f"{r['kit_idd_mean'] * vdd * 1e6:.1f} | {kat_max} |")
-    lines += ["", "## The user's targets (issue 5) and how far we got", ""]
-    worst = {k: max(cmp[k], key=lambda r: r["ripple"]) for k in CORNERS_TABLE}
-    best = {k: min(cmp[k], key=lambda r: r["ripple"]) for k in CORNERS_TABLE}
-    for k in CORNERS_TABLE:
-        lines.append(f"- IDD p-p/mean <= 0.02 at {k}: not met; best {best[k]['cell']} {best[k]['ripple']:.3f}, "
-                     f"worst {worst[k]['cell']} {worst[k]['ripple']:.3f}.")
-    for k in CORNERS_TABLE:
-        t = _timing(k, "cml_dff")
-        lines.append(f"- cml_dff toggle >= 25 GHz at {k}: not met; divide-by-2 up to {t['max_toggle_ghz']:g} GHz "
-                     f"(extracted).")
-    b = next(r for r in cmp["typ"] if r["cell"] == "cml_buf_x1")
-    lib = kitcells.liberty_delay(b["kit"], "typ", slew, bench.CLOAD)["mean"] * 1e12
-    ratio = b["delay_ps"] / lib
-    lines += [f"- cml_buf_x1 delay <= 0.15 x sg13g2_buf_1 at 10 fF (typ): {'met' if ratio <= 0.15 else 'not met'}; "
-              f"{b['delay_ps']:.1f} ps against {lib:.1f} ps, {ratio:.2f} x.",
-              "", "Why: the slices draw a constant tail current and move it between branches; the kit's CMOS",
+    lines += ["", "## The targets", "",
+              "The user's pass marks and the library's targets are one list, flow/targets.toml; the rows the",
+              "build does not meet, with their measured values, are in reports/unmet.md.", "",
+              "Why the ripple targets are hard: the slices draw a constant tail current and move it between branches; the kit's CMOS",
               "cells draw almost nothing between edges and a spike at each one, so their ratio is large and",
               "falls as the rate rises. What is left in the slices' ripple is the charge their outputs and",
               "internal nodes (the tail node dips at every crossover) swap at each edge. Their speed is RC",
@@ -404,6 +392,7 @@ def kit_md() -> str:
               "", "## The paper beside us (InP HEMT SCFL, -5.2 V; another process: compared only)", "",
               "| figure | paper | this library (typ, extracted) |", "|---|---|---|"]
     sel = next(r for r in cmp["typ"] if r["cell"] == "cml_sel2")
+    b = next(r for r in cmp["typ"] if r["cell"] == "cml_buf_x1")
     dff = _timing("typ", "cml_dff")
     lines += [f"| selector rate | 80 Gbit/s measured | cml_sel2 {sel['max_rate']:g} Gbit/s (PRBS7, eye > "
               f"{EYE_MIN:.0%} of the swing) |",
@@ -605,6 +594,8 @@ def link_md() -> str:
               for t in r["tradeoff"]]
     lines += ["", "## Extracted per-length values (Magic, slopes between "
               f"{ex['gnd']['lengths_um'][0]:g} and {ex['gnd']['lengths_um'][1]:g} um)", "",
+              "From the nominal extraction style (the typ corner's); the ladders below use these at every corner",
+              "while the slices driving and receiving them are extracted in each corner's own style.", "",
               "| aF/um (R: mohm/um) | with the ground strip | without |", "|---|---|---|"]
     for k, label in (("P-VSS", "rail to VSS (the strip)"), ("P-sub", "rail to substrate"),
                      ("P-gnd", "rail to all AC ground"), ("P-N", "between the rails")):
@@ -664,6 +655,15 @@ def block_md() -> str:
              + (str(r['drc']['by_rule']) if r['drc']['errors'] else ""),
              f"- the kit's run_lvs.py (deep), 6_final.gds against write_cdl's netlist with the kit CDL and the "
              f"hand CDL: {'match' if r['lvs']['clean'] else 'MISMATCH ' + json.dumps(r['lvs'])}", "",
+             "", "## Timed at every corner (flow/constraints.toml, flow/corners.tcl, flow/scripts/signoff_sta.tcl)", "",
+             "The routed block, OpenRCX with the platform's rules scaled by each corner's resistance and",
+             "capacitance factors (the kit's Magic corner variants over the nominal), the corner's Liberty",
+             "files, the spec's SDC and derates. Slack in ns; the last two columns count the pins over",
+             "their Liberty max_transition and max_capacitance.", "",
+             "| corner | setup WNS | hold WNS | max_transition violations | max_capacitance violations |",
+             "|---|---|---|---|---|"] + [
+             f"| {k} | {v['setup_wns_ns']:.3f} | {v['hold_wns_ns']:.3f} | {v['max_slew_violations']} | "
+             f"{v['max_cap_violations']} |" for k, v in ((k, r["signoff"][k]) for k in kit.CORNERS)] + ["",
              "Wall times of each step are in build/block/block.json (machine-dependent; the 2-core CI run's",
              "total is in reports/ci_time.md).", "", "Slices used:", ""] + [f"- {m}: {n}" for m, n in sorted(slices.items())]
     return "\n".join(lines) + "\n"
@@ -741,6 +741,22 @@ def _arc_delay(topo: str, m: dict) -> float:
     return m["delay_ps"]
 
 
+def max_capacitance_pf(cell: str, corner: str) -> float:
+    """The max_capacitance of a cell's measured outputs [pF] (flow/constraints.toml): the heaviest
+    load its tables were characterized at, the bench load times max_capacitance_of_bench_load
+    (which must be the top of library.LOAD_STEPS); cml2cmos's scalar arcs: the one load it was
+    benched at, the kit's sg13g2_buf_1 input."""
+    from . import bench, constraints, kitcells
+    from .library import LOAD_STEPS
+    k = constraints.load()["liberty"]["max_capacitance_of_bench_load"]
+    if abs(k - max(LOAD_STEPS)) > 1e-9:
+        raise constraints.SpecError(f"flow/constraints.toml: max_capacitance_of_bench_load {k:g} is not the top of "
+                                    f"library.LOAD_STEPS {max(LOAD_STEPS):g}: make them agree")
+    if CELLS[cell] == "cml2cmos":
+        return round(kitcells.liberty_pin_cap_pf("sg13g2_buf_1", "A", corner), 5)
+    return round(bench.cell_load(cell) * k * 1e12, 5)
+
+
 def load_points(cell: str, corner: str, topo: str, m: dict) -> list[tuple[float, float, float]]:
     """The Liberty table of one cell at one corner: (load pF, arc delay ps, transition ps) at
     each load it was characterized at (stage_char); a load whose bench failed stops the views."""
@@ -758,7 +774,7 @@ def load_points(cell: str, corner: str, topo: str, m: dict) -> list[tuple[float,
 def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path]:
     """Write (or, with check_only, compare) LEF, Verilog, Liberty, tables from build/ results.
     root: where the committed views live (the repository; a copy in tests)."""
-    from . import bench, library, tables, views
+    from . import bench, constraints, library, tables, targets, views
     written: dict[Path, str] = {}
     cells_lib = {c: [] for c in CORNERS_ALL}
     macros = []
@@ -771,7 +787,9 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
             if topo != "demo":     # a row cell without a measured arc: in the Liberty all the same
                 for corner in CORNERS_ALL:
                     cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], support=True,
-                                                  arcs=_support_arcs(cell, corner)))
+                                                  arcs=_support_arcs(cell, corner),
+                                                  max_cap_pf=max_capacitance_pf(cell, corner),
+                                                  max_transition=constraints.load()["liberty"]["max_transition"]))
             if topo != "tap":      # no logic, but a module for the block netlists
                 ports = bench.parse_subckt(cdl_path(cell), cell)[0]
                 d = {}
@@ -790,6 +808,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
             m = _char(corner, cell)
             cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"],
                                           loads=load_points(cell, corner, topo, m),
+                                          max_cap_pf=max_capacitance_pf(cell, corner),
                                           cin_f=m["cin_f"], idd_mean=m["idd_mean"],
                                           checks=_timing(corner, cell) if cell in CLOCKED else None))
     for corner in CORNERS_ALL:
@@ -809,6 +828,16 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
         written[REPO / "reports" / "interconnect.md"] = link_md()
     if (BUILD / "block" / "block.json").exists():
         written[REPO / "reports" / "block.md"] = block_md()
+    try:
+        written[REPO / "reports" / "unmet.md"] = targets.unmet_md(targets.evaluate())
+    except targets.TargetError as e:
+        # `make lib` writes the views once before the block (which reads them) and once after:
+        # the first pass cannot compare the block's rows yet; a check must
+        if check_only:
+            raise FlowError(f"the target list cannot be compared with this build: {e}") from None
+        print(f"[views] reports/unmet.md left as it is: {e}")
+    written[constraints.SDC] = constraints.sdc_text()
+    written[constraints.CORNERS_TCL] = constraints.corners_tcl()
     written[REPO / "reports" / "demonstrator.md"] = "\n".join(
         ["# The 2:1 MUX demonstrator (cml_mux21_demo)", "", tables.SUPPORT_TEXT["demo"], ""] + demo_md()) + "\n"
     if root is not None:
@@ -848,11 +877,34 @@ def stage_kit_array() -> dict:
 
 
 # ------------------------------------------------------------------------------ CLI
+USAGE = ("usage: python -m zeroripple STAGE [ARG]\n"
+         "  gds|drc|lvs|pex CELL            one cell: layout, the kit's DRC, the kit's LVS, Magic extraction\n"
+         "  char|sweep|timing|dc|kit CORNER  benches at one corner (typ, slow, fast)\n"
+         "  demo CORNER                     the 2:1 MUX demonstrator\n"
+         "  array | kit_array               the abutment arrays, DRC\n"
+         "  block                           the test block through ORFS, DRC, LVS, timed at every corner\n"
+         "  link                            Phase 2: the TopMetal2 pair\n"
+         "  resim                           one arc a cell against the committed Liberty\n"
+         "  views [--check]                 write (or compare) the committed views\n"
+         "  unmet                           the target rows the build does not meet\n"
+         "  release                         tag a release; refused while a target row is not met")
+
+
 def main(argv=None) -> int:
+    import time
     argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv:
-        print("usage: python -m zeroripple {gds|drc|lvs|pex} CELL | {char|sweep} CORNER | views [--check] | array")
-        return 2
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(USAGE)
+        return 0 if argv else 2
+    t0 = time.monotonic()
+    rc = _main(argv)
+    print(f"[{argv[0]}] {' '.join(argv[1:])}{' ' if argv[1:] else ''}ended in {time.monotonic() - t0:.1f} s"
+          + ("" if rc == 0 else f" (exit {rc})"))
+    return rc
+
+
+def _main(argv: list[str]) -> int:
+    from . import constraints, targets
     st, args = argv[0], argv[1:]
     try:
         if st in ("gds", "drc", "lvs", "pex"):
@@ -964,9 +1016,23 @@ def main(argv=None) -> int:
             r = stage_array()
             print(f"[array] DRC {r['errors']} errors {r['by_rule'] or ''}")
             return 1 if r["errors"] else 0
+        elif st == "unmet":
+            try:
+                rows = targets.evaluate()
+            except targets.TargetError as e:
+                # a run that stopped before its results: the committed list, said as such
+                print(f"unmet: cannot compare the targets with this build ({e}); the committed list "
+                      f"{targets.UNMET.relative_to(REPO)}:")
+                print(targets.UNMET.read_text().rstrip() if targets.UNMET.exists() else "(missing)")
+                return 0
+            print("\n".join(targets.unmet_lines(rows)))
+        elif st == "release":
+            v = targets.release(REPO, version=args[0] if args else None)
+            print(f"[release] tagged v{v}")
         else:
-            raise FlowError(f"unknown stage '{st}'")
-    except (FlowError, SliceError, kit.KitError, TimingError) as e:
+            raise FlowError(f"unknown stage '{st}'\n{USAGE}")
+    except (FlowError, SliceError, kit.KitError, TimingError, targets.TargetError, targets.ReleaseError,
+            constraints.SpecError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -137,10 +137,10 @@ def write_bench(var: str, corner: str, rate: float, ladders: dict) -> tuple[Path
     vdd, swing = c["vdd"], library.SPECS[DRIVER].swing
     T = 1e-9 / rate
     n = bench.SETTLE_BITS + prbs.PERIOD
-    net = {x: BUILD / x / "pex" / f"{x}.pex.spice" for x in (DRIVER, RECEIVER)}
+    net = {x: extract.at_corner(BUILD / x / "pex" / f"{x}.pex.spice", corner) for x in (DRIVER, RECEIVER)}
     lines = [f"* {DRIVER} -> {var} line {LINK_UM:g} um -> {RECEIVER}, {rate:g} Gbit/s, corner {corner}",
              ngspice.lib_lines(corner).rstrip(), *[f".include {p}" for p in net.values()],
-             f"vdd vdd 0 DC {vdd:.4f}", *bench.bias_lines(net[DRIVER], run)]
+             f"vdd vdd 0 DC {vdd:.4f}", *bench.bias_lines(net[DRIVER], run, corner)]
     for inst, cell, pins in (("Xdrv", DRIVER, {"A_P": "a_p", "A_N": "a_n", "Z_P": "n_p", "Z_N": "n_n"}),
                              ("Xrcv", RECEIVER, {"A_P": "f_p", "A_N": "f_n", "Z_P": "z_p", "Z_N": "z_n"})):
         ports, _ = bench.parse_subckt(net[cell], cell)

@@ -11,6 +11,8 @@ import re
 import shutil
 from pathlib import Path
 
+from . import constraints
+
 REPO = Path(__file__).resolve().parents[2]
 BUILD = REPO / "build"
 
@@ -19,11 +21,19 @@ class KitError(RuntimeError):
     """A missing kit file or tool; the message names the fix."""
 
 
+def kit_name() -> str:
+    """The kit's folder name under $PDK_ROOT: flow/constraints.toml's, or $ZR_KIT."""
+    return os.environ.get("ZR_KIT") or constraints.load()["kit"]["name"]
+
+
 def pdk_root() -> Path:
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    kit = root / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise KitError(f"IHP SG13G2 kit not found at {kit}: set PDK_ROOT to the folder holding ihp-sg13g2")
+    name, drawn = kit_name(), constraints.load()["kit"]["name"]
+    kit = root / name
+    if not (kit / "libs.tech").is_dir():
+        fix = (f"set PDK_ROOT to the folder that holds {drawn}" if name == drawn else
+               f"unset ZR_KIT: the library is drawn for {drawn} only")
+        raise KitError(f"kit {name} not found at {kit}: {fix}")
     return kit
 
 
@@ -52,13 +62,10 @@ def kit_python() -> str:
 MODELS = ("libs.tech", "ngspice", "models")
 OSDI = ("libs.tech", "ngspice", "osdi")
 
-# Corners as the kit's Liberty names them; resistor corner moves with the MOS corner
-# (slow MOS with the high-sheet-resistance resistor corner, fast with the low one).
-CORNERS = {
-    "typ": dict(mos="mos_tt", res="res_typ", vdd=1.20, temp=25.0),
-    "slow": dict(mos="mos_ss", res="res_wcs", vdd=1.08, temp=125.0),
-    "fast": dict(mos="mos_ff", res="res_bcs", vdd=1.32, temp=-40.0),
-}
+# Corners as the kit's Liberty names them (flow/constraints.toml): the MOS and resistor model
+# sections (slow MOS with the high-sheet-resistance resistor corner, fast with the low one), the
+# supply and temperature, the extraction style the benches run on
+CORNERS = constraints.corners()
 
 
 @functools.lru_cache(maxsize=None)

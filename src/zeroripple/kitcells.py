@@ -11,7 +11,6 @@ a rate passes with zero bit errors).
 from __future__ import annotations
 
 import json
-import os
 from pathlib import Path
 
 import numpy as np
@@ -27,8 +26,6 @@ KIT = {
 }
 # kit cell -> its arc in the kit's Liberty that plays the slice's (data to output; clock to Q)
 LIB_ARC = {"sg13g2_buf_1": ("A", "X"), "sg13g2_mux2_1": ("A0", "X"), "sg13g2_dfrbp_1": ("CLK", "Q")}
-LIB_FILE = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-            "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 # slice -> the kit cell doing the same job (the user's list)
 # (the user names three: buf_1 for the buffers, mux2_1 for the selector, dfrbp_1 for the latch and
 # the flip-flop; every other logic slice is held to the nearest of the three: the two-input gates
@@ -42,16 +39,16 @@ RATES = (1.25, 2.5, 5.0, 10.0)      # Gbit/s: the slices' table rates and up, fo
 
 
 def kit_gds() -> Path:
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-    if not p.exists():
-        raise FileNotFoundError(f"{p} missing: set PDK_ROOT to the folder holding ihp-sg13g2")
-    return p
+    """The kit's standard-cell GDS (kit.KitError naming the fix when the kit is not there)."""
+    return kit.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 
 def _liberty(corner: str) -> Path:
-    if corner not in LIB_FILE:
-        raise KeyError(f"no kit Liberty for corner '{corner}': one of {', '.join(LIB_FILE)}")
-    return kit_gds().parents[1] / "lib" / LIB_FILE[corner]
+    """The kit's own Liberty at a corner (flow/constraints.toml names it)."""
+    from . import constraints
+    if corner not in constraints.corners():
+        raise KeyError(f"no kit Liberty for corner '{corner}': one of {', '.join(constraints.corners())}")
+    return kit.kit_path("libs.ref", "sg13g2_stdcell", "lib", constraints.corners()[corner]["kit_liberty"])
 
 
 def _cell_text(cell: str, corner: str) -> str:
@@ -63,6 +60,16 @@ def _cell_text(cell: str, corner: str) -> str:
         raise KeyError(f"{cell}: not in {_liberty(corner)}")
     nxt = re.search(r"\n\s*cell \(", text[m.end():])
     return text[m.start():m.end() + (nxt.start() if nxt else len(text))]
+
+
+def liberty_pin_cap_pf(cell: str, pin: str, corner: str) -> float:
+    """An input pin's capacitance [pF] in the kit's own Liberty at `corner`."""
+    import re
+    assert re.search(r"capacitive_load_unit \(1, ?pf\)", _liberty(corner).read_text()[:3000])
+    m = re.search(r'pin \("?' + re.escape(pin) + r'"?\) \{[^}]*?\bcapacitance : ([0-9.eE+-]+)', _cell_text(cell, corner))
+    if not m:
+        raise KeyError(f"{cell}/{pin}: no capacitance in {_liberty(corner)}")
+    return float(m.group(1))
 
 
 def liberty_area(cell: str) -> float:
@@ -125,7 +132,7 @@ def netlist(cell: str, corner: str) -> Path:
     copy: the corners run in parallel)."""
     out = kit.BUILD / "kit" / corner / "x" / cell
     p = out / f"{cell}.pex.spice"
-    if not p.exists():
+    if not all(extract.corner_path(p, k).exists() for k in kit.CORNERS):
         p = extract.run(kit_gds(), cell, out)
     return p
 
@@ -135,6 +142,7 @@ def write_bench(cell: str, net: Path, corner: str, rate: float, out_dir: Path) -
     c = ngspice.corner(corner)
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
+    net = extract.at_corner(net, corner)                # the corner's own extraction style
     ports, _ = bench.parse_subckt(net, cell)
     T = 1e-9 / rate
     n = bench.SETTLE_BITS + prbs.PERIOD

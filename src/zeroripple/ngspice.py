@@ -59,7 +59,7 @@ def write_spiceinit(folder: Path) -> Path:
     return p
 
 
-def run_corner(bench_paths, corner_name: str, out_dir, timeout: float = 900) -> Path:
+def run_corner(bench_paths, corner_name: str, out_dir) -> Path:
     """Run all `bench_paths` (already written for `corner_name`) in one ngspice process.
 
     Runs in out_dir/<corner>/ (where the benches write their data). Returns the log path;
@@ -86,15 +86,14 @@ def run_corner(bench_paths, corner_name: str, out_dir, timeout: float = 900) -> 
     body += ["echo zeroripple-all-done", "quit", ".endc", ".end"]
     master.write_text("\n".join(body) + "\n")
     log = run / "run_all.log"
-    try:
-        # one thread per ngspice: its OpenMP model evaluation oversubscribes a small machine
-        # (2 cores: minutes instead of seconds); parallelism comes from make -j instead
-        env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("ZR_NGSPICE_THREADS", "1"),
-                   OMP_WAIT_POLICY="PASSIVE")
-        proc = subprocess.run([kit.tool("ngspice"), "-b", master.name], cwd=run, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"ngspice corner {corner_name} timed out after {timeout:.0f} s (benches in {run})")
+    # one thread per ngspice: its OpenMP model evaluation oversubscribes a small machine
+    # (2 cores: minutes instead of seconds); parallelism comes from make -j instead. No wall-clock
+    # limit: a bench that does not converge stops on ngspice's own limits (its iteration counts,
+    # 'timestep too small'), which the error scan below reports
+    env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("ZR_NGSPICE_THREADS", "1"),
+               OMP_WAIT_POLICY="PASSIVE")
+    proc = subprocess.run([kit.tool("ngspice"), "-b", master.name], cwd=run, env=env,
+                          capture_output=True, text=True)
     log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
     text = proc.stdout + proc.stderr
     errs = [ln for ln in text.splitlines()

@@ -27,7 +27,7 @@ import json
 import math
 from pathlib import Path
 
-from . import bench, kit, ngspice
+from . import bench, extract, kit, ngspice
 
 CELL = "cml_bias_replica"
 MIRROR = "cml_tail_mirror"
@@ -77,19 +77,20 @@ def _instance(netlist: Path, cell: str, node: dict, name: str) -> str:
     return f"{name} {' '.join(node[p.upper()] for p in ports)} {cell}"
 
 
-def _bias_lines(bias_net: Path, bias_cell: str, iref: float, run: Path, step: float = 0.0,
+def _bias_lines(bias_net: Path, bias_cell: str, iref: float, run: Path, corner: str, step: float = 0.0,
                 t_step: float = 0.0) -> list:
-    """The bias slice (a hand CDL is translated into the run folder), its reference current
-    (compliance to VDD, optionally stepping by `step` at t_step) into IREF."""
-    path = bench.to_spice(bias_net, bias_cell, run)
+    """The bias slice (a hand CDL is translated into the run folder; an extraction in the
+    corner's style), its reference current (compliance to VDD, optionally stepping by `step` at
+    t_step) into IREF."""
+    path = bench.to_spice(extract.at_corner(bias_net, corner), bias_cell, run)
     inst = _instance(path, bias_cell, {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}, "Xb")
     scale = f"(1 + {step:g} * (time > {t_step:.6e}))" if step else "1"
     return [f".include {path}", inst,
             f"Bref 0 iref I = {iref:.6e} * {scale} * (1 - exp(-max(v(vdd) - v(iref), 0) / 0.05))"]
 
 
-def _load_lines(load_net: Path, n: int = 1) -> list:
-    path = Path(load_net).resolve()
+def _load_lines(load_net: Path, corner: str, n: int = 1) -> list:
+    path = extract.at_corner(load_net, corner).resolve()
     out = [f".include {path}"]
     for i in range(n):
         node = {"A_P": "a_p", "A_N": "a_n", "Z_P": f"z_p{i}", "Z_N": f"z_n{i}", "VBIAS": "vbias", "VDD": "vdd",
@@ -109,7 +110,7 @@ def write_swing_bench(bias_net: Path, bias_cell: str, load_net: Path, corner: st
     iref = library.SPECS[MIRROR].i_tail
     data = (run / f"{tag}.txt").resolve()
     lines = [f"* {tag}: static swing of a switched {LOAD} biased by {bias_cell} at {corner}",
-             lib_lines(corner).rstrip(), *_bias_lines(bias_net, bias_cell, iref, run), *_load_lines(load_net),
+             lib_lines(corner).rstrip(), *_bias_lines(bias_net, bias_cell, iref, run, corner), *_load_lines(load_net, corner),
              f"Ct vbias 0 {ctrack:.4e}",
              f"Vdd vdd 0 PWL(0 0 {T_RAMP:.3e} {vdd:.4f})",
              f"Vap a_p 0 PWL(0 0 {T_RAMP:.3e} {vdd:.4f})",
@@ -186,8 +187,8 @@ def write_step_bench(replica_net: Path, load_net: Path, corner: str, run: Path, 
     iref = library.SPECS[MIRROR].i_tail
     data = (run / f"{tag}.dat").resolve()
     lines = [f"* {tag}: {CELL} step response, {n_tails} x {LOAD} on the track, IREF +{step:.0%} at {t_step:.3g} s",
-             lib_lines(corner).rstrip(), *_bias_lines(replica_net, CELL, iref, run, step, t_step),
-             *_load_lines(load_net, n_tails),
+             lib_lines(corner).rstrip(), *_bias_lines(replica_net, CELL, iref, run, corner, step, t_step),
+             *_load_lines(load_net, corner, n_tails),
              *( [f"Ct vbias 0 {ctrack:.4e}"] if ctrack else []),
              f"Vdd vdd 0 PWL(0 0 {T_RAMP:.3e} {vdd:.4f})",
              f"Vap a_p 0 PWL(0 0 {T_RAMP:.3e} {vdd:.4f})",

@@ -8,6 +8,8 @@ from __future__ import annotations
 import csv
 import io
 
+from . import kit
+
 PAPER = {
     "device": "20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)",
     "selector_rate": "80 Gbit/s measured (selector core > 75 Gbit/s simulated)",
@@ -55,7 +57,6 @@ def _r(v, n=1):
 def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay, timing) -> list[dict]:
     """delay(topology, result): the cell's arc delay (clock to Q for the latch and dff);
     timing(corner, cell): set-up/hold (and the dff's divide-by-2 toggle), None for other cells."""
-    from . import kit
     out = []
     for cell in logic:
         lay = layout(cell)
@@ -129,6 +130,8 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
                          "swing is the input's")
         lines.append("")
     lines += ["## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)", "",
+              "Each corner runs on the extraction style flow/constraints.toml pairs with it: " +
+              ", ".join(f"{k} {c['bench_extraction']}" for k, c in kit.CORNERS.items()) + ".", "",
               "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo in ("latch", "dff") else "delay ps")
               + " | 20-80 ps | max rate Gbit/s | "
               "IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |",

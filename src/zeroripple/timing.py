@@ -76,8 +76,10 @@ def _benches(cell, netlist, corner, out, kind: str, offsets, period, spec_swing,
 def _threshold(passes: list[bool], xs: list[float]) -> tuple[float | None, float | None]:
     """(last failing x, first passing x) such that every x from the first passing on passes."""
     k = len(xs)
-    while k > 0 and passes[k - 1]:
-        k -= 1
+    for i in range(len(xs) - 1, -1, -1):     # back from the end over the passing run
+        if not passes[i]:
+            break
+        k = i
     if k == len(xs):
         return xs[-1], None
     return (xs[k - 1] if k > 0 else None), xs[k]

@@ -113,14 +113,9 @@ def lef_macro(gds: Path, cell: str, topology: str, pnr: bool = False) -> str:
         # the cell's own pins only: a hierarchical slice (cml_dff) holds its sub-cells' pin
         # shapes and labels too, which are inner nets of the parent (obstructions here)
         pin_r = kdb.Region(c.shapes(layer(ly, f"{lname}.pin"))).merged()
-        labels = []
-        it = c.begin_shapes_rec(layer(ly, f"{lname}.pin", text=True))
-        it.max_depth = 0
-        while not it.at_end():
-            if it.shape().is_text():
-                labels.append((it.shape().text.string, it.shape().text.trans.disp.transformed(it.trans()) if False else
-                               it.trans() * kdb.Point(it.shape().text.x, it.shape().text.y)))
-            it.next()
+        # the top cell's own labels (its shapes are in its own coordinates)
+        labels = [(sh.text.string, kdb.Point(sh.text.x, sh.text.y))
+                  for sh in c.shapes(layer(ly, f"{lname}.pin", text=True)).each() if sh.is_text()]
         for poly in pin_r.each():
             names = {n for n, p in labels if poly.inside(p) or poly.bbox().contains(p)}
             if len(names) != 1:
@@ -322,9 +317,14 @@ def liberty(corner: str, cells: list[dict]) -> str:
     """One Liberty library per corner. cells: dicts with name, topology, area, ports,
     loads [(load pF, delay ps, transition ps)] at library.LOAD_STEPS, cin_f {input pin: F},
     idd_mean (A), vdd."""
-    from . import bench
+    from . import bench, constraints
     c = kit.CORNERS[corner]
+    h = constraints.liberty_header(corner)
     out = [f"library (zeroripple_{corner}) {{",
+           # where the tables come from (flow/constraints.toml): the kit's model sections and the
+           # extraction style the benches ran on
+           f'  comment : "zeroripple {corner}: mos {h["mos"]}; res {h["res"]}; '
+           f'bench_extraction {h["bench_extraction"]}; written by make views from flow/constraints.toml" ;',
            "  delay_model : table_lookup ;",
            '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
            '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1nW" ;',
@@ -339,7 +339,8 @@ def liberty(corner: str, cells: list[dict]) -> str:
            "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
            "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
            "  slew_derate_from_library : 1 ;",
-           "  default_max_transition : 1 ;",
+           f"  default_max_transition : {h['default_max_transition']:g} ;",
+           f"  default_fanout_load : {h['default_fanout_load']:g} ;",
            # delays and transitions indexed by the output load (the differential pair's
            # delay, one per rail, from benches at half, one and two times the cell's bench load)
            "  lu_table_template (zr_load) {", "    variable_1 : total_output_net_capacitance ;",
@@ -384,7 +385,9 @@ def liberty(corner: str, cells: list[dict]) -> str:
         for o in role["outputs"]:
             out += [f"    pin ({o}) {{", "      direction : output ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
-                    f'      function : "{role["function"][o]}" ;']
+                    f'      function : "{role["function"][o]}" ;',
+                    f"      max_transition : {h['max_transition']:g} ;",
+                    f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
             for a, z, sense in all_arcs(cl["topology"]):
                 if z != o:
                     continue
@@ -416,6 +419,9 @@ def _support_pins(cl: dict) -> list[str]:
                 "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
         if d == "output" and p in role["function"]:
             out.append(f'      function : "{role["function"][p]}" ;')
+            if cl.get("arcs"):      # a measured output: the spec's limits (flow/constraints.toml)
+                out += [f"      max_transition : {cl['max_transition']:g} ;",
+                        f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
             for a, (dr, df, sr, sf) in sorted(cl.get("arcs", {}).items()):
                 sense = "positive_unate" if a.endswith("_P") else "negative_unate"
                 out += ["      timing () {", f'        related_pin : "{a}" ;', f"        timing_sense : {sense} ;",

@@ -240,13 +240,14 @@ def _is_rail_track(f, t):
 
 def free_tracks(f, start: int, n: int, step: int = 1, taken=()):
     """n Metal3 tracks from start (up for step=1, down for step=-1), skipping rail and taken ones."""
-    out, t = [], start
-    while len(out) < n:
-        if t < 1 or t > round(f.height / f.m3_pitch) - 1:
-            raise LayoutError(f"out of Metal3 tracks from {start} (need {n})")
+    out, top = [], round(f.height / f.m3_pitch) - 1
+    for t in range(start, top + 1 if step > 0 else 0, step):     # the tracks inside the slice
+        if len(out) == n:
+            break
         if not _is_rail_track(f, t) and t not in taken and t != round(f.bias_y / f.m3_pitch):
             out.append(t)
-        t += step
+    if len(out) < n or not 1 <= start <= top:
+        raise LayoutError(f"out of Metal3 tracks from {start} (need {n})")
     return out
 
 

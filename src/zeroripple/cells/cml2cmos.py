@@ -282,14 +282,16 @@ class Cml2Cmos(CmlSlice):
     def tracks_from(self, start: int, n: int, step: int = 1, top: int | None = None) -> list:
         f = self.f
         bias = round(f.bias_y / f.m3_pitch)
-        out, t = [], start
-        while len(out) < n:
-            if t < 1 or (top is not None and t > top) or t >= round(f.height / f.m3_pitch):
-                raise LayoutError(f"{self.name}: out of Metal3 tracks from {start} (need {n}): "
-                                  f"shorten the fingers of that band")
+        last = round(f.height / f.m3_pitch) - 1 if top is None else min(top, round(f.height / f.m3_pitch) - 1)
+        out = []
+        for t in range(start, last + 1 if step > 0 else 0, step):    # the tracks inside the band
+            if len(out) == n:
+                break
             if t != bias and not any(abs(f.m3_track_y(t) - y) < 1e-6 for y, _ in f.rail_ys()):
                 out.append(t)
-            t += step
+        if len(out) < n or not 1 <= start <= last:
+            raise LayoutError(f"{self.name}: out of Metal3 tracks from {start} (need {n}): "
+                              f"shorten the fingers of that band")
         return out
 
     def draw_well(self, pstrings):

@@ -1,0 +1,125 @@
+"""Level 0.4: CI keeps its own contract. Limits are counts, never seconds; the newcomer finds every
+make target in `make help` and every stage in the usage line; each stage says how long it took;
+.ci/run installs its Debian packages, checks PYTHON_EXE's imports and runs with an empty HOME;
+.gitignore keeps extraction and flow output out."""
+import ast
+import os
+import re
+import subprocess
+import sys
+
+from zeroripple import flow, kit
+
+REPO = kit.REPO
+SRC = REPO / "src" / "zeroripple"
+
+
+def _env():
+    return {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+
+
+def _code_files():
+    return sorted(list(SRC.rglob("*.py")) + list((REPO / "tests").glob("*.py")) + list((REPO / "flow").rglob("*.tcl")))
+
+
+def test_no_wall_clock_limit_anywhere():
+    """No timeout, no sleep, no loop on time: every limit is a count (ngspice and Magic stop on
+    their own iteration limits)."""
+    pat = re.compile(r"\btime" + r"out\s*=|\.sl" + r"eep\(|\bafter \d|\bwhile\b[^\n]*\btime\b")
+    bad = [f"{f.relative_to(REPO)}:{i}" for f in _code_files() for i, ln in enumerate(f.read_text().splitlines(), 1)
+           if pat.search(ln)]
+    assert bad == [], bad
+
+
+def test_every_loop_counts():
+    """No open-ended `while` in the library's code: each loop runs over a counted range."""
+    bad = []
+    for f in SRC.rglob("*.py"):
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.While):
+                bad.append(f"{f.relative_to(REPO)}:{node.lineno}")
+    assert bad == [], bad
+
+
+def test_make_help_lists_every_target():
+    text = (REPO / "Makefile").read_text()
+    phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", text, re.M | re.S).group(1).replace("\\\n", " ").split())
+    p = subprocess.run(["make", "--no-print-directory", "help"], cwd=REPO, env=_env(), capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    listed = {m.group(1): m.group(2) for m in re.finditer(r"^  make (\S+)\s+(.+)$", p.stdout, re.M)}
+    assert set(listed) == phony, sorted(phony ^ set(listed))
+    assert all(len(v) > 10 for v in listed.values())
+
+
+def test_usage_lists_every_stage():
+    src = (SRC / "flow.py").read_text()
+    body = src[src.index("def _main("):]
+    stages = set(re.findall(r'\bst == "(\w+)"', body))
+    for group in re.findall(r"\bst in \(([^)]*)\)", body):
+        stages |= set(re.findall(r'"(\w+)"', group))
+    p = subprocess.run([sys.executable, "-m", "zeroripple"], cwd=REPO, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(REPO / "src")))
+    assert p.returncode == 2
+    usage = p.stdout
+    assert usage == flow.USAGE + "\n"
+    missing = [s for s in sorted(stages) if not re.search(rf"(^|[\s|]){s}([\s|]|$)", usage, re.M)]
+    assert len(stages) >= 18 and missing == [], missing
+
+
+def test_a_stage_prints_its_elapsed_time():
+    p = subprocess.run([sys.executable, "-m", "zeroripple", "unmet"], cwd=REPO, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(REPO / "src")))
+    assert p.returncode == 0, p.stderr
+    assert re.search(r"^\[unmet\] ended in [0-9.]+ s$", p.stdout.splitlines()[-1]), p.stdout
+    p = subprocess.run([sys.executable, "-m", "zeroripple", "nostage"], cwd=REPO, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(REPO / "src")))
+    assert p.returncode == 2 and "unknown stage 'nostage'" in p.stderr
+    assert re.search(r"^\[nostage\] ended in [0-9.]+ s \(exit 2\)$", p.stdout, re.M), p.stdout
+
+
+def test_ci_run_installs_and_isolates():
+    run = (REPO / ".ci" / "run").read_text()
+    assert re.search(r"^\s*(\w+=\S+ )?apt-get install", run, re.M) and "dpkg-query" in run
+    code = [ln.strip() for ln in run.splitlines() if ln.strip() and not ln.strip().startswith("#")]
+    assert "make test" in code                          # the README's test command, nothing weaker
+    runs = [ln for ln in code if re.match(r"(\w+=\S+ )*(make|pytest|python\S*|\S*/pytest)\b", ln)]
+    assert runs == ["make test"], runs
+    assert re.search(r'^HOME="\$\(mktemp -d\)"', run, re.M) and re.search(r"^export HOME", run, re.M)
+    assert '"$PYTHON_EXE" -c "import klayout.db, pandas, docopt' in run
+    assert run.rstrip().splitlines()[-1].startswith('echo "ci: make test took')
+    assert "trap" in run and "unmet" in run.split("trap", 1)[1]
+    # the Debian packages it names exist in the machine's package database
+    pkgs = re.search(r"^DEBIAN=\(([^)]*)\)", run, re.M).group(1).split()
+    p = subprocess.run(["dpkg-query", "-W", "-f=${Package} ${Status}\n", *pkgs], capture_output=True, text=True)
+    assert all("ok installed" in ln for ln in p.stdout.splitlines()) and len(p.stdout.splitlines()) == len(pkgs)
+
+
+def test_gitignore_hides_flow_output():
+    lines = (REPO / ".gitignore").read_text().split()
+    assert {"build/", ".venv/", "*.spef", "*.def", "*.log"} <= set(lines)
+
+
+def test_readme_names_papers_and_tool_versions():
+    text = (REPO / "README.md").read_text()
+    assert "An 80-Gbit/s multiplexer IC using InAlAs/InGaAs/InP HEMTs" in text
+    assert "Extreme-broadband Analog ICs Based on InP HBT Technology" in text
+    assert "../shared" not in text
+    for tool in ("KLayout", "Magic", "Netgen", "ngspice", "OpenROAD", "OpenSTA", "Yosys", "Icarus Verilog",
+                 "IHP SG13G2"):
+        assert re.search(rf"\| {re.escape(tool)} \| [0-9]", text), tool
+
+
+def test_a_skipped_test_fails_the_session(tmp_path):
+    """tests/conftest.py fails any session that skipped or xfailed a test (a figure not yet met is
+    a target row, never a skip); the same session without the skip passes."""
+    import shutil
+    shutil.copy(REPO / "tests" / "conftest.py", tmp_path / "conftest.py")
+    env = dict(os.environ, PYTHONPATH=str(REPO / "src"))
+    cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)]
+    (tmp_path / "test_x.py").write_text("import pytest\n\ndef test_a():\n    assert True\n\n"
+                                        "def test_b():\n    pytest.skip('later')\n")
+    p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert p.returncode != 0 and "skipped or xfailed" in p.stdout, p.stdout
+    (tmp_path / "test_x.py").write_text("def test_a():\n    assert True\n")
+    p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout

@@ -1,9 +1,15 @@
 # zeroripple-cml-slices
 
 MOS current-mode logic (MCML) slices for IHP SG13G2, ported from the series-gated
-source-coupled logic of the 80-Gbit/s 2:1 selector MUX paper (refs in `../shared/refs/`):
-pitch-matched slices whose supply current barely moves, for clocked logic a few hundred
-microns from a sensitive analog front end.
+source-coupled logic of the 80-Gbit/s 2:1 selector MUX paper: pitch-matched slices whose supply
+current barely moves, for clocked logic a few hundred microns from a sensitive analog front end.
+
+The reference papers (not in this repository):
+- *An 80-Gbit/s multiplexer IC using InAlAs/InGaAs/InP HEMTs* (the series-gated selector, its
+  20-um FETs, 130-ohm loads, source followers with capacitive peaking, and the double-railed
+  TopMetal-over-ground interconnect this library ports);
+- *Extreme-broadband Analog ICs Based on InP HBT Technology toward Multi-Tbit/s Optical
+  Communications* (the HBT side, compared only).
 
 ## Two commands on a fresh machine
 
@@ -13,10 +19,46 @@ make test    # rebuilds and runs every check (CI runs exactly this through .ci/r
 ```
 
 Both install what they need themselves (a Python 3.11 venv in `.venv` with pinned PyPI
-packages listed in `requirements.txt`). Tools expected on the machine (the `chip` image has
-them): klayout, magic, ngspice, iverilog/vvp, sta, openroad, yosys; OpenROAD-flow-scripts in
-`$FLOW_HOME` (default `/opt/orfs/flow`); the kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `$PYTHON_EXE` (default `/opt/eda/bin/python`) runs the kit's
-`run_drc.py` and `run_lvs.py`. A missing one stops `make` with one line naming the fix.
+packages listed in `requirements.txt`); `.ci/run` also installs the Debian packages the run
+calls (apt-get, where missing), checks `$PYTHON_EXE`'s imports and runs `make test` with an empty
+HOME. `make help` lists every target with one line. Tools expected on the machine (the `chip`
+image has them): klayout, magic, netgen, ngspice, iverilog/vvp, sta, openroad, yosys;
+OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`); the kit in
+`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`; the kit's name comes from `flow/constraints.toml`,
+`ZR_KIT` overrides it); `$PYTHON_EXE` (default `/opt/eda/bin/python`, with klayout, pandas,
+docopt and yaml) runs the kit's `run_drc.py` and `run_lvs.py`. A missing one stops `make` with one
+line naming the fix, before anything is written.
+
+### Tools the library was built and tested with
+
+| tool | version |
+|---|---|
+| IHP SG13G2 | 0.3.0 (the open PDK under `$PDK_ROOT`) |
+| KLayout | 0.30.8 (the `klayout` Python module 0.30.12, pinned) |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| OpenROAD | 26Q2 (OpenROAD-flow-scripts in `$FLOW_HOME`) |
+| OpenSTA | 3.1.0 |
+| Yosys | 0.69 |
+| Icarus Verilog | 13.0 |
+| Python | 3.11.7 (the venv), `$PYTHON_EXE` 3.11 for the kit's decks |
+| GNU Make | 4.4.1 |
+
+## One spec, one list of targets
+
+- `flow/constraints.toml` is the one written spec of the corners and the test block's
+  constraints: each corner's MOS and resistor model sections, VDD, temperature and the parasitics
+  it pairs with (the Magic extraction style of the benches: `ngspice()`, `ngspice(hrhc)`,
+  `ngspice(lrlc)`; for the block the platform's OpenRCX rules scaled by the kit's own corner
+  factors), the clock, I/O delays, input transition, output load, uncertainty, the derates per
+  corner, the Liberty limits and the seeds. `flow/constraint.sdc`, `flow/corners.tcl` and the
+  Liberty headers are generated from it (`make views`); `flow/config.mk` is checked against it
+  (test_05).
+- `flow/targets.toml` is the one list of figures the library must reach: the user's pass marks
+  and the library's own targets. Every build compares each row with its measured result; the rows
+  not met are `reports/unmet.md`, `make unmet` prints them, CI prints them as its last lines, and
+  `make release` (version bump and tag) refuses while any is there.
 
 Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `make pex`,
 `make char` (tables at typ, slow and fast), `make sweep` (maximum PRBS7 rate, every corner), `make timing` (set-up,
@@ -29,11 +71,13 @@ IDD(t) of each slice beside its kit cell, PNG in build/plots/), `make corners`
 demonstrator, extracted, two half-rate PRBS7 streams at typ and slow: reports/demonstrator.md),
 `make block` (flow/zr_block.v, every row slice beside the kit's cells, through
 OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME`, then the kit's DRC and LVS on its
-merged GDS: reports/block.md), `make array` (the abutment array, and every slice between the
+merged GDS, then timed at every corner with its own parasitics and derates: reports/block.md), `make array` (the abutment array, and every slice between the
 kit's own cells), `make resim` (one arc a cell against the committed Liberty), `make link`
 (Phase 2: the TopMetal2 pair with and without its Metal1 ground strip: the one-tenth wavelength
 recomputed from the kit's stack, DRC, Magic extraction, RC ladders, a slice driving a slice
-500 um away: reports/interconnect.md), `make views`. All run cells in parallel under `make -j`.
+500 um away: reports/interconnect.md), `make views`, `make unmet` (the target rows not met),
+`make release` (refused while one is). All run cells in parallel under `make -j`; every stage
+prints its elapsed time when it ends.
 
 ## Cells
 
@@ -74,15 +118,18 @@ series-gating decisions are in `docs/slice.md`.
 
 ## The flow (one module per stage, `src/zeroripple/`)
 
-spec (`spec.py`, `library.py`) -> sizing (`sizing.py`) -> layout (`slices.py`, `frame.py`, `layout.py`,
+spec (`spec.py`, `library.py`; the corners and the block's constraints: `constraints.py` from
+`flow/constraints.toml`; the targets: `targets.py` from `flow/targets.toml`) -> sizing (`sizing.py`) -> layout (`slices.py`, `frame.py`, `layout.py`,
 `cells/`, PDKMaster) + hand CDL (`cells/<cell>/<cell>.cdl`) -> GDS (`gds.py`, klayout.db only
 for the resistor marking layers PDKMaster cannot draw) -> kit DRC/LVS (`drc.py`, `lvs.py`) ->
-Magic extraction, flat, with substrate and coupling capacitance (`extract.py`) -> benches (`prbs.py`, `bench.py`), one ngspice process per
+Magic extraction, flat, with substrate and coupling capacitance, once per corner in the style the
+spec pairs with it (`extract.py`) -> benches (`prbs.py`, `bench.py`), one ngspice process per
 corner (`ngspice.py`), measurements (`measure.py`, `timing.py` for set-up/hold/toggle) -> tables (`tables.py`) and views
 (`views.py`) -> the block (`block.py`, `flow/`); Phase 2: `stack.py` (the kit's ITF), `field2d.py`,
 `cells/link.py`, `interconnect.py`. `flow.py` is the command line the Makefile calls (`python -m zeroripple ...`).
 
-Tests are numbered by level: 00 frame/spec, 10 DRC (cells, arrays), 12 no slice equals a kit
+Tests are numbered by level: 00 frame/spec, 02 a kit that is not there, 03 the target list and
+the release, 04 CI's own contract, 05 the constraint spec, 10 DRC (cells, arrays), 12 no slice equals a kit
 cell (KLayout XOR of Activ, GatPoly, Metal1 against every cell of the kit's GDS, every
 orientation), 20 LVS, 30 sizing, 40 schematic benches,
 50 extracted benches, 55 timing, 58 one arc a cell re-simulated against the committed
@@ -111,5 +158,9 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 | the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc's delay and transition grow with load, each table point from a bench with no bit error | test_60 | a Liberty delay halved; a LEF pin moved off its shape; a load table read backwards; a load bench with a bit error or too few timed edges; loads off the cell's index |
 | the demonstrator's bits, eye and rate; the block's DRC, LVS, power check, untouched CML nets | test_65, test_67 | a join of the demonstrator cut; block labels swapped; a supply pin opened; a CML net's dont_touch cleared |
 | Phase 2: the pair's DRC, its ladders built from its extraction, a slice driving a slice through it | test_69 | the pair's rails closer than TopMetal2's space |
+| the committed SDC, corners.tcl, config.mk and every Liberty header and output-pin limit keep flow/constraints.toml; each corner simulates its own extraction style; Magic is seeded and repeats | test_05 | the period, an I/O delay, a derate, a limit, two corners' RC sources swapped, two corners' Liberty files swapped, the seed, an unknown extraction style |
+| the block timed at every corner with its own RC and derates: setup and hold slack >= 0 | test_67 | (the sign-off's figures; its limit violations are rows of the target list) |
+| the target list is this build's, each comparison at its limit, a release refused while a row is not met | test_03 | a row one step past its measured value on each side; a release with a row not met |
+| a kit that is not there (`nokit`) stops the kit lookup, `make tools` and `make gds` with one line, writing nothing; no wall-clock limit or open loop; `make help` and the usage list everything | test_02, test_04 | PDK_ROOT or ZR_KIT pointed at `nokit` |
 
 The time of a 2-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone) is in reports/ci_time.md.

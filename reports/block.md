@@ -12,6 +12,20 @@ committed; it is rebuilt in build/block/ by every CI run.
 - the kit's run_drc.py --no_density on 6_final.gds: 0 errors 
 - the kit's run_lvs.py (deep), 6_final.gds against write_cdl's netlist with the kit CDL and the hand CDL: match
 
+
+## Timed at every corner (flow/constraints.toml, flow/corners.tcl, flow/scripts/signoff_sta.tcl)
+
+The routed block, OpenRCX with the platform's rules scaled by each corner's resistance and
+capacitance factors (the kit's Magic corner variants over the nominal), the corner's Liberty
+files, the spec's SDC and derates. Slack in ns; the last two columns count the pins over
+their Liberty max_transition and max_capacitance.
+
+| corner | setup WNS | hold WNS | max_transition violations | max_capacitance violations |
+|---|---|---|---|---|
+| typ | 1.018 | 0.062 | 0 | 25 |
+| slow | 0.551 | 0.059 | 0 | 25 |
+| fast | 1.310 | 0.065 | 0 | 25 |
+
 Wall times of each step are in build/block/block.json (machine-dependent; the 2-core CI run's
 total is in reports/ci_time.md).
 

@@ -21,30 +21,30 @@ cell's maximum is the highest of 1.25, 2.5, 5, 10 below which it makes no bit er
 | cml_sel2 | sg13g2_mux2_1 | typ | 2.5 | 0.260 | 34.64 | 133.6 | 24.2 | 2.5 | 0.260 | 34.64 |
 | cml_latch | sg13g2_dfrbp_1 | typ | 1.25 | 0.284 | 7.85 | 133.4 | 56.3 | 1.25 | 0.284 | 7.85 |
 | cml_dff | sg13g2_dfrbp_1 | typ | 1.25 | 0.155 | 7.85 | 266.6 | 56.3 | 1.25 | 0.155 | 7.85 |
-| cml_buf_x1 | sg13g2_buf_1 | slow | 2.5 | 0.196 | 14.21 | 147.1 | 14.0 | 5 | 0.198 | 8.18 |
-| cml_buf_x2 | sg13g2_buf_1 | slow | 2.5 | 0.158 | 14.21 | 294.1 | 14.0 | 5 | 0.159 | 8.18 |
-| cml_buf_ls1 | sg13g2_buf_1 | slow | 2.5 | 0.108 | 14.21 | 145.9 | 14.0 | 5 | 0.108 | 8.18 |
-| cml_buf_ls2 | sg13g2_buf_1 | slow | 2.5 | 0.078 | 14.21 | 130.3 | 14.0 | 5 | 0.078 | 8.18 |
-| cml_sf | sg13g2_buf_1 | slow | 2.5 | 0.819 | 14.21 | 284.9 | 14.0 | 5 | 0.818 | 8.18 |
-| cml_sf_cp | sg13g2_buf_1 | slow | 2.5 | 0.839 | 14.21 | 285.2 | 14.0 | 5 | 0.837 | 8.18 |
-| cmos2cml | sg13g2_buf_1 | slow | 2.5 | 3.976 | 14.21 | 199.7 | 14.0 | 5 | 4.042 | 8.18 |
-| cml_and2 | sg13g2_mux2_1 | slow | 2.5 | 0.660 | 29.12 | 120.2 | 21.6 | 2.5 | 0.660 | 29.12 |
-| cml_xor2 | sg13g2_mux2_1 | slow | 2.5 | 0.240 | 29.12 | 118.0 | 21.6 | 2.5 | 0.240 | 29.12 |
-| cml_sel2 | sg13g2_mux2_1 | slow | 2.5 | 0.252 | 29.12 | 118.0 | 21.6 | 2.5 | 0.252 | 29.12 |
-| cml_latch | sg13g2_dfrbp_1 | slow | 1.25 | 0.271 | 8.12 | 117.7 | 49.9 | 1.25 | 0.271 | 8.12 |
-| cml_dff | sg13g2_dfrbp_1 | slow | 1.25 | 0.143 | 8.12 | 235.2 | 49.9 | 1.25 | 0.143 | 8.12 |
-| cml_buf_x1 | sg13g2_buf_1 | fast | 2.5 | 0.210 | 25.67 | 179.8 | 17.2 | 10 | 0.211 | 6.46 |
-| cml_buf_x2 | sg13g2_buf_1 | fast | 2.5 | 0.176 | 25.67 | 359.5 | 17.2 | 10 | 0.178 | 6.46 |
-| cml_buf_ls1 | sg13g2_buf_1 | fast | 2.5 | 0.113 | 25.67 | 178.8 | 17.2 | 10 | 0.113 | 6.46 |
-| cml_buf_ls2 | sg13g2_buf_1 | fast | 2.5 | 0.080 | 25.67 | 164.5 | 17.2 | 10 | 0.079 | 6.46 |
-| cml_sf | sg13g2_buf_1 | fast | 2.5 | 0.794 | 25.67 | 349.4 | 17.2 | 10 | 0.795 | 6.46 |
-| cml_sf_cp | sg13g2_buf_1 | fast | 2.5 | 0.796 | 25.67 | 349.5 | 17.2 | 10 | 0.838 | 6.46 |
-| cmos2cml | sg13g2_buf_1 | fast | 2.5 | 4.635 | 25.67 | 242.9 | 17.2 | 10 | 4.731 | 6.46 |
-| cml_and2 | sg13g2_mux2_1 | fast | 2.5 | 0.640 | 41.46 | 155.2 | 27.0 | 5 | 0.618 | 20.76 |
-| cml_xor2 | sg13g2_mux2_1 | fast | 2.5 | 0.246 | 41.46 | 153.6 | 27.0 | 5 | 0.232 | 20.76 |
-| cml_sel2 | sg13g2_mux2_1 | fast | 2.5 | 0.259 | 41.46 | 153.6 | 27.0 | 5 | 0.250 | 20.76 |
-| cml_latch | sg13g2_dfrbp_1 | fast | 1.25 | 0.291 | 9.52 | 153.4 | 63.0 | 2.5 | 0.261 | 5.03 |
-| cml_dff | sg13g2_dfrbp_1 | fast | 1.25 | 0.162 | 9.52 | 306.7 | 63.0 | 2.5 | 0.168 | 5.03 |
+| cml_buf_x1 | sg13g2_buf_1 | slow | 2.5 | 0.201 | 14.16 | 147.1 | 14.1 | 5 | 0.203 | 8.20 |
+| cml_buf_x2 | sg13g2_buf_1 | slow | 2.5 | 0.160 | 14.16 | 294.2 | 14.1 | 5 | 0.162 | 8.20 |
+| cml_buf_ls1 | sg13g2_buf_1 | slow | 2.5 | 0.112 | 14.16 | 145.9 | 14.1 | 5 | 0.112 | 8.20 |
+| cml_buf_ls2 | sg13g2_buf_1 | slow | 2.5 | 0.080 | 14.16 | 130.3 | 14.1 | 5 | 0.080 | 8.20 |
+| cml_sf | sg13g2_buf_1 | slow | 2.5 | 0.842 | 14.16 | 285.0 | 14.1 | 5 | 0.840 | 8.20 |
+| cml_sf_cp | sg13g2_buf_1 | slow | 2.5 | 0.858 | 14.16 | 285.3 | 14.1 | 5 | 0.856 | 8.20 |
+| cmos2cml | sg13g2_buf_1 | slow | 2.5 | 4.109 | 14.16 | 199.6 | 14.1 | 5 | 4.185 | 8.20 |
+| cml_and2 | sg13g2_mux2_1 | slow | 2.5 | 0.642 | 28.83 | 120.2 | 21.9 | 2.5 | 0.642 | 28.83 |
+| cml_xor2 | sg13g2_mux2_1 | slow | 2.5 | 0.242 | 28.83 | 118.0 | 21.9 | 2.5 | 0.242 | 28.83 |
+| cml_sel2 | sg13g2_mux2_1 | slow | 2.5 | 0.252 | 28.83 | 118.0 | 21.9 | 2.5 | 0.252 | 28.83 |
+| cml_latch | sg13g2_dfrbp_1 | slow | 1.25 | 0.267 | 8.21 | 117.7 | 51.1 | 1.25 | 0.267 | 8.21 |
+| cml_dff | sg13g2_dfrbp_1 | slow | 1.25 | 0.140 | 8.21 | 235.2 | 51.1 | 1.25 | 0.140 | 8.21 |
+| cml_buf_x1 | sg13g2_buf_1 | fast | 2.5 | 0.206 | 25.95 | 179.8 | 17.0 | 10 | 0.207 | 6.53 |
+| cml_buf_x2 | sg13g2_buf_1 | fast | 2.5 | 0.176 | 25.95 | 359.5 | 17.0 | 10 | 0.177 | 6.53 |
+| cml_buf_ls1 | sg13g2_buf_1 | fast | 2.5 | 0.111 | 25.95 | 178.8 | 17.0 | 10 | 0.111 | 6.53 |
+| cml_buf_ls2 | sg13g2_buf_1 | fast | 2.5 | 0.077 | 25.95 | 164.5 | 17.0 | 10 | 0.077 | 6.53 |
+| cml_sf | sg13g2_buf_1 | fast | 2.5 | 0.763 | 25.95 | 349.3 | 17.0 | 10 | 0.764 | 6.53 |
+| cml_sf_cp | sg13g2_buf_1 | fast | 2.5 | 0.769 | 25.95 | 349.4 | 17.0 | 10 | 0.804 | 6.53 |
+| cmos2cml | sg13g2_buf_1 | fast | 2.5 | 4.480 | 25.95 | 242.8 | 17.0 | 10 | 4.575 | 6.53 |
+| cml_and2 | sg13g2_mux2_1 | fast | 2.5 | 0.662 | 41.93 | 155.2 | 26.5 | 5 | 0.640 | 20.99 |
+| cml_xor2 | sg13g2_mux2_1 | fast | 2.5 | 0.246 | 41.93 | 153.6 | 26.5 | 5 | 0.231 | 20.99 |
+| cml_sel2 | sg13g2_mux2_1 | fast | 2.5 | 0.261 | 41.93 | 153.6 | 26.5 | 5 | 0.251 | 20.99 |
+| cml_latch | sg13g2_dfrbp_1 | fast | 1.25 | 0.294 | 9.66 | 153.4 | 61.6 | 2.5 | 0.255 | 5.08 |
+| cml_dff | sg13g2_dfrbp_1 | fast | 1.25 | 0.168 | 9.66 | 306.7 | 61.6 | 2.5 | 0.166 | 5.08 |
 
 ## Delay at 10 fF per output (ps)
 
@@ -65,30 +65,30 @@ to output VDD/2; kit Liberty: the kit's own table (sg13g2_buf_1 A->X, sg13g2_mux
 | cml_sel2 | sg13g2_mux2_1 | typ | 91.7 | 142.4 | 113.6 | 0.81 |
 | cml_latch | sg13g2_dfrbp_1 | typ | 167.7 | 220.2 | 200.0 | 0.84 |
 | cml_dff | sg13g2_dfrbp_1 | typ | 176.8 | 220.2 | 200.0 | 0.88 |
-| cml_buf_x1 | sg13g2_buf_1 | slow | 37.8 | 125.7 | 111.6 | 0.34 |
-| cml_buf_x2 | sg13g2_buf_1 | slow | 33.6 | 125.7 | 111.6 | 0.30 |
-| cml_buf_ls1 | sg13g2_buf_1 | slow | 38.1 | 125.7 | 111.6 | 0.34 |
-| cml_buf_ls2 | sg13g2_buf_1 | slow | 42.2 | 125.7 | 111.6 | 0.38 |
-| cml_sf | sg13g2_buf_1 | slow | 19.9 | 125.7 | 111.6 | 0.18 |
-| cml_sf_cp | sg13g2_buf_1 | slow | 20.7 | 125.7 | 111.6 | 0.19 |
-| cmos2cml | sg13g2_buf_1 | slow | 98.0 | 125.7 | 111.6 | 0.88 |
-| cml_and2 | sg13g2_mux2_1 | slow | 91.4 | 224.7 | 178.5 | 0.51 |
-| cml_xor2 | sg13g2_mux2_1 | slow | 106.8 | 224.7 | 178.5 | 0.60 |
-| cml_sel2 | sg13g2_mux2_1 | slow | 100.4 | 224.7 | 178.5 | 0.56 |
-| cml_latch | sg13g2_dfrbp_1 | slow | 179.8 | 355.8 | 313.4 | 0.57 |
-| cml_dff | sg13g2_dfrbp_1 | slow | 195.6 | 355.8 | 313.4 | 0.62 |
-| cml_buf_x1 | sg13g2_buf_1 | fast | 32.2 | 53.9 | 50.3 | 0.64 |
-| cml_buf_x2 | sg13g2_buf_1 | fast | 28.7 | 53.9 | 50.3 | 0.57 |
-| cml_buf_ls1 | sg13g2_buf_1 | fast | 32.4 | 53.9 | 50.3 | 0.64 |
-| cml_buf_ls2 | sg13g2_buf_1 | fast | 35.5 | 53.9 | 50.3 | 0.71 |
-| cml_sf | sg13g2_buf_1 | fast | 14.9 | 53.9 | 50.3 | 0.30 |
-| cml_sf_cp | sg13g2_buf_1 | fast | 12.3 | 53.9 | 50.3 | 0.24 |
-| cmos2cml | sg13g2_buf_1 | fast | 90.7 | 53.9 | 50.3 | 1.80 |
-| cml_and2 | sg13g2_mux2_1 | fast | 75.7 | 94.4 | 75.4 | 1.00 |
-| cml_xor2 | sg13g2_mux2_1 | fast | 88.7 | 94.4 | 75.4 | 1.18 |
-| cml_sel2 | sg13g2_mux2_1 | fast | 84.0 | 94.4 | 75.4 | 1.11 |
-| cml_latch | sg13g2_dfrbp_1 | fast | 155.2 | 146.1 | 135.0 | 1.15 |
-| cml_dff | sg13g2_dfrbp_1 | fast | 160.4 | 146.1 | 135.0 | 1.19 |
+| cml_buf_x1 | sg13g2_buf_1 | slow | 39.3 | 127.4 | 111.6 | 0.35 |
+| cml_buf_x2 | sg13g2_buf_1 | slow | 34.7 | 127.4 | 111.6 | 0.31 |
+| cml_buf_ls1 | sg13g2_buf_1 | slow | 39.5 | 127.4 | 111.6 | 0.35 |
+| cml_buf_ls2 | sg13g2_buf_1 | slow | 43.8 | 127.4 | 111.6 | 0.39 |
+| cml_sf | sg13g2_buf_1 | slow | 21.1 | 127.4 | 111.6 | 0.19 |
+| cml_sf_cp | sg13g2_buf_1 | slow | 21.9 | 127.4 | 111.6 | 0.20 |
+| cmos2cml | sg13g2_buf_1 | slow | 103.2 | 127.4 | 111.6 | 0.93 |
+| cml_and2 | sg13g2_mux2_1 | slow | 95.0 | 228.9 | 178.5 | 0.53 |
+| cml_xor2 | sg13g2_mux2_1 | slow | 110.9 | 228.9 | 178.5 | 0.62 |
+| cml_sel2 | sg13g2_mux2_1 | slow | 103.8 | 228.9 | 178.5 | 0.58 |
+| cml_latch | sg13g2_dfrbp_1 | slow | 186.1 | 363.3 | 313.4 | 0.59 |
+| cml_dff | sg13g2_dfrbp_1 | slow | 204.9 | 363.3 | 313.4 | 0.65 |
+| cml_buf_x1 | sg13g2_buf_1 | fast | 30.9 | 53.3 | 50.3 | 0.61 |
+| cml_buf_x2 | sg13g2_buf_1 | fast | 27.8 | 53.3 | 50.3 | 0.55 |
+| cml_buf_ls1 | sg13g2_buf_1 | fast | 31.1 | 53.3 | 50.3 | 0.62 |
+| cml_buf_ls2 | sg13g2_buf_1 | fast | 34.1 | 53.3 | 50.3 | 0.68 |
+| cml_sf | sg13g2_buf_1 | fast | 13.9 | 53.3 | 50.3 | 0.28 |
+| cml_sf_cp | sg13g2_buf_1 | fast | 11.2 | 53.3 | 50.3 | 0.22 |
+| cmos2cml | sg13g2_buf_1 | fast | 84.9 | 53.3 | 50.3 | 1.69 |
+| cml_and2 | sg13g2_mux2_1 | fast | 72.3 | 92.8 | 75.4 | 0.96 |
+| cml_xor2 | sg13g2_mux2_1 | fast | 84.8 | 92.8 | 75.4 | 1.13 |
+| cml_sel2 | sg13g2_mux2_1 | fast | 80.8 | 92.8 | 75.4 | 1.07 |
+| cml_latch | sg13g2_dfrbp_1 | fast | 148.9 | 144.2 | 135.0 | 1.10 |
+| cml_dff | sg13g2_dfrbp_1 | fast | 153.0 | 144.2 | 135.0 | 1.13 |
 
 ## Area and power (typ)
 
@@ -111,15 +111,12 @@ its power at a rate is from our bench.
 | cml_latch | 348.4 | 160 | 160 (2.5) | sg13g2_dfrbp_1 | 52.62 | 0.567 | 67.6 | 67.6 |
 | cml_dff | 696.7 | 320 | 319 (2) | sg13g2_dfrbp_1 | 52.62 | 0.567 | 67.6 | 67.6 |
 
-## The user's targets (issue 5) and how far we got
+## The targets
 
-- IDD p-p/mean <= 0.02 at typ: not met; best cml_buf_ls2 0.080, worst cmos2cml 4.342.
-- IDD p-p/mean <= 0.02 at slow: not met; best cml_buf_ls2 0.078, worst cmos2cml 3.976.
-- cml_dff toggle >= 25 GHz at typ: not met; divide-by-2 up to 1.5 GHz (extracted).
-- cml_dff toggle >= 25 GHz at slow: not met; divide-by-2 up to 1.5 GHz (extracted).
-- cml_buf_x1 delay <= 0.15 x sg13g2_buf_1 at 10 fF (typ): not met; 34.7 ps against 72.6 ps, 0.48 x.
+The user's pass marks and the library's targets are one list, flow/targets.toml; the rows the
+build does not meet, with their measured values, are in reports/unmet.md.
 
-Why: the slices draw a constant tail current and move it between branches; the kit's CMOS
+Why the ripple targets are hard: the slices draw a constant tail current and move it between branches; the kit's CMOS
 cells draw almost nothing between edges and a spike at each one, so their ratio is large and
 falls as the rate rises. What is left in the slices' ripple is the charge their outputs and
 internal nodes (the tail node dips at every crossover) swap at each edge. Their speed is RC

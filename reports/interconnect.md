@@ -60,6 +60,9 @@ The link used below is 500 um long, beyond 413 um.
 
 ## Extracted per-length values (Magic, slopes between 20.16 and 500.16 um)
 
+From the nominal extraction style (the typ corner's); the ladders below use these at every corner
+while the slices driving and receiving them are extracted in each corner's own style.
+
 | aF/um (R: mohm/um) | with the ground strip | without |
 |---|---|---|
 | rail to VSS (the strip) | 14.9 | 1.1 |
@@ -81,9 +84,9 @@ The extracted cml_buf_x2 drives the ladder, the extracted cml_buf_x1 receives it
 
 | corner | line | delay ps | far-end rise 20-80 ps | far-end eye | receiver bit errors |
 |---|---|---|---|---|---|
-| slow | gnd | 75.3 | 128.8 | 0.88 | 0/125 |
-| slow | nognd | 74.1 | 127.4 | 0.88 | 0/125 |
-| slow | none | 37.7 | 65.0 | 0.97 | 0/125 |
+| slow | gnd | 76.9 | 131.0 | 0.87 | 0/125 |
+| slow | nognd | 75.8 | 129.7 | 0.87 | 0/125 |
+| slow | none | 39.6 | 68.2 | 0.97 | 0/125 |
 | typ | gnd | 70.4 | 124.0 | 0.89 | 0/125 |
 | typ | nognd | 69.3 | 122.6 | 0.90 | 0/125 |
 | typ | none | 34.9 | 61.6 | 0.98 | 0/125 |

@@ -9,5 +9,5 @@ CML to CMOS: an NMOS pair over a tail from the bias track with a PMOS mirror loa
 | corner | Z high / low V | Z delay rise / fall ps | worst ps | buf_1 out delay ps | errors Z / buf_1 | IDD uA |
 |---|---|---|---|---|---|---|
 | typ | 1.200 / -0.000 | 365 / 473 | 482 | 476 | 0 / 0 of 127 | 69.6 |
-| slow | 1.080 / 0.000 | 543 / 538 | 547 | 629 | 0 / 0 of 127 | 61.8 |
-| fast | 1.320 / 0.000 | 244 / 425 | 433 | 372 | 0 / 0 of 127 | 83.1 |
+| slow | 1.080 / 0.000 | 576 / 570 | 580 | 663 | 0 / 0 of 127 | 62.3 |
+| fast | 1.320 / 0.000 | 229 / 396 | 404 | 350 | 0 / 0 of 127 | 82.3 |

@@ -10,11 +10,13 @@ Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_and2.cdl (hand)
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 245 | 135.4 | 83.0 | 121.8 | 7.5 | 135.5 | 88.55 | 0.654 | 0.441 | 0.89 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 232 | 120.1 | 91.4 | 134.4 | 5.0 | 120.2 | 79.35 | 0.660 | 0.471 | 0.85 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 260 | 155.1 | 75.7 | 110.8 | 7.5 | 155.2 | 99.39 | 0.640 | 0.403 | 0.89 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 231 | 120.1 | 95.0 | 141.1 | 5.0 | 120.2 | 77.15 | 0.642 | 0.501 | 0.83 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 260 | 155.1 | 72.3 | 104.5 | 7.5 | 155.2 | 102.74 | 0.662 | 0.383 | 0.91 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

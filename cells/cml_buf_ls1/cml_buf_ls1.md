@@ -11,11 +11,13 @@ Slice 16.32 x 11.34 um (185.07 um2). Views beside this file: cml_buf_ls1.cdl (ha
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 236 | 160.6 | 35.0 | 55.5 | 25.0 | 160.6 | 18.02 | 0.112 | 0.171 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 226 | 145.9 | 38.1 | 60.0 | 25.0 | 145.9 | 15.72 | 0.108 | 0.178 | 0.99 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 245 | 178.8 | 32.4 | 51.5 | 30.0 | 178.8 | 20.23 | 0.113 | 0.156 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 226 | 145.9 | 39.5 | 63.5 | 25.0 | 145.9 | 16.29 | 0.112 | 0.178 | 0.99 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 245 | 178.8 | 31.1 | 48.5 | 30.0 | 178.8 | 19.89 | 0.111 | 0.157 | 1.00 | 0/125 |
 
 ## Output level (extracted, at the table rate)
 
@@ -24,7 +26,7 @@ Stated: Z high at VDD - 128 mV (the shift), low a swing below it.
 | corner | VDD V | Z high V | VDD - Z high mV | Z low V |
 |---|---|---|---|---|
 | typ | 1.20 | 1.068 | 132 | 0.833 |
-| slow | 1.08 | 0.947 | 133 | 0.722 |
+| slow | 1.08 | 0.946 | 134 | 0.723 |
 | fast | 1.32 | 1.186 | 134 | 0.941 |
 
 ## The paper beside us (another process; compared only)

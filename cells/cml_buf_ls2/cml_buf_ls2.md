@@ -11,11 +11,13 @@ Slice 16.32 x 11.34 um (185.07 um2). Views beside this file: cml_buf_ls2.cdl (ha
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 238 | 145.5 | 38.6 | 62.0 | 25.0 | 145.5 | 11.65 | 0.080 | 0.184 | 0.99 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 226 | 130.3 | 42.2 | 67.2 | 25.0 | 130.3 | 10.12 | 0.078 | 0.193 | 0.99 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 250 | 164.5 | 35.5 | 57.0 | 25.0 | 164.5 | 13.13 | 0.080 | 0.167 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 226 | 130.3 | 43.8 | 70.5 | 20.0 | 130.3 | 10.47 | 0.080 | 0.191 | 0.99 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 250 | 164.5 | 34.1 | 54.5 | 30.0 | 164.5 | 12.73 | 0.077 | 0.168 | 1.00 | 0/125 |
 
 ## Output level (extracted, at the table rate)
 
@@ -24,8 +26,8 @@ Stated: Z high at VDD - 255 mV (the shift), low a swing below it.
 | corner | VDD V | Z high V | VDD - Z high mV | Z low V |
 |---|---|---|---|---|
 | typ | 1.20 | 0.941 | 259 | 0.706 |
-| slow | 1.08 | 0.824 | 256 | 0.602 |
-| fast | 1.32 | 1.052 | 268 | 0.805 |
+| slow | 1.08 | 0.824 | 256 | 0.603 |
+| fast | 1.32 | 1.053 | 267 | 0.805 |
 
 ## The paper beside us (another process; compared only)
 

@@ -10,11 +10,13 @@ Slice 16.32 x 11.34 um (185.07 um2). Views beside this file: cml_buf_x1.cdl (han
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 237 | 161.7 | 34.7 | 55.5 | 25.0 | 161.7 | 33.48 | 0.207 | 0.184 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 227 | 147.1 | 37.8 | 60.0 | 25.0 | 147.1 | 28.80 | 0.196 | 0.190 | 0.99 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 246 | 179.8 | 32.2 | 51.0 | 30.0 | 179.8 | 37.77 | 0.210 | 0.170 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 227 | 147.1 | 39.3 | 63.0 | 25.0 | 147.1 | 29.53 | 0.201 | 0.190 | 0.99 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 246 | 179.8 | 30.9 | 48.0 | 30.0 | 179.8 | 37.04 | 0.206 | 0.171 | 1.00 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

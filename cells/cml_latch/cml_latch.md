@@ -11,11 +11,13 @@ Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_latch.cdl (hand
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | clock-to-Q ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 1.25 | 241 | 133.4 | 167.7 | 220.5 | 2.5 | 133.4 | 37.82 | 0.284 | 0.300 | 0.98 | 0/125 |
-| slow (1.08 V, 125 C) | 1.25 | 222 | 117.8 | 179.8 | 235.3 | 2.5 | 117.7 | 31.87 | 0.271 | 0.340 | 0.96 | 0/125 |
-| fast (1.32 V, -40 C) | 1.25 | 260 | 153.4 | 155.2 | 205.7 | 2.5 | 153.4 | 44.56 | 0.291 | 0.265 | 0.99 | 0/125 |
+| slow (1.08 V, 125 C) | 1.25 | 221 | 117.8 | 186.1 | 244.7 | 2.5 | 117.7 | 31.49 | 0.267 | 0.369 | 0.95 | 0/125 |
+| fast (1.32 V, -40 C) | 1.25 | 262 | 153.4 | 148.9 | 197.2 | 2.5 | 153.4 | 45.08 | 0.294 | 0.255 | 1.00 | 0/125 |
 
 ## Set-up and hold (to CLK's falling edge; timing.py)
 

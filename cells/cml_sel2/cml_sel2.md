@@ -10,11 +10,13 @@ Slice 31.68 x 11.34 um (359.25 um2). Views beside this file: cml_sel2.cdl (hand)
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 239 | 133.6 | 91.7 | 138.2 | 5.0 | 133.6 | 34.74 | 0.260 | 0.533 | 0.78 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 224 | 118.0 | 100.4 | 155.6 | 2.5 | 118.0 | 29.78 | 0.252 | 0.592 | 0.71 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 255 | 153.6 | 84.0 | 126.0 | 5.0 | 153.6 | 39.78 | 0.259 | 0.474 | 0.79 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 224 | 118.0 | 103.8 | 167.3 | 2.5 | 118.0 | 29.72 | 0.252 | 0.617 | 0.68 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 255 | 153.6 | 80.8 | 119.9 | 5.0 | 153.6 | 40.03 | 0.261 | 0.452 | 0.81 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

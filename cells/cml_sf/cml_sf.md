@@ -11,11 +11,13 @@ Slice 27.84 x 11.34 um (315.71 um2). Views beside this file: cml_sf.cdl (hand), 
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 203 | 313.3 | 17.0 | 51.4 | 30.0 | 313.2 | 262.97 | 0.839 | 0.308 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 199 | 284.9 | 19.9 | 59.3 | 25.0 | 284.9 | 233.46 | 0.819 | 0.311 | 1.00 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 207 | 349.4 | 14.9 | 46.1 | 30.0 | 349.4 | 277.46 | 0.794 | 0.282 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 198 | 285.0 | 21.1 | 61.4 | 25.0 | 285.0 | 239.95 | 0.842 | 0.321 | 1.00 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 207 | 349.3 | 13.9 | 43.9 | 30.0 | 349.3 | 266.64 | 0.763 | 0.269 | 1.00 | 0/125 |
 
 ## Source follower (typ, schematic operating point)
 

@@ -10,11 +10,13 @@ Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_xor2.cdl (hand)
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 234 | 133.6 | 97.0 | 147.7 | 5.0 | 133.6 | 32.52 | 0.243 | 0.429 | 0.85 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 217 | 118.0 | 106.8 | 162.7 | 5.0 | 118.0 | 28.29 | 0.240 | 0.463 | 0.80 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 251 | 153.6 | 88.7 | 134.5 | 5.0 | 153.6 | 37.83 | 0.246 | 0.389 | 0.86 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 217 | 118.0 | 110.9 | 171.9 | 5.0 | 118.0 | 28.58 | 0.242 | 0.478 | 0.78 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 252 | 153.6 | 84.8 | 127.6 | 5.0 | 153.6 | 37.84 | 0.246 | 0.375 | 0.88 | 0/125 |
 
 ## The paper beside us (another process; compared only)
 

@@ -10,11 +10,13 @@ Slice 21.12 x 11.34 um (239.50 um2). Views beside this file: cmos2cml.cdl (hand)
 
 ## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
 
+Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
+
 | corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ (1.20 V, 25 C) | 2.50 | 235 | 220.2 | 94.5 | 119.4 | 10.0 | 219.4 | 952.69 | 4.342 | 7.432 | 0.93 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 227 | 200.3 | 98.0 | 134.6 | 10.0 | 199.7 | 793.81 | 3.976 | 7.548 | 0.91 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 247 | 243.7 | 90.7 | 108.7 | 10.0 | 242.9 | 1125.68 | 4.635 | 7.257 | 0.94 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 227 | 200.3 | 103.2 | 143.7 | 7.5 | 199.6 | 820.36 | 4.109 | 7.855 | 0.90 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 247 | 243.6 | 84.9 | 100.3 | 10.0 | 242.8 | 1087.94 | 4.480 | 6.941 | 0.94 | 0/125 |
 
 ## Supply current
 
