@@ -18,7 +18,8 @@ CELLS := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel
 LOGIC := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml
 # slices extracted for their own stated test (DC, or cml2cmos's CMOS-output transient)
 DCCELLS := cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml2cmos cml_mux21_demo
-CORNERS := typ slow fast
+# the corners of flow/constraints.toml ([corners.<name>] sections)
+CORNERS := $(shell sed -n 's/^\[corners\.\(.*\)\]$$/\1/p' flow/constraints.toml)
 SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
 # what a cell's GDS is built from (slices.py and the layout modules): a change to a bench or a
 # view does not redraw the library

@@ -28,18 +28,26 @@ def damage_dir(tmp_path: Path, cell: str) -> Path:
     return d
 
 
-# Nothing may be skipped: a figure not yet met is a row of flow/targets.toml (printed by CI), not a
-# skipped or expected-to-fail test. A skip or xfail anywhere fails the session.
-_SKIPPED: list[str] = []
+
+def make_env() -> dict:
+    """The environment for a make or flow command a test runs itself: without the calling make's
+    job-server variables (MAKEFLAGS, MAKELEVEL, ...), which a child make would otherwise inherit."""
+    import os
+    return {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+
+
+# Every collected test runs to a verdict, passed or failed: a figure not yet met is a row of
+# flow/targets.toml (printed by CI), never a test left out. Any other outcome fails the session.
+_NOT_RUN: list[str] = []
 
 
 def pytest_runtest_logreport(report):
-    if report.skipped:
-        _SKIPPED.append(report.nodeid)
+    if report.outcome not in ("passed", "failed"):
+        _NOT_RUN.append(report.nodeid)
 
 
 def pytest_sessionfinish(session, exitstatus):
-    if _SKIPPED and not hasattr(session.config, "workerinput"):   # the controller decides (xdist)
-        print(f"\nerror: {len(_SKIPPED)} tests skipped or xfailed, which CI does not allow: "
-              + ", ".join(sorted(set(_SKIPPED))[:10]))
+    if _NOT_RUN and not hasattr(session.config, "workerinput"):   # the controller decides (xdist)
+        print(f"\nerror: {len(_NOT_RUN)} tests ended without a verdict (neither passed nor failed), which CI "
+              "does not allow: " + ", ".join(sorted(set(_NOT_RUN))[:10]))
         session.exitstatus = 1

@@ -7,6 +7,7 @@ import subprocess
 
 import pytest
 
+from conftest import make_env
 from zeroripple import kit, kitcells
 
 REPO = kit.REPO
@@ -56,7 +57,7 @@ def _copy(tmp_path):
 def test_make_stops_with_one_line(target, how, tmp_path, nokit_root):
     repo = _copy(tmp_path)
     before = _tree(repo)
-    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    env = make_env()
     env.update(PDK_ROOT=str(nokit_root)) if how == "PDK_ROOT" else env.update(ZR_KIT="nokit")
     p = subprocess.run(["make", "-j2", target], cwd=repo, env=env, capture_output=True, text=True)
     lines = [ln for ln in (p.stdout + p.stderr).splitlines() if ln.strip()]
@@ -70,6 +71,6 @@ def test_make_stops_with_one_line(target, how, tmp_path, nokit_root):
 def test_make_tools_passes_with_the_kit(tmp_path):
     """The undamaged case: the same copy, the machine's kit, `make tools` passes."""
     repo = _copy(tmp_path)
-    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    env = make_env()
     p = subprocess.run(["make", "tools"], cwd=repo, env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr

@@ -10,6 +10,7 @@ import tomllib
 
 import pytest
 
+from conftest import make_env
 from zeroripple import flow, kit, targets
 
 REPO = kit.REPO
@@ -84,7 +85,7 @@ def test_no_verdict_outside_the_list():
 
 
 def test_make_unmet_prints_the_list(rows):
-    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    env = make_env()
     p = subprocess.run(["make", "--no-print-directory", "unmet"], cwd=REPO, env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     short = [r for r in rows if not r["met"]]
@@ -102,7 +103,7 @@ def test_make_release_refuses_while_a_row_is_not_met(rows):
     assert any(not r["met"] for r in rows), "every target met: this test then checks the release instead"
     tags = _git(REPO, "tag")
     version = (REPO / "pyproject.toml").read_text()
-    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    env = make_env()
     p = subprocess.run(["make", "--no-print-directory", "release"], cwd=REPO, env=env, capture_output=True, text=True)
     assert p.returncode != 0
     assert "release refused" in p.stderr and "target rows not met" in p.stderr, p.stderr

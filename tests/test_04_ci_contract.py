@@ -8,14 +8,11 @@ import re
 import subprocess
 import sys
 
+from conftest import make_env
 from zeroripple import flow, kit
 
 REPO = kit.REPO
 SRC = REPO / "src" / "zeroripple"
-
-
-def _env():
-    return {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
 
 
 def _code_files():
@@ -44,7 +41,7 @@ def test_every_loop_counts():
 def test_make_help_lists_every_target():
     text = (REPO / "Makefile").read_text()
     phony = set(re.search(r"^\.PHONY:(.*?)(?<!\\)$", text, re.M | re.S).group(1).replace("\\\n", " ").split())
-    p = subprocess.run(["make", "--no-print-directory", "help"], cwd=REPO, env=_env(), capture_output=True, text=True)
+    p = subprocess.run(["make", "--no-print-directory", "help"], cwd=REPO, env=make_env(), capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     listed = {m.group(1): m.group(2) for m in re.finditer(r"^  make (\S+)\s+(.+)$", p.stdout, re.M)}
     assert set(listed) == phony, sorted(phony ^ set(listed))
@@ -109,17 +106,19 @@ def test_readme_names_papers_and_tool_versions():
         assert re.search(rf"\| {re.escape(tool)} \| [0-9]", text), tool
 
 
-def test_a_skipped_test_fails_the_session(tmp_path):
-    """tests/conftest.py fails any session that skipped or xfailed a test (a figure not yet met is
-    a target row, never a skip); the same session without the skip passes."""
+
+def test_a_test_without_a_verdict_fails_the_session(tmp_path):
+    """tests/conftest.py fails any session in which a test ended neither passed nor failed (a
+    parametrisation over an empty list, as a cell list that came out empty would give); the same
+    session with the list filled passes."""
     import shutil
     shutil.copy(REPO / "tests" / "conftest.py", tmp_path / "conftest.py")
     env = dict(os.environ, PYTHONPATH=str(REPO / "src"))
     cmd = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tmp_path)]
-    (tmp_path / "test_x.py").write_text("import pytest\n\ndef test_a():\n    assert True\n\n"
-                                        "def test_b():\n    pytest.skip('later')\n")
-    p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert p.returncode != 0 and "skipped or xfailed" in p.stdout, p.stdout
-    (tmp_path / "test_x.py").write_text("def test_a():\n    assert True\n")
-    p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout
+    for cells, rc in (("[]", 1), ('["cml_buf_x1"]', 0)):
+        (tmp_path / "test_x.py").write_text(f"import pytest\n\n@pytest.mark.parametrize('cell', {cells})\n"
+                                            "def test_a(cell):\n    assert cell\n\n"
+                                            "def test_b():\n    assert True\n")
+        p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
+        assert p.returncode == rc, p.stdout
+        assert ("ended without a verdict" in p.stdout) == bool(rc), p.stdout

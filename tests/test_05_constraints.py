@@ -96,6 +96,40 @@ def test_damaged_derate_fails(kind):
     assert [f.split(":")[0] for f in cs.corners_tcl_faults(bad)] == [f"slow derate_{kind}"]
 
 
+@pytest.mark.parametrize("key", ["res_factor", "cap_factor"])
+@pytest.mark.parametrize("step", [1e-4, -1e-4])
+def test_rc_factor_one_step_off_fails(key, step):
+    """Each corner's RC factor one printed step (1e-4) off, up and down."""
+    text = cs.CORNERS_TCL.read_text()
+    bad = re.sub(rf"(dict set zr_corners slow .*{key} )([0-9.]+)", lambda m: m.group(1) + f"{float(m.group(2)) + step:.4f}",
+                 text)
+    assert bad != text and [f.split(":")[0] for f in cs.corners_tcl_faults(bad)] == [f"slow {key}"]
+
+
+def test_limits_agree_with_their_reasons():
+    """The spec's limits are the figures its comments derive them from: the transition limit one
+    bit at the library's lowest table rate; the derates the re-simulation tolerance either way."""
+    from zeroripple import resim
+    lim = cs.load()["liberty"]
+    bit_ns = 1.0 / min(flow.char_rate(c) for c in flow.LOGIC)
+    assert lim["max_transition"] == pytest.approx(bit_ns) and lim["default_max_transition"] == pytest.approx(bit_ns)
+    for k, d in cs.load()["derate"].items():
+        assert (d["early"], d["late"]) == pytest.approx((1 - resim.TOLERANCE, 1 + resim.TOLERANCE)), k
+
+
+def test_rc_factors_match_an_extraction():
+    """The block's capacitance factors (parsed from the kit's Magic deck) against another method:
+    the total capacitance Magic extracts from the demonstrator row in each corner's style, over the
+    nominal one, within 3 % (a swapped or doubled factor is 10-100 % off)."""
+    def total_c(p):
+        return sum(float(m.group(1)) for m in re.finditer(r"^C\S* \S+ \S+ ([0-9.]+)f", p.read_text(), re.M))
+    base = flow.pex_path(flow.DEMO)
+    typ = total_c(extract.at_corner(base, "typ"))
+    for k, c in cs.corners().items():
+        ratio = total_c(extract.at_corner(base, k)) / typ
+        assert ratio == pytest.approx(cs.rc_factors(c["block_rc_variant"])[1], rel=0.03), (k, ratio)
+
+
 def test_swapped_rc_sources_fail():
     """Two corners' RC sources swapped: slow's and fast's block RC in corners.tcl, and the
     extraction style named in their Liberty headers."""
@@ -141,7 +175,7 @@ def test_damaged_liberty_limits_fail(corner):
              f"default_max_transition : {lim['default_max_transition'] * 1.01:g} ;", "default_max_transition"),
             (f"max_transition : {lim['max_transition']:g} ;", f"max_transition : {lim['max_transition'] * 0.99:g} ;",
              "max_transition"),
-            (f"max_capacitance : {caps['cml_buf_x1']:.5f} ;", f"max_capacitance : {caps['cml_buf_x1'] * 2:.5f} ;",
+            (f"max_capacitance : {caps['cml_buf_x1']:.5f} ;", f"max_capacitance : {caps['cml_buf_x1'] + 1e-5:.5f} ;",
              "max_capacitance"),
             (f"nom_voltage : {cs.corners()[corner]['vdd']:g} ;", f"nom_voltage : {cs.corners()[corner]['vdd'] + 0.01:g} ;",
              "nom_voltage")):

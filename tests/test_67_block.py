@@ -112,9 +112,22 @@ def test_block_timed_at_every_corner_with_its_own_rc():
     assert r["timing_met"] and r["ok"]
 
 
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("kind", ["setup_wns_ns", "hold_wns_ns"])
+def test_block_timing_gate_at_its_limit(corner, kind):
+    """The gate (slack >= 0 at every corner) at its limit: the built sign-off with one corner's
+    setup or hold slack at exactly 0 passes, 1 ps under it fails."""
+    so = result(J)["signoff"]
+    at = {k: dict(v) for k, v in so.items()}
+    at[corner][kind] = 0.0
+    assert block.timing_met(at)
+    at[corner][kind] = -0.001
+    assert not block.timing_met(at)
+
+
 def test_block_timing_gate_fails_at_a_shorter_period(tmp_path):
     """The same sign-off with the period cut to 40 % of the spec's: the slow corner's setup slack
-    goes negative (the gate can fail); the spec's period passes (above)."""
+    goes negative (the STA can fail); the spec's period passes (above)."""
     from zeroripple import constraints
     flow_dir = tmp_path / "flow"
     flow_dir.mkdir()
@@ -122,11 +135,5 @@ def test_block_timing_gate_fails_at_a_shorter_period(tmp_path):
     per = constraints.load()["clock"]["period"]
     (flow_dir / "constraint.sdc").write_text(
         constraints.SDC.read_text().replace(f"set clk_period {per:g}", f"set clk_period {per * 0.4:g}"))
-    env = dict(os.environ, ODB=str(block.results() / "6_final.odb"), ZR_FLOW=str(flow_dir), ZR_ROOT=str(kit.REPO),
-               ZR_CORNER="slow", PLATFORM_DIR=str(block.flow_home() / "platforms" / "ihp-sg13g2"),
-               ZR_SPEF=str(tmp_path / "slow.spef"))
-    p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit",
-                        str(block.FLOW / "scripts" / "signoff_sta.tcl")], capture_output=True, text=True, env=env)
-    assert p.returncode == 0, p.stdout + p.stderr
-    wns = float(re.search(r"^zeroripple setup wns: (-?[0-9.]+)", p.stdout, re.M).group(1))
-    assert wns < 0, p.stdout
+    bad = block.signoff_sta(block.results() / "6_final.odb", "slow", tmp_path, flow_dir=flow_dir)
+    assert bad["setup_wns_ns"] < 0 and not block.timing_met({"slow": bad}), bad

@@ -45,6 +45,11 @@ def flow_home() -> Path:
     return h
 
 
+def platform_dir() -> Path:
+    """The ORFS platform the block is built on (flow/config.mk's PLATFORM)."""
+    return flow_home() / "platforms" / "ihp-sg13g2"
+
+
 def results() -> Path:
     return WORK / "results" / "ihp-sg13g2" / DESIGN / "base"
 
@@ -53,7 +58,7 @@ def masters_cdl() -> Path:
     """The kit's CDL and every slice's hand CDL (their .INCLUDE lines dropped: every subckt is
     in this one file)."""
     from .slices import CELLS
-    parts = [(flow_home() / "platforms" / "ihp-sg13g2" / "cdl" / "sg13g2_stdcell.cdl").read_text()]
+    parts = [(platform_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()]
     for cell in CELLS:
         text = (REPO / "cells" / cell / f"{cell}.cdl").read_text()
         parts.append(f"* ---- cells/{cell}/{cell}.cdl\n" +
@@ -82,10 +87,11 @@ def orfs(target: str, log: Path) -> float:
     return round(time.time() - t0, 1)
 
 
-def odb_check(script: str, odb: Path, log: Path) -> str:
-    env = dict(os.environ, ODB=str(odb))
+def odb_check(script: str, odb: Path, log: Path, **env) -> str:
+    """One of flow/scripts/ in openroad on a block database (env ODB and `env`); its output."""
+    env = dict(os.environ, ODB=str(odb), **env)
     p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(FLOW / "scripts" / script)],
-                       capture_output=True, text=True, env=env, cwd=WORK)
+                       capture_output=True, text=True, env=env, cwd=Path(log).parent)
     log.write_text(p.stdout + p.stderr)
     if p.returncode:
         raise BlockError(f"openroad {script} failed (exit {p.returncode}); see {log}")
@@ -136,27 +142,28 @@ def run() -> dict:
          "power_connected": all(f"All shapes on net {n} are connected" in power_text for n in ("VDD", "VSS")),
          "supply_pins_ok": "zeroripple: every supply pin on VDD/VSS" in power_text,
          "masters": masters}
-    r["timing_met"] = all(s["setup_wns_ns"] >= 0 and s["hold_wns_ns"] >= 0 for s in signoff.values())
+    r["timing_met"] = timing_met(signoff)
     r["ok"] = bool(d["errors"] == 0 and v["clean"] and r["cml_nets_bad"] == 0 and r["slice_rail_mismatch"] == 0
                    and r["power_connected"] and r["supply_pins_ok"] and r["timing_met"])
     (WORK / "block.json").write_text(json.dumps(r, indent=1, sort_keys=True))
     return r
 
 
-def signoff_sta(odb: Path, corner: str, logs: Path) -> dict:
-    """The routed block at one corner (flow/scripts/signoff_sta.tcl): worst setup and hold slack
-    [ns] and the counts of pins over their max_transition and max_capacitance."""
-    env = dict(os.environ, ODB=str(odb), ZR_FLOW=str(FLOW), ZR_ROOT=str(REPO), ZR_CORNER=corner,
-               PLATFORM_DIR=str(flow_home() / "platforms" / "ihp-sg13g2"), ZR_SPEF=str(WORK / f"{corner}.spef"))
-    p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit",
-                        str(FLOW / "scripts" / "signoff_sta.tcl")], capture_output=True, text=True, env=env, cwd=WORK)
-    log = logs / f"signoff_{corner}.log"
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode:
-        raise BlockError(f"openroad signoff_sta.tcl at {corner} failed (exit {p.returncode}); see {log}")
+def timing_met(signoff: dict) -> bool:
+    """The block's timing gate: setup and hold slack >= 0 at every corner."""
+    return all(s["setup_wns_ns"] >= 0 and s["hold_wns_ns"] >= 0 for s in signoff.values())
+
+
+def signoff_sta(odb: Path, corner: str, logs: Path, flow_dir: Path = FLOW) -> dict:
+    """The routed block at one corner (flow/scripts/signoff_sta.tcl, with the SDC and corners.tcl
+    of `flow_dir`): worst setup and hold slack [ns] and the counts of pins over their
+    max_transition and max_capacitance."""
+    log = Path(logs) / f"signoff_{corner}.log"
+    out = odb_check("signoff_sta.tcl", odb, log, ZR_FLOW=str(flow_dir), ZR_ROOT=str(REPO), ZR_CORNER=corner,
+                    PLATFORM_DIR=str(platform_dir()), ZR_SPEF=str(Path(logs) / f"{corner}.spef"))
 
     def num(label: str) -> float:
-        m = re.search(rf"^zeroripple {label}: (-?[0-9.]+)", p.stdout, re.M)
+        m = re.search(rf"^zeroripple {label}: (-?[0-9.]+)", out, re.M)
         if not m:
             raise BlockError(f"'{label}' not in the sign-off at {corner}; see {log}")
         return float(m.group(1))

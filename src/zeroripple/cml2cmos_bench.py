@@ -35,6 +35,18 @@ def stdcell_netlist() -> Path:
     return kit.kit_path(*STDCELL)
 
 
+def load_cap_pf(corner: str, spec=None) -> float:
+    """The capacitance Z is benched with [pF]: the input of the kit cell it drives (SPEC.load),
+    from the kit's own Liberty at `corner`; its arcs hold for that load only."""
+    from . import kitcells
+    from .cells.cml2cmos import SPEC
+    cell = (spec or SPEC).load
+    pins = kitcells.liberty_input_pins(cell, corner)
+    if len(pins) != 1:
+        raise bench.BenchError(f"{cell}: the bench drives one input, the kit's Liberty gives {pins}")
+    return kitcells.liberty_pin_cap_pf(cell, pins[0], corner)
+
+
 def _spice_copy(netlist: Path, run: Path) -> Path:
     """An ngspice-ready DUT: a Magic extraction is used as it is; a hand CDL (M-lines of the
     kit's MOS models, which ngspice knows as sub-circuits) gets X-lines."""

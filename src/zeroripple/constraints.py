@@ -21,7 +21,6 @@ CORNERS_TCL = REPO / "flow" / "corners.tcl"
 CONFIG_MK = REPO / "flow" / "config.mk"
 # the Magic extraction deck whose corner variants scale the block's RC (the kit's own numbers)
 MAGIC_EXTRACT = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
-ROUTING = ("metal2", "metal3", "metal4", "metal5")     # the block's routing layers (the platform's)
 
 
 class SpecError(ValueError):
@@ -46,17 +45,29 @@ def corners(spec: dict | None = None) -> dict:
 
 
 # ------------------------------------------------------------------------------ RC per corner
-def rc_factors(variant: str, tech_text: str | None = None) -> tuple[float, float]:
+def routing_layers() -> tuple[str, ...]:
+    """The block's routing layers as Magic names them (metal2 ...): the platform's
+    MIN_ROUTING_LAYER to MAX_ROUTING_LAYER (its config.mk)."""
+    from . import block
+    text = (block.platform_dir() / "config.mk").read_text()
+    lo, hi = (int(re.search(rf"^export {k}_ROUTING_LAYER\s*\??=\s*Metal(\d)\s*$", text, re.M).group(1))
+              for k in ("MIN", "MAX"))
+    return tuple(f"metal{i}" for i in range(lo, hi + 1))
+
+
+def rc_factors(variant: str, tech_text: str | None = None, layers: tuple[str, ...] | None = None
+               ) -> tuple[float, float]:
     """(resistance, capacitance) factor of a Magic extraction variant ('hrhc', 'lrlc'; '' for
-    the nominal one) over the nominal, on the block's routing layers, from the kit's Magic
-    extraction deck: resistance the mean ratio of the layers' sheet resistances; capacitance the
-    ratio of the sums of every area, perimeter, sidewall and overlap value those layers take part in
-    (the lines both sections state)."""
+    the nominal one) over the nominal, on the block's routing layers (routing_layers()), from the
+    kit's Magic extraction deck: resistance the mean ratio of the layers' sheet resistances;
+    capacitance the ratio of the sums of every area, perimeter, sidewall and overlap value those
+    layers take part in (the lines both sections state)."""
     if not variant:
         return 1.0, 1.0
     if tech_text is None:
         from . import kit
         tech_text = kit.kit_path(*MAGIC_EXTRACT).read_text()
+    routing = layers or routing_layers()
     nominal, var = _variant_lines(tech_text, ""), _variant_lines(tech_text, variant)
     if not var:
         raise SpecError(f"extraction variant '{variant}' is not in the kit's Magic deck ({'/'.join(MAGIC_EXTRACT)})")
@@ -65,7 +76,7 @@ def rc_factors(variant: str, tech_text: str | None = None) -> tuple[float, float
         out = {}
         for ln in lines:
             m = re.match(r"resist\s+\(allm(\d)\)/metal\d\s+([0-9.]+)", ln)
-            if m and f"metal{m.group(1)}" in ROUTING:
+            if m and f"metal{m.group(1)}" in routing:
                 out[m.group(1)] = float(m.group(2))
         return out
 
@@ -73,7 +84,7 @@ def rc_factors(variant: str, tech_text: str | None = None) -> tuple[float, float
         out = {}
         for ln in lines:
             t = ln.split()
-            if t and t[0].startswith("default") and any(f"all{m[0]}{m[-1]}" in t for m in ROUTING):
+            if t and t[0].startswith("default") and any(f"allm{m[-1]}" in t for m in routing):
                 key = " ".join(x for x in t if not re.match(r"^-?[0-9.]+$", x))
                 out[key] = float(next(x for x in t[1:] if re.match(r"^-?[0-9.]+$", x)))
         return out
@@ -81,7 +92,7 @@ def rc_factors(variant: str, tech_text: str | None = None) -> tuple[float, float
     rn, rv = resist(nominal), resist(var)
     cn, cv = caps(nominal), caps(var)
     common = set(cn) & set(cv)              # the deck words a few lines of a variant differently
-    if set(rn) != set(rv) or len(rn) != len(ROUTING) or len(common) < 0.9 * max(len(cn), len(cv)):
+    if set(rn) != set(rv) or len(rn) != len(routing) or len(common) < 0.9 * max(len(cn), len(cv)):
         raise SpecError(f"the kit's Magic deck gives variant '{variant}' other layers than the nominal one")
     r = sum(rv[k] / rn[k] for k in rn) / len(rn)
     c = sum(cv[k] for k in common) / sum(cn[k] for k in common)
@@ -164,10 +175,13 @@ def _num(pattern: str, text: str, what: str, faults: list) -> float | None:
 
 
 def _same(what: str, got, want, faults: list, tol: float = 1e-9) -> None:
+    """tol: absolute, half the resolution the file writes the value with."""
     if got is None:
         return
     if isinstance(want, (int, float)) and not isinstance(want, bool):
-        if abs(float(got) - float(want)) > tol * max(1.0, abs(float(want))):
+        if isinstance(got, str):
+            faults.append(f"{what}: {got} (spec {want})")
+        elif abs(float(got) - float(want)) > tol:
             faults.append(f"{what}: {got} (spec {want})")
     elif got != want:
         faults.append(f"{what}: {got!r} (spec {want!r})")
@@ -220,10 +234,10 @@ def corners_tcl_faults(text: str, spec: dict | None = None, tech_text: str | Non
         for key, want in (("kit_liberty", c["kit_liberty"]), ("liberty", c["liberty"]),
                           ("rc_rules", c["block_rc_rules"]), ("rc_variant", c["block_rc_variant"])):
             _same(f"{name} {key}", g.get(key, "missing"), want, f)
-        for key, want in (("res_factor", r), ("cap_factor", cap), ("derate_early", d["early"]),
-                          ("derate_late", d["late"])):
+        for key, want, tol in (("res_factor", r, 5e-5), ("cap_factor", cap, 5e-5), ("derate_early", d["early"], 5e-3),
+                               ("derate_late", d["late"], 5e-3)):
             v = g.get(key)
-            _same(f"{name} {key}", float(v) if v is not None else "missing", want, f, tol=1e-3)
+            _same(f"{name} {key}", float(v) if v is not None else "missing", want, f, tol=tol)
     return f
 
 
@@ -282,7 +296,7 @@ def liberty_faults(text: str, corner: str, max_caps: dict | None = None, spec: d
                 f.append(f"{corner} {cell}/{pm.group(1)} max_capacitance: missing")
             elif max_caps is not None:
                 _same(f"{corner} {cell}/{pm.group(1)} max_capacitance", float(mc.group(1)),
-                      max_caps.get(cell, "missing"), f, tol=1e-4)
+                      max_caps.get(cell, "missing"), f, tol=5e-6)
     if cell is None:
         f.append(f"{corner}: no cell in the Liberty")
     return f

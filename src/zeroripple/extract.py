@@ -49,14 +49,13 @@ def corner_path(netlist: Path, corner: str) -> Path:
 def at_corner(netlist, corner: str) -> Path:
     """The netlist a bench at `corner` includes: for an extraction (<cell>.pex.spice, written by
     run()), the one in the style the corner pairs with (flow/constraints.toml); a hand CDL as it
-    is. A corner outside the spec (replica_bench's cross corners) takes the extraction of the
-    corner whose name it starts with."""
+    is."""
     p = Path(netlist)
     if not p.name.endswith(".pex.spice"):
         return p
-    base = corner if corner in kit.CORNERS else corner.split("_")[0]
-    if base not in kit.CORNERS:
+    if corner not in kit.CORNERS:
         raise ValueError(f"corner '{corner}' pairs with no extraction style: one of {', '.join(kit.CORNERS)}")
+    base = corner
     stem = p.name[:-len(".pex.spice")]
     if stem.rsplit(".", 1)[-1] in kit.CORNERS:          # already one corner's extraction
         p = p.with_name(stem.rsplit(".", 1)[0] + ".pex.spice")

@@ -28,7 +28,7 @@ SWEEP_RATES = (1.25, 1.67, 2.0, 2.5, 5.0, 7.5, 10.0, 12.5, 15.0, 20.0, 25.0, 30.
 EYE_MIN = 0.25                       # eye opening / swing for a rate to count as passing
 SKIP_SLEW = 0.25                     # a bit this much shorter than the 20-80 % transition is not swept
 CORNERS_TABLE = ("typ", "slow")      # the user's table corners (typ and slow): every pass mark
-CORNERS_ALL = ("typ", "slow", "fast")  # tables, Liberty and the kit comparison also at fast
+CORNERS_ALL = tuple(kit.CORNERS)     # every corner of flow/constraints.toml: tables, Liberty, the kit comparison
 
 
 class FlowError(RuntimeError):
@@ -744,16 +744,17 @@ def _arc_delay(topo: str, m: dict) -> float:
 def max_capacitance_pf(cell: str, corner: str) -> float:
     """The max_capacitance of a cell's measured outputs [pF] (flow/constraints.toml): the heaviest
     load its tables were characterized at, the bench load times max_capacitance_of_bench_load
-    (which must be the top of library.LOAD_STEPS); cml2cmos's scalar arcs: the one load it was
-    benched at, the kit's sg13g2_buf_1 input."""
-    from . import bench, constraints, kitcells
+    (which must be the top of library.LOAD_STEPS); cml2cmos's scalar arcs: the one load its own
+    bench drives (cml2cmos_bench.load_cap_pf)."""
+    from . import bench, constraints
     from .library import LOAD_STEPS
     k = constraints.load()["liberty"]["max_capacitance_of_bench_load"]
     if abs(k - max(LOAD_STEPS)) > 1e-9:
         raise constraints.SpecError(f"flow/constraints.toml: max_capacitance_of_bench_load {k:g} is not the top of "
                                     f"library.LOAD_STEPS {max(LOAD_STEPS):g}: make them agree")
-    if CELLS[cell] == "cml2cmos":
-        return round(kitcells.liberty_pin_cap_pf("sg13g2_buf_1", "A", corner), 5)
+    if CELLS[cell] == "cml2cmos":          # its own bench (cml2cmos_bench), not the CML load index
+        from . import cml2cmos_bench
+        return round(cml2cmos_bench.load_cap_pf(corner), 5)
     return round(bench.cell_load(cell) * k * 1e12, 5)
 
 
@@ -788,8 +789,7 @@ def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path
                 for corner in CORNERS_ALL:
                     cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], support=True,
                                                   arcs=_support_arcs(cell, corner),
-                                                  max_cap_pf=max_capacitance_pf(cell, corner),
-                                                  max_transition=constraints.load()["liberty"]["max_transition"]))
+                                                  max_cap_pf=max_capacitance_pf(cell, corner)))
             if topo != "tap":      # no logic, but a module for the block netlists
                 ports = bench.parse_subckt(cdl_path(cell), cell)[0]
                 d = {}

@@ -72,6 +72,12 @@ def liberty_pin_cap_pf(cell: str, pin: str, corner: str) -> float:
     return float(m.group(1))
 
 
+def liberty_input_pins(cell: str, corner: str) -> list[str]:
+    """The input pins of a kit cell in its own Liberty at `corner`."""
+    import re
+    return re.findall(r'pin \("?(\w+)"?\) \{[^}]*?direction : "?input', _cell_text(cell, corner))
+
+
 def liberty_area(cell: str) -> float:
     """The kit cell's area [um2] from the kit's own typ Liberty."""
     import re

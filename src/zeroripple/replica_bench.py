@@ -36,14 +36,15 @@ SWING = 0.25                    # V, the library's stated swing
 CTRACK = 2.5e-12                # F, the rest of the row's tails on the bias track (~45 tails)
 T_RAMP = 50e-9
 T_SETTLE = 1.5e-6
-# a MOS corner with the other resistor corners and the other supply end (not in the kit's table)
+# a MOS corner with the other resistor corners and the other supply end (not in the kit's table);
+# rc: the library corner whose extraction style its benches use (the one with the same MOS corner)
 CROSS_CORNERS = {
-    "typ_rwcs": dict(mos="mos_tt", res="res_wcs", vdd=1.20, temp=25.0),
-    "typ_rbcs": dict(mos="mos_tt", res="res_bcs", vdd=1.20, temp=25.0),
-    "slow_rbcs": dict(mos="mos_ss", res="res_bcs", vdd=1.08, temp=125.0),
-    "fast_rwcs": dict(mos="mos_ff", res="res_wcs", vdd=1.32, temp=-40.0),
-    "slow_hivdd": dict(mos="mos_ss", res="res_wcs", vdd=1.32, temp=125.0),
-    "fast_lovdd": dict(mos="mos_ff", res="res_bcs", vdd=1.08, temp=-40.0),
+    "typ_rwcs": dict(mos="mos_tt", res="res_wcs", vdd=1.20, temp=25.0, rc="typ"),
+    "typ_rbcs": dict(mos="mos_tt", res="res_bcs", vdd=1.20, temp=25.0, rc="typ"),
+    "slow_rbcs": dict(mos="mos_ss", res="res_bcs", vdd=1.08, temp=125.0, rc="slow"),
+    "fast_rwcs": dict(mos="mos_ff", res="res_wcs", vdd=1.32, temp=-40.0, rc="fast"),
+    "slow_hivdd": dict(mos="mos_ss", res="res_wcs", vdd=1.32, temp=125.0, rc="slow"),
+    "fast_lovdd": dict(mos="mos_ff", res="res_bcs", vdd=1.08, temp=-40.0, rc="fast"),
 }
 # the replica's stated bound: spread (max - min over typ, slow, fast) of the static swing
 SPREAD_BOUND = 0.010            # V, 4 % of the swing
@@ -60,6 +61,11 @@ def corner_def(name: str) -> dict:
     if name in CROSS_CORNERS:
         return CROSS_CORNERS[name]
     raise ReplicaBenchError(f"corner '{name}' unknown: one of {sorted(kit.CORNERS) + sorted(CROSS_CORNERS)}")
+
+
+def rc_corner(name: str) -> str:
+    """The library corner whose extraction a bench at corner `name` includes."""
+    return corner_def(name).get("rc", name)
 
 
 def lib_lines(name: str) -> str:
@@ -82,7 +88,7 @@ def _bias_lines(bias_net: Path, bias_cell: str, iref: float, run: Path, corner: 
     """The bias slice (a hand CDL is translated into the run folder; an extraction in the
     corner's style), its reference current (compliance to VDD, optionally stepping by `step` at
     t_step) into IREF."""
-    path = bench.to_spice(extract.at_corner(bias_net, corner), bias_cell, run)
+    path = bench.to_spice(extract.at_corner(bias_net, rc_corner(corner)), bias_cell, run)
     inst = _instance(path, bias_cell, {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}, "Xb")
     scale = f"(1 + {step:g} * (time > {t_step:.6e}))" if step else "1"
     return [f".include {path}", inst,
@@ -90,7 +96,7 @@ def _bias_lines(bias_net: Path, bias_cell: str, iref: float, run: Path, corner: 
 
 
 def _load_lines(load_net: Path, corner: str, n: int = 1) -> list:
-    path = extract.at_corner(load_net, corner).resolve()
+    path = extract.at_corner(load_net, rc_corner(corner)).resolve()
     out = [f".include {path}"]
     for i in range(n):
         node = {"A_P": "a_p", "A_N": "a_n", "Z_P": f"z_p{i}", "Z_N": f"z_n{i}", "VBIAS": "vbias", "VDD": "vdd",

@@ -352,7 +352,7 @@ def liberty(corner: str, cells: list[dict]) -> str:
         # dont_use: a slice is placed by name (a CML net is no choice for CMOS synthesis)
         out += [f"  cell ({cl['name']}) {{", "    dont_use : true ;", f"    area : {cl['area']:.4f} ;"]
         if cl.get("support"):
-            out += pg + _support_pins(cl) + ["  }"]
+            out += pg + _support_pins(cl, h) + ["  }"]
             continue
         out += [f"    cell_leakage_power : {cl['idd_mean'] * c['vdd'] * 1e9:.1f} ;"] + pg
         if "latch" in role:
@@ -405,7 +405,7 @@ def liberty(corner: str, cells: list[dict]) -> str:
     return "\n".join(out) + "\n"
 
 
-def _support_pins(cl: dict) -> list[str]:
+def _support_pins(cl: dict, h: dict) -> list[str]:
     """Pins of a slice without measured arcs (tap, filler, decap, term50, the bias slices): its
     pins and directions, so that a flow knows the cell; no capacitance or delay is claimed.
     cml2cmos's Z carries its function and, where given, its measured arcs (A_P, A_N -> Z)."""
@@ -420,7 +420,7 @@ def _support_pins(cl: dict) -> list[str]:
         if d == "output" and p in role["function"]:
             out.append(f'      function : "{role["function"][p]}" ;')
             if cl.get("arcs"):      # a measured output: the spec's limits (flow/constraints.toml)
-                out += [f"      max_transition : {cl['max_transition']:g} ;",
+                out += [f"      max_transition : {h['max_transition']:g} ;",
                         f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
             for a, (dr, df, sr, sf) in sorted(cl.get("arcs", {}).items()):
                 sense = "positive_unate" if a.endswith("_P") else "negative_unate"
