@@ -14,23 +14,30 @@ export FLOW_HOME ?= /opt/orfs/flow
 KIT_DRAWN := $(shell awk -F'"' '/^\[kit\]/{k=1;next} /^\[/{k=0} k&&/^name/{print $$2}' flow/constraints.toml)
 export ZR_KIT ?= $(KIT_DRAWN)
 
-CELLS := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml cml_tap cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml_filler cml2cmos cml_mux21_demo
-LOGIC := cml_buf_x1 cml_buf_x2 cml_buf_ls1 cml_buf_ls2 cml_and2 cml_xor2 cml_sel2 cml_latch cml_dff cml_sf cml_sf_cp cmos2cml
-# slices extracted for their own stated test (DC, or cml2cmos's CMOS-output transient)
-DCCELLS := cml_tail_mirror cml_bias_replica cml_term50 cml_decap cml2cmos cml_mux21_demo
+# the cell lists come from the library's records (src/zeroripple/library.py) through
+# `python -m zeroripple list`: build/cells.mk sets CELLS (every cell), LOGIC (the characterised
+# ones) and STATED (the slices extracted for their own stated test); make builds it (and the venv
+# it needs) first and restarts. The goals that need no cell list do not build it.
+NOLIST := help clean tools venv unmet release
+ifneq ($(filter-out $(NOLIST),$(or $(MAKECMDGOALS),all)),)
+include build/cells.mk
+endif
 # the corners of flow/constraints.toml ([corners.<name>] sections)
 CORNERS := $(shell sed -n 's/^\[corners\.\(.*\)\]$$/\1/p' flow/constraints.toml)
-SRC := $(wildcard src/zeroripple/*.py src/zeroripple/cells/*.py)
-# what a cell's GDS is built from (slices.py and the layout modules): a change to a bench or a
-# view does not redraw the library
+# what a cell's GDS is built from (its record, the generators and the layout modules): a change
+# to a bench or a view does not redraw the library
 M := src/zeroripple
-GDS_SRC := $(M)/slices.py $(M)/frame.py $(M)/layout.py $(M)/gds.py $(M)/kit.py $(M)/spec.py \
-           $(M)/sizing.py $(M)/library.py $(wildcard $(M)/cells/*.py)
+GDS_SRC := $(foreach f,library record topology frame layout gds kit spec sizing,$(M)/$(f).py) \
+           $(wildcard $(M)/generators/*.py)
 # what the benches' results depend on besides the netlists (the bench, simulation and
-# measurement modules; flow.py, which also writes the views, is left out: a clean build, as CI
+# measurement modules and the stages; the views' writers are left out: a clean build, as CI
 # runs, always runs every bench)
-BENCH_SRC := $(foreach f,bench measure ngspice prbs timing dc bias kitcells demo_bench replica_bench \
-               cml2cmos_bench sizing library spec kit,$(M)/$(f).py)
+BENCH_SRC := $(foreach f,bench measure ngspice prbs timing dc_bench bias_bench kitcells demo_bench replica_bench \
+               cml2cmos_bench sizing library record topology spec kit stages,$(M)/$(f).py)
+
+build/cells.mk: $(M)/library.py $(M)/record.py $(M)/topology.py | $(VENV)/stamp
+	@mkdir -p build
+	$(PY) -m zeroripple list --make > $@.tmp && mv $@.tmp $@
 
 .PHONY: all help venv lib gds drc lvs pex char sweep timing dc kit demo block resim link plots corners views array \
         test unmet release clean tools
@@ -74,7 +81,7 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 gds: $(foreach c,$(CELLS),build/$(c)/$(c).gds) ## every cell's GDS from source (build/<cell>/<cell>.gds)
 drc: $(foreach c,$(CELLS),build/$(c)/drc.ok) build/array/drc.ok build/kit_array/drc.ok ## the kit's DRC on every cell and both arrays
 lvs: $(foreach c,$(CELLS),build/$(c)/lvs.ok) ## the kit's LVS of every cell against its hand CDL
-PEX := $(foreach c,$(LOGIC) $(DCCELLS),build/$(c)/pex/$(c).pex.spice)
+PEX := $(foreach c,$(LOGIC) $(STATED),build/$(c)/pex/$(c).pex.spice)
 pex: $(PEX) ## Magic extraction of every simulated cell, one per corner's style
 
 build/array/drc.ok: $(foreach c,$(CELLS),build/$(c)/$(c).gds)
@@ -95,13 +102,13 @@ build/timing/pex/%/done: $(PEX) $(BENCH_SRC)
 build/dc/%/done: $(PEX) $(BENCH_SRC)
 	@echo "[dc] $* ..."; $(PY) -m zeroripple dc $* && touch $@
 
-build/resim/done: $(PEX) $(BENCH_SRC) $(M)/resim.py lib/zeroripple_typ.lib
+build/resim/done: $(PEX) $(BENCH_SRC) $(M)/resim.py $(wildcard lib/zeroripple_typ_*.lib)
 	@echo "[resim] one arc a cell against the committed Liberty ..."; $(PY) -m zeroripple resim && touch $@
 resim: build/resim/done ## one arc a cell re-simulated against the committed Liberty
 
 # Phase 2: the TopMetal2 pair with and without its Metal1 ground strip (interconnect.py)
 build/link/done: build/demo/typ/done $(foreach c,cml_buf_x1 cml_buf_x2 cml_tail_mirror,build/$(c)/pex/$(c).pex.spice) \
-                 $(GDS_SRC) $(BENCH_SRC) $(M)/interconnect.py $(M)/stack.py $(M)/field2d.py
+                 $(GDS_SRC) $(BENCH_SRC) $(M)/interconnect.py $(M)/itf_stack.py $(M)/field2d.py
 	@echo "[link] the TopMetal2 pair: DRC, extraction, RC ladders, benches ..."; $(PY) -m zeroripple link && touch $@
 link: build/link/done ## Phase 2: the TopMetal2 pair with and without its ground strip
 

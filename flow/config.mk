@@ -14,12 +14,17 @@ export SDC_FILE = $(ZR_FLOW)/constraint.sdc
 
 # The slices: lib/zeroripple.lef (CLASS CORE on the kit's CoreSite, three rows tall), the GDS
 # that `make gds` builds from source, and the library's own Liberty at the kit's corners.
-ZR_CELLS = $(shell sed -n 's/^CELLS := //p' $(ZR_ROOT)/Makefile | tr ' ' '\n' | grep -v cml_mux21_demo)
+# the library's row slices (its records, src/zeroripple/library.py): `python -m zeroripple list lef`,
+# once (zeroripple.block passes the same list in the environment, so ORFS's many sub-makes do
+# not run it again)
+ifndef ZR_CELLS
+export ZR_CELLS := $(shell PYTHONPATH=$(ZR_ROOT)/src $(ZR_ROOT)/.venv/bin/python -m zeroripple list lef)
+endif
 export ADDITIONAL_LEFS      = $(ZR_ROOT)/lib/zeroripple.lef
 export ADDITIONAL_GDS       = $(foreach c,$(ZR_CELLS),$(ZR_ROOT)/build/$(c)/$(c).gds)
-export ADDITIONAL_TYP_LIBS  = $(ZR_ROOT)/lib/zeroripple_typ.lib
-export ADDITIONAL_SLOW_LIBS = $(ZR_ROOT)/lib/zeroripple_slow.lib
-export ADDITIONAL_FAST_LIBS = $(ZR_ROOT)/lib/zeroripple_fast.lib
+export ADDITIONAL_TYP_LIBS  = $(ZR_ROOT)/lib/zeroripple_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(ZR_ROOT)/lib/zeroripple_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(ZR_ROOT)/lib/zeroripple_fast_1p32V_m40C.lib
 # write_cdl needs every master's subckt: the kit's CDL and the slices' hand CDL (block.py)
 export CDL_FILE = $(ZR_ROOT)/build/block/masters.cdl
 

@@ -172,6 +172,91 @@ MACRO cml_buf_x2
   END
 END cml_buf_x2
 
+MACRO cml_buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cml_buf_x4 0 0 ;
+  SIZE 50.880 BY 11.340 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 49.100 0.360 49.300 10.980 ;
+    END
+  END A_N
+  PIN A_P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 48.620 0.360 48.820 10.980 ;
+    END
+  END A_P
+  PIN VBIAS
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 0.740 0.960 0.940 ;
+    END
+  END VBIAS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 50.880 4.000 ;
+        RECT 0.000 11.120 50.880 11.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 50.880 0.220 ;
+        RECT 0.000 7.340 50.880 7.780 ;
+    END
+  END VSS
+  PIN Z_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 50.060 0.360 50.260 10.980 ;
+    END
+  END Z_N
+  PIN Z_P
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 49.580 0.360 49.780 10.980 ;
+    END
+  END Z_P
+  OBS
+    LAYER Metal1 ;
+      RECT 0.550 4.000 33.490 7.340 ;
+      RECT 0.620 0.220 47.800 3.560 ;
+      RECT 2.320 7.780 6.220 11.120 ;
+    LAYER Metal2 ;
+      RECT 0.600 0.480 48.340 8.295 ;
+    LAYER Metal3 ;
+      RECT 0.340 5.780 50.520 5.980 ;
+      RECT 0.595 4.100 49.080 4.300 ;
+      RECT 0.850 6.200 48.600 6.400 ;
+      RECT 0.920 2.420 48.600 2.620 ;
+      RECT 0.960 0.740 50.880 0.940 ;
+      RECT 1.105 4.520 49.560 4.720 ;
+      RECT 1.360 6.620 50.040 6.820 ;
+  END
+END cml_buf_x4
+
 MACRO cml_buf_ls1
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from zeroripple import flow, kit
+from zeroripple import kit
 
 BUILD = kit.BUILD
 

@@ -67,8 +67,8 @@ def dff_join_y(net: str) -> float:
 
 def row_join_y(cell: str, net: str) -> float:
     """The y of a row slice's (cells/row.py) Metal3 join of `net`, from the generator itself."""
-    from zeroripple import flow
-    s = flow.make_slice(cell)
+    from zeroripple import library
+    s = library.make(library.cell(cell))
     return s.f.m3_track_y(s.join_tracks[net])
 
 
@@ -111,16 +111,16 @@ def edit_layer(src: Path, cell: str, dst: Path, layer: str, cut=(), add=()) -> P
 def term50_head_cut(src: Path, dst: Path, pin: str = "A_P") -> Path:
     """cml_term50 with the Metal1 of one resistor's pin head removed (its Via1 row lands on
     nothing): that pin is open."""
-    from zeroripple import flow
-    s = flow.make_slice("cml_term50")
+    from zeroripple import library
+    s = library.make(library.cell("cml_term50"))
     return edit_layer(src, "cml_term50", dst, "Metal1", cut=[s.pin_heads[pin]])
 
 
 def decap_gate_strap_cut(src: Path, dst: Path, string: str = "MC2") -> Path:
     """cml_decap with one band's gate poly cut between the active and its strap: that band's
     gates float."""
-    from zeroripple import flow
-    s = flow.make_slice("cml_decap")
+    from zeroripple import library
+    s = library.make(library.cell("cml_decap"))
     st = next(x for x in s.strings if x.name == string)
     r = s.r
     y0 = st.y_act[1] + 0.01
@@ -132,8 +132,8 @@ def decap_gate_strap_cut(src: Path, dst: Path, string: str = "MC2") -> Path:
 def decap_channel_to_vdd(src: Path, dst: Path, string: str = "MC2", contact: int = 5) -> Path:
     """cml_decap with one source/drain strip cut from the VSS rail and bridged up to the VDD
     gate row: the fingers beside it (gates on VDD, inverted) conduct from VDD to VSS."""
-    from zeroripple import flow
-    s = flow.make_slice("cml_decap")
+    from zeroripple import library
+    s = library.make(library.cell("cml_decap"))
     st = next(x for x in s.strings if x.name == string)
     r = s.r
     x = s.contact_x(st, contact)
@@ -146,8 +146,8 @@ def decap_channel_to_vdd(src: Path, dst: Path, string: str = "MC2", contact: int
 def filler_bias_short(src: Path, dst: Path) -> Path:
     """cml_filler with its VBIAS Metal3 segment shortened to one site (below Metal3's minimum
     area, the rule that sets the filler's width)."""
-    from zeroripple import flow
-    s = flow.make_slice("cml_filler")
+    from zeroripple import library
+    s = library.make(library.cell("cml_filler"))
     y = s.f.bias_y
     w = s.r.mx_w
     return edit_layer(src, "cml_filler", dst, "Metal3", cut=[(s.f.site_w, y - w, s.width, y + w)])
@@ -211,8 +211,8 @@ def remove_cont_at(src: Path, cell: str, dst: Path, x: float, y: float) -> Path:
 
 def tail_strap_contact(cell: str) -> tuple[float, float]:
     """Where the tail's gate strap has its one contact (the tail gates' only link to VBIAS)."""
-    from zeroripple import flow
-    s = flow.make_slice(cell)
+    from zeroripple import library
+    s = library.make(library.cell(cell))
     return s.mt.strap_x, s.gate_pad_y(s.mt)
 
 

@@ -11,7 +11,7 @@ import tomllib
 import pytest
 
 from conftest import make_env
-from zeroripple import flow, kit, targets
+from zeroripple import kit, library, results, targets
 
 REPO = kit.REPO
 
@@ -39,11 +39,11 @@ def test_every_row_reads_a_measured_result(rows):
     n = sum(len(targets._cells(x)) * len(x["corners"]) for x in targets.load())
     assert len(rows) == n
     r = next(x for x in rows if x["result"] == "char:ripple" and x["cell"] == "cml_sel2" and x["corner"] == "slow")
-    assert r["measured"] == flow._char("slow", "cml_sel2")["ripple"]
+    assert r["measured"] == results.char("slow", library.cell("cml_sel2"))["ripple"]
     r = next(x for x in rows if x["result"] == "timing:max_toggle_ghz" and x["corner"] == "typ")
-    assert r["measured"] == flow._timing("typ", "cml_dff")["max_toggle_ghz"]
+    assert r["measured"] == results.timing("typ", library.cell("cml_dff"))["max_toggle_ghz"]
     r = next(x for x in rows if x["value_from"] == "kit:ripple" and x["cell"] == "cml_buf_x1" and x["corner"] == "typ")
-    k = flow.read_json(kit.BUILD / "kit" / "typ" / "sg13g2_buf_1.json")["rates"][f"{flow.char_rate('cml_buf_x1'):g}"]
+    k = results.read_json(kit.BUILD / "kit" / "typ" / "sg13g2_buf_1.json")["rates"][f"{library.cell('cml_buf_x1').table_rate:g}"]
     assert r["value"] == k["ripple"]
 
 
@@ -57,7 +57,7 @@ def test_committed_list_is_this_build(rows):
                                                (">=", 0.0, True), (">=", 1e-6, False), (">", 0.0, False)])
 def test_each_comparison_at_its_limit(tmp_path, compare, shift, met):
     """A row at its own measured value, and one step past it on each side."""
-    got = flow._char("typ", "cml_buf_x1")["delay_ps"]
+    got = results.char("typ", library.cell("cml_buf_x1"))["delay_ps"]
     p = tmp_path / "t.toml"
     p.write_text(f'[[target]]\nname = "edge"\nresult = "char:delay_ps"\ncells = ["cml_buf_x1"]\n'
                  f'corners = ["typ"]\ncompare = "{compare}"\nvalue = {got + shift!r}\nunit = "ps"\n')
@@ -116,7 +116,7 @@ def test_release_tags_when_every_row_is_met(tmp_path, monkeypatch):
     repo = tmp_path / "r"
     (repo / "reports").mkdir(parents=True)
     shutil.copy(REPO / "pyproject.toml", repo / "pyproject.toml")
-    got = flow._char("typ", "cml_buf_x1")["delay_ps"]
+    got = results.char("typ", library.cell("cml_buf_x1"))["delay_ps"]
     t = tmp_path / "t.toml"
     t.write_text(f'[[target]]\nname = "met"\nresult = "char:delay_ps"\ncells = ["cml_buf_x1"]\ncorners = ["typ"]\n'
                  f'compare = "<="\nvalue = {got!r}\nunit = "ps"\n')

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 from conftest import make_env
-from zeroripple import flow, kit
+from zeroripple import cli, kit
 
 REPO = kit.REPO
 SRC = REPO / "src" / "zeroripple"
@@ -49,16 +49,12 @@ def test_make_help_lists_every_target():
 
 
 def test_usage_lists_every_stage():
-    src = (SRC / "flow.py").read_text()
-    body = src[src.index("def _main("):]
-    stages = set(re.findall(r'\bst == "(\w+)"', body))
-    for group in re.findall(r"\bst in \(([^)]*)\)", body):
-        stages |= set(re.findall(r'"(\w+)"', group))
+    stages = set(cli.STAGES)
     p = subprocess.run([sys.executable, "-m", "zeroripple"], cwd=REPO, capture_output=True, text=True,
                        env=dict(os.environ, PYTHONPATH=str(REPO / "src")))
     assert p.returncode == 2
     usage = p.stdout
-    assert usage == flow.USAGE + "\n"
+    assert usage == cli.USAGE + "\n"
     missing = [s for s in sorted(stages) if not re.search(rf"(^|[\s|]){s}([\s|]|$)", usage, re.M)]
     assert len(stages) >= 18 and missing == [], missing
 
@@ -122,3 +118,39 @@ def test_a_test_without_a_verdict_fails_the_session(tmp_path):
         p = subprocess.run(cmd, cwd=tmp_path, env=env, capture_output=True, text=True)
         assert p.returncode == rc, p.stdout
         assert ("ended without a verdict" in p.stdout) == bool(rc), p.stdout
+
+
+def test_modules_small_and_without_an_import_circle():
+    """No module of the package over 500 lines, and no circle among the modules' top-level
+    imports (a module is importable on its own)."""
+    long = {f.relative_to(SRC).as_posix(): n for f in SRC.rglob("*.py")
+            if (n := len(f.read_text().splitlines())) > 500}
+    assert long == {}, long
+    graph = {}
+    for f in SRC.rglob("*.py"):
+        name = f.relative_to(SRC).with_suffix("").as_posix().replace("/", ".")
+        parts = name.split(".")[:-1]                 # the module's package, below zeroripple
+        deps = set()
+        for node in ast.parse(f.read_text()).body:   # top level only
+            if isinstance(node, ast.ImportFrom) and node.level:
+                base = parts[:len(parts) - (node.level - 1)]
+                mod = base + (node.module.split(".") if node.module else [])
+                for a in node.names:
+                    sub = mod + [a.name]
+                    deps.add(".".join(sub if (SRC.joinpath(*sub).with_suffix(".py")).exists() else mod))
+        graph[name] = {d for d in deps if d}
+
+    def circle(start):
+        stack, seen = [(start, [start])], set()
+        while stack:
+            n, path = stack.pop()
+            for d in graph.get(n, ()):
+                if d == start:
+                    return path + [d]
+                if d not in seen:
+                    seen.add(d)
+                    stack.append((d, path + [d]))
+        return None
+    circles = [c for c in (circle(n) for n in graph) if c]
+    assert circles == [], circles[:3]
+    assert graph["generators.row"] >= {"generators.cml"} and "generators.row" not in graph["generators.cml"]

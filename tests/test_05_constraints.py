@@ -13,16 +13,16 @@ from pathlib import Path
 import pytest
 
 from zeroripple import constraints as cs
-from zeroripple import extract, flow, kit
+from zeroripple import extract, kit, library, results
 
 REPO = kit.REPO
 LIB = {k: REPO / "lib" / c["liberty"] for k, c in cs.corners().items()}
 
 
 def _max_caps(corner: str) -> dict:
-    """{cell: the max_capacitance its measured outputs must carry} (flow.max_capacitance_pf)."""
-    return {c: flow.max_capacitance_pf(c, corner) for c, t in flow.CELLS.items()
-            if c in flow.LOGIC or t == "cml2cmos"}
+    """{cell: the max_capacitance its measured outputs must carry} (results.max_capacitance_pf)."""
+    return {c.name: results.max_capacitance_pf(c, corner) for c in library.cells()
+            if c.kind == "logic" or c.stated_test == "cml2cmos"}
 
 
 # ------------------------------------------------------------------------------ the committed files
@@ -43,7 +43,7 @@ def test_liberty_keeps_the_spec(corner):
     text = LIB[corner].read_text()
     assert cs.liberty_faults(text, corner, _max_caps(corner)) == []
     # every characterized cell's outputs carry the limits (the check above saw them)
-    for cell in flow.LOGIC:
+    for cell in library.names(library.logic()):
         assert re.search(rf"cell \({cell}\) {{.*?max_capacitance : ", text, re.S), cell
 
 
@@ -111,7 +111,7 @@ def test_limits_agree_with_their_reasons():
     bit at the library's lowest table rate; the derates the re-simulation tolerance either way."""
     from zeroripple import resim
     lim = cs.load()["liberty"]
-    bit_ns = 1.0 / min(flow.char_rate(c) for c in flow.LOGIC)
+    bit_ns = 1.0 / min(library.cell(c).table_rate for c in library.names(library.logic()))
     assert lim["max_transition"] == pytest.approx(bit_ns) and lim["default_max_transition"] == pytest.approx(bit_ns)
     for k, d in cs.load()["derate"].items():
         assert (d["early"], d["late"]) == pytest.approx((1 - resim.TOLERANCE, 1 + resim.TOLERANCE)), k
@@ -123,7 +123,7 @@ def test_rc_factors_match_an_extraction():
     nominal one, within 3 % (a swapped or doubled factor is 10-100 % off)."""
     def total_c(p):
         return sum(float(m.group(1)) for m in re.finditer(r"^C\S* \S+ \S+ ([0-9.]+)f", p.read_text(), re.M))
-    base = flow.pex_path(flow.DEMO)
+    base = library.cell(library.DEMO.name).pex
     typ = total_c(extract.at_corner(base, "typ"))
     for k, c in cs.corners().items():
         ratio = total_c(extract.at_corner(base, k)) / typ
@@ -151,8 +151,8 @@ def test_swapped_rc_sources_fail():
 
 def test_swapped_corner_libraries_fail():
     text = cs.CONFIG_MK.read_text()
-    bad = text.replace("zeroripple_slow.lib", "@").replace("zeroripple_fast.lib", "zeroripple_slow.lib") \
-              .replace("@", "zeroripple_fast.lib")
+    slow, fast = (cs.corners()[k]["liberty"] for k in ("slow", "fast"))
+    bad = text.replace(slow, "@").replace(fast, slow).replace("@", fast)
     faults = cs.config_faults(bad)
     assert any(f.startswith("ADDITIONAL_SLOW_LIBS") for f in faults) and \
         any(f.startswith("ADDITIONAL_FAST_LIBS") for f in faults)
@@ -204,7 +204,7 @@ def test_each_corner_simulates_its_own_extraction():
     def total_c(p):
         return sum(float(m.group(1)) for m in re.finditer(r"^C\S* \S+ \S+ ([0-9.]+)f", p.read_text(), re.M))
     for cell in ("cml_buf_x1", "cml_dff", "cml_tail_mirror"):
-        base = flow.pex_path(cell)
+        base = library.cell(cell).pex
         nets = {k: extract.at_corner(base, k) for k in kit.CORNERS}
         assert len(set(nets.values())) == 3
         devs = {k: re.findall(r"^X\S* .*$", p.read_text(), re.M) for k, p in nets.items()}
@@ -212,8 +212,8 @@ def test_each_corner_simulates_its_own_extraction():
         c = {k: total_c(p) for k, p in nets.items()}
         assert c["fast"] < c["typ"] < c["slow"], c
     from zeroripple import bench
-    b = bench.write_prbs_bench("cml_buf_x1", flow.pex_path("cml_buf_x1"), "slow", kit.BUILD / "t05", 2.5)
-    assert f".include {extract.at_corner(flow.pex_path('cml_buf_x1'), 'slow')}" in b.read_text()
+    b = bench.write_prbs_bench(library.cell("cml_buf_x1"), library.cell("cml_buf_x1").pex, "slow", kit.BUILD / "t05", 2.5)
+    assert f".include {extract.at_corner(library.cell('cml_buf_x1').pex, 'slow')}" in b.read_text()
 
 
 def test_extraction_refuses_a_style_magic_lacks(tmp_path, monkeypatch):
@@ -222,15 +222,15 @@ def test_extraction_refuses_a_style_magic_lacks(tmp_path, monkeypatch):
     corners["slow"]["bench_extraction"] = "ngspice(nokit)"
     monkeypatch.setattr(kit, "CORNERS", corners)
     with pytest.raises(RuntimeError, match="styles"):
-        extract.run(flow.gds_path("cml_buf_x1"), "cml_buf_x1", tmp_path / "pex")
+        extract.run(library.cell("cml_buf_x1").gds, "cml_buf_x1", tmp_path / "pex")
 
 
 def test_magic_is_seeded_and_repeats(tmp_path):
     """Magic gets `random seed N` (the spec's) before anything else; two extractions of the same
     layout are the same netlist."""
     seed = cs.load()["seeds"]["magic"]
-    a = extract.run(flow.gds_path("cml_sel2"), "cml_sel2", tmp_path / "a")
-    b = extract.run(flow.gds_path("cml_sel2"), "cml_sel2", tmp_path / "b")
+    a = extract.run(library.cell("cml_sel2").gds, "cml_sel2", tmp_path / "a")
+    b = extract.run(library.cell("cml_sel2").gds, "cml_sel2", tmp_path / "b")
     script = (tmp_path / "a" / "extract.tcl").read_text().splitlines()
     assert script[0] == f"random seed {seed}"
     def content(p, root):
@@ -253,3 +253,17 @@ def test_damaged_hold_margin_fails():
     bad = re.sub(r"^export HOLD_SLACK_MARGIN = (\S+)", lambda m: f"export HOLD_SLACK_MARGIN = {float(m.group(1)) - 0.01:g}",
                  cs.CONFIG_MK.read_text(), flags=re.M)
     assert [f.split(":")[0] for f in cs.config_faults(bad)] == ["HOLD_SLACK_MARGIN"]
+
+
+def test_liberty_named_by_corner_as_the_kit_names_its_own():
+    """One corner table: the library's Liberty file is named from the corner's supply and
+    temperature as the kit names its own (zeroripple_fast_1p32V_m40C.lib), and the kit Liberty the
+    spec names must be of that corner: a supply one step off, or another corner's kit file, fails."""
+    s = cs.load()
+    got = {k: c["liberty"] for k, c in cs.corners(s).items()}
+    assert got == {k: "zeroripple" + c["kit_liberty"].removeprefix("sg13g2_stdcell") for k, c in s["corners"].items()}
+    assert got["fast"] == "zeroripple_fast_1p32V_m40C.lib" and all((REPO / "lib" / n).exists() for n in got.values())
+    for key, val in (("vdd", s["corners"]["slow"]["vdd"] + 0.01), ("kit_liberty", s["corners"]["typ"]["kit_liberty"])):
+        bad = dict(s, corners=dict(s["corners"], slow=dict(s["corners"]["slow"], **{key: val})))
+        with pytest.raises(cs.SpecError, match="corner slow is slow_1p.*V_125C .* name the kit's Liberty of that corner"):
+            cs.corners(bad)

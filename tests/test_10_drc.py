@@ -6,10 +6,10 @@ import pytest
 
 from conftest import result
 from damage import m1_spacing_cut, pin_column_to_edge, shift_content
-from zeroripple import array, drc, flow, kit, kitcells
+from zeroripple import array, drc, kit, kitcells, library
 
 
-@pytest.mark.parametrize("cell", flow.CELLS)
+@pytest.mark.parametrize("cell", library.CELLS)
 def test_cell_drc_clean(cell):
     r = result(kit.BUILD / cell / "drc.json")
     assert r["errors"] == 0, r["by_rule"]
@@ -22,7 +22,7 @@ def test_abutment_array_drc_clean():
 
 def test_metal1_spacing_cut_is_caught(tmp_path):
     cell = "cml_buf_x1"
-    bad = m1_spacing_cut(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds")
+    bad = m1_spacing_cut(library.cell(cell).gds, cell, tmp_path / f"{cell}.gds")
     r = drc.run(bad, cell, tmp_path / "drc")
     assert r["by_rule"].get("M1.b", 0) >= 1, r
     # the undamaged cell passes the very same check
@@ -39,7 +39,7 @@ def test_slice_ignoring_the_edge_rules_fails_beside_kit_cells(tmp_path):
     but its N+ comes within the NWell space of a kit cell's well and its tie contacts off the
     kit's: the kit-neighbour array catches it."""
     cell = "cml_buf_x1"
-    bad = shift_content(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", -0.34)
+    bad = shift_content(library.cell(cell).gds, cell, tmp_path / f"{cell}.gds", -0.34)
     alone = drc.run(bad, cell, tmp_path / "drc_alone")
     gds = array.build_kit_neighbours(tmp_path / "ka.gds", {cell: bad}, kitcells.kit_gds())
     beside = drc.run(gds, array.KIT_TOP, tmp_path / "drc_kit")
@@ -53,10 +53,10 @@ def test_pin_column_at_the_row_edge_fails_in_the_array(tmp_path):
     pins once were, found by the block's DRC where the placer stacked two slices): clean alone,
     but the array, which stacks every slice over itself across both shared rails, catches it."""
     cell = "cml_sel2"
-    bad = pin_column_to_edge(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", 0.06)
+    bad = pin_column_to_edge(library.cell(cell).gds, cell, tmp_path / f"{cell}.gds", 0.06)
     assert drc.run(bad, cell, tmp_path / "drc_cell")["errors"] == 0
-    gds = array.build(tmp_path / "array.gds", {"cml_tap": flow.gds_path("cml_tap"), cell: bad})
+    gds = array.build(tmp_path / "array.gds", {"cml_tap": library.cell("cml_tap").gds, cell: bad})
     r = drc.run(gds, array.TOP, tmp_path / "drc")
     assert r["by_rule"].get("M2.b", 0) >= 1, r
-    good = array.build(tmp_path / "good" / "array.gds", {"cml_tap": flow.gds_path("cml_tap"), cell: flow.gds_path(cell)})
+    good = array.build(tmp_path / "good" / "array.gds", {"cml_tap": library.cell("cml_tap").gds, cell: library.cell(cell).gds})
     assert drc.run(good, array.TOP, tmp_path / "good" / "drc")["errors"] == 0

@@ -4,12 +4,13 @@ placement (R0, MX, MY, R180), finds no equal pair; a 'slice' that is the kit's o
 renamed (and the same mirrored) is found equal."""
 import klayout.db as kdb
 
-from zeroripple import flow, kitcells, xor
+from zeroripple import kit_xor as xor
+from zeroripple import kitcells, library
 
 
 def test_no_slice_equals_a_kit_cell():
-    r = xor.equal_pairs({c: flow.gds_path(c) for c in flow.CELLS}, kitcells.kit_gds())
-    assert r["slices"] == len(flow.CELLS) and r["kit_cells"] >= 80
+    r = xor.equal_pairs({c.name: c.gds for c in library.cells()}, kitcells.kit_gds())
+    assert r["slices"] == len(library.CELLS) and r["kit_cells"] >= 80
     assert r["pairs"] == r["slices"] * r["kit_cells"] * len(xor.ORIENTS)
     assert r["equal"] == [], r["equal"]
 

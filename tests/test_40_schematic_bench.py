@@ -5,7 +5,7 @@ import pytest
 
 from zeroripple import bench, kit, library, measure, ngspice
 
-CELLS = [(c, kit.REPO / "cells" / c / f"{c}.cdl") for c in ("cml_buf_x1", "cml_sel2")]
+CELLS = [(library.cell(c), library.cell(c).cdl) for c in ("cml_buf_x1", "cml_sel2")]
 RATES = (5.0,)
 # bit-centre single-ended swing as a fraction of spec.swing (sel2's tail mirrors ~0.8-0.9 of
 # i_tail because its tail Vds is lower than the bench's diode reference)
@@ -24,11 +24,11 @@ def corner_run(request, tmp_path_factory):
 
 
 @pytest.mark.parametrize("rate", RATES)
-@pytest.mark.parametrize("cell", [c for c, _ in CELLS])
+@pytest.mark.parametrize("cell", [c.name for c, _ in CELLS])
 def test_bits_and_swing(corner_run, cell, rate):
     corner, out = corner_run
     m = measure.measure(cell, corner, out, rate)
-    spec = library.SPECS[cell]
+    spec = library.cell(cell).spec
     assert m["bits_checked"] >= 120
     assert m["bit_errors"] == 0, m
     assert m["swing_settled"] >= MIN_SWING[cell] * spec.swing, m
@@ -49,12 +49,12 @@ def _rewrite_ports(src, dst, fn):
 
 def test_pins_connected_by_name(tmp_path):
     """Same circuit, ports in another order: still correct (as for Magic extractions)."""
-    src = dict(CELLS)["cml_sel2"]
+    src = library.cell("cml_sel2").cdl
     def reorder(line):
         tok = line.split()
         return " ".join(tok[:2] + list(reversed(tok[2:])))
     net = _rewrite_ports(src, tmp_path / "cml_sel2.cdl", reorder)
-    ngspice.run_corner(bench.write_benches([("cml_sel2", net)], "typ", tmp_path, 5.0), "typ", tmp_path)
+    ngspice.run_corner(bench.write_benches([(library.cell("cml_sel2"), net)], "typ", tmp_path, 5.0), "typ", tmp_path)
     assert measure.measure("cml_sel2", "typ", tmp_path, 5.0)["bit_errors"] == 0
 
 
@@ -65,7 +65,7 @@ def test_swapped_data_inputs_fail(tmp_path):
     (Swapping the names only in the .SUBCKT line changes nothing for a bench that connects
     by name, which is what test_pins_connected_by_name shows; the damage is in the body.)
     """
-    src = dict(CELLS)["cml_sel2"]
+    src = library.cell("cml_sel2").cdl
     text = src.read_text()
     head, body = text.split(".ENDS")[0].split("\n.SUBCKT")[0], ".SUBCKT" + text.split(".SUBCKT", 1)[1]
     sub_line, rest = body.split("\n", 1)
@@ -73,22 +73,24 @@ def test_swapped_data_inputs_fail(tmp_path):
     net = tmp_path / "cml_sel2.cdl"
     net.write_text(head + "\n" + sub_line + "\n" + rest)
     assert "M0A Z_N D1_P T0" in net.read_text()
-    ngspice.run_corner(bench.write_benches([("cml_sel2", net)], "typ", tmp_path, 5.0), "typ", tmp_path)
+    ngspice.run_corner(bench.write_benches([(library.cell("cml_sel2"), net)], "typ", tmp_path, 5.0), "typ", tmp_path)
     m = measure.measure("cml_sel2", "typ", tmp_path, 5.0)
     assert m["bit_errors"] > 20, m
 
 
 def test_missing_pin_refused(tmp_path):
-    src = dict(CELLS)["cml_buf_x1"]
+    src = library.cell("cml_buf_x1").cdl
     net = _rewrite_ports(src, tmp_path / "b.cdl", lambda l: l.replace(" VBIAS", " VB"))
     with pytest.raises(bench.BenchError, match="missing \\['VBIAS'\\]"):
-        bench.write_benches([("cml_buf_x1", net)], "typ", tmp_path, 5.0)
+        bench.write_benches([(library.cell("cml_buf_x1"), net)], "typ", tmp_path, 5.0)
 
 
 def test_each_bench_gets_its_own_load(tmp_path):
-    """cml_buf_x2 drives 20 fF; a cell written after it in the same call keeps the default."""
-    cells = [(c, kit.REPO / "cells" / c / f"{c}.cdl") for c in ("cml_buf_x2", "cml_sel2")]
+    """Each bench drives its record's bench_load: cml_buf_x2 20 fF, cml_buf_x4 40 fF; a cell written
+    after them in the same call keeps the default."""
+    cells = [(library.cell(c), library.cell(c).cdl) for c in ("cml_buf_x2", "cml_buf_x4", "cml_sel2")]
     paths = bench.write_benches(cells, "typ", tmp_path, 5.0)
     loads = {p.name.split("_5g")[0]: re.search(r"^Cp z_p 0 (\S+)", p.read_text(), re.M).group(1) for p in paths}
-    assert float(loads["cml_buf_x2"]) == pytest.approx(library.CLOAD["cml_buf_x2"])
+    assert float(loads["cml_buf_x2"]) == pytest.approx(20e-15) == pytest.approx(library.cell("cml_buf_x2").bench_load)
+    assert float(loads["cml_buf_x4"]) == pytest.approx(40e-15) == pytest.approx(library.cell("cml_buf_x4").bench_load)
     assert float(loads["cml_sel2"]) == pytest.approx(bench.CLOAD)

@@ -4,9 +4,9 @@ copy of the Liberty with that delay halved fails the same check."""
 import pytest
 
 from conftest import result
-from zeroripple import flow, kit, resim, views
+from zeroripple import kit, library, resim, views
 
-LIB = kit.REPO / "lib" / f"zeroripple_{resim.CORNER}.lib"
+LIB = kit.REPO / "lib" / kit.CORNERS[resim.CORNER]["liberty"]
 
 
 def _resim():
@@ -14,11 +14,11 @@ def _resim():
 
 
 def test_every_logic_cell_resimulated():
-    assert set(_resim()) == set(flow.LOGIC)
+    assert set(_resim()) == set(library.names(library.logic()))
 
 
 def test_resimulated_arcs_match_the_liberty():
-    bad = resim.failures(LIB.read_text(), _resim(), lambda c: flow.CELLS[c], flow._arc_delay)
+    bad = resim.failures(LIB.read_text(), _resim())
     assert bad == [], bad
 
 
@@ -26,10 +26,10 @@ def test_resimulated_arcs_match_the_liberty():
 def test_halved_liberty_delay_is_caught(cell):
     from damage import liberty_delay_scaled
     text = LIB.read_text()
-    a, z = resim.arc_of(cell, flow.CELLS[cell])
+    a, z = resim.arc_of(library.cell(cell).topology)
     halved = liberty_delay_scaled(text, cell, a, z, 0.5)
     before, after = views.liberty_delays(text)[(cell, a, z)], views.liberty_delays(halved)[(cell, a, z)]
     assert all(after[k] == pytest.approx(before[k] / 2, abs=1e-5) for k in before)
-    fails = resim.failures(halved, {cell: _resim()[cell]}, lambda c: flow.CELLS[c], flow._arc_delay)
+    fails = resim.failures(halved, {cell: _resim()[cell]})
     assert fails and cell in fails[0]
-    assert resim.failures(text, {cell: _resim()[cell]}, lambda c: flow.CELLS[c], flow._arc_delay) == []
+    assert resim.failures(text, {cell: _resim()[cell]}) == []

@@ -5,20 +5,20 @@ import subprocess
 
 import pytest
 
-from zeroripple import flow, kit, views
+from zeroripple import kit, library, results, stages, views
 
 REPO = kit.REPO
 
 
 def test_committed_views_equal_regenerated():
-    flow.stage_views(check_only=True)
+    stages.stage_views(check_only=True)
 
 
-@pytest.mark.parametrize("cell", flow.CELLS)
+@pytest.mark.parametrize("cell", library.CELLS)
 def test_lef_pins_on_gds_pin_shapes(cell):
     lef = (REPO / "cells" / cell / f"{cell}.lef").read_text()
     assert {"VDD", "VSS"} <= set(views.lef_pins(lef))
-    assert views.lef_pins_off_gds(lef, flow.gds_path(cell), cell) == []
+    assert views.lef_pins_off_gds(lef, library.cell(cell).gds, cell) == []
 
 
 def test_lef_pin_moved_off_its_shape_is_caught():
@@ -29,7 +29,7 @@ def test_lef_pin_moved_off_its_shape_is_caught():
     moved = lef.replace(f"RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;",
                         f"RECT {x0 + 1:.3f} {y0:.3f} {x1 + 1:.3f} {y1:.3f} ;", 1)
     assert moved != lef
-    assert any(b.startswith("A_P") for b in views.lef_pins_off_gds(moved, flow.gds_path(cell), cell))
+    assert any(b.startswith("A_P") for b in views.lef_pins_off_gds(moved, library.cell(cell).gds, cell))
 
 
 def test_changed_committed_view_is_caught(tmp_path):
@@ -37,16 +37,17 @@ def test_changed_committed_view_is_caught(tmp_path):
     regenerated views."""
     for rel in ["lib", "cells", "reports", "flow"]:
         shutil.copytree(REPO / rel, tmp_path / rel)
-    flow.stage_views(check_only=True, root=tmp_path)          # the faithful copy passes
+    stages.stage_views(check_only=True, root=tmp_path)          # the faithful copy passes
     from damage import liberty_delay_scaled
-    lib = tmp_path / "lib" / "zeroripple_typ.lib"
+    name = kit.CORNERS["typ"]["liberty"]
+    lib = tmp_path / "lib" / name
     (cell, rel, pin) = next(iter(views.liberty_delays(lib.read_text())))
     lib.write_text(liberty_delay_scaled(lib.read_text(), cell, rel, pin, 0.5))
-    with pytest.raises(flow.FlowError, match="zeroripple_typ.lib"):
-        flow.stage_views(check_only=True, root=tmp_path)
+    with pytest.raises(results.FlowError, match=name):
+        stages.stage_views(check_only=True, root=tmp_path)
 
 
-@pytest.mark.parametrize("cell", flow.LOGIC)
+@pytest.mark.parametrize("cell", library.names(library.logic()))
 def test_verilog_compiles_with_specify(cell, tmp_path):
     v = REPO / "cells" / cell / f"{cell}.v"
     assert "specify" in v.read_text()
@@ -55,9 +56,9 @@ def test_verilog_compiles_with_specify(cell, tmp_path):
     assert p.returncode == 0, p.stderr
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_opensta_reads_liberty(corner, tmp_path):
-    lib = REPO / "lib" / f"zeroripple_{corner}.lib"
+    lib = REPO / "lib" / kit.CORNERS[corner]["liberty"]
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {lib}\nputs [get_full_name [get_lib_cells */cml_sel2]]\nexit\n")
     p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
@@ -65,15 +66,15 @@ def test_opensta_reads_liberty(corner, tmp_path):
     assert "cml_sel2" in out and "Error" not in out, out
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_liberty_delays_grow_with_load(corner):
     """Every CML arc is a table over three output loads (half, one and two times the bench
     load) whose delay and transition grow with the load; a table read backwards is caught."""
-    text = (REPO / "lib" / f"zeroripple_{corner}.lib").read_text()
+    text = (REPO / "lib" / kit.CORNERS[corner]["liberty"]).read_text()
     d = views.liberty_delays(text)
     from zeroripple.library import LOAD_STEPS
-    assert set(flow.LOGIC) <= {c for c, _, _ in d}
-    assert all(len(t) == len(LOAD_STEPS) for (c, _, _), t in d.items() if c in flow.LOGIC)
+    assert set(library.names(library.logic())) <= {c for c, _, _ in d}
+    assert all(len(t) == len(LOAD_STEPS) for (c, _, _), t in d.items() if c in library.names(library.logic()))
     assert views.load_table_faults(text) == []
     (cell, rel, pin), t = next((k, v) for k, v in d.items() if len(v) == 3)
     vals = ", ".join(f"{t[c]:.5f}" for c in sorted(t))
@@ -81,31 +82,32 @@ def test_liberty_delays_grow_with_load(corner):
     assert any(f.startswith(f"{cell}/{rel}/{pin} ") for f in views.load_table_faults(backwards))
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_failed_load_bench_stays_out_of_the_liberty(corner):
     """Every point of a Liberty load table comes from a bench that worked (no bit error, enough
     timed edges): a char result whose heaviest-load bench made a bit error stops the views;
     every characterized cell as built passes."""
-    for cell in flow.LOGIC:
-        m = flow._char(corner, cell)
-        assert len(flow.load_points(cell, corner, flow.CELLS[cell], m)) == len(m["loads"]) > 1
-    m = flow._char(corner, "cml_sel2")
+    for cell in library.names(library.logic()):
+        m = results.char(corner, library.cell(cell))
+        assert len(results.load_points(library.cell(cell), corner, m)) == len(m["loads"]) > 1
+    m = results.char(corner, library.cell("cml_sel2"))
     heavy = max(m["loads"], key=float)
     bad = dict(m, loads=dict(m["loads"], **{heavy: dict(m["loads"][heavy], bit_errors=1)}))
-    with pytest.raises(flow.FlowError, match=f"cml_sel2 at {corner}, {heavy} fF"):
-        flow.load_points("cml_sel2", corner, "sel2", bad)
+    with pytest.raises(results.FlowError, match=f"cml_sel2 at {corner}, {heavy} fF"):
+        results.load_points(library.cell("cml_sel2"), corner, bad)
     few = dict(m, loads=dict(m["loads"], **{heavy: dict(m["loads"][heavy], delay_n=2)}))
-    with pytest.raises(flow.FlowError, match="2 timed edges"):
-        flow.load_points("cml_sel2", corner, "sel2", few)
+    with pytest.raises(results.FlowError, match="2 timed edges"):
+        results.load_points(library.cell("cml_sel2"), corner, few)
 
 
 def test_liberty_refuses_loads_off_its_index():
     """A cell characterized at other loads than its index (bench load times LOAD_STEPS) is not
     written into a table it does not fit."""
-    m = flow._char("typ", "cml_buf_x1")
-    pts = flow.load_points("cml_buf_x1", "typ", "buf", m)
-    cl = dict(name="cml_buf_x1", topology="buf", area=1.0, cin_f=m["cin_f"], idd_mean=m["idd_mean"],
-              checks=None, loads=pts, max_cap_pf=flow.max_capacitance_pf("cml_buf_x1", "typ"))
+    m = results.char("typ", library.cell("cml_buf_x1"))
+    rec = library.cell("cml_buf_x1")
+    pts = results.load_points(rec, "typ", m)
+    cl = dict(name="cml_buf_x1", topology=rec.topology, bench_load=rec.bench_load, area=1.0, cin_f=m["cin_f"], idd_mean=m["idd_mean"],
+              checks=None, loads=pts, max_cap_pf=results.max_capacitance_pf(library.cell("cml_buf_x1"), "typ"))
     assert "cml_buf_x1" in views.liberty("typ", [cl])
     shifted = [(c_pf * 2, d, s) for c_pf, d, s in pts]
     with pytest.raises(ValueError, match="characterized at loads"):

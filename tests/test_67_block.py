@@ -14,7 +14,7 @@ import pytest
 
 from conftest import result
 from damage import swap_labels
-from zeroripple import block, flow, kit, lvs
+from zeroripple import block, kit, library, lvs
 
 J = kit.BUILD / "block" / "block.json"
 
@@ -31,7 +31,7 @@ def test_block_signed_off():
 
 def test_block_uses_every_row_slice():
     used = set(result(J)["masters"])
-    rows = {c for c, t in flow.CELLS.items() if t != "demo"}
+    rows = set(library.listing("lef"))
     assert rows <= used, sorted(rows - used)
 
 
@@ -84,11 +84,11 @@ report_checks -through [get_pins u_df/Q_P] -format end
 """
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_opensta_times_paths_through_cml_rails(corner, tmp_path):
     kitlib = kit.kit_path("libs.ref", "sg13g2_stdcell", "lib", kit.CORNERS[corner]["kit_liberty"])
     tcl = tmp_path / "sta.tcl"
-    tcl.write_text(STA.format(kitlib=kitlib, ours=f"read_liberty {kit.REPO / 'lib' / f'zeroripple_{corner}.lib'}",
+    tcl.write_text(STA.format(kitlib=kitlib, ours=f"read_liberty {kit.REPO / 'lib' / kit.CORNERS[corner]['liberty']}",
                               v=block.FLOW / "zr_block.v", sdc=block.FLOW / "constraint.sdc"))
     p = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr

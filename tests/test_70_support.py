@@ -15,7 +15,7 @@ Stated figures:
       corner does not include (measured about -1 % / +1 %); and slow > typ > fast;
       A_P and A_N equal within PAIR_TOL (1 %).
   * cml_decap, VDD to VSS: C >= C_FLOOR (600 fF) and DC leakage <= LEAK_CEIL (150 nA) at every
-    corner (C at dc.F_C, 10 MHz).
+    corner (C at dc_bench.F_C, 10 MHz).
 """
 import json
 
@@ -24,7 +24,8 @@ import pytest
 from conftest import result
 from damage import (narrow_slice, decap_channel_to_vdd, decap_gate_strap_cut, filler_bias_short, m1_pair_in_band,
                     swap_labels, term50_head_cut)
-from zeroripple import dc, drc, extract, flow, kit, lvs, sizing
+from zeroripple import dc_bench as dc
+from zeroripple import drc, extract, kit, library, lvs, sizing
 
 SUPPORT = ("cml_term50", "cml_decap", "cml_filler")
 CORNERS = ("typ", "slow", "fast")
@@ -39,7 +40,7 @@ LEAK_CEIL = 150e-9
 # ------------------------------------------------------------------ the checks themselves
 def term_model(corner: str) -> float:
     """The kit model's value of the drawn resistor at the corner's resistor section."""
-    s = flow.make_slice("cml_term50")
+    s = library.make(library.cell("cml_term50"))
     rr = s.resistors[0]
     return sizing.res_value(rr.l * 1e-6, rr.w * 1e-6, "rppd", kit.CORNERS[corner]["res"])
 
@@ -69,7 +70,7 @@ def decap_failures(r: dict) -> list[str]:
 def dc_result(cell: str, corner: str) -> dict:
     """The flow's DC result (build/dc/<corner>/<cell>.json) when it is newer than the
     extraction, otherwise run it now on the extracted netlist (writes that file)."""
-    net = flow.pex_path(cell)
+    net = library.cell(cell).pex
     if not net.exists():
         pytest.fail(f"{net} missing: run `python -m zeroripple pex {cell}` (make test does)")
     p = dc.DC_ROOT / corner / f"{cell}.json"
@@ -115,7 +116,7 @@ def test_filler_is_narrowest_clean_width():
     Metal3's minimum area, shown failing below) and between two kit cells (their NWells, each
     passing its own edge, keep the NWell space across it, shown failing below)."""
     from zeroripple.frame import kit_edge
-    s = flow.make_slice("cml_filler")
+    s = library.make(library.cell("cml_filler"))
     m3, nw = kit.prim("Metal3"), kit.prim("NWell")
     w_min = max(m3.min_area / m3.min_width, 2 * kit_edge().nw_x + nw.min_space)
     assert s.width - s.f.site_w < w_min <= s.width
@@ -125,8 +126,8 @@ def test_narrower_filler_fails_between_kit_cells(tmp_path):
     """The filler one site narrower (rails, bias and boundary cut back) between kit cells: the
     kit cells' NWells come closer than the NWell space across it."""
     from zeroripple import array, kitcells
-    s = flow.make_slice("cml_filler")
-    bad = narrow_slice(flow.gds_path("cml_filler"), "cml_filler", tmp_path / "cml_filler.gds",
+    s = library.make(library.cell("cml_filler"))
+    bad = narrow_slice(library.cell("cml_filler").gds, "cml_filler", tmp_path / "cml_filler.gds",
                        s.width - s.f.site_w)
     gds = array.build_kit_neighbours(tmp_path / "ka.gds", {"cml_filler": bad}, kitcells.kit_gds())
     r = drc.run(gds, array.KIT_TOP, tmp_path / "drc")
@@ -137,7 +138,7 @@ def test_narrower_filler_fails_between_kit_cells(tmp_path):
 @pytest.mark.parametrize("cell", ("cml_term50", "cml_decap"))
 def test_metal1_spacing_cut_fails_drc(tmp_path, cell):
     """Two Metal1 boxes 20 nm closer than the rule, in the empty middle band."""
-    bad = m1_pair_in_band(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds")
+    bad = m1_pair_in_band(library.cell(cell).gds, cell, tmp_path / f"{cell}.gds")
     r = drc.run(bad, cell, tmp_path / "drc")
     assert r["by_rule"].get("M1.b", 0) >= 1, r
     assert result(kit.BUILD / cell / "drc.json")["errors"] == 0
@@ -145,7 +146,7 @@ def test_metal1_spacing_cut_fails_drc(tmp_path, cell):
 
 def test_filler_short_bias_segment_fails_drc(tmp_path):
     cell = "cml_filler"
-    bad = filler_bias_short(flow.gds_path(cell), tmp_path / f"{cell}.gds")
+    bad = filler_bias_short(library.cell(cell).gds, tmp_path / f"{cell}.gds")
     r = drc.run(bad, cell, tmp_path / "drc")
     assert any(k.startswith("M3") for k in r["by_rule"]), r
     assert result(kit.BUILD / cell / "drc.json")["errors"] == 0
@@ -153,9 +154,9 @@ def test_filler_short_bias_segment_fails_drc(tmp_path):
 
 def test_filler_with_shorted_pins_fails_its_connectivity_check(tmp_path):
     cell = "cml_filler"
-    bad = swap_labels(flow.gds_path(cell), cell, tmp_path / f"{cell}.gds", {"VDD": "VSS"})
-    r = lvs.run(bad, flow.cdl_path(cell), cell, tmp_path / "lvs")
-    r = lvs.deviceless_check(bad, flow.cdl_path(cell), cell, r)
+    bad = swap_labels(library.cell(cell).gds, cell, tmp_path / f"{cell}.gds", {"VDD": "VSS"})
+    r = lvs.run(bad, library.cell(cell).cdl, cell, tmp_path / "lvs")
+    r = lvs.deviceless_check(bad, library.cell(cell).cdl, cell, r)
     assert not r["clean"], r
     assert result(kit.BUILD / cell / "lvs.json")["clean"]
 
@@ -164,13 +165,13 @@ def test_filler_with_shorted_pins_fails_its_connectivity_check(tmp_path):
 def term_head_cut(tmp_path_factory):
     """cml_term50 with A_P's resistor head Metal1 cut, and its Magic extraction."""
     d = tmp_path_factory.mktemp("term50_head_cut")
-    gds = term50_head_cut(flow.gds_path("cml_term50"), d / "cml_term50.gds")
+    gds = term50_head_cut(library.cell("cml_term50").gds, d / "cml_term50.gds")
     return d, gds, extract.run(gds, "cml_term50", d / "pex")
 
 
 def test_term50_head_cut_fails_lvs(term_head_cut):
     d, gds, _ = term_head_cut
-    r = lvs.run(gds, flow.cdl_path("cml_term50"), "cml_term50", d / "lvs")
+    r = lvs.run(gds, library.cell("cml_term50").cdl, "cml_term50", d / "lvs")
     assert not r["clean"], r
 
 
@@ -187,13 +188,13 @@ def test_term50_head_cut_fails_resistance(term_head_cut):
 def decap_strap_cut(tmp_path_factory):
     """cml_decap with band 2's gates cut from their strap (floating), and its extraction."""
     d = tmp_path_factory.mktemp("decap_strap_cut")
-    gds = decap_gate_strap_cut(flow.gds_path("cml_decap"), d / "cml_decap.gds")
+    gds = decap_gate_strap_cut(library.cell("cml_decap").gds, d / "cml_decap.gds")
     return d, gds, extract.run(gds, "cml_decap", d / "pex")
 
 
 def test_decap_strap_cut_fails_lvs(decap_strap_cut):
     d, gds, _ = decap_strap_cut
-    r = lvs.run(gds, flow.cdl_path("cml_decap"), "cml_decap", d / "lvs")
+    r = lvs.run(gds, library.cell("cml_decap").cdl, "cml_decap", d / "lvs")
     assert not r["clean"], r
 
 
@@ -205,7 +206,7 @@ def test_decap_strap_cut_fails_capacitance_floor(decap_strap_cut):
 
 def test_decap_channel_to_vdd_fails_leakage_ceiling(tmp_path):
     """One source/drain strip moved from VSS to VDD: the fingers beside it conduct."""
-    gds = decap_channel_to_vdd(flow.gds_path("cml_decap"), tmp_path / "cml_decap.gds")
+    gds = decap_channel_to_vdd(library.cell("cml_decap").gds, tmp_path / "cml_decap.gds")
     net = extract.run(gds, "cml_decap", tmp_path / "pex")
     r = dc.decap_capacitance(net, "typ", out_dir=tmp_path / "dc")
     assert any(f.startswith("leakage") for f in decap_failures(r)), r

@@ -8,8 +8,9 @@ import pytest
 
 from conftest import result
 from damage import swap_labels
-from zeroripple import cml2cmos_bench, extract, flow, kit, lvs
-from zeroripple.cells.cml2cmos import SPEC
+from zeroripple import cml2cmos_bench, extract, kit, library, lvs
+
+SPEC = library.cell("cml2cmos").spec
 
 CELL = "cml2cmos"
 SWAP_IN = {"A_P": "A_N", "A_N": "A_P"}
@@ -37,7 +38,7 @@ def test_lvs_clean():
 
 
 def test_cdl_is_hand_written():
-    text = flow.cdl_path(CELL).read_text()
+    text = library.cell(CELL).cdl.read_text()
     assert text.lstrip().startswith("*") and "Extracted" not in text
     lines = [ln.split() for ln in text.splitlines() if ln[:1] == "M"]
     assert lines and all(ln[5] in ("sg13_lv_nmos", "sg13_lv_pmos") for ln in lines)
@@ -50,7 +51,7 @@ def test_frame():
     edge to edge, pins as Metal2 columns on the frame's tracks, the well inside the edges."""
     import klayout.db as kdb
     from zeroripple import gds as zgds
-    c = flow.make_slice(CELL)
+    c = library.make(library.cell(CELL))
     f = c.f
     assert abs(c.f.height - 3 * f.row_h) < 1e-6
     assert abs(round(c.width / f.site_w) * f.site_w - c.width) < 1e-6
@@ -59,7 +60,7 @@ def test_frame():
         x = c.bay_x[pin]
         assert abs((x / f.m2_pitch - 0.5) - round(x / f.m2_pitch - 0.5)) < 1e-6
     ly = kdb.Layout()
-    ly.read(str(need(flow.gds_path(CELL))))
+    ly.read(str(need(library.cell(CELL).gds)))
     top = ly.cell(CELL)
     m1 = kdb.Region(top.begin_shapes_rec(zgds.layer(ly, "Metal1"))).merged()
     for y, _ in f.rail_ys():
@@ -72,8 +73,8 @@ def test_frame():
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_extracted_transient(corner):
-    need(flow.pex_path("cml_tail_mirror"))
-    m = cml2cmos_bench.run(need(flow.pex_path(CELL)), corner, bench_dir())
+    need(library.cell("cml_tail_mirror").pex)
+    m = cml2cmos_bench.run(need(library.cell(CELL).pex), corner, bench_dir())
     vdd = kit.CORNERS[corner]["vdd"]
     assert m["rate_gbps"] == SPEC.rate_gbps and m["bits_checked"] >= 120
     assert m["z_bit_errors"] == 0 and m["buf_bit_errors"] == 0, m
@@ -88,8 +89,8 @@ def test_extracted_transient(corner):
 def test_inputs_swapped_fails_function_and_lvs(tmp_path):
     """A_P and A_N labels swapped in a GDS copy: LVS against the true CDL fails, and the
     re-extracted copy gives Z = not A (nearly every bit wrong)."""
-    bad = swap_labels(need(flow.gds_path(CELL)), CELL, tmp_path / f"{CELL}.gds", SWAP_IN)
-    r = lvs.run(bad, flow.cdl_path(CELL), CELL, tmp_path / "lvs")
+    bad = swap_labels(need(library.cell(CELL).gds), CELL, tmp_path / f"{CELL}.gds", SWAP_IN)
+    r = lvs.run(bad, library.cell(CELL).cdl, CELL, tmp_path / "lvs")
     assert not r["clean"], r
     net = extract.run(bad, CELL, tmp_path / "pex")
     m = cml2cmos_bench.run(net, "typ", tmp_path / "bench")

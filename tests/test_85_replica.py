@@ -22,10 +22,8 @@ CDL = kit.REPO / "cells" / CELL / f"{CELL}.cdl"
 
 
 def _slice():
-    from zeroripple.cells.replica import CLASSES
-    s = CLASSES[CELL]()
-    s.build()
-    return s
+    from zeroripple import library
+    return library.make(library.cell(CELL))
 
 
 def test_replica_drc_clean():

@@ -4,7 +4,7 @@ rate and at the highest rate the kit cell passes PRBS7, both extracted by this p
 import pytest
 
 from conftest import result
-from zeroripple import bench, flow, kit, kitcells
+from zeroripple import bench, kit, kitcells, library, results
 
 
 def quieter(r: dict) -> list[str]:
@@ -18,18 +18,19 @@ def quieter(r: dict) -> list[str]:
     return bad
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+@pytest.mark.parametrize("corner", kit.CORNERS_TABLE)
 def test_slices_quieter_than_kit_cells(corner):
-    rows = flow.kit_compare(corner)
-    assert {r["cell"] for r in rows} == set(kitcells.NEAREST) == set(flow.LOGIC)
+    rows = results.kit_compare(corner)
+    assert {r["cell"] for r in rows} == {c.name for c in library.cells() if c.nearest_kit} \
+        == set(library.names(library.logic()))
     for r in rows:
         assert r["kit_errors"] == 0, r          # the kit cell works at the compared rate
         assert not quieter(r), quieter(r)
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_TABLE)
+@pytest.mark.parametrize("corner", kit.CORNERS_TABLE)
 def test_kit_cells_measured_on_the_same_bench(corner):
-    for kc in set(kitcells.NEAREST.values()):
+    for kc in kitcells.named():
         d = result(kit.BUILD / "kit" / corner / f"{kc}.json")
         assert set(d["rates"]) == {f"{r:g}" for r in kitcells.RATES}
         assert all(v["bits_checked"] >= 120 and v["idd_mean"] > 0 for v in d["rates"].values())
@@ -38,7 +39,7 @@ def test_kit_cells_measured_on_the_same_bench(corner):
 
 def test_comparison_catches_a_noisy_cell():
     """The verdict fails when the 'slice' side is a CMOS cell: the kit's buf_1 against itself."""
-    r = next(x for x in flow.kit_compare("typ") if x["kit"] == "sg13g2_buf_1")
+    r = next(x for x in results.kit_compare("typ") if x["kit"] == "sg13g2_buf_1")
     noisy = dict(r, ripple=r["kit_ripple"], ripple_at_kit_max=r["kit_ripple_at_max"])
     assert quieter(noisy)
     assert not quieter(r)
@@ -60,19 +61,19 @@ def test_kit_liberty_lookup_hits_the_table():
     assert v[1, 2] < mid < v[2, 2]
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_our_bench_agrees_with_the_kit_liberty(corner):
     """The bench that measures the slices measures the kit's buf_1 within 20 % of the kit's own
     Liberty at the same transition and load (the delay comparison is fair)."""
-    r = next(x for x in flow.kit_compare(corner) if x["cell"] == "cml_buf_x1")
+    r = next(x for x in results.kit_compare(corner) if x["cell"] == "cml_buf_x1")
     lib = kitcells.liberty_delay("sg13g2_buf_1", corner, 0.6 * bench.EDGE, bench.CLOAD)["mean"] * 1e12
     assert abs(r["kit_delay_ps"] / lib - 1) < 0.20, (r["kit_delay_ps"], lib)
     assert r["delay_ps"] > 0
 
 
-@pytest.mark.parametrize("corner", flow.CORNERS_ALL)
+@pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_every_table_has_its_corner(corner):
     import csv
     rows = list(csv.DictReader((kit.REPO / "reports" / "characterization.csv").open()))
-    assert {r["cell"] for r in rows if r["corner"] == corner} == set(flow.LOGIC)
-    assert (kit.REPO / "lib" / f"zeroripple_{corner}.lib").exists()
+    assert {r["cell"] for r in rows if r["corner"] == corner} == set(library.names(library.logic()))
+    assert (kit.REPO / "lib" / kit.CORNERS[corner]["liberty"]).exists()

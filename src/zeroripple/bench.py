@@ -22,69 +22,26 @@ import re
 from pathlib import Path
 
 from . import extract, ngspice, prbs
+from .topology import CLOCK, TOPOLOGIES, Topology
 
 SETTLE_BITS = 8
 EDGE = 20e-12
 OFFSET = 3e-12
 CLOAD = 10e-15
 
-# per topology: differential inputs -> (stream name, level: 'upper' or 'lower')
-INPUTS = {
-    "buf": {"A": ("A", "upper")},
-    "sel2": {"D0": ("A", "upper"), "D1": ("B", "upper"), "S": ("S", "lower")},
-    "and2": {"A": ("A", "upper"), "B": ("B", "lower")},
-    "xor2": {"A": ("A", "upper"), "B": ("B", "lower")},
-    "latch": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
-    "dff": {"D": ("A", "upper"), "CLK": ("CLK", "lower")},
-    "sf": {"A": ("A", "upper")},
-    "sf_cp": {"A": ("A", "upper")},
-    "cmos2cml": {"A": ("A", "cmos")},     # one CMOS pin, 0 V / VDD (a kit cell's output)
-    "ls": {"A": ("A", "in")},             # level-shifting buffer: spec.in_shift below the upper level
-}
-# output pin stem per topology (the bench names the output nodes z_p / z_n whatever the pins)
-OUTPUTS = {"latch": "Q", "dff": "Q"}
-OUTPUT = "Z"
-CLOCK = "CLK"   # a stream named CLK is a clock of period T (one cycle per bit), high for half a
-                # bit from its rising edge, clock_rise(topology) of a bit after the data edge
-# fraction of a bit from the data edge to the clock's rising edge: the latch is transparent
-# while CLK is high, so its data moves mid-low (a quarter bit before the rise) and it closes a
-# quarter bit before the next data edge; the flip-flop captures at the rise, so its data edge
-# is half a bit away from it on both sides (set-up and hold margins equal)
-CLOCK_RISE = {"latch": 0.25, "dff": 0.5}
+# inputs, outputs, the logic function and the clock conventions of each topology: topology.py
 
 
-def clock_rise(topology: str) -> float:
-    if topology not in CLOCK_RISE:
-        raise BenchError(f"topology '{topology}' has no clock: clocked ones are {sorted(CLOCK_RISE)}")
-    return CLOCK_RISE[topology]
+def clock_rise(topo: Topology) -> float:
+    """Fraction of a bit from the data edge to the clock's rising edge on the bench."""
+    if not topo.clocked:
+        raise BenchError(f"topology '{topo.name}' has no clock: clocked ones are "
+                         f"{', '.join(n for n, t in TOPOLOGIES.items() if t.clocked)}")
+    return topo.clock_rise
 
 
 class BenchError(ValueError):
     """A netlist the bench cannot connect; the message names the fix."""
-
-
-def topology_of(cell: str) -> str:
-    from . import library
-    if cell not in library.TOPOLOGY:
-        raise BenchError(f"cell '{cell}' has no topology: add it to library.TOPOLOGY")
-    return library.TOPOLOGY[cell]
-
-
-def model(topology: str, bits: dict[str, list[int]]) -> list[int]:
-    """The logic function: buf Z = A; sel2 Z = S ? D1 : D0."""
-    if topology in ("buf", "sf", "sf_cp", "cmos2cml", "ls"):
-        return list(bits["A"])
-    if topology == "sel2":
-        return [d1 if s else d0 for d0, d1, s in zip(bits["D0"], bits["D1"], bits["S"])]
-    if topology == "and2":
-        return [a & b for a, b in zip(bits["A"], bits["B"])]
-    if topology == "xor2":
-        return [a ^ b for a, b in zip(bits["A"], bits["B"])]
-    if topology in ("latch", "dff"):
-        # latch: transparent while CLK is high (the middle of bit k); dff: takes D at CLK's
-        # rising edge (a quarter into bit k); read early in bit k+1, both give Q = D[k]
-        return list(bits["D"])
-    raise BenchError(f"topology '{topology}' unknown: use one of {sorted(INPUTS)}")
 
 
 # ---------------------------------------------------------------- netlist handling
@@ -150,18 +107,19 @@ def to_spice(path, cell: str, folder: Path) -> Path:
     return dst.resolve()
 
 
-def _connect(ports: list[str], cell: str, topology: str, path) -> tuple[str, dict]:
-    out = OUTPUTS.get(topology, OUTPUT)
+def _connect(ports: list[str], cell: str, topo: Topology, path) -> tuple[str, dict]:
+    out = topo.output_stem
+    ins = topo.bench_inputs
     need = {"VDD", "VSS", "VBIAS", out + "_P", out + "_N"}
-    cmos = [p for p, (_, level) in INPUTS[topology].items() if level == "cmos"]
-    for p in INPUTS[topology]:
+    cmos = [p for p, (_, level) in ins.items() if level == "cmos"]
+    for p in ins:
         need |= {p} if p in cmos else {p + "_P", p + "_N"}
     up = [p.upper() for p in ports]
     missing = sorted(need - set(up))
     extra = sorted(set(up) - need)
     if missing or extra:
         raise BenchError(f"{path}: .subckt {cell} ports {ports}: missing {missing}, unexpected {extra}; "
-                         f"the {topology} bench connects by name to {sorted(need)}")
+                         f"the {topo.name} bench connects by name to {sorted(need)}")
     # a single-ended CMOS input is driven on node <pin>_p (its _n node is a bench-only mirror)
     node = {p: {"VDD": "vdd_dut", "VSS": "vss_dut", out + "_P": "z_p", out + "_N": "z_n",
                 **{c: c.lower() + "_p" for c in cmos}}.get(p.upper(), p.lower())
@@ -180,14 +138,14 @@ def _half(spec, level: str, vdd: float) -> float:
     return vdd / 2 if level == "cmos" else spec.swing / 2
 
 
-def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, str, list, dict]:
-    topology = topology_of(cell)
+def _common(rec, netlist, corner, spec, run: Path, cload: float) -> tuple[Topology, str, list, dict]:
+    cell, topology = rec.name, rec.topology
     c = ngspice.corner(corner)
     netlist = extract.at_corner(netlist, corner)        # the corner's own extraction style
     ports, devs = parse_subckt(netlist, cell)
     inst, node = _connect(ports, cell, topology, netlist)
     dut = to_spice(netlist, cell, run)
-    head = [f"* zeroripple bench: {cell} ({topology}) corner {corner} netlist {Path(netlist).resolve()}",
+    head = [f"* zeroripple bench: {cell} ({topology.name}) corner {corner} netlist {Path(netlist).resolve()}",
             ngspice.lib_lines(corner).rstrip(),
             f".include {dut}",
             inst,
@@ -200,42 +158,27 @@ def _common(cell, netlist, corner, spec, run: Path, cload: float) -> tuple[str, 
     return topology, "\n".join(head), devs, c
 
 
-MIRROR = "cml_tail_mirror"
-
-
 def bias_lines(dut_netlist, run: Path, corner: str) -> list[str]:
-    """VBIAS as a library user gets it: the cml_tail_mirror slice fed by the reference current
-    (its spec's i_tail) into IREF. An extracted DUT gets the extracted mirror (in the corner's
-    extraction style), a schematic DUT the mirror's hand CDL. The mirror's VSS is ground itself
-    (its current is not the DUT's)."""
-    from . import kit, library
+    """VBIAS as a library user gets it: the library's bias slice (library.BIAS, cml_tail_mirror)
+    fed by the reference current (its spec's i_tail) into IREF. An extracted DUT gets the
+    extracted mirror (in the corner's extraction style), a schematic DUT the mirror's hand CDL.
+    The mirror's VSS is ground itself (its current is not the DUT's)."""
+    from .library import BIAS
+    mirror = BIAS.name
     if str(dut_netlist).endswith(".pex.spice"):
-        net = kit.BUILD / MIRROR / "pex" / f"{MIRROR}.pex.spice"
+        net = BIAS.pex
         if not net.exists():
             raise BenchError(f"{net} missing: extract the bias slice first (make pex)")
         net = extract.at_corner(net, corner)
     else:
-        net = kit.REPO / "cells" / MIRROR / f"{MIRROR}.cdl"
-    ports, _ = parse_subckt(net, MIRROR)
+        net = BIAS.cdl
+    ports, _ = parse_subckt(net, mirror)
     node = {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}
     if sorted(p.upper() for p in ports) != sorted(node):
-        raise BenchError(f"{net}: .subckt {MIRROR} ports {ports}, expected {sorted(node)}")
-    path = to_spice(net, MIRROR, run)
-    return [f".include {path}", f"Xbias {' '.join(node[p.upper()] for p in ports)} {MIRROR}",
-            f"Iref 0 iref DC {library.SPECS[MIRROR].i_tail:.6e}"]
-
-
-def _spec_for(cell, spec):
-    if spec is not None:
-        return spec
-    from . import library
-    return library.SPECS[cell]
-
-
-def cell_load(cell: str) -> float:
-    """The cell's bench load per output rail [F] (library.CLOAD, else CLOAD)."""
-    from . import library
-    return library.CLOAD.get(cell, CLOAD)
+        raise BenchError(f"{net}: .subckt {mirror} ports {ports}, expected {sorted(node)}")
+    path = to_spice(net, mirror, run)
+    return [f".include {path}", f"Xbias {' '.join(node[p.upper()] for p in ports)} {mirror}",
+            f"Iref 0 iref DC {BIAS.spec.i_tail:.6e}"]
 
 
 def load_tag(cload: float) -> str:
@@ -248,20 +191,24 @@ def bench_name(cell: str, rate_gbps: float, kind: str = "prbs", tag: str = "") -
     return f"{cell}_{rate_gbps:g}g{tag}_{kind}" if kind == "prbs" else f"{cell}_{kind}"
 
 
-def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload=CLOAD,
+def write_prbs_bench(rec, netlist, corner, out_dir, rate_gbps, spec=None, cload=None,
                      nbits=None, streams_as: dict | None = None, tag: str = "") -> Path:
-    """streams_as: another stream for an input's usual one ({'A': 'B'}: the input that takes
+    """A cell's PRBS7 transient (rec: its record; spec, cload: other than its own).
+    streams_as: another stream for an input's usual one ({'A': 'B'}: the input that takes
     stream A takes B), for a re-simulation with a stimulus of its own (resim.py)."""
-    spec = _spec_for(cell, spec)
+    spec = rec.spec if spec is None else spec
+    cload = rec.bench_load if cload is None else cload
+    cell = rec.name
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
-    topology, head, _, c = _common(cell, netlist, corner, spec, run, cload)
+    topology, head, _, c = _common(rec, netlist, corner, spec, run, cload)
     T = 1e-9 / rate_gbps
     n = nbits or SETTLE_BITS + prbs.PERIOD
     lv = _levels(spec, c["vdd"])
     lines = [head]
     streams = {}
-    for pin, (sname, level) in INPUTS[topology].items():
+    ins = topology.bench_inputs
+    for pin, (sname, level) in ins.items():
         sname = (streams_as or {}).get(sname, sname)
         streams[pin] = sname
         cm, h = lv[level], _half(spec, level, c["vdd"])
@@ -277,8 +224,8 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
     tstep = 1e-12
     tmax = min(2e-12, T / 50)
     vecs = ["v(z_p)", "v(z_n)", "i(vidd)", "i(viss)", "v(vbias)"]
-    vecs += [f"v({p.lower()}_p)" for p in INPUTS[topology]] + [f"v({p.lower()}_n)" for p in INPUTS[topology]]
-    vecs += [f"i(v{p.lower()}p)" for p in INPUTS[topology]]
+    vecs += [f"v({p.lower()}_p)" for p in ins] + [f"v({p.lower()}_n)" for p in ins]
+    vecs += [f"i(v{p.lower()}p)" for p in ins]
     lines += [f".tran {tstep:.3e} {tstop:.6e} 0 {tmax:.3e}",
               f"* output: {data}",
               ".control",
@@ -289,30 +236,31 @@ def write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec=None, cload
               ".endc", ".end"]
     path = run / f"{name}.cir"
     path.write_text(f"* {name}\n" + "\n".join(lines) + "\n")
-    meta = dict(cell=cell, topology=topology, corner=corner, rate_gbps=rate_gbps, period=T,
+    meta = dict(cell=cell, topology=topology.name, corner=corner, rate_gbps=rate_gbps, period=T,
                 nbits=n, settle_bits=SETTLE_BITS, edge=EDGE, offset=OFFSET, edge_kind="linear 0-100%",
                 streams=streams, swing=spec.swing,
-                in_swing={p: 2 * _half(spec, lvl, c["vdd"]) for p, (_, lvl) in INPUTS[topology].items()}, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
+                in_swing={p: 2 * _half(spec, lvl, c["vdd"]) for p, (_, lvl) in ins.items()}, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
                 netlist=str(Path(netlist).resolve()), data=str(data))
     (run / f"{name}.json").write_text(json.dumps(meta, indent=1))
     return path
 
 
-def write_op_bench(cell, netlist, corner, out_dir, state: dict, tag: str, spec=None,
-                   cload=CLOAD, diff: float | None = None, extra=()) -> Path:
+def write_op_bench(rec, netlist, corner, out_dir, state: dict, tag: str, spec=None,
+                   cload=None, diff: float | None = None, extra=()) -> Path:
     """DC operating point with inputs held: state maps input name -> +1/-1 (fully switched)
     or a small differential voltage via `diff` for the input(s) given as 0.
 
     Prints node voltages and, for every sg13_lv_nmos / rppd / rsil instance of the DUT, the
     PSP103 operating values vds, vdss (Vdsat), vgs, vth, ids, gm, gds to <tag>.op.txt.
     """
-    spec = _spec_for(cell, spec)
+    spec = rec.spec if spec is None else spec
+    cload = rec.bench_load if cload is None else cload
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
-    topology, head, devs, c = _common(cell, netlist, corner, spec, run, cload)
+    topology, head, devs, c = _common(rec, netlist, corner, spec, run, cload)
     lv = _levels(spec, c["vdd"])
     lines = [head]
-    for pin, (_, level) in INPUTS[topology].items():
+    for pin, (_, level) in topology.bench_inputs.items():
         s = state.get(pin, 1)
         h = _half(spec, level, c["vdd"]) * s if s else (diff or 0.0) / 2
         cm = lv[level]
@@ -345,47 +293,27 @@ def read_op(path) -> dict:
     return out
 
 
-def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0, kind: str = "prbs",
-                  specs: dict | None = None, cload: float = CLOAD) -> list[Path]:
-    """Benches for [(cell_name, netlist_path), ...] at one corner, into out_dir/<corner>/.
-
-    kind='prbs': one PRBS7 transient per cell at rate_gbps; kind='op': the switched-state
-    operating points used by sizing.check_saturation.
-    """
-    from . import library
+def write_benches(cells, corner: str, out_dir, rate_gbps: float = 5.0) -> list[Path]:
+    """PRBS7 transients for [(record, netlist_path), ...] at one corner and rate, each at its
+    own bench load, into out_dir/<corner>/."""
     prbs.write_cases()
-    paths = []
-    for cell, netlist in cells:
-        spec = (specs or {}).get(cell)
-        c_out = library.CLOAD.get(cell, cload)
-        if kind == "prbs":
-            paths.append(write_prbs_bench(cell, netlist, corner, out_dir, rate_gbps, spec, c_out))
-        elif kind == "op":
-            for tag, state, diff in op_states(topology_of(cell)):
-                paths.append(write_op_bench(cell, netlist, corner, out_dir, state, f"{cell}_op_{tag}",
-                                            spec, c_out, diff))
-        else:
-            raise BenchError(f"bench kind '{kind}' unknown: use 'prbs' or 'op'")
-    return paths
+    return [write_prbs_bench(rec, netlist, corner, out_dir, rate_gbps) for rec, netlist in cells]
 
 
-def op_states(topology: str) -> list[tuple[str, dict, float | None]]:
+def write_op_benches(rec, netlist, corner: str, out_dir, spec=None) -> list[Path]:
+    """The switched-state operating points of sizing.check_saturation (the topology's
+    op_states) for one record, with its spec or another."""
+    states = op_states(rec.topology)
+    return [write_op_bench(rec, netlist, corner, out_dir, state, f"{rec.name}_op_{tag}", spec, None, diff)
+            for tag, state, diff in states]
+
+
+def op_states(topo: Topology) -> tuple:
     """(tag, state, diff): switched states for the saturation check, +-10 mV for the gain."""
-    if topology in ("buf", "sf", "sf_cp", "cmos2cml", "ls"):
-        return [("a1", {"A": 1}, None), ("a0", {"A": -1}, None),
-                ("gp", {"A": 0}, 0.01), ("gn", {"A": 0}, -0.01)]
-    if topology in ("and2", "xor2"):
-        return [("b1a1", {"B": 1, "A": 1}, None), ("b1a0", {"B": 1, "A": -1}, None),
-                ("b0a1", {"B": -1, "A": 1}, None), ("b0a0", {"B": -1, "A": -1}, None),
-                ("gp", {"B": 1, "A": 0}, 0.01), ("gn", {"B": 1, "A": 0}, -0.01)]
-    if topology == "latch":
-        # the tracking states (CLK high); in the hold states the hold pair sits at the same
-        # levels as the track pair here (its inputs are the CML outputs)
-        return [("c1d1", {"CLK": 1, "D": 1}, None), ("c1d0", {"CLK": 1, "D": -1}, None),
-                ("gp", {"CLK": 1, "D": 0}, 0.01), ("gn", {"CLK": 1, "D": 0}, -0.01)]
-    return [("s1d1", {"S": 1, "D1": 1, "D0": -1}, None), ("s0d0", {"S": -1, "D0": 1, "D1": -1}, None),
-            ("s1d1n", {"S": 1, "D1": -1, "D0": 1}, None), ("s0d0n", {"S": -1, "D0": -1, "D1": 1}, None),
-            ("gp", {"S": 1, "D1": 0, "D0": -1}, 0.01), ("gn", {"S": 1, "D1": 0, "D0": -1}, -0.01)]
+    if not topo.op_states:
+        raise BenchError(f"topology '{topo.name}' has no switched states for the saturation check: "
+                         f"the ones with them are {', '.join(n for n, t in TOPOLOGIES.items() if t.op_states)}")
+    return topo.op_states
 
 
 # ---------------------------------------------------------------- clocked-cell timing benches
@@ -403,7 +331,7 @@ def clock_pwl(period: float, first_rise: float, t_stop: float, v_hi: float, v_lo
     return pts
 
 
-def write_timing_bench(cell, netlist, corner, out_dir, name: str, period: float, first_rise: float,
+def write_timing_bench(rec, netlist, corner, out_dir, name: str, period: float, first_rise: float,
                        t_stop: float, d_steps=None, feedback: bool = False, spec=None,
                        cload=None) -> Path:
     """A transient of a clocked cell (latch, dff) for set-up/hold and toggle measurements.
@@ -413,13 +341,13 @@ def write_timing_bench(cell, netlist, corner, out_dir, name: str, period: float,
     Q_N and D_N to Q_P (0 V sources), with a 100 ps, 50 uA kick into Q_P at the start to leave
     the symmetric operating point. Writes time, v(z_p), v(z_n), v(clk_p), v(clk_n) to
     <name>.dat."""
-    spec = _spec_for(cell, spec)
-    cload = cell_load(cell) if cload is None else cload
+    spec = rec.spec if spec is None else spec
+    cload = rec.bench_load if cload is None else cload
+    if not rec.topology.clocked:
+        raise BenchError(f"{rec.name} ({rec.topology.name}) has no clock: timing benches are for the clocked cells")
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
-    topology, head, _, c = _common(cell, netlist, corner, spec, run, cload)
-    if topology not in CLOCK_RISE:
-        raise BenchError(f"{cell} ({topology}) has no clock: timing benches are for {sorted(CLOCK_RISE)}")
+    topology, head, _, c = _common(rec, netlist, corner, spec, run, cload)
     lv = _levels(spec, c["vdd"])
     h = spec.swing / 2
     lines = [head]

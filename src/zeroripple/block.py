@@ -1,5 +1,6 @@
-"""The slices in a real block: flow/zr_block.v through OpenROAD-flow-scripts' ihp-sg13g2 platform
-(flow/config.mk), then signed off by the kit's own decks, all under build/block/:
+"""The slices in a real block: flow/zr_block.v (written from the library's records by `make views`,
+verilog()) through OpenROAD-flow-scripts' ihp-sg13g2 platform (flow/config.mk), then signed off
+by the kit's own decks, all under build/block/:
 
 1. masters.cdl: the kit's standard-cell CDL and the slices' hand CDL in one file (write_cdl
    needs a subckt for every master);
@@ -38,6 +39,123 @@ class BlockError(RuntimeError):
     pass
 
 
+VERILOG = FLOW / "zr_block.v"
+# the kit cells around the slices: the flops that launch into and capture from the CML path, the
+# buffer cml2cmos drives
+KIT_FF, KIT_BUF = "sg13g2_dfrbp_1", "sg13g2_buf_1"
+
+
+def _short(cell: str) -> str:
+    return cell.removeprefix("cml_")
+
+
+def verilog() -> str:
+    """flow/zr_block.v from the records: every row slice of the library once or more, beside the
+    kit's cells. A kit flop drives the converter from CMOS (the record with a CMOS-level input);
+    the CML signal runs through every other logic slice in the library's order (its first data
+    input takes the chain's signal, every further one the signal before it, a clock input the clock
+    at the select level: no clock reaches a data pin, which would time a clock edge through a gate
+    into the latch's data); the converter to CMOS (the record with a single-ended output) brings
+    it back into a kit buffer and a kit flop, the termination ends the line. The clock enters
+    through a second converter and reaches the select level through the level-shifting buffers
+    (chained by their spec's in_shift and out_shift). The library's bias slice takes the first
+    analog pin of flow/constraints.toml's [io]; every other slice with a bias output its own
+    domain and the next analog pin; the slices without signal pins sit on the first domain. CML
+    nets are named cml_* (each rail its own net) so that one pattern marks them dont_touch."""
+    from . import constraints, library
+    from . import topology as T
+    spec = constraints.load()
+    io, clk = spec["io"], spec["clock"]["port"]
+    recs = library.cells()
+    rows = [r for r in recs if r.in_lef]
+    levels = lambda r: {p.level for p in r.topology.pins if p.direction == "input" and p.level}
+    to_cml = [r for r in rows if "cmos" in levels(r)]
+    to_cmos = [r for r in rows if any(p.direction == "output" and p.use == "signal" and not p.pair
+                                      for p in r.topology.pins)]
+    shifters = sorted((r for r in rows if r.kind == "logic" and "in" in levels(r)), key=lambda r: r.spec.in_shift)
+    chain = [r for r in rows if r.kind == "logic" and r not in to_cml and r not in shifters]
+    biases = [r for r in rows if "VBIAS" in r.topology.outputs]
+    terms = [r for r in rows if r.kind == "support" and r.topology.inputs and not r.topology.outputs]
+    rest = [r for r in rows if r.kind == "support" and r.pins == ("VBIAS",)]
+    if len(to_cml) != 1 or len(to_cmos) != 1 or library.BIAS not in biases:
+        raise BlockError("the block needs one converter from CMOS, one to CMOS and the library's bias slice "
+                         "among the records (library.py)")
+    if len(biases) > len(io["analog"]):
+        raise BlockError(f"{len(biases)} bias slices but {len(io['analog'])} analog pins: add one to "
+                         f"flow/constraints.toml's [io] analog")
+    biases.remove(library.BIAS)
+    domains = {library.BIAS.name: ("cml_vbias", io["analog"][0])}
+    for i, r in enumerate(biases, 1):
+        domains[r.name] = (f"cml_vbias_{_short(r.name)}", io["analog"][i])
+    vb = domains[library.BIAS.name][0]
+    wires, body = [], []
+
+    def inst(r, name, conn):
+        conn = dict(conn, VBIAS=conn.get("VBIAS", vb))
+        pins = ", ".join(f".{p}({conn[p]})" for p in r.pins)
+        body.append(f"  (* keep *) {r.name:<16} {name} ({pins});")
+
+    def pair(stem):
+        wires.extend([f"{stem}_p", f"{stem}_n"])
+        return stem
+
+    c2c = to_cml[0]
+    din, dout = c2c.topology.inputs[0], c2c.topology.output_stem
+    body.append(f"  {KIT_FF} k_ff0 (.CLK({clk}), .RESET_B({io['inputs'][1]}), .D({io['inputs'][0]}), .Q(q0), .Q_N());")
+    cur = pair(f"cml_{_short(c2c.name)}")
+    inst(c2c, f"u_{_short(c2c.name)}", {din: "q0", f"{dout}_P": f"{cur}_p", f"{dout}_N": f"{cur}_n"})
+    ck = pair(f"cml_ck")
+    inst(c2c, f"u_{_short(c2c.name)}_ck", {din: clk, f"{dout}_P": f"{ck}_p", f"{dout}_N": f"{ck}_n"})
+    body.append("  // the clock down to the select level through the level-shifting buffers")
+    for r in shifters:
+        nxt = pair(f"cml_{_short(r.name)}")
+        (a,), z = r.topology.bench_inputs, r.topology.output_stem
+        inst(r, f"u_{_short(r.name)}", {f"{a}_P": f"{ck}_p", f"{a}_N": f"{ck}_n", f"{z}_P": f"{nxt}_p", f"{z}_N": f"{nxt}_n"})
+        ck = nxt
+    body.append("  // the CML signal through every other logic slice")
+    prev = cur
+    for r in chain:
+        conn, first = {}, True
+        for stem, (stream, _) in r.topology.bench_inputs.items():
+            src = ck if stream == T.CLOCK else (cur if first else prev)
+            first = first and stream == T.CLOCK
+            conn.update({f"{stem}_P": f"{src}_p", f"{stem}_N": f"{src}_n"})
+        nxt = pair(f"cml_{_short(r.name)}")
+        z = r.topology.output_stem
+        conn.update({f"{z}_P": f"{nxt}_p", f"{z}_N": f"{nxt}_n"})
+        inst(r, f"u_{_short(r.name)}", conn)
+        prev, cur = cur, nxt
+    for r in terms:
+        inst(r, f"u_{_short(r.name)}", {p: f"{cur}_{p[-1].lower()}" for p in r.topology.inputs})
+    c2m = to_cmos[0]
+    (a,), z = c2m.topology.bench_inputs, c2m.topology.outputs[0]
+    inst(c2m, f"u_{_short(c2m.name)}", {f"{a}_P": f"{cur}_p", f"{a}_N": f"{cur}_n", z: "z_cmos"})
+    body += [f"  {KIT_BUF}     k_buf (.A(z_cmos), .X(z_buf));",
+             f"  {KIT_FF}   k_ff1 (.CLK({clk}), .RESET_B({io['inputs'][1]}), .D(z_buf), .Q({io['outputs'][0]}), .Q_N());",
+             f"  assign {io['outputs'][1]} = z_buf;"]
+    for name, (net, iref) in domains.items():
+        r = library.cell(name)
+        inst(r, f"u_{_short(name)}", {"IREF": iref, "VBIAS": net})
+    for r in rest:
+        inst(r, f"u_{_short(r.name)}", {})
+    ports = [clk] + io["inputs"] + io["analog"] + io["outputs"]
+    head = ["// zr_block: every row slice of the library once or more, beside the kit's own cells, placed and",
+            "// routed by OpenROAD-flow-scripts on the kit's CoreSite rows (flow/config.mk; `make block`).",
+            "// Written by `make views` from the library's records (zeroripple.block.verilog): edit those.",
+            "// CML nets are named cml_* (each rail of a pair its own net), so that one pattern marks them",
+            "// dont_touch. VDD/VSS are joined by the flow (global_connect). Every slice is (* keep *):",
+            "// synthesis would drop those without an output (tap, decap, filler, the termination).",
+            f"module zr_block ({', '.join(ports)});",
+            f"  input  {', '.join([clk] + io['inputs'])};",
+            f"  input  {', '.join(io['analog'])};      // analog reference currents (pins only)",
+            f"  output {', '.join(io['outputs'])};", "",
+            "  wire q0, z_cmos, z_buf;"]
+    for i in range(0, len(wires), 8):
+        head.append(f"  wire {', '.join(wires[i:i + 8])};")
+    head.append(f"  wire {', '.join(net for net, _ in domains.values())};")
+    return "\n".join(head + [""] + body + ["endmodule"]) + "\n"
+
+
 def flow_home() -> Path:
     h = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (h / "Makefile").exists() or not (h / "platforms" / "ihp-sg13g2").is_dir():
@@ -57,10 +175,10 @@ def results() -> Path:
 def masters_cdl() -> Path:
     """The kit's CDL and every slice's hand CDL (their .INCLUDE lines dropped: every subckt is
     in this one file)."""
-    from .slices import CELLS
+    from .library import cells
     parts = [(platform_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()]
-    for cell in CELLS:
-        text = (REPO / "cells" / cell / f"{cell}.cdl").read_text()
+    for rec in cells():
+        cell, text = rec.name, rec.cdl.read_text()
         parts.append(f"* ---- cells/{cell}/{cell}.cdl\n" +
                      "\n".join(ln for ln in text.splitlines() if not ln.lower().startswith(".include")))
     out = WORK / "masters.cdl"
@@ -71,7 +189,9 @@ def masters_cdl() -> Path:
 
 def orfs(target: str, log: Path) -> float:
     """One ORFS make target in WORK (its WORK_HOME); returns the wall time."""
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(os.cpu_count() or 2), FLOW_HOME=str(flow_home()))
+    from .library import listing
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(os.cpu_count() or 2), FLOW_HOME=str(flow_home()),
+               ZR_CELLS=" ".join(listing("lef")))         # flow/config.mk's slices, from the records
     # ORFS runs its steps in order: not under the calling make's job server (`make -j`), whose
     # flags a child make would otherwise inherit (its floorplan then failed half-way)
     for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):

@@ -30,6 +30,12 @@ CELL = "cml2cmos"
 STDCELL = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 
+def _spec():
+    """cml2cmos's record's spec (library.py): the rate, the level tolerance, the kit load."""
+    from .library import cell
+    return cell(CELL).spec
+
+
 def stdcell_netlist() -> Path:
     """The kit's SPICE netlist of its standard cells (holds sg13g2_buf_1)."""
     return kit.kit_path(*STDCELL)
@@ -39,8 +45,7 @@ def load_cap_pf(corner: str, spec=None) -> float:
     """The capacitance Z is benched with [pF]: the input of the kit cell it drives (SPEC.load),
     from the kit's own Liberty at `corner`; its arcs hold for that load only."""
     from . import kitcells
-    from .cells.cml2cmos import SPEC
-    cell = (spec or SPEC).load
+    cell = (spec or _spec()).load
     pins = kitcells.liberty_input_pins(cell, corner)
     if len(pins) != 1:
         raise bench.BenchError(f"{cell}: the bench drives one input, the kit's Liberty gives {pins}")
@@ -68,9 +73,8 @@ def _spice_copy(netlist: Path, run: Path) -> Path:
 
 
 def write(netlist, corner: str, out_dir, spec=None, nbits: int | None = None) -> tuple[Path, dict]:
-    from .cells.cml2cmos import SPEC
-    sp = spec or SPEC
-    cml = library.SPECS["cml_buf_x1"]          # the library's CML levels
+    sp = spec or _spec()
+    cml = library.cell("cml_buf_x1").spec      # the library's CML levels
     c = ngspice.corner(corner)
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)
@@ -131,8 +135,7 @@ def _crossings(t, v, th):
 
 def measure(meta: dict, spec=None) -> dict:
     import numpy as np
-    from .cells.cml2cmos import SPEC
-    sp = spec or SPEC
+    sp = spec or _spec()
     w = _read(Path(meta["data"]))
     t = w["time"]
     T, n, k0, vdd = meta["period"], meta["nbits"], meta["settle_bits"], meta["vdd"]
@@ -188,12 +191,12 @@ def measure(meta: dict, spec=None) -> dict:
     return out
 
 
-def run(netlist, corner: str, out_dir) -> dict:
+def run(netlist, corner: str, out_dir, spec=None) -> dict:
     """Write, simulate (one ngspice process: ngspice.run_corner) and measure one corner; the
     result also goes to out_dir/<corner>/cml2cmos.result.json."""
-    path, meta = write(netlist, corner, out_dir)
+    path, meta = write(netlist, corner, out_dir, spec)
     ngspice.run_corner([path], corner, out_dir)
-    m = measure(meta)
+    m = measure(meta, spec)
     m["netlist"] = meta["netlist"]
     (Path(out_dir) / corner / f"{CELL}.result.json").write_text(json.dumps(m, indent=1))
     return m

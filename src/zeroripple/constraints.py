@@ -39,9 +39,27 @@ def load(path: Path | None = None) -> dict:
     return _load(str(path or SPEC))
 
 
+LIBRARY = "zeroripple"          # the Liberty library's name stem (zeroripple_<corner>)
+
+
+def pvt_name(corner: str, vdd: float, temp: float) -> str:
+    """A corner as the kit's Liberty files name it: typ_1p20V_25C, fast_1p32V_m40C."""
+    t = f"{abs(temp):g}".replace(".", "p")
+    return f"{corner}_{vdd:.2f}".replace(".", "p") + f"V_{'m' if temp < 0 else ''}{t}C"
+
+
 def corners(spec: dict | None = None) -> dict:
-    """{corner: {mos, res, vdd, temp, ...}} in the spec's order (typ, slow, fast)."""
-    return (spec or load())["corners"]
+    """{corner: {mos, res, vdd, temp, kit_liberty, liberty, ...}} in the spec's order (typ, slow,
+    fast); liberty, the library's own Liberty file, is named as the kit names its own
+    (zeroripple_typ_1p20V_25C.lib), and the kit Liberty the spec names must be that corner's."""
+    out = {}
+    for name, c in (spec or load())["corners"].items():
+        pvt = pvt_name(name, c["vdd"], c["temp"])
+        if not c["kit_liberty"].endswith(f"_{pvt}.lib"):
+            raise SpecError(f"flow/constraints.toml: corner {name} is {pvt} (vdd {c['vdd']:g} V, temp {c['temp']:g} C) "
+                            f"but its kit_liberty is {c['kit_liberty']}: name the kit's Liberty of that corner")
+        out[name] = dict(c, liberty=f"{LIBRARY}_{pvt}.lib")
+    return out
 
 
 # ------------------------------------------------------------------------------ RC per corner

@@ -29,7 +29,7 @@ CELL = "cml_mux21_demo"
 RATES = (2.5, 3.0, 4.0, 5.0, 7.5)      # full rate, Gbit/s
 HALF_BITS = prbs.PERIOD                # one whole PRBS7 period per input
 CLOAD = 20e-15
-EYE_MIN = 0.25                         # as the slices' sweep (flow.EYE_MIN)
+EYE_MIN = measure.EYE_MIN               # as the slices' sweep
 
 
 def expected(n_half: int) -> list[int]:
@@ -44,7 +44,7 @@ def write(netlist: Path, corner: str, rate: float, out_dir: Path) -> tuple[Path,
     run.mkdir(parents=True, exist_ok=True)
     netlist = extract.at_corner(netlist, corner)        # the corner's own extraction style
     ports, _ = bench.parse_subckt(netlist, CELL)
-    vdd, swing = c["vdd"], library.SPECS["cml_buf_x1"].swing
+    vdd, swing = c["vdd"], library.cell("cml_buf_x1").spec.swing
     T = 1e-9 / rate
     n_half = bench.SETTLE_BITS // 2 + HALF_BITS
     node = {p: p.lower() for p in ports}
@@ -54,7 +54,7 @@ def write(netlist: Path, corner: str, rate: float, out_dir: Path) -> tuple[Path,
              ngspice.lib_lines(corner).rstrip(), f".include {Path(netlist).resolve()}",
              f"Xdut {' '.join(node[p] for p in ports)} {CELL}",
              f"vdd vdd 0 DC {vdd:.4f}", "Vidd vdd vdd_dut DC 0",
-             f"Iref 0 iref DC {library.SPECS[bench.MIRROR].i_tail:.6e}",
+             f"Iref 0 iref DC {library.BIAS.spec.i_tail:.6e}",
              f"Cp z_p 0 {CLOAD:.4e}", f"Cn z_n 0 {CLOAD:.4e}"]
     o = bench.OFFSET
     srcs = {"d0": (prbs.stream("A", n_half), 2 * T, o),

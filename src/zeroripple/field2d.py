@@ -2,7 +2,7 @@
 capacitance matrix per unit length of a cross-section: rectangular perfect conductors in a
 stack of planar dielectric layers, grounded box far away.
 
-Used by stack.py as an independent check of the closed-form effective permittivity (the real
+Used by itf_stack.py as an independent check of the closed-form effective permittivity (the real
 cover: oxide beside TopMetal2, nitride over it, air) and of Magic's per-length capacitances.
 
 Method: node potentials on a tensor grid whose lines include every conductor and dielectric

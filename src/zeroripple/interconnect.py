@@ -1,7 +1,7 @@
 """Phase 2, the paper's interconnect on the SG13G2 stack: a double-railed TopMetal2 pair over a
 Metal1 ground strip (cells/link.py), and the same pair without the strip, under build/link/:
 
-1. the one-tenth wavelength at 40 GHz recomputed for this stack (stack.py, from the kit's ITF);
+1. the one-tenth wavelength at 40 GHz recomputed for this stack (itf_stack.py, from the kit's ITF);
 2. both variants drawn at SHORT_UM and LINK_UM (above that length) and DRC'd by the kit's deck;
 3. each extracted by Magic at both lengths: the per-length capacitances are the slopes between
    the two (the end stacks drop out), what the ends add is the intercept; R per length is the
@@ -69,7 +69,7 @@ def summary(c: dict) -> dict:
 def via_r(c, st) -> dict:
     """Series resistance of one end's via stack per rail, from the ITF's per-via RPV (the vias
     of one level in parallel)."""
-    from .stack import itf_path
+    from .itf_stack import itf_path
     rpv = {m.group(1): float(m.group(2))
            for m in re.finditer(r"VIA\s+(\S+)\s*\{[^}]*RPV=([0-9.]+)", itf_path().read_text())}
     return {net: sum(rpv[v] / (c.vias[(net, v)] / 2) for v in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"))
@@ -78,9 +78,9 @@ def via_r(c, st) -> dict:
 
 def build_and_extract() -> dict:
     """Both variants at both lengths: GDS, the kit's DRC, Magic; per-length values."""
-    from . import stack
-    from .cells import link
-    st = stack.Stack()
+    from . import itf_stack
+    from .generators import link
+    st = itf_stack.Stack()
     res = {}
     for ground in (True, False):
         var = "gnd" if ground else "nognd"
@@ -134,7 +134,7 @@ def write_bench(var: str, corner: str, rate: float, ladders: dict) -> tuple[Path
     c = ngspice.corner(corner)
     run = OUT / "run" / corner
     run.mkdir(parents=True, exist_ok=True)
-    vdd, swing = c["vdd"], library.SPECS[DRIVER].swing
+    vdd, swing = c["vdd"], library.cell(DRIVER).spec.swing
     T = 1e-9 / rate
     n = bench.SETTLE_BITS + prbs.PERIOD
     net = {x: extract.at_corner(BUILD / x / "pex" / f"{x}.pex.spice", corner) for x in (DRIVER, RECEIVER)}
@@ -207,10 +207,10 @@ def measure_link(meta: dict) -> dict:
 
 def run(rate: float) -> dict:
     """Everything above; result to build/link/link.json (and the ladders beside it)."""
-    from . import stack
+    from . import itf_stack
     res = build_and_extract()
     geo = res["gnd"]["geometry"]
-    st = stack.report(geo["W"])
+    st = itf_stack.report(geo["W"])
     ladders = {}
     for var in ("gnd", "nognd"):
         p = OUT / f"cml_link_{var}_rc{int(LINK_UM)}.spice"
@@ -225,7 +225,7 @@ def run(rate: float) -> dict:
             metas.append(meta)
         ngspice.run_corner(paths, corner, OUT / "run")
         sims[corner] = {m["var"]: measure_link(m) for m in metas}
-    from .cells import link
+    from .generators import link
     trade = [{k: float(v) for k, v in row.items()} for row in link.tradeoff()]
     out = {"extraction": res, "rate_gbps": rate, "sims": sims, "link_um": LINK_UM, "section_um": SECTION_UM,
            "tradeoff": trade,

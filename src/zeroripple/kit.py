@@ -66,6 +66,8 @@ OSDI = ("libs.tech", "ngspice", "osdi")
 # sections (slow MOS with the high-sheet-resistance resistor corner, fast with the low one), the
 # supply and temperature, the extraction style the benches run on
 CORNERS = constraints.corners()
+CORNERS_ALL = tuple(CORNERS)         # every corner of flow/constraints.toml: tables, Liberty, the kit comparison
+CORNERS_TABLE = ("typ", "slow")      # the user's table corners: every pass mark
 
 
 @functools.lru_cache(maxsize=None)

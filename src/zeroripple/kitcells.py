@@ -1,6 +1,6 @@
 """The kit's own cells on the same benches: the quiet-supply claim measured against them.
 
-Each kit cell nearest to a slice (NEAREST) is extracted by Magic from the kit's
+Each kit cell nearest to a slice (its record's nearest_kit) is extracted by Magic from the kit's
 sg13g2_stdcell GDS at run time (into build/kit/, never committed) and driven exactly as the
 slices are (bench.py): the same PRBS7 streams, rate, 20 ps edges, 10 fF per output, corner
 models and supply, 1 ps step with the same maximum step; CMOS inputs swing rail to rail. The
@@ -16,26 +16,30 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, extract, kit, measure, ngspice, prbs
+from . import topology as T
+from .topology import CLOCK, model
 
-# kit cell -> (our bench topology, {kit input pin: (the slice's input it plays, stream)},
-# output pin, pins held high)
+# kit cell -> (the topology whose bench it runs, {kit input pin: (the slice's input it plays,
+# stream)}, output pin, pins held high); a record's nearest_kit names one of these
 KIT = {
-    "sg13g2_buf_1": ("buf", {"A": ("A", "A")}, "X", ()),
-    "sg13g2_mux2_1": ("sel2", {"A0": ("D0", "A"), "A1": ("D1", "B"), "S": ("S", "S")}, "X", ()),
-    "sg13g2_dfrbp_1": ("dff", {"D": ("D", "A"), "CLK": ("CLK", bench.CLOCK)}, "Q", ("RESET_B",)),
+    "sg13g2_buf_1": (T.BUF, {"A": ("A", "A")}, "X", ()),
+    "sg13g2_mux2_1": (T.SEL2, {"A0": ("D0", "A"), "A1": ("D1", "B"), "S": ("S", "S")}, "X", ()),
+    "sg13g2_dfrbp_1": (T.DFF, {"D": ("D", "A"), "CLK": ("CLK", CLOCK)}, "Q", ("RESET_B",)),
 }
 # kit cell -> its arc in the kit's Liberty that plays the slice's (data to output; clock to Q)
 LIB_ARC = {"sg13g2_buf_1": ("A", "X"), "sg13g2_mux2_1": ("A0", "X"), "sg13g2_dfrbp_1": ("CLK", "Q")}
-# slice -> the kit cell doing the same job (the user's list)
-# (the user names three: buf_1 for the buffers, mux2_1 for the selector, dfrbp_1 for the latch and
-# the flip-flop; every other logic slice is held to the nearest of the three: the two-input gates
-# to mux2_1, the followers and the CMOS-to-CML converter to buf_1)
-NEAREST = {"cml_buf_x1": "sg13g2_buf_1", "cml_buf_x2": "sg13g2_buf_1", "cml_buf_ls1": "sg13g2_buf_1",
-           "cml_buf_ls2": "sg13g2_buf_1", "cml_sf": "sg13g2_buf_1", "cml_sf_cp": "sg13g2_buf_1",
-           "cmos2cml": "sg13g2_buf_1", "cml_and2": "sg13g2_mux2_1", "cml_xor2": "sg13g2_mux2_1",
-           "cml_sel2": "sg13g2_mux2_1",
-           "cml_latch": "sg13g2_dfrbp_1", "cml_dff": "sg13g2_dfrbp_1"}
 RATES = (1.25, 2.5, 5.0, 10.0)      # Gbit/s: the slices' table rates and up, for the kit's maximum
+
+
+def named() -> list[str]:
+    """The kit cells the library's records name (nearest_kit), in KIT's order; one clear error
+    for a kit cell without a bench."""
+    from . import library
+    want = {c.nearest_kit for c in library.cells() if c.nearest_kit}
+    unknown = sorted(want - set(KIT))
+    if unknown:
+        raise KeyError(f"nearest_kit {', '.join(unknown)} has no bench in kitcells.KIT: add its pin map there")
+    return [k for k in KIT if k in want]
 
 
 def kit_gds() -> Path:
@@ -167,7 +171,7 @@ def write_bench(cell: str, net: Path, corner: str, rate: float, out_dir: Path) -
     streams = {}
     for pin, (role, sname) in ins.items():
         streams[role] = sname
-        if sname == bench.CLOCK:
+        if sname == CLOCK:
             bits, per, off = [1, 0] * n, T / 2, bench.OFFSET + bench.clock_rise(topo) * T
         else:
             bits, per, off = prbs.stream(sname, n), T, bench.OFFSET
@@ -179,7 +183,7 @@ def write_bench(cell: str, net: Path, corner: str, rate: float, out_dir: Path) -
               f"linearize {' '.join(vecs)}", f"wrdata {data} {' '.join(vecs)}", ".endc", ".end"]
     path = run / f"{cell}_{rate:g}g.cir"
     path.write_text("\n".join(lines) + "\n")
-    meta = dict(cell=cell, topology=topo, corner=corner, rate_gbps=rate, period=T, nbits=n, vdd=vdd,
+    meta = dict(cell=cell, topology=topo.name, corner=corner, rate_gbps=rate, period=T, nbits=n, vdd=vdd,
                 streams=streams, output=outp, data=str(data))
     return path, meta
 
@@ -189,8 +193,8 @@ def measure_kit(meta: dict) -> dict:
     t = w["time"]
     T, n, skip = meta["period"], meta["nbits"], bench.SETTLE_BITS
     t_in = np.arange(n) * T + bench.OFFSET + bench.EDGE / 2
-    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items() if s != bench.CLOCK}
-    want = np.array(bench.model(meta["topology"], bits))
+    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items() if s != CLOCK}
+    want = np.array(model(meta["topology"], bits))
     ks = np.arange(skip, n - 2)
     v = np.interp((ks + 1) * T - 0.02 * T, t, w[f"v({meta['output'].lower()})"])
     errors = int(np.sum((v > meta["vdd"] / 2) != want[ks].astype(bool)))
@@ -207,11 +211,12 @@ def measure_kit(meta: dict) -> dict:
 
 
 def run_corner(corner: str) -> dict:
-    """Every kit cell at every rate of RATES at `corner`, one ngspice session; results to
-    build/kit/<corner>/<cell>.json: {rate: result} and the highest rate with zero errors."""
+    """Every kit cell a record names (nearest_kit) at every rate of RATES at `corner`, one ngspice
+    session; results to build/kit/<corner>/<cell>.json: {rate: result} and the highest rate with
+    zero errors."""
     out = kit.BUILD / "kit"
     paths, metas = [], []
-    for cell in KIT:
+    for cell in named():
         net = netlist(cell, corner)
         for r in RATES:
             p, m = write_bench(cell, net, corner, r, out)

@@ -25,6 +25,9 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, prbs
+from .topology import CLOCK, model
+
+EYE_MIN = 0.25       # eye opening / swing for a rate to count as passing (the sweep, the demonstrator)
 
 
 class MeasureError(RuntimeError):
@@ -85,12 +88,12 @@ def measure(cell_name: str, corner: str, out_dir, rate_gbps: float, tag: str = "
     zd = zp - zn
     T, n, skip = meta["period"], meta["nbits"], meta["settle_bits"]
     t_in = np.arange(n) * T + meta["offset"] + meta["edge"] / 2     # input 50 % crossings
-    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items() if s != bench.CLOCK}
-    want = np.array(bench.model(meta["topology"], bits))
+    bits = {pin: prbs.stream(s, n) for pin, s in meta["streams"].items() if s != CLOCK}
+    want = np.array(model(meta["topology"], bits))
     ks = np.arange(skip, n - 2)
 
     phis = np.arange(1, 33) * T / 16
-    if bench.CLOCK in meta["streams"].values():
+    if CLOCK in meta["streams"].values():
         # a clocked cell is read while it holds and its data input has already moved on: the
         # first fifth of the next bit (clock low, D changed at the bit edge): a cell that only
         # passes D through, or gates it with the clock, fails there

@@ -1,4 +1,4 @@
-"""`make plots`: for every slice with a kit counterpart (kitcells.NEAREST), its PRBS7 eye and
+"""`make plots`: for every slice with a kit counterpart (its record's nearest_kit), its PRBS7 eye and
 IDD(t) beside the kit cell's, at typ, at the slice's table rate, from the waveforms the
 char and kit stages left in build/. PNG files into build/plots/ (never committed)."""
 from __future__ import annotations
@@ -19,13 +19,11 @@ def _eye(ax, t, v, T, t0, title, unit="V"):
     ax.set_title(title)
 
 
-def plot_cell(cell: str, corner: str = "typ", out: Path | None = None) -> Path:
+def plot_cell(rec, corner: str = "typ", out: Path | None = None) -> Path:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from .flow import char_rate
-    kc = kitcells.NEAREST[cell]
-    rate = char_rate(cell)
+    cell, kc, rate = rec.name, rec.nearest_kit, rec.table_rate
     T = 1e-9 / rate
     t0 = bench.SETTLE_BITS * T
     w = measure.load(kit.BUILD / "char" / "pex" / corner / f"{bench.bench_name(cell, rate)}.dat")
@@ -51,8 +49,10 @@ def plot_cell(cell: str, corner: str = "typ", out: Path | None = None) -> Path:
 
 
 def main() -> int:
-    for cell in kitcells.NEAREST:
-        print(f"[plots] {plot_cell(cell)}")
+    from . import library
+    for rec in library.cells():
+        if rec.nearest_kit:
+            print(f"[plots] {plot_cell(rec)}")
     return 0
 
 

@@ -27,10 +27,10 @@ import json
 import math
 from pathlib import Path
 
-from . import bench, extract, kit, ngspice
+from . import bench, extract, kit, library, ngspice
 
 CELL = "cml_bias_replica"
-MIRROR = "cml_tail_mirror"
+MIRROR = "cml_tail_mirror"       # the plain mirror it is compared with (library.BIAS)
 LOAD = "cml_buf_x1"
 SWING = 0.25                    # V, the library's stated swing
 CTRACK = 2.5e-12                # F, the rest of the row's tails on the bias track (~45 tails)
@@ -107,13 +107,12 @@ def _load_lines(load_net: Path, corner: str, n: int = 1) -> list:
 
 def write_swing_bench(bias_net: Path, bias_cell: str, load_net: Path, corner: str, run: Path, tag: str,
                       ctrack: float | None = None) -> Path:
-    from . import library
     ctrack = CTRACK if ctrack is None else ctrack
     c = corner_def(corner)
     run.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    sw = library.SPECS[LOAD].swing
-    iref = library.SPECS[MIRROR].i_tail
+    sw = library.cell(LOAD).spec.swing
+    iref = library.BIAS.spec.i_tail
     data = (run / f"{tag}.txt").resolve()
     lines = [f"* {tag}: static swing of a switched {LOAD} biased by {bias_cell} at {corner}",
              lib_lines(corner).rstrip(), *_bias_lines(bias_net, bias_cell, iref, run, corner), *_load_lines(load_net, corner),
@@ -151,8 +150,8 @@ def swing_spread(replica_netlist, corners, out_dir, mirror_netlist=None, load_ne
     extracted cml_tail_mirror, at each corner; both spreads (max - min over the corners) in mV and
     in % of the stated swing."""
     out = Path(out_dir)
-    mirror_netlist = Path(mirror_netlist or kit.BUILD / MIRROR / "pex" / f"{MIRROR}.pex.spice")
-    load_netlist = Path(load_netlist or kit.BUILD / LOAD / "pex" / f"{LOAD}.pex.spice")
+    mirror_netlist = Path(mirror_netlist or library.BIAS.pex)
+    load_netlist = Path(load_netlist or library.cell(LOAD).pex)
     for p in (Path(replica_netlist), mirror_netlist, load_netlist):
         if not p.exists():
             raise ReplicaBenchError(f"{p} missing: extract it first (python -m zeroripple pex ...)")
@@ -185,12 +184,11 @@ def swing_ok(result: dict, kind: str = "replica") -> bool:
 
 def write_step_bench(replica_net: Path, load_net: Path, corner: str, run: Path, tag: str, n_tails: int,
                      step: float, t_step: float, t_stop: float, ctrack: float = 0.0) -> Path:
-    from . import library
     c = corner_def(corner)
     run.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    sw = library.SPECS[LOAD].swing
-    iref = library.SPECS[MIRROR].i_tail
+    sw = library.cell(LOAD).spec.swing
+    iref = library.BIAS.spec.i_tail
     data = (run / f"{tag}.dat").resolve()
     lines = [f"* {tag}: {CELL} step response, {n_tails} x {LOAD} on the track, IREF +{step:.0%} at {t_step:.3g} s",
              lib_lines(corner).rstrip(), *_bias_lines(replica_net, CELL, iref, run, corner, step, t_step),
@@ -214,7 +212,7 @@ def step_response(replica_netlist, out_dir, corner: str = "typ", n_tails: int = 
     of the final VBIAS, for good), overshoot, ripple left at the end, swing before and after."""
     import numpy as np
     out = Path(out_dir)
-    load_netlist = Path(load_netlist or kit.BUILD / LOAD / "pex" / f"{LOAD}.pex.spice")
+    load_netlist = Path(load_netlist or library.cell(LOAD).pex)
     tag = f"step_{corner}_{n_tails}"
     path = write_step_bench(Path(replica_netlist), load_netlist, corner, out / corner, tag, n_tails, step,
                             t_step, t_stop, ctrack)

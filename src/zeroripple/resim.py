@@ -17,37 +17,40 @@ BITS = bench.SETTLE_BITS + 56
 STREAMS_AS = {"A": "B", "B": "S", "S": "A"}
 
 
-def run(cells, netlist_for, char_rate, out: Path) -> dict:
-    """{cell: {'delay_ps', 'bit_errors', 'rate_gbps'}}: the re-simulated arc of every cell."""
-    paths = [bench.write_prbs_bench(c, netlist_for(c), CORNER, out, char_rate(c), nbits=BITS,
-                                    cload=bench.cell_load(c), streams_as=STREAMS_AS)
+def run(cells, out: Path) -> dict:
+    """{cell: {'delay_ps', 'bit_errors', 'rate_gbps'}}: the re-simulated arc of every record in
+    cells (its extracted netlist, its table rate, its bench load)."""
+    paths = [bench.write_prbs_bench(c, c.pex, CORNER, out, c.table_rate, nbits=BITS, streams_as=STREAMS_AS)
              for c in cells]
     ngspice.run_corner(paths, CORNER, out)
     res = {}
     for c in cells:
-        m = measure.measure(c, CORNER, out, char_rate(c))
-        res[c] = {"delay_ps": m["delay_ps"], "delay_n": m["delay_n"], "bit_errors": m["bit_errors"],
+        m = measure.measure(c.name, CORNER, out, c.table_rate)
+        res[c.name] = {"delay_ps": m["delay_ps"], "delay_n": m["delay_n"], "bit_errors": m["bit_errors"],
                   "rate_gbps": m["rate_gbps"]}
     (out / f"{CORNER}.json").write_text(json.dumps(res, indent=1, sort_keys=True))
     return res
 
 
-def arc_of(cell: str, topology: str) -> tuple[str, str]:
-    """The arc a cell's re-simulation times: its first measured arc (views.PINS)."""
-    from .views import PINS
-    return PINS[topology]["arcs"][0]
+def arc_of(topology) -> tuple[str, str]:
+    """The arc a cell's re-simulation times: its topology's first measured arc."""
+    arc = topology.arcs[0]
+    return arc.pin, arc.out
 
 
-def failures(lib_text: str, resim: dict, topology_of, arc_delay) -> list[str]:
+def failures(lib_text: str, resim: dict) -> list[str]:
     """Cells whose re-simulated arc is off its Liberty value by more than TOLERANCE (or missing)."""
+    from .library import cell as record
     from .measure import bench_failure
+    from .results import arc_delay
     from .views import liberty_delays, load_pf_of
     lib = liberty_delays(lib_text)
     bad = []
     for cell, m in resim.items():
-        topo = topology_of(cell)
-        a, z = arc_of(cell, topo)
-        load_pf = load_pf_of(bench.cell_load(cell))
+        rec = record(cell)
+        topo = rec.topology
+        a, z = arc_of(topo)
+        load_pf = load_pf_of(rec.bench_load)
         want = lib.get((cell, a, z), {}).get(load_pf)             # at the table's (the bench's) load
         got = arc_delay(topo, m) * 1e-3                      # ns, as the Liberty
         if want is None:

@@ -17,69 +17,41 @@ import shutil
 import tempfile
 from pathlib import Path
 
+from dataclasses import replace
+
 from . import bench, kit, ngspice
+from . import topology as T
+from .layout import max_load_length
 from .spec import SliceSpec, SpecError
+from .topology import Topology
 
 MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack device
 CARRY_FRACTION = 0.10   # of i_tail: below this a device counts as off
-GRID = 0.005e-6         # drawn-length grid
-CELL = {"buf": "cml_buf_x1", "sel2": "cml_sel2", "and2": "cml_and2", "xor2": "cml_xor2",
-        "latch": "cml_latch", "sf": "cml_sf", "sf_cp": "cml_sf_cp", "cmos2cml": "cmos2cml",
-        "ls": "cml_buf_ls2"}
-LEVELS = {"buf": 2, "sel2": 3, "and2": 3, "xor2": 3, "latch": 3, "sf": 2, "sf_cp": 2, "cmos2cml": 2, "ls": 2}
-# topologies without load resistors and a shared tail (each follower has its own current source)
-FOLLOWERS = ("sf", "sf_cp")
-
-# Devices of each topology: (name, drain, gate, source, 'pair' | 'tail'); loads RA on the _N
-# output, RB on the _P output. The hand CDL in cells/<cell>/ has these devices (a test checks).
-DEVICES = {
-    "buf": [("MA", "Z_N", "A_P", "TAIL", "pair"), ("MB", "Z_P", "A_N", "TAIL", "pair")],
-    "sel2": [("M0A", "Z_N", "D0_P", "T0", "pair"), ("M0B", "Z_P", "D0_N", "T0", "pair"),
-             ("M1A", "Z_N", "D1_P", "T1", "pair"), ("M1B", "Z_P", "D1_N", "T1", "pair"),
-             ("MS0", "T0", "S_N", "TAIL", "pair"), ("MS1", "T1", "S_P", "TAIL", "pair")],
-    "xor2": [("M0A", "Z_N", "A_P", "T0", "pair"), ("M0B", "Z_P", "A_N", "T0", "pair"),
-             ("M1A", "Z_N", "A_N", "T1", "pair"), ("M1B", "Z_P", "A_P", "T1", "pair"),
-             ("MS0", "T0", "B_N", "TAIL", "pair"), ("MS1", "T1", "B_P", "TAIL", "pair")],
-    "latch": [("M0A", "Q_N", "Q_P", "T0", "hold"), ("M0B", "Q_P", "Q_N", "T0", "hold"),
-              ("M1A", "Q_N", "D_P", "T1", "pair"), ("M1B", "Q_P", "D_N", "T1", "pair"),
-              ("MS0", "T0", "CLK_N", "TAIL", "pair"), ("MS1", "T1", "CLK_P", "TAIL", "pair")],
-    "and2": [("MAP", "Z_N", "A_P", "T", "pair"), ("MAN", "Z_P", "A_N", "T", "pair"),
-             ("MBP", "T", "B_P", "TAIL", "pair"), ("MBN", "Z_P", "B_N", "TAIL", "pair")],
-    "sf": [("MFP", "VDD", "A_P", "Z_P", "pair"), ("MFN", "VDD", "A_N", "Z_N", "pair"),
-           ("MIP", "Z_P", "VBIAS", "VSS", "tail"), ("MIN", "Z_N", "VBIAS", "VSS", "tail")],
-}
-# cmos2cml: the CMOS input A against VREF, the node of a reference branch (rppd chain RC from
-# VDD over the sink MR from the bias track), VREF = VDD - spec.ref_drop: between the levels
-# at which A low keeps the tail saturated and A high turns MB off (docs/slice.md)
-DEVICES["cmos2cml"] = [("MA", "Z_N", "A", "TAIL", "pair"), ("MB", "Z_P", "VREF", "TAIL", "pair"),
-                       ("MR", "VREF", "VBIAS", "VSS", "ref")]
-# the level-shifting buffer: the buffer's pair and tail; its loads hang from VLS, the shift
-# resistor RS (the whole tail current) below VDD
-DEVICES["ls"] = DEVICES["buf"]
-DEVICES["sf_cp"] = DEVICES["sf"] + [("MCP", "Z_P", "A_P", "Z_P", "cap"), ("MCN", "Z_N", "A_N", "Z_N", "cap")]
-PORTS = {
-    "buf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
-    "sel2": "D0_P D0_N D1_P D1_N S_P S_N Z_P Z_N VBIAS VDD VSS",
-    "xor2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
-    "and2": "A_P A_N B_P B_N Z_P Z_N VBIAS VDD VSS",
-    "latch": "D_P D_N CLK_P CLK_N Q_P Q_N VBIAS VDD VSS",
-    "sf": "A_P A_N Z_P Z_N VBIAS VDD VSS",
-    "sf_cp": "A_P A_N Z_P Z_N VBIAS VDD VSS",
-    "cmos2cml": "A Z_P Z_N VBIAS VDD VSS",
-    "ls": "A_P A_N Z_P Z_N VBIAS VDD VSS",
-}
 
 
 class SaturationError(SpecError):
     """A spec whose stack devices leave saturation; the message names the device."""
 
 
-def _topo(topology: str) -> str:
-    if topology == "dff":      # two latches: sized, checked and solved as the latch
-        return "latch"
-    if topology not in CELL:
-        raise SpecError(f"topology '{topology}' unknown: use 'buf' or 'sel2'")
-    return topology
+def _grid() -> float:
+    """The kit's drawing grid [m] (drawn lengths are on it)."""
+    return kit.tech().tech.grid * 1e-6
+
+
+def _topo(topo: Topology) -> Topology:
+    """The topology a cell is sized as (the dff: two latches, sized, checked and solved as the
+    latch); one clear error for a topology the sizing does not know."""
+    if topo.sized_as and topo.sized_as in T.TOPOLOGIES and T.TOPOLOGIES[topo.sized_as].levels:
+        topo = T.TOPOLOGIES[topo.sized_as]
+    if not topo.levels:
+        raise SpecError(f"topology '{topo.name}' is not sized by sizing.size: the sized ones are "
+                        f"{', '.join(n for n, t in T.TOPOLOGIES.items() if t.levels)}")
+    return topo
+
+
+def _sized(rec, spec=None):
+    """The record as the sizing benches see it: its sized topology, its spec or another."""
+    return replace(rec, topology=_topo(rec.topology), spec=rec.spec if spec is None else spec)
 
 
 def res_length(r: float, w: float, load: str = "rppd", corner: str = "res_typ") -> float:
@@ -88,7 +60,12 @@ def res_length(r: float, w: float, load: str = "rppd", corner: str = "res_typ") 
     if body <= 0:
         raise SpecError(f"load {r:.0f} ohm is below the two end resistances of a {w*1e6:.2f} um "
                         f"{load} ({2*m['rz']/w:.0f} ohm): raise the swing or lower i_tail, or widen res_w")
-    return round(body * (w + m["dw"]) / m["rsh"] / GRID) * GRID
+    l = round(body * (w + m["dw"]) / m["rsh"] / _grid()) * _grid()
+    lmin = kit.prim(load.capitalize()).min_length * 1e-6
+    if l < lmin - 1e-12:
+        raise SpecError(f"load {r:.1f} ohm is a {l*1e6:.3f} um long {load} at w={w*1e6:.2f} um, below the kit's "
+                        f"{lmin*1e6:.2f} um minimum length: widen res_w (a wider resistor is longer for the same R)")
+    return l
 
 
 def res_value(l: float, w: float, load: str = "rppd", corner: str = "res_typ") -> float:
@@ -106,12 +83,11 @@ def segments(r: float, w: float, load: str, max_l: float) -> tuple[int, float]:
                     f"slice: lower the load (raise i_tail or lower the swing) or narrow res_w")
 
 
-def size(spec: SliceSpec, topology: str) -> dict:
+def size(spec: SliceSpec, topology: Topology) -> dict:
     """Load resistor and the per-level voltage budget (nominal VDD) of a slice.
 
     A load longer than the slice's resistor band holds is drawn as n equal series segments
     (each with its own two ends), so each segment is sized for R/n."""
-    from .cells.cml import max_load_length
     topology = _topo(topology)
     r = spec.r_load
     nseg, l = segments(r, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
@@ -121,13 +97,13 @@ def size(spec: SliceSpec, topology: str) -> dict:
               "out_low": vdd - spec.swing,
               "data_in_cm": vdd - spec.swing / 2,
               "data_in_high": vdd}
-    if topology == "sel2":
+    if topology is T.SEL2:
         budget.update(select_in_cm=vdd - spec.swing / 2 - spec.lower_shift,
                       select_in_high=vdd - spec.lower_shift)
     # What is left for the switching device(s) and the tail below the lowest output: the
     # stack must fit Vdsat + margin per level in it (checked in ngspice by check_saturation).
     budget["below_outputs"] = vdd - spec.swing
-    budget["levels"] = LEVELS[topology]
+    budget["levels"] = topology.levels
     if spec.ref_w:
         # the reference branch: its sink carries i_tail in the ratio of the widths
         r_ref = spec.ref_drop / (spec.i_tail * spec.ref_w / spec.tail_w)
@@ -146,7 +122,7 @@ def size(spec: SliceSpec, topology: str) -> dict:
     if spec.r_load_p_ohm:
         nseg_p, l_p = segments(spec.r_load_p_ohm, spec.res_w, spec.load,
                                max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
-    return {"topology": topology, "cell": CELL[topology], "i_tail": spec.i_tail, "swing": spec.swing,
+    return {"topology": topology.name, "i_tail": spec.i_tail, "swing": spec.swing,
             "r_load": r, "res_w": spec.res_w, "res_l": l, "res_segments": nseg,
             "res_l_p": l_p, "res_segments_p": nseg_p,
             "res_r_drawn": nseg * res_value(l, spec.res_w, spec.load),
@@ -160,7 +136,6 @@ FILTER_OHM = 5000.0     # cml_tail_mirror gate-node filter: with its ~0.1 pF MOS
 def size_mirror(spec: SliceSpec, r_filter: float = FILTER_OHM) -> dict:
     """cml_tail_mirror: the diode is the tail device of the spec (the library's one tail
     density), the filter resistor r_filter in as few series segments as the top band holds."""
-    from .cells.cml import max_load_length
     n, l = segments(r_filter, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
     return {"topology": "mirror", "res_l": 0.0, "res_segments": 0, "filter_segments": n, "filter_l": l,
             "filter_r_drawn": n * res_value(l, spec.res_w, spec.load), "i_ref": spec.i_tail}
@@ -170,15 +145,16 @@ def _m(name, d, g, s, w, l, nf):
     return f"{name} {d} {g} {s} VSS sg13_lv_nmos w={w*1e6:.4g}u l={l*1e6:.4g}u ng={nf} m=1"
 
 
-def output_impedance(spec: SliceSpec, topology: str, corner: str = "typ", di: float = 1e-6) -> dict:
+def output_impedance(rec, corner: str = "typ", di: float = 1e-6) -> dict:
     """A follower's output impedance two ways, at `corner` on the schematic: measured, dV/dI
     with +-di pulled from Z_P; and the paper's 1/(gm+gds) from the follower's own op point."""
-    cell = CELL[topology]
+    rec = _sized(rec)
+    cell, spec = rec.name, rec.spec
     tmp = Path(tempfile.mkdtemp(prefix="zr_zout_"))
     try:
         net = tmp / f"{cell}.cdl"
-        net.write_text(schematic(spec, topology))
-        paths = [bench.write_op_bench(cell, net, corner, tmp, {"A": 1}, f"{cell}_zout_{k}", spec,
+        net.write_text(schematic(rec))
+        paths = [bench.write_op_bench(rec, net, corner, tmp, {"A": 1}, f"{cell}_zout_{k}", spec,
                                       extra=[f"Izout z_p 0 DC {sgn * di:.3e}"])
                  for k, sgn in (("p", 1), ("n", -1))]
         ngspice.run_corner(paths, corner, tmp)
@@ -191,18 +167,19 @@ def output_impedance(spec: SliceSpec, topology: str, corner: str = "typ", di: fl
             "gm": key("gm"), "gds": key("gds")}
 
 
-def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
-    """The CDL device list the spec sizes (same devices, names and pins as cells/*.cdl)."""
+def schematic(rec, spec: SliceSpec | None = None) -> str:
+    """The CDL device list a record's spec (or another) sizes: the same devices, names and pins
+    as its hand CDL (cells/<cell>/<cell>.cdl)."""
+    topology = _topo(rec.topology)
+    spec = rec.spec if spec is None else spec
     sz = size(spec, topology)
-    cell = cell or CELL[topology]
     rw, rl = spec.res_w * 1e6, sz["res_l"] * 1e6
-    outs = [p for p in PORTS[topology].split() if p.endswith(("_N", "_P")) and p[0] in "ZQ"]
-    out_n, out_p = [p for p in outs if p.endswith("_N")][0], [p for p in outs if p.endswith("_P")][0]
-    lines = [f".SUBCKT {cell} {PORTS[topology]}"]
-    for name, d, g, s_, kind in DEVICES[topology]:
+    out_n, out_p = [f"{topology.output_stem}_{r}" for r in "NP"]
+    lines = [f".SUBCKT {rec.name} {' '.join(rec.topology.ports)}"]
+    for name, d, g, s_, kind in topology.devices:
         w, l, nf = spec.size(kind)
         lines.append(_m(name, d, g, s_, w, l, nf))
-    if topology in FOLLOWERS:
+    if topology.follower:
         return "\n".join(lines + [".ENDS"]) + "\n"
     lines.append(_m("MT", "TAIL", "VBIAS", "VSS", spec.tail_w, spec.tail_l, spec.tail_nf))
     head = "VLS" if spec.out_shift else "VDD"      # the loads' top node
@@ -221,8 +198,8 @@ def schematic(spec: SliceSpec, topology: str, cell: str | None = None) -> str:
     return "\n".join(lines + [".ENDS"]) + "\n"
 
 
-def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netlist=None,
-                     margin: float = MARGIN, cell: str | None = None) -> dict:
+def check_saturation(rec, corner: str = "slow", netlist=None, margin: float = MARGIN,
+                     spec: SliceSpec | None = None) -> dict:
     """ngspice .op at `corner` in every switched input state; raise SaturationError naming
     the worst device when a conducting stack device has Vds - Vdsat < margin.
 
@@ -231,14 +208,14 @@ def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netli
              'ops': {state: raw op values}}.
     Runs in a temporary folder; nothing is written in the repository.
     """
-    topology = _topo(topology)
-    cell = cell or CELL[topology]
+    rec = _sized(rec, spec)
+    cell, spec, topology = rec.name, rec.spec, rec.topology
     tmp = Path(tempfile.mkdtemp(prefix="zr_sat_"))
     try:
         if netlist is None:
             netlist = tmp / f"{cell}.cdl"
-            netlist.write_text(schematic(spec, topology, cell))
-        paths = bench.write_benches([(cell, netlist)], corner, tmp, kind="op", specs={cell: spec})
+            netlist.write_text(schematic(rec))
+        paths = bench.write_op_benches(rec, netlist, corner, tmp)
         ngspice.run_corner(paths, corner, tmp)
         _, devs = bench.parse_subckt(netlist, cell)
         ops = {tag: bench.read_op(tmp / corner / f"{cell}_op_{tag}.op.txt")
@@ -274,15 +251,15 @@ def check_saturation(spec: SliceSpec, topology: str, corner: str = "slow", netli
             "min_margin": worst[2], "ops": ops}
 
 
-def _tail_current(spec: SliceSpec, topology: str, corner: str, state: str) -> float:
+def _tail_current(rec, spec: SliceSpec, corner: str, state: str) -> float:
     """The tail's drain current [A] in the switched input `state` (bench.op_states), on the
     schematic the spec sizes."""
-    cell = CELL[topology]
+    cell = rec.name
     tmp = Path(tempfile.mkdtemp(prefix="zr_solve_"))
     try:
         net = tmp / f"{cell}.cdl"
-        net.write_text(schematic(spec, topology))
-        paths = bench.write_benches([(cell, net)], corner, tmp, kind="op", specs={cell: spec})
+        net.write_text(schematic(rec, spec))
+        paths = bench.write_op_benches(rec, net, corner, tmp, spec)
         ngspice.run_corner(paths, corner, tmp)
         op = bench.read_op(tmp / corner / f"{cell}_op_{state}.op.txt")
     finally:
@@ -290,17 +267,17 @@ def _tail_current(spec: SliceSpec, topology: str, corner: str, state: str) -> fl
     return op["@n.xdut.xmt.nsg13_lv_nmos[ids]"]
 
 
-def solve_load(spec: SliceSpec, topology: str, corner: str = "typ", iterations: int = 3) -> float:
+def solve_load(rec, corner: str = "typ", iterations: int = 3, spec: SliceSpec | None = None) -> float:
     """The load R [ohm] that gives spec.swing at the tail current the bias mirror delivers in
     the real stack at `corner` (its Vds differs from the reference's): R = swing / I_tail(op),
     iterated because the tail's Vds moves a little with R."""
-    from dataclasses import replace
-    topology = _topo(topology)
+    rec = _sized(rec, spec)
+    spec = rec.spec
     r = spec.swing / spec.i_tail
-    state = bench.op_states(topology)[0][0]
+    state = bench.op_states(rec.topology)[0][0]
     for _ in range(iterations):
         sp = replace(spec, r_load_ohm=r, r_shift_ohm=shift_for(spec, r) or None)
-        r = spec.swing / _tail_current(sp, topology, corner, state)
+        r = spec.swing / _tail_current(rec, sp, corner, state)
     return r
 
 
@@ -310,16 +287,16 @@ def shift_for(spec: SliceSpec, r_load: float) -> float:
     return spec.out_shift * r_load / spec.swing
 
 
-def solve_loads(spec: SliceSpec, topology: str, corner: str = "typ") -> tuple[float, float]:
+def solve_loads(rec, corner: str = "typ", spec: SliceSpec | None = None) -> tuple[float, float]:
     """(R of the _N rail, R of the _P rail) for a cell whose two input states bias the tail
     differently (cmos2cml): each rail's load for the tail current of the state that pulls it
     down (A high pulls Z_N, A low Z_P)."""
-    from dataclasses import replace
-    topology = _topo(topology)
-    r_n = solve_load(spec, topology, corner)
+    rec = _sized(rec, spec)
+    spec = rec.spec
+    r_n = solve_load(rec, corner)
     r_p = r_n
-    state = bench.op_states(topology)[1][0]
+    state = bench.op_states(rec.topology)[1][0]
     for _ in range(3):
         sp = replace(spec, r_load_ohm=r_n, r_load_p_ohm=r_p)
-        r_p = spec.swing / _tail_current(sp, topology, corner, state)
+        r_p = spec.swing / _tail_current(rec, sp, corner, state)
     return r_n, r_p

@@ -1,7 +1,11 @@
 """The slice spec: what a user sets for a current-mode slice, validated on construction.
 
-Geometry limits (minimum channel length, minimum resistor width) are read from the kit's
-PDKMaster technology, never retyped here.
+Every spec is in SI units (metres, amperes, ohms, volts); a generator converts a length to the
+drawing's microns with um() where it draws, nowhere else. Geometry limits (minimum channel
+length, minimum resistor width) are read from the kit's PDKMaster technology, never retyped here.
+
+SliceSpec: a current-mode slice. Cml2CmosSpec, ReplicaSpec, TermSpec, DecapSpec: the support
+slices' stated targets and device choices. RowSpec: a slice made of slices.
 """
 from __future__ import annotations
 
@@ -12,6 +16,11 @@ from . import kit
 
 class SpecError(ValueError):
     """A spec the library cannot build; the message names the fix."""
+
+
+def um(metres: float) -> float:
+    """A length in the drawing's microns, on the 0.1 nm the generators round to."""
+    return round(metres * 1e6, 4)
 
 
 LOADS = ("rppd", "rsil")
@@ -129,3 +138,112 @@ class SliceSpec:
         return replace(self, i_tail=self.i_tail * drive, pair_w=self.pair_w * drive,
                        pair_nf=self.pair_nf * drive, tail_w=self.tail_w * drive,
                        tail_nf=self.tail_nf * drive, res_w=self.res_w * drive, drive=drive)
+
+
+@dataclass(frozen=True)
+class Cml2CmosSpec:
+    """What the converter must do, and the device sizes chosen for it (cml2cmos).
+
+    rate_gbps     : PRBS7 rate the bench runs (1 Gbit/s), zero bit errors at typ and slow
+    level_frac    : Z high/low within this fraction of VDD of the rails (10 %)
+    load          : the kit cell whose input Z drives in the bench
+    tail          : the library's tail density (cml_tail_mirror's spec: its diode, 20 x 1.5/0.2 um
+                    per 150 uA, i.e. 7.5 uA per finger)
+    tail_fingers  : tail fingers at that density: 8 -> 60 uA, 0.4 x cml_buf_x1's. Extracted, Z's
+                    worst delay is 478 ps at typ and 542 ps at slow, inside the 1 ns bit;
+                    12 fingers (and a 6 um pair) bought ~35 ps at slow for +40 % current
+    pair_w, pair_nf : each side of the pair, fingers per side (L = pair_l)
+    mirror_w, mirror_nf : each mirror PMOS, fingers (L = mirror_l). OUT rises with the
+                    mirror's current: extracted, 1.6 -> 2.0 um took Z's worst delay at slow
+                    from 596 to 539 ps; wider fingers no longer leave four lanes above band 1
+    inv1_n/p, inv2_n/p : inverter NMOS/PMOS widths, *_nf fingers. inv1's PMOS is three
+                    times its NMOS (0.74/2.24 um): its threshold sits higher, nearer the middle of
+                    OUT's 0.40..1.15 V (typ) instead of near its low end, which OUT approaches
+                    only slowly (extracted, Z's falling delay at typ 522 -> 453 ps). inv2 is the
+                    kit's inv_1 doubled (1.48/2.24 um) and drives the kit cell and the wiring
+    """
+    tail: SliceSpec
+    rate_gbps: float = 1.0
+    level_frac: float = 0.10
+    load: str = "sg13g2_buf_1"
+    tail_fingers: int = 8
+    pair_w: float = 4.0e-6
+    pair_nf: int = 4
+    pair_l: float = 0.13e-6
+    mirror_w: float = 2.0e-6
+    mirror_nf: int = 2
+    mirror_l: float = 0.13e-6
+    inv_l: float = 0.13e-6
+    inv1_n: float = 0.74e-6
+    inv1_n_nf: int = 1
+    inv1_p: float = 2.24e-6
+    inv1_p_nf: int = 4
+    inv2_n: float = 1.48e-6
+    inv2_n_nf: int = 2
+    inv2_p: float = 2.24e-6
+    inv2_p_nf: int = 4
+
+    def finger(self, w: float, nf: int) -> float:
+        """A finger of w [m] in nf fingers [um], on the kit's grid and above its minimum width."""
+        g = kit.tech().tech.grid
+        f = um(w) / nf
+        if abs(round(f / g) * g - f) > 1e-9:
+            raise SpecError(f"cml2cmos: {um(w)} um in {nf} fingers is off the {g} um grid")
+        if f < kit.prim("sg13g2_lv_nmos").computed.min_w - 1e-9:
+            raise SpecError(f"cml2cmos: {f} um fingers below the kit minimum width")
+        return round(f, 4)
+
+    def tail_device(self):
+        """(finger w [um], l [um], fingers, current [A]) of the tail, at the library's density."""
+        m = self.tail
+        return m.finger_w("tail"), um(m.tail_l), self.tail_fingers, m.i_tail / m.tail_nf * self.tail_fingers
+
+
+@dataclass(frozen=True)
+class ReplicaSpec:
+    """cml_bias_replica: a replica of buf's loaded half and the error amplifier's counts and
+    lengths (the generator's docstring says why each).
+
+    buf : the slice whose swing the replica holds (cml_buf_x1's spec)
+    *_segments : resistor chains in the longest segment the band holds (rr: buf's segment)
+    *_nf, *_l  : device fingers and channel lengths"""
+    buf: SliceSpec
+    rr_segments: int = 4          # replica load: twice cml_buf_x1's two-segment load
+    rt_segments: int = 3          # error-amplifier tail resistor
+    rl_segments: int = 7          # its load: 7/6 of twice the tail
+    rg_segments: int = 2          # lag resistor
+    rf_segments: int = 1          # IREF -> VBIAS
+    pair_nf: int = 12             # per side
+    pair_l: float = 0.3e-6
+    mf_nf: int = 2
+    mf_l: float = 0.3e-6
+    mn_nf: int = 4
+    mn_l: float = 0.2e-6
+    ms_nf: int = 4
+    mp_nf: int = 2
+    m3_nf: int = 20
+    mcl_nf: int = 5
+    mcl_l: float = 2.0e-6
+    mcl0_nf: int = 6              # more of the lag capacitor, in band 0 east of the mirror string
+
+
+@dataclass(frozen=True)
+class TermSpec:
+    """cml_term50: r_term [ohm] per rail to VDD at typ, drawn as one rppd of width res_w [m]:
+    a short, wide resistor (the heads' contact rows are 14 contacts wide); at 5 um the two ends
+    are 14 ohm of the 50 and the body 0.69 um long, above rppd's minimum length, and the slice
+    stays 12 um wide."""
+    r_term: float = 50.0
+    res_w: float = 5.0e-6
+
+
+@dataclass(frozen=True)
+class DecapSpec:
+    """cml_decap: finger length l_cap [m] and nf fingers in each of the bands (those whose lower
+    rail is VSS). At 1 um, 72 % of the string pitch is gate (contact + two contact-gate spaces is
+    0.38 um of the pitch) while the channel's series resistance stays small (~7 ohm over all
+    fingers at typ: an RC corner far above the logic's rates)."""
+    l_cap: float = 1.0e-6
+    nf: int = 10
+    bands: tuple = (0, 2)
+

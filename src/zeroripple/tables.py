@@ -9,6 +9,7 @@ import csv
 import io
 
 from . import kit
+from . import topology as T
 
 PAPER = {
     "device": "20-um FETs, 130-ohm loads (InAlAs/InGaAs/InP HEMT SCFL)",
@@ -16,32 +17,6 @@ PAPER = {
     "output_swing": "1100 mVpp at 60 Gbit/s (MUX output)",
     "rise_fall": "about 9 ps 20-80 % at 80 Gbit/s (instrument-limited)",
     "peaking": "about 15 % speed gain from capacitive peaking",
-}
-
-# slices without logic: what they are (their stated DC test follows in `extra`)
-SUPPORT_TEXT = {
-    "mirror": "The library's tail bias: a reference current into IREF through a diode of the tails' own "
-              "density (20 x 1.5/0.2 um per 150 uA); its gate node reaches the Metal3 bias track through a "
-              "5 kohm rppd filter, held by a 15/1 um MOS capacitor. One per row of slices; every slice's "
-              "tail takes its gate from the track.",
-    "replica": "The tail bias from a replica half-circuit: a replica of cml_buf_x1's loaded half (twice its "
-               "load) regulated against an NMOS Vgs from VDD, so the swing holds across resistor corners and "
-               "VDD (2.6 % over typ/slow/fast extracted, the mirror 7.3 %). Needs >= 16-24 tails (about 2 pF) "
-               "on the bias track (its test: replica_bench.py).",
-    "term": "50-ohm termination to VDD per rail (A_P, A_N): one wide rppd each (5 um x 0.695 um), sized "
-            "from the kit's resistor model; for CML lines that leave the block.",
-    "decap": "Supply decoupling: sg13_lv_nmos capacitors (gate on VDD, source/drain on VSS), L = 1 um, in "
-             "the two rows whose lower rail is VSS; the bias track passes through.",
-    "cml2cmos": "CML to CMOS: an NMOS pair over a tail from the bias track with a PMOS mirror load, then two "
-                "CMOS inverters: a rail-to-rail Z that drives kit cells (its test: cml2cmos_bench.py, a PRBS7 "
-                "transient on the extracted slice loaded by the kit's sg13g2_buf_1, at typ and slow).",
-    "demo": "The 2:1 MUX datapath demonstrator: one row of library slices abutted with no routing channel, "
-            "joined over the slices on Metal3 (cells/row.py): tap, the bias (cml_tail_mirror), the clock "
-            "buffer (cml_buf_ls1 + cml_buf_ls2: the clock down to the select level), two input buffers "
-            "(cml_buf_x1), the selector (cml_sel2), the output driver (cml_buf_x2), tap. Z = CLK ? D1 : D0: two "
-            "half-rate streams in, one full-rate stream out (its test: demo_bench.py).",
-    "filler": "Filler: rails and the bias track only, the narrowest width that is DRC clean on its own; "
-              "keeps a row of slices continuous.",
 }
 
 COLUMNS = ["cell", "corner", "vdd_v", "temp_c", "rate_gbps", "swing_mv", "swing_spec_mv", "swing_diff_pp_mv",
@@ -54,25 +29,28 @@ def _r(v, n=1):
     return f"{v:.{n}f}"
 
 
-def rows(cells: dict, logic: list, corners, char, sweep, layout, specs, delay, timing) -> list[dict]:
-    """delay(topology, result): the cell's arc delay (clock to Q for the latch and dff);
-    timing(corner, cell): set-up/hold (and the dff's divide-by-2 toggle), None for other cells."""
+def rows(logic: list, corners, char, sweep, layout, delay, timing) -> list[dict]:
+    """logic: the records of the characterised cells; char/sweep(corner, record): their results;
+    layout(record): its layout.json; delay(topology, result): the cell's arc delay (clock to Q
+    for the latch and dff); timing(corner, record): set-up/hold (and the dff's divide-by-2
+    toggle), None for other cells."""
     out = []
-    for cell in logic:
-        lay = layout(cell)
+    for rec in logic:
+        cell = rec.name
+        lay = layout(rec)
         for corner in corners:
-            m = char(corner, cell)
-            sw = sweep(corner, cell)
+            m = char(corner, rec)
+            sw = sweep(corner, rec)
             c = kit.CORNERS[corner]
             mr = sw["max_rate_gbps"] if sw else None
-            tm = timing(corner, cell)
+            tm = timing(corner, rec)
             toggle = tm["max_toggle_ghz"] if tm and "max_toggle_ghz" in tm else (mr / 2 if mr is not None else None)
             out.append({
                 "cell": cell, "corner": corner, "vdd_v": _r(c["vdd"], 2), "temp_c": _r(c["temp"], 0),
                 "rate_gbps": _r(m["rate_gbps"], 2), "swing_mv": _r(m["swing_settled"] * 1e3, 0),
-                "swing_spec_mv": _r(specs[cell].swing * 1e3, 0),
+                "swing_spec_mv": _r(rec.spec.swing * 1e3, 0),
                 "swing_diff_pp_mv": _r(m["swing_diff_pp"] * 1e3, 0), "i_tail_ua": _r(m["i_tail"] * 1e6, 1),
-                "delay_ps": _r(delay(cells[cell], m), 1), "slew_ps": _r(m["slew_ps"], 1),
+                "delay_ps": _r(delay(rec.topology, m), 1), "slew_ps": _r(m["slew_ps"], 1),
                 "max_rate_gbps": _r(mr, 1) if mr is not None else "",
                 "max_toggle_ghz": _r(toggle, 2) if toggle is not None else "",
                 "idd_mean_ua": _r(m["idd_mean"] * 1e6, 1), "idd_pp_ua": _r(m["idd_pp"] * 1e6, 2),
@@ -94,24 +72,27 @@ def csv_text(rs: list[dict]) -> str:
     return buf.getvalue()
 
 
-def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> str:
+def cell_md(rec, rs: list[dict], lay: dict, extra=()) -> str:
+    """cells/<cell>/<cell>.md: the slice, its spec and sizing, its measured table, its stated
+    test (extra), the paper's figures beside it."""
+    cell, topo, spec = rec.name, rec.topology, rec.spec
     lines = [f"# {cell}", ""]
     lines.append(f"Slice {lay['width']:.2f} x {lay['height']:.2f} um ({lay['area']:.2f} um2). "
                  f"Views beside this file: {cell}.cdl (hand), {cell}.lef"
-                 + ("" if topo == "tap" else f", {cell}.v") + ".")
+                 + ("" if topo is T.TAP else f", {cell}.v") + ".")
     lines.append("")
-    if topo == "tap":
+    if topo is T.TAP:
         lines += ["Tap/end slice: substrate ties on the VSS rails, n-well ties on the VDD rails, no devices.",
                   "Stated check instead of a function test: kit DRC zero, no device extracted, every pin",
                   "label on its own net (zeroripple.lvs.deviceless_check).", ""]
         return "\n".join(lines)
-    if topo in SUPPORT_TEXT:
-        lines += [SUPPORT_TEXT[topo], ""] + list(extra) + [""]
+    if rec.kind != "logic":
+        lines += [rec.summary, ""] + list(extra) + [""]
         return "\n".join(lines)
     if spec is not None:
         lines += ["## Spec and sizing", "",
                   f"- tail current {spec.i_tail*1e6:.0f} uA (reference), target swing {spec.swing*1e3:.0f} mV "
-                  f"single-ended" + ("" if topo in ("sf", "sf_cp") else f", load {spec.r_load:.0f} ohm {spec.load}"),
+                  f"single-ended" + ("" if topo.follower else f", load {spec.r_load:.0f} ohm {spec.load}"),
                   f"- pair W/L {spec.pair_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.pair_nf} fingers), "
                   f"tail W/L {spec.tail_w*1e6:g}/{spec.tail_l*1e6:g} um ({spec.tail_nf} fingers)",
                   f"- supply {spec.vdd:.2f} V nominal; " + ("lower-level inputs (S, B, CLK) "
@@ -125,14 +106,14 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
             lines.append(f"- hold pair W/L {spec.hold_w*1e6:g}/{spec.pair_l*1e6:g} um ({spec.hold_nf} fingers)")
         if spec.cap_w:
             lines.append(f"- peaking capacitor W/L {spec.cap_w*1e6:g}/{spec.cap_l*1e6:g} um ({spec.cap_nf} fingers)")
-        if topo in ("sf", "sf_cp"):
+        if topo.follower:
             lines.append("- pair = each follower, tail = each follower's current source (i_tail per side); "
                          "swing is the input's")
         lines.append("")
     lines += ["## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)", "",
               "Each corner runs on the extraction style flow/constraints.toml pairs with it: " +
               ", ".join(f"{k} {c['bench_extraction']}" for k, c in kit.CORNERS.items()) + ".", "",
-              "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo in ("latch", "dff") else "delay ps")
+              "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo.clocked else "delay ps")
               + " | 20-80 ps | max rate Gbit/s | "
               "IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -144,18 +125,19 @@ def cell_md(cell: str, topo: str, rs: list[dict], lay: dict, spec, extra=()) -> 
                      f"{r['idd_mean_ua']} | {r['idd_pp_ua']} | {r['idd_ripple']} | {r['iss_ripple']} | {r['eye_frac']} | "
                      f"{r['bit_errors']}/{r['bits_checked']} |")
     if any(r["setup_ps"] for r in rs if r["cell"] == cell):
-        edge = "rising" if topo == "dff" else "falling"
+        edge = topo.check_edge[1]
+        toggles = topo.state[0] == "ff"          # the flip-flop's divide-by-2 (timing.toggle)
         lines += ["", f"## Set-up and hold (to CLK's {edge} edge; timing.py)", "",
-                  "| corner | set-up ps | hold ps | " + ("divide-by-2 max clock GHz |" if topo == "dff" else "") ,
-                  "|---|---|---|" + ("---|" if topo == "dff" else "")]
+                  "| corner | set-up ps | hold ps | " + ("divide-by-2 max clock GHz |" if toggles else "") ,
+                  "|---|---|---|" + ("---|" if toggles else "")]
         for r in rs:
             if r["cell"] == cell:
                 lines.append(f"| {r['corner']} | {r['setup_ps']} | {r['hold_ps']} | "
-                             + (f"{r['max_toggle_ghz']} |" if topo == "dff" else ""))
+                             + (f"{r['max_toggle_ghz']} |" if toggles else ""))
     if extra:
         lines += [""] + list(extra)
     lines += ["", "## The paper beside us (another process; compared only)", ""]
     lines += [f"- {k.replace('_', ' ')}: {v}" for k, v in PAPER.items()
-              if (k != "peaking" or topo == "sf_cp") and (k != "selector_rate" or topo == "sel2")]
+              if (k != "peaking" or topo is T.SF_CP) and (k != "selector_rate" or topo is T.SEL2)]
     lines.append("")
     return "\n".join(lines)

@@ -39,29 +39,30 @@ def load(path: Path | None = None) -> list[dict]:
 
 def measured(result: str, cell: str, corner: str) -> float:
     """A measured figure of the build: `<stage>:<key>` for one cell at one corner."""
-    from . import flow, kitcells
+    from . import library, results
     stage, _, key = result.partition(":")
     try:
-        if stage == "char":
-            r = flow._char(corner, cell)
-        elif stage == "timing":
-            r = flow._timing(corner, cell)
-        elif stage == "demo":
-            if cell != flow.DEMO:
+        if stage == "demo":
+            if cell != library.DEMO.name:
                 raise TargetError(f"result {result} is the demonstrator's, not {cell}'s")
-            r = flow._demo(corner)
+            r = results.demo(corner)
         elif stage == "block":
             if cell != BLOCK:
                 raise TargetError(f"result {result} is the block's ({BLOCK}), not {cell}'s")
-            r = flow.read_json(BUILD / "block" / "block.json")["signoff"][corner]
-        elif stage == "kit":
-            kc = kitcells.NEAREST.get(cell)
-            if kc is None:
-                raise TargetError(f"{cell} has no nearest kit cell (kitcells.NEAREST)")
-            r = flow.read_json(BUILD / "kit" / corner / f"{kc}.json")["rates"][f"{flow.char_rate(cell):g}"]
+            r = results.block()["signoff"][corner]
+        elif stage in ("char", "timing", "kit"):
+            rec = library.cell(cell)
+            if stage == "char":
+                r = results.char(corner, rec)
+            elif stage == "timing":
+                r = results.timing(corner, rec)
+            else:
+                if rec.nearest_kit is None:
+                    raise TargetError(f"{cell} has no nearest kit cell (its record's nearest_kit)")
+                r = results.kit_cell(corner, rec.nearest_kit)["rates"][f"{rec.table_rate:g}"]
         else:
             raise TargetError(f"result '{result}': stage '{stage}' is not one of char, timing, demo, kit, block")
-    except flow.FlowError as e:
+    except results.FlowError as e:
         raise TargetError(f"{result} of {cell} at {corner}: {e}") from None
     if key not in r or not isinstance(r[key], (int, float)):
         raise TargetError(f"result '{result}' of {cell} at {corner}: no figure '{key}'")
@@ -69,10 +70,10 @@ def measured(result: str, cell: str, corner: str) -> float:
 
 
 def _cells(t: dict) -> list[str]:
-    from . import flow
+    from . import library
     if t["cells"] == "logic":
-        return list(flow.LOGIC)
-    unknown = [c for c in t["cells"] if c not in flow.CELLS and c != BLOCK]
+        return library.names(library.logic())
+    unknown = [c for c in t["cells"] if c not in library.CELLS and c != BLOCK]
     if unknown:
         raise TargetError(f"target '{t['name']}': unknown cell {', '.join(unknown)}")
     return list(t["cells"])
@@ -80,13 +81,14 @@ def _cells(t: dict) -> list[str]:
 
 def evaluate(path: Path | None = None) -> list[dict]:
     """Every (target, cell, corner) with its measured value and whether it is met."""
-    from . import bench
+    from . import library
     out = []
     for t in load(path):
         for cell in _cells(t):
-            if "load_ff" in t and abs(bench.cell_load(cell) * 1e15 - t["load_ff"]) > 1e-6:
+            load_ff = library.cell(cell).bench_load * 1e15 if "load_ff" in t else None
+            if load_ff is not None and abs(load_ff - t["load_ff"]) > 1e-6:
                 raise TargetError(f"target '{t['name']}' is at {t['load_ff']:g} fF, {cell} is benched at "
-                                  f"{bench.cell_load(cell) * 1e15:g} fF")
+                                  f"{load_ff:g} fF")
             for corner in t["corners"]:
                 got = measured(t["result"], cell, corner)
                 want = measured(t["value"], cell, corner) if isinstance(t["value"], str) else float(t["value"])

@@ -28,7 +28,7 @@ from . import bench, measure, ngspice
 
 # a capture counts when Q_P - Q_N has reached this fraction of the spec swing (with the
 # differential swing twice the single-ended one, the same opening the PRBS sweep asks of its
-# eye: flow.EYE_MIN = 0.25 of the differential swing, half of it on each side)
+# eye: measure.EYE_MIN = 0.25 of the differential swing, half of it on each side)
 CAPTURE_MIN = 0.25
 GRID = 9                     # points per bisection grid (two grids)
 SAMPLE = 0.45                # of a clock period after the capture edge: where Q is read
@@ -42,10 +42,11 @@ class TimingError(RuntimeError):
     pass
 
 
-def _edges(topology: str, period: float) -> tuple[float, float]:
-    """(first rising edge, capture edge) of the timing benches."""
+def _edges(topo, period: float) -> tuple[float, float]:
+    """(first rising edge, capture edge) of the timing benches: the edge the topology's set-up
+    and hold refer to (check_edge: the flip-flop's rise, the latch's fall)."""
     first = period / 2
-    if topology == "dff":
+    if topo.check_edge[1] == "rising":
         return first, first + CAPTURE_K * period
     return first, first + CAPTURE_K * period + period / 2      # the latch closes on the fall
 
@@ -59,8 +60,8 @@ def _q_at(data, t: float) -> float:
     return float(np.interp(t, w["time"], w["v(z_p)"] - w["v(z_n)"]))
 
 
-def _benches(cell, netlist, corner, out, kind: str, offsets, period, spec_swing, topology):
-    first, tc = _edges(topology, period)
+def _benches(rec, netlist, corner, out, kind: str, offsets, period):
+    first, tc = _edges(rec.topology, period)
     t_stop = tc + period
     paths = []
     for i, x in enumerate(offsets):
@@ -68,7 +69,7 @@ def _benches(cell, netlist, corner, out, kind: str, offsets, period, spec_swing,
             steps = [(0.0, 0), (tc - x, 1)]
         else:
             steps = [(0.0, 1), (tc + x, 0)]
-        paths.append(bench.write_timing_bench(cell, netlist, corner, out, f"{cell}_{kind}_{i}",
+        paths.append(bench.write_timing_bench(rec, netlist, corner, out, f"{rec.name}_{kind}_{i}",
                                               period, first, t_stop, d_steps=steps))
     return paths, tc
 
@@ -85,7 +86,10 @@ def _threshold(passes: list[bool], xs: list[float]) -> tuple[float | None, float
     return (xs[k - 1] if k > 0 else None), xs[k]
 
 
-def setup_hold(cell: str, netlist, corner: str, out, spec, topology: str, rate_gbps: float) -> dict:
+def setup_hold(rec, netlist, corner: str, out, rate_gbps: float) -> dict:
+    """Set-up and hold of a clocked cell (rec: its record) at rate_gbps: two bisection grids of
+    data offsets from the capture edge, each offset a bench."""
+    cell, spec = rec.name, rec.spec
     period = 1e-9 / rate_gbps
     lo, hi = -period / 4, period / 2
     res = {}
@@ -93,7 +97,7 @@ def setup_hold(cell: str, netlist, corner: str, out, spec, topology: str, rate_g
     for rnd in range(2):
         paths, meta = [], {}
         for kind, xs in grids.items():
-            p, tc = _benches(cell, netlist, corner, out, kind, xs, period, spec.swing, topology)
+            p, tc = _benches(rec, netlist, corner, out, kind, xs, period)
             paths += p
             meta[kind] = (xs, p, tc)
         ngspice.run_corner(paths, corner, out)
@@ -106,7 +110,7 @@ def setup_hold(cell: str, netlist, corner: str, out, spec, topology: str, rate_g
             if pass_x is None:
                 raise TimingError(f"{cell} {corner}: no {kind} offset up to {hi * 1e12:.0f} ps captures "
                                   f"correctly (Q {q[-1] * 1e3:.0f} mV): the cell does not latch at "
-                                  f"{rate_gbps} Gbit/s; lower library.CHAR_RATE for it")
+                                  f"{rate_gbps} Gbit/s; lower its record's table_rate (library.py)")
             if fail_x is None:
                 raise TimingError(f"{cell} {corner}: {kind} passes already at {lo * 1e12:.0f} ps: widen "
                                   f"the grid (timing.setup_hold)")
@@ -116,18 +120,19 @@ def setup_hold(cell: str, netlist, corner: str, out, spec, topology: str, rate_g
     step = (hi - lo) / (GRID - 1) ** 2
     return {"setup_ps": res["setup"] * 1e12, "hold_ps": res["hold"] * 1e12,
             "resolution_ps": step * 1e12, "clock_gbps": rate_gbps,
-            "capture_edge": "rise" if topology == "dff" else "fall"}
+            "capture_edge": "rise" if rec.topology.check_edge[1] == "rising" else "fall"}
 
 
-def toggle(cell: str, netlist, corner: str, out, spec) -> dict:
+def toggle(rec, netlist, corner: str, out) -> dict:
     """Divide-by-2 of the flip-flop at each clock rate of TOGGLE_GHZ."""
+    cell = rec.name
     paths, runs = [], []
     for f in TOGGLE_GHZ:
         period = 1e-9 / f
         first = period / 2
         t_stop = first + TOGGLE_CYCLES * period
         name = f"{cell}_toggle_{f:g}g"
-        paths.append(bench.write_timing_bench(cell, netlist, corner, out, name, period, first, t_stop,
+        paths.append(bench.write_timing_bench(rec, netlist, corner, out, name, period, first, t_stop,
                                               feedback=True))
         runs.append((f, period, first, out / corner / f"{name}.dat"))
     ngspice.run_corner(paths, corner, out)
@@ -139,7 +144,7 @@ def toggle(cell: str, netlist, corner: str, out, spec) -> dict:
                       for k in ks])
         alternates = bool(np.all(np.sign(q[1:]) == -np.sign(q[:-1])))
         amp = float(np.min(np.abs(q)))
-        ok = alternates and amp >= CAPTURE_MIN * spec.swing
+        ok = alternates and amp >= CAPTURE_MIN * rec.spec.swing
         rows.append({"clock_ghz": f, "alternates": alternates, "min_q_mv": amp * 1e3, "pass": ok})
         if ok and ok_so_far:
             best = f

@@ -10,95 +10,20 @@ from . import kit
 
 PIN_LAYERS = ("Metal1", "Metal2", "Metal3")
 
-# Logic function and pin roles per topology (the Verilog model is the reference for benches).
-PINS = {
-    "buf": {"inputs": ["A_P", "A_N"], "outputs": ["Z_P", "Z_N"],
-            "arcs": [("A_P", "Z_P"), ("A_N", "Z_N")],
-            "function": {"Z_P": "A_P", "Z_N": "A_N"}},
-    "sel2": {"inputs": ["D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N"], "outputs": ["Z_P", "Z_N"],
-             "arcs": [("D0_P", "Z_P"), ("D1_P", "Z_P"), ("D0_N", "Z_N"), ("D1_N", "Z_N"),
-                      ("S_P", "Z_P"), ("S_P", "Z_N")],
-             "function": {"Z_P": "(S_P & D1_P) | (!S_P & D0_P)", "Z_N": "(S_P & D1_N) | (!S_P & D0_N)"}},
-    "and2": {"inputs": ["A_P", "A_N", "B_P", "B_N"], "outputs": ["Z_P", "Z_N"],
-             "arcs": [("A_P", "Z_P"), ("B_P", "Z_P"), ("A_P", "Z_N"), ("B_P", "Z_N")],
-             "function": {"Z_P": "A_P & B_P", "Z_N": "!(A_P & B_P)"}},
-    "xor2": {"inputs": ["A_P", "A_N", "B_P", "B_N"], "outputs": ["Z_P", "Z_N"],
-             "arcs": [("A_P", "Z_P"), ("B_P", "Z_P"), ("A_P", "Z_N"), ("B_P", "Z_N")],
-             "function": {"Z_P": "A_P ^ B_P", "Z_N": "!(A_P ^ B_P)"}},
-    "latch": {"inputs": ["D_P", "D_N", "CLK_P", "CLK_N"], "outputs": ["Q_P", "Q_N"],
-              "arcs": [("CLK_P", "Q_P"), ("CLK_P", "Q_N")],
-              "function": {"Q_P": "IQ", "Q_N": "IQN"},
-              "latch": {"enable": "CLK_P", "data_in": "D_P"}},
-    "tap": {"inputs": [], "outputs": [], "arcs": [], "function": {}},
-    # the bias: the reference current in, the bias track out
-    "mirror": {"inputs": ["IREF"], "outputs": ["VBIAS"], "arcs": [], "function": {}},
-    "term": {"inputs": ["A_P", "A_N"], "outputs": [], "arcs": [], "function": {}},
-}
-PINS["decap"] = PINS["filler"] = PINS["tap"]
-PINS["replica"] = PINS["mirror"]
-PINS["cml2cmos"] = {"inputs": ["A_P", "A_N"], "outputs": ["Z"], "arcs": [], "function": {"Z": "A_P"}}
-PINS["sf"] = PINS["sf_cp"] = PINS["ls"] = PINS["buf"]
-# the demonstrator: Z = CLK ? D1 : D0; its clock-to-Z arc measured by demo_bench.py
-PINS["demo"] = {"inputs": ["D0_P", "D0_N", "D1_P", "D1_N", "CLK_P", "CLK_N", "IREF"], "outputs": ["Z_P", "Z_N"],
-                "arcs": [("CLK_P", "Z_P"), ("CLK_P", "Z_N")],
-                "function": {"Z_P": "(CLK_P & D1_P) | (!CLK_P & D0_P)", "Z_N": "(CLK_P & D1_N) | (!CLK_P & D0_N)"}}
-PINS["cmos2cml"] = {"inputs": ["A"], "outputs": ["Z_P", "Z_N"], "arcs": [("A", "Z_P"), ("A", "Z_N")],
-                    "function": {"Z_P": "A", "Z_N": "!A"}}
-PINS["dff"] = {"inputs": ["D_P", "D_N", "CLK_P", "CLK_N"], "outputs": ["Q_P", "Q_N"],
-               "arcs": [("CLK_P", "Q_P"), ("CLK_P", "Q_N")],
-               "function": {"Q_P": "IQ", "Q_N": "IQN"},
-               "ff": {"clocked_on": "CLK_P", "next_state": "D_P"}}
-SENSE = {("S_P", "Z_P"): "non_unate", ("S_P", "Z_N"): "non_unate", ("A", "Z_N"): "negative_unate",
-         ("A_P", "Z_N"): "negative_unate", ("B_P", "Z_N"): "negative_unate"}
-# per topology: arcs whose sense differs (xor2 is non-unate in both inputs)
-SENSE_TOPO = {"xor2": "non_unate", "demo": "non_unate"}
-CLOCK_ARCS = {("CLK_P", "Q_P"), ("CLK_P", "Q_N")}
-FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
-
-
-def _other(pin: str) -> str | None:
-    """The other rail of a differential pin (A_P <-> A_N), None for a single-ended one."""
-    if pin.endswith("_P"):
-        return pin[:-2] + "_N"
-    if pin.endswith("_N"):
-        return pin[:-2] + "_P"
-    return None
-
-
-def arc_sense(topology: str, a: str, z: str) -> str:
-    return SENSE_TOPO.get(topology, SENSE.get((a, z), "positive_unate"))
-
-
-def all_arcs(topology: str) -> list[tuple[str, str, str]]:
-    """(input pin, output pin, sense) of every arc: the topology's measured arcs (PINS) and
-    the same arcs from and to the other rail of each differential pair (one pair switches both
-    rails at the differential crossing, so they share the measured delay); the sense flips
-    with each rail swapped. A clock arc from CLK_N is the same edge seen from the other rail:
-    its timing type is the falling edge (views.liberty)."""
-    out = []
-    for a, z in PINS[topology]["arcs"]:
-        sense = arc_sense(topology, a, z)
-        for aa, fa in ((a, False), (_other(a), True)):
-            for zz, fz in ((z, False), (_other(z), True)):
-                if aa is None or zz is None or zz not in PINS[topology]["outputs"]:
-                    continue
-                sn = FLIP[sense] if fa != fz else sense
-                if (aa, zz) in CLOCK_ARCS or _other(aa) and (_other(aa), zz) in CLOCK_ARCS:
-                    sn = "non_unate"
-                if not any(x[0] == aa and x[1] == zz for x in out):
-                    out.append((aa, zz, sn))
-    return out
-
-
 def _f(v: float) -> str:
     s = f"{v:.3f}"
     return "0.000" if s == "-0.000" else s
 
 
 # ------------------------------------------------------------------------------ LEF
-def lef_macro(gds: Path, cell: str, topology: str, pnr: bool = False) -> str:
-    """LEF MACRO of one slice read from its GDS: pins on their own shapes (.pin + label),
-    VDD/VSS rails as ABUTMENT shapes, everything else on Metal1..3 as OBS."""
+DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+
+
+def lef_macro(gds: Path, rec, pnr: bool = False) -> str:
+    """LEF MACRO of one slice (rec: its record) read from its GDS: pins on their own shapes
+    (.pin + label), with the direction and use its topology gives them, VDD/VSS rails as
+    ABUTMENT shapes, everything else on Metal1..3 as OBS."""
+    cell = rec.name
     import klayout.db as kdb
     from .gds import layer
     ly = kdb.Layout()
@@ -131,7 +56,6 @@ def lef_macro(gds: Path, cell: str, topology: str, pnr: bool = False) -> str:
     def rect(b):
         return f"RECT {_f(b.left*dbu)} {_f(b.bottom*dbu)} {_f(b.right*dbu)} {_f(b.top*dbu)} ;"
 
-    role = PINS[topology]
     head = [f"MACRO {cell}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
             f"  SIZE {_f(w)} BY {_f(h)} ;", "  SYMMETRY X Y ;"]
     if pnr:
@@ -140,14 +64,8 @@ def lef_macro(gds: Path, cell: str, topology: str, pnr: bool = False) -> str:
         pins, obs = pnr_abstract(ly, c, pins, obs)
     out = head
     for name in sorted(pins):
-        if name in ("VDD", "VSS"):
-            direction, use = "INOUT", "POWER" if name == "VDD" else "GROUND"
-        elif name == "VBIAS" or name in ("IREF",) or topology == "term":
-            direction, use = ("OUTPUT" if name in role["outputs"] else "INPUT"), "ANALOG"
-        elif name in role["outputs"]:
-            direction, use = "OUTPUT", "SIGNAL"
-        else:
-            direction, use = "INPUT", "SIGNAL"
+        pin = rec.topology.pin(name)
+        direction, use = DIRECTION[pin.direction], pin.use.upper()
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             out.append("    SHAPE ABUTMENT ;")
@@ -234,8 +152,8 @@ def pnr_abstract(ly, c, pins: dict, obs: dict) -> tuple[dict, dict]:
 LEF_HEAD = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
 
 
-def lef(gds: Path, cell: str, topology: str) -> str:
-    return LEF_HEAD + lef_macro(gds, cell, topology) + "\nEND LIBRARY\n"
+def lef(gds: Path, rec) -> str:
+    return LEF_HEAD + lef_macro(gds, rec) + "\nEND LIBRARY\n"
 
 
 def lef_pins(lef_text: str) -> dict:
@@ -264,47 +182,43 @@ def lef_pins(lef_text: str) -> dict:
 
 
 # ------------------------------------------------------------------------------ Verilog
-# clocked cells: the clock edge their set-up/hold checks refer to (the dff captures at the
-# rise, the latch closes at the fall)
-CHECK_EDGE = {"dff": ("posedge", "rising"), "latch": ("negedge", "falling")}
-
-
-def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict, checks: dict | None = None) -> str:
-    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ;
-    checks: the clocked cells' set-up/hold at typ (timing.py), as $setuphold on each D rail."""
-    role = PINS[topology]
+def verilog(rec, ports: list[str], delays_ps: dict, checks: dict | None = None) -> str:
+    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ
+    (none: no specify block); checks: the clocked cells' set-up/hold at typ (timing.py), as
+    $setuphold on each D rail, to the edge its topology's check_edge gives."""
+    cell, topo = rec.name, rec.topology
+    outs = topo.outputs
     lines = [f"// {cell}: current-mode slice, behavioural model (each rail of a pair its own pin).",
              "// Delays from the extracted typ characterization (reports/characterization.csv).",
              "`timescale 1ps/1fs", f"module {cell} ({', '.join(ports)});"]
     for p in ports:
         if p in ("VDD", "VSS"):
             lines.append(f"  inout {p};")
-        elif p in role["outputs"]:
+        elif p in outs:
             lines.append(f"  output {p};")
         else:
             lines.append(f"  input {p};")
-    if "latch" in role:
-        en, d = role["latch"]["enable"], role["latch"]["data_in"]
-        outs = role["outputs"]
+    kind, st = topo.state or (None, {})
+    if kind == "latch":
+        en, d = st["enable"], st["data_in"]
         lines += ["  reg iq;", f"  always @({en} or {d})", f"    if ({en}) iq = {d};",
                   f"  assign {outs[0]} = iq;", f"  assign {outs[1]} = ~iq;"]
-    elif "ff" in role:
-        ck, d = role["ff"]["clocked_on"], role["ff"]["next_state"]
-        outs = role["outputs"]
+    elif kind == "ff":
+        ck, d = st["clocked_on"], st["next_state"]
         lines += ["  reg iq;", f"  always @(posedge {ck})", f"    iq <= {d};",
                   f"  assign {outs[0]} = iq;", f"  assign {outs[1]} = ~iq;"]
     else:
-        for o, fn in role["function"].items():
+        for o, fn in topo.function.items():
             expr = fn.replace("!", "~")
             lines.append(f"  assign {o} = {expr};")
-    if role["arcs"]:
+    if topo.arcs and delays_ps:
         lines.append("  specify")
-        for a, z, sense in all_arcs(topology):
+        for a, z, sense in topo.all_arcs():
             r, f = next(iter(delays_ps.values()))
             op = "=>" if sense == "positive_unate" and a[-2:] == z[-2:] else "*>"
             lines.append(f"    ({a} {op} {z}) = ({r:.1f}, {f:.1f});")
         if checks:
-            edge = CHECK_EDGE[topology][0]
+            edge = topo.check_edge[0]
             for d in ("D_P", "D_N"):
                 lines.append(f"    $setuphold({edge} CLK_P, {d}, {checks['setup_ps']:.1f}, {checks['hold_ps']:.1f});")
         lines.append("  endspecify")
@@ -314,9 +228,9 @@ def verilog(cell: str, topology: str, ports: list[str], delays_ps: dict, checks:
 
 # ------------------------------------------------------------------------------ Liberty
 def liberty(corner: str, cells: list[dict]) -> str:
-    """One Liberty library per corner. cells: dicts with name, topology, area, ports,
-    loads [(load pF, delay ps, transition ps)] at library.LOAD_STEPS, cin_f {input pin: F},
-    idd_mean (A), vdd."""
+    """One Liberty library per corner. cells: dicts with name, topology (topology.Topology),
+    area, bench_load (F), loads [(load pF, delay ps, transition ps)] at library.LOAD_STEPS,
+    cin_f {input pin: F}, idd_mean (A), max_cap_pf, checks (clocked cells: set-up and hold)."""
     from . import bench, constraints
     c = kit.CORNERS[corner]
     h = constraints.liberty_header(corner)
@@ -348,27 +262,28 @@ def liberty(corner: str, cells: list[dict]) -> str:
     pg = ["    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
           "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
     for cl in sorted(cells, key=lambda d: d["name"]):
-        role = PINS[cl["topology"]]
+        topo = cl["topology"]
         # dont_use: a slice is placed by name (a CML net is no choice for CMOS synthesis)
         out += [f"  cell ({cl['name']}) {{", "    dont_use : true ;", f"    area : {cl['area']:.4f} ;"]
         if cl.get("support"):
             out += pg + _support_pins(cl, h) + ["  }"]
             continue
         out += [f"    cell_leakage_power : {cl['idd_mean'] * c['vdd'] * 1e9:.1f} ;"] + pg
-        if "latch" in role:
-            out += ["    latch (IQ, IQN) {", f'      enable : "{role["latch"]["enable"]}" ;',
-                    f'      data_in : "{role["latch"]["data_in"]}" ;', "    }"]
-        if "ff" in role:
-            out += ["    ff (IQ, IQN) {", f'      clocked_on : "{role["ff"]["clocked_on"]}" ;',
-                    f'      next_state : "{role["ff"]["next_state"]}" ;', "    }"]
-        for p in role["inputs"] + ["VBIAS"]:
+        kind, st = topo.state or (None, {})
+        if kind == "latch":
+            out += ["    latch (IQ, IQN) {", f'      enable : "{st["enable"]}" ;',
+                    f'      data_in : "{st["data_in"]}" ;', "    }"]
+        if kind == "ff":
+            out += ["    ff (IQ, IQN) {", f'      clocked_on : "{st["clocked_on"]}" ;',
+                    f'      next_state : "{st["next_state"]}" ;', "    }"]
+        for p in topo.inputs + ["VBIAS"]:
             base = p.rsplit("_", 1)[0]
             cap = cl["cin_f"].get(base, 0.0) * 1e12
             out += [f"    pin ({p}) {{", "      direction : input ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
                     f"      capacitance : {cap:.5f} ;"]
             if cl.get("checks") and base == "D":
-                edge = CHECK_EDGE[cl["topology"]][1]
+                edge = topo.check_edge[1]
                 for kind in ("setup", "hold"):
                     v = cl["checks"][f"{kind}_ps"] * 1e-3
                     out += ["      timing () {", '        related_pin : "CLK_P" ;',
@@ -377,21 +292,21 @@ def liberty(corner: str, cells: list[dict]) -> str:
                             f'        fall_constraint (scalar) {{ values ("{v:.5f}") ; }}', "      }"]
             out.append("    }")
         # the cell's load index (its bench load times library.LOAD_STEPS) and its tables there
-        idx = _load_index(bench.cell_load(cl["name"]))
+        idx = _load_index(cl["bench_load"])
         if idx != ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"]):
             raise ValueError(f"{cl['name']}: characterized at loads {cl['loads']} pF, not at {idx} pF: make char")
         table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
         d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
-        for o in role["outputs"]:
+        for o in topo.outputs:
             out += [f"    pin ({o}) {{", "      direction : output ;",
                     "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
-                    f'      function : "{role["function"][o]}" ;',
+                    f'      function : "{topo.function[o]}" ;',
                     f"      max_transition : {h['max_transition']:g} ;",
                     f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
-            for a, z, sense in all_arcs(cl["topology"]):
+            for a, z, sense in topo.all_arcs():
                 if z != o:
                     continue
-                clock = (a, z) in CLOCK_ARCS or (_other(a), z) in CLOCK_ARCS
+                clock = topo.is_clock_arc(a, z)
                 edge = ("rising_edge" if a.endswith("_P") else "falling_edge") if clock else None
                 out += ["      timing () {", f'        related_pin : "{a}" ;',
                         f"        timing_sense : {sense} ;"] + \
@@ -409,16 +324,16 @@ def _support_pins(cl: dict, h: dict) -> list[str]:
     """Pins of a slice without measured arcs (tap, filler, decap, term50, the bias slices): its
     pins and directions, so that a flow knows the cell; no capacitance or delay is claimed.
     cml2cmos's Z carries its function and, where given, its measured arcs (A_P, A_N -> Z)."""
-    role = PINS[cl["topology"]]
-    pins = [(p, "input") for p in role["inputs"]] + [(p, "output") for p in role["outputs"]]
+    topo = cl["topology"]
+    pins = [(p, "input") for p in topo.inputs] + [(p, "output") for p in topo.outputs]
     if "VBIAS" not in (p for p, _ in pins):
         pins.append(("VBIAS", "input"))
     out = []
     for p, d in sorted(pins):
         out += [f"    pin ({p}) {{", f"      direction : {d} ;",
                 "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
-        if d == "output" and p in role["function"]:
-            out.append(f'      function : "{role["function"][p]}" ;')
+        if d == "output" and p in topo.function:
+            out.append(f'      function : "{topo.function[p]}" ;')
             if cl.get("arcs"):      # a measured output: the spec's limits (flow/constraints.toml)
                 out += [f"      max_transition : {h['max_transition']:g} ;",
                         f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]

@@ -14,6 +14,7 @@ import math
 from .. import kit, sizing
 from ..frame import kit_edge
 from ..layout import SliceLayout, MosString, Res, LayoutError, _on_grid
+from ..spec import DecapSpec, TermSpec, um
 
 
 class SupportSlice(SliceLayout):
@@ -66,18 +67,17 @@ class CmlDecap(SupportSlice):
 
     Finger length L_CAP = 1 um: 72 % of the string pitch is gate (contact + two contact-gate
     spaces is 0.38 um of the pitch) while the channel's series resistance stays small (~7 ohm
-    over all fingers at typ: an RC corner far above the logic's rates). NF fingers per band."""
+    over all fingers at typ: an RC corner far above the logic's rates). nf fingers per band
+    (spec.DecapSpec)."""
     name = "cml_decap"
     pins = ("VBIAS",)
-    L_CAP = 1.0
-    NF = 10
-    BANDS = (0, 2)
 
-    def __init__(self):
+    def __init__(self, spec: DecapSpec):
         super().__init__()
+        self.spec = spec
         self.cont_m1_enc = self._prim("Cont").min_top_enclosure[0].max()
-        self.strings = [MosString(f"MC{b}", ["VSS"] * (self.NF + 1), ["VDD"] * self.NF,
-                                  self.finger_w(b), self.L_CAP, b) for b in self.BANDS]
+        self.strings = [MosString(f"MC{b}", ["VSS"] * (spec.nf + 1), ["VDD"] * spec.nf,
+                                  self.finger_w(b), um(spec.l_cap), b) for b in spec.bands]
 
     # ---- vertical geometry, all from the rules
     def gate_cont_y(self, band: int) -> float:
@@ -141,7 +141,7 @@ class CmlDecap(SupportSlice):
         s = self.strings[0]
         inset = r.mx_space / 2 + r.v1_w / 2 + r.v1_top_enc_hi
         for net, x in (("VSS", self.contact_x(s, 0)), ("VDD", self.gate_x(s, 0))):
-            ys = sorted({y for b in self.BANDS for y in (self.band_rail_y(b), self.band_rail_y(b + 1))
+            ys = sorted({y for b in self.spec.bands for y in (self.band_rail_y(b), self.band_rail_y(b + 1))
                          if dict(self.f.rail_ys())[y] == net})
             ys = [_on_grid(min(max(y, inset), self.f.height - inset)) for y in ys]
             if any(abs(st.x0 - s.x0) > 1e-6 for st in self.strings):
@@ -178,20 +178,18 @@ class CmlTerm50(SupportSlice):
     to a Metal2 strap on the pin's full-height Metal2 column (a frame Metal2 track over the
     head). A substrate tie along the bottom rail gives the resistors' body terminal its VSS.
 
-    RES_W = 5 um: a short, wide resistor (the heads' contact rows are 14 contacts wide); at
-    5 um the two ends are 14 ohm of the 50 and the body 0.69 um long, above rppd's minimum
-    length, and the slice stays 12 um wide."""
+    spec.TermSpec says why its width."""
     name = "cml_term50"
     pins = ("A_P", "A_N", "VBIAS")
-    R_TERM = 50.0
-    RES_W = 5.0
 
-    def __init__(self):
+    def __init__(self, spec: TermSpec):
         super().__init__()
-        self.res_l = round(sizing.res_length(self.R_TERM, self.RES_W * 1e-6, "rppd") * 1e6, 4)
+        self.R_TERM = spec.r_term
+        self.RES_W = um(spec.res_w)
+        self.res_l = um(sizing.res_length(spec.r_term, spec.res_w, "rppd"))
         prim = self._prim("Rppd")
         if self.res_l < prim.min_length - 1e-9:
-            raise LayoutError(f"{self.name}: {self.res_l} um is below rppd's minimum length: narrow RES_W")
+            raise LayoutError(f"{self.name}: {self.res_l} um is below rppd's minimum length: narrow res_w")
         self.resistors = [Res("RP", "VDD", "A_P", "Rppd", self.RES_W, self.res_l, band=2),
                           Res("RN", "VDD", "A_N", "Rppd", self.RES_W, self.res_l, band=2)]
 
@@ -261,6 +259,3 @@ class CmlTerm50(SupportSlice):
                   xs[-1] + r.v1_w / 2 + r.v1_top_enc_hi, yc + h)
         self.via_xs = getattr(self, "via_xs", {})
         self.via_xs[net] = xs
-
-
-CLASSES = {c.name: c for c in (CmlTerm50, CmlDecap, CmlFiller)}

@@ -40,74 +40,11 @@ rows (FS) above and below see only NMOS/rails of this slice.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 from .. import kit
 from ..frame import kit_edge
 from ..layout import SliceLayout, MosString, LayoutError, _on_grid
-from .cml import CmlSlice, pair_pattern
-
-
-# ------------------------------------------------------------------------------ the spec
-@dataclass(frozen=True)
-class Cml2CmosSpec:
-    """What the converter must do, and the device sizes chosen for it.
-
-    rate_gbps     : PRBS7 rate the bench runs (1 Gbit/s), zero bit errors at typ and slow
-    level_frac    : Z high/low within this fraction of VDD of the rails (10 %)
-    load          : the kit cell whose input Z drives in the bench
-    tail_fingers  : tail fingers of the library's tail density (cml_tail_mirror's diode:
-                    1.5/0.2 um per 7.5 uA): 8 -> 60 uA, 0.4 x cml_buf_x1's. Extracted, Z's
-                    worst delay is 478 ps at typ and 542 ps at slow, inside the 1 ns bit;
-                    12 fingers (and a 6 um pair) bought ~35 ps at slow for +40 % current
-    pair_w, pair_nf : each side of the pair [um], fingers per side (L = pair_l)
-    mirror_w, mirror_nf : each mirror PMOS [um], fingers (L = mirror_l). OUT rises with the
-                    mirror's current: extracted, 1.6 -> 2.0 um took Z's worst delay at slow
-                    from 596 to 539 ps; wider fingers no longer leave four lanes above band 1
-    inv1_n/p, inv2_n/p : inverter NMOS/PMOS widths [um], *_nf fingers. inv1's PMOS is three
-                    times its NMOS (0.74/2.24): its threshold sits higher, nearer the middle of
-                    OUT's 0.40..1.15 V (typ) instead of near its low end, which OUT approaches
-                    only slowly (extracted, Z's falling delay at typ 522 -> 453 ps). inv2 is the
-                    kit's inv_1 doubled (1.48/2.24) and drives the kit cell and the wiring
-    """
-    rate_gbps: float = 1.0
-    level_frac: float = 0.10
-    load: str = "sg13g2_buf_1"
-    tail_fingers: int = 8
-    pair_w: float = 4.0
-    pair_nf: int = 4
-    pair_l: float = 0.13
-    mirror_w: float = 2.0
-    mirror_nf: int = 2
-    mirror_l: float = 0.13
-    inv_l: float = 0.13
-    inv1_n: float = 0.74
-    inv1_n_nf: int = 1
-    inv1_p: float = 2.24
-    inv1_p_nf: int = 4
-    inv2_n: float = 1.48
-    inv2_n_nf: int = 2
-    inv2_p: float = 2.24
-    inv2_p_nf: int = 4
-
-    def finger(self, w: float, nf: int) -> float:
-        g = kit.tech().tech.grid
-        f = w / nf
-        if abs(round(f / g) * g - f) > 1e-9:
-            raise LayoutError(f"cml2cmos: {w} um in {nf} fingers is off the {g} um grid")
-        if f < kit.prim("sg13g2_lv_nmos").computed.min_w - 1e-9:
-            raise LayoutError(f"cml2cmos: {f} um fingers below the kit minimum width")
-        return round(f, 4)
-
-    def tail(self):
-        """(finger w [um], l [um], fingers, current [A]) of the tail, at the library's density."""
-        from .. import library
-        m = library.SPECS["cml_tail_mirror"]
-        wf = round(m.tail_w / m.tail_nf * 1e6, 4)
-        return wf, round(m.tail_l * 1e6, 4), self.tail_fingers, m.i_tail / m.tail_nf * self.tail_fingers
-
-
-SPEC = Cml2CmosSpec()
+from ..spec import Cml2CmosSpec, um
+from .cml_slice import CmlSlice, pair_pattern
 
 
 class PString(MosString):
@@ -122,11 +59,11 @@ class Cml2Cmos(CmlSlice):
     # inputs), the CMOS nets, the CMOS output last: no full-swing column beside an input pin
     BAY_ORDER = ("A_P", "A_N", "TAIL", "D", "OUT", "Y", "Z")
 
-    def __init__(self, spec: Cml2CmosSpec = SPEC):
+    def __init__(self, spec: Cml2CmosSpec):
         SliceLayout.__init__(self)
         self.spec = sp = spec
-        wt, lt, nt, _ = sp.tail()
-        il = sp.inv_l
+        wt, lt, nt, _ = sp.tail_device()
+        il = um(sp.inv_l)
         # band 0: NMOS, sources on the VSS rail
         self.mt = MosString("MT", ["VSS" if i % 2 == 0 else "TAIL" for i in range(nt + 1)], ["VBIAS"] * nt,
                             wt, lt, 0, gate_mode="strap", rail_nets=("VSS",))
@@ -140,7 +77,7 @@ class Cml2Cmos(CmlSlice):
         mc = ["D"] + [x for i in range(nm) for x in ("VDD", "OUT" if i % 2 == 0 else "D")]
         mc += [x for i in range(nm) for x in ("VDD", "D" if i % 2 == 0 else "OUT")]
         mc = mc[:2 * nm + 1]
-        self.mm = PString("MM", mc, ["D"] * (2 * nm), sp.finger(sp.mirror_w, nm), sp.mirror_l, 1,
+        self.mm = PString("MM", mc, ["D"] * (2 * nm), sp.finger(sp.mirror_w, nm), um(sp.mirror_l), 1,
                           gate_mode="strap", rail_nets=("VDD",))
         self.mp1 = PString("MP1", self.alt("VDD", "Y", sp.inv1_p_nf), ["OUT"] * sp.inv1_p_nf,
                            sp.finger(sp.inv1_p, sp.inv1_p_nf), il, 1, gate_mode="strap", rail_nets=("VDD",))
@@ -148,7 +85,7 @@ class Cml2Cmos(CmlSlice):
                            sp.finger(sp.inv2_p, sp.inv2_p_nf), il, 1, gate_mode="strap", rail_nets=("VDD",))
         # band 2: the pair, interdigitated (D, TAIL, OUT, TAIL, D, ...)
         c, g = pair_pattern(sp.pair_nf, "D", "OUT", "TAIL", "A_P", "A_N")
-        self.mp = MosString("MP", c, g, sp.finger(sp.pair_w, sp.pair_nf), sp.pair_l, 2)
+        self.mp = MosString("MP", c, g, sp.finger(sp.pair_w, sp.pair_nf), um(sp.pair_l), 2)
         self.strings = [self.mt, self.mn1, self.mn2, self.mm, self.mp1, self.mp2, self.mp]
 
     @staticmethod
@@ -333,6 +270,3 @@ class Cml2Cmos(CmlSlice):
                   _on_grid(max(self.string_right(s) for s in pstrings) + ge),
                   _on_grid(max(s.y_act[1] for s in pstrings) + ge))
         self.nw_box = (x0, y0, x1, y1)
-
-
-CLASSES = {"cml2cmos": Cml2Cmos}

@@ -293,8 +293,8 @@ def tradeoff(widths=None) -> list[dict]:
     """The rail-width trade-off at S = H - 2 W - s_min (2-D field solution of the slice's
     cross-section with the ground plates): per-rail odd-mode C (what a differential driver
     charges), odd-mode Z0, R per um (ITF RPSQ / W)."""
-    from .. import field2d, stack
-    st = stack.Stack()
+    from .. import field2d, itf_stack
+    st = itf_stack.Stack()
     f, tm2 = frame(), _p("TopMetal2")
     wide = min((wt for (wt, _), _ in (tm2.space_table or ())), default=math.inf)
     w_fit = _on_grid((f.height - 2 * tm2.min_space) / 2, up=False)     # S = s_min

@@ -39,15 +39,18 @@ pair, RF) and MCL. Nets local to a group (T, X, VREF, E) are joined by Metal2 co
 on their own contacts; Metal3 tracks are shared by nets whose segments are a space apart;
 G3, D1, Q, VBIAS, IREF (the pin), and the VDD and VSS rail joins are east-bay columns.
 Every size is a count of the library's own
-devices or of the longest rppd segment the band holds (cells.cml.max_load_length).
+devices or of the longest rppd segment the band holds (layout.max_load_length).
 """
 from __future__ import annotations
 
 import math
 
 from .. import kit, sizing
+from .. import topology as T
 from ..layout import LayoutError, MosString, Res, _on_grid
-from .cml import CmlSlice, _is_rail_track, max_load_length, pair_pattern
+from ..layout import max_load_length
+from ..spec import ReplicaSpec, um
+from .cml_slice import CmlSlice, _is_rail_track, pair_pattern
 
 
 def _chain(name: str, nodes: list, kind: str, w: float, l: float, band: int = 2) -> list:
@@ -64,28 +67,15 @@ class CmlBiasReplica(CmlSlice):
     name = "cml_bias_replica"
     pins = ("IREF", "VBIAS")
 
-    # design counts (see the module docstring and the report for why)
-    RR_SEGMENTS = 4          # replica load: twice cml_buf_x1's two-segment load
-    RT_SEGMENTS = 3          # error-amplifier tail resistor
-    RL_SEGMENTS = 7          # its load: 7/6 of twice the tail
-    RG_SEGMENTS = 2          # lag resistor
-    RF_SEGMENTS = 1          # IREF -> VBIAS
-    PAIR_NF, PAIR_L = 12, 0.3      # per side
-    MF_NF, MF_L = 2, 0.3
-    MN_NF, MN_L = 4, 0.2
-    MS_NF, MP_NF, M3_NF = 4, 2, 20
-    MCL_NF, MCL_L = 5, 2.0
-    MCL0_NF = 6              # more of the lag capacitor, in band 0 east of the mirror string
-
-    def __init__(self):
-        from .. import library
-        self.buf_spec = library.SPECS["cml_buf_x1"]
+    def __init__(self, spec: ReplicaSpec):
+        self.rs = rs = spec                             # the design counts (module docstring)
+        self.buf_spec = spec.buf
         sp = self.buf_spec
-        sized = sizing.size(sp, "buf")
+        sized = sizing.size(sp, T.BUF)
         super().__init__(sp, sized)
         self.seg_buf = self.res_l                       # cml_buf_x1's load segment [um]
         self.seg_long = max_load_length(sp.load, sp.res_w * 1e6)   # longest segment of the band
-        self.seg_long = round(math.floor(self.seg_long / (sizing.GRID * 1e6) + 1e-6) * sizing.GRID * 1e6, 4)
+        self.seg_long = round(math.floor(self.seg_long / (kit.tech().tech.grid) + 1e-6) * kit.tech().tech.grid, 4)
         w_tail, l_tail = sp.finger_w("tail"), round(sp.tail_l * 1e6, 4)
         w_sw, l_sw = sp.finger_w("pair"), round(sp.pair_l * 1e6, 4)
         self.w_b1 = self.band1_finger()
@@ -96,40 +86,40 @@ class CmlBiasReplica(CmlSlice):
         self.mtr = MosString("MTR", ["VSS" if i % 2 == 0 else "T" for i in range(nt + 1)], ["VBIAS"] * nt,
                              w_tail, l_tail, 0, gate_mode="strap", rail_nets=("VSS",))
         c = []
-        for i in range(self.MS_NF):
+        for i in range(rs.ms_nf):
             c.append("VSS" if i % 2 == 0 else "VREF")
-        c += ["VSS", "G3"] + ["VSS" if i % 2 == 0 else "IREF" for i in range(self.M3_NF + 1)]
+        c += ["VSS", "G3"] + ["VSS" if i % 2 == 0 else "IREF" for i in range(rs.m3_nf + 1)]
         # MS | MP | M3 in one string (one strap, matched): MP's two fingers share the G3 contact
-        assert self.MP_NF == 2 and len(c) == self.MS_NF + self.MP_NF + self.M3_NF + 1
+        assert rs.mp_nf == 2 and len(c) == rs.ms_nf + rs.mp_nf + rs.m3_nf + 1
         self.mg = MosString("MG", c, ["G3"] * (len(c) - 1), w_tail, l_tail, 0, gate_mode="strap",
                             rail_nets=("VSS",))
         # band 1
         ns = sp.pair_nf
         self.msw = MosString("MSW", ["X" if i % 2 == 0 else "T" for i in range(ns + 1)], ["VDD"] * ns,
                              w_sw, l_sw, 1)
-        self.mn = MosString("MN", ["VDD" if i % 2 == 0 else "VREF" for i in range(self.MN_NF + 1)],
-                            ["VDD"] * self.MN_NF, self.w_b1, self.MN_L, 1, rail_nets=("VDD",))
-        pc, pg = pair_pattern(self.PAIR_NF, "D1", "VDD", "E", "X", "VREF")
-        self.mpair = MosString("MAB", pc, pg, self.w_b1, self.PAIR_L, 1)
-        self.mf = MosString("MF", ["VDD" if i % 2 == 0 else "G3" for i in range(self.MF_NF + 1)],
-                            ["D1"] * self.MF_NF, self.w_b1, self.MF_L, 1)
+        self.mn = MosString("MN", ["VDD" if i % 2 == 0 else "VREF" for i in range(rs.mn_nf + 1)],
+                            ["VDD"] * rs.mn_nf, self.w_b1, um(rs.mn_l), 1, rail_nets=("VDD",))
+        pc, pg = pair_pattern(rs.pair_nf, "D1", "VDD", "E", "X", "VREF")
+        self.mpair = MosString("MAB", pc, pg, self.w_b1, um(rs.pair_l), 1)
+        self.mf = MosString("MF", ["VDD" if i % 2 == 0 else "G3" for i in range(rs.mf_nf + 1)],
+                            ["D1"] * rs.mf_nf, self.w_b1, um(rs.mf_l), 1)
         # band 2: the lag capacitor (strap south, source/drain on the VSS rail below)
-        self.mcl = MosString("MCL", ["VSS"] * (self.MCL_NF + 1), ["Q"] * self.MCL_NF, self.band2_finger(),
-                             self.MCL_L, 2, gate_mode="strap", rail_nets=("VSS",))
-        self.mcl0 = MosString("MCL0", ["VSS"] * (self.MCL0_NF + 1), ["Q"] * self.MCL0_NF, self.band0_cap_finger(),
-                              self.MCL_L, 0, gate_mode="strap", rail_nets=("VSS",))
+        self.mcl = MosString("MCL", ["VSS"] * (rs.mcl_nf + 1), ["Q"] * rs.mcl_nf, self.band2_finger(),
+                             um(rs.mcl_l), 2, gate_mode="strap", rail_nets=("VSS",))
+        self.mcl0 = MosString("MCL0", ["VSS"] * (rs.mcl0_nf + 1), ["Q"] * rs.mcl0_nf, self.band0_cap_finger(),
+                              um(rs.mcl_l), 0, gate_mode="strap", rail_nets=("VSS",))
         self.strings = [self.mtr, self.mg, self.msw, self.mn, self.mpair, self.mf, self.mcl, self.mcl0]
         # resistor chains
-        self.rr = _chain("RR", ["VDD"] + [f"RR_{i}" for i in range(1, self.RR_SEGMENTS)] + ["X"], kind, rw,
+        self.rr = _chain("RR", ["VDD"] + [f"RR_{i}" for i in range(1, rs.rr_segments)] + ["X"], kind, rw,
                          self.seg_buf)
-        self.rt = _chain("RT", ["E"] + [f"RT_{i}" for i in range(1, self.RT_SEGMENTS)] + ["VSS"], kind, rw,
+        self.rt = _chain("RT", ["E"] + [f"RT_{i}" for i in range(1, rs.rt_segments)] + ["VSS"], kind, rw,
                          self.seg_long)
-        nl, ng = self.RL_SEGMENTS, self.RG_SEGMENTS
+        nl, ng = rs.rl_segments, rs.rg_segments
         nodes = ["VDD"] + [f"RL_{i}" for i in range(1, nl)] + ["D1"] + [f"RG_{i}" for i in range(1, ng)] + ["Q"]
         self.rl = _chain("RL", nodes, kind, rw, self.seg_long)
         for i, rr in enumerate(self.rl[nl:]):
             rr.name = f"RG{i + 1}"
-        self.rf = _chain("RF", ["IREF"] + [f"RF_{i}" for i in range(1, self.RF_SEGMENTS)] + ["VBIAS"], kind, rw,
+        self.rf = _chain("RF", ["IREF"] + [f"RF_{i}" for i in range(1, rs.rf_segments)] + ["VBIAS"], kind, rw,
                          self.seg_long)
         self.resistors = self.rr + self.rt + self.rl + self.rf
 
@@ -373,7 +363,7 @@ class CmlBiasReplica(CmlSlice):
         ends = self.place_chain(self.rt, [x_rt + i * p for i in range(len(self.rt))])
         self.head_to_lane("E", *ends["E"], c1[1])
         free = x_rt + len(self.rt) * p
-        nl = self.RL_SEGMENTS
+        nl = self.rs.rl_segments
         d1_xs = [x for x in xs(self.mpair, "D1") if x >= free + (nl - 1) * p - 1e-6]
         if not d1_xs:
             raise LayoutError(f"{self.name}: no D1 contact under the RL chain's D1 head")
@@ -435,4 +425,3 @@ class CmlBiasReplica(CmlSlice):
         return x
 
 
-CLASSES = {CmlBiasReplica.name: CmlBiasReplica}

@@ -14,8 +14,10 @@ the lowest one free under the whole join), route_pins, draw_lanes.
 """
 from __future__ import annotations
 
+from .. import sizing
 from ..layout import SliceLayout, LayoutError
-from .cml import CmlLatch, _apart, _is_rail_track
+from .cml import CmlLatch
+from .cml_slice import _apart, _is_rail_track
 
 SUPPLIES = ("VDD", "VSS", "VBIAS")
 
@@ -41,6 +43,11 @@ class AbuttedRow(SliceLayout):
         missing = sorted({c for _, c in self.PARTS} - set(parts))
         if missing:
             raise LayoutError(f"{self.name}: no built slice for {missing}")
+
+    @classmethod
+    def create(cls, rec, make=None):
+        """Its parts built by name (make: library.make of the named record)."""
+        return cls({p: make(p) for p in {pc for _, pc in cls.PARTS}})
 
     def part(self, inst: str):
         return self.parts[dict(self.PARTS)[inst]]
@@ -152,6 +159,10 @@ class CmlDff(AbuttedRow):
              "M_P": [("XM", "Q_P"), ("XS", "D_P")], "M_N": [("XM", "Q_N"), ("XS", "D_N")],
              "Q_P": [("XS", "Q_P")], "Q_N": [("XS", "Q_N")]}
 
+    @classmethod
+    def create(cls, rec, make=None):
+        return cls(rec.spec, sizing.size(rec.spec, rec.topology))
+
     def __init__(self, spec, sized):
         latch = CmlLatch(spec, sized)
         latch.build()
@@ -179,6 +190,3 @@ class CmlMux21Demo(AbuttedRow):
              "X1_P": [("XI1", "Z_P"), ("XSEL", "D1_P")], "X1_N": [("XI1", "Z_N"), ("XSEL", "D1_N")],
              "Y_P": [("XSEL", "Z_P"), ("XO", "A_P")], "Y_N": [("XSEL", "Z_N"), ("XO", "A_N")],
              "Z_P": [("XO", "Z_P")], "Z_N": [("XO", "Z_N")]}
-
-
-ROWS = {c.name: c for c in (CmlDff, CmlMux21Demo)}

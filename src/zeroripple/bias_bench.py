@@ -30,18 +30,18 @@ def write_bench(mirror_net: Path, load_net: Path, corner: str, run: Path, tag: s
     c = ngspice.corner(corner)
     mirror_net, load_net = extract.at_corner(mirror_net, corner), extract.at_corner(load_net, corner)
     run.mkdir(parents=True, exist_ok=True)
-    mports, _ = bench.parse_subckt(mirror_net, bench.MIRROR)
+    mports, _ = bench.parse_subckt(mirror_net, library.BIAS.name)
     lports, _ = bench.parse_subckt(load_net, LOAD)
     mnode = {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}
     lnode = {"A_P": "a_p", "A_N": "a_n", "Z_P": "z_p", "Z_N": "z_n", "VBIAS": "vbias", "VDD": "vdd",
              "VSS": "vss_load"}
-    spec = library.SPECS[LOAD]
-    iref = library.SPECS[bench.MIRROR].i_tail
+    spec = library.cell(LOAD).spec
+    iref = library.BIAS.spec.i_tail
     hi = c["vdd"]
     data = (run / f"{tag}.op.txt").resolve()
     lines = [f"* {tag}: cml_tail_mirror DC test at {corner}", ngspice.lib_lines(corner).rstrip(),
              f".include {Path(mirror_net).resolve()}", f".include {Path(load_net).resolve()}",
-             f"Xm {' '.join(mnode[p.upper()] for p in mports)} {bench.MIRROR}",
+             f"Xm {' '.join(mnode[p.upper()] for p in mports)} {library.BIAS.name}",
              f"Xl {' '.join(lnode[p.upper()] for p in lports)} {LOAD}",
              f"vdd vdd 0 DC {hi:.4f}", "Vload vss_load 0 DC 0",
              # the reference: iref until IREF comes within ~50 mV of VDD (compliance)
@@ -57,7 +57,7 @@ def write_bench(mirror_net: Path, load_net: Path, corner: str, run: Path, tag: s
 def check(mirror_net: Path, load_net: Path, corners, run: Path) -> dict:
     """{corner: {v_iref, v_vbias, i_tail, i_ref, ok}} from one ngspice session per corner."""
     from . import library
-    iref = library.SPECS[bench.MIRROR].i_tail
+    iref = library.BIAS.spec.i_tail
     out = {}
     for corner in corners:
         p = write_bench(Path(mirror_net), Path(load_net), corner, Path(run) / corner, f"mirror_{corner}")

@@ -118,15 +118,25 @@ series-gating decisions are in `docs/slice.md`.
 
 ## The flow (one module per stage, `src/zeroripple/`)
 
+A cell is declared once: its record in `library.py` (`record.py`: name, kind, topology, spec,
+generator, nearest kit cell, table rate, bench load, what it is, its stated test) is the
+registry every stage takes its cells from; `topology.py` holds what the cells of one circuit
+share (pins with direction, level and pair, function and model, arcs with sense and clock,
+devices, switched states). The Makefile and `flow/config.mk` take their cell lists from
+`python -m zeroripple list`. How to add a cell, a drive, a corner or a view: `docs/adding.md`.
+
 spec (`spec.py`, `library.py`; the corners and the block's constraints: `constraints.py` from
-`flow/constraints.toml`; the targets: `targets.py` from `flow/targets.toml`) -> sizing (`sizing.py`) -> layout (`slices.py`, `frame.py`, `layout.py`,
-`cells/`, PDKMaster) + hand CDL (`cells/<cell>/<cell>.cdl`) -> GDS (`gds.py`, klayout.db only
-for the resistor marking layers PDKMaster cannot draw) -> kit DRC/LVS (`drc.py`, `lvs.py`) ->
-Magic extraction, flat, with substrate and coupling capacitance, once per corner in the style the
-spec pairs with it (`extract.py`) -> benches (`prbs.py`, `bench.py`), one ngspice process per
-corner (`ngspice.py`), measurements (`measure.py`, `timing.py` for set-up/hold/toggle) -> tables (`tables.py`) and views
-(`views.py`) -> the block (`block.py`, `flow/`); Phase 2: `stack.py` (the kit's ITF), `field2d.py`,
-`cells/link.py`, `interconnect.py`. `flow.py` is the command line the Makefile calls (`python -m zeroripple ...`).
+`flow/constraints.toml`; the targets: `targets.py` from `flow/targets.toml`) -> sizing (`sizing.py`)
+-> layout (`generators/`, `frame.py`, `layout.py`, PDKMaster) + hand CDL (`cells/<cell>/<cell>.cdl`)
+-> GDS (`gds.py`, klayout.db only for the resistor marking layers PDKMaster cannot draw) -> kit
+DRC/LVS (`drc.py`, `lvs.py`) -> Magic extraction, flat, with substrate and coupling capacitance,
+once per corner in the style the spec pairs with it (`extract.py`) -> benches (`prbs.py`,
+`bench.py`, `*_bench.py`, `kitcells.py`), one ngspice process per corner (`ngspice.py`),
+measurements (`measure.py`, `timing.py` for set-up/hold/toggle) -> results read back
+(`results.py`) -> tables (`tables.py`), views (`views.py`), reports (`reports.py`), the Verilog
+models run in Icarus (`vmodel.py`) -> the block (`block.py`, `flow/`); Phase 2: `itf_stack.py`
+(the kit's ITF), `field2d.py`, `generators/link.py`, `interconnect.py`. `stages.py` holds the
+stages, `cli.py` the command line the Makefile calls (`python -m zeroripple STAGE`).
 
 Tests are numbered by level: 00 frame/spec, 02 a kit that is not there, 03 the target list and
 the release, 04 CI's own contract, 05 the constraint spec, 10 DRC (cells, arrays), 12 no slice equals a kit

@@ -4,10 +4,10 @@ flow/zr_block.v placed and routed by OpenROAD-flow-scripts' ihp-sg13g2 platform 
 then signed off by the kit's own decks (zeroripple.block; `make block`). Nothing of the run is
 committed; it is rebuilt in build/block/ by every CI run.
 
-- library slices in the block: 19 kinds, 20 instances (every row slice of the library)
+- library slices in the block: 20 kinds, 21 instances (every row slice of the library)
 - kit cells beside them: the flops, buffer and clock of flow/zr_block.v, the clock tree and the fill
-- CML nets: 30, of them joined to anything but slices or not dont_touch: 0
-- slices placed on rows whose rails match their own: 20 of 20
+- CML nets: 32, of them joined to anything but slices or not dont_touch: 0
+- slices placed on rows whose rails match their own: 21 of 21
 - the flow's final power-grid check (6_report): every VDD/VSS shape connected; every instance's supply pin on VDD/VSS: yes
 - the kit's run_drc.py --no_density on 6_final.gds: 0 errors 
 - the kit's run_lvs.py (deep), 6_final.gds against write_cdl's netlist with the kit CDL and the hand CDL: match
@@ -22,9 +22,9 @@ their Liberty max_transition and max_capacitance.
 
 | corner | setup WNS | hold WNS | max_transition violations | max_capacitance violations |
 |---|---|---|---|---|
-| typ | 1.018 | 0.062 | 0 | 25 |
-| slow | 0.551 | 0.059 | 0 | 25 |
-| fast | 1.310 | 0.065 | 0 | 25 |
+| typ | 1.043 | 0.221 | 0 | 27 |
+| slow | 0.643 | 0.093 | 0 | 27 |
+| fast | 1.301 | 0.189 | 0 | 26 |
 
 Wall times of each step are in build/block/block.json (machine-dependent; the 2-core CI run's
 total is in reports/ci_time.md).
@@ -38,6 +38,7 @@ Slices used:
 - cml_buf_ls2: 1
 - cml_buf_x1: 1
 - cml_buf_x2: 1
+- cml_buf_x4: 1
 - cml_decap: 1
 - cml_dff: 1
 - cml_filler: 1

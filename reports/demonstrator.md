@@ -1,6 +1,6 @@
 # The 2:1 MUX demonstrator (cml_mux21_demo)
 
-The 2:1 MUX datapath demonstrator: one row of library slices abutted with no routing channel, joined over the slices on Metal3 (cells/row.py): tap, the bias (cml_tail_mirror), the clock buffer (cml_buf_ls1 + cml_buf_ls2: the clock down to the select level), two input buffers (cml_buf_x1), the selector (cml_sel2), the output driver (cml_buf_x2), tap. Z = CLK ? D1 : D0: two half-rate streams in, one full-rate stream out (its test: demo_bench.py).
+The 2:1 MUX datapath demonstrator: one row of library slices abutted with no routing channel, joined over the slices on Metal3 (generators/row.py): tap, the bias (cml_tail_mirror), the clock buffer (cml_buf_ls1 + cml_buf_ls2: the clock down to the select level), two input buffers (cml_buf_x1), the selector (cml_sel2), the output driver (cml_buf_x2), tap. Z = CLK ? D1 : D0: two half-rate streams in, one full-rate stream out (its test: demo_bench.py).
 
 ## Measured (extracted row, two independent half-rate PRBS7 streams, 20 fF per output rail)
 

@@ -1,7 +1,7 @@
 # Supply and headroom
 
 Vds - Vdsat (PSP103 `vdss`) of every device carrying current, worst over the switched
-input states, on the schematic at the table corners; required at slow: >= 50 mV. Written by `make views` (zeroripple.flow.headroom_md).
+input states, on the schematic at the table corners; required at slow: >= 50 mV. Written by `make views` (zeroripple.reports.headroom_md).
 
 | cell | corner | VDD V | worst device | worst margin mV | all margins mV | gain |
 |---|---|---|---|---|---|---|
@@ -9,6 +9,8 @@ input states, on the schematic at the table corners; required at slow: >= 50 mV.
 | cml_buf_x1 | slow | 1.08 | MA | 223 | MA 223, MB 223, MT 244 | 1.21 |
 | cml_buf_x2 | typ | 1.20 | MA | 241 | MA 241, MB 241, MT 383 | 1.32 |
 | cml_buf_x2 | slow | 1.08 | MA | 223 | MA 223, MB 223, MT 244 | 1.21 |
+| cml_buf_x4 | typ | 1.20 | MA | 240 | MA 240, MB 240, MT 383 | 1.33 |
+| cml_buf_x4 | slow | 1.08 | MA | 222 | MA 222, MB 222, MT 244 | 1.21 |
 | cml_buf_ls1 | typ | 1.20 | MA | 119 | MA 119, MB 119, MT 375 | 1.32 |
 | cml_buf_ls1 | slow | 1.08 | MA | 104 | MA 104, MB 104, MT 235 | 1.20 |
 | cml_buf_ls2 | typ | 1.20 | MA | 104 | MA 104, MB 104, MT 267 | 1.36 |

@@ -2,7 +2,7 @@
 
 The rows of flow/targets.toml that the last build falls short of, each with its measured
 value (written by `make views`; `make unmet` prints them, .ci/run prints them last, and `make
-release` refuses while any is here). 58 rows compared, 31 not met.
+release` refuses while any is here). 62 rows compared, 33 not met.
 
 | target | from | cell | corner | measured | must be | unit |
 |---|---|---|---|---|---|---|
@@ -10,6 +10,8 @@ release` refuses while any is here). 58 rows compared, 31 not met.
 | quiet supply | library | cml_buf_x1 | slow | 0.2007 | <= 0.02 |  |
 | quiet supply | library | cml_buf_x2 | typ | 0.1704 | <= 0.02 |  |
 | quiet supply | library | cml_buf_x2 | slow | 0.1601 | <= 0.02 |  |
+| quiet supply | library | cml_buf_x4 | typ | 0.1482 | <= 0.02 |  |
+| quiet supply | library | cml_buf_x4 | slow | 0.1348 | <= 0.02 |  |
 | quiet supply | library | cml_buf_ls1 | typ | 0.1122 | <= 0.02 |  |
 | quiet supply | library | cml_buf_ls1 | slow | 0.1117 | <= 0.02 |  |
 | quiet supply | library | cml_buf_ls2 | typ | 0.08005 | <= 0.02 |  |
@@ -34,6 +36,6 @@ release` refuses while any is here). 58 rows compared, 31 not met.
 | flip-flop toggle | library | cml_dff | slow | 1.25 | >= 9.6 | GHz |
 | buffer delay | library | cml_buf_x1 | typ | 34.75 | <= 15 | ps |
 | demonstrator rate | library | cml_mux21_demo | typ | 3 | >= 25 | Gbit/s |
-| block within its limits | library | zr_block | typ | 25 | <= 0 | pins |
-| block within its limits | library | zr_block | slow | 25 | <= 0 | pins |
-| block within its limits | library | zr_block | fast | 25 | <= 0 | pins |
+| block within its limits | library | zr_block | typ | 27 | <= 0 | pins |
+| block within its limits | library | zr_block | slow | 27 | <= 0 | pins |
+| block within its limits | library | zr_block | fast | 26 | <= 0 | pins |
