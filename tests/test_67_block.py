@@ -48,16 +48,16 @@ def _odb_copy(tmp_path, tcl: str):
 
 
 def test_supply_pin_gate_catches_an_open_supply(tmp_path):
-    bad = _odb_copy(tmp_path, "set i [[ord::get_db_block] findInst u_b1]\n[$i findITerm VDD] disconnect")
+    bad = _odb_copy(tmp_path, "set i [[ord::get_db_block] findInst u_buf_x1]\n[$i findITerm VDD] disconnect")
     script = tmp_path / "gate.tcl"
     script.write_text(f"read_db {bad}\nsource {block.FLOW / 'scripts' / 'check_pg_pins.tcl'}\n")
     p = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit", str(script)],
                        capture_output=True, text=True)
-    assert p.returncode != 0 and "u_b1/VDD not on VDD" in p.stdout, p.stdout + p.stderr
+    assert p.returncode != 0 and "u_buf_x1/VDD not on VDD" in p.stdout, p.stdout + p.stderr
 
 
 def test_cml_net_gate_catches_a_touchable_net(tmp_path):
-    bad = _odb_copy(tmp_path, "[[ord::get_db_block] findNet cml_b1_p] setDoNotTouch 0")
+    bad = _odb_copy(tmp_path, "[[ord::get_db_block] findNet cml_buf_x1_p] setDoNotTouch 0")
     out = block.odb_check("check_cml_nets.tcl", bad, tmp_path / "nets.log")
     assert block.count(r"with a kit cell or not dont_touch: (\d+)", out) == 1
     good = block.odb_check("check_cml_nets.tcl", block.results() / "6_final.odb", tmp_path / "good.log")
@@ -78,9 +78,9 @@ STA = """read_liberty {kitlib}
 read_verilog {v}
 link_design zr_block
 read_sdc {sdc}
-report_checks -through [get_pins u_se/Z_N] -format end
-report_checks -through [get_pins u_an/B_N] -format end
-report_checks -through [get_pins u_df/Q_P] -format end
+report_checks -through [get_pins u_sel2/Z_N] -format end
+report_checks -through [get_pins u_and2/B_N] -format end
+report_checks -through [get_pins u_dff/Q_P] -format end
 """
 
 

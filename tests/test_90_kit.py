@@ -47,7 +47,7 @@ def test_comparison_catches_a_noisy_cell():
 
 def test_plot_of_a_slice_beside_its_kit_cell(tmp_path):
     from zeroripple import plots
-    p = plots.plot_cell("cml_buf_x1", "typ", tmp_path)
+    p = plots.plot_cell(library.cell("cml_buf_x1"), "typ", tmp_path)
     assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and p.stat().st_size > 20000
 
 
