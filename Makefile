@@ -27,7 +27,7 @@ CORNERS := $(shell sed -n 's/^\[corners\.\(.*\)\]$$/\1/p' flow/constraints.toml)
 # what a cell's GDS is built from (its record, the generators and the layout modules): a change
 # to a bench or a view does not redraw the library
 M := src/zeroripple
-GDS_SRC := $(foreach f,library record topology frame layout gds kit spec sizing,$(M)/$(f).py) \
+GDS_SRC := $(foreach f,library record topology frame drawing layout gds kit spec sizing,$(M)/$(f).py) \
            $(wildcard $(M)/generators/*.py)
 # what the benches' results depend on besides the netlists (the bench, simulation and
 # measurement modules and the stages; the views' writers are left out: a clean build, as CI

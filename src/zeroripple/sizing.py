@@ -21,7 +21,7 @@ from dataclasses import replace
 
 from . import bench, kit, ngspice
 from . import topology as T
-from .layout import max_load_length
+from .drawing import max_load_length
 from .spec import SliceSpec, SpecError
 from .topology import Topology
 

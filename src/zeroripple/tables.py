@@ -110,7 +110,8 @@ def cell_md(rec, rs: list[dict], lay: dict, extra=()) -> str:
             lines.append("- pair = each follower, tail = each follower's current source (i_tail per side); "
                          "swing is the input's")
         lines.append("")
-    lines += ["## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)", "",
+    lines += [f"## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; {rec.bench_load * 1e15:g} fF "
+              "per output rail)", "",
               "Each corner runs on the extraction style flow/constraints.toml pairs with it: " +
               ", ".join(f"{k} {c['bench_extraction']}" for k, c in kit.CORNERS.items()) + ".", "",
               "| corner | rate Gbit/s | swing mV | I_tail uA | " + ("clock-to-Q ps" if topo.clocked else "delay ps")

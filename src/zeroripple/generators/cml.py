@@ -7,6 +7,7 @@ frame's Metal3 tracks and the kit's rules; nothing is placed at a literal coordi
 from __future__ import annotations
 
 from .. import sizing
+from ..spec import um
 from ..layout import MosString
 from .cml_slice import CmlSlice, _apart, _unique, free_tracks
 
@@ -170,7 +171,7 @@ class CmlBufLs(CmlBuf):
 
     def extra_chains(self, sized) -> list:
         b = sized["budget"]
-        return [("VLS", b["shift_segments"], round(b["shift_l"] * 1e6, 4))]
+        return [("VLS", b["shift_segments"], um(b["shift_l"]))]
 
 
 class CmlSel2(CmlStack):
@@ -228,14 +229,14 @@ class CmlCmos2Cml(CmlStack):
 
     def extra_chains(self, sized):
         b = sized["budget"]
-        return [("VREF", b["ref_segments"], round(b["ref_l"] * 1e6, 4))]
+        return [("VREF", b["ref_segments"], um(b["ref_l"]))]
 
     def declare(self):
         sp = self.spec
         self.mt = self.tail_string(0)
         w, l, nf = sp.size("ref")
         mr = MosString("MR", ["VSS" if i % 2 == 0 else "VREF" for i in range(nf + 1)], ["VBIAS"] * nf,
-                       round(w * 1e6 / nf, 4), l * 1e6, 0, gate_mode="strap", rail_nets=("VSS",))
+                       round(um(w) / nf, 4), um(l), 0, gate_mode="strap", rail_nets=("VSS",))
         self.strings = [self.mt, mr, self.pair("MP", "Z_N", "Z_P", "TAIL", "A", "VREF", 1)]
 
 
@@ -250,7 +251,7 @@ class CmlSf(CmlStack):
         sp = self.spec
         nf = sp.tail_nf
         cs = ["VSS" if i % 2 == 0 else ("Z_P" if i < nf else "Z_N") for i in range(2 * nf + 1)]
-        self.mt = MosString("MI", cs, ["VBIAS"] * (2 * nf), sp.finger_w("tail"), sp.tail_l * 1e6, 0,
+        self.mt = MosString("MI", cs, ["VBIAS"] * (2 * nf), sp.finger_w("tail"), um(sp.tail_l), 0,
                             gate_mode="strap", rail_nets=("VSS",))
         self.strings = [self.mt, self.pair("MF", "Z_P", "Z_N", "VDD", "A_P", "A_N", 1)]
         self.strings += self.peaking()
@@ -270,5 +271,5 @@ class CmlSfCp(CmlSf):
         out = []
         for side in ("P", "N"):
             out.append(MosString(f"MC{side}", [f"Z_{side}"] * (nf + 1), [f"A_{side}"] * nf,
-                                 sp.finger_w("cap"), l * 1e6, 1))
+                                 sp.finger_w("cap"), um(l), 1))
         return out

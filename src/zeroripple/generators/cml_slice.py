@@ -8,7 +8,7 @@ import math
 
 from ..frame import kit_edge
 from ..layout import SliceLayout, MosString, Res, LayoutError, _on_grid
-from ..spec import SliceSpec
+from ..spec import SliceSpec, um
 
 
 def pair_pattern(nf: int, out_a: str, out_b: str, mid: str, g_a: str, g_b: str):
@@ -30,9 +30,9 @@ class CmlSlice(SliceLayout):
     def __init__(self, spec: SliceSpec, sized: dict):
         super().__init__()
         self.spec = spec
-        self.res_l = round(sized["res_l"] * 1e6, 4)
+        self.res_l = um(sized["res_l"])
         self.res_n = sized["res_segments"]
-        self.res_l_p = round(sized.get("res_l_p", sized["res_l"]) * 1e6, 4)
+        self.res_l_p = um(sized.get("res_l_p", sized["res_l"]))
         self.res_n_p = sized.get("res_segments_p", sized["res_segments"])
 
     # ---- helpers
@@ -48,14 +48,14 @@ class CmlSlice(SliceLayout):
         sp = self.spec
         nf, wf = sp.tail_nf, sp.finger_w("tail")
         contacts = ["VSS" if i % 2 == 0 else "TAIL" for i in range(nf + 1)]
-        return MosString("MT", contacts, ["VBIAS"] * nf, wf, sp.tail_l * 1e6, band,
+        return MosString("MT", contacts, ["VBIAS"] * nf, wf, um(sp.tail_l), band,
                          gate_mode="strap", rail_nets=("VSS",))
 
     def pair_string(self, name, out_a, out_b, mid, g_a, g_b, band, size="pair"):
         sp = self.spec
         w, l, nf = sp.size(size)
         c, g = pair_pattern(nf, out_a, out_b, mid, g_a, g_b)
-        return MosString(name, c, g, sp.finger_w(size), l * 1e6, band)
+        return MosString(name, c, g, sp.finger_w(size), um(l), band)
 
     def loads(self, nets, extra=()):
         """Each load as a chain of res_n equal series segments from VDD to its output;
@@ -74,7 +74,7 @@ class CmlSlice(SliceLayout):
             for i in range(nseg):
                 top, bot = (nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])
                 name = nm if nseg == 1 else f"{nm}{i + 1}"
-                segs.append(Res(name, top, bot, kind, round(sp.res_w * 1e6, 4), length, band=2))
+                segs.append(Res(name, top, bot, kind, um(sp.res_w), length, band=2))
             chains.append((out, segs, head))
         self.chains = chains
         return [r for _, segs, _ in chains for r in segs]
@@ -212,20 +212,20 @@ class CmlSlice(SliceLayout):
         """Centre pitch of the loads: their outlines (pSD around SalBlock) spaced by SalBlock's rule."""
         p = self._prim
         sal = p("SalBlock")
-        return _on_grid(self.spec.res_w * 1e6 + 2 * self.sal_over() + sal.min_space)
+        return _on_grid(um(self.spec.res_w) + 2 * self.sal_over() + sal.min_space)
 
     def res_edge_x(self) -> float:
         """Nearest centre x of a load to a side edge: its pSD outline a pSD space clear of the
         pSD a kit cell beside the slice draws past its own edge (frame.kit_edge)."""
         lay = self.ly.fab.layout_primitive(self._prim("Rppd" if self.spec.load == "rppd" else "Rsil"),
-                                           width=self.spec.res_w * 1e6, length=1.0)
+                                           width=um(self.spec.res_w), length=1.0)
         psd = self._prim("pSD")
         return _on_grid(kit_edge().psd_x + psd.min_space + lay.bounds(mask=psd.mask).right)
 
     def sal_over(self) -> float:
         """How far SalBlock (the widest layer of a drawn resistor) extends beside its poly."""
         lay = self.ly.fab.layout_primitive(self._prim("Rppd" if self.spec.load == "rppd" else "Rsil"),
-                                           width=self.spec.res_w * 1e6, length=1.0)
+                                           width=um(self.spec.res_w), length=1.0)
         poly = lay.bounds(mask=self._prim("GatPoly").mask)
         outer = lay.bounds()
         return round(max(poly.left - outer.left, outer.right - poly.right), 4)

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 from .. import sizing
+from ..spec import um
 from ..layout import MosString, Res, LayoutError, _on_grid
 from .cml_slice import CmlSlice, free_tracks
 
@@ -27,9 +28,9 @@ class CmlTailMirror(CmlSlice):
         sp = self.spec
         nf, wf = sp.tail_nf, sp.finger_w("tail")
         self.md = MosString("MREF", ["VSS" if i % 2 == 0 else "IREF" for i in range(nf + 1)],
-                            ["IREF"] * nf, wf, sp.tail_l * 1e6, 0, gate_mode="strap", rail_nets=("VSS",))
+                            ["IREF"] * nf, wf, um(sp.tail_l), 0, gate_mode="strap", rail_nets=("VSS",))
         cw, cl, cnf = sp.size("cap")
-        self.mc = MosString("MC", ["VSS"] * (cnf + 1), ["VBIAS"] * cnf, round(cw * 1e6 / cnf, 4), cl * 1e6, 0,
+        self.mc = MosString("MC", ["VSS"] * (cnf + 1), ["VBIAS"] * cnf, round(um(cw) / cnf, 4), um(cl), 0,
                             gate_mode="strap", rail_nets=("VSS",))
         self.strings = [self.mc, self.md]
         n, l = sized["filter_segments"], sized["filter_l"]
@@ -37,7 +38,7 @@ class CmlTailMirror(CmlSlice):
         kind = "Rppd" if sp.load == "rppd" else "Rsil"
         self.resistors = [Res("RF" if n == 1 else f"RF{i + 1}",
                               *((nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i])),
-                              kind, round(sp.res_w * 1e6, 4), round(l * 1e6, 4), band=2) for i in range(n)]
+                              kind, um(sp.res_w), um(l), band=2) for i in range(n)]
 
     def create_layout(self):
         f, r = self.f, self.r

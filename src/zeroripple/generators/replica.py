@@ -48,7 +48,7 @@ import math
 from .. import kit, sizing
 from .. import topology as T
 from ..layout import LayoutError, MosString, Res, _on_grid
-from ..layout import max_load_length
+from ..drawing import max_load_length
 from ..spec import ReplicaSpec, um
 from .cml_slice import CmlSlice, _is_rail_track, pair_pattern
 
@@ -74,13 +74,13 @@ class CmlBiasReplica(CmlSlice):
         sized = sizing.size(sp, T.BUF)
         super().__init__(sp, sized)
         self.seg_buf = self.res_l                       # cml_buf_x1's load segment [um]
-        self.seg_long = max_load_length(sp.load, sp.res_w * 1e6)   # longest segment of the band
+        self.seg_long = max_load_length(sp.load, um(sp.res_w))   # longest segment of the band
         self.seg_long = round(math.floor(self.seg_long / (kit.tech().tech.grid) + 1e-6) * kit.tech().tech.grid, 4)
-        w_tail, l_tail = sp.finger_w("tail"), round(sp.tail_l * 1e6, 4)
-        w_sw, l_sw = sp.finger_w("pair"), round(sp.pair_l * 1e6, 4)
+        w_tail, l_tail = sp.finger_w("tail"), um(sp.tail_l)
+        w_sw, l_sw = sp.finger_w("pair"), um(sp.pair_l)
         self.w_b1 = self.band1_finger()
         kind = "Rppd" if sp.load == "rppd" else "Rsil"
-        rw = round(sp.res_w * 1e6, 4)
+        rw = um(sp.res_w)
         # band 0
         nt = sp.tail_nf
         self.mtr = MosString("MTR", ["VSS" if i % 2 == 0 else "T" for i in range(nt + 1)], ["VBIAS"] * nt,

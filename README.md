@@ -85,6 +85,7 @@ prints its elapsed time when it ends.
 |---|---|---|
 | cml_buf_x1 | differential pair over a tail, rppd loads | cdl, lef, v, md |
 | cml_buf_x2 | twice the current and devices, half the load: twice the drive at the same swing | cdl, lef, v, md |
+| cml_buf_x4 | four times the current and devices, a quarter of the load (one 1 um wide rppd segment): four times the drive at the same swing, benched at 40 fF | cdl, lef, v, md |
 | cml_buf_ls1 | level-shifting buffer, first stage: loads hang from VLS, one shift resistor below VDD; data level in, half the select level shift out | cdl, lef, v, md |
 | cml_buf_ls2 | second stage: half-way level in, the select (lower) level out; drives S/B/CLK of the series-gated cells | cdl, lef, v, md |
 | cml_and2 | series-gated AND: A pair on the B_P branch of the B pair | cdl, lef, v, md |

@@ -96,13 +96,13 @@ equal rppd segments in series (two here), each sized for R/n including its two e
 * Supply through a 0 V source (IDD), VSS through another (tail current).
 * VBIAS from the library's own bias slice, cml_tail_mirror (extracted for extracted benches,
   its hand CDL for schematic ones), fed 150 uA into IREF: every tail in the library has the
-  same density (20 x 1.5/0.2 um per 150 uA; 60 um for the 300 uA cml_buf_x2), so one track
+  same density (20 x 1.5/0.2 um per 150 uA; 60 um for the 300 uA cml_buf_x2, 120 um for the 600 uA cml_buf_x4), so one track
   biases them all. The tails carry 8 % more than the reference at typ, 2 % less at slow and
   20 % more at fast (their drains sit higher than the diode's; reports in
   cells/cml_tail_mirror/cml_tail_mirror.md); the loads are solved at the typ current.
 * Data inputs at VDD - swing/2, swing as specified; lower-level inputs 255 mV lower.
 * PRBS7 (x^7 + x^6 + 1) streams in `tests/cases/`, 20 ps linear edges, 10 fF per output rail
-  (20 fF for cml_buf_x2); clocked cells get one clock cycle per bit, rising a quarter bit
+  (20 fF for cml_buf_x2, 40 fF for cml_buf_x4: each cell's record names its bench load); clocked cells get one clock cycle per bit, rising a quarter bit
   after the data edge for the latch (high for the middle half of every bit) and half a bit
   after it for the dff (its capture edge centred in the data eye), and are read in the first
   fifth of the next bit (holding, the data input already moved on).

@@ -8,7 +8,7 @@ Slice 30.24 x 11.34 um (342.92 um2). Views beside this file: cml_and2.cdl (hand)
 - pair W/L 12/0.13 um (12 fingers), tail W/L 30/0.2 um (20 fingers)
 - supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
 
-## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail)
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 

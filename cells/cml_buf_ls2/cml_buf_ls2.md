@@ -9,7 +9,7 @@ Slice 16.32 x 11.34 um (185.07 um2). Views beside this file: cml_buf_ls2.cdl (ha
 - supply 1.20 V nominal; input 128 mV below the CML level VDD - swing/2
 - outputs shifted 255 mV below VDD by the shift resistor RS (1753 ohm rppd, the whole tail current), the loads hang from VLS
 
-## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail)
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 

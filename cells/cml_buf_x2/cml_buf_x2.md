@@ -8,7 +8,7 @@ Slice 27.84 x 11.34 um (315.71 um2). Views beside this file: cml_buf_x2.cdl (han
 - pair W/L 16/0.13 um (16 fingers), tail W/L 60/0.2 um (40 fingers)
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 
-## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 20 fF per output rail)
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 

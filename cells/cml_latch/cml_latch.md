@@ -9,7 +9,7 @@ Slice 30.72 x 11.34 um (348.36 um2). Views beside this file: cml_latch.cdl (hand
 - supply 1.20 V nominal; lower-level inputs (S, B, CLK) 255 mV below the upper-level ones
 - hold pair W/L 9/0.13 um (9 fingers)
 
-## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail)
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 

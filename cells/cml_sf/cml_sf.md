@@ -9,7 +9,7 @@ Slice 27.84 x 11.34 um (315.71 um2). Views beside this file: cml_sf.cdl (hand), 
 - supply 1.20 V nominal; inputs at the CML level VDD - swing/2
 - pair = each follower, tail = each follower's current source (i_tail per side); swing is the input's
 
-## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail, 20 fF for x2)
+## Measured (Magic extraction: substrate and coupling C; ngspice; PRBS7; 10 fF per output rail)
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 
