@@ -153,6 +153,6 @@ def test_modules_small_and_without_an_import_circle():
         return None
     circles = [c for c in (circle(n) for n in graph) if c]
     assert circles == [], circles[:3]
-    assert graph["generators.row"] >= {"generators.cml"} and "generators.row" not in graph["generators.cml"]
+    assert "generators.row" not in graph["generators.cml"] and "generators.cml_slice" in graph["generators.row"]
     # the sizing draws on the layout rules below both, not on the layout or the generators
     assert "drawing" in graph["sizing"] and not {d for d in graph["sizing"] if d == "layout" or d.startswith("generators")}

@@ -28,7 +28,7 @@ from .frame import frame, kit_edge, ROWS
 
 
 class SliceLayout:
-    """Builds one slice: subclasses declare strings/resistors and pins, then call build().
+    """Builds one slice: subclasses declare strings and resistors, then build() draws them.
     library.make builds a cell's slice from its record: create(rec, make), then the record's
     name and pins, then build()."""
 

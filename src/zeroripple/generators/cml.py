@@ -22,8 +22,8 @@ class CmlStack(CmlSlice):
 
     Lanes are allocated bottom-up: lower gates below band 0, band 0 contacts, band 1 gates,
     band 1 contacts; every net with more than one lane, and every pin, gets one Metal2 column
-    in the east bay. Subclasses set name, pins, NETS (internal name -> pin/net name) and build
-    their strings in declare()."""
+    in the east bay (the record gives the name and pins). Subclasses set NETS (internal name ->
+    pin/net name) and build their strings in declare()."""
 
     NETS: dict = {}
     OUTPUTS = ("Z_N", "Z_P")       # internal names of the loaded outputs (RA, RB)
@@ -153,8 +153,6 @@ class CmlStack(CmlSlice):
 
 class CmlBuf(CmlStack):
     """Buffer: one pair over the tail. Z = A."""
-    name = "cml_buf_x1"
-    pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
 
     def declare(self):
         self.mt = self.tail_string(0)
@@ -165,7 +163,6 @@ class CmlBufLs(CmlBuf):
     """Level-shifting buffer: the buffer's pair and tail, its two loads hanging from VLS, one
     shift resistor RS (the whole tail current) below VDD: both output levels sit out_shift
     lower. Z = A."""
-    name = "cml_buf_ls1"
     LOAD_HEAD = "VLS"
     EXTRA_NAMES = ("RS",)
 
@@ -177,8 +174,6 @@ class CmlBufLs(CmlBuf):
 class CmlSel2(CmlStack):
     """Series-gated 2:1 selector: D0/D1 pairs (band 1) over the select pair and the tail (band 0).
     Z = S ? D1 : D0."""
-    name = "cml_sel2"
-    pins = ("D0_P", "D0_N", "D1_P", "D1_N", "S_P", "S_N", "Z_P", "Z_N", "VBIAS")
 
     HOLD = "pair"      # size class of the D0 pair (the latch's hold pair)
 
@@ -192,16 +187,12 @@ class CmlSel2(CmlStack):
 
 class CmlXor2(CmlSel2):
     """XOR: the selector with D0 = A and D1 = not A (pair gates crossed), S = B. Z = A ^ B."""
-    name = "cml_xor2"
-    pins = ("A_P", "A_N", "B_P", "B_N", "Z_P", "Z_N", "VBIAS")
     NETS = {"D0_P": "A_P", "D0_N": "A_N", "D1_P": "A_N", "D1_N": "A_P", "S_P": "B_P", "S_N": "B_N"}
 
 
 class CmlLatch(CmlSel2):
     """Latch: track pair (D) and hold pair (cross-coupled on Q) over the clock pair.
     Q follows D while CLK is high and holds while CLK is low."""
-    name = "cml_latch"
-    pins = ("D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VBIAS")
     NETS = {"D1_P": "D_P", "D1_N": "D_N", "D0_P": "Q_P", "D0_N": "Q_N",
             "S_P": "CLK_P", "S_N": "CLK_N", "Z_P": "Q_P", "Z_N": "Q_N"}
     HOLD = "hold"
@@ -210,8 +201,6 @@ class CmlLatch(CmlSel2):
 class CmlAnd2(CmlStack):
     """AND: the A pair on the B_P branch of the lower B pair; B_N's branch pulls Z_P directly.
     Z = A & B."""
-    name = "cml_and2"
-    pins = ("A_P", "A_N", "B_P", "B_N", "Z_P", "Z_N", "VBIAS")
 
     def declare(self):
         self.mt = self.tail_string(0)
@@ -224,8 +213,6 @@ class CmlCmos2Cml(CmlStack):
     """CMOS to CML: the CMOS input A against the reference VREF over the tail (band 1); VREF is
     the node of a reference branch, an rppd chain RC from VDD over the sink MR from the bias
     track (band 0, beside the tail). Z = A."""
-    name = "cmos2cml"
-    pins = ("A", "Z_P", "Z_N", "VBIAS")
 
     def extra_chains(self, sized):
         b = sized["budget"]
@@ -243,8 +230,6 @@ class CmlCmos2Cml(CmlStack):
 class CmlSf(CmlStack):
     """Source follower pair: each input drives a follower (drain VDD) whose source is the output,
     pulled down by a current source from the bias track. Z = A, one Vgs lower."""
-    name = "cml_sf"
-    pins = ("A_P", "A_N", "Z_P", "Z_N", "VBIAS")
     HAS_LOADS = False
 
     def declare(self):
@@ -263,7 +248,6 @@ class CmlSf(CmlStack):
 class CmlSfCp(CmlSf):
     """Source follower with capacitive peaking: a MOS capacitor (sg13_lv_nmos, source and drain
     on the output, gate on the input) across each follower's gate and source."""
-    name = "cml_sf_cp"
 
     def peaking(self):
         sp = self.spec

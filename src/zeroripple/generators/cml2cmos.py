@@ -53,8 +53,6 @@ class PString(MosString):
 
 
 class Cml2Cmos(CmlSlice):
-    name = "cml2cmos"
-    pins = ("A_P", "A_N", "Z", "VBIAS")
     # east bay, west to east: the CML inputs, the links (small-swing TAIL and D next to the
     # inputs), the CMOS nets, the CMOS output last: no full-swing column beside an input pin
     BAY_ORDER = ("A_P", "A_N", "TAIL", "D", "OUT", "Y", "Z")

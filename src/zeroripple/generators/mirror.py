@@ -14,8 +14,6 @@ class CmlTailMirror(CmlSlice):
     (RF and MC low-pass the bias every slice's tail takes from the track). Steps: place_cap
     (MC, strap on the bias track), place_diode (MREF, strap one track up), place_filter (RF in
     the top band, east of the strings), route_bay (the IREF pin column)."""
-    name = "cml_tail_mirror"
-    pins = ("IREF", "VBIAS")
     
 
     @classmethod

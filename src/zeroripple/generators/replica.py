@@ -64,8 +64,6 @@ def _chain(name: str, nodes: list, kind: str, w: float, l: float, band: int = 2)
 
 
 class CmlBiasReplica(CmlSlice):
-    name = "cml_bias_replica"
-    pins = ("IREF", "VBIAS")
 
     def __init__(self, spec: ReplicaSpec):
         self.rs = rs = spec                             # the design counts (module docstring)

@@ -14,9 +14,7 @@ the lowest one free under the whole join), route_pins, draw_lanes.
 """
 from __future__ import annotations
 
-from .. import sizing
 from ..layout import SliceLayout, LayoutError
-from .cml import CmlLatch
 from .cml_slice import _apart, _is_rail_track
 
 SUPPLIES = ("VDD", "VSS", "VBIAS")
@@ -30,7 +28,7 @@ def occupied(part) -> list[tuple[int, float, float]]:
 
 
 class AbuttedRow(SliceLayout):
-    """A row of slices. Subclasses set name, pins, PARTS [(instance, cell)] and JOINS
+    """A row of slices (its record gives its name and pins). Subclasses set PARTS [(instance, cell)] and JOINS
     {net: [(instance, pin)]}; VDD, VSS and VBIAS join every part that has them. `parts` maps
     each cell name to its built slice (one object serves every instance of that cell)."""
 
@@ -151,22 +149,11 @@ class CmlDff(AbuttedRow):
     low, slave while CLK is high: Q takes D at CLK's rising edge), joined from the master's Q
     columns to the slave's D columns (the master-to-slave net M) and between the two latches'
     clock columns (the master's clock pins crossed)."""
-    name = "cml_dff"
-    pins = ("D_P", "D_N", "CLK_P", "CLK_N", "Q_P", "Q_N", "VBIAS")
     PARTS = [("XM", "cml_latch"), ("XS", "cml_latch")]
     JOINS = {"D_P": [("XM", "D_P")], "D_N": [("XM", "D_N")],
              "CLK_P": [("XM", "CLK_N"), ("XS", "CLK_P")], "CLK_N": [("XM", "CLK_P"), ("XS", "CLK_N")],
              "M_P": [("XM", "Q_P"), ("XS", "D_P")], "M_N": [("XM", "Q_N"), ("XS", "D_N")],
              "Q_P": [("XS", "Q_P")], "Q_N": [("XS", "Q_N")]}
-
-    @classmethod
-    def create(cls, rec, make=None):
-        return cls(rec.spec, sizing.size(rec.spec, rec.topology))
-
-    def __init__(self, spec, sized):
-        latch = CmlLatch(spec, sized)
-        latch.build()
-        super().__init__({"cml_latch": latch})
 
 
 class CmlMux21Demo(AbuttedRow):
@@ -175,8 +162,6 @@ class CmlMux21Demo(AbuttedRow):
     through an input buffer each; the selector takes D1 while CLK is high, D0 while it is low;
     the output driver (cml_buf_x2) drives Z. The bias slice takes the reference current at IREF
     and sets the bias track of the whole row. Z = CLK ? D1 : D0."""
-    name = "cml_mux21_demo"
-    pins = ("D0_P", "D0_N", "D1_P", "D1_N", "CLK_P", "CLK_N", "Z_P", "Z_N", "IREF", "VBIAS")
     PARTS = [("XTL", "cml_tap"), ("XBIAS", "cml_tail_mirror"), ("XC1", "cml_buf_ls1"), ("XC2", "cml_buf_ls2"),
              ("XI0", "cml_buf_x1"), ("XI1", "cml_buf_x1"), ("XSEL", "cml_sel2"), ("XO", "cml_buf_x2"),
              ("XTR", "cml_tap")]

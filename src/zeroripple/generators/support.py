@@ -41,8 +41,6 @@ class CmlFiller(SupportSlice):
     """No devices: rails and the bias track only. Width: the fewest whole sites whose bias
     segment alone meets Metal3's minimum area (and the rails Metal1's), and which keep the
     NWells of kit cells on both sides a NWell space apart."""
-    name = "cml_filler"
-    pins = ("VBIAS",)
 
     def create_layout(self):
         p = self._prim
@@ -69,8 +67,6 @@ class CmlDecap(SupportSlice):
     spaces is 0.38 um of the pitch) while the channel's series resistance stays small (~7 ohm
     over all fingers at typ: an RC corner far above the logic's rates). nf fingers per band
     (spec.DecapSpec)."""
-    name = "cml_decap"
-    pins = ("VBIAS",)
 
     def __init__(self, spec: DecapSpec):
         super().__init__()
@@ -179,8 +175,6 @@ class CmlTerm50(SupportSlice):
     head). A substrate tie along the bottom rail gives the resistors' body terminal its VSS.
 
     spec.TermSpec says why its width."""
-    name = "cml_term50"
-    pins = ("A_P", "A_N", "VBIAS")
 
     def __init__(self, spec: TermSpec):
         super().__init__()

@@ -10,8 +10,6 @@ from ..layout import SliceLayout
 
 
 class CmlTap(SliceLayout):
-    name = "cml_tap"
-    pins = ("VBIAS",)
 
     def create_layout(self):
         r, f, p = self.r, self.f, self._prim
