@@ -77,10 +77,21 @@ def test_shape_at_the_row_edge_refused(layer):
 def test_record_ports_are_its_hand_cdl_ports(cell):
     """A cell's port list is declared once, in its topology; the hand CDL's .SUBCKT line must name
     the same pins in the same order (the Verilog model and the benches read it from there)."""
-    from zeroripple import bench
-    rec = library.cell(cell)
-    ports, _ = bench.parse_subckt(rec.cdl, cell)
-    assert ports == rec.topology.ports
+    assert library.cell(cell).cdl_port_faults() == []
+
+
+def test_cdl_with_ports_out_of_order_is_caught(tmp_path):
+    """A copy of cml_buf_x4's CDL with its two outputs swapped in the .SUBCKT line, and one with a
+    pin renamed: each is a fault; the copy as written is not."""
+    rec = library.cell("cml_buf_x4")
+    text = rec.cdl.read_text()
+    good, swapped, renamed = (tmp_path / f"{k}.cdl" for k in ("good", "swapped", "renamed"))
+    good.write_text(text)
+    swapped.write_text(text.replace(" Z_P Z_N VBIAS", " Z_N Z_P VBIAS", 1))
+    renamed.write_text(text.replace(" VBIAS VDD VSS", " VB VDD VSS", 1))
+    assert rec.cdl_port_faults(good) == []
+    assert rec.cdl_port_faults(swapped) and "Z_N Z_P" in rec.cdl_port_faults(swapped)[0]
+    assert rec.cdl_port_faults(renamed) and " VB " in rec.cdl_port_faults(renamed)[0]
 
 
 def test_unknown_cell_kind_and_list_are_one_clear_error():
@@ -109,6 +120,9 @@ def test_a_record_that_cannot_be_is_refused():
         Cell("cml_x", "logic", T.TAP, "tap:CmlTap")
     with pytest.raises(CellError, match="generator cml:CmlNoSuch not found"):
         Cell("cml_x", "logic", T.BUF, "cml:CmlNoSuch").generator_class()
+    with pytest.raises(CellError, match="generator nosuch:CmlBuf not found"):
+        Cell("cml_x", "logic", T.BUF, "nosuch:CmlBuf").generator_class()
+    assert Cell("cml_x", "logic", T.BUF, "cml:CmlBuf").generator_class().__name__ == "CmlBuf"
 
 
 def test_cells_of_one_topology_share_their_generator():

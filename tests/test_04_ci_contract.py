@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 from conftest import make_env
 from zeroripple import cli, kit
@@ -120,16 +121,20 @@ def test_a_test_without_a_verdict_fails_the_session(tmp_path):
         assert ("ended without a verdict" in p.stdout) == bool(rc), p.stdout
 
 
-def test_modules_small_and_without_an_import_circle():
-    """No module of the package over 500 lines, and no circle among the modules' top-level
-    imports (a module is importable on its own)."""
-    long = {f.relative_to(SRC).as_posix(): n for f in SRC.rglob("*.py")
-            if (n := len(f.read_text().splitlines())) > 500}
-    assert long == {}, long
+MAX_MODULE_LINES = 500        # the issue's "no module over about 500 lines"
+
+
+def _long_modules(root: Path, limit: int = MAX_MODULE_LINES) -> dict:
+    return {f.relative_to(root).as_posix(): n for f in root.rglob("*.py")
+            if (n := len(f.read_text().splitlines())) > limit}
+
+
+def _import_graph(root: Path) -> dict:
+    """{module: modules it imports at its top level} of a package's relative imports."""
     graph = {}
-    for f in SRC.rglob("*.py"):
-        name = f.relative_to(SRC).with_suffix("").as_posix().replace("/", ".")
-        parts = name.split(".")[:-1]                 # the module's package, below zeroripple
+    for f in root.rglob("*.py"):
+        name = f.relative_to(root).with_suffix("").as_posix().replace("/", ".")
+        parts = name.split(".")[:-1]                 # the module's package, below the root
         deps = set()
         for node in ast.parse(f.read_text()).body:   # top level only
             if isinstance(node, ast.ImportFrom) and node.level:
@@ -137,22 +142,50 @@ def test_modules_small_and_without_an_import_circle():
                 mod = base + (node.module.split(".") if node.module else [])
                 for a in node.names:
                     sub = mod + [a.name]
-                    deps.add(".".join(sub if (SRC.joinpath(*sub).with_suffix(".py")).exists() else mod))
+                    deps.add(".".join(sub if (root.joinpath(*sub).with_suffix(".py")).exists() else mod))
         graph[name] = {d for d in deps if d}
+    return graph
 
-    def circle(start):
+
+def _circles(graph: dict) -> list:
+    out = []
+    for start in graph:
         stack, seen = [(start, [start])], set()
         while stack:
             n, path = stack.pop()
             for d in graph.get(n, ()):
                 if d == start:
-                    return path + [d]
+                    out.append(path + [d])
+                    stack = []
+                    break
                 if d not in seen:
                     seen.add(d)
                     stack.append((d, path + [d]))
-        return None
-    circles = [c for c in (circle(n) for n in graph) if c]
-    assert circles == [], circles[:3]
+    return out
+
+
+def test_modules_small_and_without_an_import_circle():
+    """No module of the package over 500 lines, and no circle among the modules' top-level
+    imports (a module is importable on its own)."""
+    assert _long_modules(SRC) == {}, _long_modules(SRC)
+    graph = _import_graph(SRC)
+    assert _circles(graph) == [], _circles(graph)[:3]
     assert "generators.row" not in graph["generators.cml"] and "generators.cml_slice" in graph["generators.row"]
     # the sizing draws on the layout rules below both, not on the layout or the generators
     assert "drawing" in graph["sizing"] and not {d for d in graph["sizing"] if d == "layout" or d.startswith("generators")}
+
+
+def test_module_and_circle_checks_catch_a_damaged_package(tmp_path):
+    """The same checks on a made-up package: a module of 500 lines passes, one of 501 fails; a
+    package whose two modules import each other (one through a subpackage) has a circle."""
+    pkg = tmp_path / "pkg"
+    (pkg / "sub").mkdir(parents=True)
+    (pkg / "a.py").write_text("from . import b\n" + "x = 1\n" * (MAX_MODULE_LINES - 1))
+    (pkg / "b.py").write_text("from .sub import c\n")
+    (pkg / "sub" / "c.py").write_text("from .. import d\n")
+    (pkg / "d.py").write_text("y = 2\n")
+    assert _long_modules(pkg) == {} and _circles(_import_graph(pkg)) == []
+    (pkg / "a.py").write_text((pkg / "a.py").read_text() + "z = 3\n")
+    (pkg / "d.py").write_text("from .a import x\n")
+    assert _long_modules(pkg) == {"a.py": MAX_MODULE_LINES + 1}
+    assert ["a", "b", "sub.c", "d", "a"] in _circles(_import_graph(pkg))

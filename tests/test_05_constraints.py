@@ -258,12 +258,15 @@ def test_damaged_hold_margin_fails():
 def test_liberty_named_by_corner_as_the_kit_names_its_own():
     """One corner table: the library's Liberty file is named from the corner's supply and
     temperature as the kit names its own (zeroripple_fast_1p32V_m40C.lib), and the kit Liberty the
-    spec names must be of that corner: a supply one step off, or another corner's kit file, fails."""
+    spec names must be of that corner: a supply or a temperature one printed step off either way,
+    or another corner's kit file, fails."""
     s = cs.load()
     got = {k: c["liberty"] for k, c in cs.corners(s).items()}
     assert got == {k: "zeroripple" + c["kit_liberty"].removeprefix("sg13g2_stdcell") for k, c in s["corners"].items()}
     assert got["fast"] == "zeroripple_fast_1p32V_m40C.lib" and all((REPO / "lib" / n).exists() for n in got.values())
-    for key, val in (("vdd", s["corners"]["slow"]["vdd"] + 0.01), ("kit_liberty", s["corners"]["typ"]["kit_liberty"])):
+    slow = s["corners"]["slow"]
+    for key, val in (("vdd", slow["vdd"] + 0.01), ("vdd", slow["vdd"] - 0.01), ("temp", slow["temp"] + 1),
+                     ("temp", slow["temp"] - 1), ("kit_liberty", s["corners"]["typ"]["kit_liberty"])):
         bad = dict(s, corners=dict(s["corners"], slow=dict(s["corners"]["slow"], **{key: val})))
-        with pytest.raises(cs.SpecError, match="corner slow is slow_1p.*V_125C .* name the kit's Liberty of that corner"):
+        with pytest.raises(cs.SpecError, match="corner slow is slow_1p.*V_12.C .* name the kit's Liberty of that corner"):
             cs.corners(bad)

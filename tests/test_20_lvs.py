@@ -81,18 +81,13 @@ def test_lvs_verdict_checks_every_subcircuit(tmp_path):
 
 
 def test_makefile_lists_the_library():
-    """The Makefile's cell lists are the records' (build/cells.mk from `python -m zeroripple list`),
-    and flow/config.mk takes the block's slices from the same command."""
+    """No cell list is typed into the Makefile or flow/config.mk: the Makefile includes
+    build/cells.mk (test_make_reads_its_cell_lists_from_the_records), flow/config.mk runs
+    `python -m zeroripple list lef` (test_00 checks its output)."""
     import re
-    mk = (kit.BUILD / "cells.mk").read_text()
-    cells = re.search(r"^CELLS := (.*)$", mk, re.M).group(1).split()
-    logic = re.search(r"^LOGIC := (.*)$", mk, re.M).group(1).split()
-    stated = re.search(r"^STATED := (.*)$", mk, re.M).group(1).split()
-    assert cells == list(library.CELLS) and logic == library.names(library.logic())
-    assert stated == [c.name for c in library.cells() if c.kind != "logic" and c.stated_test]
-    assert "include build/cells.mk" in (kit.REPO / "Makefile").read_text()
+    mk = (kit.REPO / "Makefile").read_text()
+    assert "include build/cells.mk" in mk and not re.search(r"^\s*(CELLS|LOGIC|STATED)\s*:?=", mk, re.M)
     assert "-m zeroripple list lef" in (kit.REPO / "flow" / "config.mk").read_text()
-    assert not re.search(r"^\s*CELLS\s*:?=", (kit.REPO / "Makefile").read_text(), re.M)
 
 
 def test_tap_with_shorted_pins_fails_its_connectivity_check(tmp_path):
@@ -115,3 +110,38 @@ def test_only_contact_of_a_node_removed_fails_lvs(tmp_path):
     r = lvs.run(bad, library.cell(cell).cdl, cell, tmp_path / "lvs")
     assert not r["clean"], r
     assert result(kit.BUILD / cell / "lvs.json")["clean"]
+
+
+def test_make_reads_its_cell_lists_from_the_records(tmp_path):
+    """What make itself sees: CELLS, LOGIC and STATED of build/cells.mk, which make rewrites from
+    the records when library.py is newer. In a copy of the sources: a fresh cells.mk naming a
+    made-up cell is what make uses; the same file older than library.py is written again from the
+    records (cml_buf_x4 back, the made-up cell gone)."""
+    import os
+    import shutil
+    import subprocess
+    from conftest import make_env
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    for name in ("Makefile", "requirements.txt", "pyproject.toml"):
+        shutil.copy2(kit.REPO / name, repo / name)
+    for name in ("src", "flow"):
+        shutil.copytree(kit.REPO / name, repo / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (repo / ".venv").symlink_to(kit.REPO / ".venv")
+    (repo / "build").mkdir()
+    printer = tmp_path / "print.mk"
+    printer.write_text("zr-print:\n\t@echo CELLS=$(CELLS)\n\t@echo LOGIC=$(LOGIC)\n\t@echo STATED=$(STATED)\n")
+
+    def seen():
+        p = subprocess.run(["make", "--no-print-directory", "-s", "-f", "Makefile", "-f", str(printer), "zr-print"],
+                           cwd=repo, env=make_env(), capture_output=True, text=True)
+        assert p.returncode == 0, p.stdout + p.stderr
+        return {k: v.split() for k, v in (ln.split("=", 1) for ln in p.stdout.splitlines() if "=" in ln)}
+    mk = repo / "build" / "cells.mk"
+    mk.write_text("CELLS := cml_planted\nLOGIC := cml_planted\nSTATED :=\n")
+    assert seen()["CELLS"] == ["cml_planted"]
+    old = (repo / "src" / "zeroripple" / "library.py").stat().st_mtime - 100
+    os.utime(mk, (old, old))
+    got = seen()
+    assert got["CELLS"] == list(library.CELLS) and got["LOGIC"] == library.names(library.logic())
+    assert got["STATED"] == library.listing("stated") and "cml_planted" not in mk.read_text()

@@ -137,3 +137,35 @@ def test_block_timing_gate_fails_at_a_shorter_period(tmp_path):
         constraints.SDC.read_text().replace(f"set clk_period {per:g}", f"set clk_period {per * 0.4:g}"))
     bad = block.signoff_sta(block.results() / "6_final.odb", "slow", tmp_path, flow_dir=flow_dir)
     assert bad["setup_wns_ns"] < 0 and not block.timing_met({"slow": bad}), bad
+
+
+def test_block_netlist_keeps_the_clock_off_data_pins():
+    """flow/zr_block.v (written from the records) drives every slice clock pin from the select-level
+    clock and no data pin from it; a copy with cml_and2's B pair moved onto the clock is caught."""
+    text = block.VERILOG.read_text()
+    assert text == block.verilog()
+    assert block.clock_on_data(text) == []
+    ck = re.search(r"u_latch \(.*\.CLK_P\((\w+)_p\)", text).group(1)
+    line = next(ln for ln in text.splitlines() if " u_and2 " in ln)
+    b = re.search(r"\.B_P\((\w+)_p\)", line).group(1)
+    bad = text.replace(line, line.replace(f"({b}_p)", f"({ck}_p)").replace(f"({b}_n)", f"({ck}_n)"))
+    faults = block.clock_on_data(bad)
+    assert faults and faults[0].startswith(f"{ck}_") and "u_and2/B_" in faults[0], faults
+
+
+def test_one_site_padding_has_its_reason_in_the_kit():
+    """flow/scripts/cml_padding.tcl pads every slice by one site because the kit's sg13g2_fill_1 has
+    a pSD shape under pSD's minimum area (PDKMaster's value) that must merge with a neighbour's,
+    while sg13g2_fill_2's smallest is above it: read from the kit's GDS, not from the comment."""
+    import klayout.db as kdb
+    from zeroripple import gds, kitcells
+    ly = kdb.Layout()
+    ly.read(str(kitcells.kit_gds()))
+    psd = gds.layer(ly, "pSD")
+    smallest = {c: min(p.area() * ly.dbu ** 2 for p in kdb.Region(ly.cell(c).begin_shapes_rec(psd)).merged().each())
+                for c in ("sg13g2_fill_1", "sg13g2_fill_2")}
+    a_min = kit.prim("pSD").min_area
+    assert smallest["sg13g2_fill_1"] < a_min <= smallest["sg13g2_fill_2"], (smallest, a_min)
+    tcl = (block.FLOW / "scripts" / "cml_padding.tcl").read_text()
+    assert re.search(r"^set_placement_padding -instances \[get_cells -of_objects \[get_nets cml_vbias\*\]\] -left 1 -right 1$",
+                     tcl, re.M)

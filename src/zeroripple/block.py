@@ -156,6 +156,25 @@ def verilog() -> str:
     return "\n".join(head + [""] + body + ["endmodule"]) + "\n"
 
 
+def clock_on_data(text: str) -> list[str]:
+    """Nets of a block netlist that reach both a slice's clock pin (a pin its topology drives
+    with the clock stream) and another slice input: a clock edge timed through a gate into a
+    latch's data (verilog() keeps them apart; the first generated netlist did not, and failed
+    hold at slow)."""
+    from . import library
+    from .topology import CLOCK
+    clocks, data = {}, {}
+    for cell, inst, conns in re.findall(r"^\s*\(\* keep \*\)\s+(\S+)\s+(\S+)\s+\((.*)\);$", text, re.M):
+        topo = library.cell(cell).topology
+        for pin, net in re.findall(r"\.(\w+)\(([^)]*)\)", conns):
+            p = topo.pin(pin)
+            if p.direction != "input" or p.use != "signal":
+                continue
+            (clocks if p.stream == CLOCK else data).setdefault(net, []).append(f"{inst}/{pin}")
+    return [f"{net}: clock pins {', '.join(clocks[net])} and data pins {', '.join(data[net])}"
+            for net in sorted(set(clocks) & set(data))]
+
+
 def flow_home() -> Path:
     h = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (h / "Makefile").exists() or not (h / "platforms" / "ihp-sg13g2").is_dir():
@@ -228,6 +247,10 @@ def count(pattern: str, text: str) -> int:
 def run() -> dict:
     """The whole block: ORFS, the net and row checks, the kit's DRC and LVS."""
     from . import drc, lvs
+    faults = clock_on_data(VERILOG.read_text())
+    if faults:
+        raise BlockError(f"{VERILOG}: a clock net reaches data pins ({'; '.join(faults)}): "
+                         f"regenerate it (make views, block.verilog)")
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)

@@ -15,13 +15,13 @@ Results: <out_dir>/<corner>/<cell>.json (default out_dir build/dc; build/ is git
 """
 from __future__ import annotations
 
-import json
 import math
 import re
 import sys
 from pathlib import Path
 
 from . import bench, extract, kit, ngspice
+from .results import write_json
 
 I_FORCE = 1e-3          # A, forced into each termination pin
 F_C = 10e6              # Hz, capacitance read-out frequency
@@ -47,8 +47,7 @@ def _inst(netlist: Path, cell: str, node: dict) -> str:
 
 def _write(out_dir: Path, corner: str, cell: str, data: dict) -> Path:
     p = Path(out_dir) / corner / f"{cell}.json"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(data, indent=1, sort_keys=True))
+    write_json(p, data)
     return p
 
 

@@ -10,13 +10,13 @@ a rate passes with zero bit errors).
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 
 from . import bench, extract, kit, measure, ngspice, prbs
 from . import topology as T
+from .results import write_json
 from .topology import CLOCK, model
 
 # kit cell -> (the topology whose bench it runs, {kit input pin: (the slice's input it plays,
@@ -233,5 +233,5 @@ def run_corner(corner: str) -> dict:
                 break
             best = r
         d["max_rate_gbps"] = best
-        (out / corner / f"{cell}.json").write_text(json.dumps(d, indent=1, sort_keys=True))
+        write_json(out / corner / f"{cell}.json", d)
     return res

@@ -139,7 +139,10 @@ class SliceLayout:
         self.m2.append((x, y0, y1, net))
         self.rect("Metal2", net, x - r.mx_w / 2, y0, x + r.mx_w / 2, y1)
 
-    def lane(self, net: str, track: int, xa: float, xb: float):
+    def lane_span(self, net: str, track: int, xa: float, xb: float) -> tuple[float, float]:
+        """The x extent of a Metal3 lane of `net` on `track` joining xa and xb: the Via2 landing
+        enclosure at both ends, at least Metal3's minimum area, on the grid. A rail track is kept
+        for the power grid's vias (LayoutError)."""
         r = self.r
         y = self.f.m3_track_y(track)
         if any(abs(y - ry) < 1e-6 for ry, _ in self.f.rail_ys()):
@@ -149,7 +152,10 @@ class SliceLayout:
         if x1 - x0 < r.mx_area / r.mx_w:
             c = (x0 + x1) / 2
             x0, x1 = c - r.mx_area / r.mx_w / 2, c + r.mx_area / r.mx_w / 2
-        x0, x1 = _on_grid(x0, up=False), _on_grid(x1)
+        return _on_grid(x0, up=False), _on_grid(x1)
+
+    def lane(self, net: str, track: int, xa: float, xb: float):
+        x0, x1 = self.lane_span(net, track, xa, xb)
         if track in self.m3:
             a, b, n = self.m3[track]
             if n != net:

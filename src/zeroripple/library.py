@@ -14,7 +14,6 @@ from . import topology as T
 from .record import Cell, CellError, KINDS
 from .spec import Cml2CmosSpec, DecapSpec, ReplicaSpec, SliceSpec, TermSpec
 
-TABLE_RATE = 2.5      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 # the Liberty's load index: a cell's bench load times each of these (one bench per step)
 LOAD_STEPS = (0.5, 1.0, 2.0)
 
@@ -81,7 +80,8 @@ RECORDS = (
     Cell("cmos2cml", "logic", T.CMOS2CML, "cml:CmlCmos2Cml",
          SliceSpec(pair_w=16e-6, pair_nf=16, ref_w=9e-6, ref_nf=6, ref_drop=0.18, r_load_ohm=1485.0,
                    r_load_p_ohm=1788.0), _BUF),
-    Cell("cml_tap", "support", T.TAP, "tap:CmlTap"),
+    Cell("cml_tap", "support", T.TAP, "tap:CmlTap", summary=(
+        "Tap/end slice: substrate ties on the VSS rails, n-well ties on the VDD rails, no devices.")),
     Cell("cml_tail_mirror", "support", T.MIRROR, "mirror:CmlTailMirror", MIRROR, stated_test="bias", summary=(
         "The library's tail bias: a reference current into IREF through a diode of the tails' own "
         "density (20 x 1.5/0.2 um per 150 uA); its gate node reaches the Metal3 bias track through a "

@@ -21,8 +21,11 @@ from __future__ import annotations
 import importlib
 from dataclasses import dataclass
 
+from .bench import CLOAD
 from .kit import BUILD, REPO
 from .topology import Topology
+
+TABLE_RATE = 2.5      # Gbit/s, the rate of the typ/slow tables (every cell passes it at slow)
 
 KINDS = ("logic", "support", "row")
 # the bench of each stated test: bias_bench, dc_bench (term, decap), cml2cmos_bench, replica_bench
@@ -43,8 +46,8 @@ class Cell:
     generator: str
     spec: object = None
     nearest_kit: str | None = None
-    table_rate: float = 2.5
-    bench_load: float = 10e-15
+    table_rate: float = TABLE_RATE
+    bench_load: float = CLOAD         # bench.py's default output load
     summary: str = ""
     stated_test: str | None = None
 
@@ -96,10 +99,26 @@ class Cell:
     def clocked(self) -> bool:
         return self.topology.clocked
 
+    def cdl_port_faults(self, cdl=None) -> list[str]:
+        """Where the hand CDL's .SUBCKT ports differ from the topology's pins (names and order):
+        the port list is declared once, in the topology; the CDL must agree."""
+        from .bench import parse_subckt
+        ports, _ = parse_subckt(cdl or self.cdl, self.name)
+        if ports == self.topology.ports:
+            return []
+        return [f"{self.name}: the CDL's ports {' '.join(ports)} are not its topology's "
+                f"{' '.join(self.topology.ports)} (topology.py {self.topology.name})"]
+
     def generator_class(self):
         mod, _, cls = self.generator.partition(":")
+        name = f"{__package__}.generators.{mod}"
         try:
-            return getattr(importlib.import_module(f".generators.{mod}", __package__), cls)
-        except (ImportError, AttributeError):
+            module = importlib.import_module(name)
+        except ModuleNotFoundError as e:
+            if e.name != name:          # the module is there, something it imports is not
+                raise
+            module = None
+        if not hasattr(module, cls):
             raise CellError(f"{self.name}: generator {self.generator} not found under zeroripple/generators/: "
-                            f"name a module and a class there") from None
+                            f"name a module and a class there")
+        return getattr(module, cls)

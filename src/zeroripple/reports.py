@@ -287,7 +287,12 @@ def demo_md() -> list[str]:
 
 
 def dc_md(rec) -> list[str]:
-    """The stated DC test of a slice without logic, per corner."""
+    """The stated DC test of a slice without logic, per corner; for a slice without devices the
+    stated check its LVS stage runs instead (stages.stage_lvs)."""
+    from . import lvs
+    if not lvs.cdl_devices(rec.cdl):
+        return ["Stated check instead of a function test: kit DRC zero, no device extracted, every pin",
+                "label on its own net (zeroripple.lvs.deviceless_check)."]
     if rec.stated_test == "demo":
         return demo_md()
     if rec.stated_test == "term":

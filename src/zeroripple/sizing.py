@@ -22,7 +22,7 @@ from dataclasses import replace
 from . import bench, kit, ngspice
 from . import topology as T
 from .drawing import max_load_length
-from .spec import SliceSpec, SpecError
+from .spec import SliceSpec, SpecError, um
 from .topology import Topology
 
 MARGIN = 0.050          # V, required Vds - Vdsat of every conducting stack device
@@ -73,6 +73,11 @@ def res_value(l: float, w: float, load: str = "rppd", corner: str = "res_typ") -
     return m["rsh"] * l / (w + m["dw"]) + 2 * m["rz"] / w
 
 
+def _max_segment(spec: SliceSpec) -> float:
+    """The longest segment [m] of the spec's resistor the frame's resistor band holds."""
+    return max_load_length(spec.load, um(spec.res_w)) * 1e-6
+
+
 def segments(r: float, w: float, load: str, max_l: float) -> tuple[int, float]:
     """Fewest series segments of one load that each fit max_l [m]: (n, drawn length of each)."""
     for n in range(1, 9):
@@ -90,7 +95,7 @@ def size(spec: SliceSpec, topology: Topology) -> dict:
     (each with its own two ends), so each segment is sized for R/n."""
     topology = _topo(topology)
     r = spec.r_load
-    nseg, l = segments(r, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+    nseg, l = segments(r, spec.res_w, spec.load, _max_segment(spec))
     vdd = spec.vdd
     budget = {"vdd": vdd,
               "load_drop": spec.swing,
@@ -108,12 +113,12 @@ def size(spec: SliceSpec, topology: Topology) -> dict:
         # the reference branch: its sink carries i_tail in the ratio of the widths
         r_ref = spec.ref_drop / (spec.i_tail * spec.ref_w / spec.tail_w)
         nref, lref = segments(r_ref, spec.res_w, spec.load,
-                              max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+                              _max_segment(spec))
         budget.update(ref_r=r_ref, ref_segments=nref, ref_l=lref)
     if spec.out_shift:
         # the shift resistor: its drop moves both output levels (and the output common mode)
         nsh, lsh = segments(spec.r_shift, spec.res_w, spec.load,
-                            max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+                            _max_segment(spec))
         budget.update(out_high=vdd - spec.out_shift, out_low=vdd - spec.out_shift - spec.swing,
                       data_in_cm=vdd - spec.swing / 2 - spec.in_shift, shift_r=spec.r_shift,
                       shift_segments=nsh, shift_l=lsh)
@@ -121,7 +126,7 @@ def size(spec: SliceSpec, topology: Topology) -> dict:
     nseg_p, l_p = nseg, l
     if spec.r_load_p_ohm:
         nseg_p, l_p = segments(spec.r_load_p_ohm, spec.res_w, spec.load,
-                               max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+                               _max_segment(spec))
     return {"topology": topology.name, "i_tail": spec.i_tail, "swing": spec.swing,
             "r_load": r, "res_w": spec.res_w, "res_l": l, "res_segments": nseg,
             "res_l_p": l_p, "res_segments_p": nseg_p,
@@ -136,7 +141,7 @@ FILTER_OHM = 5000.0     # cml_tail_mirror gate-node filter: with its ~0.1 pF MOS
 def size_mirror(spec: SliceSpec, r_filter: float = FILTER_OHM) -> dict:
     """cml_tail_mirror: the diode is the tail device of the spec (the library's one tail
     density), the filter resistor r_filter in as few series segments as the top band holds."""
-    n, l = segments(r_filter, spec.res_w, spec.load, max_load_length(spec.load, spec.res_w * 1e6) * 1e-6)
+    n, l = segments(r_filter, spec.res_w, spec.load, _max_segment(spec))
     return {"topology": "mirror", "res_l": 0.0, "res_segments": 0, "filter_segments": n, "filter_l": l,
             "filter_r_drawn": n * res_value(l, spec.res_w, spec.load), "i_ref": spec.i_tail}
 

@@ -253,7 +253,6 @@ def stage_kit_array() -> dict:
 def _views(check_only: bool) -> dict[Path, str]:
     """Every committed view, report and generated flow file, from build/ results: {path: text}."""
     from . import bench, block, constraints, reports, tables, targets, views
-    from . import topology as T
     written: dict[Path, str] = {}
     cells_lib = {c: [] for c in CORNERS_ALL}
     macros = []
@@ -269,13 +268,13 @@ def _views(check_only: bool) -> dict[Path, str]:
                     cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], support=True,
                                                   arcs=results.support_arcs(rec, corner),
                                                   max_cap_pf=results.max_capacitance_pf(rec, corner)))
-            if topo is not T.TAP:      # no logic, but a module for the block netlists
-                ports = bench.parse_subckt(rec.cdl, cell)[0]
-                d = {}
-                if rec.stated_test == "demo":   # the demonstrator's clock-to-Z, extracted, at typ
-                    dz = results.demo("typ")["rates"][f"{rec.table_rate:g}"]["clk_to_z_ps"]
-                    d = {(a.pin, a.out): (dz, dz) for a in topo.arcs}
-                written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(rec, ports, d)
+            # no logic, but a module for the block netlists
+            ports = bench.parse_subckt(rec.cdl, cell)[0]
+            d = {}
+            if rec.stated_test == "demo":   # the demonstrator's clock-to-Z, extracted, at typ
+                dz = results.demo("typ")["rates"][f"{rec.table_rate:g}"]["clk_to_z_ps"]
+                d = {(a.pin, a.out): (dz, dz) for a in topo.arcs}
+            written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(rec, ports, d)
             continue
         ports = bench.parse_subckt(rec.cdl, cell)[0]
         d = results.arc_delay(topo, results.char("typ", rec))

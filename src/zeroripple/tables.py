@@ -78,14 +78,8 @@ def cell_md(rec, rs: list[dict], lay: dict, extra=()) -> str:
     cell, topo, spec = rec.name, rec.topology, rec.spec
     lines = [f"# {cell}", ""]
     lines.append(f"Slice {lay['width']:.2f} x {lay['height']:.2f} um ({lay['area']:.2f} um2). "
-                 f"Views beside this file: {cell}.cdl (hand), {cell}.lef"
-                 + ("" if topo is T.TAP else f", {cell}.v") + ".")
+                 f"Views beside this file: {cell}.cdl (hand), {cell}.lef, {cell}.v.")
     lines.append("")
-    if topo is T.TAP:
-        lines += ["Tap/end slice: substrate ties on the VSS rails, n-well ties on the VDD rails, no devices.",
-                  "Stated check instead of a function test: kit DRC zero, no device extracted, every pin",
-                  "label on its own net (zeroripple.lvs.deviceless_check).", ""]
-        return "\n".join(lines)
     if rec.kind != "logic":
         lines += [rec.summary, ""] + list(extra) + [""]
         return "\n".join(lines)

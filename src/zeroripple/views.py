@@ -234,7 +234,7 @@ def liberty(corner: str, cells: list[dict]) -> str:
     from . import bench, constraints
     c = kit.CORNERS[corner]
     h = constraints.liberty_header(corner)
-    out = [f"library (zeroripple_{corner}) {{",
+    out = [f"library ({constraints.LIBRARY}_{corner}) {{",
            # where the tables come from (flow/constraints.toml): the kit's model sections and the
            # extraction style the benches ran on
            f'  comment : "zeroripple {corner}: mos {h["mos"]}; res {h["res"]}; '

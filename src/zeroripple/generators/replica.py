@@ -172,15 +172,7 @@ class CmlBiasReplica(CmlSlice):
         """A Metal3 lane segment; several nets may share a track when their segments are a
         Metal3 space apart (segments of one net on one track merge)."""
         r = self.r
-        y = self.f.m3_track_y(track)
-        if any(abs(y - ry) < 1e-6 for ry, _ in self.f.rail_ys()):
-            raise LayoutError(f"{self.name}: lane {net} on rail track {track} (kept for power vias)")
-        x0 = min(xa, xb) - (r.v2_w / 2 + r.v2_enc_hi)
-        x1 = max(xa, xb) + (r.v2_w / 2 + r.v2_enc_hi)
-        if x1 - x0 < r.mx_area / r.mx_w:
-            c = (x0 + x1) / 2
-            x0, x1 = c - r.mx_area / r.mx_w / 2, c + r.mx_area / r.mx_w / 2
-        x0, x1 = _on_grid(x0, up=False), _on_grid(x1)
+        x0, x1 = self.lane_span(net, track, xa, xb)
         segs = self.m3.setdefault(track, [])
         mine = [s for s in segs if s[2] == net]
         for s in mine:

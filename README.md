@@ -97,7 +97,7 @@ prints its elapsed time when it ends.
 | cml_sf_cp | cml_sf with a MOS peaking capacitor across each follower's gate and source | cdl, lef, v, md |
 | cmos2cml | CMOS in (0 V / VDD from a kit cell) against a reference branch's VREF: a CML pair out | cdl, lef, v, md |
 | cml2cmos | CML to CMOS: pair over a tail with a PMOS mirror load, two inverters; drives kit cells | cdl, lef, v, md |
-| cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, md |
+| cml_tap | tap/end slice: substrate and n-well ties on the rails | cdl, lef, v, md |
 | cml_tail_mirror | the bias: reference current into IREF, a diode of the tails' density, an rppd/MOS-C filter onto the bias track | cdl, lef, v, md |
 | cml_bias_replica | the bias from a replica half-circuit: swing held across corners (spread 6.6 mV vs 18.3 mV with the mirror) | cdl, lef, v, md |
 | cml_term50 | 50-ohm rppd termination to VDD per rail | cdl, lef, v, md |
