@@ -32,14 +32,14 @@ GDS_SRC := $(foreach f,library record topology frame drawing layout gds kit spec
 # what the benches' results depend on besides the netlists (the bench, simulation and
 # measurement modules and the stages; the views' writers are left out: a clean build, as CI
 # runs, always runs every bench)
-BENCH_SRC := $(foreach f,bench measure ngspice prbs timing dc_bench bias_bench kitcells demo_bench replica_bench \
+BENCH_SRC := $(foreach f,bench measure ngspice prbs timing arcs edge_plan dc_bench bias_bench kitcells demo_bench replica_bench \
                cml2cmos_bench sizing library record topology spec kit stages,$(M)/$(f).py)
 
 build/cells.mk: $(M)/library.py $(M)/record.py $(M)/topology.py | $(VENV)/stamp
 	@mkdir -p build
 	$(PY) -m zeroripple list --make > $@.tmp && mv $@.tmp $@
 
-.PHONY: all help venv lib gds drc lvs pex char sweep timing dc kit demo block resim link plots corners views array \
+.PHONY: all help venv lib gds drc lvs pex char arcs sweep timing dc kit demo block resim link plots corners views array \
         test unmet release clean tools
 all: lib ## the main job (make lib)
 
@@ -96,6 +96,9 @@ build/char/pex/%/done: $(PEX) $(BENCH_SRC)
 build/sweep/pex/%/done: build/char/pex/%/done $(PEX) $(BENCH_SRC)
 	@echo "[sweep] $* ..."; $(PY) -m zeroripple sweep $* && touch $@
 
+build/arcs/pex/%/done: $(PEX) $(BENCH_SRC) flow/constraints.toml
+	@echo "[arcs] $* ..."; $(PY) -m zeroripple arcs $* && touch $@
+
 build/timing/pex/%/done: $(PEX) $(BENCH_SRC)
 	@echo "[timing] $* ..."; $(PY) -m zeroripple timing $* && touch $@
 
@@ -119,6 +122,7 @@ build/kit/%/done: $(BENCH_SRC) | $(VENV)/stamp tools
 	@echo "[kit] $* ..."; $(PY) -m zeroripple kit $* && touch $@
 
 char: $(foreach k,$(CORNERS),build/char/pex/$(k)/done) ## PRBS7 tables of every logic cell at every corner
+arcs: $(foreach k,$(CORNERS),build/arcs/pex/$(k)/done) ## every arc on its own: the Liberty's 2-D tables and pin capacitances
 kit: $(foreach k,$(CORNERS),build/kit/$(k)/done) ## the kit's buf_1, mux2_1, dfrbp_1 on the slices' benches
 plots: char kit ## eye and IDD(t) of each slice beside its kit cell (PNG in build/plots/)
 	$(PY) -m zeroripple.plots
@@ -126,7 +130,7 @@ dc: $(foreach k,$(CORNERS),build/dc/$(k)/done) ## stated DC tests: bias, termina
 demo: build/demo/typ/done build/demo/slow/done ## the 2:1 MUX demonstrator, extracted, at typ and slow
 timing: $(foreach k,$(CORNERS),build/timing/pex/$(k)/done) ## set-up, hold and the flip-flop's divide-by-2 rate
 sweep: $(foreach k,$(CORNERS),build/sweep/pex/$(k)/done) ## maximum PRBS7 rate of every logic cell
-corners: char sweep timing kit ## every table at every corner (typ, slow, fast)
+corners: char arcs sweep timing kit ## every table at every corner (typ, slow, fast)
 
 # ---------------------------------------------------------------- the slices in a real block
 # flow/zr_block.v through OpenROAD-flow-scripts ($$FLOW_HOME), the kit's DRC and LVS on its GDS
@@ -136,13 +140,13 @@ build/block/done: $(foreach c,$(CELLS),build/$(c)/$(c).gds) $(wildcard flow/* fl
 block: build/block/done ## flow/zr_block.v through ORFS, the kit's DRC/LVS, timed at every corner
 
 # ---------------------------------------------------------------- views and tables (committed)
-views: char sweep timing dc kit demo drc lvs ## write the committed views, tables, reports, SDC and corners.tcl
+views: char arcs sweep timing dc kit demo drc lvs ## write the committed views, tables, reports, SDC and corners.tcl
 	$(PY) -m zeroripple views
 
 # views first (the block reads the library's LEF and Liberty), then the block, then the views
 # again (reports/block.md from the block's result)
 lib: ## the main job: every cell from source -> DRC/LVS -> extraction -> tables and views
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit demo link
+	$(MAKE) -j$(NPROC) drc lvs char arcs sweep timing dc kit demo link
 	$(MAKE) views
 	$(MAKE) block
 	$(MAKE) views
@@ -150,7 +154,7 @@ lib: ## the main job: every cell from source -> DRC/LVS -> extraction -> tables 
 
 # ---------------------------------------------------------------- tests (CI: .ci/run)
 test: | $(VENV)/stamp tools ## rebuild and run every check (CI runs exactly this through .ci/run)
-	$(MAKE) -j$(NPROC) drc lvs char sweep timing dc kit demo block resim link
+	$(MAKE) -j$(NPROC) drc lvs char arcs sweep timing dc kit demo block resim link
 	$(PY) -m pytest -q -n $(NPROC) tests
 
 # the one list of figures not yet met (flow/targets.toml against the build's results)

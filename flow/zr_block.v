@@ -29,7 +29,7 @@ module zr_block (clk, d_in, rst_n, cml_iref, cml_iref_r, q_out, z_out);
   (* keep *) cml_and2         u_and2 (.A_P(cml_buf_x4_p), .A_N(cml_buf_x4_n), .B_P(cml_buf_x2_p), .B_N(cml_buf_x2_n), .Z_P(cml_and2_p), .Z_N(cml_and2_n), .VBIAS(cml_vbias));
   (* keep *) cml_xor2         u_xor2 (.A_P(cml_and2_p), .A_N(cml_and2_n), .B_P(cml_buf_x4_p), .B_N(cml_buf_x4_n), .Z_P(cml_xor2_p), .Z_N(cml_xor2_n), .VBIAS(cml_vbias));
   (* keep *) cml_sel2         u_sel2 (.D0_P(cml_xor2_p), .D0_N(cml_xor2_n), .D1_P(cml_and2_p), .D1_N(cml_and2_n), .S_P(cml_and2_p), .S_N(cml_and2_n), .Z_P(cml_sel2_p), .Z_N(cml_sel2_n), .VBIAS(cml_vbias));
-  (* keep *) cml_latch        u_latch (.D_P(cml_sel2_p), .D_N(cml_sel2_n), .CLK_P(cml_buf_ls2_p), .CLK_N(cml_buf_ls2_n), .Q_P(cml_latch_p), .Q_N(cml_latch_n), .VBIAS(cml_vbias));
+  (* keep *) cml_latch        u_latch (.D_P(cml_sel2_p), .D_N(cml_sel2_n), .CLK_P(cml_buf_ls2_n), .CLK_N(cml_buf_ls2_p), .Q_P(cml_latch_p), .Q_N(cml_latch_n), .VBIAS(cml_vbias));
   (* keep *) cml_dff          u_dff (.D_P(cml_latch_p), .D_N(cml_latch_n), .CLK_P(cml_buf_ls2_p), .CLK_N(cml_buf_ls2_n), .Q_P(cml_dff_p), .Q_N(cml_dff_n), .VBIAS(cml_vbias));
   (* keep *) cml_sf           u_sf (.A_P(cml_dff_p), .A_N(cml_dff_n), .Z_P(cml_sf_p), .Z_N(cml_sf_n), .VBIAS(cml_vbias));
   (* keep *) cml_sf_cp        u_sf_cp (.A_P(cml_sf_p), .A_N(cml_sf_n), .Z_P(cml_sf_cp_p), .Z_N(cml_sf_cp_n), .VBIAS(cml_vbias));

@@ -216,18 +216,74 @@ def tail_strap_contact(cell: str) -> tuple[float, float]:
     return s.mt.strap_x, s.gate_pad_y(s.mt)
 
 
-def liberty_delay_scaled(text: str, cell: str, rel: str, pin: str, factor: float) -> str:
-    """The Liberty text with the cell_rise of one arc (cell, related pin -> pin) scaled by
-    `factor` at every load (a Liberty whose delay no longer comes from the layout)."""
+def _liberty_groups(text: str, cell: str, pin: str, rel: str):
+    """(start, end) spans of every timing group of (cell, output pin, related pin) in the text."""
     import re
-    block = re.search(rf"  cell \({re.escape(cell)}\) {{.*?\n  }}\n", text, re.S).group(0)
-    pblock = re.search(rf"    pin \({re.escape(pin)}\) {{.*?\n    }}\n", block, re.S).group(0)
-    arc = re.search(rf'      timing \(\) {{\n        related_pin : "{re.escape(rel)}" ;\n.*?\n      }}\n', pblock, re.S).group(0)
-    line = re.search(r"        cell_rise .*", arc).group(0)
-    vals = re.search(r'values \("([^"]+)"\)', line)
-    new_vals = ", ".join(f"{float(v) * factor:.5f}" for v in vals.group(1).split(","))
-    new_arc = arc.replace(line, line.replace(vals.group(1), new_vals))
-    return text.replace(block, block.replace(pblock, pblock.replace(arc, new_arc)))
+    cm = re.search(rf"^  cell \({re.escape(cell)}\) {{\n.*?^  }}\n", text, re.S | re.M)
+    pm = re.search(rf"^    pin \({re.escape(pin)}\) {{\n.*?^    }}\n", cm.group(0), re.S | re.M)
+    base = cm.start() + pm.start()
+    spans = []
+    for g in re.finditer(r"^      timing \(\) {\n.*?^      }\n", pm.group(0), re.S | re.M):
+        if f'related_pin : "{rel}" ;' in g.group(0):
+            spans.append((base + g.start(), base + g.end()))
+    if not spans:
+        raise ValueError(f"no timing group {cell}/{pin} from {rel}")
+    return spans
+
+
+def _table_span(group: str, kind: str):
+    import re
+    m = re.search(rf"^        {kind} \(\w+\) {{\n.*?^        }}\n", group, re.S | re.M)
+    if not m:
+        raise ValueError(f"no {kind} table in the group")
+    return m.start(), m.end()
+
+
+def liberty_table_scaled(text: str, cell: str, pin: str, rel: str, kind: str, factor: float) -> str:
+    """The Liberty text with one table kind (cell_rise, ...) of every timing group of (cell,
+    output pin, related pin) scaled by `factor` at every point (a Liberty whose delay no longer
+    comes from the layout)."""
+    import re
+    out = text
+    for a, b in reversed(_liberty_groups(text, cell, pin, rel)):
+        g = out[a:b]
+        ta, tb = _table_span(g, kind)
+        tab = g[ta:tb]
+        vals = re.search(r"values \((.*?)\) ;", tab, re.S)
+        new = re.sub(r"-?\d+\.\d+", lambda m: f"{float(m.group(0)) * factor:.5f}", vals.group(1))
+        tab2 = tab[:vals.start(1)] + new + tab[vals.end(1):]
+        out = out[:a] + g[:ta] + tab2 + g[tb:] + out[b:]
+    return out
+
+
+def liberty_table_copied(text: str, cell: str, pin: str, rel: str, src: str, dst: str) -> str:
+    """The Liberty text with one table kind's values (cell_fall, ...) of the first timing group of
+    (cell, output pin, related pin) replaced by another's (cell_rise): a pair copied, not measured."""
+    import re
+    a, b = _liberty_groups(text, cell, pin, rel)[0]
+    g = text[a:b]
+    vs = re.search(r"values \((.*?)\) ;", g[slice(*_table_span(g, src))], re.S).group(1)
+    da, db = _table_span(g, dst)
+    vd = re.search(r"values \((.*?)\) ;", g[da:db], re.S).group(1)
+    return text[:a] + g[:da] + g[da:db].replace(vd, vs) + g[db:] + text[b:]
+
+
+def liberty_tables_swapped(text: str, cell: str, pin: str, rel: str, kind_a: str, kind_b: str) -> str:
+    """The Liberty text with two table kinds (cell_rise and cell_fall, ...) of every timing group
+    of (cell, output pin, related pin) swapped."""
+    import re
+    out = text
+    for a, b in reversed(_liberty_groups(text, cell, pin, rel)):
+        g = out[a:b]
+        va = re.search(r"values \((.*?)\) ;", g[slice(*_table_span(g, kind_a))], re.S).group(1)
+        vb = re.search(r"values \((.*?)\) ;", g[slice(*_table_span(g, kind_b))], re.S).group(1)
+        sa, sb = _table_span(g, kind_a), _table_span(g, kind_b)
+        ta = g[sa[0]:sa[1]].replace(va, vb)
+        tb = g[sb[0]:sb[1]].replace(vb, va)
+        parts = sorted([(sa, ta), (sb, tb)])
+        g2 = g[:parts[0][0][0]] + parts[0][1] + g[parts[0][0][1]:parts[1][0][0]] + parts[1][1] + g[parts[1][0][1]:]
+        out = out[:a] + g2 + out[b:]
+    return out
 
 
 def pin_column_to_edge(src: Path, cell: str, dst: Path, gap: float) -> Path:

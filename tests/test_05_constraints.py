@@ -113,6 +113,8 @@ def test_limits_agree_with_their_reasons():
     lim = cs.load()["liberty"]
     bit_ns = 1.0 / min(library.cell(c).table_rate for c in library.names(library.logic()))
     assert lim["max_transition"] == pytest.approx(bit_ns) and lim["default_max_transition"] == pytest.approx(bit_ns)
+    # the tables' transition index runs past the limit (test_60 checks it covers the outputs)
+    assert max(lim["transition_index"]) > lim["max_transition"]
     for k, d in cs.load()["derate"].items():
         assert (d["early"], d["late"]) == pytest.approx((1 - resim.TOLERANCE, 1 + resim.TOLERANCE)), k
 
@@ -178,8 +180,14 @@ def test_damaged_liberty_limits_fail(corner):
             (f"max_capacitance : {caps['cml_buf_x1']:.5f} ;", f"max_capacitance : {caps['cml_buf_x1'] + 1e-5:.5f} ;",
              "max_capacitance"),
             (f"nom_voltage : {cs.corners()[corner]['vdd']:g} ;", f"nom_voltage : {cs.corners()[corner]['vdd'] + 0.01:g} ;",
-             "nom_voltage")):
-        i = text.find(f"cell (cml_buf_x1)") if what in ("max_transition", "max_capacitance") else 0
+             "nom_voltage"),
+            # a table's input-transition index and load index one printed step off the spec's
+            (f'index_1 ("{lim["transition_index"][0]:.5f}', f'index_1 ("{lim["transition_index"][0] + 1e-5:.5f}',
+             "index_1"),
+            (f'index_2 ("{caps["cml_buf_x1"] * min(lim["load_index_of_bench_load"]) / max(lim["load_index_of_bench_load"]):.5f}',
+             f'index_2 ("{caps["cml_buf_x1"] * min(lim["load_index_of_bench_load"]) / max(lim["load_index_of_bench_load"]) + 1e-5:.5f}',
+             "index_2")):
+        i = text.find(f"cell (cml_buf_x1)") if what in ("max_transition", "max_capacitance", "index_1", "index_2") else 0
         j = text.index(old, i)
         bad = text[:j] + new + text[j + len(old):]
         assert any(what in f for f in cs.liberty_faults(bad, corner, caps)), what

@@ -1,10 +1,12 @@
-"""Level 5.8: one timing arc per cell re-simulated on the extracted netlist with a stimulus of
-its own (resim.py) lies within 10 % of the committed Liberty's value for that arc at typ; a
-copy of the Liberty with that delay halved fails the same check."""
+"""Level 5.8: one timing arc per cell (its slowest) re-simulated on the extracted netlist with a
+PRBS7 stimulus and a measurement of its own (resim.py) lies within 10 % of the committed Liberty's
+cell_rise and cell_fall at typ; copies of the Liberty with that arc's cell_rise or cell_fall
+halved or doubled, or its rise and fall swapped, fail the same check."""
 import pytest
 
 from conftest import result
-from zeroripple import kit, library, resim, views
+from damage import liberty_table_scaled, liberty_tables_swapped
+from zeroripple import kit, library, liberty, resim
 
 LIB = kit.REPO / "lib" / kit.CORNERS[resim.CORNER]["liberty"]
 
@@ -14,7 +16,14 @@ def _resim():
 
 
 def test_every_logic_cell_resimulated():
-    assert set(_resim()) == set(library.names(library.logic()))
+    """Every logic cell, its slowest arc in the committed Liberty, both output edges timed at
+    least MIN_EDGES times."""
+    r = _resim()
+    assert set(r) == set(library.names(library.logic()))
+    text = LIB.read_text()
+    for cell, m in r.items():
+        assert (m["pin"], m["out"], m["when"]) == resim.arc_of(library.cell(cell), text)
+    assert all(min(n.values()) >= resim.MIN_EDGES for n in resim.checked(r).values()), resim.checked(r)
 
 
 def test_resimulated_arcs_match_the_liberty():
@@ -22,14 +31,41 @@ def test_resimulated_arcs_match_the_liberty():
     assert bad == [], bad
 
 
+def _arc(cell):
+    m = _resim()[cell]
+    return m["pin"], m["out"]
+
+
 @pytest.mark.parametrize("cell", ["cml_buf_x1", "cml_sel2", "cml_dff"])
-def test_halved_liberty_delay_is_caught(cell):
-    from damage import liberty_delay_scaled
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_scaled_liberty_delay_is_caught(cell, factor):
     text = LIB.read_text()
-    a, z = resim.arc_of(library.cell(cell).topology)
-    halved = liberty_delay_scaled(text, cell, a, z, 0.5)
-    before, after = views.liberty_delays(text)[(cell, a, z)], views.liberty_delays(halved)[(cell, a, z)]
-    assert all(after[k] == pytest.approx(before[k] / 2, abs=1e-5) for k in before)
-    fails = resim.failures(halved, {cell: _resim()[cell]})
-    assert fails and cell in fails[0]
+    a, z = _arc(cell)
+    for kind in ("cell_rise", "cell_fall"):
+        bad = liberty_table_scaled(text, cell, z, a, kind, factor)
+        t0, t1 = liberty.tables(text), liberty.tables(bad)
+        keys = [k for k in t0 if k[:3] == (cell, z, a) and k[5] == kind]
+        assert keys and all(t1[k]["values"] != t0[k]["values"] for k in keys)
+        fails = resim.failures(bad, {cell: _resim()[cell]})
+        assert fails and all(cell in f for f in fails), (kind, factor, fails)
     assert resim.failures(text, {cell: _resim()[cell]}) == []
+
+
+def test_swapped_rise_and_fall_are_caught_where_they_differ():
+    """A Liberty with an arc's cell_rise and cell_fall swapped fails wherever the two differ by
+    more than twice the tolerance at the re-simulated point (the clocked cells' clock-to-Q)."""
+    text = LIB.read_text()
+    tabs = liberty.tables(text)
+    caught = 0
+    for cell in library.names(library.logic()):
+        a, z = _arc(cell)
+        m = _resim()[cell]
+        key = next(k for k in tabs if k[:4] == (cell, z, a, m["when"]) and k[5] == "cell_rise")
+        r = liberty.lookup(tabs[key], m["transition"] * 1e9, m["load"] * 1e12)
+        f = liberty.lookup(tabs[key[:5] + ("cell_fall",)], m["transition"] * 1e9, m["load"] * 1e12)
+        if abs(r / f - 1) <= 2 * resim.TOLERANCE:
+            continue
+        swapped = liberty_tables_swapped(text, cell, z, a, "cell_rise", "cell_fall")
+        assert resim.failures(swapped, {cell: m}), cell
+        caught += 1
+    assert caught >= 1          # at least one arc of the library has rise and fall that far apart

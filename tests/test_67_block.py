@@ -141,11 +141,15 @@ def test_block_timing_gate_fails_at_a_shorter_period(tmp_path):
 
 def test_block_netlist_keeps_the_clock_off_data_pins():
     """flow/zr_block.v (written from the records) drives every slice clock pin from the select-level
-    clock and no data pin from it; a copy with cml_and2's B pair moved onto the clock is caught."""
+    clock (the latch's on its other phase) and no data pin from it; a copy with cml_and2's B pair
+    moved onto the clock is caught."""
     text = block.VERILOG.read_text()
     assert text == block.verilog()
     assert block.clock_on_data(text) == []
-    ck = re.search(r"u_latch \(.*\.CLK_P\((\w+)_p\)", text).group(1)
+    ck, ph = re.search(r"u_latch \(.*\.CLK_P\((\w+)_([pn])\)", text).groups()
+    # the latch on the clock's other phase (open while the flip-flop's edge is far): its CLK_P on
+    # the clock's _N rail, the flip-flop's on the _P rail
+    assert ph == "n" and re.search(rf"u_dff \(.*\.CLK_P\({ck}_p\)", text)
     line = next(ln for ln in text.splitlines() if " u_and2 " in ln)
     b = re.search(r"\.B_P\((\w+)_p\)", line).group(1)
     bad = text.replace(line, line.replace(f"({b}_p)", f"({ck}_p)").replace(f"({b}_n)", f"({ck}_n)"))

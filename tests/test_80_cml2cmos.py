@@ -66,9 +66,14 @@ def test_frame():
     for y, _ in f.rail_ys():
         band = kdb.Region(kdb.DBox(0, y - f.rail_w / 2, c.width, y + f.rail_w / 2).to_itype(ly.dbu))
         assert (band - m1).is_empty(), f"rail at y={y} not full width"
-    nw = kdb.Region(top.begin_shapes_rec(zgds.layer(ly, "NWell"))).bbox().to_dtype(ly.dbu)
+    # its PMOS well, inset from both edges around the middle VDD rail; and the frame's well across
+    # the top VDD rail, past both edges as the kit's cells draw it (layout.draw_rail_well)
+    wells = [p.bbox().to_dtype(ly.dbu) for p in kdb.Region(top.begin_shapes_rec(zgds.layer(ly, "NWell"))).merged().each()]
+    nw = next(b for b in wells if b.top < 2 * f.row_h)
     assert nw.left >= c.well_inset() - 1e-6 and nw.right <= c.width - c.well_inset() + 1e-6
     assert 0 < nw.bottom < f.row_h < nw.top < 2 * f.row_h
+    rail = next(b for b in wells if b.bottom < f.height < b.top)
+    assert rail.left < 0 and rail.right > c.width and len(wells) == 2
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

@@ -1,5 +1,5 @@
 // cml_filler: current-mode slice, behavioural model (each rail of a pair its own pin).
-// Delays from the extracted typ characterization (reports/characterization.csv).
+// No timing arcs: a slice without logic.
 `timescale 1ps/1fs
 module cml_filler (VBIAS, VDD, VSS);
   input VBIAS;

@@ -1,5 +1,6 @@
 // cml_sf_cp: current-mode slice, behavioural model (each rail of a pair its own pin).
-// Delays from the extracted typ characterization (reports/characterization.csv).
+// Delays from the extracted typ arc benches (arcs.py) at a 20 ps input transition and
+// the cell's bench load: rise and fall of each output rail, per arc and condition.
 `timescale 1ps/1fs
 module cml_sf_cp (A_P, A_N, Z_P, Z_N, VBIAS, VDD, VSS);
   input A_P;
@@ -12,9 +13,9 @@ module cml_sf_cp (A_P, A_N, Z_P, Z_N, VBIAS, VDD, VSS);
   assign Z_P = A_P;
   assign Z_N = A_N;
   specify
-    (A_P => Z_P) = (15.7, 15.7);
-    (A_P *> Z_N) = (15.7, 15.7);
-    (A_N *> Z_P) = (15.7, 15.7);
-    (A_N => Z_N) = (15.7, 15.7);
+    (A_P => Z_P) = (14.5, 29.5);
+    (A_P *> Z_N) = (13.4, 23.6);
+    (A_N *> Z_P) = (14.5, 29.5);
+    (A_N => Z_N) = (13.4, 23.6);
   endspecify
 endmodule

@@ -1,5 +1,5 @@
 // cml_term50: current-mode slice, behavioural model (each rail of a pair its own pin).
-// Delays from the extracted typ characterization (reports/characterization.csv).
+// No timing arcs: a slice without logic.
 `timescale 1ps/1fs
 module cml_term50 (A_P, A_N, VBIAS, VDD, VSS);
   input A_P;

@@ -192,10 +192,11 @@ def bench_name(cell: str, rate_gbps: float, kind: str = "prbs", tag: str = "") -
 
 
 def write_prbs_bench(rec, netlist, corner, out_dir, rate_gbps, spec=None, cload=None,
-                     nbits=None, streams_as: dict | None = None, tag: str = "") -> Path:
+                     nbits=None, streams_as: dict | None = None, tag: str = "", edge: float = EDGE) -> Path:
     """A cell's PRBS7 transient (rec: its record; spec, cload: other than its own).
     streams_as: another stream for an input's usual one ({'A': 'B'}: the input that takes
-    stream A takes B), for a re-simulation with a stimulus of its own (resim.py)."""
+    stream A takes B), for a re-simulation with a stimulus of its own (resim.py); edge: the
+    inputs' linear 0-100 % ramp."""
     spec = rec.spec if spec is None else spec
     cload = rec.bench_load if cload is None else cload
     cell = rec.name
@@ -216,8 +217,8 @@ def write_prbs_bench(rec, netlist, corner, out_dir, rate_gbps, spec=None, cload=
             bits, per, off = [1, 0] * n, T / 2, OFFSET + clock_rise(topology) * T
         else:
             bits, per, off = prbs.stream(sname, n), T, OFFSET
-        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, EDGE, off)))
-        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm - h, cm + h, EDGE, off)))
+        lines.append(f"V{pin.lower()}p {pin.lower()}_p 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm + h, cm - h, edge, off)))
+        lines.append(f"V{pin.lower()}n {pin.lower()}_n 0 " + prbs.pwl_text(prbs.pwl(bits, per, cm - h, cm + h, edge, off)))
     name = bench_name(cell, rate_gbps, tag=tag)
     data = (run / f"{name}.dat").resolve()
     tstop = n * T
@@ -237,7 +238,7 @@ def write_prbs_bench(rec, netlist, corner, out_dir, rate_gbps, spec=None, cload=
     path = run / f"{name}.cir"
     path.write_text(f"* {name}\n" + "\n".join(lines) + "\n")
     meta = dict(cell=cell, topology=topology.name, corner=corner, rate_gbps=rate_gbps, period=T,
-                nbits=n, settle_bits=SETTLE_BITS, edge=EDGE, offset=OFFSET, edge_kind="linear 0-100%",
+                nbits=n, settle_bits=SETTLE_BITS, edge=edge, offset=OFFSET, edge_kind="linear 0-100%",
                 streams=streams, swing=spec.swing,
                 in_swing={p: 2 * _half(spec, lvl, c["vdd"]) for p, (_, lvl) in ins.items()}, i_tail=spec.i_tail, vdd=c["vdd"], cload=cload,
                 netlist=str(Path(netlist).resolve()), data=str(data))

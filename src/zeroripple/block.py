@@ -58,7 +58,9 @@ def verilog() -> str:
     into the latch's data); the converter to CMOS (the record with a single-ended output) brings
     it back into a kit buffer and a kit flop, the termination ends the line. The clock enters
     through a second converter and reaches the select level through the level-shifting buffers
-    (chained by their spec's in_shift and out_shift). The library's bias slice takes the first
+    (chained by their spec's in_shift and out_shift); a latch takes it inverted (its rails
+    swapped: open while the clock is low), so that it hands a following flip-flop its data half a
+    cycle before that flop's edge instead of racing it. The library's bias slice takes the first
     analog pin of flow/constraints.toml's [io]; every other slice with a bias output its own
     domain and the next analog pin; the slices without signal pins sit on the first domain. CML
     nets are named cml_* (each rail its own net) so that one pattern marks them dont_touch."""
@@ -119,7 +121,11 @@ def verilog() -> str:
         for stem, (stream, _) in r.topology.bench_inputs.items():
             src = ck if stream == T.CLOCK else (cur if first else prev)
             first = first and stream == T.CLOCK
-            conn.update({f"{stem}_P": f"{src}_p", f"{stem}_N": f"{src}_n"})
+            # a latch takes the clock's other phase: open while the clock is low, it hands the
+            # next flop its data half a cycle before that flop's edge (open on the same phase as
+            # that edge, it would race it: its hold fails)
+            p, n = ("n", "p") if stream == T.CLOCK and r.topology.state and r.topology.state[0] == "latch" else ("p", "n")
+            conn.update({f"{stem}_P": f"{src}_{p}", f"{stem}_N": f"{src}_{n}"})
         nxt = pair(f"cml_{_short(r.name)}")
         z = r.topology.output_stem
         conn.update({f"{z}_P": f"{nxt}_p", f"{z}_N": f"{nxt}_n"})

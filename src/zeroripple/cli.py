@@ -16,7 +16,7 @@ from .timing import TimingError
 
 USAGE = ("usage: python -m zeroripple STAGE [ARG]\n"
          "  gds|drc|lvs|pex CELL            one cell: layout, the kit's DRC, the kit's LVS, Magic extraction\n"
-         "  char|sweep|timing|dc|kit CORNER  benches at one corner (typ, slow, fast)\n"
+         "  char|arcs|sweep|timing|dc|kit CORNER  benches at one corner (typ, slow, fast)\n"
          "  demo CORNER                     the 2:1 MUX demonstrator\n"
          "  array | kit_array               the abutment arrays, DRC\n"
          "  block                           the test block through ORFS, DRC, LVS, timed at every corner\n"
@@ -75,6 +75,27 @@ def run_char(args):
     return 0
 
 
+def run_arcs(args):
+    corner = _corner(args)
+    for c, m in stages.stage_arcs(corner).items():
+        print(f"[arcs] {c} {corner}: {len(m['arcs'])} arcs, "
+              + ", ".join(f"{a['pin']}->{a['out']}{' (' + arcs_when(a) + ')' if a['when'] else ''} "
+                          f"{arc_at(a, 'cell_rise', m) * 1e12:.1f}/{arc_at(a, 'cell_fall', m) * 1e12:.1f} ps"
+                          for a in m["arcs"] if a["pin"].endswith("_P") or "_" not in a["pin"]))
+    return 0
+
+
+def arcs_when(a) -> str:
+    return " ".join(f"{k}={v}" for k, v in a["when"].items())
+
+
+def arc_at(a, table, m) -> float:
+    """An arc's table value at the cell's bench load and the first input transition."""
+    from .arcs import nominal_point
+    i, j = nominal_point(m)
+    return a[table][i][j]
+
+
 def run_sweep(args):
     corner = _corner(args)
     for c, m in stages.stage_sweep(corner).items():
@@ -84,9 +105,14 @@ def run_sweep(args):
 
 def run_timing(args):
     corner = _corner(args)
+    ps = lambda t: "none" if t is None else f"{t * 1e12:.1f}"
     for c, m in stages.stage_timing(corner).items():
-        print(f"[timing] {c} {corner}: set-up {m['setup_ps']:.0f} ps, hold {m['hold_ps']:.0f} ps"
-              + (f", divide-by-2 up to {m['max_toggle_ghz']:g} GHz" if "max_toggle_ghz" in m else ""))
+        print(f"[timing] {c} {corner} at {ps(m['related_index'][0])} ps clock / data transition: set-up "
+              f"D rise {ps(m['setup_rise'][0][0])} fall {ps(m['setup_fall'][0][0])} ps, hold D rise "
+              f"{ps(m['hold_rise'][0][0])} fall {ps(m['hold_fall'][0][0])} ps; min pulse high "
+              f"{ps(m['min_pulse_width_high'])} low {ps(m['min_pulse_width_low'])} ps; search resolution "
+              f"{ps(m['resolution'])} ps, {len(m['related_index'])}x{len(m['constrained_index'])} tables, benches at "
+              f"{ps(m['clock_period'])} ps" + (f"; divide-by-2 up to {m['max_toggle_ghz']:g} GHz" if "max_toggle_ghz" in m else ""))
     return 0
 
 
@@ -156,11 +182,15 @@ def run_link(args):
 
 
 def run_resim(args):
+    import numpy as np
     from . import resim
-    res = resim.run(library.logic(), stages._fresh(BUILD / "resim"))
-    bad = resim.failures((REPO / "lib" / kit.CORNERS[resim.CORNER]["liberty"]).read_text(), res)
+    lib = (REPO / "lib" / kit.CORNERS[resim.CORNER]["liberty"]).read_text()
+    res = resim.run(library.logic(), stages._fresh(BUILD / "resim"), lib)
+    bad = resim.failures(lib, res)
     for c, m in res.items():
-        print(f"[resim] {c}: {m['delay_ps']:.1f} ps ({m['bit_errors']} bit errors)")
+        print(f"[resim] {c} {m['pin']}->{m['out']}{' when ' + m['when'] if m['when'] else ''}: " + "; ".join(
+            f"rise {np.mean(v['rise']):.1f} ps ({len(v['rise'])}), fall {np.mean(v['fall']):.1f} ps ({len(v['fall'])})"
+            for k, v in m["edges"].items() if v["rise"] and v["fall"]))
     if bad:
         print("[resim] off the Liberty: " + "; ".join(bad))
         return 1
@@ -209,7 +239,7 @@ def run_release(args):
     return 0
 
 
-STAGES = {"gds": run_gds, "drc": run_drc, "lvs": run_lvs, "pex": run_pex, "char": run_char, "sweep": run_sweep,
+STAGES = {"gds": run_gds, "drc": run_drc, "lvs": run_lvs, "pex": run_pex, "char": run_char, "arcs": run_arcs, "sweep": run_sweep,
           "timing": run_timing, "dc": run_dc, "demo": run_demo, "kit": run_kit, "views": run_views,
           "block": run_block, "link": run_link, "resim": run_resim, "array": run_array,
           "kit_array": run_kit_array, "list": run_list, "unmet": run_unmet, "release": run_release}

@@ -2,7 +2,7 @@
 
 Generated from it: flow/constraint.sdc (sdc_text), flow/corners.tcl (corners_tcl: per corner the
 Liberty files, the block's RC scaling and the derates) and the Liberty header values
-(views.liberty reads liberty_header). flow/config.mk is written by hand and checked against it.
+(liberty.write reads liberty_header). flow/config.mk is written by hand and checked against it.
 
 The *_faults functions parse those files on their own (they do not regenerate and compare text)
 and return every value that differs from the spec: an empty list means the file keeps the spec.
@@ -180,7 +180,8 @@ def liberty_header(corner: str, spec: dict | None = None) -> dict:
             "bench_extraction": c["bench_extraction"],
             "default_max_transition": lib["default_max_transition"], "max_transition": lib["max_transition"],
             "default_fanout_load": lib["default_fanout_load"],
-            "max_capacitance_of_bench_load": lib["max_capacitance_of_bench_load"]}
+            "transition_index": lib["transition_index"], "load_index_of_bench_load": lib["load_index_of_bench_load"],
+            "constraint_transition_index": lib.get("constraint_transition_index")}
 
 
 # ------------------------------------------------------------------------------ checks
@@ -317,4 +318,20 @@ def liberty_faults(text: str, corner: str, max_caps: dict | None = None, spec: d
                       max_caps.get(cell, "missing"), f, tol=5e-6)
     if cell is None:
         f.append(f"{corner}: no cell in the Liberty")
+    # every table's index: the spec's transition index, the cell's bench load times the spec's
+    # load steps (the top of which is its max_capacitance), the constraint index
+    from .liberty import tables
+    steps = h["load_index_of_bench_load"]
+    for (cl, pin, rel, when, ttype, kind), tab in tables(text).items():
+        where = f"{corner} {cl}/{pin} from {rel} {kind}"
+        if kind.endswith("_constraint"):
+            want = h["constraint_transition_index"] or h["transition_index"]
+            _same(f"{where} index_1", tab["index_1"], want, f)
+            _same(f"{where} index_2", tab["index_2"], want, f)
+            continue
+        _same(f"{where} index_1", tab["index_1"], h["transition_index"], f)
+        if max_caps is not None:
+            top = max_caps.get(cl)
+            want = [round(top * k / max(steps), 5) for k in steps] if top is not None else "missing"
+            _same(f"{where} index_2", [round(x, 5) for x in tab["index_2"]], want, f)
     return f

@@ -113,9 +113,15 @@ def measure_run(meta: dict) -> dict:
             "swing_se": float(sp[one].mean() - sp[~one].mean()), "swing_settled": settled,
             "sample_phase_ps": float(phi * 1e12),
             "clk_to_z_ps": float(np.mean(delays) * 1e12) if delays else float("nan"),
+            **{f"clk_to_z_{k}_ps": _mean_ps(measure.edge_delays(t, zd, 0.0, slot, want, bench.SETTLE_BITS, n, T, d))
+               for k, d in (("rise", 1), ("fall", -1))},
             "idd_mean": mean, "idd_pp": float(idd.max() - idd.min()),
             "ripple": float(idd.max() - idd.min()) / mean,
             "bits_out": [int(b) for b in (sd > 0)], "bits_want": [int(b) for b in want[ks]]}
+
+
+def _mean_ps(delays) -> float:
+    return float(np.mean(delays) * 1e12) if delays else float("nan")
 
 
 def run(netlist: Path, corner: str, out_dir: Path, rates=RATES) -> dict:

@@ -394,11 +394,24 @@ class SliceLayout:
         return out
 
     # ------------------------------------------------------------------ export
+    def draw_rail_well(self):
+        """The kit's NWell across the slice's top VDD rail, the whole width and past both side
+        edges as the kit's cells draw it there (rail +- (nw_y1 - row height); below the rail no
+        N+ comes that near, nplus_top). Every cell of a row then covers that rail's line with
+        NWell end to end, so the wells of the kit cells (fillers among them) beside a slice and
+        beside the slice above or below it merge instead of facing each other across a notch: two
+        slices a row apart whose corners overlap by two sites left the fill cells' well edges
+        0.48 um apart there (NW.b, 0.62 um; the test block found it)."""
+        e, f = kit_edge(), self.f
+        reach = round(e.nw_y1 - f.row_h, 4)
+        self.rect("NWell", "VDD", -e.nw_x, f.height - reach, self.width + e.nw_x, f.height + reach)
+
     def build(self):
         self.create_netlist()
         self.create_layout()
         self.draw_lanes()
         self.draw_rails()
+        self.draw_rail_well()
         from pdkmaster.technology import geometry as geo
         self.ly.layout.boundary = geo.Rect(left=0.0, bottom=0.0, right=self.width, top=self.f.height)
         return self.ly.layout

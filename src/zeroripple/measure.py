@@ -44,12 +44,14 @@ def load(path) -> dict[str, np.ndarray]:
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
-def edge_delays(t, sig, level: float, t_in, want, skip: int, n: int, T: float) -> list[float]:
+def edge_delays(t, sig, level: float, t_in, want, skip: int, n: int, T: float,
+                direction: int = 0) -> list[float]:
     """Delays [s] from each model output transition's input 50 % crossing (t_in of that bit)
-    to the next crossing of `level` by `sig` in the same direction, within two bits."""
+    to the next crossing of `level` by `sig` in the same direction, within two bits; direction
+    +1 / -1: the rising / falling output transitions only (0: both)."""
     delays = []
     for k in range(skip, n - 2):
-        if want[k] == want[k - 1]:
+        if want[k] == want[k - 1] or (direction and (1 if want[k] else -1) != direction):
             continue
         t0 = t_in[k]
         sel = (t >= t0 - T / 4) & (t <= t0 + 2 * T)
@@ -62,6 +64,18 @@ def edge_delays(t, sig, level: float, t_in, want, skip: int, n: int, T: float) -
             tc = tt[i] + (0 - dd[i]) * (tt[i + 1] - tt[i]) / (dd[i + 1] - dd[i])
             delays.append(tc - t0)
     return delays
+
+
+def crossing(t, v, t0: float, t1: float, level: float, rising: bool) -> float | None:
+    """The first time in [t0, t1] that v crosses `level` going up (rising) or down, linearly
+    interpolated between the samples; None when it does not."""
+    sel = (t >= t0) & (t <= t1)
+    tt, dd = t[sel], (v[sel] - level) * (1 if rising else -1)
+    x = np.nonzero((dd[:-1] < 0) & (dd[1:] >= 0))[0]
+    if not len(x):
+        return None
+    i = x[0]
+    return float(tt[i] + (0 - dd[i]) * (tt[i + 1] - tt[i]) / (dd[i + 1] - dd[i]))
 
 
 # a delay is an average over at least this many measured output edges

@@ -55,8 +55,14 @@ def write_cases(folder: Path = CASES) -> list[Path]:
     return paths
 
 
+HELD = {"0": 0, "1": 1}      # an input held at one value (a side input of a re-simulated arc)
+
+
 def stream(name: str, n: int, folder: Path = CASES) -> list[int]:
-    """n bits of stream `name` (repeating its 127-bit file), read from tests/cases/."""
+    """n bits of stream `name` (repeating its 127-bit file), read from tests/cases/; '0' / '1':
+    the input held low / high."""
+    if name in HELD:
+        return [HELD[name]] * n
     p = folder / f"prbs7_{name}.txt"
     if not p.exists():
         write_cases(folder)

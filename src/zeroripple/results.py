@@ -82,45 +82,15 @@ def arc_delay(topo, m: dict) -> float:
 
 
 def max_capacitance_pf(rec, corner: str) -> float:
-    """The max_capacitance of a cell's measured outputs [pF] (flow/constraints.toml): the heaviest
-    load its tables were characterized at, the bench load times max_capacitance_of_bench_load
-    (which must be the top of library.LOAD_STEPS); cml2cmos's scalar arcs: the one load its own
-    bench drives (cml2cmos_bench.load_cap_pf)."""
-    from . import constraints
-    from .library import LOAD_STEPS
-    k = constraints.load()["liberty"]["max_capacitance_of_bench_load"]
-    if abs(k - max(LOAD_STEPS)) > 1e-9:
-        raise constraints.SpecError(f"flow/constraints.toml: max_capacitance_of_bench_load {k:g} is not the top of "
-                                    f"library.LOAD_STEPS {max(LOAD_STEPS):g}: make them agree")
-    if rec.stated_test == "cml2cmos":          # its own bench (cml2cmos_bench), not the CML load index
-        from . import cml2cmos_bench
-        return round(cml2cmos_bench.load_cap_pf(corner, rec.spec), 5)
-    return round(rec.bench_load * k * 1e12, 5)
+    """The max_capacitance of a cell's measured outputs [pF] (flow/constraints.toml): the top of
+    its tables' load index (its bench load times the top of load_index_of_bench_load)."""
+    from .arcs import liberty_index
+    return round(max(liberty_index(rec)[1]) * 1e12, 5)
 
 
-def load_points(rec, corner: str, m: dict) -> list[tuple[float, float, float]]:
-    """The Liberty table of one cell at one corner: (load pF, arc delay ps, transition ps) at
-    each load it was characterized at (stages.stage_char); a load whose bench failed stops the
-    views."""
-    from .measure import bench_failure
-    pts = []
-    for k, v in m["loads"].items():
-        why = bench_failure(v)
-        if why:
-            raise FlowError(f"{rec.name} at {corner}, {k} fF: the bench failed ({why}); its delay cannot go "
-                            f"into the Liberty: fix the cell or its bench, then make char")
-        pts.append((float(k) * 1e-3, arc_delay(rec.topology, dict(v, rate_gbps=m["rate_gbps"])), v["slew_ps"]))
-    return sorted(pts)
-
-
-def support_arcs(rec, corner: str) -> dict:
-    """Measured arcs of a support slice for its Liberty: cml2cmos's A_P/A_N -> Z, rise and fall
-    delay and transition from its bench (cml2cmos_bench.py); none for the others."""
-    if rec.stated_test != "cml2cmos":
-        return {}
-    m = dc(corner, rec)
-    v = (m["z_delay_rise_ps"], m["z_delay_fall_ps"], m["z_slew_rise_ps"], m["z_slew_fall_ps"])
-    return {arc.pin: v for arc in rec.topology.arcs}
+def arcs(corner: str, rec, source="pex") -> dict:
+    """A timed cell's arcs, pins and tables (arcs.py, the `arcs` stage)."""
+    return read_json(BUILD / "arcs" / source / corner / f"{rec.name}.arcs.json")
 
 
 def kit_arc_delay(kit_cell: str, res: dict, rate: float) -> float:

@@ -78,31 +78,33 @@ def stage_pex(rec) -> Path:
 
 # ------------------------------------------------------------------------------ benches
 def stage_char(corner: str, source: str = "pex", cells=None) -> dict:
-    """One ngspice session runs every logic cell's PRBS7 bench at `corner` (at its table rate,
-    at each load of library.LOAD_STEPS times its bench load); results to JSON."""
+    """One ngspice session runs every logic cell's PRBS7 bench at `corner` (at its table rate
+    and bench load: swing, tail current, IDD ripple, bits, eye); results to JSON. The Liberty's
+    tables come from the arc benches (stage_arcs), not from here."""
     from . import bench, measure, ngspice
-    from .library import LOAD_STEPS
     cells = cells or library.logic()
     out = _fresh(BUILD / "char" / source / corner)
     paths = []
     for c in cells:
         paths += bench.write_benches([(c, netlist_for(c, source))], corner, out.parent, c.table_rate)
-        for k in LOAD_STEPS:          # the Liberty's load index: the same bench at other loads
-            if k != 1.0:
-                cl = k * c.bench_load
-                paths.append(bench.write_prbs_bench(c, netlist_for(c, source), corner, out.parent, c.table_rate,
-                                                    cload=cl, tag=bench.load_tag(cl)))
     ngspice.run_corner(paths, corner, out.parent)
     res = {}
     for c in cells:
-        m = measure.measure(c.name, corner, out.parent, c.table_rate)
-        m["loads"] = {}
-        for k in LOAD_STEPS:
-            cl = k * c.bench_load
-            mk = m if k == 1.0 else measure.measure(c.name, corner, out.parent, c.table_rate, tag=bench.load_tag(cl))
-            m["loads"][f"{cl * 1e15:g}"] = {q: mk[q] for q in ("delay_ps", "slew_ps", "bit_errors", "delay_n")}
-        res[c.name] = m
+        res[c.name] = m = measure.measure(c.name, corner, out.parent, c.table_rate)
         write_json(out / f"{c.name}.result.json", m)
+    return res
+
+
+def stage_arcs(corner: str, source: str = "pex", cells=None) -> dict:
+    """Every arc of every timed cell (arcs.timed: the logic slices and cml2cmos) on its own:
+    one single-edge bench a cell, one instance a table point, all in one ngspice session at
+    `corner`; results to build/arcs/<source>/<corner>/<cell>.arcs.json."""
+    from . import arcs
+    cells = cells or [c for c in library.cells() if arcs.timed(c)]
+    out = _fresh(BUILD / "arcs" / source / corner)
+    res = arcs.run(cells, corner, lambda c: netlist_for(c, source), out.parent)
+    for name, m in res.items():
+        write_json(out / f"{name}.arcs.json", m)
     return res
 
 
@@ -151,18 +153,18 @@ def stage_sweep(corner: str, source: str = "pex", cells=None) -> dict:
 
 
 def stage_timing(corner: str, source: str = "pex", cells=None) -> dict:
-    """Set-up and hold of every clocked cell at its table rate, and the divide-by-2 toggle
-    rate of the flip-flop (timing.py); results to build/timing/<source>/<corner>/<cell>.timing.json."""
+    """Set-up and hold tables (D rising and falling, clock x data transition) and the clock's
+    minimum pulse widths of every clocked cell, all cells' searches in the same ngspice rounds,
+    and the divide-by-2 toggle rate of the flip-flop (timing.py, docs/setup_hold.md); results to
+    build/timing/<source>/<corner>/<cell>.timing.json."""
     from . import timing
     cells = cells or library.clocked()
     out = _fresh(BUILD / "timing" / source / corner)
-    res = {}
+    res = timing.measure_cells([(c, netlist_for(c, source)) for c in cells], corner, out.parent)
     for c in cells:
-        r = timing.setup_hold(c, netlist_for(c, source), corner, out.parent, c.table_rate)
         if c.topology.state[0] == "ff":
-            r.update(timing.toggle(c, netlist_for(c, source), corner, out.parent))
-        res[c.name] = r
-        write_json(out / f"{c.name}.timing.json", r)
+            res[c.name].update(timing.toggle(c, netlist_for(c, source), corner, out.parent))
+        write_json(out / f"{c.name}.timing.json", res[c.name])
     return res
 
 
@@ -252,7 +254,7 @@ def stage_kit_array() -> dict:
 # ------------------------------------------------------------------------------ views
 def _views(check_only: bool) -> dict[Path, str]:
     """Every committed view, report and generated flow file, from build/ results: {path: text}."""
-    from . import bench, block, constraints, reports, tables, targets, views
+    from . import arcs, bench, block, constraints, liberty, reports, tables, targets, views
     written: dict[Path, str] = {}
     cells_lib = {c: [] for c in CORNERS_ALL}
     macros = []
@@ -262,41 +264,40 @@ def _views(check_only: bool) -> dict[Path, str]:
         if rec.in_lef:   # the library LEF holds the row slices (the demonstrator is a block)
             macros.append(views.lef_macro(rec.gds, rec, pnr=True))
         written[REPO / "cells" / cell / f"{cell}.lef"] = views.lef(rec.gds, rec)
-        if rec.kind != "logic":
-            if rec.in_lef:         # a row cell without a measured arc: in the Liberty all the same
-                for corner in CORNERS_ALL:
-                    cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], support=True,
-                                                  arcs=results.support_arcs(rec, corner),
-                                                  max_cap_pf=results.max_capacitance_pf(rec, corner)))
-            # no logic, but a module for the block netlists
-            ports = bench.parse_subckt(rec.cdl, cell)[0]
-            d = {}
-            if rec.stated_test == "demo":   # the demonstrator's clock-to-Z, extracted, at typ
-                dz = results.demo("typ")["rates"][f"{rec.table_rate:g}"]["clk_to_z_ps"]
-                d = {(a.pin, a.out): (dz, dz) for a in topo.arcs}
-            written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(rec, ports, d)
-            continue
         ports = bench.parse_subckt(rec.cdl, cell)[0]
-        d = results.arc_delay(topo, results.char("typ", rec))
-        delays = {(a.pin, a.out): (d, d) for a in topo.arcs}
-        checks = results.timing_or_none("typ", rec)
-        written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(rec, ports, delays, checks)
-        for corner in CORNERS_ALL:
-            m = results.char(corner, rec)
-            cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], bench_load=rec.bench_load,
-                                          loads=results.load_points(rec, corner, m),
-                                          max_cap_pf=results.max_capacitance_pf(rec, corner),
-                                          cin_f=m["cin_f"], idd_mean=m["idd_mean"],
-                                          checks=results.timing_or_none(corner, rec)))
+        if arcs.timed(rec):            # every arc measured on its own (arcs.py)
+            written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(
+                rec, ports, arcs.arc_delays(results.arcs("typ", rec)), _checks_ps(results.timing_or_none("typ", rec)))
+            for corner in CORNERS_ALL:
+                cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"],
+                                              arcs=results.arcs(corner, rec),
+                                              max_cap_pf=results.max_capacitance_pf(rec, corner),
+                                              checks=results.timing_or_none(corner, rec)))
+            continue
+        if rec.in_lef:                 # a row slice without a measured arc: in the Liberty all the same
+            for corner in CORNERS_ALL:
+                cells_lib[corner].append(dict(name=cell, topology=topo, area=lay["area"], support=True))
+        # no arcs in the Liberty, but a module for the block netlists
+        if rec.stated_test == "demo":   # the demonstrator's clock-to-Z, extracted, at typ
+            dm = results.demo("typ")["rates"][f"{rec.table_rate:g}"]
+            d = [dict(pin=a, out=z, when=None, sense=sense, rise=dm["clk_to_z_rise_ps"], fall=dm["clk_to_z_fall_ps"])
+                 for a, z, sense in topo.all_arcs()]
+            written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(
+                rec, ports, d, source=f"Delays from its extracted typ bench (demo_bench.py) at {rec.table_rate:g} Gbit/s: "
+                                      "clock to Z, Z rising and falling (the differential crossing).")
+        else:
+            written[REPO / "cells" / cell / f"{cell}.v"] = views.verilog(rec, ports)
     for corner in CORNERS_ALL:
-        written[REPO / "lib" / kit.CORNERS[corner]["liberty"]] = views.liberty(corner, cells_lib[corner])
+        written[REPO / "lib" / kit.CORNERS[corner]["liberty"]] = liberty.write(corner, cells_lib[corner])
     written[REPO / "lib" / "zeroripple.lef"] = views.LEF_HEAD + "\n".join(macros) + "\nEND LIBRARY\n"
     rows = tables.rows(library.logic(), CORNERS_ALL, results.char, results.sweep, results.layout,
-                       results.arc_delay, results.timing_or_none)
+                       results.arcs, results.timing_or_none)
     written[REPO / "reports" / "characterization.csv"] = tables.csv_text(rows)
     for rec in library.cells():
         written[REPO / "cells" / rec.name / f"{rec.name}.md"] = tables.cell_md(
-            rec, rows, results.layout(rec), reports.extra_md(rec) + reports.dc_md(rec))
+            rec, rows, results.layout(rec), reports.extra_md(rec) + reports.dc_md(rec),
+            (lambda corner, rec=rec: results.arcs(corner, rec)) if arcs.timed(rec) else None,
+            lambda corner, rec=rec: results.timing_or_none(corner, rec))
     written[REPO / "reports" / "headroom.md"] = reports.headroom_md()
     written[REPO / "reports" / "idd_vs_kit.md"] = reports.kit_md()
     if (BUILD / "link" / "link.json").exists():
@@ -317,6 +318,14 @@ def _views(check_only: bool) -> dict[Path, str]:
     written[REPO / "reports" / "demonstrator.md"] = "\n".join(
         [f"# The 2:1 MUX demonstrator ({library.DEMO.name})", "", library.DEMO.summary, ""] + reports.demo_md()) + "\n"
     return written
+
+
+def _checks_ps(t: dict | None) -> dict | None:
+    """A clocked cell's set-up and hold per data edge at the nominal point (the first entries of
+    both indices) in ps, for its Verilog model."""
+    if t is None:
+        return None
+    return {f"{k}_{e}": t[f"{k}_{e}"][0][0] * 1e12 for k in ("setup", "hold") for e in ("rise", "fall")}
 
 
 def stage_views(check_only: bool = False, root: Path | None = None) -> list[Path]:

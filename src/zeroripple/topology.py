@@ -141,7 +141,7 @@ class Topology:
         and to the other rail of each differential pair (one pair switches both rails at the
         differential crossing, so they share the measured delay); the sense flips with each
         rail swapped. A clock arc from CLK_N is the same edge seen from the other rail: its
-        timing type is the falling edge (views.liberty); clock arcs are non-unate."""
+        timing type is the falling edge (liberty.py); clock arcs are non-unate."""
         out = []
         for arc in self.arcs:
             for aa, fa in ((arc.pin, False), (other(arc.pin), True)):
@@ -275,7 +275,7 @@ TERM = Topology("term", (Pin("A_P", "input", "analog", pair="A"), Pin("A_N", "in
                 + _RAILS)
 # CML to CMOS: Z = A (scalar arcs from its own bench, cml2cmos_bench.py)
 CML2CMOS = Topology("cml2cmos", diff_in("A", "upper", "A") + (Pin("Z", "output"),) + _RAILS, {"Z": "A_P"},
-                    (Arc("A_P", "Z"), Arc("A_N", "Z", NEGATIVE)))
+                    (Arc("A_P", "Z"), Arc("A_N", "Z", NEGATIVE)), _follow)
 # the demonstrator: Z = CLK ? D1 : D0; its clock-to-Z arc measured by demo_bench.py
 DEMO = Topology(
     "demo", diff_in("D0", "upper", "A") + diff_in("D1", "upper", "B") + diff_in("CLK", "upper", CLOCK)

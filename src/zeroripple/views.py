@@ -1,5 +1,5 @@
-"""Views written from the built slice and its measured table: LEF (from the GDS), Verilog with
-specify blocks, Liberty at typ and slow. Deterministic text, so `make lib` regenerates the
+"""Views written from the built slice and its measured figures: LEF (from the GDS) and Verilog
+with specify blocks (the Liberty: liberty.py). Deterministic text, so `make lib` regenerates the
 committed files byte for byte."""
 from __future__ import annotations
 
@@ -182,14 +182,22 @@ def lef_pins(lef_text: str) -> dict:
 
 
 # ------------------------------------------------------------------------------ Verilog
-def verilog(rec, ports: list[str], delays_ps: dict, checks: dict | None = None) -> str:
-    """Behavioural model with a specify block; delays_ps maps (in, out) -> (rise, fall) at typ
-    (none: no specify block); checks: the clocked cells' set-up/hold at typ (timing.py), as
-    $setuphold on each D rail, to the edge its topology's check_edge gives."""
+ARC_SOURCE = ("Delays from the extracted typ arc benches (arcs.py) at a 20 ps input transition and\n"
+              "// the cell's bench load: rise and fall of each output rail, per arc and condition.")
+
+
+def verilog(rec, ports: list[str], arcs_ps: list[dict] | None = None, checks: dict | None = None,
+            source: str = ARC_SOURCE) -> str:
+    """Behavioural model with a specify block. arcs_ps: every measured arc at typ at its nominal
+    point (arcs.arc_delays: pin, out, when, sense, rise, fall in ps; none: no specify block),
+    source: where they come from (a comment line);
+    checks: the clocked cells' set-up/hold at typ per data edge (ps: setup_rise, setup_fall,
+    hold_rise, hold_fall), as $setuphold on each D rail and edge, to the edge its topology's
+    check_edge gives."""
     cell, topo = rec.name, rec.topology
     outs = topo.outputs
     lines = [f"// {cell}: current-mode slice, behavioural model (each rail of a pair its own pin).",
-             "// Delays from the extracted typ characterization (reports/characterization.csv).",
+             "// " + (source if arcs_ps else "No timing arcs: a slice without logic."),
              "`timescale 1ps/1fs", f"module {cell} ({', '.join(ports)});"]
     for p in ports:
         if p in ("VDD", "VSS"):
@@ -211,188 +219,25 @@ def verilog(rec, ports: list[str], delays_ps: dict, checks: dict | None = None) 
         for o, fn in topo.function.items():
             expr = fn.replace("!", "~")
             lines.append(f"  assign {o} = {expr};")
-    if topo.arcs and delays_ps:
+    if arcs_ps:
         lines.append("  specify")
-        for a, z, sense in topo.all_arcs():
-            r, f = next(iter(delays_ps.values()))
-            op = "=>" if sense == "positive_unate" and a[-2:] == z[-2:] else "*>"
-            lines.append(f"    ({a} {op} {z}) = ({r:.1f}, {f:.1f});")
+        for a in arcs_ps:
+            op = "=>" if a["sense"] == "positive_unate" and a["pin"][-2:] == a["out"][-2:] else "*>"
+            cond = ""
+            if a["when"]:
+                cond = "if (" + " & ".join((f"{s}_P" if v else f"!{s}_P") for s, v in sorted(a["when"].items())) + ") "
+            lines.append(f"    {cond}({a['pin']} {op} {a['out']}) = ({a['rise']:.1f}, {a['fall']:.1f});")
         if checks:
             edge = topo.check_edge[0]
+            ck = st.get("clocked_on") or st.get("enable")
             for d in ("D_P", "D_N"):
-                lines.append(f"    $setuphold({edge} CLK_P, {d}, {checks['setup_ps']:.1f}, {checks['hold_ps']:.1f});")
+                for dedge, side in (("posedge", "rise"), ("negedge", "fall")):
+                    src = {"rise": "fall", "fall": "rise"}[side] if d.endswith("_N") else side
+                    lines.append(f"    $setuphold({edge} {ck}, {dedge} {d}, {checks['setup_' + src]:.1f}, "
+                                 f"{checks['hold_' + src]:.1f});")
         lines.append("  endspecify")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
-
-
-# ------------------------------------------------------------------------------ Liberty
-def liberty(corner: str, cells: list[dict]) -> str:
-    """One Liberty library per corner. cells: dicts with name, topology (topology.Topology),
-    area, bench_load (F), loads [(load pF, delay ps, transition ps)] at library.LOAD_STEPS,
-    cin_f {input pin: F}, idd_mean (A), max_cap_pf, checks (clocked cells: set-up and hold)."""
-    from . import bench, constraints
-    c = kit.CORNERS[corner]
-    h = constraints.liberty_header(corner)
-    out = [f"library ({constraints.LIBRARY}_{corner}) {{",
-           # where the tables come from (flow/constraints.toml): the kit's model sections and the
-           # extraction style the benches ran on
-           f'  comment : "zeroripple {corner}: mos {h["mos"]}; res {h["res"]}; '
-           f'bench_extraction {h["bench_extraction"]}; written by make views from flow/constraints.toml" ;',
-           "  delay_model : table_lookup ;",
-           '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;', '  current_unit : "1uA" ;',
-           '  pulling_resistance_unit : "1kohm" ;', '  leakage_power_unit : "1nW" ;',
-           "  capacitive_load_unit (1, pf) ;",
-           "  nom_process : 1 ;", f"  nom_temperature : {c['temp']:g} ;", f"  nom_voltage : {c['vdd']:g} ;",
-           f"  voltage_map (VDD, {c['vdd']:g}) ;", "  voltage_map (VSS, 0) ;",
-           f"  operating_conditions ({corner}) {{",
-           f"    process : 1 ;", f"    temperature : {c['temp']:g} ;", f"    voltage : {c['vdd']:g} ;",
-           "  }", f"  default_operating_conditions : {corner} ;",
-           "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
-           "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
-           "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
-           "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
-           "  slew_derate_from_library : 1 ;",
-           f"  default_max_transition : {h['default_max_transition']:g} ;",
-           f"  default_fanout_load : {h['default_fanout_load']:g} ;",
-           # delays and transitions indexed by the output load (the differential pair's
-           # delay, one per rail, from benches at half, one and two times the cell's bench load)
-           "  lu_table_template (zr_load) {", "    variable_1 : total_output_net_capacitance ;",
-           f'    index_1 ("{_load_index(bench.CLOAD)}") ;', "  }"]
-    pg = ["    pg_pin (VDD) {", "      pg_type : primary_power ;", "      voltage_name : VDD ;", "    }",
-          "    pg_pin (VSS) {", "      pg_type : primary_ground ;", "      voltage_name : VSS ;", "    }"]
-    for cl in sorted(cells, key=lambda d: d["name"]):
-        topo = cl["topology"]
-        # dont_use: a slice is placed by name (a CML net is no choice for CMOS synthesis)
-        out += [f"  cell ({cl['name']}) {{", "    dont_use : true ;", f"    area : {cl['area']:.4f} ;"]
-        if cl.get("support"):
-            out += pg + _support_pins(cl, h) + ["  }"]
-            continue
-        out += [f"    cell_leakage_power : {cl['idd_mean'] * c['vdd'] * 1e9:.1f} ;"] + pg
-        kind, st = topo.state or (None, {})
-        if kind == "latch":
-            out += ["    latch (IQ, IQN) {", f'      enable : "{st["enable"]}" ;',
-                    f'      data_in : "{st["data_in"]}" ;', "    }"]
-        if kind == "ff":
-            out += ["    ff (IQ, IQN) {", f'      clocked_on : "{st["clocked_on"]}" ;',
-                    f'      next_state : "{st["next_state"]}" ;', "    }"]
-        for p in topo.inputs + ["VBIAS"]:
-            base = p.rsplit("_", 1)[0]
-            cap = cl["cin_f"].get(base, 0.0) * 1e12
-            out += [f"    pin ({p}) {{", "      direction : input ;",
-                    "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
-                    f"      capacitance : {cap:.5f} ;"]
-            if cl.get("checks") and base == "D":
-                edge = topo.check_edge[1]
-                for kind in ("setup", "hold"):
-                    v = cl["checks"][f"{kind}_ps"] * 1e-3
-                    out += ["      timing () {", '        related_pin : "CLK_P" ;',
-                            f"        timing_type : {kind}_{edge} ;",
-                            f'        rise_constraint (scalar) {{ values ("{v:.5f}") ; }}',
-                            f'        fall_constraint (scalar) {{ values ("{v:.5f}") ; }}', "      }"]
-            out.append("    }")
-        # the cell's load index (its bench load times library.LOAD_STEPS) and its tables there
-        idx = _load_index(cl["bench_load"])
-        if idx != ", ".join(f"{c_pf:.5f}" for c_pf, _, _ in cl["loads"]):
-            raise ValueError(f"{cl['name']}: characterized at loads {cl['loads']} pF, not at {idx} pF: make char")
-        table = lambda vals: f'(zr_load) {{ index_1 ("{idx}") ; values ("{", ".join(f"{v * 1e-3:.5f}" for v in vals)}") ; }}'
-        d, sl = [x[1] for x in cl["loads"]], [x[2] for x in cl["loads"]]
-        for o in topo.outputs:
-            out += [f"    pin ({o}) {{", "      direction : output ;",
-                    "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;",
-                    f'      function : "{topo.function[o]}" ;',
-                    f"      max_transition : {h['max_transition']:g} ;",
-                    f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
-            for a, z, sense in topo.all_arcs():
-                if z != o:
-                    continue
-                clock = topo.is_clock_arc(a, z)
-                edge = ("rising_edge" if a.endswith("_P") else "falling_edge") if clock else None
-                out += ["      timing () {", f'        related_pin : "{a}" ;',
-                        f"        timing_sense : {sense} ;"] + \
-                       ([f"        timing_type : {edge} ;"] if clock else []) + [
-                        f"        cell_rise {table(d)}", f"        cell_fall {table(d)}",
-                        f"        rise_transition {table(sl)}", f"        fall_transition {table(sl)}",
-                        "      }"]
-            out.append("    }")
-        out.append("  }")
-    out.append("}")
-    return "\n".join(out) + "\n"
-
-
-def _support_pins(cl: dict, h: dict) -> list[str]:
-    """Pins of a slice without measured arcs (tap, filler, decap, term50, the bias slices): its
-    pins and directions, so that a flow knows the cell; no capacitance or delay is claimed.
-    cml2cmos's Z carries its function and, where given, its measured arcs (A_P, A_N -> Z)."""
-    topo = cl["topology"]
-    pins = [(p, "input") for p in topo.inputs] + [(p, "output") for p in topo.outputs]
-    if "VBIAS" not in (p for p, _ in pins):
-        pins.append(("VBIAS", "input"))
-    out = []
-    for p, d in sorted(pins):
-        out += [f"    pin ({p}) {{", f"      direction : {d} ;",
-                "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
-        if d == "output" and p in topo.function:
-            out.append(f'      function : "{topo.function[p]}" ;')
-            if cl.get("arcs"):      # a measured output: the spec's limits (flow/constraints.toml)
-                out += [f"      max_transition : {h['max_transition']:g} ;",
-                        f"      max_capacitance : {cl['max_cap_pf']:.5f} ;"]
-            for a, (dr, df, sr, sf) in sorted(cl.get("arcs", {}).items()):
-                sense = "positive_unate" if a.endswith("_P") else "negative_unate"
-                out += ["      timing () {", f'        related_pin : "{a}" ;', f"        timing_sense : {sense} ;",
-                        f'        cell_rise (scalar) {{ values ("{dr * 1e-3:.5f}") ; }}',
-                        f'        cell_fall (scalar) {{ values ("{df * 1e-3:.5f}") ; }}',
-                        f'        rise_transition (scalar) {{ values ("{sr * 1e-3:.5f}") ; }}',
-                        f'        fall_transition (scalar) {{ values ("{sf * 1e-3:.5f}") ; }}', "      }"]
-        out.append("    }")
-    return out
-
-
-def load_pf_of(cload: float) -> float:
-    """A load [F] as the Liberty writes it and liberty_delays reads it back [pF]."""
-    return round(cload * 1e12, 5)
-
-
-def _load_index(cload: float) -> str:
-    """A Liberty load index [pF]: the bench load times each of library.LOAD_STEPS."""
-    from .library import LOAD_STEPS
-    return ", ".join(f"{load_pf_of(k * cload):.5f}" for k in LOAD_STEPS)
-
-
-def liberty_delays(text: str, table: str = "cell_rise") -> dict:
-    """{(cell, related_pin, pin): {load pF: ns}} of one table kind (cell_rise, rise_transition,
-    ...) parsed from our Liberty (for the re-simulation and load checks)."""
-    import re
-    out, cell, pin, rel = {}, None, None, None
-    for ln in text.splitlines():
-        s = ln.strip()
-        m = re.match(r"cell \((\S+)\)", s)
-        if m:
-            cell = m.group(1)
-        m = re.match(r"pin \((\S+)\)", s)
-        if m:
-            pin = m.group(1)
-        m = re.match(r'related_pin : "(\S+)"', s)
-        if m:
-            rel = m.group(1)
-        m = re.match(table + r' \(\w+\) \{ (?:index_1 \("([^"]+)"\) ; )?values \("([^"]+)"\)', s)
-        if m:
-            vals = [float(v) for v in m.group(2).split(",")]
-            idx = [float(v) for v in m.group(1).split(",")] if m.group(1) else [0.0]
-            out[(cell, rel, pin)] = dict(zip(idx, vals))
-    return out
-
-
-def load_table_faults(text: str) -> list[str]:
-    """Arcs of a Liberty whose load-indexed delay or transition does not grow with every step
-    of load (a heavier load never makes a CML stage faster)."""
-    bad = []
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        for arc, t in liberty_delays(text, kind).items():
-            loads = sorted(t)
-            if len(loads) > 1 and not all(t[b] > t[a] for a, b in zip(loads, loads[1:])):
-                bad.append(f"{'/'.join(arc)} {kind}: {[t[c] for c in loads]}")
-    return bad
 
 
 def lef_pins_off_gds(lef_text: str, gds: Path, cell: str) -> list[str]:

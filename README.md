@@ -61,7 +61,7 @@ line naming the fix, before anything is written.
   `make release` (version bump and tag) refuses while any is there.
 
 Other targets: `make gds` (build/<cell>/<cell>.gds), `make drc`, `make lvs`, `make pex`,
-`make char` (tables at typ, slow and fast), `make sweep` (maximum PRBS7 rate, every corner), `make timing` (set-up,
+`make char` (PRBS7 tables at typ, slow and fast: swing, tail current, IDD ripple, bits, eye), `make arcs` (every arc on its own: the single-edge benches the Liberty's 2-D tables, pin capacitances and internal power come from, every corner), `make sweep` (maximum PRBS7 rate, every corner), `make timing` (set-up,
 hold and the dff's divide-by-2 toggle rate), `make dc` (stated DC tests of the bias, termination,
 decap and the cml2cmos transient), `make kit` (the kit's buf_1, mux2_1 and dfrbp_1 extracted
 from the kit's GDS and run on the slices' benches; IDD ripple, delay, area and power beside the kit
@@ -114,7 +114,7 @@ Each cell's folder `cells/<cell>/` holds its whole story: the hand CDL, LEF (the
 abstract, CLASS BLOCK), Verilog with a specify block, and the measured table. `lib/` holds the
 library LEF for place and route (`zeroripple.lef`: the row slices as CLASS CORE cells three
 CoreSite rows tall, the bias port at the west end of its track, coarse obstructions) and the
-Liberty files at typ, slow and fast (every row slice, `dont_use`: slices are placed by name; each CML arc's delay and transition a table over the output load, from the PRBS7 bench at half, one and two times the cell's bench load); `reports/characterization.csv` one row per cell and corner. The frame, supply and
+Liberty files at typ, slow and fast (every row slice, `dont_use`: slices are placed by name; every arc, rail and edge measured on its own as NLDM tables over input transition x output load, set-up and hold per data edge over clock x data transition, every input pin's own capacitance, clock pins with their minimum pulse widths, internal power per arc; thresholds are percentages of each net's own swing: docs/liberty.md, docs/setup_hold.md); `reports/characterization.csv` one row per cell and corner (delay and transition per arc kind, data, select and clock, and per output edge; set-up and hold per data edge). The frame, supply and
 series-gating decisions are in `docs/slice.md`.
 
 ## The flow (one module per stage, `src/zeroripple/`)
@@ -132,9 +132,10 @@ spec (`spec.py`, `library.py`; the corners and the block's constraints: `constra
 -> GDS (`gds.py`, klayout.db only for the resistor marking layers PDKMaster cannot draw) -> kit
 DRC/LVS (`drc.py`, `lvs.py`) -> Magic extraction, flat, with substrate and coupling capacitance,
 once per corner in the style the spec pairs with it (`extract.py`) -> benches (`prbs.py`,
-`bench.py`, `*_bench.py`, `kitcells.py`), one ngspice process per corner (`ngspice.py`),
-measurements (`measure.py`, `timing.py` for set-up/hold/toggle) -> results read back
-(`results.py`) -> tables (`tables.py`), views (`views.py`), reports (`reports.py`), the Verilog
+`bench.py`, `*_bench.py`, `kitcells.py`; the single-edge arc benches: `edge_plan.py` for the input
+steps, `arcs.py`), one ngspice process per corner (`ngspice.py`),
+measurements (`measure.py`, `arcs.py`, `timing.py` for set-up/hold/pulse width/toggle) -> results read back
+(`results.py`) -> tables (`tables.py`), views (`views.py`: LEF, Verilog; `liberty.py`), reports (`reports.py`), the Verilog
 models run in Icarus (`vmodel.py`) -> the block (`block.py`, `flow/`); Phase 2: `itf_stack.py`
 (the kit's ITF), `field2d.py`, `generators/link.py`, `interconnect.py`. `stages.py` holds the
 stages, `cli.py` the command line the Makefile calls (`python -m zeroripple STAGE`).
@@ -144,7 +145,7 @@ the release, 04 CI's own contract, 05 the constraint spec, 10 DRC (cells, arrays
 cell (KLayout XOR of Activ, GatPoly, Metal1 against every cell of the kit's GDS, every
 orientation), 20 LVS, 30 sizing, 40 schematic benches,
 50 extracted benches, 55 timing, 58 one arc a cell re-simulated against the committed
-Liberty (`make resim`), 60 views, 65 the demonstrator, 67 the block, 69 Phase 2's interconnect, 70 support slices, 75 bias, 80 cml2cmos, 90 the
+Liberty (`make resim`), 60 views, 61 the Liberty in OpenSTA, 65 the demonstrator, 67 the block, 69 Phase 2's interconnect, 70 support slices, 75 bias, 80 cml2cmos, 90 the
 kit comparison. Test inputs the project writes (PRBS7 streams) are in
 `tests/cases/`; files taken from elsewhere would go in `tests/fixtures/`.
 
@@ -165,8 +166,10 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 | no slice equals a kit cell (XOR of Activ, GatPoly, Metal1, every orientation) | test_12 | the kit's sg13g2_inv_1 renamed, plain and mirrored |
 | the kit's LVS (deep) matches the hand CDL, pins paired by name, every sub-circuit | test_20 | the only contact of a node removed (the tail strap's); sel2's D0/D1 swapped; the latch's D and CLK swapped; the dff's master-to-slave net cut; a wrong device width in the CDL |
 | extracted (Magic) netlists match their Verilog model and reach their stated swing at typ and slow | test_50 | the same swaps and cut, simulated |
-| one arc a cell, re-simulated with a stimulus of its own, within 10 % of the committed Liberty | test_58 | a Liberty delay halved |
-| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc's delay and transition grow with load, each table point from a bench with no bit error | test_60 | a Liberty delay halved; a LEF pin moved off its shape; a load table read backwards; a load bench with a bit error or too few timed edges; loads off the cell's index |
+| one arc a cell, re-simulated with a PRBS7 stimulus and a measurement of its own (edges tagged by the input that moved and each rail's direction), rise and fall each within 10 % of the committed Liberty | test_58 | the arc's cell_rise, then its cell_fall, halved and doubled; rise and fall swapped where they differ |
+| the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc a 2-D table over the spec's indices, its delays growing with load; no rise/fall pair equal (each measured); sel2's select arcs slower than its data arcs; every input pin (clocks and VBIAS too) with its own capacitance, clock pins with `clock : true` and minimum pulse widths; the transition index covers the outputs, the load index reaches four of the largest input pin plus wire; the Verilog specify carries each arc's rise and fall | test_60 | a Liberty table halved; a LEF pin moved off its shape; a load row read backwards; a cell_fall copied from cell_rise; the index top one step under the largest output transition; a wire one step past the reach; a cell characterised off the spec's index |
+| OpenSTA reads every corner's Liberty with zero warnings; one STA path shows the numbers chain (each stage's input transition is the previous stage's output transition, each delay the table's value), CML to CML, through the level shifters into sel2's select, and across the kit boundary (kit buffer into cmos2cml, cml2cmos into a kit buffer) | test_61 | a table scaled on the chain; a pin capacitance changed; a line OpenSTA warns about |
+| the bench of an arc stops on an output that has not settled or moves against the cell's function | test_60 | cml_sel2 with its D0/D1 labels swapped |
 | the demonstrator's bits, eye and rate; the block's DRC, LVS, power check, untouched CML nets | test_65, test_67 | a join of the demonstrator cut; block labels swapped; a supply pin opened; a CML net's dont_touch cleared |
 | Phase 2: the pair's DRC, its ladders built from its extraction, a slice driving a slice through it | test_69 | the pair's rails closer than TopMetal2's space |
 | the committed SDC, corners.tcl, config.mk and every Liberty header and output-pin limit keep flow/constraints.toml; each corner simulates its own extraction style; Magic is seeded and repeats | test_05 | the period, an I/O delay, a derate, a limit, two corners' RC sources swapped, two corners' Liberty files swapped, the seed, an unknown extraction style |

@@ -27,7 +27,7 @@ Two files:
    devices with `sizing.schematic(record)`, test_00 its ports with the topology's).
 
 Then `make lib` builds, checks, characterises and places it: GDS, DRC, LVS, extraction at every
-corner, PRBS7 tables and sweep, the Liberty, LEF, Verilog and page (`cells/<cell>/`), the kit
+corner, PRBS7 tables and sweep, its arc benches (make arcs), the Liberty, LEF, Verilog and page (`cells/<cell>/`), the kit
 comparison against its `nearest_kit`, the block (it joins the chain of `flow/zr_block.v`), the
 target rows of `flow/targets.toml` that name "logic". Commit the regenerated views.
 
@@ -39,7 +39,10 @@ Four files:
    port order (direction, use, the level a bench drives each input at, the pair, the bench
    stream), the Liberty function and the model on bits, the measured arcs with their sense
    (clock arcs marked), the sized devices and the switched states of the saturation check.
-   Add it to `TOPOLOGIES`.
+   Add it to `TOPOLOGIES`. Its arc bench needs nothing more: `edge_plan.py` finds from the model
+   which values of the other inputs let each input move the output (and which way), and walks
+   the inputs so that every arc is timed both ways; the Liberty writes one timing group per arc
+   and condition (`liberty.py`).
 2. `src/zeroripple/generators/<module>.py`: the generator class (a `CmlStack` subclass that
    declares its strings in `declare()` is enough for a series-gated cell: see `CmlAnd2`).
 3. `src/zeroripple/library.py`: the record.

@@ -180,9 +180,16 @@ rail above them by 0.39 um. The slices follow:
 * pSD other than the tie (the loads' outlines) keeps 0.07 + 0.31 um from the side edges
   (`psd_margin`, `res_edge_x`); contacts stay a contact-to-Activ space below the kit tie
   reaching down from a row above (`cont_top`);
-* cml_tap draws the kit's ties on every rail and the kit's NWell bands; the filler draws no
-  well and is wide enough (1.44 um) that the wells of kit cells on both sides keep their space;
-  cml2cmos keeps its own NWell a NWell space plus the kit's overhang inside its edges.
+* every slice draws the kit's NWell across its top VDD rail (`draw_rail_well`): 0.39 um on
+  either side of it, the whole width and 0.24 um past both side edges, as every kit cell does
+  there. So each row covers that rail's line with NWell end to end, and the wells of kit cells
+  (the fill cells among them) beside a slice and beside the slice a row above or below it merge.
+  Without it, two slices a row apart whose corners overlap by two sites left the fill cells' well
+  edges at that corner 0.48 um apart (NW.b, 0.62 um): the test block's placement found it once
+  its timing changed (issue 16); issue 18 takes the edges further;
+* cml_tap draws the kit's ties on every rail and the kit's NWell bands; the filler is wide enough
+  (1.44 um) that the wells of kit cells on both sides keep their space; cml2cmos keeps its own
+  NWell a NWell space plus the kit's overhang inside its edges.
 
 `make array` DRCs every slice between kit cells beside, above and below it (`array.py`,
 zr_kit_array): zero errors. Before these rules it had 7 400 errors (contact spacing of the

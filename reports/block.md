@@ -22,9 +22,9 @@ their Liberty max_transition and max_capacitance.
 
 | corner | setup WNS | hold WNS | max_transition violations | max_capacitance violations |
 |---|---|---|---|---|
-| typ | 1.043 | 0.221 | 0 | 27 |
-| slow | 0.643 | 0.093 | 0 | 27 |
-| fast | 1.301 | 0.189 | 0 | 26 |
+| typ | 0.795 | 0.326 | 0 | 0 |
+| slow | 0.198 | 0.232 | 0 | 0 |
+| fast | 1.160 | 0.363 | 0 | 0 |
 
 Wall times of each step are in build/block/block.json (machine-dependent; the 2-core CI run's
 total is in reports/ci_time.md).

@@ -66,8 +66,8 @@ while the slices driving and receiving them are extracted in each corner's own s
 | aF/um (R: mohm/um) | with the ground strip | without |
 |---|---|---|
 | rail to VSS (the strip) | 14.9 | 1.1 |
-| rail to substrate | 30.4 | 42.6 |
-| rail to all AC ground | 46.8 | 45.6 |
+| rail to substrate | 30.0 | 42.2 |
+| rail to all AC ground | 46.3 | 45.1 |
 | between the rails | 31.4 | 31.4 |
 | R per rail (the kit's TopMetal2 sheet resistance over W) | 5.50 | 5.50 |
 | each end's via stack, ohm (the kit's per-via R) | 3.45 | 3.45 |
@@ -84,11 +84,11 @@ The extracted cml_buf_x2 drives the ladder, the extracted cml_buf_x1 receives it
 
 | corner | line | delay ps | far-end rise 20-80 ps | far-end eye | receiver bit errors |
 |---|---|---|---|---|---|
-| slow | gnd | 76.9 | 131.0 | 0.87 | 0/125 |
-| slow | nognd | 75.8 | 129.7 | 0.87 | 0/125 |
+| slow | gnd | 76.8 | 130.9 | 0.87 | 0/125 |
+| slow | nognd | 75.7 | 129.6 | 0.87 | 0/125 |
 | slow | none | 39.6 | 68.2 | 0.97 | 0/125 |
-| typ | gnd | 70.4 | 124.0 | 0.89 | 0/125 |
-| typ | nognd | 69.3 | 122.6 | 0.90 | 0/125 |
+| typ | gnd | 70.3 | 123.9 | 0.89 | 0/125 |
+| typ | nognd | 69.2 | 122.5 | 0.90 | 0/125 |
 | typ | none | 34.9 | 61.6 | 0.98 | 0/125 |
 
 What it shows: on this stack the strip changes the total capacitance by a few per cent and the

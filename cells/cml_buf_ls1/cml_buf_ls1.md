@@ -13,11 +13,32 @@ Slice 16.32 x 11.34 um (185.07 um2). Views beside this file: cml_buf_ls1.cdl (ha
 
 Each corner runs on the extraction style flow/constraints.toml pairs with it: typ ngspice(), slow ngspice(hrhc), fast ngspice(lrlc).
 
-| corner | rate Gbit/s | swing mV | I_tail uA | delay ps | 20-80 ps | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ (1.20 V, 25 C) | 2.50 | 236 | 160.6 | 35.0 | 55.5 | 25.0 | 160.6 | 18.02 | 0.112 | 0.171 | 1.00 | 0/125 |
-| slow (1.08 V, 125 C) | 2.50 | 226 | 145.9 | 39.5 | 63.5 | 25.0 | 145.9 | 16.29 | 0.112 | 0.178 | 0.99 | 0/125 |
-| fast (1.32 V, -40 C) | 2.50 | 245 | 178.8 | 31.1 | 48.5 | 30.0 | 178.8 | 19.89 | 0.111 | 0.157 | 1.00 | 0/125 |
+| corner | rate Gbit/s | swing mV | I_tail uA | max rate Gbit/s | IDD mean uA | IDD p-p uA | IDD p-p/mean | ground current p-p/mean | eye | errors |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ (1.20 V, 25 C) | 2.50 | 236 | 160.6 | 25.0 | 160.6 | 17.95 | 0.112 | 0.172 | 1.00 | 0/125 |
+| slow (1.08 V, 125 C) | 2.50 | 226 | 145.9 | 25.0 | 145.9 | 16.22 | 0.111 | 0.178 | 0.99 | 0/125 |
+| fast (1.32 V, -40 C) | 2.50 | 245 | 178.8 | 30.0 | 178.8 | 19.85 | 0.111 | 0.157 | 1.00 | 0/125 |
+
+## Arcs (arcs.py: each arc on its own, every rail timed at the middle of its own levels; 10 fF per output rail)
+
+Worst arc of each kind (data: upper-level inputs; select: the lower-level inputs of the series-gated cells; clock) per output edge; the Liberty holds every arc over 4 input transitions x 4 loads.
+
+| corner | arcs | input 20-80 ps | delay rise ps | delay fall ps | transition rise ps | transition fall ps |
+|---|---|---|---|---|---|---|
+| typ | data | 20 | 38.1 | 37.1 | 62.6 | 50.7 |
+| typ | data | 90 | 31.0 | 53.1 | 105.0 | 65.6 |
+| slow | data | 20 | 43.6 | 41.4 | 70.8 | 58.7 |
+| slow | data | 90 | 37.8 | 58.1 | 110.6 | 70.2 |
+| fast | data | 20 | 33.3 | 33.0 | 55.9 | 43.7 |
+| fast | data | 90 | 26.5 | 48.4 | 100.6 | 63.9 |
+
+Input pin capacitance fF (the pin's own charge over its own step, the others quiet; rise / fall):
+
+| pin | typ | slow | fast |
+|---|---|---|---|
+| A_N | 33.6 / 33.6 | 34.5 / 34.5 | 32.8 / 32.8 |
+| A_P | 31.7 / 31.7 | 32.4 / 32.4 | 31.1 / 31.0 |
+| VBIAS | 89.0 | 83.6 | 94.9 |
 
 ## Output level (extracted, at the table rate)
 

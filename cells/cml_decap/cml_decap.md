@@ -8,6 +8,6 @@ Supply decoupling: sg13_lv_nmos capacitors (gate on VDD, source/drain on VSS), L
 
 | corner | C at 10 MHz fF | C at 1 GHz fF | leakage nA |
 |---|---|---|---|
-| typ | 677 | 677 | 24.2 |
+| typ | 676 | 676 | 24.2 |
 | slow | 639 | 639 | 6.3 |
 | fast | 710 | 710 | 89.6 |
