@@ -181,6 +181,11 @@ def test_damaged_liberty_limits_fail(corner):
              "max_capacitance"),
             (f"nom_voltage : {cs.corners()[corner]['vdd']:g} ;", f"nom_voltage : {cs.corners()[corner]['vdd'] + 0.01:g} ;",
              "nom_voltage"),
+            # a threshold one percent off the spec's, above and below
+            (f"input_threshold_pct_rise : {lim['delay_threshold_pct']:g} ;",
+             f"input_threshold_pct_rise : {lim['delay_threshold_pct'] + 1:g} ;", "input_threshold_pct_rise"),
+            (f"slew_lower_threshold_pct_fall : {lim['slew_lower_threshold_pct']:g} ;",
+             f"slew_lower_threshold_pct_fall : {lim['slew_lower_threshold_pct'] - 1:g} ;", "slew_lower_threshold_pct_fall"),
             # a table's input-transition index and load index one printed step off the spec's
             (f'index_1 ("{lim["transition_index"][0]:.5f}', f'index_1 ("{lim["transition_index"][0] + 1e-5:.5f}',
              "index_1"),
@@ -278,3 +283,23 @@ def test_liberty_named_by_corner_as_the_kit_names_its_own():
         bad = dict(s, corners=dict(s["corners"], slow=dict(s["corners"]["slow"], **{key: val})))
         with pytest.raises(cs.SpecError, match="corner slow is slow_1p.*V_12.C .* name the kit's Liberty of that corner"):
             cs.corners(bad)
+
+
+def test_thresholds_nest():
+    """The spec's thresholds must nest (slew lower < delay < slew upper, inside 0..100 %): the
+    written ones do; each pair made equal is refused, one percent apart again accepted."""
+    lib = cs.load()["liberty"]
+    d, lo, hi = cs.thresholds()
+    assert 0 < lo < d < hi < 1
+    spec = lambda **k: {"liberty": {**lib, **k}}
+    for bad in (dict(slew_lower_threshold_pct=lib["delay_threshold_pct"]),
+                dict(slew_upper_threshold_pct=lib["delay_threshold_pct"]),
+                dict(slew_lower_threshold_pct=0), dict(slew_upper_threshold_pct=100)):
+        with pytest.raises(cs.SpecError, match="do not nest"):
+            cs.thresholds(spec(**bad))
+    for good in (dict(slew_lower_threshold_pct=lib["delay_threshold_pct"] - 1),
+                 dict(slew_upper_threshold_pct=lib["delay_threshold_pct"] + 1),
+                 dict(slew_lower_threshold_pct=1), dict(slew_upper_threshold_pct=99)):
+        assert cs.thresholds(spec(**good))
+    # every bench's 0-100 % ramp is the transition over the slew thresholds' span
+    assert cs.ramp(0.02e-9) == pytest.approx(0.02e-9 / (hi - lo))

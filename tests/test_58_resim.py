@@ -69,3 +69,36 @@ def test_swapped_rise_and_fall_are_caught_where_they_differ():
         assert resim.failures(swapped, {cell: m}), cell
         caught += 1
     assert caught >= 1          # at least one arc of the library has rise and fall that far apart
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_tolerance_just_past_its_limit(edge, side):
+    """cml_buf_x1's re-simulated arc against a copy of the Liberty whose cell_rise (cell_fall) is
+    scaled so that the re-simulation lies TOLERANCE + 0.5 % above (below) it: caught; at
+    TOLERANCE - 0.5 %: passes."""
+    import numpy as np
+    cell = "cml_buf_x1"
+    text, m = LIB.read_text(), _resim()[cell]
+    a, z = m["pin"], m["out"]
+    tabs = liberty.tables(text)
+    key = next(k for k in tabs if k[:4] == (cell, z, a, m["when"]) and k[5] == f"cell_{edge}")
+    want = liberty.lookup(tabs[key], m["transition"] * 1e9, m["load"] * 1e12) * 1e3
+    got = float(np.mean([d for p in m["edges"].values() for d in p[edge]]))
+    for r, fails in ((resim.TOLERANCE + 0.005, True), (resim.TOLERANCE - 0.005, False)):
+        f = got / (want * (1 + side * r))        # the table scaled: got / want' - 1 = side * r
+        found = resim.failures(liberty_table_scaled(text, cell, z, a, f"cell_{edge}", f), {cell: m})
+        assert bool(found) == fails, (r, found)
+
+
+def test_too_few_edges_fail():
+    """An arc timed MIN_EDGES times each way passes; one edge fewer of either direction fails."""
+    cell = "cml_buf_x1"
+    m = _resim()[cell]
+    trim = lambda n_rise, n_fall: dict(m, edges={k: {"rise": v["rise"][:n_rise], "fall": v["fall"][:n_fall]}
+                                                 for k, v in m["edges"].items()})
+    n = resim.MIN_EDGES
+    text = LIB.read_text()
+    assert resim.failures(text, {cell: trim(n, n)}) == []
+    assert any("rise edges" in f for f in resim.failures(text, {cell: trim(n - 1, n)}))
+    assert any("fall edges" in f for f in resim.failures(text, {cell: trim(n, n - 1)}))

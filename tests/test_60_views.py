@@ -3,6 +3,7 @@ the Verilog models compile with every arc's rise and fall; the Liberty holds eve
 table over the spec's indices, every rise and fall measured, every input pin's own capacitance,
 sel2's select arcs slower than its data arcs, indices that cover the outputs and reach a fanout
 of four (OpenSTA reading it: test_61)."""
+import re
 import shutil
 import subprocess
 
@@ -102,6 +103,13 @@ def test_liberty_delays_grow_with_load(corner):
     backwards = text.replace(f'"{row}"', '"' + ", ".join(f"{v:.5f}" for v in reversed(tab["values"][0])) + '"', 1)
     assert backwards != text
     assert any(f.startswith(f"{key[0]}/{key[1]} from {key[2]}") for f in liberty.load_growth_faults(backwards))
+    # just past the gate: the second load's delay equal to the first's fails, one printed step
+    # (10 fs) above it passes
+    v = tab["values"][0]
+    for second, fails in ((v[0], True), (v[0] + 1e-5, False)):
+        row2 = ", ".join(f"{x:.5f}" for x in [v[0], second] + v[2:])
+        got = liberty.load_growth_faults(text.replace(f'"{row}"', f'"{row2}"', 1))
+        assert any(f.startswith(f"{key[0]}/{key[1]} from {key[2]}") for f in got) == fails, (second, got)
 
 
 @pytest.mark.parametrize("corner", kit.CORNERS_ALL)
@@ -118,20 +126,39 @@ def test_every_rise_and_fall_is_measured(corner):
     assert len(faults) == 1 and faults[0].startswith(f"cml_buf_x1/{k[1]} from {k[2]}"), faults
 
 
-@pytest.mark.parametrize("corner", kit.CORNERS_TABLE)
-def test_select_arcs_slower_than_data_arcs(corner):
-    """cml_sel2: every S -> Z arc (each condition, rise and fall, both rails) is slower than every
-    D0/D1 -> Z arc at the nominal point (20 ps in, bench load) and at the bench load for every
-    input transition within max_transition."""
-    m = results.arcs(corner, library.cell("cml_sel2"))
+def select_faults(m: dict, lim_s: float) -> list[str]:
+    """Input transitions (within lim_s) at the bench load where some select arc of the result
+    (either condition, either edge, either rail) is not slower than every data arc."""
     j = arcs.nominal_point(m)[1]
-    lim = constraints.liberty_header(corner)["max_transition"] * 1e-9
+    bad = []
     for i, x in enumerate(m["slews"]):
-        if x > lim:
+        if x > lim_s:
             continue
         sel = [a[k][i][j] for a in m["arcs"] if a["kind"] == "select" for k in ("cell_rise", "cell_fall")]
         dat = [a[k][i][j] for a in m["arcs"] if a["kind"] == "data" for k in ("cell_rise", "cell_fall")]
-        assert sel and dat and min(sel) > max(dat), (x, min(sel), max(dat))
+        if not sel or not dat or min(sel) <= max(dat):
+            bad.append(f"at {x * 1e12:.0f} ps: select {min(sel, default=0) * 1e12:.1f} ps, data {max(dat, default=0) * 1e12:.1f} ps")
+    return bad
+
+
+@pytest.mark.parametrize("corner", kit.CORNERS_TABLE)
+def test_select_arcs_slower_than_data_arcs(corner):
+    """cml_sel2: every S -> Z arc (each condition, rise and fall, both rails) is slower than every
+    D0/D1 -> Z arc at the bench load for every input transition within max_transition; a copy
+    whose fastest select entry is set equal to the slowest data entry fails, one femtosecond
+    above it passes."""
+    m = results.arcs(corner, library.cell("cml_sel2"))
+    lim = constraints.liberty_header(corner)["max_transition"] * 1e-9
+    assert select_faults(m, lim) == []
+    import copy
+    j = arcs.nominal_point(m)[1]
+    dat = max(a[k][0][j] for a in m["arcs"] if a["kind"] == "data" for k in ("cell_rise", "cell_fall"))
+    a, k = min(((a, k) for a in m["arcs"] if a["kind"] == "select" for k in ("cell_rise", "cell_fall")),
+               key=lambda ak: ak[0][ak[1]][0][j])
+    for value, fails in ((dat, True), (dat + 1e-15, False)):
+        bad = copy.deepcopy(m)
+        next(b for b in bad["arcs"] if b["pin"] == a["pin"] and b["out"] == a["out"] and b["when"] == a["when"])[k][0][j] = value
+        assert bool(select_faults(bad, lim)) == fails, value
 
 
 @pytest.mark.parametrize("corner", kit.CORNERS_ALL)
@@ -139,7 +166,24 @@ def test_every_input_pin_has_its_own_capacitance(corner):
     """Every input of every timed cell (clock pins and VBIAS included) carries a capacitance, and
     the rails rise and fall capacitances, from its own charge; clock pins are clocks with their
     minimum pulse widths."""
-    attrs = liberty.pin_attrs(_lib(corner))
+    text = _lib(corner)
+    attrs = liberty.pin_attrs(text)
+    cells = {c: (library.cell(c).topology.inputs,
+                 [f"{s}_{r}" for s in library.cell(c).topology.clock_pins for r in "PN"]) for c in TIMED}
+    assert liberty.pin_faults(text, cells) == []
+    # damaged copies: a clock pin of 0 fF, a clock pin no longer a clock, a clock without its
+    # minimum pulse widths, a data pin without its fall capacitance
+    blk = re.search(r"    pin \(CLK_P\) \{.*?\n    \}\n", text[text.index("cell (cml_dff)"):], re.S).group(0)
+    cap = re.search(r"      capacitance : (\S+) ;", blk).group(0)
+    for bad_blk, want in ((blk.replace(cap, "      capacitance : 0.00000 ;"), "cml_dff/CLK_P: capacitance 0.0"),
+                          (blk.replace("      clock : true ;\n", ""), "cml_dff/CLK_P: not a clock"),
+                          (re.sub(r"      min_pulse_width_\w+ : \S+ ;\n", "", blk), "cml_dff/CLK_P: no minimum pulse width")):
+        assert bad_blk != blk
+        assert want in liberty.pin_faults(text.replace(blk, bad_blk, 1), cells), want
+    i = text.index("cell (cml_sel2)")
+    fall = re.search(r"      fall_capacitance : \S+ ;\n", text[i:])
+    assert any(f.startswith("cml_sel2/") and "fall_capacitance missing" in f for f in
+               liberty.pin_faults(text[:i + fall.start()] + text[i + fall.end():], cells))
     for cell in TIMED:
         rec = library.cell(cell)
         m = results.arcs(corner, rec)
@@ -182,15 +226,17 @@ def test_transition_index_covers_the_outputs(corner):
 
 @pytest.mark.parametrize("corner", kit.CORNERS_ALL)
 def test_load_index_reaches_four_of_the_largest_pin(corner):
-    """Every timed cell's load index reaches four of the library's largest input pin plus the
-    spec's wire; one step short (a larger pin) is caught."""
+    """Every timed cell's load index reaches the spec's fanout of the library's largest input pin
+    plus its wire (Metal2's capacitance from the kit); a wire one printed step (10 aF) past the
+    smallest top is caught, one step under it passes."""
     text = _lib(corner)
-    wire = constraints.load()["liberty"]["wire_allowance"]
-    assert liberty.reach_faults(text, 4, wire) == []
+    fanout, wire = liberty.reach()
+    assert liberty.reach_faults(text, fanout, wire) == []
     tops = [max(t["index_2"]) for k, t in liberty.tables(text).items() if k[5] == "cell_rise"]
     caps = [v["capacitance"] for (c, p), v in liberty.pin_attrs(text).items()
             if v.get("direction") == "input" and p != "VBIAS" and "capacitance" in v]
-    assert liberty.reach_faults(text, 4, min(tops) - 4 * max(caps) + 1e-5)
+    assert liberty.reach_faults(text, fanout, min(tops) - fanout * max(caps) + 1e-5)
+    assert liberty.reach_faults(text, fanout, min(tops) - fanout * max(caps) - 1e-5) == []
 
 
 def test_liberty_refuses_an_index_off_the_spec():
@@ -205,6 +251,16 @@ def test_liberty_refuses_an_index_off_the_spec():
         liberty.write("typ", [dict(cl, arcs=dict(m, loads=[x * 2 for x in m["loads"]]))])
     with pytest.raises(ValueError, match="make arcs"):
         liberty.write("typ", [dict(cl, arcs=dict(m, slews=m["slews"][:-1] + [m["slews"][-1] * 0.5]))])
+    # just past: the top load 10 aF off (one unit of the pF the file writes with five decimals)
+    # is refused, 1 aF off (under half that unit) is written
+    top = max(m["loads"])
+    for d, refused in ((10e-18, True), (1e-18, False)):
+        moved = dict(m, loads=[x + d if x == top else x for x in m["loads"]])
+        if refused:
+            with pytest.raises(ValueError, match="make arcs"):
+                liberty.write("typ", [dict(cl, arcs=moved)])
+        else:
+            assert "cml_buf_x1" in liberty.write("typ", [dict(cl, arcs=moved)])
 
 
 def test_arc_bench_stops_on_a_wrong_cell(tmp_path):

@@ -12,7 +12,7 @@ import subprocess
 
 import pytest
 
-from zeroripple import kit, library, liberty
+from zeroripple import kit, kitcells, library, liberty
 
 REPO = kit.REPO
 # the Liberty files under test, one per corner
@@ -23,8 +23,7 @@ EDGES = {"^": "rise", "v": "fall"}
 OURS = set(library.names(library.cells()))
 
 
-def kit_liberty(corner: str):
-    return kit.kit_path("libs.ref", "sg13g2_stdcell", "lib", kit.CORNERS[corner]["kit_liberty"])
+kit_liberty = kitcells.liberty_path       # the kit's Liberty of a corner
 
 
 def _sta(script: str, tmp_path) -> str:
@@ -147,10 +146,6 @@ def _braced(text: str, head: str, what: str) -> str:
     raise AssertionError(f"{what}: no closing brace")
 
 
-def _nums(s: str) -> list[float]:
-    return [float(x) for x in s.split(",")]
-
-
 def kit_arcs(text: str, cell: str) -> list[dict]:
     """The kit cell's combinational timing groups (without a `when`), as our_arcs gives ours."""
     block = _braced(text, rf"^\s*cell \(\"?{cell}\"?\) \{{", f"kit cell {cell}")
@@ -161,13 +156,8 @@ def kit_arcs(text: str, cell: str) -> list[dict]:
             grp = _braced(pin[g.start():], r"timing \(\) \{", f"{cell}/{out} timing")
             if "when :" in grp or "timing_type : combinational" not in grp:
                 continue
-            tabs = {}
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                t = _braced(grp, rf"^\s*{kind} \(\w+\) \{{", f"{cell}/{out} {kind}")
-                rows = re.search(r"values \((.*?)\);", t, re.S)[1]
-                tabs[kind] = {"index_1": _nums(re.search(r'index_1 \("([^"]+)"\)', t)[1]),
-                              "index_2": _nums(re.search(r'index_2 \("([^"]+)"\)', t)[1]),
-                              "values": [_nums(r) for r in re.findall(r'"([^"]+)"', rows)]}
+            tabs = {kind: kitcells.liberty_table(grp, kind)
+                    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
             arcs.append(dict(out=out, rel=re.search(r'related_pin : "(\w+)"', grp)[1], when=None,
                              sense=re.search(r"timing_sense : (\w+)", grp)[1], tables=tabs))
     assert arcs, f"kit cell {cell}: no combinational timing group"

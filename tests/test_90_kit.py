@@ -1,6 +1,7 @@
 """Level 9: the quiet-supply claim against the kit's own cells (kitcells.py): for every slice
 with a kit counterpart, IDD p-p/mean below the kit cell's at typ and slow, at the slice's table
 rate and at the highest rate the kit cell passes PRBS7, both extracted by this project."""
+import numpy as np
 import pytest
 
 from conftest import result
@@ -54,7 +55,8 @@ def test_plot_of_a_slice_beside_its_kit_cell(tmp_path):
 def test_kit_liberty_lookup_hits_the_table():
     """At a grid point the interpolation returns the kit's own table value, between two grid
     points it lies between them."""
-    i1, i2, v = kitcells._table(kitcells._cell_text("sg13g2_buf_1", "typ"), "cell_rise")
+    t = kitcells.liberty_table(kitcells.cell_text("sg13g2_buf_1", "typ"), "cell_rise")
+    i1, i2, v = t["index_1"], t["index_2"], np.array(t["values"])
     d = kitcells.liberty_delay("sg13g2_buf_1", "typ", i1[1] * 1e-9, i2[2] * 1e-12)
     assert abs(d["rise"] * 1e9 - v[1, 2]) < 1e-9
     mid = kitcells.liberty_delay("sg13g2_buf_1", "typ", (i1[1] + i1[2]) / 2 * 1e-9, i2[2] * 1e-12)["rise"] * 1e9

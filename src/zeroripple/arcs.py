@@ -40,7 +40,6 @@ from .edge_plan import conditions, plan
 from .measure import crossing, load
 from .topology import NEGATIVE, NON, POSITIVE, Topology
 
-DELAY_PCT, SLEW_LO_PCT, SLEW_HI_PCT = 50.0, 20.0, 80.0     # the Liberty header's thresholds
 T0 = 50e-12                 # the first step's start
 N_TAU = 6.0                 # settle window: the ramp, then N_TAU output time constants
 C_SELF = 120e-15            # an output's own capacitance (wiring, drains, the next pair) for the window
@@ -95,11 +94,6 @@ def timed(rec) -> bool:
 
 
 # ------------------------------------------------------------------------------ the bench
-def _level_spec(rec):
-    """The spec whose swing and shifts set the input levels (cml2cmos: its tail's, the library's)."""
-    return rec.spec if hasattr(rec.spec, "swing") else rec.spec.tail
-
-
 def _r_out(rec) -> float:
     sp = rec.spec
     return getattr(sp, "r_load", None) or R_OUT_DEFAULT
@@ -119,7 +113,7 @@ def timeline(rec, steps, slew: float, loads, scale: float = 1.0) -> list[float]:
     gives a clock phase (a fraction of the table period), that phase (at least its ramp and
     PHASE_GUARD); whole 10 ps."""
     move, hold = settles(rec, loads, scale)
-    ramp = slew / 0.6
+    ramp = constraints.ramp(slew)
     snap = lambda w: round(w / 10e-12) * 10e-12
     period = 1e-9 / rec.table_rate
 
@@ -139,7 +133,7 @@ def _rails(topo: Topology, stem: str) -> list[tuple[str, int]]:
 def _input_levels(rec, corner: str) -> dict[str, tuple[float, float]]:
     """{input stem: (low, high)} of each input pin's rail."""
     c = ngspice.corner(corner)
-    sp = _level_spec(rec)
+    sp = rec.spec.input_spec
     lv = bench._levels(sp, c["vdd"])
     out = {}
     for stem, (_, level) in rec.topology.bench_inputs.items():
@@ -171,12 +165,9 @@ def _ports(rec, netlist, k: str) -> str:
     return f"Xd{k} {' '.join(out)} {rec.name}"
 
 
-def _bias(rec, netlist, run: Path, corner: str, k: str, node: str) -> list[str]:
-    """Instance k's own bias slice onto `node` (bench.bias_lines, renamed for the copy)."""
-    lines = bench.bias_lines(netlist, run, corner)
-    inc, xb, iref = lines
-    xb = xb.replace("Xbias ", f"Xb{k} ").replace(" iref ", f" iref_{k} ").replace(" vbias ", f" {node} ")
-    iref = iref.replace("Iref 0 iref ", f"Iref{k} 0 iref_{k} ")
+def _bias(rec, netlist, run: Path, corner: str, k: str, node: str) -> tuple[list[str], str]:
+    """Instance k's own bias slice onto `node` (its lines, the mirror's .include)."""
+    inc, xb, iref = bench.bias_lines(netlist, run, corner, copy=f"_{k}", vbias=node)
     return [xb, iref], inc
 
 
@@ -195,7 +186,7 @@ def write(rec, netlist, corner: str, out_dir, scale: float = 1.0) -> Path:
     levels = _input_levels(rec, corner)
     rows = [timeline(rec, steps, x, loads, scale) for x in slews]      # one timeline per input transition
     t_last = max(r[-1] for r in rows)
-    H = max(slews) / 0.6 + settles(rec, loads, scale)[0]              # VBIAS's step: after the last step
+    H = constraints.ramp(max(slews)) + settles(rec, loads, scale)[0]              # VBIAS's step: after the last step
     t_stop = t_last + H
     lines = [f"* zeroripple arc bench: {rec.name} ({topo.name}) corner {corner} netlist {net}",
              ngspice.lib_lines(corner).rstrip(), f".include {dut}", f"vdd vdd 0 DC {c['vdd']:.4f}"]
@@ -203,7 +194,7 @@ def write(rec, netlist, corner: str, out_dir, scale: float = 1.0) -> Path:
     vecs = []
     for i, j in _instances(slews, loads):
         k = f"{i}_{j}"
-        ramp = slews[i] / 0.6
+        ramp = constraints.ramp(slews[i])
         lines.append(_ports(rec, net, k))
         lines.append(f"Vidd{k} vdd vdd_{k} DC 0")
         bl, include = _bias(rec, netlist, run, corner, k, f"vbias_{k}")
@@ -267,20 +258,20 @@ def _window_edge(rec, t, v, t0, t1, where: str) -> dict:
     before, after = _at(t, v, t0), _at(t, v, t1)
     tail = _at(t, v, t1 - 0.2 * (t1 - t0))
     step = after - before
-    if abs(step) < MOVE_MIN * _level_spec(rec).swing:
+    if abs(step) < MOVE_MIN * rec.spec.input_spec.swing:
         raise ArcError(f"{rec.name} {where}: the output moved {abs(step) * 1e3:.0f} mV, where its function says it "
-                       f"switches (at least {MOVE_MIN:g} of the {_level_spec(rec).swing * 1e3:.0f} mV swing)")
+                       f"switches (at least {MOVE_MIN:g} of the {rec.spec.input_spec.swing * 1e3:.0f} mV swing)")
     if abs(after - tail) > SETTLED * abs(step):
         raise Unsettled(f"{rec.name} {where}: the output moved {abs(after - tail) * 1e3:.1f} mV in the last fifth "
                         f"of its {(t1 - t0) * 1e9:.2f} ns window (step {abs(step) * 1e3:.0f} mV): "
                         f"lengthen arcs.N_TAU")
     rising = step > 0
-    pct = lambda p: before + p / 100 * step
-    tm = crossing(t, v, t0, t1, pct(DELAY_PCT), rising)
-    ta, tb = crossing(t, v, t0, t1, pct(SLEW_LO_PCT), rising), crossing(t, v, t0, t1, pct(SLEW_HI_PCT), rising)
+    # each threshold a fraction of the rail's own swing above its low level, either way it moves
+    low = min(before, after)
+    tm, ta, tb = (crossing(t, v, t0, t1, low + f * abs(step), rising) for f in constraints.thresholds())
     if tm is None or ta is None or tb is None:
         raise ArcError(f"{rec.name} {where}: the output did not cross its thresholds")
-    return dict(rise=rising, before=before, after=after, t50=tm, slew=tb - ta)
+    return dict(rise=rising, before=before, after=after, t50=tm, slew=abs(tb - ta))
 
 
 def _charge(t, i, t0, t1) -> float:
@@ -307,7 +298,7 @@ def measure(rec, corner: str, out_dir) -> dict:
     idd_static = []
     for i, j in _instances(slews, loads):
         k = f"{i}_{j}"
-        ramp = slews[i] / 0.6
+        ramp = constraints.ramp(slews[i])
         idd = w[f"i(vidd{k})"]
         for n, s in enumerate(steps):
             t0, t1 = ts[i][n], te[i][n]
@@ -317,7 +308,7 @@ def measure(rec, corner: str, out_dir) -> dict:
             if s["measured"] and not s["moved"]:
                 for o in outs:          # an output the function holds stays where it was
                     v = w[f"v({o.lower()}_{k})"]
-                    if abs(_at(t, v, t1) - _at(t, v, t0)) > MOVE_MIN * _level_spec(rec).swing:
+                    if abs(_at(t, v, t1) - _at(t, v, t0)) > MOVE_MIN * rec.spec.input_spec.swing:
                         raise ArcError(f"{rec.name} {corner} step {n} ({s['stem']} {'rise' if s['rise'] else 'fall'}) "
                                        f"at {slews[i] * 1e12:.0f} ps, {loads[j] * 1e15:g} fF: {o} moved "
                                        f"{abs(_at(t, v, t1) - _at(t, v, t0)) * 1e3:.0f} mV where its function holds it")

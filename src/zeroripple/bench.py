@@ -158,11 +158,13 @@ def _common(rec, netlist, corner, spec, run: Path, cload: float) -> tuple[Topolo
     return topology, "\n".join(head), devs, c
 
 
-def bias_lines(dut_netlist, run: Path, corner: str) -> list[str]:
+def bias_lines(dut_netlist, run: Path, corner: str, copy: str = "", vbias: str = "vbias") -> list[str]:
     """VBIAS as a library user gets it: the library's bias slice (library.BIAS, cml_tail_mirror)
     fed by the reference current (its spec's i_tail) into IREF. An extracted DUT gets the
     extracted mirror (in the corner's extraction style), a schematic DUT the mirror's hand CDL.
-    The mirror's VSS is ground itself (its current is not the DUT's)."""
+    The mirror's VSS is ground itself (its current is not the DUT's). copy: a suffix that names
+    one bias slice of several in a netlist (one per DUT copy), vbias the node it drives.
+    Returns [.include, the slice's instance, its reference current]."""
     from .library import BIAS
     mirror = BIAS.name
     if str(dut_netlist).endswith(".pex.spice"):
@@ -173,12 +175,12 @@ def bias_lines(dut_netlist, run: Path, corner: str) -> list[str]:
     else:
         net = BIAS.cdl
     ports, _ = parse_subckt(net, mirror)
-    node = {"IREF": "iref", "VBIAS": "vbias", "VDD": "vdd", "VSS": "0"}
+    node = {"IREF": f"iref{copy}", "VBIAS": vbias, "VDD": "vdd", "VSS": "0"}
     if sorted(p.upper() for p in ports) != sorted(node):
         raise BenchError(f"{net}: .subckt {mirror} ports {ports}, expected {sorted(node)}")
     path = to_spice(net, mirror, run)
-    return [f".include {path}", f"Xbias {' '.join(node[p.upper()] for p in ports)} {mirror}",
-            f"Iref 0 iref DC {BIAS.spec.i_tail:.6e}"]
+    return [f".include {path}", f"Xbias{copy} {' '.join(node[p.upper()] for p in ports)} {mirror}",
+            f"Iref{copy} 0 iref{copy} DC {BIAS.spec.i_tail:.6e}"]
 
 
 def load_tag(cload: float) -> str:

@@ -6,7 +6,7 @@ Bench (the library's conventions, bench.py):
   * VBIAS from the library's bias slice (bench.bias_lines: the extracted cml_tail_mirror for an
     extracted DUT), fed its reference current;
   * A_P/A_N: PRBS7 stream 'A' (prbs.stream, prbs.pwl) at SPEC.rate_gbps, common mode
-    VDD - swing/2, single-ended amplitude = the library's swing (cml_buf_x1's spec), the
+    VDD - swing/2, single-ended amplitude = the library's swing (its spec's input_spec: cml_buf_x1's), the
     library's 20 ps edges 3 ps after each bit boundary;
   * load: Z drives the input of the kit's sg13g2_buf_1, instantiated from the kit's own SPICE
     netlist of sg13g2_stdcell (read from $PDK_ROOT at run time, never copied); the buffer is
@@ -24,7 +24,7 @@ import json
 import re
 from pathlib import Path
 
-from . import bench, extract, kit, library, ngspice, prbs
+from . import bench, extract, kit, ngspice, prbs
 
 CELL = "cml2cmos"
 STDCELL = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -74,7 +74,7 @@ def _spice_copy(netlist: Path, run: Path) -> Path:
 
 def write(netlist, corner: str, out_dir, spec=None, nbits: int | None = None) -> tuple[Path, dict]:
     sp = spec or _spec()
-    cml = library.cell("cml_buf_x1").spec      # the library's CML levels
+    cml = sp.input_spec                         # the library's CML levels
     c = ngspice.corner(corner)
     run = Path(out_dir) / corner
     run.mkdir(parents=True, exist_ok=True)

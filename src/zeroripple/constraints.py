@@ -40,6 +40,26 @@ def load(path: Path | None = None) -> dict:
 
 
 LIBRARY = "zeroripple"          # the Liberty library's name stem (zeroripple_<corner>)
+# the measurement thresholds of [liberty], percentages of each net's own swing
+THRESHOLDS = ("delay_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+
+
+def thresholds(spec: dict | None = None) -> tuple[float, float, float]:
+    """(delay, slew lower, slew upper) threshold as fractions of a net's own swing (the spec's
+    [liberty] percentages)."""
+    lib = (spec or load())["liberty"]
+    d, lo, hi = (lib[k] / 100 for k in THRESHOLDS)
+    if not 0 < lo < d < hi < 1:
+        raise SpecError(f"flow/constraints.toml [liberty]: thresholds {lo * 100:g} < {d * 100:g} < {hi * 100:g} % "
+                        f"of the swing do not nest: give 0 < slew lower < delay < slew upper < 100")
+    return d, lo, hi
+
+
+def ramp(transition: float, spec: dict | None = None) -> float:
+    """The 0-100 % time of a linear edge whose transition (between the slew thresholds) is
+    `transition`: every bench drives its inputs so."""
+    _, lo, hi = thresholds(spec)
+    return transition / (hi - lo)
 
 
 def pvt_name(corner: str, vdd: float, temp: float) -> str:
@@ -181,6 +201,7 @@ def liberty_header(corner: str, spec: dict | None = None) -> dict:
             "default_max_transition": lib["default_max_transition"], "max_transition": lib["max_transition"],
             "default_fanout_load": lib["default_fanout_load"],
             "transition_index": lib["transition_index"], "load_index_of_bench_load": lib["load_index_of_bench_load"],
+            **{k: lib[k] for k in THRESHOLDS},
             "constraint_transition_index": lib.get("constraint_transition_index")}
 
 
@@ -292,6 +313,12 @@ def liberty_faults(text: str, corner: str, max_caps: dict | None = None, spec: d
     _same(f"{corner} default_max_transition",
           _num(r"^\s*default_max_transition : ([0-9.eE+-]+) ;", text, "default_max_transition", f),
           h["default_max_transition"], f)
+    for key, attrs in (("delay_threshold_pct", ("input_threshold_pct", "output_threshold_pct")),
+                       ("slew_lower_threshold_pct", ("slew_lower_threshold_pct",)),
+                       ("slew_upper_threshold_pct", ("slew_upper_threshold_pct",))):
+        for a in attrs:
+            for e in ("rise", "fall"):
+                _same(f"{corner} {a}_{e}", _num(rf"^\s*{a}_{e} : ([0-9.eE+-]+) ;", text, f"{a}_{e}", f), h[key], f)
     _same(f"{corner} default_fanout_load",
           _num(r"^\s*default_fanout_load : ([0-9.eE+-]+) ;", text, "default_fanout_load", f),
           h["default_fanout_load"], f)

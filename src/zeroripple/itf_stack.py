@@ -143,6 +143,20 @@ def magic_areacap(a: str, b: str) -> float:
     return float(m.group(1))
 
 
+def line_cap_per_um(metal: str = "Metal2") -> float:
+    """A minimum-width line's capacitance to the substrate [F/um] from the kit's Magic deck: its
+    area capacitance times PDKMaster's minimum width plus the fringe of both edges (the deck's
+    defaultareacap and defaultperimeter of allmN over metalN); neighbours are not counted."""
+    n = metal[-1]
+    txt = magic_extract_tech().read_text()
+    area = re.search(rf"^\s*defaultareacap\s+allm{n}\s+metal{n}\s+([0-9.]+)", txt, re.M)
+    perim = re.search(rf"^\s*defaultperimeter\s+allm{n}\s+metal{n}\s+([0-9.]+)", txt, re.M)
+    if not (area and perim):
+        raise RuntimeError(f"no defaultareacap/defaultperimeter of {metal} in {magic_extract_tech()}")
+    w = kit.prim(metal).min_width
+    return (float(area.group(1)) * w + 2 * float(perim.group(1))) * 1e-18
+
+
 def check_against_magic(st: Stack) -> list[tuple[str, float, float]]:
     """Convention check (2): parallel-plate capacitance from the computed heights (series of the
     dielectrics in between) against the kit Magic deck's area capacitance."""

@@ -47,7 +47,7 @@ def kit_gds() -> Path:
     return kit.kit_path("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 
-def _liberty(corner: str) -> Path:
+def liberty_path(corner: str) -> Path:
     """The kit's own Liberty at a corner (flow/constraints.toml names it)."""
     from . import constraints
     if corner not in constraints.corners():
@@ -55,13 +55,13 @@ def _liberty(corner: str) -> Path:
     return kit.kit_path("libs.ref", "sg13g2_stdcell", "lib", constraints.corners()[corner]["kit_liberty"])
 
 
-def _cell_text(cell: str, corner: str) -> str:
+def cell_text(cell: str, corner: str) -> str:
     """The cell's group in the kit's Liberty at `corner` (up to the next cell group)."""
     import re
-    text = _liberty(corner).read_text()
+    text = liberty_path(corner).read_text()
     m = re.search(r"\n\s*cell \(\"?" + re.escape(cell) + r"\"?\) \{", text)
     if not m:
-        raise KeyError(f"{cell}: not in {_liberty(corner)}")
+        raise KeyError(f"{cell}: not in {liberty_path(corner)}")
     nxt = re.search(r"\n\s*cell \(", text[m.end():])
     return text[m.start():m.end() + (nxt.start() if nxt else len(text))]
 
@@ -69,72 +69,63 @@ def _cell_text(cell: str, corner: str) -> str:
 def liberty_pin_cap_pf(cell: str, pin: str, corner: str) -> float:
     """An input pin's capacitance [pF] in the kit's own Liberty at `corner`."""
     import re
-    assert re.search(r"capacitive_load_unit \(1, ?pf\)", _liberty(corner).read_text()[:3000])
-    m = re.search(r'pin \("?' + re.escape(pin) + r'"?\) \{[^}]*?\bcapacitance : ([0-9.eE+-]+)', _cell_text(cell, corner))
+    assert re.search(r"capacitive_load_unit \(1, ?pf\)", liberty_path(corner).read_text()[:3000])
+    m = re.search(r'pin \("?' + re.escape(pin) + r'"?\) \{[^}]*?\bcapacitance : ([0-9.eE+-]+)', cell_text(cell, corner))
     if not m:
-        raise KeyError(f"{cell}/{pin}: no capacitance in {_liberty(corner)}")
+        raise KeyError(f"{cell}/{pin}: no capacitance in {liberty_path(corner)}")
     return float(m.group(1))
 
 
 def liberty_input_pins(cell: str, corner: str) -> list[str]:
     """The input pins of a kit cell in its own Liberty at `corner`."""
     import re
-    return re.findall(r'pin \("?(\w+)"?\) \{[^}]*?direction : "?input', _cell_text(cell, corner))
+    return re.findall(r'pin \("?(\w+)"?\) \{[^}]*?direction : "?input', cell_text(cell, corner))
 
 
 def liberty_area(cell: str) -> float:
     """The kit cell's area [um2] from the kit's own typ Liberty."""
     import re
-    return float(re.search(r"area : ([0-9.]+)", _cell_text(cell, "typ")).group(1))
+    return float(re.search(r"area : ([0-9.]+)", cell_text(cell, "typ")).group(1))
 
 
 def liberty_leakage_w(cell: str, corner: str) -> float:
     """The kit cell's cell_leakage_power [W] (the kit's unit is 1 pW)."""
     import re
-    text = _cell_text(cell, corner)
-    assert 'leakage_power_unit : "1pW"' in _liberty(corner).read_text()[:3000]
+    text = cell_text(cell, corner)
+    assert 'leakage_power_unit : "1pW"' in liberty_path(corner).read_text()[:3000]
     return float(re.search(r"cell_leakage_power : ([0-9.eE+-]+)", text).group(1)) * 1e-12
 
 
-def _table(block: str, name: str):
+def liberty_table(block: str, name: str) -> dict:
+    """A 2-D table of a kit Liberty group's text: {'index_1', 'index_2', 'values'} (liberty.tables'
+    form, which liberty.lookup reads)."""
     import re
     m = re.search(name + r" \(\w+\) \{\s*index_1 \(\"([^\"]+)\"\);\s*index_2 \(\"([^\"]+)\"\);"
                   r"\s*values \(([^;]+)\);", block)
     if not m:
         raise KeyError(f"no {name} table")
-    i1 = np.array([float(x) for x in m.group(1).split(",")])
-    i2 = np.array([float(x) for x in m.group(2).split(",")])
-    rows = re.findall(r"\"([^\"]+)\"", m.group(3))
-    return i1, i2, np.array([[float(x) for x in r.split(",")] for r in rows])
-
-
-def _lookup(i1, i2, v, x1: float, x2: float) -> float:
-    """Bilinear interpolation in a Liberty table, extrapolated linearly from the edge cells
-    (as a static timer does)."""
-    a = min(max(np.searchsorted(i1, x1) - 1, 0), len(i1) - 2)
-    b = min(max(np.searchsorted(i2, x2) - 1, 0), len(i2) - 2)
-    u = (x1 - i1[a]) / (i1[a + 1] - i1[a])
-    w = (x2 - i2[b]) / (i2[b + 1] - i2[b])
-    return float((1 - u) * (1 - w) * v[a, b] + u * (1 - w) * v[a + 1, b] + (1 - u) * w * v[a, b + 1]
-                 + u * w * v[a + 1, b + 1])
+    nums = lambda s: [float(x) for x in s.split(",")]
+    return {"index_1": nums(m.group(1)), "index_2": nums(m.group(2)),
+            "values": [nums(r) for r in re.findall(r"\"([^\"]+)\"", m.group(3))]}
 
 
 def liberty_delay(cell: str, corner: str, slew_s: float, load_f: float) -> dict:
     """The kit's own delay of the cell's LIB_ARC [s] (cell_rise, cell_fall and their mean) at an
     input transition (20-80 %, the kit's slew thresholds) and an output load."""
     import re
+    from .liberty import lookup
     rel, out = LIB_ARC[cell]
-    text = _cell_text(cell, corner)
+    text = cell_text(cell, corner)
     pin = re.search(r"pin \(\"?" + out + r"\"?\) \{", text)
     body = text[pin.end():]
     for t in re.finditer(r"timing \(\) \{", body):
         blk = body[t.end():t.end() + 20000]
         blk = blk[:blk.find("timing ()") if "timing ()" in blk else len(blk)]
         if re.search(r'related_pin : "' + rel + '"', blk):
-            r = _lookup(*_table(blk, "cell_rise"), slew_s * 1e9, load_f * 1e12) * 1e-9
-            f = _lookup(*_table(blk, "cell_fall"), slew_s * 1e9, load_f * 1e12) * 1e-9
+            r = lookup(liberty_table(blk, "cell_rise"), slew_s * 1e9, load_f * 1e12) * 1e-9
+            f = lookup(liberty_table(blk, "cell_fall"), slew_s * 1e9, load_f * 1e12) * 1e-9
             return {"rise": r, "fall": f, "mean": (r + f) / 2, "arc": f"{rel}->{out}"}
-    raise KeyError(f"{cell}: no {rel}->{out} arc in {_liberty(corner)}")
+    raise KeyError(f"{cell}: no {rel}->{out} arc in {liberty_path(corner)}")
 
 
 def netlist(cell: str, corner: str) -> Path:

@@ -16,7 +16,7 @@ from __future__ import annotations
 
 import re
 
-from . import constraints, kit
+from . import bench, constraints, kit
 from .topology import NON
 
 TEMPLATES = ("zr_delay", "zr_power", "zr_constraint")
@@ -176,15 +176,16 @@ def write(corner: str, cells: list[dict]) -> str:
            "  }", f"  default_operating_conditions : {corner} ;",
            # percentages of each net's own swing (arcs.py): a CML rail's middle and 20/80 % of its
            # own levels; a CMOS pin's 0..VDD, the kit's own convention
-           "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
-           "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
-           "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
-           "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
+           *[f"  {a}_{e} : {h[k]:g} ;" for a, k in (("input_threshold_pct", "delay_threshold_pct"),
+                                                     ("output_threshold_pct", "delay_threshold_pct"),
+                                                     ("slew_lower_threshold_pct", "slew_lower_threshold_pct"),
+                                                     ("slew_upper_threshold_pct", "slew_upper_threshold_pct"))
+             for e in ("rise", "fall")],
            "  slew_derate_from_library : 1 ;",
            f"  default_max_transition : {h['default_max_transition']:g} ;",
            f"  default_fanout_load : {h['default_fanout_load']:g} ;"]
     slews = [s * 1e-9 for s in h["transition_index"]]
-    loads = [k * 10e-15 for k in h["load_index_of_bench_load"]]
+    loads = [k * bench.CLOAD for k in h["load_index_of_bench_load"]]
     out += ["  lu_table_template (zr_delay) {", "    variable_1 : input_net_transition ;",
             "    variable_2 : total_output_net_capacitance ;", f'    index_1 ("{_index(slews, _ns)}") ;',
             f'    index_2 ("{_index(loads, _pf)}") ;', "  }",
@@ -396,6 +397,14 @@ def coverage_faults(text: str, max_transition: float) -> list[str]:
     return bad
 
 
+def reach(spec: dict | None = None) -> tuple[int, float]:
+    """(fanout, wire [pF]) the load index must reach beside the largest input pin: the spec's
+    fanout_reach and wire_allowance_um of minimum-width Metal2 (its capacitance from the kit)."""
+    from .itf_stack import line_cap_per_um
+    lib = (spec or constraints.load())["liberty"]
+    return lib["fanout_reach"], lib["wire_allowance_um"] * line_cap_per_um("Metal2") * 1e12
+
+
 def reach_faults(text: str, fanout: int, wire_pf: float) -> list[str]:
     """Cells whose load index stops short of `fanout` times the library's largest input pin
     capacitance plus a wire [pF]."""
@@ -408,3 +417,27 @@ def reach_faults(text: str, fanout: int, wire_pf: float) -> list[str]:
             tops[cell] = max(tops.get(cell, 0.0), max(tab["index_2"]))
     return [f"{cell}: loads up to {top:g} pF, under {fanout} x {max(caps):g} pF + {wire_pf:g} pF = {need:g} pF"
             for cell, top in sorted(tops.items()) if top < need - 1e-9]
+
+
+def pin_faults(text: str, cells: dict) -> list[str]:
+    """cells: {cell: (its input pins, its clock pins)}. Every input pin must carry a positive
+    capacitance, and every rail of a pair rise_ and fall_capacitance too; every clock pin
+    `clock : true` and at least one positive minimum pulse width; VBIAS a capacitance."""
+    attrs = pin_attrs(text)
+    bad = []
+    for cell, (inputs, clocks) in cells.items():
+        for p in list(inputs) + ["VBIAS"]:
+            a = attrs.get((cell, p))
+            if a is None:
+                bad.append(f"{cell}/{p}: not in the Liberty")
+                continue
+            keys = ("capacitance",) if p == "VBIAS" else ("capacitance", "rise_capacitance", "fall_capacitance")
+            bad += [f"{cell}/{p}: {k} {a.get(k, 'missing')}" for k in keys
+                    if not isinstance(a.get(k), float) or a[k] <= 0]
+            if p in clocks:
+                if a.get("clock") != "true":
+                    bad.append(f"{cell}/{p}: not a clock")
+                widths = [a.get(f"min_pulse_width_{k}") for k in ("high", "low")]
+                if not any(isinstance(w, float) and w > 0 for w in widths):
+                    bad.append(f"{cell}/{p}: no minimum pulse width")
+    return bad

@@ -102,7 +102,7 @@ RECORDS = (
     Cell("cml_filler", "support", T.FILLER, "support:CmlFiller", summary=(
         "Filler: rails and the bias track only, the narrowest width that is DRC clean on its own; "
         "keeps a row of slices continuous.")),
-    Cell("cml2cmos", "support", T.CML2CMOS, "cml2cmos:Cml2Cmos", Cml2CmosSpec(tail=MIRROR),
+    Cell("cml2cmos", "support", T.CML2CMOS, "cml2cmos:Cml2Cmos", Cml2CmosSpec(tail=MIRROR, cml=BUF_X1),
          stated_test="cml2cmos", summary=(
              "CML to CMOS: an NMOS pair over a tail from the bias track with a PMOS mirror load, then two "
              "CMOS inverters: a rail-to-rail Z that drives kit cells (its test: cml2cmos_bench.py, a PRBS7 "

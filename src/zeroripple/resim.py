@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, ngspice, prbs
+from . import bench, constraints, ngspice, prbs
 from .measure import crossing, load
 from .topology import CLOCK
 
@@ -33,8 +33,7 @@ LEVEL_RUN = 4               # a rail's own levels: its value late in the last bi
 
 
 def transition() -> float:
-    """The stimulus' 20-80 % input transition [s]: the first of the Liberty's index."""
-    from . import constraints
+    """The stimulus' input transition [s]: the first of the Liberty's index."""
     return constraints.load()["liberty"]["transition_index"][0] * 1e-9
 
 
@@ -91,7 +90,7 @@ def parse_when(when: str) -> dict:
 def run(cells, out: Path, lib_text: str) -> dict:
     """{cell: {'pin', 'out', 'when', 'edges': {side: {'rise': [ps...], 'fall': [ps...]}}}}: the
     re-simulated arc of every record in cells (its slowest arc in lib_text)."""
-    edge = transition() / 0.6
+    edge = constraints.ramp(transition())
     arcs = {c.name: arc_of(c, lib_text) for c in cells}
     paths = [bench.write_prbs_bench(c, c.pex, CORNER, out, c.table_rate, nbits=BITS,
                                     streams_as=stimulus(c, arcs[c.name]), edge=edge) for c in cells]
@@ -127,7 +126,7 @@ def measure(rec, out: Path, arc) -> dict:
     held = [k for k in range(skip, n - 1) if len({want[k - j] for j in range(LEVEL_RUN)}) == 1]
     hi = [np.interp(late[k], t, rail) for k in held if (want[k] == 1) == (z_sign > 0)]
     lo = [np.interp(late[k], t, rail) for k in held if (want[k] == 1) != (z_sign > 0)]
-    mid = (np.median(hi) + np.median(lo)) / 2
+    mid = np.median(lo) + constraints.thresholds()[0] * (np.median(hi) - np.median(lo))
     edges: dict[str, dict[str, list]] = {}
     for k in range(skip, n - 2):
         if want[k] == want[k - 1] or len({want[k - j] for j in range(1, SETTLED_BITS + 1)}) != 1:

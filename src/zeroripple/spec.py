@@ -122,6 +122,11 @@ class SliceSpec:
         return (getattr(self, f"{dev}_w"), getattr(self, f"{dev}_l"), getattr(self, f"{dev}_nf"))
 
     @property
+    def input_spec(self) -> "SliceSpec":
+        """The spec whose swing and shifts set its inputs' levels on a bench: its own."""
+        return self
+
+    @property
     def r_load(self) -> float:
         """The load: as solved by sizing.solve_load (recorded in the library), or swing/i_tail."""
         return self.r_load_ohm if self.r_load_ohm else self.swing / self.i_tail
@@ -149,6 +154,7 @@ class Cml2CmosSpec:
     load          : the kit cell whose input Z drives in the bench
     tail          : the library's tail density (cml_tail_mirror's spec: its diode, 20 x 1.5/0.2 um
                     per 150 uA, i.e. 7.5 uA per finger)
+    cml           : the CML levels its input takes (cml_buf_x1's spec: the library's swing)
     tail_fingers  : tail fingers at that density: 8 -> 60 uA, 0.4 x cml_buf_x1's. Extracted, Z's
                     worst delay is 478 ps at typ and 542 ps at slow, inside the 1 ns bit;
                     12 fingers (and a 6 um pair) bought ~35 ps at slow for +40 % current
@@ -163,6 +169,7 @@ class Cml2CmosSpec:
                     kit's inv_1 doubled (1.48/2.24 um) and drives the kit cell and the wiring
     """
     tail: SliceSpec
+    cml: SliceSpec
     rate_gbps: float = 1.0
     level_frac: float = 0.10
     load: str = "sg13g2_buf_1"
@@ -182,6 +189,11 @@ class Cml2CmosSpec:
     inv2_n_nf: int = 2
     inv2_p: float = 2.24e-6
     inv2_p_nf: int = 4
+
+    @property
+    def input_spec(self) -> SliceSpec:
+        """The spec whose swing and shifts set its input's levels on a bench."""
+        return self.cml
 
     def finger(self, w: float, nf: int) -> float:
         """A finger of w [m] in nf fingers [um], on the kit's grid and above its minimum width."""

@@ -9,7 +9,7 @@ Conventions
   select level, D_P at the data level). The _N rails are driven as exact complements, so they
   cross at the same instants.
 * Transitions are 20-80 % of the pin's own swing; every edge is a linear ramp whose 0-100 % time
-  is the transition / 0.6. The index of both the related pin (CLK, index_1) and the constrained
+  is constraints.ramp(the transition). The index of both the related pin (CLK, index_1) and the constrained
   pin (D, index_2) is flow/constraints.toml [liberty] constraint_transition_index.
 * Q is read where the set-up and hold benches read it: SAMPLE table periods (1 / the cell's
   table_rate) after the capture edge, before any later edge can change it. Q reads a value when
@@ -63,7 +63,6 @@ from . import bench, constraints, extract, measure, ngspice, prbs
 CAPTURE_MIN = 0.25
 FULL = 0.8                   # "full swing" of the pulse-width benches: of the stated swing
 SAMPLE = 0.45                # of a table period after the capture edge: where Q is read
-SLEW_LO, SLEW_HI = 0.2, 0.8  # a transition is 20-80 % of the pin's own swing
 GUARD = 50e-12               # the read comes this long before the next clock ramp starts
 RESOLUTION = 5e-12           # the searches stop when every bracket is at most this wide
 GRID = 5                     # the first round of an unseeded search: points over its range
@@ -98,8 +97,8 @@ def constraint_index(spec: dict | None = None) -> list[float]:
 
 
 def ramp(transition: float) -> float:
-    """0-100 % time of a linear edge whose 20-80 % time is `transition`."""
-    return transition / (SLEW_HI - SLEW_LO)
+    """0-100 % time of a linear edge whose transition (the spec's slew thresholds) is `transition`."""
+    return constraints.ramp(transition)
 
 
 def bench_period(rec, index) -> float:
@@ -185,7 +184,7 @@ def timeline(rec, kind: str, edge: str, x: float, period: float, t0: float, rc: 
 
 
 # ------------------------------------------------------------------------------ benches
-def _instance(rec, netlist, ports, bias, k: str, p: Probe, vdd: float) -> tuple[list[str], str]:
+def _instance(rec, netlist, ports, run: Path, corner: str, k: str, p: Probe, vdd: float) -> tuple[list[str], str]:
     """Instance k of a cell: its ports by name, its own bias slice, loads and sources."""
     sp = rec.spec
     lv = bench._levels(sp, vdd)
@@ -196,11 +195,8 @@ def _instance(rec, netlist, ports, bias, k: str, p: Probe, vdd: float) -> tuple[
     if missing or len(ports) != len(node):
         raise bench.BenchError(f"{netlist}: .subckt {rec.name} ports {ports}: the timing bench connects "
                                f"{sorted(node)} by name")
-    xb = bias[1].split()
-    ir = bias[2].split()
     lines = [f"Xd{k} {' '.join(node[x.upper()] for x in ports)} {rec.name}",
-             " ".join([f"Xb{k}"] + [{"iref": f"ir{k}", "vbias": f"vb{k}"}.get(t, t) for t in xb[1:]]),
-             " ".join([f"Iref{k}", ir[1], f"ir{k}"] + ir[3:]),
+             *bench.bias_lines(netlist, run, corner, copy=f"_{k}", vbias=f"vb{k}")[1:],
              f"Cqp{k} qp{k} 0 {rec.bench_load:.4e}", f"Cqn{k} qn{k} 0 {rec.bench_load:.4e}"]
     for pin, (b0, st), rmp, level in (("c", p.clk, p.rc, "lower"), ("d", p.d, p.rd, "upper")):
         cm = lv[level]
@@ -228,7 +224,7 @@ def write_round(jobs, corner: str, out, name: str) -> list[tuple[Path, Path, lis
                 incs[rec.name] = (bench.to_spice(net, rec.name, run), bench.parse_subckt(net, rec.name)[0],
                                   bench.bias_lines(netlist, run, corner))
             dut, ports, bias = incs[rec.name]
-            body, let = _instance(rec, net, ports, bias, str(k), probe, c["vdd"])
+            body, let = _instance(rec, net, ports, run, corner, str(k), probe, c["vdd"])
             lines += body
             lets.append(let)
             keys.append(key)

@@ -144,7 +144,7 @@ Tests are numbered by level: 00 frame/spec, 02 a kit that is not there, 03 the t
 the release, 04 CI's own contract, 05 the constraint spec, 10 DRC (cells, arrays), 12 no slice equals a kit
 cell (KLayout XOR of Activ, GatPoly, Metal1 against every cell of the kit's GDS, every
 orientation), 20 LVS, 30 sizing, 40 schematic benches,
-50 extracted benches, 55 timing, 58 one arc a cell re-simulated against the committed
+50 extracted benches, 52 the arc benches' gates, 55 timing, 58 one arc a cell re-simulated against the committed
 Liberty (`make resim`), 60 views, 61 the Liberty in OpenSTA, 65 the demonstrator, 67 the block, 69 Phase 2's interconnect, 70 support slices, 75 bias, 80 cml2cmos, 90 the
 kit comparison. Test inputs the project writes (PRBS7 streams) are in
 `tests/cases/`; files taken from elsewhere would go in `tests/fixtures/`.
@@ -166,10 +166,10 @@ Every landing rebuilds every cell from source in a clean clone and checks:
 | no slice equals a kit cell (XOR of Activ, GatPoly, Metal1, every orientation) | test_12 | the kit's sg13g2_inv_1 renamed, plain and mirrored |
 | the kit's LVS (deep) matches the hand CDL, pins paired by name, every sub-circuit | test_20 | the only contact of a node removed (the tail strap's); sel2's D0/D1 swapped; the latch's D and CLK swapped; the dff's master-to-slave net cut; a wrong device width in the CDL |
 | extracted (Magic) netlists match their Verilog model and reach their stated swing at typ and slow | test_50 | the same swaps and cut, simulated |
-| one arc a cell, re-simulated with a PRBS7 stimulus and a measurement of its own (edges tagged by the input that moved and each rail's direction), rise and fall each within 10 % of the committed Liberty | test_58 | the arc's cell_rise, then its cell_fall, halved and doubled; rise and fall swapped where they differ |
+| one arc a cell, re-simulated with a PRBS7 stimulus and a measurement of its own (edges tagged by the input that moved and each rail's direction), rise and fall each within 10 % of the committed Liberty | test_58 | the arc's cell_rise, then its cell_fall, halved and doubled, and 10.5 % off either way (9.5 % passes); rise and fall swapped where they differ; one edge fewer than MIN_EDGES |
 | the committed LEF, Liberty, Verilog and tables equal the regenerated ones byte for byte; LEF pins lie on the GDS pin shapes; every arc a 2-D table over the spec's indices, its delays growing with load; no rise/fall pair equal (each measured); sel2's select arcs slower than its data arcs; every input pin (clocks and VBIAS too) with its own capacitance, clock pins with `clock : true` and minimum pulse widths; the transition index covers the outputs, the load index reaches four of the largest input pin plus wire; the Verilog specify carries each arc's rise and fall | test_60 | a Liberty table halved; a LEF pin moved off its shape; a load row read backwards; a cell_fall copied from cell_rise; the index top one step under the largest output transition; a wire one step past the reach; a cell characterised off the spec's index |
 | OpenSTA reads every corner's Liberty with zero warnings; one STA path shows the numbers chain (each stage's input transition is the previous stage's output transition, each delay the table's value), CML to CML, through the level shifters into sel2's select, and across the kit boundary (kit buffer into cmos2cml, cml2cmos into a kit buffer) | test_61 | a table scaled on the chain; a pin capacitance changed; a line OpenSTA warns about |
-| the bench of an arc stops on an output that has not settled or moves against the cell's function | test_60 | cml_sel2 with its D0/D1 labels swapped |
+| the bench of an arc stops on an output that has not switched, has not settled, moves against the cell's function or moves where it holds; the plan times every arc both ways | test_52, test_60 | cml_sel2 with its D0/D1 labels swapped; a step 1 % under MOVE_MIN and a residual 1 % over SETTLED (each beside the case 1 % inside); the plan's expected output flipped; a moving step marked as holding; a window cut to its ramp |
 | the demonstrator's bits, eye and rate; the block's DRC, LVS, power check, untouched CML nets | test_65, test_67 | a join of the demonstrator cut; block labels swapped; a supply pin opened; a CML net's dont_touch cleared |
 | Phase 2: the pair's DRC, its ladders built from its extraction, a slice driving a slice through it | test_69 | the pair's rails closer than TopMetal2's space |
 | the committed SDC, corners.tcl, config.mk and every Liberty header and output-pin limit keep flow/constraints.toml; each corner simulates its own extraction style; Magic is seeded and repeats | test_05 | the period, an I/O delay, a derate, a limit, two corners' RC sources swapped, two corners' Liberty files swapped, the seed, an unknown extraction style |

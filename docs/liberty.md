@@ -17,7 +17,11 @@ and eye; no Liberty number comes from them.
 
 The header says `input_threshold_pct_* : 50`, `output_threshold_pct_* : 50`,
 `slew_lower_threshold_pct_* : 20`, `slew_upper_threshold_pct_* : 80`, and its comment says
-`thresholds percent_of_each_net_own_swing`. Every number is measured so:
+`thresholds percent_of_each_net_own_swing`. The three percentages are written once, in
+flow/constraints.toml [liberty] (`delay_threshold_pct`, `slew_lower_threshold_pct`,
+`slew_upper_threshold_pct`); the header, the arc benches, the set-up/hold benches and the
+re-simulation take them from there (`constraints.thresholds`, `constraints.ramp`), and test_05
+checks the header against them. Every number is measured so:
 
 - **delay**: from the moment the input rail crosses the middle of its own two levels to the
   moment the output rail crosses the middle of its own two levels (the level it held before the
@@ -78,8 +82,9 @@ a hold launch and the late one for the capture: pessimistic, never optimistic.
 The index: `transition_index` (ns) of the spec for every table, from a strong driver's 20 ps to
 past `max_transition`, so that every output transition the tables give for an input within the
 limit lies inside it (test_60); the load index is the cell's bench load times
-`load_index_of_bench_load`, whose top reaches four times the library's largest input pin
-(cml_buf_x4's A) plus `wire_allowance` (test_60). `max_capacitance` is the top of the cell's load
+`load_index_of_bench_load`, whose top reaches `fanout_reach` (4) times the library's largest input
+pin (cml_buf_x4's A, 110 fF) plus `wire_allowance_um` (100 um) of minimum-width Metal2, whose
+capacitance the kit's Magic deck gives (73 aF/um to the substrate; test_60). `max_capacitance` is the top of the cell's load
 index (no extrapolation above it), `max_transition` the spec's limit: where a table entry lies
 past it, STA reports the violation.
 
