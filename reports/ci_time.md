@@ -20,6 +20,7 @@
 | 5c91171 | + the generators take their name and pins from the record (no new bench) | 433 passed | 36 min 32 s (incl. venv; make test 2189 s, of it pytest 255 s; user time 68 min) |
 | f23fbc6 | + review mends: checks with their damaged cases (CDL ports, make's cell lists, module size and circles, Liberty corner names, the clock off data pins, the padding's reason from the kit), the tap's Verilog | 438 passed | 32 min 49 s (incl. venv; make test 1965 s, of it pytest 316 s; user time 62 min) |
 | ddb48b9 | + every arc on its own (issue 16): single-edge arc benches (4 x 4 table points a cell, three corners), set-up/hold per data edge over 3 x 3 transitions with pulse widths, PRBS char at the bench load only, resim of each cell's slowest arc, OpenSTA chain tests, the frame's NWell across the top VDD rail | 498 passed | 29 min 43 s (incl. venv; make test 1781 s, of it pytest 227 s; user time 56 min) |
+| 57c9080 | + review mends: thresholds from the spec, one bias writer and one table lookup, the wire's capacitance from the kit, gates tested just past their limits (test_52 and more; no new bench) | 527 passed | 28 min 33 s (incl. venv; make test 1711 s, of it pytest 223 s; user time 54 min) |
 
 The run is CPU bound on two cores (user time 75-86 min in 40-47 min wall): the three corners'
 rate sweeps, the set-up/hold grids and the kit's DRC on every cell, array and the block take most
